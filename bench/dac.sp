@@ -1,0 +1,43 @@
+* ELMVA bench dac: output offset V(OUTP,OUTN) for all 31 trim codes, maximum gain, high range, no signal.
+* A DC sweep of the bench-side code source CODE (-15 to +15) drives TS and TM3..TM0 at the logic level through
+* their 50 ohm drivers, c = (TS ? -1 : 1) x TM. Figures: step_max_mv (largest adjacent step), step_min_mv
+* (smallest, which must stay positive: monotonic), vos_code0_mv and span_mv (V at +15 minus V at -15).
+.include spice/elmva.sp
+.include bench/fixture.inc
+.param ccpl=100p
+VCC VCC 0 {vdd}
+VDDD VDDD 0 {vddd}
+VSP SP 0 0
+VSN SN 0 0
+VCTLS VCTL_S 0 1.2
+VRANGE RANGE_S 0 {vddd}
+* the code as bits: the bench's pattern generator, outside the amplifier
+VCODE CODE 0 0
+BMAG MAG 0 V = abs(v(CODE))
+BB3 B3 0 V = u(v(MAG) - 7.5)
+BR3 R3 0 V = v(MAG) - 8*v(B3)
+BB2 B2 0 V = u(v(R3) - 3.5)
+BR2 R2 0 V = v(R3) - 4*v(B2)
+BB1 B1 0 V = u(v(R2) - 1.5)
+BB0 B0 0 V = u(v(R2) - 2*v(B1) - 0.5)
+BTS TS_S 0 V = {vddd} * u(-v(CODE) - 0.5)
+BTM3 TM3_S 0 V = {vddd} * v(B3)
+BTM2 TM2_S 0 V = {vddd} * v(B2)
+BTM1 TM1_S 0 V = {vddd} * v(B1)
+BTM0 TM0_S 0 V = {vddd} * v(B0)
+.control
+save outp outn
+dc VCODE -15 15 1
+let vos = v(outp) - v(outn)
+let steps = vos[1,30] - vos[0,29]
+let step_max_mv = vecmax(steps) * 1000
+let step_min_mv = vecmin(steps) * 1000
+let vos_code0_mv = vos[15] * 1000
+let span_mv = (vos[30] - vos[0]) * 1000
+print vos
+echo "step_max_mv = $&step_max_mv"
+echo "step_min_mv = $&step_min_mv"
+echo "vos_code0_mv = $&vos_code0_mv"
+echo "span_mv = $&span_mv"
+.endc
+.end

@@ -1,0 +1,67 @@
+* ELMVA bench hd3: third harmonic at 10 MHz with 1 Vpp differential output, maximum gain, both ranges.
+* For each range an ac run at 10 MHz gives the source-to-output gain; the source is then set for 1 Vpp
+* differential at the output (corrected once by a short transient for compression), and a
+* transient of 10 periods is written out. The post script (python/elmva
+* post hd3) takes the Fourier transform of the last 8 whole periods, checks that the fundamental is within 2% of
+* 1 Vpp and prints hd3_hi_dbc and hd3_lo_dbc (and out_vpp_hi, out_vpp_lo). Coupling 10 nF: its high-pass
+* corner (6 kHz) leaves no start-up transient in the measured periods.
+.include spice/elmva.sp
+.include bench/fixture.inc
+.param ccpl=10n rng=1 vctl=1.2
+VCC VCC 0 {vdd}
+VDDD VDDD 0 {vddd}
+VSP SP 0 dc 0 ac 0.5 sin(0 0.01 10e6)
+VSN SN 0 dc 0 ac 0.5 180 sin(0 -0.01 10e6)
+VCTLS VCTL_S 0 {vctl}
+VRANGE RANGE_S 0 {vddd*rng}
+VTS TS_S 0 0
+VTM3 TM3_S 0 0
+VTM2 TM2_S 0 0
+VTM1 TM1_S 0 0
+VTM0 TM0_S 0 0
+.control
+save outp outn sp sn
+* --- high range: amplitude from the 10 MHz gain, then 10 periods
+ac lin 3 9e6 11e6
+let gs = abs((v(outp)-v(outn))/(v(sp)-v(sn)))
+meas ac gsrc_hi find gs at=10e6
+let amp = 0.25 / gsrc_hi
+let ampn = -amp
+set amp1 = "$&amp"
+alter @vsp[sin] = [ 0 $&amp 10e6 ]
+alter @vsn[sin] = [ 0 $&ampn 10e6 ]
+* a first short transient corrects the amplitude for the compression that the ac gain can't see
+tran 0.05n 0.5u 0 0.25n
+let vout = v(outp) - v(outn)
+meas tran vpp1_hi PP vout from=0.3u to=0.5u
+let amp = $amp1 / vpp1_hi
+let ampn = -amp
+alter @vsp[sin] = [ 0 $&amp 10e6 ]
+alter @vsn[sin] = [ 0 $&ampn 10e6 ]
+tran 0.05n 1u 0 0.25n
+let vout = v(outp) - v(outn)
+wrdata hd3_hi.txt vout
+* --- low range
+alterparam rng=0
+reset
+ac lin 3 9e6 11e6
+let gs = abs((v(outp)-v(outn))/(v(sp)-v(sn)))
+meas ac gsrc_lo find gs at=10e6
+let amp = 0.25 / gsrc_lo
+let ampn = -amp
+set amp1 = "$&amp"
+alter @vsp[sin] = [ 0 $&amp 10e6 ]
+alter @vsn[sin] = [ 0 $&ampn 10e6 ]
+* a first short transient corrects the amplitude for the compression that the ac gain can't see
+tran 0.05n 0.5u 0 0.25n
+let vout = v(outp) - v(outn)
+meas tran vpp1_lo PP vout from=0.3u to=0.5u
+let amp = $amp1 / vpp1_lo
+let ampn = -amp
+alter @vsp[sin] = [ 0 $&amp 10e6 ]
+alter @vsn[sin] = [ 0 $&ampn 10e6 ]
+tran 0.05n 1u 0 0.25n
+let vout = v(outp) - v(outn)
+wrdata hd3_lo.txt vout
+.endc
+.end
