@@ -5,12 +5,14 @@
 * Pins: VCC (3.0-3.6 V), VEE (0 V, substrate), INP, INN (out: VICM through 2.5 kohm each, to the input bases),
 *       VBN (out: VGS of a w=4u l=2u sg13_hv_nmos at IU0, about 1.1 V, gates only),
 *       VCREF (out: 0.185 V flat, gates only), VCLMP (out: VCREF + 15 mV, gates only).
-* Operating point at tt, 3.3 V, 27 C: IU0 = 25.0 uA (VT ln 8 / 2.24 kohm rsil, +0.37 %/K cancelled to
-*       +0.04 %/K by rsil), VBN 1.106 V, VICM = VCC - 1.008 V, VCREF 0.185 V, VCLMP 0.200 V, 0.31 mA from VCC.
+* Operating point at tt, 3.3 V, 27 C: IU0 = 25.0 uA (VT ln 8 / 2.25 kohm rsil: VT +0.33 %/K against rsil
+*       +0.31 %/K leaves +0.04 %/K), VBN 1.106 V, VICM = VCC - 1.008 V, VCREF 0.1856 V, VCLMP 0.2006 V,
+*       0.31 mA from VCC.
 *
 * Current cell: Q1 (1 unit) and Q2 (8 units) share a base; the pmos mirror M1/M2 forces equal collector
-* currents, so I R_W = VT ln 8 (54 mV). MN1 (diode) and MN2 hold both collectors one VBE above VEE, so every
-* npn13G2 here sits at VCE of about 0.7-0.85 V whatever the supply; the hv devices take the rest.
+* currents, so I R_W = VT ln 8 (56 mV with the model's nf = 1.018). MN1 (diode) and MN2 hold both
+* collectors one VBE above VEE, so every npn13G2 here sits at VCE of about 0.6-0.86 V whatever the supply;
+* the hv devices take the rest.
 * VCREF: QA carries what MA leaves after the divider R_T, R_B; the divider tap VCLMP is
 *       V = R_B/(R_T+R_B) * (VBE(QA) + IU0 R_T),
 * a VBE plus a PTAT voltage (IU0 R_T = VT ln 8 R_T/R_W, all rsil) scaled down to 0.2 V: a bandgap sum,
@@ -22,7 +24,7 @@
 * ---- delta-VBE current cell -------------------------------------------------------------------------
 XM1   G  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror unit, 25 uA at VSG 1.32 V; l=2u for matching and output resistance
 XM2   PG PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror diode on the Q2 branch, PG feeds every pmos unit
-XMN1  G  G  B   VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; diode, G = VBE + VGS(25 uA): cascode bias for MN2 and MCA
+XMN1  G  G  B   VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; diode, G = VBE + VGS(25 uA): cascode bias for MN2
 XMN2  PG G  C2  VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cascode, same size as MN1: C2 sits at VBE(Q1), takes the supply off Q2
 XQ1   B  B  VEE VEE npn13G2 Nx=1  ; 1 unit at 25 uA, diode (VCE = VBE 0.75 V)
 XQ2a  C2 B  E2  VEE npn13G2 Nx=1  ; Q2: 8 units at 3.1 uA each, ln 8 = 2.08; VCE 0.70 V
@@ -33,7 +35,7 @@ XQ2e  C2 B  E2  VEE npn13G2 Nx=1
 XQ2f  C2 B  E2  VEE npn13G2 Nx=1
 XQ2g  C2 B  E2  VEE npn13G2 Nx=1
 XQ2h  C2 B  E2  VEE npn13G2 Nx=1
-XRW   E2 VEE VEE rsil w=1u l=323u ; R_W 2.24 kohm: 55.6 mV / 25.0 uA at 27 C; rsil so VT/R_W and all rsil loads track
+XRW   E2 VEE VEE rsil w=1u l=323u ; R_W 2.25 kohm: 56 mV (VT ln 8 = 53.8 mV plus the nf and base-current terms) for IU0 = 25.0 uA at 27 C; rsil so VT/R_W and all rsil loads track
 
 * ---- start-up ----------------------------------------------------------------------------------------
 * While the cell is off VBN is low, MSN is off, MPU pulls S to VCC and MS pushes current into G: Q1 and
@@ -59,12 +61,12 @@ XRINN VICM INN VEE rppd w=2u l=19u  ; matched to XRINP: same size, side by side;
 
 * ---- VCREF and VCLMP --------------------------------------------------------------------------------
 XMA1  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; MA: 4 units, 100 uA into node A
-XMA2  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ;   R_T takes 64 uA (86 uA at -40 C), QA the rest
+XMA2  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ;   R_T takes 62 uA (85 uA at -40 C), QA the rest
 XMA3  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMA4  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XQA   A  A  VEE VEE npn13G2 Nx=1  ; VBE source, 1 unit at 14-50 uA over -40..85 C, VCE = VBE 0.78 V
+XQA   A  A  VEE VEE npn13G2 Nx=1  ; VBE source, 1 unit at about 15-55 uA over -40..85 C, VCE = VBE 0.76 V
 XMP1  VCLMP PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; IU0 into the tap: the PTAT term IU0 R_T = 0.24 V
-XRT   A  VCLMP VEE rsil w=1u l=1300u  ; R_T 9.0 kohm, sets the PTAT share: VCREF flat to +-0.6 mV over -40..85 C
+XRT   A  VCLMP VEE rsil w=1u l=1300u  ; R_T 9.0 kohm (a meander in layout), sets the PTAT share: VCREF flat to +-0.6 mV over -40..85 C
 XRB2  VCLMP VCREF VEE rsil w=1u l=23.5u ; 172 ohm of R_B: the 15 mV step VCLMP - VCREF
 XRB1  VCREF VEE VEE rsil w=1u l=306.2u  ; 2.13 kohm of R_B: VCREF 0.185 V; R_B 2.30 kohm, 87 uA
 .ends elmva_bias
