@@ -1,7 +1,8 @@
 * ELMVA bench dac: output offset V(OUTP,OUTN) for all 31 trim codes, maximum gain, high range, no signal.
 * A DC sweep of the bench-side code source CODE (-15 to +15) drives TS and TM3..TM0 at the logic level through
-* their 50 ohm drivers, c = (TS ? -1 : 1) x TM. Figures: step_max_mv (largest adjacent step), step_min_mv
-* (smallest, which must stay positive: monotonic), vos_code0_mv and span_mv (V at +15 minus V at -15).
+* their 50 ohm drivers, c = (TS ? -1 : 1) x TM. The sweep goes to dac.txt; the post script (python/elmva post
+* dac) prints step_max_mv (largest adjacent step), step_min_mv (smallest, which must stay positive: monotonic),
+* vos_code0_mv and span_mv (V at +15 minus V at -15).
 .include spice/elmva.sp
 .include bench/fixture.inc
 .param ccpl=100p
@@ -29,15 +30,6 @@ BTM0 TM0_S 0 V = {vddd} * v(B0)
 save outp outn
 dc VCODE -15 15 1
 let vos = v(outp) - v(outn)
-let steps = vos[1,30] - vos[0,29]
-let step_max_mv = vecmax(steps) * 1000
-let step_min_mv = vecmin(steps) * 1000
-let vos_code0_mv = vos[15] * 1000
-let span_mv = (vos[30] - vos[0]) * 1000
-print vos
-echo "step_max_mv = $&step_max_mv"
-echo "step_min_mv = $&step_min_mv"
-echo "vos_code0_mv = $&vos_code0_mv"
-echo "span_mv = $&span_mv"
+wrdata dac.txt vos
 .endc
 .end

@@ -14,8 +14,11 @@ class MeasureError(ValueError):
     """The input can't give the figure asked for."""
 
 
-def read_wrdata(path):
-    """Time and value columns of an ngspice `wrdata` file of one vector: (t, v) as float arrays."""
+def read_wrdata(path, vectors=1):
+    """Time and value columns of an ngspice `wrdata` file: (t, v) for one vector, (t, [v1, v2, ...]) for more.
+
+    wrdata writes 'scale value' pairs, one pair a vector; every pair must carry the same scale.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file (did the simulation write it?)")
@@ -24,10 +27,10 @@ def read_wrdata(path):
         words = line.split()
         if not words:
             continue
-        if len(words) != 2:
-            raise MeasureError(f"{path}:{number}: expected 'time value', got {line!r}")
+        if len(words) != 2 * vectors:
+            raise MeasureError(f"{path}:{number}: expected {vectors} 'scale value' pairs, got {line!r}")
         try:
-            rows.append((float(words[0]), float(words[1])))
+            rows.append([float(word) for word in words])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
     if len(rows) < 16:
@@ -35,13 +38,46 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or infinite value in the waveform")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    return data[:, 0], data[:, 1]
+    scale = data[:, 0]
+    if vectors > 1 and not np.allclose(data[:, 0::2], scale[:, None], rtol=0, atol=0):
+        raise MeasureError(f"{path}: the vectors do not share one scale")
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: the scale runs backwards")
+    values = [data[:, 2 * k + 1] for k in range(vectors)]
+    return (scale, values[0]) if vectors == 1 else (scale, values)
 
 
-def harmonics(t, v, f0, periods, count=5, points_per_period=512):
-    """Peak amplitudes of harmonics 1..count of f0 over the last `periods` whole periods of (t, v).
+def read_values(path, fields):
+    """Lines of `fields` words (the last one a number) from a file that a deck echoed: a list of tuples.
+
+    Comment lines start with '*'. A line with another count of words, or a last word that is no finite
+    number, raises MeasureError; so does a file with no such line.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (did the simulation write it?)")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) != fields:
+            raise MeasureError(f"{path}:{number}: expected {fields} words, got {line!r}")
+        try:
+            value = float(words[-1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {words[-1]!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {words[-1]} is no finite number")
+        found.append((*words[:-1], value))
+    if not found:
+        raise MeasureError(f"{path}: no values in the file")
+    return found
+
+
+def harmonics(t, v, f0, periods, count=5, points_per_period=512, end=None):
+    """Peak amplitudes of harmonics 1..count of f0 over `periods` whole periods of (t, v) ending at `end`
+    (default: the end of the record).
 
     The record is resampled on a uniform grid (linear interpolation of the simulator's points) and
     transformed over exactly `periods` periods, so every harmonic falls on a bin and no window is needed.
@@ -53,9 +89,9 @@ def harmonics(t, v, f0, periods, count=5, points_per_period=512):
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasureError("harmonics: NaN in the waveform")
     span = periods / f0
-    end = t[-1]
+    end = t[-1] if end is None else end
     start = end - span
-    if start < t[0] - 1e-15 * max(1.0, abs(t[0])):
+    if end > t[-1] * (1 + 1e-12) or start < t[0] - 1e-15 * max(1.0, abs(t[0])):
         raise MeasureError(f"harmonics: the record ({t[-1] - t[0]:.4g} s) is shorter than {periods} periods")
     n = periods * points_per_period
     grid = start + np.arange(n) * (span / n)
@@ -73,3 +109,79 @@ def hd3_dbc(t, v, f0, periods):
     if third <= 0:
         return -math.inf, first
     return 20.0 * math.log10(third / first), first
+
+
+def largest(records):
+    """The record (name..., value) with the largest value; ties keep the first. Raises on an empty list."""
+    if not records:
+        raise MeasureError("largest: nothing to choose from")
+    best = records[0]
+    for record in records[1:]:
+        if record[-1] > best[-1]:
+            best = record
+    return best
+
+
+def adjacent_steps(codes, values):
+    """Largest and smallest step between adjacent codes, with codes that must run one by one upwards."""
+    codes = np.asarray(codes, float)
+    values = np.asarray(values, float)
+    if len(codes) != len(values) or len(codes) < 2:
+        raise MeasureError("steps: codes and values must pair up, two at least")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(values))):
+        raise MeasureError("steps: NaN in the codes or values")
+    if not np.allclose(np.diff(codes), 1.0, rtol=0, atol=1e-6):
+        raise MeasureError(f"steps: the codes do not run one by one ({codes[:3]}...)")
+    steps = np.diff(values)
+    return float(steps.max()), float(steps.min())
+
+
+def settle_time(t, v, start, band=0.02):
+    """Time from `start` until v enters and stays within band x its final value (0 if it already is then).
+
+    The final value is the last sample; a record whose last 5% still moves by more than half the band is not
+    settled, and raises MeasureError.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    final = v[-1]
+    if not np.isfinite(final) or final == 0:
+        raise MeasureError("settle: the final value is zero or not finite")
+    tail = v[t >= t[-1] - 0.05 * (t[-1] - t[0])]
+    if np.max(np.abs(tail - final)) > 0.5 * band * abs(final):
+        raise MeasureError("settle: still moving at the end of the record")
+    outside = np.nonzero(np.abs(v - final) > band * abs(final))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(t):
+        raise MeasureError("settle: outside the band at the last sample")
+    # linear interpolation of the moment it enters the band for the last time
+    level = final + np.sign(v[last] - final) * band * abs(final)
+    t0, t1, v0, v1 = t[last], t[last + 1], v[last], v[last + 1]
+    entered = t0 + (level - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
+    return max(0.0, entered - start)
+
+
+def crossing(t, v, level, rising=True):
+    """First time v crosses level (rising or falling), linearly interpolated; raises if it never does."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    above = v >= level if rising else v <= level
+    hits = np.nonzero(above[1:] & ~above[:-1])[0]
+    if len(hits) == 0:
+        if above[0]:
+            return float(t[0])
+        raise MeasureError(f"crossing: never reaches {level}")
+    k = hits[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def window_mean(t, v, start, end, points=2000):
+    """Mean of v over [start, end] (uniformly resampled); raises if the window is empty or off the record."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if not (t[0] <= start < end <= t[-1]):
+        raise MeasureError(f"mean: window {start}..{end} is not inside the record {t[0]}..{t[-1]}")
+    grid = np.linspace(start, end, points)
+    return float(np.mean(np.interp(grid, t, v)))

@@ -3,11 +3,13 @@ each run of the deck, reading what the deck wrote in $SIGNOFF_DIR and printing f
 Exit status 1 (and no figure) where the waveform can't give a true figure.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, hd3_dbc, read_wrdata
+from .measure import (MeasureError, adjacent_steps, crossing, harmonics, hd3_dbc, largest, read_values, read_wrdata,
+                      settle_time, window_mean)
 
 F_IF = 10e6          # the specification's test frequency
 PERIODS = 8          # settled periods taken into the Fourier transform (architecture, Rows: hd3)
@@ -27,7 +29,68 @@ def hd3(folder):
     return lines
 
 
-BENCHES = {"hd3": hd3}
+def startup(folder):
+    """Time from VCC at 90% of its final value to IU0 within 2% of final, for each ramp, and the longer."""
+    times = []
+    lines = []
+    for ramp in ("10n", "100u"):
+        t, (vcc, iu) = read_wrdata(folder / f"startup_{ramp}.txt", vectors=2)
+        at90 = crossing(t, vcc, 0.9 * vcc[-1])
+        microseconds = settle_time(t, iu, at90) * 1e6
+        times.append((ramp, microseconds))
+        lines.append(f"t_start_{ramp}_us = {microseconds:.6g}")
+    lines.append(f"t_start_us = {largest(times)[-1]:.6g}")
+    return lines
+
+
+def vce(folder):
+    """The largest collector-emitter voltage over every run and device, and where it is."""
+    records = read_values(folder / "vce.txt", 3)
+    run, device, volts = largest(records)
+    by_run = {}
+    for r, _d, v in records:
+        by_run[r] = max(by_run.get(r, v), v)
+    lines = [f"vce_{r}_v = {v:.6g}" for r, v in by_run.items()]
+    return lines + [f"vce_max_v = {volts:.6g}", f"* worst: {device} in run {run}"]
+
+
+def dac(folder):
+    """Largest and smallest output-offset step between adjacent trim codes (mV), from the code sweep."""
+    codes, vos = read_wrdata(folder / "dac.txt")
+    if len(codes) != 31 or round(codes[0]) != -15 or round(codes[-1]) != 15:
+        raise MeasureError(f"dac: expected the 31 codes -15..15, got {len(codes)} from {codes[0]} to {codes[-1]}")
+    biggest, smallest = adjacent_steps(codes, vos * 1e3)
+    return [f"step_max_mv = {biggest:.6g}", f"step_min_mv = {smallest:.6g}",
+            f"vos_code0_mv = {vos[15] * 1e3:.6g}", f"span_mv = {(vos[-1] - vos[0]) * 1e3:.6g}"]
+
+
+GAIN_HI_DB = 20.0    # the specification's maximum gains
+GAIN_LO_DB = 0.0
+TRIM_STEP_MV = 2.3   # the DAC's nominal step at 27 C (architecture, Budgets)
+
+
+def func(folder):
+    """Both maximum gains against their nominal values, and the offset moves of the two trim codes."""
+    t, (vout, vin) = read_wrdata(folder / "func.txt", vectors=2)
+    gains = {}
+    for name, end in (("hi", 8.6e-6), ("lo", 10.6e-6)):
+        out = harmonics(t, vout, F_IF, 4, count=1, end=end)[0]
+        pins = harmonics(t, vin, F_IF, 4, count=1, end=end)[0]
+        if pins <= 0:
+            raise MeasureError(f"func: no signal at the input pins in the {name} burst")
+        gains[name] = 20.0 * math.log10(out / pins)
+    errors = [("hi", abs(gains["hi"] - GAIN_HI_DB)), ("lo", abs(gains["lo"] - GAIN_LO_DB))]
+    code0 = window_mean(t, vout, 4.0e-6, 4.5e-6)
+    plus1 = (window_mean(t, vout, 5.5e-6, 6.0e-6) - code0) * 1e3 / TRIM_STEP_MV
+    minus8 = (window_mean(t, vout, 7.0e-6, 7.5e-6) - code0) * 1e3 / TRIM_STEP_MV
+    code_errors = [("+1", abs(plus1 - 1.0)), ("-8", abs(minus8 + 8.0))]
+    return [f"gain_hi_db = {gains['hi']:.6g}", f"gain_lo_db = {gains['lo']:.6g}",
+            f"gain_err_db = {largest(errors)[-1]:.6g}", f"vos_code0_mv = {code0 * 1e3:.6g}",
+            f"move_p1_steps = {plus1:.6g}", f"move_m8_steps = {minus8:.6g}",
+            f"code_err_steps = {largest(code_errors)[-1]:.6g}"]
+
+
+BENCHES = {"func": func, "hd3": hd3, "startup": startup, "vce": vce, "dac": dac}
 
 
 def main(argv=None):

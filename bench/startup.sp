@@ -1,0 +1,32 @@
+* ELMVA bench startup: bias start-up from the zero-current state (uic: every node at 0 V, the delta-VBE loop
+* at its degenerate point) with a 10 ns and a 100 us VCC ramp (VDDD ramps with it), loads on, no signal,
+* maximum gain, high range. The bias current IU0 is read as the voltage on the cell's rsil resistor R_W
+* (V(xdut.xbias.e2) = IU0 x 2.25 kohm). The post script (python/elmva post startup) prints t_start_us, the
+* longer of the two times from VCC at 90% to IU0 within 2% of its final value (0 where it is settled before),
+* and t_start_10n_us, t_start_100u_us.
+.include spice/elmva.sp
+.include bench/fixture.inc
+.param ccpl=100p ramp=10n
+* gear integration: trapezoidal stalls on the self-heating npn13G2 while VCC ramps (kit notes)
+.options method=gear
+VCC VCC 0 pwl(0 0 {ramp} {vdd})
+VDDD VDDD 0 pwl(0 0 {ramp} {vddd})
+VSP SP 0 0
+VSN SN 0 0
+VCTLS VCTL_S 0 1.2
+VRANGE RANGE_S 0 pwl(0 0 {ramp} {vddd})
+VTS TS_S 0 0
+VTM3 TM3_S 0 0
+VTM2 TM2_S 0 0
+VTM1 TM1_S 0 0
+VTM0 TM0_S 0 0
+.control
+save vcc xdut.xbias.e2
+tran 1n 20u 0 20n uic
+wrdata startup_10n.txt v(vcc) v(xdut.xbias.e2)
+alterparam ramp=100u
+reset
+tran 10n 130u 0 50n uic
+wrdata startup_100u.txt v(vcc) v(xdut.xbias.e2)
+.endc
+.end

@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+import pytest
+
+from elmva.measure import (MeasureError, adjacent_steps, crossing, harmonics, hd3_dbc, largest, read_values,
+                           read_wrdata, settle_time, window_mean)
+
+F = 10e6
+
+
+def uneven_time(periods, points=4000, seed=7):
+    """A simulator-like time axis: uneven steps over `periods` periods of 10 MHz."""
+    steps = np.random.default_rng(seed).uniform(0.3, 1.7, points)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * (periods / F) / steps.sum()
+
+
+def test_hd3_known_answer():
+    t = uneven_time(10)
+    v = 0.5 * np.sin(2 * np.pi * F * t) + 0.005 * np.sin(2 * np.pi * 3 * F * t + 0.3)
+    dbc, peak = hd3_dbc(t, v, F, 8)
+    assert dbc == pytest.approx(-40.0, abs=0.05)   # a factor of 2 in the third would read -34 or -46
+    assert peak == pytest.approx(0.5, rel=1e-3)
+
+
+def test_harmonics_window_ends_where_asked():
+    t = uneven_time(20, points=8000)
+    v = np.where(t < 10 / F, 0.1, 0.4) * np.sin(2 * np.pi * F * t)
+    assert harmonics(t, v, F, 4, count=1, end=9 / F)[0] == pytest.approx(0.1, rel=2e-3)
+    assert harmonics(t, v, F, 4, count=1)[0] == pytest.approx(0.4, rel=2e-3)
+
+
+def test_harmonics_refuse_a_short_record_and_nan():
+    t = uneven_time(5)
+    v = np.sin(2 * np.pi * F * t)
+    with pytest.raises(MeasureError):
+        harmonics(t, v, F, 8)
+    v[10] = np.nan
+    with pytest.raises(MeasureError):
+        harmonics(t, v, F, 4)
+
+
+def test_read_wrdata_one_and_two_vectors(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("".join(f"{k * 1e-9:.6e} {k * 0.5:.6e} {k * 1e-9:.6e} {-k:.6e}\n" for k in range(20)))
+    t, (a, b) = read_wrdata(path, vectors=2)
+    assert a[4] == pytest.approx(2.0) and b[4] == pytest.approx(-4.0)
+    with pytest.raises(MeasureError):
+        read_wrdata(path)          # one vector asked, two written
+
+
+@pytest.mark.parametrize("text", ["", "0 1\n" * 3, "0 1\nx y\n" + "1 2\n" * 20, "0 nan\n" * 20])
+def test_read_wrdata_refuses_short_garbled_or_nan(tmp_path, text):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(path)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.txt")
+
+
+def test_largest_in_both_orders():
+    a, b = ("up", "xcore.xq1h", 1.2), ("swing", "xctl.xq1", 1.5)
+    assert largest([a, b]) == b
+    assert largest([b, a]) == b
+    with pytest.raises(MeasureError):
+        largest([])
+
+
+def test_read_values(tmp_path):
+    path = tmp_path / "v.txt"
+    path.write_text("* run device volts\nup q1 1.25\nup q2 0.8\n")
+    assert read_values(path, 3) == [("up", "q1", 1.25), ("up", "q2", 0.8)]
+    path.write_text("up q1\n")
+    with pytest.raises(MeasureError):
+        read_values(path, 3)
+    path.write_text("up q1 nan\n")
+    with pytest.raises(MeasureError):
+        read_values(path, 3)
+    path.write_text("* nothing\n")
+    with pytest.raises(MeasureError):
+        read_values(path, 3)
+
+
+def test_adjacent_steps_known_answer_and_order():
+    codes = np.arange(-15, 16)
+    values = 2.3 * codes
+    values[20] += 0.5          # one step of 2.8 after it... and 1.8 before the next
+    biggest, smallest = adjacent_steps(codes, values)
+    assert biggest == pytest.approx(2.8) and smallest == pytest.approx(1.8)
+    reversed_values = -values[::-1]
+    biggest_r, smallest_r = adjacent_steps(codes, reversed_values)
+    assert biggest_r == pytest.approx(2.8) and smallest_r == pytest.approx(1.8)
+    with pytest.raises(MeasureError):
+        adjacent_steps(codes[::-1], values)      # codes running down
+    with pytest.raises(MeasureError):
+        adjacent_steps(codes, np.full(31, np.nan))
+
+
+def test_settle_time_known_answer():
+    t = np.linspace(0, 20e-6, 20001)
+    tau = 1e-6
+    v = 1.0 - np.exp(-t / tau)
+    # within 2% once exp(-t/tau) < 0.02: t = tau ln 50 = 3.912 us, counted from start = 1 us
+    assert settle_time(t, v, 1e-6) * 1e6 == pytest.approx(math.log(50) - 1, abs=0.01)
+    assert settle_time(t, v, 10e-6) == 0.0
+    with pytest.raises(MeasureError):
+        settle_time(t[:2000], v[:2000], 0)      # still rising at the end
+
+
+def test_crossing_rising_and_falling():
+    t = np.linspace(0, 1, 101)
+    assert crossing(t, t * 2, 0.9) == pytest.approx(0.45)
+    assert crossing(t, 1 - t, 0.25, rising=False) == pytest.approx(0.75)
+    with pytest.raises(MeasureError):
+        crossing(t, t, 5)
+
+
+def test_window_mean():
+    t = np.linspace(0, 1e-6, 1001)
+    v = 0.01 + 0.1 * np.sin(2 * np.pi * F * t)
+    assert window_mean(t, v, 0.2e-6, 0.6e-6) == pytest.approx(0.01, abs=1e-5)
+    with pytest.raises(MeasureError):
+        window_mean(t, v, 0.5e-6, 2e-6)

@@ -1,0 +1,94 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from elmva import post
+from elmva.measure import MeasureError
+
+CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
+
+
+def test_vce_picks_the_largest_of_all_runs(tmp_path):
+    (tmp_path / "vce.txt").write_text((CASES / "vce_runs.txt").read_text())
+    lines = post.vce(tmp_path)
+    assert "vce_max_v = 1.43" in lines
+    assert "vce_up10n_v = 1.21" in lines and "vce_swing_hi_v = 1.43" in lines
+    # the same records in the other order
+    records = (CASES / "vce_runs.txt").read_text().splitlines()
+    (tmp_path / "vce.txt").write_text("\n".join([records[0]] + records[:0:-1]) + "\n")
+    assert "vce_max_v = 1.43" in post.vce(tmp_path)
+
+
+def test_vce_garbled_or_missing_fails(tmp_path):
+    (tmp_path / "vce.txt").write_text((CASES / "vce_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        post.vce(tmp_path)
+    (tmp_path / "vce.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.vce(tmp_path)
+
+
+def write_pairs(path, t, *vectors):
+    path.write_text("".join(" ".join(f"{x:.9e} {v[k]:.9e}" for v in vectors for x in [t[k]]) + "\n"
+                            for k in range(len(t))))
+
+
+def test_dac_steps_from_a_sweep(tmp_path):
+    codes = np.arange(-15, 16, dtype=float)
+    vos = 2.3e-3 * codes
+    vos[16:] += 0.4e-3           # the step from 0 to +1 is 2.7 mV
+    write_pairs(tmp_path / "dac.txt", codes, vos)
+    lines = post.dac(tmp_path)
+    assert "step_max_mv = 2.7" in lines and "step_min_mv = 2.3" in lines
+    write_pairs(tmp_path / "dac.txt", codes[:20], vos[:20])
+    with pytest.raises(MeasureError):
+        post.dac(tmp_path)
+
+
+def test_startup_takes_the_longer_ramp(tmp_path):
+    t = np.linspace(0, 20e-6, 4001)
+    vcc = np.minimum(t / 1e-6, 1.0) * 3.3                  # 90% at 0.9 us
+    fast = 0.056 * (1 - np.exp(-np.maximum(t - 0.9e-6, 0) / 0.5e-6))
+    slow = 0.056 * (1 - np.exp(-np.maximum(t - 0.9e-6, 0) / 1.0e-6))
+    for first, second, name in ((fast, slow, "100u"), (slow, fast, "10n")):
+        write_pairs(tmp_path / "startup_10n.txt", t, vcc, first)
+        write_pairs(tmp_path / "startup_100u.txt", t, vcc, second)
+        lines = dict(line.split(" = ") for line in post.startup(tmp_path))
+        assert float(lines["t_start_us"]) == pytest.approx(np.log(50), abs=0.02)   # tau 1 us x ln 50
+        assert float(lines[f"t_start_{name}_us"]) == pytest.approx(np.log(50), abs=0.02)
+
+
+def test_func_gains_and_code_moves(tmp_path):
+    t = np.arange(0, 10.7e-6, 0.5e-9)
+    sine = np.sin(2 * np.pi * 10e6 * (t - 8e-6))
+    hi = (t > 8e-6) & (t < 8.6e-6)
+    lo = (t > 10e-6) & (t < 10.6e-6)
+    vin = np.where(hi, 0.01, 0.0) * sine + np.where(lo, 0.1, 0.0) * sine
+    gain_hi, gain_lo = 10 ** (20.4 / 20), 10 ** (-0.7 / 20)
+    dc = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, 2.3e-3, -8 * 2.3e-3)) + 0.001
+    vout = np.where(hi, gain_hi, 0.0) * vin + np.where(lo, gain_lo, 0.0) * vin + dc
+    write_pairs(tmp_path / "func.txt", t, vout, vin)
+    lines = dict(line.split(" = ") for line in post.func(tmp_path))
+    assert float(lines["gain_hi_db"]) == pytest.approx(20.4, abs=0.01)
+    assert float(lines["gain_lo_db"]) == pytest.approx(-0.7, abs=0.01)
+    assert float(lines["gain_err_db"]) == pytest.approx(0.7, abs=0.01)        # the low range is the worse
+    assert float(lines["code_err_steps"]) == pytest.approx(0.0, abs=0.01)
+    # TS wired inverted: -8 reads +8 steps
+    dc_bad = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, 2.3e-3, 8 * 2.3e-3))
+    write_pairs(tmp_path / "func.txt", t, vout - dc + dc_bad, vin)
+    assert float(dict(line.split(" = ") for line in post.func(tmp_path))["code_err_steps"]) == pytest.approx(16, abs=0.01)
+
+
+def test_hd3_refuses_a_wrong_amplitude(tmp_path):
+    t = np.linspace(0, 1e-6, 5001)
+    for name, amp in (("hi", 0.5), ("lo", 0.45)):          # 0.9 Vpp in the low range: 10% short
+        write_pairs(tmp_path / f"hd3_{name}.txt", t, amp * np.sin(2 * np.pi * 10e6 * t))
+    with pytest.raises(MeasureError):
+        post.hd3(tmp_path)
+
+
+def test_main_exit_codes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["vce"]) == 1          # no vce.txt
+    assert post.main(["nobench"]) == 2
