@@ -19,17 +19,17 @@ TOP_NETS = {"VCC": "vcc", "VDDD": "vddd", "VEE": "0", "INP": "inp", "INN": "inn"
 # name, what it does, analysis lines (the stimulus is set by alterparam before each)
 RUNS = [
     ("up10n", "power-up, VCC ramp 10 ns, 100 nF coupling capacitors discharged, VCTL 1.2 V, high range",
-     {"ramp": "10n", "ccpl": "100n", "vctl": "1.2", "rng": "1", "amp": "0", "st": "0"}, "tran 20n 1m 0 1u uic"),
+     {"ramp": "10n", "ccpl": "100n", "vctl": "1.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 20n 1m 0 1u uic"),
     ("up100u", "power-up, VCC ramp 100 us, 100 nF coupling capacitors discharged, VCTL 0.2 V, high range",
-     {"ramp": "100u", "ccpl": "100n", "vctl": "0.2", "rng": "1", "amp": "0", "st": "0"}, "tran 20n 1.2m 0 1u uic"),
+     {"ramp": "100u", "ccpl": "100n", "vctl": "0.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 20n 1.2m 0 1u uic"),
     ("swing_hi", "high range, 1 Vpp differential output at maximum gain, VCTL stepped 0.2 to 1.2 V",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
     ("absmax_lo", "low range, 2 Vpp differential at the input pins (absolute maximum), VCTL stepped 0.2 to 1.2 V",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "0", "amp": "1.02"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "0", "amp": "1.02", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
     ("dc_hi", "no signal, high range, VCTL swept 0 to 1.2 V (DC)",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "1", "amp": "0", "st": "0"}, "dc VCTLS 0 1.2 0.05"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "1", "amp": "0", "st": "0", "up": "0"}, "dc VCTLS 0 1.2 0.05"),
     ("dc_lo", "no signal, low range, VCTL swept 0 to 1.2 V (DC)",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "0", "amp": "0", "st": "0"}, "dc VCTLS 0 1.2 0.05"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "0", "amp": "0", "st": "0", "up": "0"}, "dc VCTLS 0 1.2 0.05"),
 ]
 
 HEAD = """\
@@ -40,17 +40,18 @@ HEAD = """\
 * largest of all, and vce_worst_device):
 {runs}
 * The 100 nF coupling capacitor is the largest that the datasheet allows; it starts discharged.
+* up=1 starts the supplies from 0 V (with uic: every node at 0 V); up=0 holds them at their value.
 * st=1 adds the VCTL staircase 0.2, 0.45, 0.7, 0.95, 1.2 V, 300 ns a step, to vctl=0.2.
 .include spice/elmva.sp
 .include bench/fixture.inc
-.param ccpl=10n rng=1 vctl=1.2 ramp=10n amp=0 st=0
-VCC VCC 0 pwl(0 0 {{ramp}} {{vdd}})
-VDDD VDDD 0 pwl(0 0 {{ramp}} {{vddd}})
+.param ccpl=10n rng=1 vctl=1.2 ramp=10n amp=0 st=0 up=0
+VCC VCC 0 pwl(0 {{vdd*(1-up)}} {{ramp}} {{vdd}})
+VDDD VDDD 0 pwl(0 {{vddd*(1-up)}} {{ramp}} {{vddd}})
 VSP SP 0 dc 0 sin(0 {{amp/2}} 10e6)
 VSN SN 0 dc 0 sin(0 {{-amp/2}} 10e6)
 VCTLS VCTL_S 0 dc {{vctl}} pwl(0 {{vctl}} 300n {{vctl}} 301n {{vctl+0.25*st}} 600n {{vctl+0.25*st}} 601n {{vctl+0.5*st}}
 + 900n {{vctl+0.5*st}} 901n {{vctl+0.75*st}} 1.2u {{vctl+0.75*st}} 1.201u {{vctl+st}})
-VRANGE RANGE_S 0 pwl(0 0 {{ramp}} {{vddd*rng}})
+VRANGE RANGE_S 0 pwl(0 {{vddd*rng*(1-up)}} {{ramp}} {{vddd*rng}})
 VTS TS_S 0 0
 VTM3 TM3_S 0 0
 VTM2 TM2_S 0 0
