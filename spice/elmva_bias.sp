@@ -69,4 +69,17 @@ XMP1  VCLMP PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u p
 XRT   A  VCLMP VEE rsil w=1u l=1300u  ; R_T 9.0 kohm (a meander in layout), sets the PTAT share: VCREF flat to +-0.6 mV over -40..85 C
 XRB2  VCLMP VCREF VEE rsil w=1u l=23.5u ; 172 ohm of R_B: the 15 mV step VCLMP - VCREF
 XRB1  VCREF VEE VEE rsil w=1u l=306.2u  ; 2.13 kohm of R_B: VCREF 0.185 V; R_B 2.30 kohm, 87 uA
+* ---- estimated wire loads (the kit's cparasitic, follows the corner) ---------------------------------
+XCW_G   G   VEE cparasitic c=3f  ; cascode gate node, short
+XCW_PG  PG  VEE cparasitic c=15f ; pmos mirror gate line to nine units
+XCW_B   B   VEE cparasitic c=4f  ; Q1/Q2 bases
+XCW_C2  C2  VEE cparasitic c=3f  ; Q2 collectors to the cascode
+XCW_E2  E2  VEE cparasitic c=4f  ; Q2 emitters to R_W
+XCW_S   S   VEE cparasitic c=2f  ; start-up node
+XCW_VBN VBN VEE cparasitic c=30f ; VBN runs to every sink of the amplifier
+XCW_EV  EV  VEE cparasitic c=2f  ; QV to R_P
+XCW_VI  VICM VEE cparasitic c=5f ; VICM to the two input resistors
+XCW_A   A   VEE cparasitic c=3f  ; QA, MA and R_T
+XCW_VL  VCLMP VEE cparasitic c=8f ; VCLMP to the control block
+XCW_VR  VCREF VEE cparasitic c=8f ; VCREF to the control block
 .ends elmva_bias

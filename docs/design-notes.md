@@ -1,0 +1,69 @@
+# ELMVA design notes
+
+What went wrong on the way to the first whole circuit, why, and what changed. Each entry names the run that
+showed it. "Scratch" runs are ngspice decks outside the repository, at the typical corner unless stated; the
+signoff runs are `signoff sim signoff/elmva.toml BENCH --corner tt`.
+
+## Gain cell and input cascodes
+
+**Input pair at 1.93 V VCE at power-up with a discharged 100 nF coupling capacitor.** Seen in the vce bench,
+run up10n (10 ns VCC ramp, tt, scratch run of the bench with an ideal stand-in for the control block):
+vce_up10n_v = 1.93 V at xcore.xq1h, while the bases were still near 0 V. Cause: with no cascode the collector sits
+one diode below VCC while the emitter follows the lagging base; the first cascode's gate came from two PMOS
+followers pulled up by a 100 kohm resistor, and the follower's |VGS| ran from 1.0 V (operation, 0.04 mA) to 2.3 V
+(power-up, 10 uA), so no size both kept the followers off in operation and held the gate low at power-up
+(scratch DC sweep of the base level, cas_sweep). Fix: the followers are fed by a 10 uA mirror (R1, MPD, MPS)
+instead of the resistor, so G = min(VCC, max(INP, INN) + 1.35 V) with a sharp knee. Now: vce_up10n_v = 1.26 V
+(same bench, same stand-in). Case 1 of the second review.
+
+**The input cascodes do not act as closed switches.** Meant to sit in triode with G at VCC, they are saturated:
+the hv nfet's bulk is the substrate, and with its source at 2 V the body effect lifts its VGS to about 1.2 V at
+0.5 mA. The pair's VCE is 0.49 V at tt (0.44 V at ff, 3.6 V, 85 C; scratch DC sweep) instead of the 0.9 V of the
+plan. HD3 in the low range is still -65 dBc at tt (hd3 bench, scratch run); the hot corner is where the margin is
+thin. A lower VICM would give the pair more VCE; kept for the corner work.
+
+## Benches
+
+**hd3: the ac gain set the output 1.6% short of 1 Vpp.** hd3 bench, first scratch run: out_vpp_hi = 0.984 against
+the bench's +-2% window. Cause: compression at 1 Vpp that the small-signal gain can't see. Fix: a 0.5 us
+transient reads the output's peak-to-peak value and corrects the amplitude once before the 10-period run; now
+out_vpp_hi = 1.003.
+
+**startup: 'timestep too small' on the 100 us ramp.** startup bench, scratch run: the transient stopped at
+57.8 us (VCC 1.9 V) in xbuf.xqcn_4, the follower's collector diode, with self-heating receiving NaN. Cause: the
+200 ns maximum step let the self-heating npn13G2 jump while it turned on. Fix: gear integration and a 50 ns
+maximum step in that run; both ramps now finish (t_start_us = 0.11 at tt).
+
+**ac: single-point analyses could not be measured.** `ac lin 1 10e6 10e6` gave 'out of interval' for every
+`meas ... at=10e6`. Fix: three points, 9, 10 and 11 MHz.
+
+## Bias (elmva_bias)
+
+**The start-up check could pass by itself.** Scratch start-up run with uic: an ideal 1.1 V source on the drain of
+the IU0 sense device, stepped at t = 0, kicked VBN to 0.6 V within 10 ps (a 263 uA spike): a start without the
+start-up device. Fix: that bench source ramps with VCC. With the injector MS removed from a copy of the block, the
+cell now stays off on both ramps at tt, ss/-40 C/3.0 V and ff/85 C/3.6 V (IU0 below 10 pA at the end of each
+run), so the start-up device is needed.
+
+**VCREF first rose 8 mV from -40 to 85 C** (188.0, 193.1, 196.3 mV; scratch operating points of the first
+sizing). Cause: too large a PTAT share; at 25 uA the unit npn13G2's VBE falls about 1.1 mV/K in this model, not
+2 mV/K. Fix: one PTAT unit into the tap and R_T = 9.0 kohm (from 6.6 kohm with two units), node A fed by 4 units
+instead of 6. Now 184.4, 185.6, 184.4 mV.
+
+**Deleting a device by w=0 crashes ngspice** (segmentation fault in the PSP model). The "without start-up" run
+deletes the instance in a copy of the block instead.
+
+## Trim DAC and level shifter (elmva_dac, elmva_ls)
+
+**31.8 fF on ION at 1.8 V.** Scratch compliance run at tt. Cause: with the sign switches straight on the bus, a
+switch whose gate is at VCC is only saturated with its drain above VCC - VTH (about 2.3 V); below that the sign
+and bus switches are in triode and show all 15 sink drains to the output. Fix: the bus cascode XCAS, its gate from
+two stacked unit diodes: at most 10.9 fF from 1.75 to 2.8 V at all three corners.
+
+**The unit current came out 3.6% high** (step 2.43 mV at tt, scratch code run; about 2.88 mV projected at 85 C).
+Cause: channel-length modulation: the reference mirror at 2.0 V drain-source against the reference's 1.1 V
+(+1.8%), the cells at 1.6 to 1.8 V against the unit diode's 0.96 V (+1.3%). Fix: the series diode XMC, units of
+l = 8 um, and the bus cascode that holds the on-cells near the diode's voltage: IU is 0.5% low at tt.
+
+**A narrow unit sink read 25% high.** A w = 0.5 um l = 2 um sink on VBN carried 3.92 uA for 3.125 uA (scratch
+characterisation, narrow-width effect). Fix: IU comes through an 8:1 PMOS mirror of repeated full-width units.
