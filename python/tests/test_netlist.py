@@ -38,3 +38,10 @@ def test_committed_core_is_the_generators():
     import runpy
     namespace = runpy.run_path(str(ROOT / "spice" / "gen_core.py"), run_name="gen_core")
     assert (ROOT / "spice" / "elmva_core.sp").read_text() == namespace["netlist"]()
+
+
+def test_committed_control_block_is_the_generators():
+    import subprocess
+    import sys
+    out = subprocess.run([sys.executable, str(ROOT / "spice" / "gen_ctl.py")], capture_output=True, text=True, check=True)
+    assert (ROOT / "spice" / "elmva_ctl.sp").read_text() == out.stdout
