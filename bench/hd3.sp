@@ -1,6 +1,6 @@
 * ELMVA bench hd3: third harmonic at 10 MHz with 1 Vpp differential output, maximum gain, both ranges.
 * For each range an ac run at 10 MHz gives the source-to-output gain; the source is then set for 1 Vpp
-* differential at the output (corrected once by a short transient for compression), and a
+* differential at the output (corrected once by the fundamental of a short transient, for compression), and a
 * transient of 10 periods is written out. The post script (python/elmva
 * post hd3) takes the Fourier transform of the last 8 whole periods, checks that the fundamental is within 2% of
 * 1 Vpp and prints hd3_hi_dbc and hd3_lo_dbc (and out_vpp_hi, out_vpp_lo). Coupling 10 nF: its high-pass
@@ -33,8 +33,13 @@ alter @vsn[sin] = [ 0 $&ampn 10e6 ]
 * a first short transient corrects the amplitude for the compression that the ac gain can't see
 tran 0.05n 0.5u 0 0.25n
 let vout = v(outp) - v(outn)
-meas tran vpp1_hi PP vout from=0.3u to=0.5u
-let amp = $amp1 / vpp1_hi
+let vs = vout * sin(2 * pi * 10e6 * time)
+let vc = vout * cos(2 * pi * 10e6 * time)
+meas tran s1_hi integ vs from=0.3u to=0.5u
+meas tran c1_hi integ vc from=0.3u to=0.5u
+* the fundamental over the two whole periods from 0.3 to 0.5 us, peak to peak
+let vpp1 = 4 * sqrt(s1_hi * s1_hi + c1_hi * c1_hi) / 2e-7
+let amp = $amp1 / vpp1
 let ampn = -amp
 alter @vsp[sin] = [ 0 $&amp 10e6 ]
 alter @vsn[sin] = [ 0 $&ampn 10e6 ]
@@ -55,8 +60,13 @@ alter @vsn[sin] = [ 0 $&ampn 10e6 ]
 * a first short transient corrects the amplitude for the compression that the ac gain can't see
 tran 0.05n 0.5u 0 0.25n
 let vout = v(outp) - v(outn)
-meas tran vpp1_lo PP vout from=0.3u to=0.5u
-let amp = $amp1 / vpp1_lo
+let vs = vout * sin(2 * pi * 10e6 * time)
+let vc = vout * cos(2 * pi * 10e6 * time)
+meas tran s1_lo integ vs from=0.3u to=0.5u
+meas tran c1_lo integ vc from=0.3u to=0.5u
+* the fundamental over the two whole periods from 0.3 to 0.5 us, peak to peak
+let vpp1 = 4 * sqrt(s1_lo * s1_lo + c1_lo * c1_lo) / 2e-7
+let amp = $amp1 / vpp1
 let ampn = -amp
 alter @vsp[sin] = [ 0 $&amp 10e6 ]
 alter @vsn[sin] = [ 0 $&ampn 10e6 ]

@@ -7,7 +7,8 @@
 .include spice/elmva.sp
 .include bench/fixture.inc
 .param ccpl=100p ramp=10n
-* gear integration: trapezoidal stalls on the self-heating npn13G2 while VCC ramps (kit notes)
+* gear integration and a 20 ns maximum step: the bias starts abruptly near VCC = 1.4 V on the slow ramp, and larger
+* steps or trapezoidal integration stall the self-heating npn13G2 there (design notes, Benches)
 .options method=gear
 VCC VCC 0 pwl(0 0 {ramp} {vdd})
 VDDD VDDD 0 pwl(0 0 {ramp} {vddd})
@@ -26,7 +27,7 @@ tran 1n 20u 0 20n uic
 wrdata startup_10n.txt v(vcc) v(xdut.xbias.e2)
 alterparam ramp=100u
 reset
-tran 10n 130u 0 50n uic
+tran 10n 130u 0 20n uic
 wrdata startup_100u.txt v(vcc) v(xdut.xbias.e2)
 .endc
 .end

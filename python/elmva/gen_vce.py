@@ -19,9 +19,9 @@ TOP_NETS = {"VCC": "vcc", "VDDD": "vddd", "VEE": "0", "INP": "inp", "INN": "inn"
 # name, what it does, analysis lines (the stimulus is set by alterparam before each)
 RUNS = [
     ("up10n", "power-up, VCC ramp 10 ns, 100 nF coupling capacitors discharged, VCTL 1.2 V, high range",
-     {"ramp": "10n", "ccpl": "100n", "vctl": "1.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 20n 1m 0 1u uic"),
+     {"ramp": "10n", "ccpl": "100n", "vctl": "1.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 20n 200u 0 20n uic"),
     ("up100u", "power-up, VCC ramp 100 us, 100 nF coupling capacitors discharged, VCTL 0.2 V, high range",
-     {"ramp": "100u", "ccpl": "100n", "vctl": "0.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 20n 1.2m 0 1u uic"),
+     {"ramp": "100u", "ccpl": "100n", "vctl": "0.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 20n 300u 0 20n uic"),
     ("swing_hi", "high range, 1 Vpp differential output at maximum gain, VCTL stepped 0.2 to 1.2 V",
      {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
     ("absmax_lo", "low range, 2 Vpp differential at the input pins (absolute maximum), VCTL stepped 0.2 to 1.2 V",
@@ -39,11 +39,16 @@ HEAD = """\
 * Runs (each probe's maximum goes to vce.txt as 'run device volts'; the post script prints vce_max_v, the
 * largest of all, and vce_worst_device):
 {runs}
-* The 100 nF coupling capacitor is the largest that the datasheet allows; it starts discharged.
+* The 100 nF coupling capacitor is the largest that the datasheet allows; it starts discharged. The power-up runs
+* end when the bases have risen past 0.5 V (about 1.1 V at 200 us, 0.9 V at 300 us): the pair's VCE peaks with
+* the bases near 0.3 V and falls as they rise (DC sweep of the base level, design notes, Gain cell).
 * up=1 starts the supplies from 0 V (with uic: every node at 0 V); up=0 holds them at their value.
 * st=1 adds the VCTL staircase 0.2, 0.45, 0.7, 0.95, 1.2 V, 300 ns a step, to vctl=0.2.
 .include spice/elmva.sp
 .include bench/fixture.inc
+* gear integration and a 20 ns maximum step in the power-up runs: the bias starts abruptly near VCC = 1.4 V, and
+* larger steps or trapezoidal integration stall the self-heating npn13G2 there (design notes, Benches)
+.options method=gear
 .param ccpl=10n rng=1 vctl=1.2 ramp=10n amp=0 st=0 up=0
 VCC VCC 0 pwl(0 {{vdd*(1-up)}} {{ramp}} {{vdd}})
 VDDD VDDD 0 pwl(0 {{vddd*(1-up)}} {{ramp}} {{vddd}})

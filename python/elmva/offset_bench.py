@@ -4,9 +4,12 @@ Run by signoff once for each corner and mismatch sample, from the project's root
 seed, corner), SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_VDDD set:
   1. a deck at the corner's process, 3.3 V and 27 C, maximum gain, high range, code 0, reads V(OUTP,OUTN);
   2. the trim procedure (elmva.trim) turns that one reading into a code;
-  3. a second deck with the same netlist (so the same mismatch draw) reads the offset again at 3.3 V, 27 C and
-     code 0 (it must agree with the first reading within 1 uV, else the two decks are not the same sample),
-     then sets the code on TS/TM and reads the residual at the corner's supply and temperature.
+  3. a deck with the same netlist and seed (so the same mismatch draw) at the corner's supply and temperature,
+     with the code on TS/TM, reads the residual;
+  4. the first deck is run once more and must read the same offset within 1 uV: the draw repeats from run to run.
+Every deck takes the header with its .temp line set to 27 C; the residual deck reaches the corner's temperature by
+a DC sweep of the temperature (direct operating points of mismatched samples failed at 85 C and -40 C).
+Every deck also checks that the level shifters' outputs sit at a rail (a latch left between them is no code).
 Prints vos_raw_mv (the reading, signed), trim_code, vos_trim_mv (|residual|) and vos_reread_uv.
 Exit status 1 where a simulation fails or a reading is missing.
 """
@@ -21,6 +24,7 @@ from .trim import TrimError, trim_code
 
 ROOT = Path(__file__).resolve().parents[2]
 READ_VOLTS, READ_TEMP = 3.3, 27.0
+LEVEL_SHIFTED = ("s", "sb", "m3", "m2", "m1", "m0")
 
 
 class BenchError(RuntimeError):
@@ -34,7 +38,18 @@ def environment(name):
     return value
 
 
-def deck(header, netlist, body):
+def deck(header, netlist, vcc, code, vddd, temp=None, nodeset=None, write_ic=False):
+    """A deck of one operating point: VCC, the code on the TS/TM pins, the offset and the level shifters.
+
+    With temp, the point is reached by a DC sweep of the temperature from 27 C (the header's) to temp, each
+    point starting from the last, and the sweep starts from `nodeset` (the first reading's node voltages): a
+    direct operating point of a mismatched sample failed at 3.6 V and at -40 C. write_ic keeps the node
+    voltages of the operating point in ic.txt (ngspice wrnodev) for that.
+    """
+    sign = 1 if code < 0 else 0
+    magnitude = abs(code)
+    at = "" if temp is None or temp == READ_TEMP else "[last]"   # the sweep's last point, or the operating point
+    pins = [f"VTS TS_S 0 {sign * vddd}"] + [f"VTM{k} TM{k}_S 0 {((magnitude >> k) & 1) * vddd}" for k in (3, 2, 1, 0)]
     return "\n".join([
         "* ELMVA offset bench (written by python/elmva/offset_bench.py)",
         f'.include "{header}"',
@@ -42,50 +57,70 @@ def deck(header, netlist, body):
         f'.include "{ROOT / "spice" / "elmva.sp"}"',
         f'.include "{ROOT / "bench" / "fixture.inc"}"',
         ".param ccpl=100p",
-        "VCC VCC 0 3.3",
+        f"VCC VCC 0 {vcc}",
         "VDDD VDDD 0 {vddd}",
         "VSP SP 0 0",
         "VSN SN 0 0",
         "VCTLS VCTL_S 0 1.2",
         "VRANGE RANGE_S 0 {vddd}",
-        "VTS TS_S 0 0", "VTM3 TM3_S 0 0", "VTM2 TM2_S 0 0", "VTM1 TM1_S 0 0", "VTM0 TM0_S 0 0",
+        *pins,
+        *([f'.include "{nodeset}"'] if nodeset else []),
         ".control",
-        "save vcc outp outn xdut.s xdut.sb xdut.m3 xdut.m2 xdut.m1 xdut.m0",
-        body,
+        "save vcc outp outn " + " ".join(f"xdut.{n}" for n in LEVEL_SHIFTED),
+        "op" if temp is None else sweep(temp),
+        *(["wrnodev ic.txt"] if write_ic else []),
+        "let last = length(v(outp)) - 1",
+        f"let vos_mv = (v(outp){at} - v(outn){at}) * 1000",
+        'echo "vos_mv = $&vos_mv"',
+        *[f"let ls_{n} = v(xdut.{n}){at}" for n in LEVEL_SHIFTED],
+        *[f'echo "ls_{n} = $&ls_{n}"' for n in LEVEL_SHIFTED],
+        f"let vcc_now = v(vcc){at}",
+        'echo "vcc_now = $&vcc_now"',
         ".endc",
         ".end",
         "",
     ])
 
 
-READ = f"""option temp={READ_TEMP}
-op
-let vos_mv = (v(outp) - v(outn)) * 1000
-echo "vos_read_mv = $&vos_mv"
-"""
+def sweep(temp):
+    """A DC sweep of the temperature from 27 C to temp in steps of about 5 K, ending exactly on temp."""
+    steps = max(1, round(abs(temp - READ_TEMP) / 5.0))
+    if temp == READ_TEMP:
+        return "op"
+    return f"dc temp {READ_TEMP:g} {temp:g} {(temp - READ_TEMP) / steps:.6g}"
 
 
-def apply_code(code, vddd, vdd, temp):
-    sign = 1 if code < 0 else 0
-    magnitude = abs(code)
-    bits = {f"VTM{k}": (magnitude >> k) & 1 for k in range(4)}
-    lines = [READ.replace("vos_read_mv", "vos_reread_mv")]
-    lines.append(f"alter VTS dc={sign * vddd}")
-    lines += [f"alter {name} dc={bit * vddd}" for name, bit in bits.items()]
-    lines += [f"alter VCC dc={vdd}", f"option temp={temp}", "op",
-              "let vos_mv = (v(outp) - v(outn)) * 1000",
-              'echo "vos_corner_mv = $&vos_mv"',
-              *[f"let ls_{n} = v(xdut.{n})" for n in ("s", "sb", "m3", "m2", "m1", "m0")],
-              *[f'echo "ls_{n} = $&ls_{n}"' for n in ("s", "sb", "m3", "m2", "m1", "m0")],
-              "let vcc_now = v(vcc)", 'echo "vcc_now = $&vcc_now"']
-    return "\n".join(lines)
+def at_27c(header, folder):
+    """A copy of the header with its temperature set to 27 C (models, seed and parameters unchanged)."""
+    lines = Path(header).read_text().split("\n")
+    temps = [k for k, line in enumerate(lines) if re.match(r"(?i)^\.temp\s", line)]
+    if len(temps) != 1:
+        raise BenchError(f"{header}: expected one .temp line, found {len(temps)}")
+    lines[temps[0]] = f".temp {READ_TEMP:g}"
+    path = Path(folder) / "header_27c.spice"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def nodesets(folder):
+    """The first reading's node voltages (ngspice wrnodev: '.ic v(node) = value') as .nodeset lines."""
+    lines = []
+    for line in (Path(folder) / "ic.txt").read_text().splitlines():
+        found = re.match(r"(?i)^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", line.strip())
+        if found and "#" not in found[1]:
+            lines.append(f".nodeset {found[1]}={found[2]}")
+    if len(lines) < 50:
+        raise BenchError(f"ic.txt holds {len(lines)} node voltages; the first reading wrote too few")
+    path = Path(folder) / "nodeset.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def run(folder, name, text):
-    path = folder / f"{name}.sp"
+    path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|Timestep too small", done.stdout):
         raise BenchError(f"ngspice failed on {path} (see {name}.log)")
     return done.stdout
@@ -101,24 +136,29 @@ def value(log, name):
         raise BenchError(f"{name}: {found[0]!r} is not a number") from None
 
 
+def reading(log):
+    """The offset in a deck's log, once every level shifter is seen at a rail."""
+    vcc = value(log, "vcc_now")
+    stuck = [n for n in LEVEL_SHIFTED if min(value(log, f"ls_{n}"), vcc - value(log, f"ls_{n}")) > 0.1 * vcc]
+    if stuck:
+        raise BenchError(f"level shifters between the rails: {stuck}")
+    return value(log, "vos_mv")
+
+
 def main():
     try:
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         folder = Path(environment("SIGNOFF_DIR"))
-        vdd, temp, vddd = (float(environment(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDDD"))
-        first = value(run(folder, "read", deck(header, netlist, READ)), "vos_read_mv")
+        vdd, vddd, temp = (float(environment(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP"))
+        header_27 = at_27c(header, folder)
+        first = reading(run(folder, "read", deck(header_27, netlist, READ_VOLTS, 0, vddd, write_ic=True)))
         result = trim_code(first)
-        log = run(folder, "apply", deck(header, netlist, apply_code(result.code, vddd, vdd, temp)))
-        again = value(log, "vos_reread_mv")
+        start = nodesets(folder)
+        residual = reading(run(folder, "apply", deck(header_27, netlist, vdd, result.code, vddd, temp, start)))
+        again = reading(run(folder, "reread", deck(header_27, netlist, READ_VOLTS, 0, vddd)))
         if abs(again - first) > 1e-3:
-            raise BenchError(f"the second deck read {again} mV where the first read {first} mV: not the same sample")
-        rails = {n: value(log, f"ls_{n}") for n in ("s", "sb", "m3", "m2", "m1", "m0")}
-        vcc = value(log, "vcc_now")
-        stuck = [n for n, v in rails.items() if min(v, vcc - v) > 0.1 * vcc]
-        if stuck:
-            raise BenchError(f"level shifters between the rails after the code was set: {stuck}")
-        residual = value(log, "vos_corner_mv")
-    except (BenchError, TrimError, ValueError) as error:
+            raise BenchError(f"the repeated reading is {again} mV where the first was {first} mV: not the same sample")
+    except (BenchError, TrimError, ValueError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"vos_raw_mv = {first:.6g}")

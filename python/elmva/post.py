@@ -70,7 +70,10 @@ TRIM_STEP_MV = 2.3   # the DAC's nominal step at 27 C (architecture, Budgets)
 
 
 def func(folder):
-    """Both maximum gains against their nominal values, and the offset moves of the two trim codes."""
+    """Both maximum gains against their nominal values, and the offset moves of the two trim codes.
+
+    move_p1_steps and move_m8_steps are in nominal steps (2.3 mV); code_err_steps compares the -8 move with
+    eight times the +1 move, so it holds at every corner whatever the step there is."""
     t, (vout, vin) = read_wrdata(folder / "func.txt", vectors=2)
     gains = {}
     for name, end in (("hi", 8.6e-6), ("lo", 10.6e-6)):
@@ -80,10 +83,17 @@ def func(folder):
             raise MeasureError(f"func: no signal at the input pins in the {name} burst")
         gains[name] = 20.0 * math.log10(out / pins)
     errors = [("hi", abs(gains["hi"] - GAIN_HI_DB)), ("lo", abs(gains["lo"] - GAIN_LO_DB))]
-    code0 = window_mean(t, vout, 4.0e-6, 4.5e-6)
-    plus1 = (window_mean(t, vout, 5.5e-6, 6.0e-6) - code0) * 1e3 / TRIM_STEP_MV
-    minus8 = (window_mean(t, vout, 7.0e-6, 7.5e-6) - code0) * 1e3 / TRIM_STEP_MV
-    code_errors = [("+1", abs(plus1 - 1.0)), ("-8", abs(minus8 + 8.0))]
+    code0 = window_mean(t, vout, 4.0e-6, 4.4e-6)
+    plus1 = window_mean(t, vout, 5.5e-6, 5.9e-6) - code0
+    minus8 = window_mean(t, vout, 7.0e-6, 7.5e-6) - code0
+    # The step is the corner's own (it follows the DAC's unit current): code +1 gives the unit, which must be a
+    # rise; code -8 must then move eight of them down. A swapped sign or a reversed bit order misses by 2 or more.
+    if abs(plus1) < 0.25e-3 * TRIM_STEP_MV:
+        raise MeasureError(f"func: code +1 moved the offset by {plus1 * 1e3:.4f} mV, no trim step")
+    unit = abs(plus1)
+    code_errors = [("+1", abs(plus1 / unit - 1.0)), ("-8", abs(minus8 / unit + 8.0))]
+    plus1 *= 1e3 / TRIM_STEP_MV
+    minus8 *= 1e3 / TRIM_STEP_MV
     return [f"gain_hi_db = {gains['hi']:.6g}", f"gain_lo_db = {gains['lo']:.6g}",
             f"gain_err_db = {largest(errors)[-1]:.6g}", f"vos_code0_mv = {code0 * 1e3:.6g}",
             f"move_p1_steps = {plus1:.6g}", f"move_m8_steps = {minus8:.6g}",

@@ -74,10 +74,22 @@ def test_func_gains_and_code_moves(tmp_path):
     assert float(lines["gain_lo_db"]) == pytest.approx(-0.7, abs=0.01)
     assert float(lines["gain_err_db"]) == pytest.approx(0.7, abs=0.01)        # the low range is the worse
     assert float(lines["code_err_steps"]) == pytest.approx(0.0, abs=0.01)
-    # TS wired inverted: -8 reads +8 steps
-    dc_bad = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, 2.3e-3, 8 * 2.3e-3))
+    # TS wired inverted: +1 reads -1 step and -8 reads +8
+    dc_bad = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, -2.3e-3, 8 * 2.3e-3))
     write_pairs(tmp_path / "func.txt", t, vout - dc + dc_bad, vin)
     assert float(dict(line.split(" = ") for line in post.func(tmp_path))["code_err_steps"]) == pytest.approx(16, abs=0.01)
+    # TM3..TM0 joined in reverse order: +1 reads +8 steps and -8 reads -1
+    dc_rev = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, 8 * 2.3e-3, -2.3e-3))
+    write_pairs(tmp_path / "func.txt", t, vout - dc + dc_rev, vin)
+    assert float(dict(line.split(" = ") for line in post.func(tmp_path))["code_err_steps"]) == pytest.approx(7.875, abs=0.01)
+    # a smaller step at a cold corner (1.7 mV) is no error
+    dc_cold = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, 1.7e-3, -8 * 1.7e-3))
+    write_pairs(tmp_path / "func.txt", t, vout - dc + dc_cold, vin)
+    assert float(dict(line.split(" = ") for line in post.func(tmp_path))["code_err_steps"]) == pytest.approx(0, abs=0.01)
+    # no move at all: the measurement can't give a figure
+    write_pairs(tmp_path / "func.txt", t, vout - dc, vin)
+    with pytest.raises(MeasureError):
+        post.func(tmp_path)
 
 
 def test_hd3_refuses_a_wrong_amplitude(tmp_path):

@@ -67,3 +67,33 @@ l = 8 um, and the bus cascode that holds the on-cells near the diode's voltage: 
 
 **A narrow unit sink read 25% high.** A w = 0.5 um l = 2 um sink on VBN carried 3.92 uA for 3.125 uA (scratch
 characterisation, narrow-width effect). Fix: IU comes through an 8:1 PMOS mirror of repeated full-width units.
+
+## Gain control (elmva_ctl)
+
+**The output sinks did not hold their current.** A plain hv NMOS output (w = 400 um, l = 1 um) moved 7.7% with its
+node from 0.8 to 2.0 V (scratch characterisation). Fix: wide-swing cascoded mirrors; with an l = 1 um cascode
+IY1 moves 0.3%.
+
+**The clamp was soft at the crossing.** With a strong pull-up, the clamp amplifier's own balance current lifted
+node A and gave y(0.2 V) = 0.0255 (scratch DC sweep of an earlier variant). Fix: longer amplifier devices and a 2%
+skew in its mirror, so that the clamp takes over 1.5 mV below VCLMP: y(0.2 V) = 0.0217 at tt.
+
+**Finding F4 failed at fast_hot.** y(1.2 V) = 0.958 at ff, 85 C with the control voltage attenuated by 0.4, 0.969
+at 0.5 (scratch DC sweeps). Cause: the degenerated pair's off side still conducts; its 2 VT atanh(y) term needs
+0.14 V at the pair at 85 C, where Vfs reaches 0.89 V. Fix: attenuation 0.5 and a 1.2 uA dead band at each mirror
+input, which ends the law at y = 1: y(1.2 V) = 0.991 at ff, 85 C.
+
+**The first dead band left a node floating.** A PMOS source into the turnaround diode left the NMOS mirror input
+floating once the off branch fell below 1.2 uA; the ff, 85 C, 3.0 V sweep stopped at VCTL = 1.12 V with 'timestep
+too small' in an npn13G2, and the scratch script reported y(1.2 V) = 0.945 from the incomplete sweep. Fix: the dead
+band became NMOS sinks at the mirror inputs, which pull the node low; the script flags incomplete sweeps.
+
+**The cascode-gate source was starved at ss, 3.0 V**: 0.27 V of headroom below VCC at 2.73 V. Fix: a separate
+low-overdrive PMOS reference (PB2, PSK): 0.28 V of headroom, still saturated.
+
+**The input cascode sat at the edge of triode** (VDS 0.12 V at 15 uA with a 1.32 V cascode bias). Fix: MV widened
+to 3 um and the bias set to 1.19 V: VDS 0.22 V.
+
+**Open: a fast falling VCTL edge flips the sign of y for a moment.** The clamp engages only as fast as its
+amplifier slews: 0.6 V in 100 ns into the clamp gives y = -0.22 for about 40 ns, 0.6 V/us gives -0.034, 0.1 V/us
+stays positive (scratch transients). The static law keeps its sign; an AGC loop's control voltage moves far slower.
