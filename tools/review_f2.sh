@@ -9,7 +9,8 @@ trap 'rm -rf "$work"' EXIT
 tar -C "$root" --exclude=./build --exclude=./.git -cf - . | tar -C "$work" -xf -
 sed -i -E '/^XM[HL][12] /s/w=10u l=0.45u ng=2 as=[^ ]+ ad=[^ ]+ ps=[^ ]+ pd=[^ ]+/w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u/' "$work/spice/elmva_range.sp"
 [ "$(grep -c 'w=5u l=0.45u' "$work/spice/elmva_range.sp")" = 4 ] || { echo "review_f2: the four switches were not found"; exit 1; }
-figure() { grep -E "^ *$2 = " "$1" | tail -1 | sed -E 's/.*= *//'; }
+# signoff sim prints a bench's figures on one line: "ac tt: name=value, name=value, ..."
+figure() { grep -oE "(^|[ ,])$2=[^,]+" "$1" | tail -1 | sed -E 's/.*=//'; }
 (cd "$root" && signoff sim signoff/elmva.toml ac --corner tt) > "$work/design.txt"
 (cd "$work" && signoff sim signoff/elmva.toml ac --corner tt) > "$work/halved.txt"
 for name in gain_max_hi_db gain_max_lo_db; do

@@ -1,19 +1,19 @@
 """Command bench offset: the trim made at 3.3 V and 27 C, and the residual offset at the corner.
 
 Run by signoff once for each corner and mismatch sample, from the project's root, with SIGNOFF_HEADER (models,
-seed, corner), SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_VDDD set:
+seed, corner), SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDD set:
   1. a deck at the corner's process, 3.3 V and 27 C, maximum gain, high range, code 0, reads V(OUTP,OUTN);
   2. the trim procedure (elmva.trim) turns that one reading into a code;
   3. a deck with the same netlist and seed (so the same mismatch draw) at the corner's supply and temperature,
-     with the code on TS/TM, reads the residual;
+     with the code on TS/TM, powers up from 0 V and reads the residual at the end of a 10 us transient;
   4. the first deck is run once more and must read the same offset within 1 uV: the draw repeats from run to run.
-Every deck takes the header with its .temp line set to 27 C; the residual deck reaches the corner's temperature by
-a DC sweep of the temperature (direct operating points of mismatched samples failed at 85 C and -40 C).
+The first and last decks take the header with its .temp line set to 27 C.
 Every deck also checks that the level shifters' outputs sit at a rail (a latch left between them is no code).
 Prints vos_raw_mv (the reading, signed), trim_code, vos_trim_mv (|residual|) and vos_reread_uv.
 Exit status 1 where a simulation fails or a reading is missing.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -38,18 +38,30 @@ def environment(name):
     return value
 
 
-def deck(header, netlist, vcc, code, vddd, temp=None, nodeset=None, write_ic=False):
-    """A deck of one operating point: VCC, the code on the TS/TM pins, the offset and the level shifters.
+def deck(header, netlist, vcc, code, vddd, powerup=False):
+    """A deck that reads the offset with VCC, the code on the TS/TM pins, and the level shifters' outputs.
 
-    With temp, the point is reached by a DC sweep of the temperature from 27 C (the header's) to temp, each
-    point starting from the last, and the sweep starts from `nodeset` (the first reading's node voltages): a
-    direct operating point of a mismatched sample failed at 3.6 V and at -40 C. write_ic keeps the node
-    voltages of the operating point in ic.txt (ngspice wrnodev) for that.
+    Without powerup, the reading is an operating point. With powerup, every node starts at 0 V (uic), the
+    supplies and pins ramp up in 1 us, and the reading is the average over the last microsecond of a 10 us
+    transient: direct operating points of some mismatched samples failed (at 3.6 V and 85 C, and once at tt with
+    a code set), even from the node voltages of the first reading, and a transient from them failed at its first
+    step at 85 C.
     """
     sign = 1 if code < 0 else 0
     magnitude = abs(code)
-    at = "" if temp is None or temp == READ_TEMP else "[last]"   # the sweep's last point, or the operating point
-    pins = [f"VTS TS_S 0 {sign * vddd}"] + [f"VTM{k} TM{k}_S 0 {((magnitude >> k) & 1) * vddd}" for k in (3, 2, 1, 0)]
+    levels = [("VTS", "TS_S", sign)] + [(f"VTM{k}", f"TM{k}_S", (magnitude >> k) & 1) for k in (3, 2, 1, 0)]
+    if powerup:
+        ramp = "pwl(0 0 1u {})"
+        sources = [f"VCC VCC 0 {ramp.format(vcc)}", "VDDD VDDD 0 pwl(0 0 1u {vddd})", "VRANGE RANGE_S 0 pwl(0 0 1u {vddd})"]
+        sources += [f"{name} {node} 0 {ramp.format(bit * vddd)}" for name, node, bit in levels]
+        analysis = ["tran 10n 10u 0 20n uic", "let vout = v(outp) - v(outn)",
+                    "meas tran vos_avg avg vout from=9u to=10u", "let vos_mv = vos_avg * 1000"]
+        at = "[length(v(vcc)) - 1]"
+    else:
+        sources = [f"VCC VCC 0 {vcc}", "VDDD VDDD 0 {vddd}", "VRANGE RANGE_S 0 {vddd}"]
+        sources += [f"{name} {node} 0 {bit * vddd}" for name, node, bit in levels]
+        analysis = ["op", "let vos_mv = (v(outp) - v(outn)) * 1000"]
+        at = ""
     return "\n".join([
         "* ELMVA offset bench (written by python/elmva/offset_bench.py)",
         f'.include "{header}"',
@@ -57,20 +69,14 @@ def deck(header, netlist, vcc, code, vddd, temp=None, nodeset=None, write_ic=Fal
         f'.include "{ROOT / "spice" / "elmva.sp"}"',
         f'.include "{ROOT / "bench" / "fixture.inc"}"',
         ".param ccpl=100p",
-        f"VCC VCC 0 {vcc}",
-        "VDDD VDDD 0 {vddd}",
+        *sources,
         "VSP SP 0 0",
         "VSN SN 0 0",
         "VCTLS VCTL_S 0 1.2",
-        "VRANGE RANGE_S 0 {vddd}",
-        *pins,
-        *([f'.include "{nodeset}"'] if nodeset else []),
+        *([".options method=gear"] if powerup else []),
         ".control",
         "save vcc outp outn " + " ".join(f"xdut.{n}" for n in LEVEL_SHIFTED),
-        "op" if temp is None else sweep(temp),
-        *(["wrnodev ic.txt"] if write_ic else []),
-        "let last = length(v(outp)) - 1",
-        f"let vos_mv = (v(outp){at} - v(outn){at}) * 1000",
+        *analysis,
         'echo "vos_mv = $&vos_mv"',
         *[f"let ls_{n} = v(xdut.{n}){at}" for n in LEVEL_SHIFTED],
         *[f'echo "ls_{n} = $&ls_{n}"' for n in LEVEL_SHIFTED],
@@ -82,14 +88,6 @@ def deck(header, netlist, vcc, code, vddd, temp=None, nodeset=None, write_ic=Fal
     ])
 
 
-def sweep(temp):
-    """A DC sweep of the temperature from 27 C to temp in steps of about 5 K, ending exactly on temp."""
-    steps = max(1, round(abs(temp - READ_TEMP) / 5.0))
-    if temp == READ_TEMP:
-        return "op"
-    return f"dc temp {READ_TEMP:g} {temp:g} {(temp - READ_TEMP) / steps:.6g}"
-
-
 def at_27c(header, folder):
     """A copy of the header with its temperature set to 27 C (models, seed and parameters unchanged)."""
     lines = Path(header).read_text().split("\n")
@@ -99,20 +97,6 @@ def at_27c(header, folder):
     lines[temps[0]] = f".temp {READ_TEMP:g}"
     path = Path(folder) / "header_27c.spice"
     path.write_text("\n".join(lines))
-    return path
-
-
-def nodesets(folder):
-    """The first reading's node voltages (ngspice wrnodev: '.ic v(node) = value') as .nodeset lines."""
-    lines = []
-    for line in (Path(folder) / "ic.txt").read_text().splitlines():
-        found = re.match(r"(?i)^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", line.strip())
-        if found and "#" not in found[1]:
-            lines.append(f".nodeset {found[1]}={found[2]}")
-    if len(lines) < 50:
-        raise BenchError(f"ic.txt holds {len(lines)} node voltages; the first reading wrote too few")
-    path = Path(folder) / "nodeset.spice"
-    path.write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -131,9 +115,12 @@ def value(log, name):
     if len(found) != 1:
         raise BenchError(f"{name}: expected one reading, found {len(found)}")
     try:
-        return float(found[0])
+        number = float(found[0])
     except ValueError:
         raise BenchError(f"{name}: {found[0]!r} is not a number") from None
+    if not math.isfinite(number):
+        raise BenchError(f"{name}: {found[0]} is no finite number")
+    return number
 
 
 def reading(log):
@@ -149,12 +136,11 @@ def main():
     try:
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         folder = Path(environment("SIGNOFF_DIR"))
-        vdd, vddd, temp = (float(environment(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP"))
+        vdd, vddd = (float(environment(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_VDDD"))
         header_27 = at_27c(header, folder)
-        first = reading(run(folder, "read", deck(header_27, netlist, READ_VOLTS, 0, vddd, write_ic=True)))
+        first = reading(run(folder, "read", deck(header_27, netlist, READ_VOLTS, 0, vddd)))
         result = trim_code(first)
-        start = nodesets(folder)
-        residual = reading(run(folder, "apply", deck(header_27, netlist, vdd, result.code, vddd, temp, start)))
+        residual = reading(run(folder, "apply", deck(header, netlist, vdd, result.code, vddd, powerup=True)))
         again = reading(run(folder, "reread", deck(header_27, netlist, READ_VOLTS, 0, vddd)))
         if abs(again - first) > 1e-3:
             raise BenchError(f"the repeated reading is {again} mV where the first was {first} mV: not the same sample")

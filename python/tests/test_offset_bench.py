@@ -1,0 +1,57 @@
+import pytest
+
+from elmva import offset_bench
+from elmva.offset_bench import BenchError, at_27c, deck, reading, value
+
+LOG = """Doing analysis at TEMP = 85.000000
+vos_mv = -2.75
+ls_s = 3.6
+ls_sb = 1e-9
+ls_m3 = 3.6
+ls_m2 = 0
+ls_m1 = 0
+ls_m0 = 3.6
+vcc_now = 3.6
+"""
+
+
+def test_reading_known_answer():
+    assert reading(LOG) == pytest.approx(-2.75)
+
+
+def test_a_level_shifter_between_the_rails_fails():
+    with pytest.raises(BenchError):
+        reading(LOG.replace("ls_m2 = 0", "ls_m2 = 1.7"))
+
+
+@pytest.mark.parametrize("log", [LOG.replace("vos_mv = -2.75\n", ""), LOG.replace("-2.75", "nan"),
+                                 LOG.replace("-2.75", "garbled"), LOG + "vos_mv = 1.0\n"])
+def test_missing_garbled_or_doubled_readings_fail(log):
+    with pytest.raises(BenchError):
+        value(log, "vos_mv")
+
+
+def test_header_at_27c(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x mos_ff\n.option seed=7\n.temp 85\n.param vdd=3.6\n")
+    copy = at_27c(header, tmp_path).read_text()
+    assert ".temp 27\n" in copy and ".temp 85" not in copy and ".option seed=7" in copy
+    header.write_text(".lib x mos_ff\n")
+    with pytest.raises(BenchError):
+        at_27c(header, tmp_path)
+
+
+def test_deck_sets_the_code_on_the_pins():
+    text = deck("h.spice", "c.spice", 3.6, -13, 1.32, powerup=True)
+    # -13 = sign 1, magnitude 1101: TS, TM3, TM2 and TM0 high
+    assert "VTS TS_S 0 pwl(0 0 1u 1.32)" in text
+    assert "VTM3 TM3_S 0 pwl(0 0 1u 1.32)" in text and "VTM1 TM1_S 0 pwl(0 0 1u 0.0)" in text
+    assert "VTM0 TM0_S 0 pwl(0 0 1u 1.32)" in text
+    plain = deck("h.spice", "c.spice", 3.3, 5, 1.2)
+    assert "VTS TS_S 0 0" in plain and "VTM2 TM2_S 0 1.2" in plain and "VTM1 TM1_S 0 0" in plain
+
+
+def test_main_without_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert offset_bench.main() == 1

@@ -37,6 +37,32 @@ maximum step in that run; both ramps now finish (t_start_us = 0.11 at tt).
 **ac: single-point analyses could not be measured.** `ac lin 1 10e6 10e6` gave 'out of interval' for every
 `meas ... at=10e6`. Fix: three points, 9, 10 and 11 MHz.
 
+**offset: no operating point for mismatched samples at 3.6 V, 85 C or -40 C.** First whole signoff run: 31 of
+the 90 offset runs gave no value (all 30 at fast_hot, one at slow_cold): "Transient op failed, timestep too small"
+at xbias.xq1, the bias cell's diode, after the second deck changed temperature inside the run, and again when a
+fresh deck started at the corner. The same circuit converges at 27 C and 3.3 V. Cause: the self-biased loop with
+self-heating npn13G2 has no good start at the hot, high-supply point. Fix: the first reading writes its node
+voltages (wrnodev) and the corner deck starts from them as node-sets, then reaches the corner's temperature by a DC
+sweep in steps of about 5 K; a 29 K step still failed (scratch run of fast_hot sample 1). The sweep costs about a
+minute a sample at the two outer corners.
+
+**vce and startup: 'timestep too small' on the slow ramp at every corner.** First whole signoff run: the vce
+bench at all three corners and the startup bench at fast_hot stopped in xbuf.xqcn_4 (or, with the collector
+diodes replaced by resistors in a scratch copy, in xbuf.xqfn_4) at the moment the bias starts, near VCC = 1.4 V,
+where VBN rises 0.6 V in about 100 ns. Cause: steps of 50 ns to 1 us across that edge; gear or gmin alone did not
+cure it in the vce bench. Fix: a 20 ns maximum step in the power-up runs (scratch runs at tt and fast_hot pass);
+the power-up runs are cut to 200 and 300 us, past the point where the pair's VCE peaks.
+
+**func: the code check read the nominal step.** First whole signoff run: code_err_steps = 2.0 at slow_cold, where
+the DAC step is 1.72 mV (dac bench), not the nominal 2.3 mV; -8 codes moved -6 nominal steps. The measurement was
+wrong, not the circuit. Fix: the -8 move is compared with eight times the +1 move of the same run, and the +1 move
+must be a rise; a swapped sign reads 2 or more, a reversed bit order 7.9 (tests in python/tests/test_post.py).
+
+**hd3 at fast_hot: the high range clips at 0.86 Vpp.** First whole signoff run: the hd3 bench's amplitude check
+refused the run (0.97 Vpp after the correction, then 0.94 with the fundamental-based correction): the output does
+not reach 1 Vpp. Cause: the quad saturates; with the RL rail a fixed 0.25 V below VCC, the quad's VCE at 85 C is
+about 0.5 V at rest and its collectors swing 0.25 V (finding F7). Open: the temperature-shifted rail of the plan.
+
 ## Bias (elmva_bias)
 
 **The start-up check could pass by itself.** Scratch start-up run with uic: an ideal 1.1 V source on the drain of
