@@ -42,17 +42,18 @@ def deck(header, netlist, vcc, code, vddd, powerup=False):
     """A deck that reads the offset with VCC, the code on the TS/TM pins, and the level shifters' outputs.
 
     Without powerup, the reading is an operating point. With powerup, every node starts at 0 V (uic), the
-    supplies and pins ramp up in 1 us, and the reading is the average over the last microsecond of a 10 us
+    supplies and pins ramp up in 3 us, and the reading is the average over the last microsecond of a 10 us
     transient: direct operating points of some mismatched samples failed (at 3.6 V and 85 C, and once at tt with
     a code set), even from the node voltages of the first reading, and a transient from them failed at its first
-    step at 85 C.
+    step at 85 C. Gear integration, a 20 ns step, the 3 us ramp and gmin 1e-10 S (0.3 nA at 3 V) carry the
+    transient over the moment the bias starts, where one slow_cold sample stalled with a 1 us ramp.
     """
     sign = 1 if code < 0 else 0
     magnitude = abs(code)
     levels = [("VTS", "TS_S", sign)] + [(f"VTM{k}", f"TM{k}_S", (magnitude >> k) & 1) for k in (3, 2, 1, 0)]
     if powerup:
-        ramp = "pwl(0 0 1u {})"
-        sources = [f"VCC VCC 0 {ramp.format(vcc)}", "VDDD VDDD 0 pwl(0 0 1u {vddd})", "VRANGE RANGE_S 0 pwl(0 0 1u {vddd})"]
+        ramp = "pwl(0 0 3u {})"
+        sources = [f"VCC VCC 0 {ramp.format(vcc)}", "VDDD VDDD 0 pwl(0 0 3u {vddd})", "VRANGE RANGE_S 0 pwl(0 0 3u {vddd})"]
         sources += [f"{name} {node} 0 {ramp.format(bit * vddd)}" for name, node, bit in levels]
         analysis = ["tran 10n 10u 0 20n uic", "let vout = v(outp) - v(outn)",
                     "meas tran vos_avg avg vout from=9u to=10u", "let vos_mv = vos_avg * 1000"]
@@ -73,7 +74,7 @@ def deck(header, netlist, vcc, code, vddd, powerup=False):
         "VSP SP 0 0",
         "VSN SN 0 0",
         "VCTLS VCTL_S 0 1.2",
-        *([".options method=gear"] if powerup else []),
+        *([".options method=gear gmin=1e-10"] if powerup else []),
         ".control",
         "save vcc outp outn " + " ".join(f"xdut.{n}" for n in LEVEL_SHIFTED),
         *analysis,

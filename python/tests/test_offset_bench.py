@@ -44,9 +44,9 @@ def test_header_at_27c(tmp_path):
 def test_deck_sets_the_code_on_the_pins():
     text = deck("h.spice", "c.spice", 3.6, -13, 1.32, powerup=True)
     # -13 = sign 1, magnitude 1101: TS, TM3, TM2 and TM0 high
-    assert "VTS TS_S 0 pwl(0 0 1u 1.32)" in text
-    assert "VTM3 TM3_S 0 pwl(0 0 1u 1.32)" in text and "VTM1 TM1_S 0 pwl(0 0 1u 0.0)" in text
-    assert "VTM0 TM0_S 0 pwl(0 0 1u 1.32)" in text
+    assert "VTS TS_S 0 pwl(0 0 3u 1.32)" in text
+    assert "VTM3 TM3_S 0 pwl(0 0 3u 1.32)" in text and "VTM1 TM1_S 0 pwl(0 0 3u 0.0)" in text
+    assert "VTM0 TM0_S 0 pwl(0 0 3u 1.32)" in text
     plain = deck("h.spice", "c.spice", 3.3, 5, 1.2)
     assert "VTS TS_S 0 0" in plain and "VTM2 TM2_S 0 1.2" in plain and "VTM1 TM1_S 0 0" in plain
 

@@ -49,7 +49,39 @@ Default conditions: tt, 3.3 V, 27 C, VDDD 1.2 V, 100 ohm differential source, ea
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/elmva.toml` on 2026-12-24, schematic netlists (no layout yet) with estimated
+wire loads, at the three corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs),
+fast_hot (ff, 3.6 V, 85 C, bcs). The offset rows come from `signoff sim signoff/elmva.toml offset --samples 30` at
+each corner of the same day, after the offset bench's last change. "open" rows are in signoff/pending.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| maximum gain, high range | 19 to 21 dB | 20.20 | 20.16 | 19.92 | met |
+| maximum gain, low range | -1 to 1 dB | 0.14 | 0.14 | -0.17 | met |
+| control range, high range | >= 30 dB | 38.37 | 36.03 | 37.58 | met (schematic; the core is not extracted yet) |
+| control range, low range | >= 30 dB | 38.37 | 36.03 | 37.58 | met (schematic) |
+| bandwidth, high range | >= 100 MHz | 925 | 972 | 902 | met (schematic) |
+| HD3, high range, 1 Vpp out | <= -40 dBc | -48.2 | -43.2 | no figure: clips at 0.86 Vpp | open at fast_hot |
+| HD3, low range, 1 Vpp out | <= -40 dBc | -66.2 | -66.4 | no figure (the run stops with the high range) | open at fast_hot |
+| offset after trim, 30 samples | <= 8 mV | OFF_TT | OFF_SC | 4.60 | OFF_STATUS |
+| offset before trim, sigma of 30 samples | reported | RAW_TT | RAW_SC | 11.6 mV | reported |
+| input noise at 10 MHz | <= 10 nV/rtHz | 2.98 | 2.52 | 3.30 | met |
+| supply current | <= 12 mA at tt | 6.83 | | | met |
+| largest npn13G2 VCE | <= 1.6 V (fast_hot) | 1.74 | 1.66 | 1.74 | open: output followers at power-up |
+| DAC step | <= 3 mV | 2.27 | 1.72 | 2.74 | met |
+| function (whole circuit), gain error | <= 1 dB | 0.16 | 0.14 | 0.31 | met (function_tt met) |
+| start-up time | <= 10 us | 0.11 | 0.18 | 0.08 | met |
+| gain drift at mid control (stretch) | <= 0.3 dB | 5.77 | 5.82 | 5.77 | missed (stretch, gates nothing) |
+| HD3 stretch rows | <= -50 dBc | -48.2 / -66.2 | -43.2 / -66.4 | no figure | missed in the high range (stretch) |
+| model agreement, logic, reset, flow | | | | | not built (pending) |
+
+The project's own rows (signoff/elmva.toml): the gain keeps its sign at 0.2 V and 0 V in both ranges at all
+corners; G(1.2 V) - G(1.1 V) is 0.012, 0.004 and 1.10 dB (open at fast_hot, limit 0.2 dB); the smallest DAC step is
+2.25, 1.71 and 2.67 mV (>= 1.15 mV, monotonic); the trim-code moves in func are within 0.017, 0.017 and 0.046 step
+of +1 and -8; the largest VCE at every corner is open as above.
+
+![Gain at 10 MHz against VCTL, both ranges, tt](docs/gain_vctl.png)
+
 
 ## Use
 

@@ -44,7 +44,12 @@ fresh deck started at the corner. The same circuit converges at 27 C and 3.3 V. 
 self-heating npn13G2 has no good start at the hot, high-supply point. Fix: the first reading writes its node
 voltages (wrnodev) and the corner deck starts from them as node-sets, then reaches the corner's temperature by a DC
 sweep in steps of about 5 K; a 29 K step still failed (scratch run of fast_hot sample 1). The sweep costs about a
-minute a sample at the two outer corners.
+minute a sample at the two outer corners. The second whole run still lost 7 of 90 samples (tt sample 21 among
+them, an operating point at 27 C with a code set) and a transient started from the first reading's node voltages
+failed at its first step at 85 C. Fix: the corner reading is taken the way the idle current is, from a power-up
+transient (every node at 0 V, 3 us ramps, 10 us, the average of the last microsecond); it agrees with the direct
+operating point where that converges (fast_hot sample 1: 3.393 mV both ways; tt sample 21: 0.800 mV). With a
+1 us ramp one slow_cold sample (28) still stalled where the bias starts; the 3 us ramp with gmin 1e-10 S passes it.
 
 **vce and startup: 'timestep too small' on the slow ramp at every corner.** First whole signoff run: the vce
 bench at all three corners and the startup bench at fast_hot stopped in xbuf.xqcn_4 (or, with the collector
