@@ -5,7 +5,7 @@ CONFIG := signoff/elmva.toml
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen pytest sim signoff pending test review-f2 clean
+.PHONY: all gen check-gen pytest sim signoff pending test review-f2 plots clean
 
 all: check-gen
 
@@ -40,6 +40,10 @@ test: check-gen pytest
 # Finding F2: the high-range gain with the range switches' width halved, beside the design (a recorded run).
 review-f2: check-gen
 	bash tools/review_f2.sh
+
+# The README's curve: gain at 10 MHz against VCTL at tt (needs matplotlib; not part of the test command).
+plots:
+	$(PYTHON) tools/plot_gain.py
 
 clean:
 	rm -rf build spec

@@ -49,10 +49,10 @@ Default conditions: tt, 3.3 V, 27 C, VDDD 1.2 V, 100 ohm differential source, ea
 
 ## Results
 
-Figures from `signoff run signoff/elmva.toml` on 2026-12-24, schematic netlists (no layout yet) with estimated
-wire loads, at the three corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs),
-fast_hot (ff, 3.6 V, 85 C, bcs). The offset rows come from `signoff sim signoff/elmva.toml offset --samples 30` at
-each corner of the same day, after the offset bench's last change. "open" rows are in signoff/pending.
+Figures from `signoff run signoff/elmva.toml` as `.ci/run` ran it in a fresh clone on 2026-12-24 (SIGNOFF OPEN,
+11 minutes on 8 cores), schematic netlists (no layout yet) with estimated wire loads, at the three corners of the
+specification: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs), fast_hot (ff, 3.6 V, 85 C, bcs); the offset
+rows over 30 fixed-seed mismatch samples at each corner. "open" rows are in signoff/pending.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -63,8 +63,8 @@ each corner of the same day, after the offset bench's last change. "open" rows a
 | bandwidth, high range | >= 100 MHz | 925 | 972 | 902 | met (schematic) |
 | HD3, high range, 1 Vpp out | <= -40 dBc | -48.2 | -43.2 | no figure: clips at 0.86 Vpp | open at fast_hot |
 | HD3, low range, 1 Vpp out | <= -40 dBc | -66.2 | -66.4 | no figure (the run stops with the high range) | open at fast_hot |
-| offset after trim, 30 samples | <= 8 mV | OFF_TT | OFF_SC | 4.60 | OFF_STATUS |
-| offset before trim, sigma of 30 samples | reported | RAW_TT | RAW_SC | 11.6 mV | reported |
+| offset after trim, worst of 30 samples | <= 8 mV | 2.86 | 1.87 | 4.61 | met |
+| offset before trim, sigma of 30 samples | reported | 11.7 mV (as signoff reports it at tt) | | | reported (stretch) |
 | input noise at 10 MHz | <= 10 nV/rtHz | 2.98 | 2.52 | 3.30 | met |
 | supply current | <= 12 mA at tt | 6.83 | | | met |
 | largest npn13G2 VCE | <= 1.6 V (fast_hot) | 1.74 | 1.66 | 1.74 | open: output followers at power-up |
@@ -82,6 +82,10 @@ of +1 and -8; the largest VCE at every corner is open as above.
 
 ![Gain at 10 MHz against VCTL, both ranges, tt](docs/gain_vctl.png)
 
+The curve is drawn by `make plots` (tools/plot_gain.py, ngspice on the schematic at tt, 13 points a range, run on
+2026-12-24): 20.20 dB at 1.2 V and -18.17 dB at 0.2 V in the high range, 0.14 and -38.23 dB in the low range;
+below 0.2 V the clamp holds the gain within 1.1 dB of its minimum, with the same sign.
+
 
 ## Use
 
@@ -89,6 +93,7 @@ of +1 and -8; the largest VCE at every corner is open as above.
     make test    # the project's test command: pytest, then signoff run signoff/elmva.toml, then signoff/pending
     make gen     # retype the generated netlists (spice/elmva_core.sp, bench/vce.sp)
     make review-f2   # finding F2: the gain with the range switches' width halved
+    make plots   # docs/gain_vctl.png (needs matplotlib)
 
 The project needs these tools on the machine: ngspice, Python 3 with numpy and pytest, the IHP SG13G2 kit under
 PDK_ROOT, and `signoff`, the project's sign-off command. Only the last line of `signoff run`, SIGNOFF PASS, is
