@@ -14,16 +14,21 @@ class MeasureError(ValueError):
     """The input can't give the figure asked for."""
 
 
+def _numbered_lines(path):
+    """(line number, line) of a file that a simulation wrote; a missing file raises MeasureError."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (did the simulation write it?)")
+    return enumerate(path.read_text().splitlines(), 1)
+
+
 def read_wrdata(path, vectors=1):
     """Time and value columns of an ngspice `wrdata` file: (t, v) for one vector, (t, [v1, v2, ...]) for more.
 
     wrdata writes 'scale value' pairs, one pair a vector; every pair must carry the same scale.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file (did the simulation write it?)")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in _numbered_lines(path):
         words = line.split()
         if not words:
             continue
@@ -53,11 +58,8 @@ def read_values(path, fields):
     Comment lines start with '*'. A line with another count of words, or a last word that is no finite
     number, raises MeasureError; so does a file with no such line.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file (did the simulation write it?)")
     found = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in _numbered_lines(path):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

@@ -22,6 +22,13 @@ the hv nfet's bulk is the substrate, and with its source at 2 V the body effect 
 plan. HD3 in the low range is still -65 dBc at tt (hd3 bench, scratch run); the hot corner is where the margin is
 thin. A lower VICM would give the pair more VCE; kept for the corner work.
 
+**Output followers at 1.74 V VCE during power-up (open).** Second whole signoff run, bench vce, run up10n:
+vce_max_v = 1.738 V at tt on xbuf.xqfp/xqfn (1.735 at fast_hot, 1.66 at slow_cold). A scratch rerun of that power-up
+(20 us, tt) shows IOP falling to 1.56 V at 0.38 us, 0.73 V below its final 2.29 V, while the bias starts: the
+quad's current surges into one side before the diodes and the control currents settle, and the follower's VCE is
+VCC - V(IOP). In operation the followers' largest is 1.44 V (2 Vpp at the input in the low range). Not mended in
+this step; listed in signoff/pending (vce_max, vce_max_all_corners).
+
 ## Benches
 
 **hd3: the ac gain set the output 1.6% short of 1 Vpp.** hd3 bench, first scratch run: out_vpp_hi = 0.984 against
