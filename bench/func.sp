@@ -10,7 +10,7 @@
 .include spice/elmva.sp
 .include bench/fixture.inc
 .param ccpl=100p
-* gear integration: trapezoidal stalls on the self-heating npn13G2 while VCC ramps (kit notes)
+* gear integration, which the kit notes found to help where a transient with self-heating npn13G2 stalls
 .options method=gear
 VCC VCC 0 pwl(0 0 1u {vdd})
 VDDD VDDD 0 pwl(0 0 1u {vddd})

@@ -7,8 +7,8 @@
 .include spice/elmva.sp
 .include bench/fixture.inc
 .param ccpl=100p ramp=10n
-* gear integration and a 20 ns maximum step: the bias starts abruptly near VCC = 1.4 V on the slow ramp, and larger
-* steps or trapezoidal integration stall the self-heating npn13G2 there (design notes, Benches)
+* gear integration (kit notes) and a 20 ns maximum step: with 50 ns to 1 us steps the transient stalled in a
+* self-heating npn13G2 where the bias starts abruptly, near VCC = 1.4 V (design notes, Benches)
 .options method=gear
 VCC VCC 0 pwl(0 0 {ramp} {vdd})
 VDDD VDDD 0 pwl(0 0 {ramp} {vddd})

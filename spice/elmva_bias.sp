@@ -28,13 +28,13 @@ XMN1  G  G  B   VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMN2  PG G  C2  VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cascode, same size as MN1: C2 sits at VBE(Q1), takes the supply off Q2
 XQ1   B  B  VEE VEE npn13G2 Nx=1  ; 1 unit at 25 uA, diode (VCE = VBE 0.75 V)
 XQ2a  C2 B  E2  VEE npn13G2 Nx=1  ; Q2: 8 units at 3.1 uA each, ln 8 = 2.08; VCE 0.70 V
-XQ2b  C2 B  E2  VEE npn13G2 Nx=1
-XQ2c  C2 B  E2  VEE npn13G2 Nx=1
-XQ2d  C2 B  E2  VEE npn13G2 Nx=1
-XQ2e  C2 B  E2  VEE npn13G2 Nx=1
-XQ2f  C2 B  E2  VEE npn13G2 Nx=1
-XQ2g  C2 B  E2  VEE npn13G2 Nx=1
-XQ2h  C2 B  E2  VEE npn13G2 Nx=1
+XQ2b  C2 B  E2  VEE npn13G2 Nx=1  ; Q2 unit 2 of 8
+XQ2c  C2 B  E2  VEE npn13G2 Nx=1  ; Q2 unit 3 of 8
+XQ2d  C2 B  E2  VEE npn13G2 Nx=1  ; Q2 unit 4 of 8
+XQ2e  C2 B  E2  VEE npn13G2 Nx=1  ; Q2 unit 5 of 8
+XQ2f  C2 B  E2  VEE npn13G2 Nx=1  ; Q2 unit 6 of 8
+XQ2g  C2 B  E2  VEE npn13G2 Nx=1  ; Q2 unit 7 of 8
+XQ2h  C2 B  E2  VEE npn13G2 Nx=1  ; Q2 unit 8 of 8
 XRW   E2 VEE VEE rsil w=1u l=323u ; R_W 2.25 kohm: 56 mV (VT ln 8 = 53.8 mV plus the nf and base-current terms) for IU0 = 25.0 uA at 27 C; rsil so VT/R_W and all rsil loads track
 
 * ---- start-up ----------------------------------------------------------------------------------------
@@ -53,17 +53,17 @@ XMB   VBN VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XQV   VCC VCC EV VEE npn13G2 Nx=1   ; diode from VCC, 100 uA, VBE 0.79 V (VCE = VBE)
 XRP   EV VICM VEE rsil w=1u l=300u  ; R_P 2.09 kohm: 4 IU0 R_P = 0.21 V PTAT; QV plus R_P give the 2.3 kohm source seen by the base currents
 XMV1  VICM VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 VBN units: 100 uA, 50x the 2 uA base load (VDS 2.3 V)
-XMV2  VICM VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMV3  VICM VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMV4  VICM VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMV2  VICM VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VICM sink, unit 2 of 4
+XMV3  VICM VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VICM sink, unit 3 of 4
+XMV4  VICM VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VICM sink, unit 4 of 4
 XRINP VICM INP VEE rppd w=2u l=19u  ; 2.5 kohm, rppd (+170 ppm/K); 2 x 2.5 kohm = 5.0 kohm differential (4.5 kohm at bcs)
 XRINN VICM INN VEE rppd w=2u l=19u  ; matched to XRINP: same size, side by side; w=2u for 1.5 % rsh sigma over a larger area
 
 * ---- VCREF and VCLMP --------------------------------------------------------------------------------
 XMA1  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; MA: 4 units, 100 uA into node A
 XMA2  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ;   R_T takes 62 uA (85 uA at -40 C), QA the rest
-XMA3  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMA4  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMA3  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; MA unit 3 of 4
+XMA4  A  PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; MA unit 4 of 4
 XQA   A  A  VEE VEE npn13G2 Nx=1  ; VBE source, 1 unit at about 15-55 uA over -40..85 C, VCE = VBE 0.76 V
 XMP1  VCLMP PG VCC VCC sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; IU0 into the tap: the PTAT term IU0 R_T = 0.24 V
 XRT   A  VCLMP VEE rsil w=1u l=1300u  ; R_T 9.0 kohm (a meander in layout), sets the PTAT share: VCREF flat to +-0.6 mV over -40..85 C

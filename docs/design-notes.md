@@ -61,8 +61,8 @@ operating point where that converges (fast_hot sample 1: 3.393 mV both ways; tt 
 **vce and startup: 'timestep too small' on the slow ramp at every corner.** First whole signoff run: the vce
 bench at all three corners and the startup bench at fast_hot stopped in xbuf.xqcn_4 (or, with the collector
 diodes replaced by resistors in a scratch copy, in xbuf.xqfn_4) at the moment the bias starts, near VCC = 1.4 V,
-where VBN rises 0.6 V in about 100 ns. Cause: steps of 50 ns to 1 us across that edge; gear or gmin alone did not
-cure it in the vce bench. Fix: a 20 ns maximum step in the power-up runs (scratch runs at tt and fast_hot pass);
+where VBN rises 0.6 V in about 100 ns. Cause: steps of 50 ns to 1 us across that edge; gear or gmin 1e-10 alone
+did not cure it in the vce bench (in the startup bench each of gear at 20 ns, trapezoidal at 50 ns and gmin did). Fix: a 20 ns maximum step in the power-up runs (scratch runs at tt and fast_hot pass);
 the power-up runs are cut to 200 and 300 us, past the point where the pair's VCE peaks.
 
 **func: the code check read the nominal step.** First whole signoff run: code_err_steps = 2.0 at slow_cold, where
