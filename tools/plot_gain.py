@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws docs/gain_vctl.png: the gain at 10 MHz against VCTL in both ranges, typical corner (tt, 3.3 V, 27 C).
+"""Draws doc/gain_vctl.png: the gain at 10 MHz against VCTL in both ranges, typical corner (tt, 3.3 V, 27 C).
 
 It runs ngspice on the schematic (the blocks in spice/, the board of bench/fixture.inc) at 13 points a range
 and plots what the run prints. Run: python3 tools/plot_gain.py   (needs numpy and matplotlib)
@@ -62,7 +62,7 @@ def main():
     ax.grid(True, alpha=0.4)
     ax.legend()
     fig.tight_layout()
-    fig.savefig(ROOT / "docs" / "gain_vctl.png")
+    fig.savefig(ROOT / "doc" / "gain_vctl.png")
     print("\n".join(f"range {r} VCTL {v} V: {float(g):.2f} dB" for r, v, g in rows))
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Finding F2 (design review of the plan): the range switches sit in series with the tail sinks, so their
 # on-resistance moves no gain. This run halves the four switches' width in a copy of the project and compares
-# the maximum gains of the ac bench at the typical corner with the design's. Recorded in docs/review.md.
+# the maximum gains of the ac bench at the typical corner with the design's. Recorded in the project's review table.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mktemp -d)

@@ -81,7 +81,7 @@ corners; G(1.2 V) - G(1.1 V) is 0.012, 0.004 and 1.10 dB (open at fast_hot, limi
 2.25, 1.71 and 2.67 mV (>= 1.15 mV, monotonic); the trim-code moves in func are within 0.017, 0.017 and 0.046 step
 of +1 and -8; the largest VCE at every corner is open as above.
 
-![Gain at 10 MHz against VCTL, both ranges, tt](docs/gain_vctl.png)
+![Gain at 10 MHz against VCTL, both ranges, tt](doc/gain_vctl.png)
 
 The curve is drawn by `make plots` (tools/plot_gain.py, ngspice on the schematic at tt, 13 points a range, run on
 2026-12-24): 20.20 dB at 1.2 V and -18.17 dB at 0.2 V in the high range, 0.14 and -38.23 dB in the low range;
@@ -94,7 +94,7 @@ below 0.2 V the clamp holds the gain within 1.1 dB of its minimum, with the same
     make test    # the project's test command: pytest, then signoff run signoff/elmva.toml, then signoff/pending
     make gen     # retype the generated netlists (spice/elmva_core.sp, bench/vce.sp)
     make review-f2   # finding F2: the gain with the range switches' width halved
-    make plots   # docs/gain_vctl.png (needs matplotlib)
+    make plots   # doc/gain_vctl.png (needs matplotlib)
 
 The project needs these tools on the machine: ngspice, Python 3 with numpy and pytest, the IHP SG13G2 kit under
 PDK_ROOT, and `signoff`, the project's sign-off command. Only the last line of `signoff run`, SIGNOFF PASS, is
