@@ -26,6 +26,8 @@ RUNS = [
      {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
     ("absmax_lo", "low range, 2 Vpp differential at the input pins (absolute maximum), VCTL stepped 0.2 to 1.2 V",
      {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "0", "amp": "1.02", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+    ("absmax_hi", "high range, 2 Vpp differential at the input pins (absolute maximum), VCTL 1.2 V: the quad fully steered",
+     {"ramp": "10n", "ccpl": "10n", "vctl": "1.2", "st": "0", "rng": "1", "amp": "1.02", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
     ("dc_hi", "no signal, high range, VCTL swept 0 to 1.2 V (DC)",
      {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "1", "amp": "0", "st": "0", "up": "0"}, "dc VCTLS 0 1.2 0.05"),
     ("dc_lo", "no signal, low range, VCTL swept 0 to 1.2 V (DC)",

@@ -187,3 +187,33 @@ def window_mean(t, v, start, end, points=2000):
         raise MeasureError(f"mean: window {start}..{end} is not inside the record {t[0]}..{t[-1]}")
     grid = np.linspace(start, end, points)
     return float(np.mean(np.interp(grid, t, v)))
+
+
+def foldback(vin, vout, least_points=8):
+    """Largest fall of vout while vin rises, over every rising stretch of vin (volts; 0 for a monotonic output).
+
+    A rising stretch is a run of samples where vin increases from one sample to the next; within it the output
+    must not fall below the highest value it has reached. Raises on NaN, on unequal lengths and on a record
+    with no rising stretch of at least `least_points` samples.
+    """
+    vin = np.asarray(vin, float)
+    vout = np.asarray(vout, float)
+    if vin.shape != vout.shape or vin.ndim != 1:
+        raise MeasureError("foldback: input and output must be two vectors of one length")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise MeasureError("foldback: NaN in the waveform")
+    rising = np.diff(vin) > 0
+    worst = None
+    start = None
+    for k, up in enumerate(np.append(rising, False)):
+        if up and start is None:
+            start = k
+        elif not up and start is not None:
+            stretch = vout[start:k + 1]
+            if len(stretch) >= least_points:
+                fall = float(np.max(np.maximum.accumulate(stretch) - stretch))
+                worst = fall if worst is None else max(worst, fall)
+            start = None
+    if worst is None:
+        raise MeasureError(f"foldback: no rising stretch of {least_points} points in the input")
+    return worst

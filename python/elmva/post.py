@@ -8,8 +8,8 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import (MeasureError, adjacent_steps, crossing, harmonics, hd3_dbc, largest, read_values, read_wrdata,
-                      settle_time, window_mean)
+from .measure import (MeasureError, adjacent_steps, crossing, foldback, harmonics, hd3_dbc, largest, read_values,
+                      read_wrdata, settle_time, window_mean)
 
 F_IF = 10e6          # the specification's test frequency
 PERIODS = 8          # settled periods taken into the Fourier transform (architecture, Rows: hd3)
@@ -100,7 +100,28 @@ def func(folder):
             f"code_err_steps = {largest(code_errors)[-1]:.6g}"]
 
 
-BENCHES = {"func": func, "hd3": hd3, "startup": startup, "vce": vce, "dac": dac}
+ABSMAX_VPP = 2.0     # the input's absolute maximum, volts peak to peak differential
+ABSMAX_PERIODS = 2   # last whole periods of the triangle taken
+F_TRIANGLE = 1e6     # the absmax bench's triangle
+
+
+def absmax(folder):
+    """Fold-back of the output against the rising input at 2 Vpp, each range, over the last two periods (mV)."""
+    lines = []
+    falls = []
+    for name in ("hi", "lo"):
+        t, (vin, vout) = read_wrdata(folder / f"absmax_{name}.txt", vectors=2)
+        last = t >= t[-1] - ABSMAX_PERIODS / F_TRIANGLE
+        vpp = float(vin[last].max() - vin[last].min())
+        if vpp < ABSMAX_VPP * (1 - VPP_TOLERANCE):
+            raise MeasureError(f"absmax {name}: {vpp:.4f} Vpp at the pins, not the 2 Vpp absolute maximum")
+        fall = foldback(vin[last], vout[last]) * 1e3
+        falls.append((name, fall))
+        lines += [f"vin_pp_{name}_v = {vpp:.6g}", f"foldback_{name}_mv = {fall:.6g}"]
+    return lines + [f"foldback_mv = {largest(falls)[-1]:.6g}"]
+
+
+BENCHES = {"absmax": absmax, "func": func, "hd3": hd3, "startup": startup, "vce": vce, "dac": dac}
 
 
 def main(argv=None):
