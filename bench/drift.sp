@@ -1,6 +1,11 @@
-* ELMVA bench drift: gain at 10 MHz at mid control (VCTL 0.7 V), high range, at -40, 27 and 85 C inside one run.
-* Figure: drift_mid_db = largest minus smallest of the three gains; also gain_mid_m40_db, gain_mid_27_db,
-* gain_mid_85_db. The corner's own temperature is left for these three.
+* ELMVA bench drift: gain at 10 MHz across temperature at three control levels, high range.
+* VCTL 0.45, 0.7 (mid control) and 0.95 V, each at -40, 27 and 85 C inside one run; the corner's own
+* temperature is left for these three. Figures (dB):
+*   drift_mid_db   largest minus smallest gain of the three temperatures at VCTL 0.7 V (the stretch row)
+*   drift_0v45_db  the same at VCTL 0.45 V
+*   drift_0v95_db  the same at VCTL 0.95 V
+*   gain_mid_m40_db, gain_mid_27_db, gain_mid_85_db   the three gains at 0.7 V
+* Each gain is its own meas vector: a meas that finds nothing leaves no vector, and the echo then fails.
 .include spice/elmva.sp
 .include bench/fixture.inc
 .param ccpl=100p
@@ -17,32 +22,81 @@ VTM1 TM1_S 0 0
 VTM0 TM0_S 0 0
 .control
 save outp outn inp inn
+* ---- -40 C
 option temp=-40
+alter VCTLS dc=0.45
 ac lin 3 9e6 11e6
 let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
-meas ac g_m40 find g at=10e6
-set g_m40 = "$&g_m40"
+meas ac g_0v45_m40 find g at=10e6
+set g_0v45_m40 = "$&g_0v45_m40"
+alter VCTLS dc=0.7
+ac lin 3 9e6 11e6
+let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
+meas ac g_mid_m40 find g at=10e6
+set g_mid_m40 = "$&g_mid_m40"
+alter VCTLS dc=0.95
+ac lin 3 9e6 11e6
+let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
+meas ac g_0v95_m40 find g at=10e6
+set g_0v95_m40 = "$&g_0v95_m40"
+* ---- 27 C
 option temp=27
+alter VCTLS dc=0.45
 ac lin 3 9e6 11e6
 let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
-meas ac g_27 find g at=10e6
-set g_27 = "$&g_27"
+meas ac g_0v45_27 find g at=10e6
+set g_0v45_27 = "$&g_0v45_27"
+alter VCTLS dc=0.7
+ac lin 3 9e6 11e6
+let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
+meas ac g_mid_27 find g at=10e6
+set g_mid_27 = "$&g_mid_27"
+alter VCTLS dc=0.95
+ac lin 3 9e6 11e6
+let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
+meas ac g_0v95_27 find g at=10e6
+set g_0v95_27 = "$&g_0v95_27"
+* ---- 85 C
 option temp=85
+alter VCTLS dc=0.45
 ac lin 3 9e6 11e6
 let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
-meas ac g_85 find g at=10e6
-set g_85 = "$&g_85"
-let gains = vector(3)
-let gains[0] = $g_m40
-let gains[1] = $g_27
-let gains[2] = $g_85
-let drift_mid_db = vecmax(gains) - vecmin(gains)
-let gain_mid_m40_db = gains[0]
-let gain_mid_27_db = gains[1]
-let gain_mid_85_db = gains[2]
+meas ac g_0v45_85 find g at=10e6
+set g_0v45_85 = "$&g_0v45_85"
+alter VCTLS dc=0.7
+ac lin 3 9e6 11e6
+let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
+meas ac g_mid_85 find g at=10e6
+set g_mid_85 = "$&g_mid_85"
+alter VCTLS dc=0.95
+ac lin 3 9e6 11e6
+let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
+meas ac g_0v95_85 find g at=10e6
+set g_0v95_85 = "$&g_0v95_85"
+* ---- largest minus smallest over temperature, each control level
+let gs = vector(3)
+let gs[0] = $g_0v45_m40
+let gs[1] = $g_0v45_27
+let gs[2] = $g_0v45_85
+let drift_0v45_db = vecmax(gs) - vecmin(gs)
+let gs = vector(3)
+let gs[0] = $g_mid_m40
+let gs[1] = $g_mid_27
+let gs[2] = $g_mid_85
+let drift_mid_db = vecmax(gs) - vecmin(gs)
+let gs = vector(3)
+let gs[0] = $g_0v95_m40
+let gs[1] = $g_0v95_27
+let gs[2] = $g_0v95_85
+let drift_0v95_db = vecmax(gs) - vecmin(gs)
+let gain_mid_m40_db = $g_mid_m40
+let gain_mid_27_db = $g_mid_27
+let gain_mid_85_db = $g_mid_85
 echo "gain_mid_m40_db = $&gain_mid_m40_db"
 echo "gain_mid_27_db = $&gain_mid_27_db"
 echo "gain_mid_85_db = $&gain_mid_85_db"
+echo "drift_0v45_db = $&drift_0v45_db"
 echo "drift_mid_db = $&drift_mid_db"
+echo "drift_0v95_db = $&drift_0v95_db"
 .endc
 .end
