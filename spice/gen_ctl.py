@@ -59,6 +59,7 @@ o("""* =========================================================================
 *   Vfs                      0.74 V (y 0.358 at 0.45 V); 0.78 V ss, wcs; 0.70 V ff, bcs
 *   y at 0.7 V               0.676 / 0.677 / 0.681 at -40 / 27 / 85 C
 *   y at 0.2 V, 1.2 V        0.020, 1.000 (0.020 to 0.029 and 1.000 at every corner)
+*   null, 30 seeds           y(0.2 V) sigma 0.007 (5 mV at VCTL), smallest 0.004, with elmva_bias (R2)
 *   nodes                    A 1.83, R 1.34, Nc 1.58, tail 0.63, collectors 1.60 / 1.67, vcas 2.62, vcb 1.19 V
 *   IY1, IY2                 1.67, 0.32 mA
 *   supply                   0.52 mA from VCC besides the sinks
