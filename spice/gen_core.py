@@ -38,22 +38,6 @@ RESISTORS = [
     ("RQ6", "E6", "IY2", 2, 27.5, "100 ohm, matches RQ3"),
 ]
 
-# node, fF, what
-WIRES = [
-    ("CP", 6, "pair collectors to the cascode: two pairs and a short bus"),
-    ("CN", 6, "as CP"),
-    ("DP", 3, "diode emitter to Rd"),
-    ("DN", 3, "as DP"),
-    ("KP", 8, "diode node: Rd, cascode drain, two quad bases"),
-    ("KN", 8, "as KP"),
-    ("E3", 2, "quad emitter to Rq"), ("E4", 2, "as E3"), ("E5", 2, "as E3"), ("E6", 2, "as E3"),
-    ("IY1", 5, "quad tail to the control sink"), ("IY2", 5, "as IY1"),
-    ("IOP", 10, "quad collectors: the longest run in the core, to the load and buffer"),
-    ("ION", 10, "as IOP"),
-    ("T1H", 4, "high-pair emitters, RE_hi and the tail switch"), ("T2H", 4, "as T1H"),
-    ("T1L", 4, "low-pair emitters, RE_lo and the tail switch"), ("T2L", 4, "as T1L"),
-]
-
 PORTS = "VD INP INN CP CN KP KN T1H T2H T1L T2L IY1 IY2 IOP ION VEE"
 
 
@@ -75,9 +59,6 @@ def netlist():
             out.append(f"X{name}_{k} {c} {b} {e} VEE npn13G2 Nx=1")
     for name, a, b, w, l, reason in RESISTORS:
         out.append(f"X{name} {a} {b} VEE rsil w={w}u l={l}u ; {reason}")
-    out.append("* Estimated wire loads (the kit's cparasitic, follows the corner), until the core is drawn:")
-    for node, ff, what in WIRES:
-        out.append(f"XCW_{node} {node} VEE cparasitic c={ff}f ; {what}")
     out.append(".ends elmva_core")
     return "\n".join(out) + "\n"
 
