@@ -1,11 +1,15 @@
 # ELMVA: the variable-gain IF amplifier. `make test` is the project's test command (CI runs it).
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# The layout script needs the klayout Python module: the kit's $PYTHON_EXE where it is set.
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/elmva.toml
+CORE_CONFIG := signoff/elmva_core.toml
+CORE_GDS := build/gds/elmva_core.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen pytest sim signoff pending test review-f2 plots clean
+.PHONY: all gen check-gen layout layout-png pytest sim signoff pending test review-f2 plots clean
 
 all: check-gen
 
@@ -20,22 +24,32 @@ check-gen:
 	$(PYTHON) spice/gen_ctl.py | cmp -s - spice/elmva_ctl.sp || { echo "spice/elmva_ctl.sp is stale: make gen"; exit 1; }
 	$(PYTHON) -m elmva.gen_vce | cmp -s - bench/vce.sp || { echo "bench/vce.sp is stale: make gen"; exit 1; }
 
+# The drawn core: the GDS is built from its script (never committed); both configurations read it.
+layout:
+	$(KLAYOUT_PY) layout/elmva_core.py $(CORE_GDS)
+
+# The layout's picture for the datasheet (doc/elmva_core_layout.png).
+layout-png: layout
+	$(KLAYOUT_PY) layout/draw_png.py $(CORE_GDS) doc/elmva_core_layout.png
+
 pytest:
 	$(PYTHON) -m pytest -q python/tests
 
 # The whole amplifier at typical: every bench once at the tt corner, figures printed.
-sim: check-gen
+sim: check-gen layout
 	@for b in $(SIM_BENCHES); do echo "== $$b (tt)"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
 
-signoff: check-gen
+signoff: check-gen layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: check-gen pytest
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: check-gen layout pytest
+	status=0; $(SIGNOFF) run $(CONFIG) || status=1; $(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # Finding F2: the high-range gain with the range switches' width halved, beside the design (a recorded run).
 review-f2: check-gen

@@ -1,0 +1,31 @@
+# ---------------------------------------------------------------------------------------------------------------
+# Picture of the drawn core for the datasheet: the GDS through the kit's layer properties, all levels flattened.
+# Run: $PYTHON_EXE layout/draw_png.py build/gds/elmva_core.gds doc/elmva_core_layout.png
+# ---------------------------------------------------------------------------------------------------------------
+import os
+import sys
+
+import klayout.lay as lay
+
+LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+WIDTH, HEIGHT = 440, 1100    # pixels: the core is about 87 x 221 um
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(LYP)
+view.max_hier()
+it = view.begin_layers()
+while not it.at_end():           # the PCells' own name texts (layer 63) would cover the units
+    props = it.current()
+    if props.source_layer == 63:
+        props.visible = False
+        view.set_layer_properties(it, props)
+    it.next()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
+view.save_image(png, WIDTH, HEIGHT)
+print(f"wrote {png}")
