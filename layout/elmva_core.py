@@ -61,8 +61,9 @@ ARRAYS = [  # rows bottom to top; channels: net -> (side, trunk index)
     ("diodes", ["CDDCCDDCCD", "DCCDDCCDDC", "CDDCCDDCCD", "DCCDDCCDDC", "CDDCCDDCCD"],
      {"VD": ("LR", 0), "DP": ("L", 2), "DN": ("R", 2)}),
     # quad: rows of Q3/Q4 (tail IY1) and of Q5/Q6 (tail IY2), ABBA across, the two row kinds ABBA upward
-    ("quad", ["qrrqqrrqqr", "sttssttsst", "tssttsstts", "rqqrrqqrrq", "qrrqqrrqqr",
-              "sttssttsst", "tssttsstts", "rqqrrqqrrq", "qrrqqrrqqr", "sttssttsst"],
+    # (Q3 and Q6 take the ABBA places, so IOP's units, Q3 and Q5, centre on the array like ION's)
+    ("quad", ["qrrqqrrqqr", "tssttsstts", "sttssttsst", "rqqrrqqrrq", "qrrqqrrqqr",
+              "tssttsstts", "sttssttsst", "rqqrrqqrrq", "qrrqqrrqqr", "tssttsstts"],
      {"IOP": ("L", 0), "KN": ("L", 1), "E3": ("L", 2), "E5": ("L", 3),
       "ION": ("R", 0), "KP": ("R", 1), "E4": ("R", 2), "E6": ("R", 3)}),
 ]
@@ -75,6 +76,32 @@ RES = [  # name, w, l a segment, segments, left end, right end, centre y of its 
 ]
 PORTS = "VD INP INN CP CN KP KN T1H T2H T1L T2L IY1 IY2 IOP ION VEE".split()
 INNER = "DP DN E3 E4 E5 E6".split()
+
+
+def centroids(rows, letters):
+    """Centroid of each letter's units in um from the grid's centre (rows bottom to top, one letter a unit).
+
+    A letter with no unit, or a grid whose rows differ in length, is an error: the report would be meaningless."""
+    if not rows or len({len(r) for r in rows}) != 1:
+        raise ValueError("grid rows must be present and of one length")
+    xm, ym = (len(rows[0]) - 1) / 2, (len(rows) - 1) / 2
+    out = {}
+    for ch in letters:
+        pts = [(j, i) for i, r in enumerate(rows) for j, c in enumerate(r) if c == ch]
+        if not pts:
+            raise ValueError(f"no unit of {ch!r} in the grid")
+        out[ch] = (PX * (sum(p[0] for p in pts) / len(pts) - xm), PY * (sum(p[1] for p in pts) / len(pts) - ym))
+    return out
+
+
+def centroid_report():
+    """Lines giving each matched group's centroid offset, as the datasheet quotes them."""
+    lines = []
+    for name, rows, _ in ARRAYS:
+        letters = sorted({c for r in rows for c in r if c != "."})
+        for ch, (dx, dy) in centroids(rows, letters).items():
+            lines.append(f"  {name:7s} {UNITS[ch][0]:4s} centroid {dx:+.3f} {dy:+.3f} um from the array centre")
+    return lines
 
 
 class Drawing:
@@ -205,7 +232,6 @@ def build(path):
             res_y["rd1"], res_y["rd2"] = y + 2.0, y + 6.0
             y += 10.0
     res_y["rq34"], res_y["rq56"] = y + 2.0, y + 6.0
-    top_y = y + 9.0
 
     # resistors: horizontal strips centred on the arrays; trunks run to each end, or a Metal1 bar joins two ends
     ends = {}
@@ -277,7 +303,8 @@ def build(path):
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     d.ly.write(path)
     bb = d.top.dbbox()
-    print(f"elmva_core: {bb.width():.1f} x {bb.height():.1f} um, top at {top_y:.1f} um -> {path}")
+    print(f"elmva_core: {bb.width():.1f} x {bb.height():.1f} um -> {path}")
+    print("\n".join(centroid_report()))
 
 
 if __name__ == "__main__":
