@@ -67,7 +67,7 @@ ARRAYS = [  # rows bottom to top; channels: net -> (side, trunk index)
      {"IOP": ("L", 0), "KN": ("L", 1), "E3": ("L", 2), "E5": ("L", 3),
       "ION": ("R", 0), "KP": ("R", 1), "E4": ("R", 2), "E6": ("R", 3)}),
 ]
-RES = [  # name, w, l a segment, segments, left end, right end, centre y of its band line (from the array stack)
+RES = [  # name, w, l a segment, segments, left end, right end, band (its height follows the array stack)
     ("RE_lo", 1.0, 80.4, 5, "T1L", "T2L", "re_lo"),   # 402 um in five 80.4 um strips (PCell serial segments)
     ("RE_hi", 2.0, 49.0, 1, "T1H", "T2H", "re_hi"),
     ("RD1", 2.0, 56.0, 1, "DP", "KP", "rd1"), ("RD2", 2.0, 56.0, 1, "KN", "DN", "rd2"),
