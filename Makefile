@@ -9,7 +9,7 @@ CORE_GDS := build/gds/elmva_core.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen layout layout-png pytest sim signoff pending test review-f2 plots clean
+.PHONY: all gen check-gen layout layout-png pytest sim signoff pending test review-f2 plots crossings clean
 
 all: check-gen
 
@@ -54,6 +54,10 @@ test: check-gen layout pytest
 # Finding F2: the high-range gain with the range switches' width halved, beside the design (a recorded run).
 review-f2: check-gen
 	bash tools/review_f2.sh
+
+# Crossings of the specification's ranges, outside CI; the figures go into the project's crossings record.
+crossings: check-gen layout
+	bash tools/crossings.sh
 
 # The README's curve: gain at 10 MHz against VCTL at tt (needs matplotlib; not part of the test command).
 plots:

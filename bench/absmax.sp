@@ -24,7 +24,7 @@ VTM0    TM0_S  0  0
 .control
 save inp inn outp outn xdut.cp xdut.cn xdut.t1h xdut.t2h xdut.t1l xdut.t2l
 * ---- high range
-tran 1n 3u 0 1n
+tran 2n 3u 0 2n
 let vin  = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let vce1 = v(xdut.cp) - v(xdut.t1h)
@@ -41,7 +41,7 @@ wrdata absmax_hi.txt vin vout
 * ---- low range
 alterparam rng=0
 reset
-tran 1n 3u 0 1n
+tran 2n 3u 0 2n
 let vin  = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let vce1 = v(xdut.cp) - v(xdut.t1l)

@@ -6,7 +6,7 @@
 *       VBN (out: VGS of a w=4u l=2u sg13_hv_nmos at IU0, about 1.1 V, gates only),
 *       VCREF (out: 0.185 V flat, gates only), VCLMP (out: VCREF + 15 mV, gates only).
 * Operating point at tt, 3.3 V, 27 C: IU0 = 25.0 uA (VT ln 8 / 2.25 kohm rsil: VT +0.33 %/K against rsil
-*       +0.31 %/K leaves +0.04 %/K), VBN 1.106 V, VICM = VCC - 1.008 V, VCREF 0.1856 V, VCLMP 0.2006 V,
+*       +0.31 %/K leaves +0.04 %/K), VBN 1.106 V, VICM = VCC - 1.40 V, VCREF 0.1856 V, VCLMP 0.2006 V,
 *       0.31 mA from VCC.
 *
 * Current cell: Q1 (1 unit) and Q2 (8 units) share a base; the pmos mirror M1/M2 forces equal collector
@@ -18,7 +18,8 @@
 * a VBE plus a PTAT voltage (IU0 R_T = VT ln 8 R_T/R_W, all rsil) scaled down to 0.2 V: a bandgap sum,
 * flat because IU0 R_T rises as fast as VBE(QA) falls (about 0.8 mV/K at the QA current). VCREF is a tap
 * 15 mV lower on the same string.
-* VICM: QV (diode from VCC) plus the PTAT drop of 4 IU0 on R_P: 0.79 V + 0.22 V, falling 0.23 mV/K.
+* VICM: QV (diode from VCC) plus the PTAT drop of 4 IU0 on R_P: 0.79 V + 0.58 V, within 0.1 V of VCC - 1.4 V over
+* -40..85 C; 0.4 V lower than the first circuit's, so that the input pair keeps VCE at the 2 Vpp absolute maximum.
 .subckt elmva_bias VCC VEE INP INN VBN VCREF VCLMP
 
 * ---- delta-VBE current cell -------------------------------------------------------------------------
@@ -51,7 +52,7 @@ XMB   VBN VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 
 * ---- VICM and input bias ----------------------------------------------------------------------------
 XQV   VCC VCC EV VEE npn13G2 Nx=1   ; diode from VCC, 100 uA, VBE 0.79 V (VCE = VBE)
-XRP   EV VICM VEE rsil w=1u l=300u  ; R_P 2.09 kohm: 4 IU0 R_P = 0.21 V PTAT; QV plus R_P give the 2.3 kohm source seen by the base currents
+XRP   EV VICM VEE rsil w=1u l=830u  ; R_P 5.8 kohm: 4 IU0 R_P = 0.58 V PTAT against QV's falling VBE: VICM = VCC - 1.4 V (finding R4)
 XMV1  VICM VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 VBN units: 100 uA, 50x the 2 uA base load (VDS 2.3 V)
 XMV2  VICM VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VICM sink, unit 2 of 4
 XMV3  VICM VBN VEE VEE sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VICM sink, unit 3 of 4

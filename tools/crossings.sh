@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------------------------------------------
+# ELMVA crossings: each block's shortest bench at the four crossing corners
+# ---------------------------------------------------------------------------------------------------------------
+# Benches (the block each one stands for): ac (core, cascodes, range, control), startup (bias), dac (DAC and level
+# shifters), hd3 (load rail and followers), absmax (input pair at the absolute maximum), vce (every npn13G2).
+# One bench a worker (its run folder), its corners one after another; logs in build/crossings/. Not part of CI.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+config=tools/crossings.toml
+corners="x_slow_cold_hv x_fast_hot_lv x_rc_wcs_dev_ff x_rc_bcs_dev_ss"
+benches=${BENCHES:-"ac startup dac hd3 absmax vce"}
+mkdir -p build/crossings
+for bench in $benches; do
+  (
+    for corner in $corners; do
+      signoff sim "$config" "$bench" --corner "$corner" > "build/crossings/$bench.$corner.log" 2>&1
+      echo "$bench $corner exit $?" >> "build/crossings/status.txt"
+    done
+  ) &
+done
+wait
+grep -h "^row\|exit" build/crossings/*.log build/crossings/status.txt
