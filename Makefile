@@ -9,7 +9,7 @@ CORE_GDS := build/gds/elmva_core.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen layout layout-png pytest sim signoff pending test review-f2 plots clean
+.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 plots clean
 
 all: check-gen
 
@@ -32,6 +32,11 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PY) layout/draw_png.py $(CORE_GDS) doc/elmva_core_layout.png
 
+# The project's own measure of two kit rules on the drawn core (LU.b, wide-metal spacing): figures, non-zero exit
+# on a violation or on a reading that can't run.
+rules: layout
+	$(PYTHON) -m elmva.rules $(CORE_GDS)
+
 pytest:
 	$(PYTHON) -m pytest -q python/tests
 
@@ -47,7 +52,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: check-gen layout pytest
+test: check-gen layout rules pytest
 	status=0; $(SIGNOFF) run $(CONFIG) || status=1; $(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
