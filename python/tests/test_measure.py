@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from elmva.measure import (MeasureError, adjacent_steps, crossing, harmonics, hd3_dbc, largest, read_values,
+from elmva.measure import (foldback, MeasureError, adjacent_steps, crossing, harmonics, hd3_dbc, largest, read_values,
                            read_wrdata, settle_time, window_mean)
 
 F = 10e6
@@ -125,3 +125,45 @@ def test_window_mean():
     assert window_mean(t, v, 0.2e-6, 0.6e-6) == pytest.approx(0.01, abs=1e-5)
     with pytest.raises(MeasureError):
         window_mean(t, v, 0.5e-6, 2e-6)
+
+
+def triangle(points=4001, periods=2, amplitude=1.0):
+    t = np.linspace(0.0, periods * 1e-6, points)
+    phase = (t * 1e6) % 1.0
+    return t, amplitude * np.interp(phase, [0, 0.25, 0.75, 1.0], [0, 1, -1, 0])
+
+
+def test_foldback_of_a_monotonic_output_is_zero():
+    _t, vin = triangle()
+    assert foldback(vin, 2.0 * vin) == 0.0
+    assert foldback(vin, np.tanh(3.0 * vin)) == 0.0
+
+
+def test_foldback_known_fall_and_scale():
+    _t, vin = triangle()
+    out = np.where(vin > 0.8, 1.6 - vin, vin)          # folds back by 0.2 over the last 0.2 of the input
+    assert foldback(vin, out) == pytest.approx(0.2, abs=2e-3)
+    assert foldback(vin, 2.0 * out) == pytest.approx(0.4, abs=4e-3)
+    # a falling output on the falling input is no fold-back; an inverted output is
+    assert foldback(vin, -out) > 0.9
+
+
+def test_foldback_picks_the_worst_stretch_in_either_order():
+    _t, vin = triangle()
+    small = np.where(vin > 0.9, 1.8 - vin, vin)        # 0.1 fall
+    large = np.where(vin > 0.7, 1.4 - vin, vin)        # 0.3 fall
+    first = np.arange(len(vin)) < len(vin) // 2
+    assert foldback(vin, np.where(first, small, large)) == pytest.approx(0.3, abs=3e-3)
+    assert foldback(vin, np.where(first, large, small)) == pytest.approx(0.3, abs=3e-3)
+
+
+def test_foldback_garbled_inputs_fail():
+    _t, vin = triangle()
+    with pytest.raises(MeasureError):
+        foldback(vin, vin[:-1])
+    bad = vin.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError):
+        foldback(vin, bad)
+    with pytest.raises(MeasureError):
+        foldback(np.linspace(1, 0, 100), np.zeros(100))   # no rising stretch

@@ -104,3 +104,37 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["vce"]) == 1          # no vce.txt
     assert post.main(["nobench"]) == 2
+
+
+def write_absmax(folder, name, vin_amplitude, fold):
+    t = np.linspace(0.0, 3e-6, 3001)
+    phase = (t * 1e6) % 1.0
+    vin = vin_amplitude * np.interp(phase, [0, 0.25, 0.75, 1.0], [0, 1, -1, 0])
+    vout = np.where(vin > vin_amplitude - fold, 2 * (vin_amplitude - fold) - vin, vin)
+    write_pairs(folder / f"absmax_{name}.txt", t, vin, vout)
+
+
+def test_absmax_reports_each_range_and_the_worst(tmp_path):
+    write_absmax(tmp_path, "hi", 1.01, 0.05)
+    write_absmax(tmp_path, "lo", 1.01, 0.0)
+    lines = post.absmax(tmp_path)
+    values = dict(line.split(" = ") for line in lines)
+    assert float(values["foldback_hi_mv"]) == pytest.approx(50.0, abs=2.0)
+    assert float(values["foldback_lo_mv"]) == 0.0
+    assert float(values["foldback_mv"]) == pytest.approx(50.0, abs=2.0)
+    assert float(values["vin_pp_hi_v"]) == pytest.approx(2.02, abs=0.005)
+    write_absmax(tmp_path, "hi", 1.01, 0.0)
+    write_absmax(tmp_path, "lo", 1.01, 0.05)
+    values = dict(line.split(" = ") for line in post.absmax(tmp_path))
+    assert float(values["foldback_mv"]) == pytest.approx(50.0, abs=2.0)
+
+
+def test_absmax_refuses_a_small_input_or_a_missing_range(tmp_path):
+    write_absmax(tmp_path, "hi", 0.9, 0.0)               # 1.8 Vpp: not the absolute maximum
+    write_absmax(tmp_path, "lo", 1.01, 0.0)
+    with pytest.raises(MeasureError):
+        post.absmax(tmp_path)
+    write_absmax(tmp_path, "hi", 1.01, 0.0)
+    (tmp_path / "absmax_lo.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.absmax(tmp_path)
