@@ -17,16 +17,28 @@ VPP_TARGET = 1.0     # differential output, volts peak to peak
 VPP_TOLERANCE = 0.02
 
 
+def hd3_range(folder, name):
+    """HD3 of one range's record, hd3_NAME.txt: the output must be 1 Vpp differential within 2%."""
+    t, v = read_wrdata(folder / f"hd3_{name}.txt")
+    dbc, peak = hd3_dbc(t, v, F_IF, PERIODS)
+    vpp = 2.0 * peak
+    if abs(vpp - VPP_TARGET) > VPP_TOLERANCE * VPP_TARGET:
+        raise MeasureError(f"hd3 {name}: the output is {vpp:.4f} Vpp, not 1 Vpp within 2%")
+    return [f"out_vpp_{name} = {vpp:.6g}", f"hd3_{name}_dbc = {dbc:.6g}"]
+
+
 def hd3(folder):
-    lines = []
+    """Each range measured by itself (finding R5): a range that can't give a true figure prints none, and a
+    comment line saying why, while the other range still prints its own. Raises only when neither can."""
+    lines, failures = [], []
     for name in ("hi", "lo"):
-        t, v = read_wrdata(folder / f"hd3_{name}.txt")
-        dbc, peak = hd3_dbc(t, v, F_IF, PERIODS)
-        vpp = 2.0 * peak
-        if abs(vpp - VPP_TARGET) > VPP_TOLERANCE * VPP_TARGET:
-            raise MeasureError(f"hd3 {name}: the output is {vpp:.4f} Vpp, not 1 Vpp within 2%")
-        lines += [f"out_vpp_{name} = {vpp:.6g}", f"hd3_{name}_dbc = {dbc:.6g}"]
-    return lines
+        try:
+            lines += hd3_range(folder, name)
+        except MeasureError as error:
+            failures.append(f"* hd3_{name}_dbc: no figure: {error}")
+    if not lines:
+        raise MeasureError("; ".join(failures))
+    return lines + failures
 
 
 def startup(folder):

@@ -92,12 +92,55 @@ def test_func_gains_and_code_moves(tmp_path):
         post.func(tmp_path)
 
 
-def test_hd3_refuses_a_wrong_amplitude(tmp_path):
-    t = np.linspace(0, 1e-6, 5001)
-    for name, amp in (("hi", 0.5), ("lo", 0.45)):          # 0.9 Vpp in the low range: 10% short
-        write_pairs(tmp_path / f"hd3_{name}.txt", t, amp * np.sin(2 * np.pi * 10e6 * t))
+def write_hd3(path, amp, third_dbc, periods=10):
+    """A 10 MHz record of amp volts peak with a third harmonic third_dbc below it, 10 periods."""
+    t = np.linspace(0, periods * 1e-7, periods * 500 + 1)
+    v = amp * np.sin(2 * np.pi * 10e6 * t) + amp * 10 ** (third_dbc / 20) * np.sin(2 * np.pi * 30e6 * t)
+    write_pairs(path, t, v)
+
+
+def figures(lines):
+    return {k: float(v) for k, v in (line.split(" = ") for line in lines if not line.startswith("*"))}
+
+
+def test_hd3_each_range_its_own_figure(tmp_path):
+    for hi, lo in ((-48.0, -66.0), (-66.0, -48.0)):       # unequal values, in both orders
+        write_hd3(tmp_path / "hd3_hi.txt", 0.5, hi)
+        write_hd3(tmp_path / "hd3_lo.txt", 0.5, lo)
+        got = figures(post.hd3(tmp_path))
+        assert got["hd3_hi_dbc"] == pytest.approx(hi, abs=0.1)
+        assert got["hd3_lo_dbc"] == pytest.approx(lo, abs=0.1)
+        assert got["out_vpp_hi"] == pytest.approx(1.0, abs=0.002)
+
+
+def test_hd3_a_failed_range_prints_no_figure_for_itself_only(tmp_path):
+    # finding R5: the high range clips at 0.86 Vpp; the low range still gives its figure
+    write_hd3(tmp_path / "hd3_hi.txt", 0.43, -30.0)
+    write_hd3(tmp_path / "hd3_lo.txt", 0.5, -66.0)
+    lines = post.hd3(tmp_path)
+    got = figures(lines)
+    assert "hd3_hi_dbc" not in got and "out_vpp_hi" not in got
+    assert got["hd3_lo_dbc"] == pytest.approx(-66.0, abs=0.1)
+    assert any(line.startswith("* hd3_hi_dbc: no figure") for line in lines)
+    # the other way round: 0.9 Vpp in the low range (10% short), then a garbled low-range record
+    write_hd3(tmp_path / "hd3_hi.txt", 0.5, -48.0)
+    write_hd3(tmp_path / "hd3_lo.txt", 0.45, -66.0)
+    got = figures(post.hd3(tmp_path))
+    assert "hd3_lo_dbc" not in got and got["hd3_hi_dbc"] == pytest.approx(-48.0, abs=0.1)
+    (tmp_path / "hd3_lo.txt").write_text((CASES / "hd3_garbled.txt").read_text())
+    got = figures(post.hd3(tmp_path))
+    assert "hd3_lo_dbc" not in got and got["hd3_hi_dbc"] == pytest.approx(-48.0, abs=0.1)
+
+
+def test_hd3_no_range_no_figure(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):                      # neither record written
+        post.hd3(tmp_path)
+    write_hd3(tmp_path / "hd3_hi.txt", 0.43, -30.0)
+    (tmp_path / "hd3_lo.txt").write_text((CASES / "hd3_garbled.txt").read_text())
     with pytest.raises(MeasureError):
         post.hd3(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["hd3"]) == 1
 
 
 def test_main_exit_codes(tmp_path, monkeypatch, capsys):
