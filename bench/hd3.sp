@@ -1,10 +1,12 @@
 * ELMVA bench hd3: third harmonic at 10 MHz with 1 Vpp differential output, maximum gain, both ranges.
 * For each range an ac run at 10 MHz gives the source-to-output gain; the source is then set for 1 Vpp
 * differential at the output (corrected once by the fundamental of a short transient, for compression), and a
-* transient of 10 periods is written out. The post script (python/elmva
-* post hd3) takes the Fourier transform of the last 8 whole periods, checks that the fundamental is within 2% of
-* 1 Vpp and prints hd3_hi_dbc and hd3_lo_dbc (and out_vpp_hi, out_vpp_lo). Coupling 10 nF: its high-pass
-* corner (6 kHz) leaves no start-up transient in the measured periods.
+* transient of 10 periods is written out, one record a range. The post script (python/elmva post hd3) takes the
+* Fourier transform of the last 8 whole periods of each record, checks that its fundamental is within 2% of
+* 1 Vpp and prints hd3_hi_dbc and hd3_lo_dbc (and out_vpp_hi, out_vpp_lo), each range by itself: a range that
+* clips or leaves no record prints no figure for itself and a comment line saying why, and the other range still
+* prints its own (finding R5). Coupling 10 nF: its high-pass corner (6 kHz) leaves no start-up transient in the
+* measured periods.
 .include spice/elmva.sp
 .include bench/fixture.inc
 .param ccpl=10n rng=1 vctl=1.2
