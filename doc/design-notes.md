@@ -135,3 +135,30 @@ to 3 um and the bias set to 1.19 V: VDS 0.22 V.
 **Open: a fast falling VCTL edge flips the sign of y for a moment.** The clamp engages only as fast as its
 amplifier slews: 0.6 V in 100 ns into the clamp gives y = -0.22 for about 40 ns, 0.6 V/us gives -0.034, 0.1 V/us
 stays positive (scratch transients). The static law keeps its sign; an AGC loop's control voltage moves far slower.
+
+## Corners and mismatch (second step)
+
+**The gain curve drifted 5.8 dB at mid control** (drift bench, every corner; G(1.2 V) - G(1.1 V) 1.10 dB at
+fast_hot). Cause: Re in rsil made It Re = VT ln8 Re/R_W PTAT. Fix: Re as rhigh then rppd (2.05 + 0.98 kohm,
+-0.15 %/K). A first mix at 47 % rhigh left y 0.34 dB apart over temperature; the pair's VT term needs It Re to fall
+about 0.07 %/K beyond cancelling PTAT, and the gain goes about as y^1.7. Now: drift 0.083 / 0.088 / 0.059 dB,
+droop 0.014 / 0.017 / -0.004 dB (`signoff sim signoff/elmva.toml drift|ac --corner tt|slow_cold|fast_hot`).
+
+**The control-law null crossed the clamp under mismatch.** ac at tt, 30 samples: 5 of 30 inverted at 0.2 V, 8 at
+0 V; y(0.2 V) sigma 0.022, mostly MOS (the 2 : 41 output mirrors' input devices, 20 um2 at l = 0.5 um, estimated,
+not isolated). Fix: mirror units at l = 2 um: y sigma 0.007, 0 of 30 flips. Open: droop under mismatch, 5 of 30
+samples above 0.2 dB at tt (worst 1.57 dB), no row yet.
+
+**The input pair saturated at 2 Vpp and the output folded back** (finding R4). New absmax bench, first circuit,
+fast_hot: smallest pair VCE 0.011 V, fold-back 151 mV (high range), 50 mV (low). Lowering VICM by 0.3 V alone gave
+0.05 V: the cascode gate's PMOS followers, meant as a maximum selector, select the lower base, so at 2 Vpp G fell
+0.4 V with the falling base (scratch run at slow_cold: G 2.62 V at VCC 3.0 V). Fix: one follower on the bases'
+mid-point (two 100 kohm rhigh), cascodes 240 um, VICM = VCC - 1.4 V. A follower of W/L 0.5 kept G at VCC but lifted
+the pair's power-up VCE to 1.79 V at fast_hot; W/L 1 gives 1.47 V. Now 0.337 V at slow_cold and fast_hot, fold-back
+below 2.5 mV (scratch copies, `signoff sim ... absmax|vce --corner`).
+
+**A 10 MHz triangle read the output's lag as fold-back** (about 10 mV at each turn with 1 ns of lag). The absmax
+bench drives 1 MHz.
+
+**The drawn core's wiring is ten times the estimate**: about 100 fF on IOP, ION, KP, KN against 10 fF. Bandwidth
+925 -> 706 MHz at tt (ac, core extracted), IOP/ION about 0.25 pF a side against the 0.3 pF budget.
