@@ -40,7 +40,7 @@ closed, and the layout, the Verilog-A model, the trim register and the datasheet
 |---|---|---|---|
 | VCC, VEE | supply | | 3.0 to 3.6 V, 0 V (VEE is the substrate) |
 | VDDD | supply | | 1.08 to 1.32 V (level-shifter inputs; the trim register later) |
-| INP, INN | analog | in | self-biased at about VCC - 1.0 V, AC-coupled; 5 kohm differential; absolute maximum 2 Vpp differential; coupling capacitors up to 100 nF |
+| INP, INN | analog | in | self-biased at about VCC - 1.4 V, AC-coupled; 5 kohm differential; absolute maximum 2 Vpp differential; coupling capacitors up to 100 nF |
 | OUTP, OUTN | analog | out | DC-coupled, about 1.45 V at 3.3 V; for 2 kohm and 0.5 pF each |
 | VCTL | analog | in | 0.2 V (minimum gain) to 1.2 V (maximum gain); below 0.2 V the gain stays at its minimum, same sign |
 | RANGE | 1.2 V CMOS | in | 1: high range (20 dB), 0: low range (0 dB) |
@@ -49,6 +49,11 @@ closed, and the layout, the Verilog-A model, the trim register and the datasheet
 Default conditions: tt, 3.3 V, 27 C, VDDD 1.2 V, 100 ohm differential source, each output 2 kohm and 0.5 pF.
 
 ## Results
+
+This step (corners, mismatch, the drawn core) changed the control pair's Re, the load rail, the input bias and the
+cascodes, and drew the core; its whole run is not yet recorded here. The table below is the first circuit's, kept
+until then; the figures of this step's block runs are in doc/design-notes.md and doc/design_review.rst.
+
 
 Figures from `signoff run signoff/elmva.toml` as `.ci/run` ran it in a fresh clone on 2026-12-24 (SIGNOFF OPEN,
 11 minutes on 8 cores), schematic netlists (no layout yet) with estimated wire loads, at the three corners of the
@@ -95,6 +100,9 @@ below 0.2 V the clamp holds the gain within 1.1 dB of its minimum, with the same
     make gen     # retype the generated netlists (spice/elmva_core.sp, bench/vce.sp)
     make review-f2   # finding F2: the gain with the range switches' width halved
     make plots   # doc/gain_vctl.png (needs matplotlib)
+    make layout  # build/gds/elmva_core.gds from layout/elmva_core.py (the GDS is never committed)
+    make rules   # LU.b and wide-metal spacing on the drawn core, by the project's own script (python/elmva/rules.py)
+    make crossings   # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 
 The project needs these tools on the machine: ngspice, Python 3 with numpy and pytest, the IHP SG13G2 kit under
 PDK_ROOT, and `signoff`, the project's sign-off command. Only the last line of `signoff run`, SIGNOFF PASS, is
@@ -106,5 +114,5 @@ signed off; SIGNOFF OPEN means that every failure is on the pending list (signof
 - `python/elmva/`: the trim procedure (trim.py), the offset command bench, the benches' post scripts and
   measurements, the generator of the vce bench; `python/tests/`: their tests; `tests/cases/`: their inputs;
 - `signoff/`: elmva.toml, the locked limits copy elmva.limits.toml, and pending;
-- `docs/design-notes.md`: design failures met, with cause and fix; `docs/review.md`: the review findings and the
+- `doc/design-notes.md`: design failures met, with cause and fix; `doc/design_review.rst`: the review findings and the
   run that shows each.
