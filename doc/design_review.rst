@@ -95,7 +95,7 @@ project, not committed. Rows still open are on the pending list.
      - input pair saturates at 2 Vpp; output folds back 150 mV
      - high
      - VICM 0.4 V lower, wider cascodes, gate from the bases' mid-point
-     - absmax bench: input_pair_vce_min (0.337 V at slow_cold and fast_hot, scratch copies), output_monotonic_2vpp
+     - absmax bench: input_pair_vce_min 0.337 / 0.338 / 0.335 V, fold-back below 1.7 mV (CI run of this step, tt / slow_cold / fast_hot)
    * - R5
      - hd3 low range had no figure when the high range failed
      - low
