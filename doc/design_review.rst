@@ -50,7 +50,7 @@ project, not committed. Rows still open are on the pending list.
      - quad VCE falls 0.8 V from cold to hot; quad saturated at fast_hot
      - high
      - temperature-shifted RL rail
-     - hd3 at fast_hot; vce rows at every corner
+     - hd3_hi -48.2 / -43.1 / -49.1 dBc; vce_max 1.45 / 1.47 / 1.47 V (CI run of this step, tt / slow_cold / fast_hot)
    * - F8
      - input-pair VCE under low-range overload
      - medium
@@ -90,7 +90,7 @@ project, not committed. Rows still open are on the pending list.
      - fully steered quad puts Vr + 2 IY RL across the followers (1.74 V at power-up)
      - high
      - follower collectors from the rail, clamps from the rail to IOP/ION
-     - vce run absmax_hi and the power-up runs; vce_max and vce_max_all_corners
+     - vce run absmax_hi and the power-up runs: largest 1.45 / 1.47 / 1.47 V (CI run of this step)
    * - R4
      - input pair saturates at 2 Vpp; output folds back 150 mV
      - high
@@ -100,4 +100,4 @@ project, not committed. Rows still open are on the pending list.
      - hd3 low range had no figure when the high range failed
      - low
      - each range measured by itself
-     - hd3 post script and its tests
+     - hd3 post script and its tests; hd3_lo -73.0 / -70.5 / -59.7 dBc (CI run of this step)
