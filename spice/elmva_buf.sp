@@ -1,4 +1,6 @@
-* ---- elmva_buf: the gain cell's load resistors on a temperature-shifted rail, and the output followers ------
+* ---------------------------------------------------------------------------------------------------------------
+* elmva_buf: load resistors on a temperature-shifted rail, output followers
+* ---------------------------------------------------------------------------------------------------------------
 * The rail RT sits Vr below VCC so that the quad's rail-to-emitter span W = RT - Equad stays near 1.45 V at
 * every corner (architecture, Budgets, quad VCE; finding F7): a PMOS current source feeds RT, a PMOS source
 * follower shunts the excess to VEE with its gate on a replica of the quad's emitter level (two npn13G2 diodes

@@ -14,7 +14,7 @@ mkdir -p build/crossings
 for bench in $benches; do
   (
     for corner in $corners; do
-      signoff sim "$config" "$bench" --corner "$corner" > "build/crossings/$bench.$corner.log" 2>&1
+      signoff sim "$config" "$bench" --corner "$corner" --samples 0 > "build/crossings/$bench.$corner.log" 2>&1
       echo "$bench $corner exit $?" >> "build/crossings/status.txt"
     done
   ) &

@@ -162,3 +162,29 @@ bench drives 1 MHz.
 
 **The drawn core's wiring is ten times the estimate**: about 100 fF on IOP, ION, KP, KN against 10 fF. Bandwidth
 925 -> 706 MHz at tt (ac, core extracted), IOP/ION about 0.25 pF a side against the 0.3 pF budget.
+
+**The quad saturated at fast_hot under a fixed 0.25 V rail drop** (hd3_hi clipped at 0.86 Vpp; finding F7). Fix:
+the load rail RT from a PMOS source with a PMOS shunt follower whose gate sits on a replica of the quad's emitter
+level lifted by a PTAT drop, so the rail-to-emitter span stays near 1.45 V: Vr 0.27 / 0.12 / 0.09 V at slow_cold /
+tt / fast_hot. Without a bleed from VCC to RT the operating point failed at fast_hot (the source's mirror had not
+conducted yet); a 4.9 kohm rsil bleed holds RT up. Now hd3_hi -48.2 / -43.1 / -49.1 dBc at tt / slow_cold /
+fast_hot (CI run of this step).
+
+**The output followers reached 1.74 V VCE at power-up** (finding R3: the fully steered quad). Fix: the followers'
+collector diodes from RT instead of VCC, and two-diode clamps from RT to IOP/ION. Now vce_max 1.45 / 1.47 / 1.47 V
+(CI run of this step).
+
+**Dummy units and the operating point.** With the core drawn, its 120 dummy units (collector, base, emitter and
+substrate on VEE) came into every bench. In the mismatch runs 10 of 30 ctlmm samples, 30 of 30 dac samples and 43
+of 90 offset runs lost their operating point: gmin stepping, source stepping and the transient start all ended in
+NaN node voltages and singular matrices, first at the dummies' internal nodes. Cause: ngspice's first, direct
+iteration from 0 V gives an npn13G2 at zero bias a NaN temperature step (one device alone in a deck shows it; a
+biased one does not, nor does the same deck with the direct iteration skipped); ngspice zeroes only the first NaN
+of a run and the rest spread. Runs apart on the ctlmm samples at tt: dummies deleted, 1 of 30 still failed;
+dummies' collectors on VD, 2 to 3 of 30; rshunt 1e12, 5 of 30; gmin 1e-10 S, other samples failed; KLU, 2 of 30;
+noopiter (the operating point starts with gmin stepping, which every run needed anyway), 0 of 30 with the dummies
+as drawn, figures equal to the KLU runs' within 0.001 dB. Fix: noopiter in both configurations. A DC sweep
+still starts with the direct iteration (ngspice's sweep code ignores noopiter): the dac bench lost 4 of 30 samples
+at tt with it, so the mismatch row on the DAC moved to a short transient over the sign change and the carries
+(bench dacmm: 30 of 30 at tt, smallest step 2.01 mV, 20 s a run); the dac bench's sweep stays for the nominal
+corners, where it converges.
