@@ -2,26 +2,26 @@
 * ELMVA bench dacmm: the DAC's steps at its carries, short, for the mismatch run
 * ---------------------------------------------------------------------------------------------------------------
 * A binary-weighted sign-magnitude DAC can lose monotonicity only where units hand over: at the sign change and
-* at the magnitude carries 1-2, 3-4 and 7-8 on either side. From the operating point at code -8 (an operating
-* point, not a DC sweep: ngspice's sweep starts with a direct iteration, which lost 4 of 30 mismatch samples),
-* VCODE visits -8 -7 -4 -3 -2 -1 0 1 2 3 4 7 8, 200 ns each; V(OUTP,OUTN) is averaged over the last 50 ns of
-* each code. Maximum gain, high range, no signal. At tt the levels lie within 0.051 mV of the dac bench's DC
+* at the magnitude carries 1-2, 3-4 and 7-8 on either side. Every node starts at 0 V (uic) and the supplies
+* ramp up in 3 us (no operating point: at fast_hot none was found in any mismatch sample, and the dac bench's DC
+* sweep lost 4 of 30 at tt); the code is -8 from the start; from 5 us VCODE visits -8 -7 -4 -3 -2 -1 0 1 2 3 4 7
+* 8, 200 ns each; V(OUTP,OUTN) is averaged over the last 50 ns of each code. Maximum gain, high range, no signal. At tt the levels lie within 0.051 mV of the dac bench's DC
 * sweep (steps 2.250 to 2.291 mV here, 2.251 to 2.269 mV in the sweep).
 * Figures: step_min_mv and step_max_mv, the smallest and largest of the ten steps.
 .include spice/elmva.sp
 .include bench/fixture.inc
 .param ccpl=100p
-VCC VCC 0 {vdd}
-VDDD VDDD 0 {vddd}
+VCC VCC 0 pwl(0 0 3u {vdd})
+VDDD VDDD 0 pwl(0 0 3u {vddd})
 VSP SP 0 0
 VSN SN 0 0
-VCTLS VCTL_S 0 1.2
-VRANGE RANGE_S 0 {vddd}
+VCTLS VCTL_S 0 pwl(0 0 3u 1.2)
+VRANGE RANGE_S 0 pwl(0 0 3u {vddd})
 * the code as bits: the bench's pattern generator, outside the amplifier
 VCODE CODE 0 pwl(
-+ 0n -8 200n -8 202n -7 400n -7 402n -4 600n -4 602n -3 800n -3 802n -2 1000n -2 1002n -1 1200n -1
-+ 1202n 0 1400n 0 1402n 1 1600n 1 1602n 2 1800n 2 1802n 3 2000n 3 2002n 4 2200n 4 2202n 7 2400n 7
-+ 2402n 8 2600n 8 )
++ 0 -8 4800n -8 5000n -8 5002n -7 5200n -7 5202n -4 5400n -4 5402n -3 5600n -3 5602n -2 5800n -2 5802n -1 6000n -1
++ 6002n 0 6200n 0 6202n 1 6400n 1 6402n 2 6600n 2 6602n 3 6800n 3 6802n 4 7000n 4 7002n 7 7200n 7
++ 7202n 8 7400n 8 )
 BMAG MAG 0 V = abs(v(CODE))
 BB3 B3 0 V = u(v(MAG) - 7.5)
 BR3 R3 0 V = v(MAG) - 8*v(B3)
@@ -29,28 +29,28 @@ BB2 B2 0 V = u(v(R3) - 3.5)
 BR2 R2 0 V = v(R3) - 4*v(B2)
 BB1 B1 0 V = u(v(R2) - 1.5)
 BB0 B0 0 V = u(v(R2) - 2*v(B1) - 0.5)
-BTS TS_S 0 V = {vddd} * u(-v(CODE) - 0.5)
-BTM3 TM3_S 0 V = {vddd} * v(B3)
-BTM2 TM2_S 0 V = {vddd} * v(B2)
-BTM1 TM1_S 0 V = {vddd} * v(B1)
-BTM0 TM0_S 0 V = {vddd} * v(B0)
+BTS TS_S 0 V = v(VDDD) * u(-v(CODE) - 0.5)
+BTM3 TM3_S 0 V = v(VDDD) * v(B3)
+BTM2 TM2_S 0 V = v(VDDD) * v(B2)
+BTM1 TM1_S 0 V = v(VDDD) * v(B1)
+BTM0 TM0_S 0 V = v(VDDD) * v(B0)
 .control
 save outp outn
-tran 1n 2.6u 0 5n
+tran 1n 7.4u 0 5n uic
 let vos = v(outp) - v(outn)
-meas tran v_m8  avg vos from=148n to=198n
-meas tran v_m7  avg vos from=348n to=398n
-meas tran v_m4  avg vos from=548n to=598n
-meas tran v_m3  avg vos from=748n to=798n
-meas tran v_m2  avg vos from=948n to=998n
-meas tran v_m1  avg vos from=1148n to=1198n
-meas tran v_p0  avg vos from=1348n to=1398n
-meas tran v_p1  avg vos from=1548n to=1598n
-meas tran v_p2  avg vos from=1748n to=1798n
-meas tran v_p3  avg vos from=1948n to=1998n
-meas tran v_p4  avg vos from=2148n to=2198n
-meas tran v_p7  avg vos from=2348n to=2398n
-meas tran v_p8  avg vos from=2548n to=2598n
+meas tran v_m8  avg vos from=4948n to=4998n
+meas tran v_m7  avg vos from=5148n to=5198n
+meas tran v_m4  avg vos from=5348n to=5398n
+meas tran v_m3  avg vos from=5548n to=5598n
+meas tran v_m2  avg vos from=5748n to=5798n
+meas tran v_m1  avg vos from=5948n to=5998n
+meas tran v_p0  avg vos from=6148n to=6198n
+meas tran v_p1  avg vos from=6348n to=6398n
+meas tran v_p2  avg vos from=6548n to=6598n
+meas tran v_p3  avg vos from=6748n to=6798n
+meas tran v_p4  avg vos from=6948n to=6998n
+meas tran v_p7  avg vos from=7148n to=7198n
+meas tran v_p8  avg vos from=7348n to=7398n
 let s_m8_m7 = (v_m7 - v_m8) * 1000
 let s_m4_m3 = (v_m3 - v_m4) * 1000
 let s_m3_m2 = (v_m2 - v_m3) * 1000

@@ -2,11 +2,16 @@
 
 Run by signoff once for each corner and mismatch sample, from the project's root, with SIGNOFF_HEADER (models,
 seed, corner), SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDD set:
-  1. a deck at the corner's process, 3.3 V and 27 C, maximum gain, high range, code 0, reads V(OUTP,OUTN);
+  1. a deck at the corner's process, 3.3 V and 27 C, maximum gain, high range, code 0, powers up from 0 V and
+     reads V(OUTP,OUTN) at the end of the transient;
   2. the trim procedure (elmva.trim) turns that one reading into a code;
   3. a deck with the same netlist and seed (so the same mismatch draw) at the corner's supply and temperature,
-     with the code on TS/TM, powers up from 0 V and reads the residual at the end of a 10 us transient;
+     with the code on TS/TM, powers up from 0 V and reads the residual at the end of the transient;
   4. the first deck is run once more and must read the same offset within 1 uV: the draw repeats from run to run.
+Every reading is a power-up transient: direct operating points at the fast_hot process and 27 C failed in all
+30 samples (NaN temperature steps in zero-bias npn13G2, design notes), where the transient settles in 11 s.
+A transient that stops ('timestep too small', 2 of 30 at slow_cold with a 3 us ramp) is run once more with a
+6 us ramp and a 16 us record; the attempt used is printed as a comment line.
 The first and last decks take the header with its .temp line set to 27 C.
 Every deck also checks that the level shifters' outputs sit at a rail (a latch left between them is no code).
 Prints vos_raw_mv (the reading, signed), trim_code, vos_trim_mv (|residual|) and vos_reread_uv.
@@ -38,12 +43,16 @@ def environment(name):
     return value
 
 
-def deck(header, netlist, vcc, code, vddd, powerup=False):
+START = (3e-6, 10e-6)          # supply ramp, record length
+SECOND_START = (6e-6, 16e-6)   # the one retry after a transient that stopped
+
+
+def deck(header, netlist, vcc, code, vddd, powerup=False, start=START):
     """A deck that reads the offset with VCC, the code on the TS/TM pins, and the level shifters' outputs.
 
     Without powerup, the reading is an operating point. With powerup, every node starts at 0 V (uic), the
-    supplies and pins ramp up in 3 us, and the reading is the average over the last microsecond of a 10 us
-    transient: direct operating points of some mismatched samples failed (at 3.6 V and 85 C, and once at tt with
+    supplies and pins ramp up in start[0] (3 us), and the reading is the average over the last microsecond of a
+    start[1] (10 us) transient: direct operating points of some mismatched samples failed (at 3.6 V and 85 C, and once at tt with
     a code set), even from the node voltages of the first reading, and a transient from them failed at its first
     step at 85 C. Gear integration, a 20 ns step, the 3 us ramp and gmin 1e-10 S (0.3 nA at 3 V) carry the
     transient over the moment the bias starts, where one slow_cold sample stalled with a 1 us ramp.
@@ -52,11 +61,14 @@ def deck(header, netlist, vcc, code, vddd, powerup=False):
     magnitude = abs(code)
     levels = [("VTS", "TS_S", sign)] + [(f"VTM{k}", f"TM{k}_S", (magnitude >> k) & 1) for k in (3, 2, 1, 0)]
     if powerup:
-        ramp = "pwl(0 0 3u {})"
-        sources = [f"VCC VCC 0 {ramp.format(vcc)}", "VDDD VDDD 0 pwl(0 0 3u {vddd})", "VRANGE RANGE_S 0 pwl(0 0 3u {vddd})"]
+        rise, stop = (f"{t * 1e6:g}u" for t in start)
+        begin = f"{(start[1] - 1e-6) * 1e6:g}u"
+        ramp = "pwl(0 0 " + rise + " {})"
+        sources = [f"VCC VCC 0 {ramp.format(vcc)}", f"VDDD VDDD 0 pwl(0 0 {rise} {{vddd}})",
+                   f"VRANGE RANGE_S 0 pwl(0 0 {rise} {{vddd}})"]
         sources += [f"{name} {node} 0 {ramp.format(bit * vddd)}" for name, node, bit in levels]
-        analysis = ["tran 10n 10u 0 20n uic", "let vout = v(outp) - v(outn)",
-                    "meas tran vos_avg avg vout from=9u to=10u", "let vos_mv = vos_avg * 1000"]
+        analysis = [f"tran 10n {stop} 0 20n uic", "let vout = v(outp) - v(outn)",
+                    f"meas tran vos_avg avg vout from={begin} to={stop}", "let vos_mv = vos_avg * 1000"]
         at = "[length(v(vcc)) - 1]"
     else:
         sources = [f"VCC VCC 0 {vcc}", "VDDD VDDD 0 {vddd}", "VRANGE RANGE_S 0 {vddd}"]
@@ -111,6 +123,15 @@ def run(folder, name, text):
     return done.stdout
 
 
+def settled(folder, name, header, netlist, vcc, code, vddd):
+    """The offset after power-up; a transient that stopped is run once more with the second start."""
+    try:
+        return reading(run(folder, name, deck(header, netlist, vcc, code, vddd, powerup=True))), 1
+    except BenchError:
+        text = deck(header, netlist, vcc, code, vddd, powerup=True, start=SECOND_START)
+        return reading(run(folder, f"{name}_2", text)), 2
+
+
 def value(log, name):
     found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
     if len(found) != 1:
@@ -139,15 +160,16 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         vdd, vddd = (float(environment(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_VDDD"))
         header_27 = at_27c(header, folder)
-        first = reading(run(folder, "read", deck(header_27, netlist, READ_VOLTS, 0, vddd)))
+        first, tries_read = settled(folder, "read", header_27, netlist, READ_VOLTS, 0, vddd)
         result = trim_code(first)
-        residual = reading(run(folder, "apply", deck(header, netlist, vdd, result.code, vddd, powerup=True)))
-        again = reading(run(folder, "reread", deck(header_27, netlist, READ_VOLTS, 0, vddd)))
+        residual, tries_apply = settled(folder, "apply", header, netlist, vdd, result.code, vddd)
+        again, tries_reread = settled(folder, "reread", header_27, netlist, READ_VOLTS, 0, vddd)
         if abs(again - first) > 1e-3:
             raise BenchError(f"the repeated reading is {again} mV where the first was {first} mV: not the same sample")
     except (BenchError, TrimError, ValueError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
+    print(f"* power-up attempts: read {tries_read}, apply {tries_apply}, reread {tries_reread}")
     print(f"vos_raw_mv = {first:.6g}")
     print(f"trim_code = {result.code}")
     if result.beyond_range:

@@ -55,3 +55,20 @@ def test_main_without_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert offset_bench.main() == 1
+
+
+def test_second_start_ramps_slower_and_records_longer():
+    first = deck("h.spice", "c.spice", 3.0, 0, 1.08, powerup=True)
+    second = deck("h.spice", "c.spice", 3.0, 0, 1.08, powerup=True, start=offset_bench.SECOND_START)
+    assert "VCC VCC 0 pwl(0 0 3u 3.0)" in first and "tran 10n 10u 0 20n uic" in first
+    assert "from=9u to=10u" in first
+    assert "VCC VCC 0 pwl(0 0 6u 3.0)" in second and "tran 10n 16u 0 20n uic" in second
+    assert "from=15u to=16u" in second
+
+
+def test_a_transient_that_stops_twice_fails(tmp_path, monkeypatch):
+    def stopped(folder, name, text):
+        raise BenchError(f"ngspice failed on {name}")
+    monkeypatch.setattr(offset_bench, "run", stopped)
+    with pytest.raises(BenchError):
+        offset_bench.settled(tmp_path, "read", "h.spice", "c.spice", 3.3, 0, 1.2)

@@ -186,5 +186,16 @@ noopiter (the operating point starts with gmin stepping, which every run needed 
 as drawn, figures equal to the KLU runs' within 0.001 dB. Fix: noopiter in both configurations. A DC sweep
 still starts with the direct iteration (ngspice's sweep code ignores noopiter): the dac bench lost 4 of 30 samples
 at tt with it, so the mismatch row on the DAC moved to a short transient over the sign change and the carries
-(bench dacmm: 30 of 30 at tt, smallest step 2.01 mV, 20 s a run); the dac bench's sweep stays for the nominal
-corners, where it converges.
+(bench dacmm); the dac bench's sweep stays for the nominal corners, where it converges. At fast_hot, though, no
+operating point was found in any mismatch sample, for dacmm's transient as for ctlmm's ac runs, while the nominal
+fast_hot ac runs converge: dacmm now starts from 0 V with a 3 us supply ramp (uic; 30 of 30 met at fast_hot,
+smallest step 1.82 mV, 25 s a run), and the ctlmm rows run at tt and slow_cold (30 of 30 met at each) until that
+bench gets a power-up start too (pending).
+
+**The offset bench's reading at the fast_hot process and 27 C found no operating point** in 30 of 30 samples of
+the CI run after noopiter came in (also with the nominal models, at 3.3 and at 3.6 V; at 85 C and 3.6 V it
+converged), while a power-up transient from 0 V settled to 0.0013 mV in 11 s. Two of 30 power-up transients at
+slow_cold stopped with 'timestep too small' during the ramp. Fix: every reading of the offset bench is a power-up
+transient, and one that stops is run once more with a 6 us ramp and a 16 us record; at fast_hot and slow_cold
+(`signoff sim signoff/elmva.toml offset --corner fast_hot|slow_cold`) all 60 runs gave figures, 7 with the second
+start, and the first and repeated readings agreed within 1 uV in every one.
