@@ -4,7 +4,7 @@
 * A binary-weighted sign-magnitude DAC can lose monotonicity only where units hand over: at the sign change and
 * at the magnitude carries 1-2, 3-4 and 7-8 on either side. Every node starts at 0 V (uic) and the supplies
 * ramp up in 3 us (no operating point: at fast_hot none was found in any mismatch sample, and the dac bench's DC
-* sweep lost 4 of 30 at tt); the code is -8 from the start; from 5 us VCODE visits -8 -7 -4 -3 -2 -1 0 1 2 3 4 7
+* sweep lost 4 of 30 at tt); the code is -8 from the start; from 10 us VCODE visits -8 -7 -4 -3 -2 -1 0 1 2 3 4 7
 * 8, 200 ns each; V(OUTP,OUTN) is averaged over the last 50 ns of each code. Maximum gain, high range, no signal. At tt the levels lie within 0.051 mV of the dac bench's DC
 * sweep (steps 2.250 to 2.291 mV here, 2.251 to 2.269 mV in the sweep).
 * Figures: step_min_mv and step_max_mv, the smallest and largest of the ten steps.
@@ -19,9 +19,9 @@ VCTLS VCTL_S 0 pwl(0 0 3u 1.2)
 VRANGE RANGE_S 0 pwl(0 0 3u {vddd})
 * the code as bits: the bench's pattern generator, outside the amplifier
 VCODE CODE 0 pwl(
-+ 0 -8 4800n -8 5000n -8 5002n -7 5200n -7 5202n -4 5400n -4 5402n -3 5600n -3 5602n -2 5800n -2 5802n -1 6000n -1
-+ 6002n 0 6200n 0 6202n 1 6400n 1 6402n 2 6600n 2 6602n 3 6800n 3 6802n 4 7000n 4 7002n 7 7200n 7
-+ 7202n 8 7400n 8 )
++ 0 -8 9800n -8 10000n -8 10002n -7 10200n -7 10202n -4 10400n -4 10402n -3 10600n -3 10602n -2 10800n -2 10802n -1 11000n -1
++ 11002n 0 11200n 0 11202n 1 11400n 1 11402n 2 11600n 2 11602n 3 11800n 3 11802n 4 12000n 4 12002n 7 12200n 7
++ 12202n 8 12400n 8 )
 BMAG MAG 0 V = abs(v(CODE))
 BB3 B3 0 V = u(v(MAG) - 7.5)
 BR3 R3 0 V = v(MAG) - 8*v(B3)
@@ -36,21 +36,21 @@ BTM1 TM1_S 0 V = v(VDDD) * v(B1)
 BTM0 TM0_S 0 V = v(VDDD) * v(B0)
 .control
 save outp outn
-tran 1n 7.4u 0 5n uic
+tran 1n 12.4u 0 5n uic
 let vos = v(outp) - v(outn)
-meas tran v_m8  avg vos from=4948n to=4998n
-meas tran v_m7  avg vos from=5148n to=5198n
-meas tran v_m4  avg vos from=5348n to=5398n
-meas tran v_m3  avg vos from=5548n to=5598n
-meas tran v_m2  avg vos from=5748n to=5798n
-meas tran v_m1  avg vos from=5948n to=5998n
-meas tran v_p0  avg vos from=6148n to=6198n
-meas tran v_p1  avg vos from=6348n to=6398n
-meas tran v_p2  avg vos from=6548n to=6598n
-meas tran v_p3  avg vos from=6748n to=6798n
-meas tran v_p4  avg vos from=6948n to=6998n
-meas tran v_p7  avg vos from=7148n to=7198n
-meas tran v_p8  avg vos from=7348n to=7398n
+meas tran v_m8  avg vos from=9948n to=9998n
+meas tran v_m7  avg vos from=10148n to=10198n
+meas tran v_m4  avg vos from=10348n to=10398n
+meas tran v_m3  avg vos from=10548n to=10598n
+meas tran v_m2  avg vos from=10748n to=10798n
+meas tran v_m1  avg vos from=10948n to=10998n
+meas tran v_p0  avg vos from=11148n to=11198n
+meas tran v_p1  avg vos from=11348n to=11398n
+meas tran v_p2  avg vos from=11548n to=11598n
+meas tran v_p3  avg vos from=11748n to=11798n
+meas tran v_p4  avg vos from=11948n to=11998n
+meas tran v_p7  avg vos from=12148n to=12198n
+meas tran v_p8  avg vos from=12348n to=12398n
 let s_m8_m7 = (v_m7 - v_m8) * 1000
 let s_m4_m3 = (v_m3 - v_m4) * 1000
 let s_m3_m2 = (v_m2 - v_m3) * 1000

@@ -189,7 +189,10 @@ at tt with it, so the mismatch row on the DAC moved to a short transient over th
 (bench dacmm); the dac bench's sweep stays for the nominal corners, where it converges. At fast_hot, though, no
 operating point was found in any mismatch sample, for dacmm's transient as for ctlmm's ac runs, while the nominal
 fast_hot ac runs converge: dacmm now starts from 0 V with a 3 us supply ramp (uic; 30 of 30 met at fast_hot,
-smallest step 1.82 mV, 25 s a run), and the ctlmm rows run at tt and slow_cold (30 of 30 met at each) until that
+smallest step 1.82 mV). With the codes from 5 us, slow_cold sample 22 read steps growing from 1.00 to 1.54 mV
+(code 0 still moving 1.8 mV between 5 and 10 us: the output settles for several microseconds after power-up in
+that sample, not isolated yet); from 10 us its steps are 1.60 to 1.70 mV, so the codes start at 10 us (40 to 50 s
+a run), and the ctlmm rows run at tt and slow_cold (30 of 30 met at each) until that
 bench gets a power-up start too (pending).
 
 **The offset bench's reading at the fast_hot process and 27 C found no operating point** in 30 of 30 samples of
