@@ -30,7 +30,7 @@ project, not committed. Rows still open are on the pending list.
      - 10 % area sigma per npn13G2 instance: 130 mV untrimmed offset
      - high
      - 25 repeated units a device, scale-matched Rd and Rq
-     - offset_trimmed and offset_sigma_raw over 30 samples at every corner
+     - offset_trimmed and offset_sigma_raw over 30 samples at every corner: worst trimmed 2.68 / 2.27 / 2.43 mV, raw sigma 10.86 / 10.74 / 10.90 mV (sigma at slow_cold and fast_hot from signoff sim) (CI run of this step, tt / slow_cold / fast_hot)
    * - F4
      - VCTL 1.2 V not full control over temperature
      - high
@@ -40,7 +40,7 @@ project, not committed. Rows still open are on the pending list.
      - no budget for the zero point; inverted gain below it
      - high
      - flat VCREF, clamp at VCLMP
-     - gain_sign rows at every corner; 30-sample rows on the ctlmm bench
+     - gain_sign rows at every corner; ctlmm rows over 30 samples at tt and slow_cold (every sign kept; fast_hot pending: no ac operating point under mismatch)
    * - F6
      - HD3 worst at slow_cold
      - medium
@@ -85,7 +85,7 @@ project, not committed. Rows still open are on the pending list.
      - rhigh share of Re moves the null past the clamp
      - high
      - 176 um2 of rhigh a side; output mirrors at l = 2 um
-     - ac, 30 samples at tt: 0 of 30 sign flips (was 5); 30-sample ctlmm rows at every corner
+     - ac, 30 samples at tt: 0 of 30 sign flips (was 5); ctlmm rows: control range at least 31.33 / 30.99 dB over 30 samples (CI run of this step, tt / slow_cold; fast_hot pending)
    * - R3
      - fully steered quad puts Vr + 2 IY RL across the followers (1.74 V at power-up)
      - high

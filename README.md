@@ -50,47 +50,54 @@ Default conditions: tt, 3.3 V, 27 C, VDDD 1.2 V, 100 ohm differential source, ea
 
 ## Results
 
-This step (corners, mismatch, the drawn core) changed the control pair's Re, the load rail, the input bias and the
-cascodes, and drew the core; its whole run is not yet recorded here. The table below is the first circuit's, kept
-until then; the figures of this step's block runs are in doc/design-notes.md and doc/design_review.rst.
-
-
-Figures from `signoff run signoff/elmva.toml` as `.ci/run` ran it in a fresh clone on 2026-12-24 (SIGNOFF OPEN,
-11 minutes on 8 cores), schematic netlists (no layout yet) with estimated wire loads, at the three corners of the
-specification: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs), fast_hot (ff, 3.6 V, 85 C, bcs); the offset
-rows over 30 fixed-seed mismatch samples at each corner. "open" rows are in signoff/pending.
+Figures from `signoff run signoff/elmva.toml` as `.ci/run` ran it in a fresh clone on 2026-12-24 (21 minutes on
+8 cores; its only failures were three pending rows whose items it found met, since removed), at the three
+corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs), fast_hot (ff, 3.6 V, 85 C, bcs).
+Every figure is simulated with the core (elmva_core) extracted from its layout (`layout` key; DRC, LVS and its
+own row in signoff/elmva_core.toml, SIGNOFF PASS) and the other blocks from their schematics with estimated wire
+loads. Rows over mismatch take 30 fixed-seed samples at each corner named. "open" rows are in signoff/pending.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| maximum gain, high range | 19 to 21 dB | 20.20 | 20.16 | 19.92 | met |
-| maximum gain, low range | -1 to 1 dB | 0.14 | 0.14 | -0.17 | met |
-| control range, high range | >= 30 dB | 38.37 | 36.03 | 37.58 | met (schematic; the core is not extracted yet) |
-| control range, low range | >= 30 dB | 38.37 | 36.03 | 37.58 | met (schematic) |
-| bandwidth, high range | >= 100 MHz | 925 | 972 | 902 | met (schematic) |
-| HD3, high range, 1 Vpp out | <= -40 dBc | -48.2 | -43.2 | no figure: clips at 0.86 Vpp | open at fast_hot |
-| HD3, low range, 1 Vpp out | <= -40 dBc | -66.2 | -66.4 | no figure (the run stops with the high range) | open at fast_hot |
-| offset after trim, worst of 30 samples | <= 8 mV | 2.86 | 1.87 | 4.61 | met |
-| offset before trim, sigma of 30 samples | reported | 11.7 mV (as signoff reports it at tt) | | | reported (stretch) |
-| input noise at 10 MHz | <= 10 nV/rtHz | 2.98 | 2.52 | 3.30 | met |
-| supply current | <= 12 mA at tt | 6.83 | | | met |
-| largest npn13G2 VCE | <= 1.6 V (fast_hot) | 1.74 | 1.66 | 1.74 | open: output followers at power-up |
-| DAC step | <= 3 mV | 2.27 | 1.72 | 2.74 | met |
-| function (whole circuit), gain error | <= 1 dB | 0.16 | 0.14 | 0.31 | met (function_tt met) |
+| maximum gain, high range | 19 to 21 dB | 20.18 | 20.13 | 20.21 | met |
+| maximum gain, low range | -1 to 1 dB | 0.09 | 0.10 | 0.07 | met |
+| control range, high range | >= 30 dB | 38.48 | 38.95 | 35.82 | met |
+| control range, low range | >= 30 dB | 38.48 | 38.95 | 35.82 | met |
+| bandwidth, high range | >= 100 MHz | 684 | 716 | 693 | met |
+| HD3, high range, 1 Vpp out | <= -40 dBc | -48.2 | -43.1 | -49.1 | met |
+| HD3, low range, 1 Vpp out | <= -40 dBc | -73.0 | -70.5 | -59.7 | met |
+| offset after trim, worst of 30 samples | <= 8 mV | 2.68 | 2.27 | 2.43 | met |
+| offset before trim, sigma of 30 samples | reported | 10.86 | 10.74 (1) | 10.90 (1) | reported (stretch) |
+| input noise at 10 MHz | <= 10 nV/rtHz | 2.99 | 2.52 | 3.29 | met |
+| supply current | <= 12 mA at tt | 8.08 | | | met |
+| largest npn13G2 VCE | <= 1.6 V | 1.45 | 1.47 | 1.47 | met (limit at fast_hot; every corner is a project row) |
+| DAC step | <= 3 mV | 2.27 | 1.72 | 2.76 | met |
+| function (whole circuit), gain error | <= 1 dB | 0.16 | 0.12 | 0.16 | met |
 | start-up time | <= 10 us | 0.11 | 0.18 | 0.08 | met |
-| gain drift at mid control (stretch) | <= 0.3 dB | 5.77 | 5.82 | 5.77 | missed (stretch, gates nothing) |
-| HD3 stretch rows | <= -50 dBc | -48.2 / -66.2 | -43.2 / -66.4 | no figure | missed in the high range (stretch) |
+| gain drift at mid control (stretch) | <= 0.3 dB | 0.108 | 0.109 | no figure | fast_hot open (stretch, gates nothing) |
+| HD3 stretch rows | <= -50 dBc | -48.2 / -73.0 | -43.1 / -70.5 | -49.1 / -59.7 | missed in the high range (stretch) |
 | model agreement, logic, reset, flow | | | | | not built (pending) |
 
-The project's own rows (signoff/elmva.toml): the gain keeps its sign at 0.2 V and 0 V in both ranges at all
-corners; G(1.2 V) - G(1.1 V) is 0.012, 0.004 and 1.10 dB (open at fast_hot, limit 0.2 dB); the smallest DAC step is
-2.25, 1.71 and 2.67 mV (>= 1.15 mV, monotonic); the trim-code moves in func are within 0.017, 0.017 and 0.046 step
-of +1 and -8; the largest VCE at every corner is open as above.
+The project's own rows (signoff/elmva.toml): the gain keeps its sign at 0.2 V and 0 V in both ranges at every
+corner; G(1.2 V) - G(1.1 V) is 0.014, 0.017 and 0.011 dB (limit 0.2 dB); the smallest DAC step is 2.25, 1.71 and
+2.73 mV (>= 1.15 mV, monotonic); the trim-code moves in func are within 0.005, 0.0003 and 0.010 step of +1 and -8;
+the smallest input-pair VCE at 2 Vpp is 0.335, 0.338 and 0.337 V (>= 0.3 V) and the output's fold-back 0.66, 0.05
+and 1.63 mV (<= 5 mV). Over 30 mismatch samples: the gain keeps its sign at 0.2 V in both ranges at tt and
+slow_cold, with the control range at least 31.33 dB at tt and 30.99 dB at slow_cold (fast_hot pending: no ac
+operating point under mismatch there); the DAC's smallest step at its carries is at least 2.01, 1.53 and
+2.44 mV.
+
+(1) The signoff row reports the raw sigma at tt; the slow_cold and fast_hot figures are from
+`signoff sim signoff/elmva.toml offset --corner slow_cold|fast_hot` on the same benches. Drift at mid control
+(VCTL 0.7 V, -40 to 85 C) beside it: 0.19 / 0.28 dB at 0.45 / 0.95 V at tt, 0.17 / 0.21 dB at slow_cold. The
+crossings of the specification's ranges are in doc/crossings.md.
 
 ![Gain at 10 MHz against VCTL, both ranges, tt](doc/gain_vctl.png)
 
-The curve is drawn by `make plots` (tools/plot_gain.py, ngspice on the schematic at tt, 13 points a range, run on
-2026-12-24): 20.20 dB at 1.2 V and -18.17 dB at 0.2 V in the high range, 0.14 and -38.23 dB in the low range;
-below 0.2 V the clamp holds the gain within 1.1 dB of its minimum, with the same sign.
+The curve is the first circuit's (before this step's control-pair, rail and input changes), drawn by `make plots`
+(tools/plot_gain.py, ngspice on the schematic at tt, 13 points a range): 20.20 dB at 1.2 V and -18.17 dB at 0.2 V
+in the high range, 0.14 and -38.23 dB in the low range. It is not redrawn yet: matplotlib is not on this machine
+now, and `make plots` needs it.
 
 
 ## Use
