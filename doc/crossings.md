@@ -6,7 +6,7 @@ shifters), hd3 (load rail and followers), absmax (input pair at the 2 Vpp absolu
 
 Command: `make crossings` (tools/crossings.sh on tools/crossings.toml: `signoff sim tools/crossings.toml BENCH
 --corner CORNER --samples 0`, one bench a worker, its corners one after another), run on 2026-12-24 on the commit
-that carries this record's first version, with the drawn core extracted and the other blocks from their
+"dacmm: codes from 10 us after power-up" (the circuits of this record's commit), with the drawn core extracted and the other blocks from their
 schematics. Logs in build/crossings/ (not committed).
 
 ## 1. Corners
@@ -21,7 +21,8 @@ schematics. Logs in build/crossings/ (not committed).
 ## 2. Figures
 
 Each row as signoff printed it; "no value" is a run that ngspice did not finish (no operating point, or a
-transient that stopped), "not run" a run that had not finished when this record was written.
+transient that stopped), "not run" a run that was stopped unfinished to free the machine for the CI run of
+this step (ac and vce at the two rc corners).
 
 | bench | row | limit | x_slow_cold_hv | x_fast_hot_lv | x_rc_wcs_dev_ff | x_rc_bcs_dev_ss |
 |---|---|---|---|---|---|---|
