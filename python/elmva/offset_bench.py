@@ -36,6 +36,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class NgspiceFailed(BenchError):
+    """ngspice stopped or reported an error (the only case that gets a second start)."""
+
+
 def environment(name):
     value = os.environ.get(name)
     if value is None or value == "":
@@ -47,34 +51,24 @@ START = (3e-6, 10e-6)          # supply ramp, record length
 SECOND_START = (6e-6, 16e-6)   # the one retry after a transient that stopped
 
 
-def deck(header, netlist, vcc, code, vddd, powerup=False, start=START):
-    """A deck that reads the offset with VCC, the code on the TS/TM pins, and the level shifters' outputs.
+def deck(header, netlist, vcc, code, vddd, start=START):
+    """A power-up deck that reads the offset with VCC, the code on the TS/TM pins, and the level shifters' outputs.
 
-    Without powerup, the reading is an operating point. With powerup, every node starts at 0 V (uic), the
-    supplies and pins ramp up in start[0] (3 us), and the reading is the average over the last microsecond of a
-    start[1] (10 us) transient: direct operating points of some mismatched samples failed (at 3.6 V and 85 C, and once at tt with
-    a code set), even from the node voltages of the first reading, and a transient from them failed at its first
-    step at 85 C. Gear integration, a 20 ns step, the 3 us ramp and gmin 1e-10 S (0.3 nA at 3 V) carry the
-    transient over the moment the bias starts, where one slow_cold sample stalled with a 1 us ramp.
+    Every node starts at 0 V (uic), the supplies and pins ramp up in start[0], and the reading is the average over
+    the last microsecond of a start[1] transient. Gear integration, a 20 ns step, the ramp and gmin 1e-10 S
+    (0.3 nA at 3 V) carry the transient over the moment the bias starts, where one slow_cold sample stalled with
+    a 1 us ramp.
     """
     sign = 1 if code < 0 else 0
     magnitude = abs(code)
     levels = [("VTS", "TS_S", sign)] + [(f"VTM{k}", f"TM{k}_S", (magnitude >> k) & 1) for k in (3, 2, 1, 0)]
-    if powerup:
-        rise, stop = (f"{t * 1e6:g}u" for t in start)
-        begin = f"{(start[1] - 1e-6) * 1e6:g}u"
-        ramp = "pwl(0 0 " + rise + " {})"
-        sources = [f"VCC VCC 0 {ramp.format(vcc)}", f"VDDD VDDD 0 pwl(0 0 {rise} {{vddd}})",
-                   f"VRANGE RANGE_S 0 pwl(0 0 {rise} {{vddd}})"]
-        sources += [f"{name} {node} 0 {ramp.format(bit * vddd)}" for name, node, bit in levels]
-        analysis = [f"tran 10n {stop} 0 20n uic", "let vout = v(outp) - v(outn)",
-                    f"meas tran vos_avg avg vout from={begin} to={stop}", "let vos_mv = vos_avg * 1000"]
-        at = "[length(v(vcc)) - 1]"
-    else:
-        sources = [f"VCC VCC 0 {vcc}", "VDDD VDDD 0 {vddd}", "VRANGE RANGE_S 0 {vddd}"]
-        sources += [f"{name} {node} 0 {bit * vddd}" for name, node, bit in levels]
-        analysis = ["op", "let vos_mv = (v(outp) - v(outn)) * 1000"]
-        at = ""
+    rise, stop = (f"{t * 1e6:g}u" for t in start)
+    begin = f"{(start[1] - 1e-6) * 1e6:g}u"
+    ramp = "pwl(0 0 " + rise + " {})"
+    sources = [f"VCC VCC 0 {ramp.format(vcc)}", f"VDDD VDDD 0 pwl(0 0 {rise} {{vddd}})",
+               f"VRANGE RANGE_S 0 pwl(0 0 {rise} {{vddd}})"]
+    sources += [f"{name} {node} 0 {ramp.format(bit * vddd)}" for name, node, bit in levels]
+    at = "[length(v(vcc)) - 1]"
     return "\n".join([
         "* ELMVA offset bench (written by python/elmva/offset_bench.py)",
         f'.include "{header}"',
@@ -86,10 +80,13 @@ def deck(header, netlist, vcc, code, vddd, powerup=False, start=START):
         "VSP SP 0 0",
         "VSN SN 0 0",
         "VCTLS VCTL_S 0 1.2",
-        *([".options method=gear gmin=1e-10"] if powerup else []),
+        ".options method=gear gmin=1e-10",
         ".control",
         "save vcc outp outn " + " ".join(f"xdut.{n}" for n in LEVEL_SHIFTED),
-        *analysis,
+        f"tran 10n {stop} 0 20n uic",
+        "let vout = v(outp) - v(outn)",
+        f"meas tran vos_avg avg vout from={begin} to={stop}",
+        "let vos_mv = vos_avg * 1000",
         'echo "vos_mv = $&vos_mv"',
         *[f"let ls_{n} = v(xdut.{n}){at}" for n in LEVEL_SHIFTED],
         *[f'echo "ls_{n} = $&ls_{n}"' for n in LEVEL_SHIFTED],
@@ -119,17 +116,16 @@ def run(folder, name, text):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|Timestep too small", done.stdout):
-        raise BenchError(f"ngspice failed on {path} (see {name}.log)")
+        raise NgspiceFailed(f"ngspice failed on {path} (see {name}.log)")
     return done.stdout
 
 
 def settled(folder, name, header, netlist, vcc, code, vddd):
-    """The offset after power-up; a transient that stopped is run once more with the second start."""
+    """The offset after power-up; a transient that ngspice stopped is run once more with the second start."""
     try:
-        return reading(run(folder, name, deck(header, netlist, vcc, code, vddd, powerup=True))), 1
-    except BenchError:
-        text = deck(header, netlist, vcc, code, vddd, powerup=True, start=SECOND_START)
-        return reading(run(folder, f"{name}_2", text)), 2
+        return reading(run(folder, name, deck(header, netlist, vcc, code, vddd))), 1
+    except NgspiceFailed:
+        return reading(run(folder, f"{name}_2", deck(header, netlist, vcc, code, vddd, start=SECOND_START))), 2
 
 
 def value(log, name):

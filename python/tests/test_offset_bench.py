@@ -42,13 +42,13 @@ def test_header_at_27c(tmp_path):
 
 
 def test_deck_sets_the_code_on_the_pins():
-    text = deck("h.spice", "c.spice", 3.6, -13, 1.32, powerup=True)
+    text = deck("h.spice", "c.spice", 3.6, -13, 1.32)
     # -13 = sign 1, magnitude 1101: TS, TM3, TM2 and TM0 high
     assert "VTS TS_S 0 pwl(0 0 3u 1.32)" in text
     assert "VTM3 TM3_S 0 pwl(0 0 3u 1.32)" in text and "VTM1 TM1_S 0 pwl(0 0 3u 0.0)" in text
     assert "VTM0 TM0_S 0 pwl(0 0 3u 1.32)" in text
-    plain = deck("h.spice", "c.spice", 3.3, 5, 1.2)
-    assert "VTS TS_S 0 0" in plain and "VTM2 TM2_S 0 1.2" in plain and "VTM1 TM1_S 0 0" in plain
+    plus = deck("h.spice", "c.spice", 3.3, 5, 1.2)
+    assert "VTS TS_S 0 pwl(0 0 3u 0.0)" in plus and "VTM2 TM2_S 0 pwl(0 0 3u 1.2)" in plus
 
 
 def test_main_without_signoff_fails(monkeypatch, capsys):
@@ -58,8 +58,8 @@ def test_main_without_signoff_fails(monkeypatch, capsys):
 
 
 def test_second_start_ramps_slower_and_records_longer():
-    first = deck("h.spice", "c.spice", 3.0, 0, 1.08, powerup=True)
-    second = deck("h.spice", "c.spice", 3.0, 0, 1.08, powerup=True, start=offset_bench.SECOND_START)
+    first = deck("h.spice", "c.spice", 3.0, 0, 1.08)
+    second = deck("h.spice", "c.spice", 3.0, 0, 1.08, start=offset_bench.SECOND_START)
     assert "VCC VCC 0 pwl(0 0 3u 3.0)" in first and "tran 10n 10u 0 20n uic" in first
     assert "from=9u to=10u" in first
     assert "VCC VCC 0 pwl(0 0 6u 3.0)" in second and "tran 10n 16u 0 20n uic" in second
@@ -68,7 +68,18 @@ def test_second_start_ramps_slower_and_records_longer():
 
 def test_a_transient_that_stops_twice_fails(tmp_path, monkeypatch):
     def stopped(folder, name, text):
-        raise BenchError(f"ngspice failed on {name}")
+        raise offset_bench.NgspiceFailed(f"ngspice failed on {name}")
     monkeypatch.setattr(offset_bench, "run", stopped)
     with pytest.raises(BenchError):
         offset_bench.settled(tmp_path, "read", "h.spice", "c.spice", 3.3, 0, 1.2)
+
+
+def test_a_bad_reading_gets_no_second_start(tmp_path, monkeypatch):
+    runs = []
+    def stuck(folder, name, text):
+        runs.append(name)
+        return "vos_mv = 1.0\nvcc_now = 3.3\n" + "".join(f"ls_{n} = 1.6\n" for n in offset_bench.LEVEL_SHIFTED)
+    monkeypatch.setattr(offset_bench, "run", stuck)
+    with pytest.raises(BenchError):
+        offset_bench.settled(tmp_path, "read", "h.spice", "c.spice", 3.3, 0, 1.2)
+    assert runs == ["read"]

@@ -202,3 +202,6 @@ slow_cold stopped with 'timestep too small' during the ramp. Fix: every reading 
 transient, and one that stops is run once more with a 6 us ramp and a 16 us record; at fast_hot and slow_cold
 (`signoff sim signoff/elmva.toml offset --corner fast_hot|slow_cold`) all 60 runs gave figures, 7 with the second
 start, and the first and repeated readings agreed within 1 uV in every one.
+
+**Open: the input pair's smallest VCE at 2 Vpp is 0.288 V at slow, cold and 3.6 V** (crossings record; 0.338 V at
+slow_cold, 3.0 V; project row input_pair_vce_min asks 0.3 V). Cause not isolated yet; not mended in this step.
