@@ -9,7 +9,7 @@ CORE_GDS := build/gds/elmva_core.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 plots crossings clean
+.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 plots crossings dac-transfer clean
 
 all: check-gen
 
@@ -59,6 +59,11 @@ test: check-gen layout rules pytest
 # Finding F2: the high-range gain with the range switches' width halved, beside the design (a recorded run).
 review-f2: check-gen
 	bash tools/review_f2.sh
+
+# The trim procedure's DAC transfer: the dac bench's code sweep at tt, written to python/elmva/data (committed).
+dac-transfer: check-gen layout
+	$(SIGNOFF) sim $(CONFIG) dac --corner tt --samples 0
+	$(PYTHON) tools/dac_transfer.py
 
 # Crossings of the specification's ranges, outside CI; the figures go into the project's crossings record.
 crossings: check-gen layout

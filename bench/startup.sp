@@ -7,9 +7,10 @@
 .include spice/elmva.sp
 .include bench/fixture.inc
 .param ccpl=100p ramp=10n
-* gear integration (kit notes) and a 20 ns maximum step: with 50 ns to 1 us steps the transient stalled in a
-* self-heating npn13G2 where the bias starts abruptly, near VCC = 1.4 V (design notes, Benches)
-.options method=gear
+* gear, a 20 ns maximum step: with 50 ns to 1 us steps the transient stalled in a self-heating npn13G2 where
+* the bias starts abruptly, near VCC = 1.4 V (design notes, Benches); gmin 1e-10 S (0.3 nA at 3 V): without the
+* start-up device the 100 us ramp stopped at slow_cold with every transistor at zero current (design notes)
+.options method=gear gmin=1e-10
 VCC VCC 0 pwl(0 0 {ramp} {vdd})
 VDDD VDDD 0 pwl(0 0 {ramp} {vddd})
 VSP SP 0 0

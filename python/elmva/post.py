@@ -41,18 +41,35 @@ def hd3(folder):
     return lines + failures
 
 
+STARTED_V = 5.6e-3   # a tenth of IU0 R_W (56 mV at 27 C): below it at the end of the record the bias never started
+
+
+def start_time(t, vcc, iu):
+    """Time from VCC at 90% to IU0 within 2% of final, and a note where the record only gives a least time."""
+    at90 = crossing(t, vcc, 0.9 * vcc[-1])
+    if not math.isfinite(iu[-1]):
+        raise MeasureError("startup: the bias reading is not a finite number")
+    if abs(iu[-1]) < STARTED_V:
+        return t[-1] - at90, f"the bias never started ({iu[-1] * 1e3:.3g} mV on R_W at the end): at least the record"
+    try:
+        return settle_time(t, iu, at90), ""
+    except MeasureError as error:
+        if "still moving" not in str(error):
+            raise
+        return t[-1] - at90, "the bias still moves at the end of the record: at least the record"
+
+
 def startup(folder):
-    """Time from VCC at 90% of its final value to IU0 within 2% of final, for each ramp, and the longer."""
-    times = []
-    lines = []
+    """Start-up time for each ramp, and the longer; a bias that never starts reads as the whole record."""
+    times, lines, notes = [], [], []
     for ramp in ("10n", "100u"):
         t, (vcc, iu) = read_wrdata(folder / f"startup_{ramp}.txt", vectors=2)
-        at90 = crossing(t, vcc, 0.9 * vcc[-1])
-        microseconds = settle_time(t, iu, at90) * 1e6
-        times.append((ramp, microseconds))
-        lines.append(f"t_start_{ramp}_us = {microseconds:.6g}")
-    lines.append(f"t_start_us = {largest(times)[-1]:.6g}")
-    return lines
+        seconds, note = start_time(t, vcc, iu)
+        times.append((ramp, seconds * 1e6))
+        lines.append(f"t_start_{ramp}_us = {seconds * 1e6:.6g}")
+        if note:
+            notes.append(f"* t_start_{ramp}_us: {note}")
+    return lines + [f"t_start_us = {largest(times)[-1]:.6g}"] + notes
 
 
 def vce(folder):

@@ -205,3 +205,20 @@ start, and the first and repeated readings agreed within 1 uV in every one.
 
 **Open: the input pair's smallest VCE at 2 Vpp is 0.288 V at slow, cold and 3.6 V** (crossings record; 0.338 V at
 slow_cold, 3.0 V; project row input_pair_vce_min asks 0.3 V). Cause not isolated yet; not mended in this step.
+
+## Start-up fault and trim procedure (third step)
+
+**Without the start-up device the startup bench gave no figure.** With the injector MS deleted (planted fault
+startup_removed), IU0 stayed below 0.1 nA for the whole record at tt and the post stopped with 'still moving at the
+end of the record'; at slow_cold the 100 us ramp stopped at 64 us with 'timestep too small' in a buffer npn13G2
+at zero current. Cause: the post took a bias that never starts for a record too short, and a circuit with every
+transistor at zero current is the self-heating model's stalling case (kit notes). Fix: the post reads a bias whose
+final R_W voltage is below a tenth of its running 56 mV as never started and prints the record's length after VCC
+at 90% as the start-up time, with a comment line saying it is a least value; the bench runs with gmin 1e-10 S.
+Now (`signoff sim signoff/elmva.toml startup`, fault patch on a copy): 40 us at tt and at slow_cold (limit 10 us);
+at fast_hot the bias starts without the injector, from leakage, in 3.9 us, so that corner does not catch the
+fault. The clean design reads 0.18 us at slow_cold with gmin as without it.
+
+**The trim used a typed nominal step.** The first trim procedure divided the reading by the DAC's nominal 2.3 mV.
+Now it takes the dac bench's measured transfer at tt (all 31 codes, python/elmva/data/dac_transfer_tt.txt, made by
+`make dac-transfer`) and picks the code whose move best cancels the reading.
