@@ -9,7 +9,7 @@ CORE_GDS := build/gds/elmva_core.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 plots crossings clean
+.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 plots crossings clean logic reset flow
 
 all: check-gen
 
@@ -70,3 +70,15 @@ plots:
 
 clean:
 	rm -rf build spec
+
+# ---- Trim register ----------------------------------------------------------------------------------------------
+# The self-checking bench and the reset test in Icarus (build/logic), and the stock OpenROAD flow with OpenSTA at the
+# slow and fast corners (build/flow); each prints its figures and exits non-zero where it can't give them.
+logic:
+	$(PYTHON) -m elmva.logic_bench logic
+
+reset:
+	$(PYTHON) -m elmva.logic_bench reset
+
+flow:
+	bash flow/run_flow.sh
