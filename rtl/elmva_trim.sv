@@ -22,7 +22,10 @@ module elmva_trim (
     logic [4:0] code;      // {TS, TM3..TM0}
     logic [4:0] held;      // the code before this frame's fifth edge
 
-    wire frame_n = rst_n & sen;   // SEN low ends a frame: the edge count restarts
+    // SEN low ends a frame: the edge count restarts. always_comb, not a continuous assignment: it runs once at
+    // time zero after the registers' processes start, so a clear held low from power-up is seen in simulation.
+    logic frame_n;
+    always_comb frame_n = rst_n & sen;
 
     // ---- edge count: cleared between frames --------------------------------------------------------------------------
     always_ff @(posedge sclk or negedge frame_n)

@@ -12,10 +12,10 @@
 module elmva_trim_tb;
 
     // ---- device under test --------------------------------------------------------------------------------------
-    logic       rst_n;              // pins unknown at power-up, driven from 1 ns
-    logic       sclk;
-    logic       sen;
-    logic       sdi;
+    logic       rst_n = 1'b1;       // pins driven from time zero: SEN low holds the edge count's clear
+    logic       sclk  = 1'b0;
+    logic       sen   = 1'b0;
+    logic       sdi   = 1'b0;
     logic       sdo;
     logic       ts;
     logic [3:0] tm;
@@ -237,11 +237,6 @@ module elmva_trim_tb;
     // ---- run -------------------------------------------------------------------------------------------------------
     initial begin
         $timeformat(-9, 0, " ns", 0);
-        #1;
-        rst_n = 1'b1;
-        sclk  = 1'b0;
-        sen   = 1'b0;
-        sdi   = 1'b0;
         #(t_half);
         phase = "power-up";
         pulse_reset();

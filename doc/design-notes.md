@@ -205,3 +205,25 @@ start, and the first and repeated readings agreed within 1 uV in every one.
 
 **Open: the input pair's smallest VCE at 2 Vpp is 0.288 V at slow, cold and 3.6 V** (crossings record; 0.338 V at
 slow_cold, 3.0 V; project row input_pair_vce_min asks 0.3 V). Cause not isolated yet; not mended in this step.
+
+## Trim register (elmva_trim)
+
+**The first frame after power-up was lost in simulation.** Self-checking bench (`make logic`), pins driven from
+time zero with RST_N high and SEN low, then a reset pulse: failures = 7, the first frame (code -15) left TS/TM at
+0 while the model loaded it; every later frame matched. Cause: the edge count's clear frame_n = rst_n & sen was a
+continuous assignment, 0 from time zero, and RST_N falling with SEN low does not move it, so the count's
+asynchronous clear never saw an edge and the count stayed unknown until SEN first fell. The gates hold the count
+at 0 while the clear is low; the RTL, as a simulation model, did not. Fix: frame_n is written in always_comb,
+which runs once at time zero after the registers' processes have started; the same bench gives failures = 0 with
+pins driven from time zero. A bench that holds RST_N itself low from time zero still leaves every register
+unknown (a variable's initial value is no event): the benches drive RST_N high, or unknown, before its first fall.
+
+**The bench's first reset cleared nothing.** First run of the self-checking bench: failures = 14, TS/TM unknown
+until the second frame. Cause: RST_N was declared low, so the reset pulse that followed drove it low again with
+no edge. Fix: the bench declares RST_N high; the reset test drives one copy from unknown to low at 1 ns.
+
+**59 hold buffers on a 58-cell register.** First flow run: the repair after the clock tree found 23 hold
+violations (worst -0.316 ns against a 0.2 ns margin) and added 59 buffers, 66% of the cell area. Cause: the SDC's
+0.5 ns clock uncertainty applied to hold as well as setup; on one SCLK edge inside the block only the tree's skew
+counts. Fix: 0.5 ns for setup (the controller's jitter), 0.1 ns for hold; 25 hold buffers now, and the routed
+design's hold slack is 0.69 ns slow and 0.23 ns fast (`make flow`).
