@@ -2,8 +2,7 @@
 # =====================================================================================================================
 # run_flow.sh: trim register through the stock flow, then timing
 # =====================================================================================================================
-# Stock OpenROAD flow ($FLOW_HOME, ihp-sg13g2) to detailed routing in build/flow, OpenRCX extraction, OpenSTA at the
-# slow and fast corners with the SDC's derate; figures printed by python/elmva/logic_bench.py (non-zero on any gap).
+# Writes only under build/flow ($FLOW_HOME is read, never written). Any stop or unread report exits non-zero.
 
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

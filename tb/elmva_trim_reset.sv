@@ -3,7 +3,8 @@
 // =====================================================================================================================
 // Five copies start from power-up (every register unknown) with their pins in different states; each gets RST_N low
 // then high. Every output bit that is x or z at a check counts, as does a known code other than 0 while no frame of
-// a non-zero code has been sent (SDI stays 0 after power-up, so any frame loads +0).
+// a non-zero code has been sent (SDI stays 0 after power-up, so any frame loads +0). Copy 3's RST_N goes from
+// unknown to low at 1 ns: a variable's initial value is no event, so a clear declared low would never be seen.
 
 `timescale 1ns / 1ps
 

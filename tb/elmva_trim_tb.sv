@@ -109,11 +109,15 @@ module elmva_trim_tb;
         check("after reset");
     endtask
 
-    // A frame of n edges carrying bits (first first); SEN falls after it.
-    task automatic frame(input bit [7:0] bits, input int n);
+    // A frame of n edges (n <= 32) carrying bits (first first); SEN falls after it.
+    task automatic frame_long(input bit [31:0] bits, input int n);
         sen_high();
-        for (int i = 0; i < n; i++) edge_bit(bits[7 - i]);
+        for (int i = 0; i < n; i++) edge_bit(bits[31 - i]);
         sen_low();
+    endtask
+
+    task automatic frame(input bit [7:0] bits, input int n);
+        frame_long({bits, 24'd0}, n);
     endtask
 
     function automatic bit [4:0] code_bits(input int c);
@@ -144,6 +148,7 @@ module elmva_trim_tb;
     // ---- directed frames -------------------------------------------------------------------------------------------
     task automatic directed();
         bit [4:0] f, g;
+        int       long_n[4] = '{9, 12, 13, 20};
 
         phase = "codes";
         for (int c = -15; c <= 15; c++) write5(code_bits(c));
@@ -161,6 +166,11 @@ module elmva_trim_tb;
             write5(code_bits(-5));
             frame(8'b0101_1110, n);
             frame(8'b1111_1111, n);
+        end
+        foreach (long_n[k]) begin                     // past any edge counter's wrap
+            write5(code_bits(6));
+            frame_long(32'h5A5A_5A5A, long_n[k]);
+            frame_long(32'hFFFF_FFFF, long_n[k]);
         end
 
         phase = "SEN dropped";
@@ -210,7 +220,7 @@ module elmva_trim_tb;
     task automatic random_frames(input int count);
         int unsigned r;
         int          n;
-        bit [7:0]    bits;
+        bit [31:0]   bits;
         phase = "random";
         for (int k = 0; k < count; k++) begin
             r = $random(seed);
@@ -218,17 +228,18 @@ module elmva_trim_tb;
                 4'd0:          n = 0;
                 4'd1:          n = 1 + r[5:4];
                 4'd2:          n = 6 + (r[5:4] % 3);
+                4'd15:         n = 9 + r[20:17];      // 9 to 24 edges
                 4'd3, 4'd4:    n = 4 + r[4];
                 default:       n = 5;
             endcase
             bits = $random(seed);
             if (r[11:7] == 5'd0) begin                // one frame in 32 carries a reset
                 sen_high();
-                for (int i = 0; i < n / 2; i++) edge_bit(bits[7 - i]);
+                for (int i = 0; i < n / 2; i++) edge_bit(bits[31 - i]);
                 pulse_reset();
                 sen_low();
             end else begin
-                frame(bits, n);
+                frame_long(bits, n);
             end
             if (r[15:13] == 3'd0) edge_bit(r[16]);    // SCLK runs with SEN low
         end

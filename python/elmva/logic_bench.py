@@ -1,12 +1,6 @@
-"""Trim register: the command benches logic, reset and flow, printing figures as `name = number`.
+"""Trim register: figures of the command benches logic, reset and flow (`python3 -m elmva.logic_bench KIND`).
 
-    python3 -m elmva.logic_bench logic    self-checking RTL bench in Icarus: failures, checks
-    python3 -m elmva.logic_bench reset    reset test in Icarus: unknown_outputs, code_errors, checks
-    python3 -m elmva.logic_bench flow --drc RPT --route-log LOG --slow LOG --fast LOG
-                                          routed design: violations, slack_slow_ns, slack_fast_ns, derate_pct,
-                                          period_ns (run by flow/run_flow.sh after the flow)
-
-Exit status 1, with no figure, where a tool stops, a report is missing or a line can't be read.
+Prints `name = number`; exits 1, with no figure, where a tool stops, a report is missing or a line can't be read.
 """
 
 import argparse
