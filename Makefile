@@ -9,7 +9,7 @@ CORE_GDS := build/gds/elmva_core.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 plots crossings dac-transfer logic reset flow clean
+.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 datasheet-plots crossings dac-transfer logic reset flow clean
 
 all: check-gen
 
@@ -69,9 +69,18 @@ dac-transfer: check-gen layout
 crossings: check-gen layout
 	bash tools/crossings.sh
 
-# The README's curve: gain at 10 MHz against VCTL at tt (needs matplotlib; not part of the test command).
-plots:
-	$(PYTHON) tools/plot_gain.py
+# The datasheet's curves (doc/plots/*.png): the curves bench at -40, 27 and 85 C (tools/datasheet.toml), the offset
+# bench over 30 mismatch samples at tt, HD3 against output level on the model; outside CI.
+DATASHEET_CORNERS := tt_cold tt tt_hot
+datasheet-plots: check-gen layout model-fit
+	mkdir -p build/datasheet
+	for c in $(DATASHEET_CORNERS); do \
+	  $(SIGNOFF) sim tools/datasheet.toml curves --corner $$c --samples 0 || exit 1; \
+	  rm -rf build/datasheet/curves_$$c; cp -r build/signoff/datasheet.sim.curves/spec/curves/$$c build/datasheet/curves_$$c; \
+	done
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
+	rm -rf build/datasheet/offset; cp -r build/signoff/elmva.sim.offset/spec/offset build/datasheet/offset
+	$(PYTHON) tools/datasheet_plots.py
 
 clean:
 	rm -rf build spec

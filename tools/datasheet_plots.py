@@ -1,0 +1,151 @@
+# =====================================================================================================================
+# datasheet_plots.py: the datasheet's curves from recorded runs
+# =====================================================================================================================
+# make datasheet-plots runs the benches into build/datasheet/ and then this script; each plot names its run.
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "datasheet"
+PLOTS = ROOT / "doc" / "plots"
+TEMPS = (("tt_cold", "-40 C"), ("tt", "27 C"), ("tt_hot", "85 C"))
+SIZE, DPI = (6.0, 3.6), 100
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+# ---- readers -------------------------------------------------------------------------------------------------------
+
+def numbers(path, columns):
+    """Rows of `columns` numbers from a text file; anything else fails."""
+    if not path.is_file():
+        raise PlotError(f"no file {path}: run make datasheet-plots")
+    rows = []
+    for k, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != columns:
+            raise PlotError(f"{path}:{k}: expected {columns} numbers: {line!r}")
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError:
+            raise PlotError(f"{path}:{k}: not numbers: {line!r}") from None
+    if not rows:
+        raise PlotError(f"{path}: empty")
+    return np.array(rows)
+
+
+def gain_curve(corner):
+    """(range, VCTL, gain dB, real part) rows of the curves bench at a corner."""
+    rows = numbers(RUNS / f"curves_{corner}" / "curve_gain.txt", 4)
+    if len(rows) != 50:
+        raise PlotError(f"curves {corner}: {len(rows)} of 50 gain points")
+    return rows
+
+
+def sweeps(corner):
+    """The four frequency sweeps (high 1.2 V, high 0.7 V, low 1.2 V, low 0.7 V) of the curves bench."""
+    rows = numbers(RUNS / f"curves_{corner}" / "curve_freq.txt", 2)
+    starts = [0] + [k for k in range(1, len(rows)) if rows[k, 0] < rows[k - 1, 0]] + [len(rows)]
+    if len(starts) != 5:
+        raise PlotError(f"curves {corner}: {len(starts) - 1} frequency sweeps, not 4")
+    return [rows[a:b] for a, b in zip(starts, starts[1:])]
+
+
+def offsets():
+    """{corner: (raw, trimmed)} in mV from the offset bench's mismatch samples (30 a corner)."""
+    found = {}
+    for log in sorted((RUNS / "offset").glob("*_sample_*/command.log")):
+        corner = log.parent.name.rsplit("_sample_", 1)[0]
+        text = log.read_text()
+        values = [re.findall(rf"(?m)^{name} = (\S+)$", text) for name in ("vos_raw_mv", "vos_trim_mv")]
+        if any(len(v) != 1 for v in values):
+            raise PlotError(f"{log}: no single vos_raw_mv and vos_trim_mv")
+        try:
+            found.setdefault(corner, []).append([float(v[0]) for v in values])
+        except ValueError:
+            raise PlotError(f"{log}: offsets are not numbers") from None
+    if not found:
+        raise PlotError(f"no offset samples under {RUNS / 'offset'}: run make datasheet-plots")
+    for corner, rows in found.items():
+        if len(rows) != 30:
+            raise PlotError(f"offset {corner}: {len(rows)} of 30 samples")
+    return {corner: np.array(rows).T for corner, rows in found.items()}
+
+
+# ---- plots ---------------------------------------------------------------------------------------------------------
+
+def plot_gain_vctl():
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+    for (corner, label), style in zip(TEMPS, (":", "-", "--")):
+        rows = gain_curve(corner)
+        for rng, colour, name in ((1, "C0", "high"), (0, "C1", "low")):
+            part = rows[rows[:, 0] == rng]
+            ax.plot(part[:, 1], part[:, 2], style, color=colour, label=f"{name} range, {label}")
+    ax.set_xlabel("VCTL (V)")
+    ax.set_ylabel("gain at 10 MHz (dB)")
+    ax.set_title("Gain against VCTL, tt, 3.3 V (schematic, core extracted)", fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    save(fig, "gain_vctl.png")
+
+
+def plot_frequency():
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+    labels = ("high range, VCTL 1.2 V", "high range, VCTL 0.7 V", "low range, VCTL 1.2 V", "low range, VCTL 0.7 V")
+    for sweep, label in zip(sweeps("tt"), labels):
+        ax.semilogx(sweep[:, 0] / 1e6, sweep[:, 1], label=label)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("gain (dB)")
+    ax.set_title("Frequency response, tt, 3.3 V, 27 C (schematic, core extracted)", fontsize=9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    save(fig, "frequency.png")
+
+
+def plot_offset():
+    data = offsets()
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+    for k, (corner, (raw, trimmed)) in enumerate(sorted(data.items())):
+        ax.plot(raw, np.abs(trimmed), "o", color=f"C{k}", ms=4,
+                label=f"{corner}: sigma before {np.std(raw, ddof=1):.2f} mV, worst after {np.max(np.abs(trimmed)):.2f} mV")
+    ax.axhline(8.0, color="k", lw=0.8, ls="--")
+    ax.text(ax.get_xlim()[0], 8.2, " limit 8 mV", fontsize=7)
+    ax.set_xlabel("output offset before trim, code 0 (mV)")
+    ax.set_ylabel("|offset| after trim (mV)")
+    ax.set_title("Offset over 30 mismatch samples, maximum gain, high range (schematic, core extracted)", fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    save(fig, "offset_trim.png")
+
+
+def save(fig, name):
+    fig.tight_layout()
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    fig.savefig(PLOTS / name)
+    plt.close(fig)
+    print(f"wrote doc/plots/{name}")
+
+
+def main():
+    try:
+        plot_gain_vctl()
+        plot_frequency()
+        plot_offset()
+    except PlotError as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,87 @@
+# =====================================================================================================================
+# datasheet_table.py: electrical characteristics table from a sign-off run
+# =====================================================================================================================
+# python3 tools/datasheet_table.py VALUES_CSV "RUN" : types the table between the datasheet's table markers.
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DATASHEET = ROOT / "doc" / "datasheet.md"
+BEGIN, END = "<!-- electrical table: typed by tools/datasheet_table.py -->", "<!-- end of electrical table -->"
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def rows_of(path):
+    """Every [[spec]] of the configuration and the files it includes, in order."""
+    data = tomllib.loads(path.read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(ROOT / data["include"])
+    return rows + data.get("spec", [])
+
+
+def limit(spec):
+    unit = f" {spec['unit']}" if "unit" in spec else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
+    if "min" in spec:
+        return f">= {spec['min']:g}{unit}"
+    if "max" in spec:
+        return f"<= {spec['max']:g}{unit}"
+    return "reported"
+
+
+def values(path):
+    """{(row, corner): (value, view)} from signoff's values.csv."""
+    found = {}
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a signoff values table (columns {reader.fieldnames})")
+        for line in reader:
+            value = float(line["value"])
+            found[(line["row"], line["where"])] = (value, line["netlist"])
+    if not found:
+        raise ValueError(f"{path}: no values")
+    return found
+
+
+def table(specs, found):
+    lines = ["| row | about | limit | tt | slow_cold | fast_hot | view |", "|---|---|---|---|---|---|---|"]
+    for spec in specs:
+        cells, views = [], set()
+        for corner in CORNERS:
+            hit = found.get((spec["name"], corner))
+            cells.append(f"{hit[0]:.4g}" if hit else "")
+            if hit:
+                views.add(hit[1])
+        if not views:
+            continue
+        lines.append(f"| {spec['name']} | {spec.get('about', '')} | {limit(spec)} | " + " | ".join(cells)
+                     + f" | {', '.join(sorted(views))} |")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 2:
+        print('usage: python3 tools/datasheet_table.py VALUES_CSV "RUN"', file=sys.stderr)
+        return 2
+    try:
+        lines = table(rows_of(ROOT / "signoff" / "elmva.toml"), values(Path(argv[0])))
+        text = DATASHEET.read_text()
+        head, rest = text.split(BEGIN, 1)
+        _, tail = rest.split(END, 1)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        return 1
+    body = [BEGIN, f"Figures of {argv[1]}; empty cells: the row is not held at that corner.", "", *lines, END]
+    DATASHEET.write_text(head + "\n".join(body) + tail)
+    print(f"typed {len(lines) - 2} rows into doc/datasheet.md")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
