@@ -1,64 +1,63 @@
 #!/usr/bin/env python3
-"""Types out spice/elmva_core.sp, the translinear gain cell, from the device table below.
+# ======================================================================================================================
+# gen_core.py: types out spice/elmva_core.sp from its device table
+# ======================================================================================================================
+# Every matched npn13G2 is N repeated Nx=1 units (the kit draws 10 % area sigma per instance; no m=).
 
-The core is regular: every matched npn13G2 is N repeated Nx=1 units (the kit draws its 10% area sigma per
-instance, so only repetition averages it down; no m= on a subcircuit). This script writes those units out with
-the reason for each device beside it; the table and the reasons are the design, the netlist is generated.
-Run: python3 spice/gen_core.py > spice/elmva_core.sp
-"""
-
-# name, collector, base, emitter, units, reason
+# ---- device table: name, collector, base, emitter, units, reason ----------------------------------------------------
 DEVICES = [
-    ("Q1H", "CP", "INP", "T1H", 25,
-     "high-range pair, + side: 0.5 mA / 25 = 20 uA a unit (low density, far below ikf); 25 units for the offset budget"),
-    ("Q2H", "CN", "INN", "T2H", 25, "high-range pair, - side: matches Q1H unit for unit"),
-    ("Q1L", "CP", "INP", "T1L", 8,
-     "low-range pair, + side: the 2.9 kohm RE_lo swamps dVBE (x10 less offset gain than the high pair), 8 units suffice"),
-    ("Q2L", "CN", "INN", "T2L", 8, "low-range pair, - side: matches Q1L"),
-    ("D1", "VD", "VD", "DP", 25, "predistortion diode, + side: carries I1 = IX (1 + x); 25 units like the quad it drives"),
-    ("D2", "VD", "VD", "DN", 25, "predistortion diode, - side: carries I2 = IX (1 - x)"),
-    ("Q3", "IOP", "KP", "E3", 25, "quad, tail IY1: 1 mA at full control over 25 units (40 uA a unit); collector to IOP"),
-    ("Q4", "ION", "KN", "E4", 25, "quad, tail IY1: the other half of the IY1 pair; collector to ION"),
-    ("Q5", "IOP", "KN", "E5", 25, "quad, tail IY2: cross-coupled, base on KN, collector to IOP"),
-    ("Q6", "ION", "KP", "E6", 25, "quad, tail IY2: cross-coupled, base on KP, collector to ION"),
+    ("Q1H", "CP", "INP", "T1H", 25, "high-range pair +, 20 uA a unit (far below ikf); 25 for offset"),
+    ("Q2H", "CN", "INN", "T2H", 25, "high-range pair -, matches Q1H"),
+    ("Q1L", "CP", "INP", "T1L", 8, "low-range pair +: RE_lo swamps dVBE (10 x less offset gain)"),
+    ("Q2L", "CN", "INN", "T2L", 8, "low-range pair -, matches Q1L"),
+    ("D1", "VD", "VD", "DP", 25, "diode +, I1 = IX (1 + x); 25 like the quad it drives"),
+    ("D2", "VD", "VD", "DN", 25, "diode -, I2 = IX (1 - x)"),
+    ("Q3", "IOP", "KP", "E3", 25, "tail IY1, 1 mA at full control (40 uA a unit); to IOP"),
+    ("Q4", "ION", "KN", "E4", 25, "tail IY1, other half; to ION"),
+    ("Q5", "IOP", "KN", "E5", 25, "tail IY2, cross-coupled: base KN, to IOP"),
+    ("Q6", "ION", "KP", "E6", 25, "tail IY2, cross-coupled: base KP, to ION"),
 ]
 
-# name, a, b, w_um, l_um, reason
+# ---- resistor table: name, a, b, w (um), l (um), reason -------------------------------------------------------------
 RESISTORS = [
-    ("RE_hi", "T1H", "T2H", 2, 49,
-     "174 ohm emitter to emitter: A = IX RE + 2 VT = 0.14 V, high-range gain 20 dB; rsil like RL so the ratio holds"),
-    ("RE_lo", "T1L", "T2L", 1, 402,
-     "2.77 kohm emitter to emitter: A = 1.44 V, low-range gain 0 dB; rsil like RE_hi"),
-    ("RD1", "DP", "KP", 2, 56,
-     "200 ohm diode degeneration: IX Rd = 0.1 V, scale-matched to IY Rq so that the quad's dVBE is attenuated"),
+    ("RE_hi", "T1H", "T2H", 2, 49, "174 ohm: A = IX RE + 2 VT = 0.14 V, 20 dB; rsil like RL, so the ratio holds"),
+    ("RE_lo", "T1L", "T2L", 1, 402, "2.77 kohm: A = 1.44 V, 0 dB; rsil like RE_hi"),
+    ("RD1", "DP", "KP", 2, 56, "200 ohm: IX Rd = 0.1 V = IY Rq, attenuates the quad's dVBE"),
     ("RD2", "DN", "KN", 2, 56, "200 ohm, matches RD1"),
-    ("RQ3", "E3", "IY1", 2, 27.5, "100 ohm quad degeneration: IY Rq = 1 mA x 100 ohm = IX Rd (translinear at full control)"),
+    ("RQ3", "E3", "IY1", 2, 27.5, "100 ohm: IY Rq = 1 mA x 100 ohm = IX Rd (translinear at full control)"),
     ("RQ4", "E4", "IY1", 2, 27.5, "100 ohm, matches RQ3"),
     ("RQ5", "E5", "IY2", 2, 27.5, "100 ohm, matches RQ3"),
     ("RQ6", "E6", "IY2", 2, 27.5, "100 ohm, matches RQ3"),
 ]
 
 PORTS = "VD INP INN CP CN KP KN T1H T2H T1L T2L IY1 IY2 IOP ION VEE"
+SECTIONS = {"Q1H": "input pairs: high range (RE_hi), low range (RE_lo)", "D1": "predistortion diodes",
+            "Q3": "quad", "RE_hi": "degeneration, rsil"}
+RULE = "* " + "=" * 118
+
+
+# ---- netlist ----------------------------------------------------------------------------------------------------------
+def title(text):
+    head = f"* ---- {text} "
+    return head + "-" * (120 - len(head))
 
 
 def netlist():
-    out = [
-        "* elmva_core: the translinear gain cell of ELMVA (input pairs, predistortion diodes, quad).",
-        "* GENERATED by spice/gen_core.py from its device table; edit the table there, not this file.",
-        "* Pins: VD (diode rail, tied to VCC), INP/INN (bases, VICM = VCC - 1.0 V), CP/CN (pair collectors, to the",
-        "*   input cascodes), KP/KN (diode nodes, from the cascodes; quad bases), T1H/T2H/T1L/T2L (pair emitters,",
-        "*   to the range tail sinks), IY1/IY2 (quad tails, to the control sinks), IOP/ION (quad collectors, to RL",
-        "*   and the buffers), VEE (0 V, substrate).",
-        "* Operating point at 27 C, 3.3 V: IX = 0.5 mA a side in the selected pair, 2 IY = 2 mA in the quad;",
-        "*   gain = RL 2 IY y / (IX RE + 2 VT) with RL = 750 ohm; IX Rd = IY Rq = 0.1 V.",
-        f".subckt elmva_core {PORTS}",
-    ]
+    """The core's netlist as text."""
+    out = [RULE, "* elmva_core.sp: translinear gain cell, input pairs, diodes and quad", RULE,
+           "* Generated by spice/gen_core.py from its device table: edit the table there, not this file.",
+           f".subckt elmva_core {PORTS}"]
     for name, c, b, e, units, reason in DEVICES:
-        out.append(f"* {name}: {units} units. {reason}")
+        if name in SECTIONS:
+            out += ["", title(SECTIONS[name])]
         for k in range(1, units + 1):
-            out.append(f"X{name}_{k} {c} {b} {e} VEE npn13G2 Nx=1")
+            line = f"{'X' + name + '_' + str(k):<8} {c:<3} {b:<3} {e:<3} VEE npn13G2 Nx=1"
+            out.append(f"{line:<44} ; {name} 1 of {units}: {reason}" if k == 1 else line)
     for name, a, b, w, l, reason in RESISTORS:
-        out.append(f"X{name} {a} {b} VEE rsil w={w}u l={l}u ; {reason}")
+        if name in SECTIONS:
+            out += ["", title(SECTIONS[name])]
+        line = f"{'X' + name:<8} {a:<3} {b:<3} VEE rsil w={w}u l={l}u"
+        out.append(f"{line:<44} ; {reason}")
     out.append(".ends elmva_core")
     return "\n".join(out) + "\n"
 
