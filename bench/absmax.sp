@@ -1,29 +1,29 @@
-* ---------------------------------------------------------------------------------------------------------------
-* ELMVA bench absmax: the input pair and the output at the 2 Vpp absolute maximum input
-* ---------------------------------------------------------------------------------------------------------------
-* 1 MHz triangle, 2 Vpp differential at the pins, VCTL 1.2 V, each range in turn; 3 us, written out (absmax_hi.txt,
-* absmax_lo.txt: pin and output differential voltages). 1 MHz, not 10 MHz: the output's lag of about 1 ns would
-* read as a fall at each turn of a 10 MHz triangle (10 mV); at 1 MHz it is ten times less.
-* Deck figures: vce_pair_min_hi_v, vce_pair_min_lo_v (smallest VCE of the selected pair, both sides, over the
-* last 2 us) and vce_pair_min_v, the smaller. The post script adds foldback_*_mv (finding R4: how far the
-* output falls back while the input still rises) and vin_pp_*_v.
+* ======================================================================================================================
+* absmax.sp: input pair and output at the 2 Vpp absolute maximum
+* ======================================================================================================================
 .include spice/elmva.sp
 .include bench/fixture.inc
+
+* ---- sources: 1 MHz triangle, 2 Vpp differential at the pins; VCTL 1.2 V, each range in turn -------------------------
+* 1 MHz, not 10 MHz: the output's 1 ns lag would read as a 10 mV fall at each turn of a 10 MHz triangle.
 .param ccpl=100n rng=1 amp=1.03
-VCC     VCC    0  {vdd}
-VDDD    VDDD   0  {vddd}
-VSP     SP     0  pwl(0 0 250n {amp/2}  750n {-amp/2} 1u 0) r=0
-VSN     SN     0  pwl(0 0 250n {-amp/2} 750n {amp/2}  1u 0) r=0
-VCTLS   VCTL_S 0  1.2
-VRANGE  RANGE_S 0 {vddd*rng}
-VTS     TS_S   0  0
-VTM3    TM3_S  0  0
-VTM2    TM2_S  0  0
-VTM1    TM1_S  0  0
-VTM0    TM0_S  0  0
+VCC    VCC     0 {vdd}
+VDDD   VDDD    0 {vddd}
+VSP    SP      0 pwl(0 0 250n {amp/2} 750n {-amp/2} 1u 0) r=0
+VSN    SN      0 pwl(0 0 250n {-amp/2} 750n {amp/2} 1u 0) r=0
+VCTLS  VCTL_S  0 1.2
+VRANGE RANGE_S 0 {vddd*rng}
+VTS    TS_S    0 0
+VTM3   TM3_S   0 0
+VTM2   TM2_S   0 0
+VTM1   TM1_S   0 0
+VTM0   TM0_S   0 0
+
+* ---- figures: vce_pair_min_hi_v, vce_pair_min_lo_v and the smaller, vce_pair_min_v -----------------------------------
+* absmax_hi.txt, absmax_lo.txt hold vin, vout; the post script adds foldback_*_mv (R4) and vin_pp_*_v.
 .control
 save inp inn outp outn xdut.cp xdut.cn xdut.t1h xdut.t2h xdut.t1l xdut.t2l
-* ---- high range
+* ---- high range: smallest VCE of the selected pair over the last 2 us, then the record -------------------------------
 tran 2n 3u 0 2n
 let vin  = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
@@ -38,7 +38,7 @@ let vce_pair_min_hi_v = vecmin(pair)
 set vmin_hi = "$&vce_pair_min_hi_v"
 linearize vin vout
 wrdata absmax_hi.txt vin vout
-* ---- low range
+* ---- low range, the same ---------------------------------------------------------------------------------------------
 alterparam rng=0
 reset
 tran 2n 3u 0 2n

@@ -1,26 +1,26 @@
-* ELMVA bench ac: gain at 10 MHz at maximum and minimum control in both ranges, control range, bandwidth,
-* the gain at VCTL 1.1 V beside 1.2 V (finding F4) and the sign of the gain at 0.2 V and 0 V (finding F5).
-* Gain = V(OUTP,OUTN) / V(INP,INN) at the pins. Trim code 0. Figures: gain_max_hi_db, gain_max_lo_db,
-* ctrl_range_hi_db, ctrl_range_lo_db, bw_hi_mhz (-3 dB against the 10 MHz gain, high range, VCTL 1.2 V),
-* gain_1v1_hi_db, droop_1v1_hi_db (G(1.2 V) - G(1.1 V)), sign_0v2_hi, sign_0v_hi, sign_0v2_lo, sign_0v_lo
-* (+1 or -1: the sign of the real part of the gain at 10 MHz, against its sign at 1.2 V).
+* ======================================================================================================================
+* ac.sp: gain, control range, bandwidth and sign of the gain
+* ======================================================================================================================
 .include spice/elmva.sp
 .include bench/fixture.inc
+
+* ---- sources: IF, VCTL, RANGE; trim code 0 ---------------------------------------------------------------------------
 .param ccpl=100p rng=1 vctl=1.2
-VCC VCC 0 {vdd}
-VDDD VDDD 0 {vddd}
-VSP SP 0 dc 0 ac 0.5
-VSN SN 0 dc 0 ac 0.5 180
-VCTLS VCTL_S 0 {vctl}
+VCC    VCC     0 {vdd}
+VDDD   VDDD    0 {vddd}
+VSP    SP      0 dc 0 ac 0.5
+VSN    SN      0 dc 0 ac 0.5 180
+VCTLS  VCTL_S  0 {vctl}
 VRANGE RANGE_S 0 {vddd*rng}
-VTS TS_S 0 0
-VTM3 TM3_S 0 0
-VTM2 TM2_S 0 0
-VTM1 TM1_S 0 0
-VTM0 TM0_S 0 0
+VTS    TS_S    0 0
+VTM3   TM3_S   0 0
+VTM2   TM2_S   0 0
+VTM1   TM1_S   0 0
+VTM0   TM0_S   0 0
+
 .control
 save outp outn inp inn
-* --- high range
+* ---- high range: VCTL 1.2 V (with the -3 dB point), 1.1 V, 0.2 V, 0 V ------------------------------------------------
 ac dec 40 1e6 3e9
 let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
 let gre = real((v(outp)-v(outn))/(v(inp)-v(inn)))
@@ -54,7 +54,7 @@ let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
 let gre = real((v(outp)-v(outn))/(v(inp)-v(inn)))
 meas ac re_hi_0v find gre at=10e6
 set re_hi_0v = "$&re_hi_0v"
-* --- low range
+* ---- low range: VCTL 1.2 V, 0.2 V, 0 V -------------------------------------------------------------------------------
 alterparam rng=0
 alterparam vctl=1.2
 reset
@@ -81,7 +81,10 @@ let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
 let gre = real((v(outp)-v(outn))/(v(inp)-v(inn)))
 meas ac re_lo_0v find gre at=10e6
 set re_lo_0v = "$&re_lo_0v"
-* --- figures (from the saved measures; a measure that failed leaves its variable unset and stops the run)
+* ---- figures ---------------------------------------------------------------------------------------------------------
+* Gain V(OUTP,OUTN) / V(INP,INN) at 10 MHz; bandwidth against the 10 MHz gain; droop G(1.2 V) - G(1.1 V) (F4).
+* sign_*: sign of the real part of the gain against its sign at 1.2 V (F5).
+* A failed measure leaves its variable unset and stops the run.
 let gain_max_hi_db = $g_hi_1v2
 let gain_max_lo_db = $g_lo_1v2
 let ctrl_range_hi_db = $g_hi_1v2 - $g_hi_0v2

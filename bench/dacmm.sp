@@ -1,39 +1,40 @@
-* ---------------------------------------------------------------------------------------------------------------
-* ELMVA bench dacmm: the DAC's steps at its carries, short, for the mismatch run
-* ---------------------------------------------------------------------------------------------------------------
-* A binary-weighted sign-magnitude DAC can lose monotonicity only where units hand over: at the sign change and
-* at the magnitude carries 1-2, 3-4 and 7-8 on either side. Every node starts at 0 V (uic) and the supplies
-* ramp up in 3 us (no operating point: at fast_hot none was found in any mismatch sample, and the dac bench's DC
-* sweep lost 4 of 30 at tt); the code is -8 from the start; from 10 us VCODE visits -8 -7 -4 -3 -2 -1 0 1 2 3 4 7
-* 8, 200 ns each; V(OUTP,OUTN) is averaged over the last 50 ns of each code. Maximum gain, high range, no signal. At tt the levels lie within 0.051 mV of the dac bench's DC
-* sweep (steps 2.250 to 2.291 mV here, 2.251 to 2.269 mV in the sweep).
-* Figures: step_min_mv and step_max_mv, the smallest and largest of the ten steps.
+* ======================================================================================================================
+* dacmm.sp: the DAC's steps at its carries, short, for mismatch
+* ======================================================================================================================
 .include spice/elmva.sp
 .include bench/fixture.inc
+
+* ---- sources: supplies ramp in 3 us from uic; no signal, maximum gain, high range ------------------------------------
+* No operating point: none was found at fast_hot in any mismatch sample, and the DC sweep lost 4 of 30 at tt.
 .param ccpl=100p
-VCC VCC 0 pwl(0 0 3u {vdd})
-VDDD VDDD 0 pwl(0 0 3u {vddd})
-VSP SP 0 0
-VSN SN 0 0
-VCTLS VCTL_S 0 pwl(0 0 3u 1.2)
+VCC    VCC     0 pwl(0 0 3u {vdd})
+VDDD   VDDD    0 pwl(0 0 3u {vddd})
+VSP    SP      0 0
+VSN    SN      0 0
+VCTLS  VCTL_S  0 pwl(0 0 3u 1.2)
 VRANGE RANGE_S 0 pwl(0 0 3u {vddd})
-* the code as bits: the bench's pattern generator, outside the amplifier
+
+* ---- trim code: -8 from the start, then -8 -7 -4 -3 -2 -1 0 1 2 3 4 7 8 from 10 us, 200 ns each ----------------------
+* Sign change and carries 1-2, 3-4, 7-8 each side: where a sign-magnitude DAC can lose monotonicity.
 VCODE CODE 0 pwl(
 + 0 -8 9800n -8 10000n -8 10002n -7 10200n -7 10202n -4 10400n -4 10402n -3 10600n -3 10602n -2 10800n -2 10802n -1 11000n -1
 + 11002n 0 11200n 0 11202n 1 11400n 1 11402n 2 11600n 2 11602n 3 11800n 3 11802n 4 12000n 4 12002n 7 12200n 7
 + 12202n 8 12400n 8 )
-BMAG MAG 0 V = abs(v(CODE))
-BB3 B3 0 V = u(v(MAG) - 7.5)
-BR3 R3 0 V = v(MAG) - 8*v(B3)
-BB2 B2 0 V = u(v(R3) - 3.5)
-BR2 R2 0 V = v(R3) - 4*v(B2)
-BB1 B1 0 V = u(v(R2) - 1.5)
-BB0 B0 0 V = u(v(R2) - 2*v(B1) - 0.5)
-BTS TS_S 0 V = v(VDDD) * u(-v(CODE) - 0.5)
-BTM3 TM3_S 0 V = v(VDDD) * v(B3)
-BTM2 TM2_S 0 V = v(VDDD) * v(B2)
-BTM1 TM1_S 0 V = v(VDDD) * v(B1)
-BTM0 TM0_S 0 V = v(VDDD) * v(B0)
+BMAG   MAG     0 V = abs(v(CODE))
+BB3    B3      0 V = u(v(MAG) - 7.5)
+BR3    R3      0 V = v(MAG) - 8*v(B3)
+BB2    B2      0 V = u(v(R3) - 3.5)
+BR2    R2      0 V = v(R3) - 4*v(B2)
+BB1    B1      0 V = u(v(R2) - 1.5)
+BB0    B0      0 V = u(v(R2) - 2*v(B1) - 0.5)
+BTS    TS_S    0 V = v(VDDD) * u(-v(CODE) - 0.5)
+BTM3   TM3_S   0 V = v(VDDD) * v(B3)
+BTM2   TM2_S   0 V = v(VDDD) * v(B2)
+BTM1   TM1_S   0 V = v(VDDD) * v(B1)
+BTM0   TM0_S   0 V = v(VDDD) * v(B0)
+
+* ---- figures: step_min_mv, step_max_mv of the ten steps, each level averaged over its last 50 ns ---------------------
+* At tt within 0.051 mV of the dac bench's sweep (steps 2.250 to 2.291 mV here, 2.251 to 2.269 there).
 .control
 save outp outn
 tran 1n 12.4u 0 5n uic

@@ -1,28 +1,26 @@
-* ELMVA bench drift: gain at 10 MHz across temperature at three control levels, high range.
-* VCTL 0.45, 0.7 (mid control) and 0.95 V, each at -40, 27 and 85 C inside one run; the corner's own
-* temperature is left for these three. Figures (dB):
-*   drift_mid_db   largest minus smallest gain of the three temperatures at VCTL 0.7 V (the stretch row)
-*   drift_0v45_db  the same at VCTL 0.45 V
-*   drift_0v95_db  the same at VCTL 0.95 V
-*   gain_mid_m40_db, gain_mid_27_db, gain_mid_85_db   the three gains at 0.7 V
-* Each gain is its own meas vector: a meas that finds nothing leaves no vector, and the echo then fails.
+* ======================================================================================================================
+* drift.sp: gain across temperature at three control levels
+* ======================================================================================================================
 .include spice/elmva.sp
 .include bench/fixture.inc
+
+* ---- sources: high range, code 0; the corner's own temperature is left for -40, 27, 85 C -----------------------------
 .param ccpl=100p
-VCC VCC 0 {vdd}
-VDDD VDDD 0 {vddd}
-VSP SP 0 dc 0 ac 0.5
-VSN SN 0 dc 0 ac 0.5 180
-VCTLS VCTL_S 0 0.7
+VCC    VCC     0 {vdd}
+VDDD   VDDD    0 {vddd}
+VSP    SP      0 dc 0 ac 0.5
+VSN    SN      0 dc 0 ac 0.5 180
+VCTLS  VCTL_S  0 0.7
 VRANGE RANGE_S 0 {vddd}
-VTS TS_S 0 0
-VTM3 TM3_S 0 0
-VTM2 TM2_S 0 0
-VTM1 TM1_S 0 0
-VTM0 TM0_S 0 0
+VTS    TS_S    0 0
+VTM3   TM3_S   0 0
+VTM2   TM2_S   0 0
+VTM1   TM1_S   0 0
+VTM0   TM0_S   0 0
+
 .control
 save outp outn inp inn
-* ---- -40 C
+* ---- -40 C: VCTL 0.45, 0.7, 0.95 V -----------------------------------------------------------------------------------
 option temp=-40
 alter VCTLS dc=0.45
 ac lin 3 9e6 11e6
@@ -39,7 +37,7 @@ ac lin 3 9e6 11e6
 let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
 meas ac g_0v95_m40 find g at=10e6
 set g_0v95_m40 = "$&g_0v95_m40"
-* ---- 27 C
+* ---- 27 C ------------------------------------------------------------------------------------------------------------
 option temp=27
 alter VCTLS dc=0.45
 ac lin 3 9e6 11e6
@@ -56,7 +54,7 @@ ac lin 3 9e6 11e6
 let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
 meas ac g_0v95_27 find g at=10e6
 set g_0v95_27 = "$&g_0v95_27"
-* ---- 85 C
+* ---- 85 C ------------------------------------------------------------------------------------------------------------
 option temp=85
 alter VCTLS dc=0.45
 ac lin 3 9e6 11e6
@@ -73,7 +71,9 @@ ac lin 3 9e6 11e6
 let g = db(abs((v(outp)-v(outn))/(v(inp)-v(inn))))
 meas ac g_0v95_85 find g at=10e6
 set g_0v95_85 = "$&g_0v95_85"
-* ---- largest minus smallest over temperature, each control level
+* ---- figures: largest minus smallest gain over the three temperatures, each control level (dB) -----------------------
+* drift_mid_db at 0.7 V is the stretch row; gain_mid_*_db are the three gains at 0.7 V.
+* A meas that finds nothing leaves no vector, and its echo then fails.
 let gs = vector(3)
 let gs[0] = $g_0v45_m40
 let gs[1] = $g_0v45_27

@@ -1,29 +1,29 @@
-* ELMVA bench hd3: third harmonic at 10 MHz with 1 Vpp differential output, maximum gain, both ranges.
-* For each range an ac run at 10 MHz gives the source-to-output gain; the source is then set for 1 Vpp
-* differential at the output (corrected once by the fundamental of a short transient, for compression), and a
-* transient of 10 periods is written out, one record a range. The post script (python/elmva post hd3) takes the
-* Fourier transform of the last 8 whole periods of each record, checks that its fundamental is within 2% of
-* 1 Vpp and prints hd3_hi_dbc and hd3_lo_dbc (and out_vpp_hi, out_vpp_lo), each range by itself: a range that
-* clips or leaves no record prints no figure for itself and a comment line saying why, and the other range still
-* prints its own (finding R5). Coupling 10 nF: its high-pass corner (6 kHz) leaves no start-up transient in the
-* measured periods.
+* ======================================================================================================================
+* hd3.sp: third harmonic at 10 MHz, 1 Vpp differential output
+* ======================================================================================================================
 .include spice/elmva.sp
 .include bench/fixture.inc
+
+* ---- sources: maximum gain, code 0; 10 nF coupling (6 kHz corner: no start-up transient in the record) ---------------
 .param ccpl=10n rng=1 vctl=1.2
-VCC VCC 0 {vdd}
-VDDD VDDD 0 {vddd}
-VSP SP 0 dc 0 ac 0.5 sin(0 0.01 10e6)
-VSN SN 0 dc 0 ac 0.5 180 sin(0 -0.01 10e6)
-VCTLS VCTL_S 0 {vctl}
+VCC    VCC     0 {vdd}
+VDDD   VDDD    0 {vddd}
+VSP    SP      0 dc 0 ac 0.5 sin(0 0.01 10e6)
+VSN    SN      0 dc 0 ac 0.5 180 sin(0 -0.01 10e6)
+VCTLS  VCTL_S  0 {vctl}
 VRANGE RANGE_S 0 {vddd*rng}
-VTS TS_S 0 0
-VTM3 TM3_S 0 0
-VTM2 TM2_S 0 0
-VTM1 TM1_S 0 0
-VTM0 TM0_S 0 0
+VTS    TS_S    0 0
+VTM3   TM3_S   0 0
+VTM2   TM2_S   0 0
+VTM1   TM1_S   0 0
+VTM0   TM0_S   0 0
+
+* ---- records: hd3_hi.txt, hd3_lo.txt ---------------------------------------------------------------------------------
+* The post script takes the Fourier transform of the last 8 whole periods, checks the fundamental within
+* 2 % of 1 Vpp and prints hd3_hi_dbc, hd3_lo_dbc, out_vpp_*: each range by itself (R5).
 .control
 save outp outn sp sn
-* --- high range: amplitude from the 10 MHz gain, then 10 periods
+* ---- high range: amplitude from the 10 MHz gain, then 10 periods -----------------------------------------------------
 ac lin 3 9e6 11e6
 let gs = abs((v(outp)-v(outn))/(v(sp)-v(sn)))
 meas ac gsrc_hi find gs at=10e6
@@ -48,7 +48,7 @@ alter @vsn[sin] = [ 0 $&ampn 10e6 ]
 tran 0.05n 1u 0 0.25n
 let vout = v(outp) - v(outn)
 wrdata hd3_hi.txt vout
-* --- low range
+* ---- low range, the same ---------------------------------------------------------------------------------------------
 alterparam rng=0
 reset
 ac lin 3 9e6 11e6

@@ -1,27 +1,32 @@
-* ELMVA bench noise: input-referred noise density at 10 MHz, maximum gain, high range, trim code 0.
-* en_in_nv = output noise density of V(OUTP,OUTN) from .noise / |V(OUTP,OUTN)/V(INP,INN)| at 10 MHz, in nV/rtHz.
-* The source and coupling network are noiseless (the row excludes source noise); the bias resistors and
-* every device of the amplifier are noisy. KLU is not used: it breaks .noise.
+* ======================================================================================================================
+* noise.sp: input-referred noise density at 10 MHz
+* ======================================================================================================================
 .include spice/elmva.sp
 .include bench/fixture.inc
+
+* ---- sources: maximum gain, high range, code 0 -----------------------------------------------------------------------
+* Source and coupling noiseless; bias resistors and every device noisy. No KLU: it breaks .noise.
 .param ccpl=100p
-VCC VCC 0 {vdd}
-VDDD VDDD 0 {vddd}
-VSP SP 0 dc 0 ac 0.5
-VSN SN 0 dc 0 ac 0.5 180
-VCTLS VCTL_S 0 1.2
+VCC    VCC     0 {vdd}
+VDDD   VDDD    0 {vddd}
+VSP    SP      0 dc 0 ac 0.5
+VSN    SN      0 dc 0 ac 0.5 180
+VCTLS  VCTL_S  0 1.2
 VRANGE RANGE_S 0 {vddd}
-VTS TS_S 0 0
-VTM3 TM3_S 0 0
-VTM2 TM2_S 0 0
-VTM1 TM1_S 0 0
-VTM0 TM0_S 0 0
+VTS    TS_S    0 0
+VTM3   TM3_S   0 0
+VTM2   TM2_S   0 0
+VTM1   TM1_S   0 0
+VTM0   TM0_S   0 0
+
 .control
+* ---- gain at 10 MHz, pin to pin --------------------------------------------------------------------------------------
 ac lin 3 9e6 11e6
 let g = abs((v(outp)-v(outn))/(v(inp)-v(inn)))
 meas ac gpin find g at=10e6
 set gpin = "$&gpin"
-* three points, 9, 10 and 11 MHz: the middle one is 10 MHz exactly
+* ---- output noise at 9, 10 and 11 MHz: the middle point is 10 MHz exactly --------------------------------------------
+* en_in_nv = output noise density of V(OUTP,OUTN) / |gain| at 10 MHz.
 noise v(outp,outn) vsp lin 3 9e6 11e6
 setplot noise1
 let onoise_10m = onoise_spectrum[1]

@@ -1,27 +1,31 @@
-* ELMVA bench startup: bias start-up from the zero-current state (uic: every node at 0 V, the delta-VBE loop
-* at its degenerate point) with a 10 ns and a 100 us VCC ramp (VDDD ramps with it), loads on, no signal,
-* maximum gain, high range. The bias current IU0 is read as the voltage on the cell's rsil resistor R_W
-* (V(xdut.xbias.e2) = IU0 x 2.25 kohm). The post script (python/elmva post startup) prints t_start_us, the
-* longer of the two times from VCC at 90% to IU0 within 2% of its final value (0 where it is settled before),
-* and t_start_10n_us, t_start_100u_us.
+* ======================================================================================================================
+* startup.sp: bias start-up from the zero-current state
+* ======================================================================================================================
 .include spice/elmva.sp
 .include bench/fixture.inc
 .param ccpl=100p ramp=10n
-* gear, a 20 ns maximum step: with 50 ns to 1 us steps the transient stalled in a self-heating npn13G2 where
-* the bias starts abruptly, near VCC = 1.4 V (design notes, Benches); gmin 1e-10 S (0.3 nA at 3 V): without the
-* start-up device the 100 us ramp stopped at slow_cold with every transistor at zero current (design notes)
+
+* ---- options ---------------------------------------------------------------------------------------------------------
+* gear and a 20 ns step: longer steps stalled a self-heating npn13G2 near VCC = 1.4 V (design notes, Benches).
+* gmin 1e-10 S (0.3 nA at 3 V): without the start-up device the 100 us ramp stopped at slow_cold (design notes).
 .options method=gear gmin=1e-10
-VCC VCC 0 pwl(0 0 {ramp} {vdd})
-VDDD VDDD 0 pwl(0 0 {ramp} {vddd})
-VSP SP 0 0
-VSN SN 0 0
-VCTLS VCTL_S 0 1.2
+
+* ---- sources: VCC and VDDD ramp in 10 ns, then 100 us; loads on, no signal, maximum gain, high range -----------------
+VCC    VCC     0 pwl(0 0 {ramp} {vdd})
+VDDD   VDDD    0 pwl(0 0 {ramp} {vddd})
+VSP    SP      0 0
+VSN    SN      0 0
+VCTLS  VCTL_S  0 1.2
 VRANGE RANGE_S 0 pwl(0 0 {ramp} {vddd})
-VTS TS_S 0 0
-VTM3 TM3_S 0 0
-VTM2 TM2_S 0 0
-VTM1 TM1_S 0 0
-VTM0 TM0_S 0 0
+VTS    TS_S    0 0
+VTM3   TM3_S   0 0
+VTM2   TM2_S   0 0
+VTM1   TM1_S   0 0
+VTM0   TM0_S   0 0
+
+* ---- transients from uic (every node at 0 V, the loop at its degenerate point) ---------------------------------------
+* IU0 read as V(xdut.xbias.e2) = IU0 x 2.25 kohm. The post script prints t_start_us, the longer of
+* the two times from VCC at 90 % to IU0 within 2 % of its final value, and each ramp's own.
 .control
 save vcc xdut.xbias.e2
 tran 1n 20u 0 20n uic
