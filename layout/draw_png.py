@@ -1,7 +1,6 @@
-# ---------------------------------------------------------------------------------------------------------------
-# Picture of the drawn core for the datasheet: the GDS through the kit's layer properties, all levels flattened.
-# Run: $PYTHON_EXE layout/draw_png.py build/gds/elmva_core.gds doc/elmva_core_layout.png
-# ---------------------------------------------------------------------------------------------------------------
+# ======================================================================================================================
+# draw_png.py: picture of the drawn core, the kit's layer colours
+# ======================================================================================================================
 import os
 import sys
 

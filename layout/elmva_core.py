@@ -1,16 +1,6 @@
-# ---------------------------------------------------------------------------------------------------------------
-# elmva_core layout: the translinear gain cell drawn from the kit's PCells (SG13_dev npn13G2 and rsil).
-# Run: $PYTHON_EXE layout/elmva_core.py build/gds/elmva_core.gds   (the klayout module; no GUI)
-# ---------------------------------------------------------------------------------------------------------------
-# Three arrays of npn13G2 units on one column grid, stacked: input pairs (bottom), diodes, quad (top), each in a
-# ring of dummy units. Each unit sits in its own PCell substrate ring; the rings abut into a grid that is
-# contacted and covered by Metal1 (VEE), so every N+ area has a tie within 3 um (LU.b asks 20 um).
-# Unit terminals: collector and base on Metal1 strips (up and down), emitter on Metal2 (centre). Each row has
-# Metal3 tracks, two for collectors, two for bases, two for emitters; a unit reaches its track by a Metal2 stub
-# (collector, base) or a Via2 (emitter). Tracks leave the array on the side of their net and meet a vertical
-# Metal4 trunk in the channel there; nets of the + side leave left, the - side right, so both see the same wire.
-# Resistors are horizontal rsil strips in bands: RE_lo and RE_hi under the input array, RD1/RD2 between the
-# diodes and the quad, RQ3-RQ6 above the quad (mirror pairs end to end, tails meeting in the middle).
+# ======================================================================================================================
+# elmva_core.py: the gain cell drawn from the kit's npn13G2 and rsil PCells
+# ======================================================================================================================
 import os
 import sys
 
@@ -23,7 +13,9 @@ TECH = pya.Technology.create_technology("sg13g2")
 TECH.load(os.path.join(K, "tech/sg13g2.lyt"))
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
-# --- grid and track positions (um, from a unit's emitter centre) ------------------------------------------------
+# ---- grid and track positions (um, from a unit's emitter centre) -----------------------------------------------------
+# Unit rings abut into a Metal1-covered grid on VEE: every N+ area within 3 um of a tie (LU.b asks 20 um).
+# Collector and base on Metal1 strips, emitter on Metal2; Metal3 tracks a row, Metal4 trunks in the side channels.
 PX, PY = 6.30, 6.71          # unit pitch: the PCell's Activ rings abut (6.3 x 6.71 um outer)
 RING_X, RING_Y0, RING_Y1 = 3.15, -3.13, 3.58   # outer edge of a unit's substrate ring
 WALL = 0.50                  # ring width
@@ -44,7 +36,8 @@ L = {  # (layer, datatype)
 METAL = ["M1", "M2", "M3", "M4"]
 VIAS = ["V1", "V2", "V3"]
 
-# --- arrays: one letter a unit; '.' a dummy (its terminals on VEE); each array gets a ring of dummies ------------
+# ---- arrays: one letter a unit, '.' a dummy on VEE; each array in a ring of dummies ----------------------------------
+# Stacked: input pairs (bottom), diodes, quad (top). Nets of the + side leave left, of the - side right: same wire.
 # name: collector, base, emitter, channel side of each ('L' or 'R')
 UNITS = {
     "A": ("Q1H", "CP", "INP", "T1H"), "B": ("Q2H", "CN", "INN", "T2H"),
@@ -67,6 +60,8 @@ ARRAYS = [  # rows bottom to top; channels: net -> (side, trunk index)
      {"IOP": ("L", 0), "KN": ("L", 1), "E3": ("L", 2), "E5": ("L", 3),
       "ION": ("R", 0), "KP": ("R", 1), "E4": ("R", 2), "E6": ("R", 3)}),
 ]
+# resistors: horizontal rsil strips in bands, RE_lo and RE_hi under the input array, RD1/RD2 between diodes and
+# quad, RQ3-RQ6 above the quad (mirror pairs end to end, tails meeting in the middle)
 RES = [  # name, w, l a segment, segments, left end, right end, band (its height follows the array stack)
     ("RE_lo", 1.0, 80.4, 5, "T1L", "T2L", "re_lo"),   # 402 um in five 80.4 um strips (PCell serial segments)
     ("RE_hi", 2.0, 49.0, 1, "T1H", "T2H", "re_hi"),
@@ -78,10 +73,9 @@ PORTS = "VD INP INN CP CN KP KN T1H T2H T1L T2L IY1 IY2 IOP ION VEE".split()
 INNER = "DP DN E3 E4 E5 E6".split()
 
 
+# ---- common-centroid report ------------------------------------------------------------------------------------------
 def centroids(rows, letters):
-    """Centroid of each letter's units in um from the grid's centre (rows bottom to top, one letter a unit).
-
-    A letter with no unit, or a grid whose rows differ in length, is an error: the report would be meaningless."""
+    """Each letter's centroid in um from the grid's centre; a missing letter or a ragged grid raises ValueError."""
     if not rows or len({len(r) for r in rows}) != 1:
         raise ValueError("grid rows must be present and of one length")
     xm, ym = (len(rows[0]) - 1) / 2, (len(rows) - 1) / 2
@@ -104,6 +98,7 @@ def centroid_report():
     return lines
 
 
+# ---- drawing ---------------------------------------------------------------------------------------------------------
 class Drawing:
     def __init__(self):
         self.ly = pya.Layout()
@@ -173,6 +168,7 @@ class Drawing:
         self.box("M3", xr - 0.2, y - TW / 2, xr + 0.2, y + TW / 2)
 
 
+# ---- the core --------------------------------------------------------------------------------------------------------
 def build(path):
     d = Drawing()
     cols = 12

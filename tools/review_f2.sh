@@ -1,14 +1,19 @@
 #!/usr/bin/env bash
-# Finding F2 (design review of the plan): the range switches sit in series with the tail sinks, so their
-# on-resistance moves no gain. This run halves the four switches' width in a copy of the project and compares
-# the maximum gains of the ac bench at the typical corner with the design's. Recorded in the project's review table.
+# ======================================================================================================================
+# review_f2.sh: maximum gains with the range switches halved (finding F2)
+# ======================================================================================================================
+# The switches sit in series with the tail sinks: halving them in a copy must move neither gain by 0.05 dB.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+
+# ---- a copy with the four switches at half width ---------------------------------------------------------------------
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 tar -C "$root" --exclude=./build --exclude=./.git -cf - . | tar -C "$work" -xf -
 sed -i -E '/^XM[HL][12] /s/w=10u l=0.45u ng=2 as=[^ ]+ ad=[^ ]+ ps=[^ ]+ pd=[^ ]+/w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u/' "$work/spice/elmva_range.sp"
 [ "$(grep -c 'w=5u l=0.45u' "$work/spice/elmva_range.sp")" = 4 ] || { echo "review_f2: the four switches were not found"; exit 1; }
+
+# ---- the ac bench at tt on both, compared ----------------------------------------------------------------------------
 # signoff sim prints a bench's figures on one line: "ac tt: name=value, name=value, ..."
 figure() { grep -oE "(^|[ ,])$2=[^,]+" "$1" | tail -1 | sed -E 's/.*=//'; }
 (cd "$root" && signoff sim signoff/elmva.toml ac --corner tt) > "$work/design.txt"

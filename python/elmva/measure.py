@@ -1,8 +1,7 @@
-"""Measurements on waveforms that the benches write (ngspice `wrdata` files).
-
-Every function raises MeasureError on input that can't give a true figure: a missing file, a line that does not
-parse, NaN, too few points, a record shorter than the periods asked for. None of them returns a default.
-"""
+# ======================================================================================================================
+# measure.py: measures on the waveforms that the benches write
+# ======================================================================================================================
+# Every function raises MeasureError where its input can't give a true figure; none returns a default.
 
 import math
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 
+# ---- errors and readers ----------------------------------------------------------------------------------------------
 class MeasureError(ValueError):
     """The input can't give the figure asked for."""
 
@@ -23,10 +23,7 @@ def _numbered_lines(path):
 
 
 def read_wrdata(path, vectors=1):
-    """Time and value columns of an ngspice `wrdata` file: (t, v) for one vector, (t, [v1, v2, ...]) for more.
-
-    wrdata writes 'scale value' pairs, one pair a vector; every pair must carry the same scale.
-    """
+    """(t, v) of an ngspice wrdata file, (t, [v1, v2, ...]) for more vectors; every pair on one scale."""
     rows = []
     for number, line in _numbered_lines(path):
         words = line.split()
@@ -53,11 +50,7 @@ def read_wrdata(path, vectors=1):
 
 
 def read_values(path, fields):
-    """Lines of `fields` words (the last one a number) from a file that a deck echoed: a list of tuples.
-
-    Comment lines start with '*'. A line with another count of words, or a last word that is no finite
-    number, raises MeasureError; so does a file with no such line.
-    """
+    """Tuples of `fields` words, the last a finite number, from a file a deck echoed ('*' lines skipped)."""
     found = []
     for number, line in _numbered_lines(path):
         words = line.split()
@@ -77,13 +70,10 @@ def read_values(path, fields):
     return found
 
 
+# ---- spectra ---------------------------------------------------------------------------------------------------------
 def harmonics(t, v, f0, periods, count=5, points_per_period=512, end=None):
-    """Peak amplitudes of harmonics 1..count of f0 over `periods` whole periods of (t, v) ending at `end`
-    (default: the end of the record).
-
-    The record is resampled on a uniform grid (linear interpolation of the simulator's points) and
-    transformed over exactly `periods` periods, so every harmonic falls on a bin and no window is needed.
-    """
+    """Peak amplitudes of harmonics 1..count of f0 over whole periods of (t, v) ending at `end`."""
+    # resampled on a uniform grid over exactly `periods` periods: every harmonic on a bin, no window
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     if f0 <= 0 or periods < 1:
@@ -113,6 +103,7 @@ def hd3_dbc(t, v, f0, periods):
     return 20.0 * math.log10(third / first), first
 
 
+# ---- picks, steps and times ------------------------------------------------------------------------------------------
 def largest(records):
     """The record (name..., value) with the largest value; ties keep the first. Raises on an empty list."""
     if not records:
@@ -125,7 +116,7 @@ def largest(records):
 
 
 def adjacent_steps(codes, values):
-    """Largest and smallest step between adjacent codes, with codes that must run one by one upwards."""
+    """Largest and smallest step between adjacent codes, which must run one by one upwards."""
     codes = np.asarray(codes, float)
     values = np.asarray(values, float)
     if len(codes) != len(values) or len(codes) < 2:
@@ -139,11 +130,8 @@ def adjacent_steps(codes, values):
 
 
 def settle_time(t, v, start, band=0.02):
-    """Time from `start` until v enters and stays within band x its final value (0 if it already is then).
-
-    The final value is the last sample; a record whose last 5% still moves by more than half the band is not
-    settled, and raises MeasureError.
-    """
+    """Time from `start` until v stays within band x its final value (the last sample); 0 if it already is."""
+    # a record whose last 5 % still moves by more than half the band is not settled
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     final = v[-1]
@@ -190,12 +178,7 @@ def window_mean(t, v, start, end, points=2000):
 
 
 def foldback(vin, vout, least_points=8):
-    """Largest fall of vout while vin rises, over every rising stretch of vin (volts; 0 for a monotonic output).
-
-    A rising stretch is a run of samples where vin increases from one sample to the next; within it the output
-    must not fall below the highest value it has reached. Raises on NaN, on unequal lengths and on a record
-    with no rising stretch of at least `least_points` samples.
-    """
+    """Largest fall of vout below its running peak while vin rises (V; 0 for a monotonic output)."""
     vin = np.asarray(vin, float)
     vout = np.asarray(vout, float)
     if vin.shape != vout.shape or vin.ndim != 1:

@@ -1,9 +1,8 @@
-"""Reads ELMVA's own subcircuit files and lists every npn13G2 with its collector and emitter nets, as the
-benches name them (v(xdut.xcore.cp) and so on), for the vce bench's generator.
-
-Only the project's own SPICE is read: one .subckt a file in spice/, instances as `Xname nodes... cell k=v...`.
-A line that can't be read raises NetlistError; nothing is skipped in silence.
-"""
+# ======================================================================================================================
+# netlist.py: every npn13G2 of the block files, as the benches name its nets
+# ======================================================================================================================
+# Reads the project's own SPICE only: one .subckt a file, instances `Xname nodes... cell k=v...`. A line that can't
+# be read raises NetlistError; nothing is skipped in silence.
 
 import re
 from dataclasses import dataclass
@@ -14,6 +13,7 @@ KIT_CELLS = {"npn13g2", "rsil", "rppd", "rhigh", "sg13_hv_nmos", "sg13_hv_pmos",
              "cparasitic", "cap_cmim"}
 
 
+# ---- reader ----------------------------------------------------------------------------------------------------------
 class NetlistError(ValueError):
     """A subcircuit file that can't be read as the project writes them."""
 
@@ -74,11 +74,9 @@ def read_subckts(paths):
     return found
 
 
+# ---- devices ---------------------------------------------------------------------------------------------------------
 def bipolars(subckts, top, top_nets, prefix="xdut"):
-    """Every npn13G2 below `top`: (device path, collector net, base net, emitter net), nets as bench names.
-
-    top_nets maps each port of `top` to the bench's net (for example "vee" to "0").
-    """
+    """(device path, collector, base, emitter) of every npn13G2 below `top`; top_nets maps its ports to nets."""
     out = []
 
     def walk(cell, nets, path):

@@ -1,22 +1,8 @@
-"""Command bench offset: the trim made at 3.3 V and 27 C, and the residual offset at the corner.
-
-Run by signoff once for each corner and mismatch sample, from the project's root, with SIGNOFF_HEADER (models,
-seed, corner), SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDD set:
-  1. a deck at the corner's process, 3.3 V and 27 C, maximum gain, high range, code 0, powers up from 0 V and
-     reads V(OUTP,OUTN) at the end of the transient;
-  2. the trim procedure (elmva.trim) turns that one reading into a code;
-  3. a deck with the same netlist and seed (so the same mismatch draw) at the corner's supply and temperature,
-     with the code on TS/TM, powers up from 0 V and reads the residual at the end of the transient;
-  4. the first deck is run once more and must read the same offset within 1 uV: the draw repeats from run to run.
-Every reading is a power-up transient: direct operating points at the fast_hot process and 27 C failed in all
-30 samples (NaN temperature steps in zero-bias npn13G2, design notes), where the transient settles in 11 s.
-A transient that stops ('timestep too small', 2 of 30 at slow_cold with a 3 us ramp) is run once more with a
-6 us ramp and a 16 us record; the attempt used is printed as a comment line.
-The first and last decks take the header with its .temp line set to 27 C.
-Every deck also checks that the level shifters' outputs sit at a rail (a latch left between them is no code).
-Prints vos_raw_mv (the reading, signed), trim_code, vos_trim_mv (|residual|) and vos_reread_uv.
-Exit status 1 where a simulation fails or a reading is missing.
-"""
+# ======================================================================================================================
+# offset_bench.py: command bench offset, trim at 27 C, residual at the corner
+# ======================================================================================================================
+# Every reading is a power-up transient: direct operating points at the fast process and 27 C failed in all 30
+# samples (NaN temperature steps in zero-bias npn13G2, design notes).
 
 import math
 import os
@@ -32,6 +18,7 @@ READ_VOLTS, READ_TEMP = 3.3, 27.0
 LEVEL_SHIFTED = ("s", "sb", "m3", "m2", "m1", "m0")
 
 
+# ---- errors and environment ------------------------------------------------------------------------------------------
 class BenchError(RuntimeError):
     pass
 
@@ -47,18 +34,16 @@ def environment(name):
     return value
 
 
+# ---- power-up deck ---------------------------------------------------------------------------------------------------
+# A transient that stops ('timestep too small', 2 of 30 at slow_cold with a 3 us ramp) gets one second start.
 START = (3e-6, 10e-6)          # supply ramp, record length
 SECOND_START = (6e-6, 16e-6)   # the one retry after a transient that stopped
 
 
 def deck(header, netlist, vcc, code, vddd, start=START):
-    """A power-up deck that reads the offset with VCC, the code on the TS/TM pins, and the level shifters' outputs.
-
-    Every node starts at 0 V (uic), the supplies and pins ramp up in start[0], and the reading is the average over
-    the last microsecond of a start[1] transient. Gear integration, a 20 ns step, the ramp and gmin 1e-10 S
-    (0.3 nA at 3 V) carry the transient over the moment the bias starts, where one slow_cold sample stalled with
-    a 1 us ramp.
-    """
+    """A power-up deck (uic) reading the offset, averaged over the last 1 us, and the level shifters' outputs."""
+    # gear, a 20 ns step, the ramp and gmin 1e-10 S (0.3 nA at 3 V) carry the transient over the moment the bias
+    # starts, where one slow_cold sample stalled with a 1 us ramp
     sign = 1 if code < 0 else 0
     magnitude = abs(code)
     levels = [("VTS", "TS_S", sign)] + [(f"VTM{k}", f"TM{k}_S", (magnitude >> k) & 1) for k in (3, 2, 1, 0)]
@@ -98,6 +83,7 @@ def deck(header, netlist, vcc, code, vddd, start=START):
     ])
 
 
+# ---- runs and readings -----------------------------------------------------------------------------------------------
 def at_27c(header, folder):
     """A copy of the header with its temperature set to 27 C (models, seed and parameters unchanged)."""
     lines = Path(header).read_text().split("\n")
@@ -150,12 +136,16 @@ def reading(log):
     return value(log, "vos_mv")
 
 
+# ---- bench -----------------------------------------------------------------------------------------------------------
+# Prints vos_raw_mv (signed), trim_code, vos_trim_mv (|residual|) and vos_reread_uv; exit 1 where a simulation fails
+# or a reading is missing. Every deck checks that the level shifters sit at a rail (a latch between them is no code).
 def main():
     try:
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         folder = Path(environment("SIGNOFF_DIR"))
         vdd, vddd = (float(environment(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_VDDD"))
         header_27 = at_27c(header, folder)
+        # read at the corner's process, 3.3 V and 27 C; trim; apply at the corner; read again: the same draw
         first, tries_read = settled(folder, "read", header_27, netlist, READ_VOLTS, 0, vddd)
         result = trim_code(first)
         residual, tries_apply = settled(folder, "apply", header, netlist, vdd, result.code, vddd)

@@ -1,24 +1,8 @@
-# ---------------------------------------------------------------------------------------------------------------
-# elmva.rules: two of the kit's layout rules measured by the project itself on a GDS (flattened from its top cell)
-# Run: python3 -m elmva.rules GDS [--only lu_b|wide_space]     (needs the klayout module; no GUI)
-# ---------------------------------------------------------------------------------------------------------------
-# LU.b (the SG13G2 layout rules, section 7.2): every part of an N+ area outside a well lies within 20 um of a substrate
-#   tie. N+ area: Activ not covered by pSD, outside NWell (the npn13G2 PCell draws its collector contact strip so;
-#   its emitter is EmWind and Activ.mask, not Activ). Tie: Activ covered by pSD, outside NWell, holding a Cont.
-#   The ties are grown by a 128-gon whose vertices lie on or inside the 20 um circle, edge by edge (a polygon
-#   plus each of its edges swept by the disc is its Minkowski sum, holes included), so the growth never passes
-#   20 um and falls short of it by at most 20 um (1 - cos(pi/128)) = 6 nm between vertices: a pass is never
-#   lenient, a part 6 nm inside the limit may be called a violation.
-# Wide-metal spacing (sections 5.16, 5.17, 5.25): beside a line wider than W, a neighbour that runs alongside it
-#   for more than R stands at least S off. The wide part of a layer is its opening by W/2 (what a square wider
-#   than W sweeps). Each boundary edge of a wide part gets a zone of depth S outside it; the layer's metal in that
-#   zone (another line, or the same line folded back) is projected onto the edge, and a run is a connected
-#   stretch of that projection. A neighbour at exactly S touches the zone and is no violation. A violation is
-#   counted on each wide side that sees it (two wide lines too close count two). Exact on Manhattan shapes; an
-#   angled zone is rounded to the database unit.
-# Prints figures as `name = number`: violations of each rule and layer, and what was read (N+ areas, ties,
-# shapes, wide lines), so that an empty reading shows. Exit 0: clean; 1: a rule violated; 2: the check can't run
-# (no file, unreadable, no single top cell, nothing on the layers a rule reads).
+# ======================================================================================================================
+# rules.py: LU.b and wide-metal spacing measured on a GDS
+# ======================================================================================================================
+# Figures print as `name = number`, with what was read (N+ areas, ties, shapes, wide lines) so that an empty reading
+# shows. Exit 0: clean; 1: a rule violated; 2: the check can't run.
 import argparse
 import math
 import sys
@@ -27,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+# ---- rules -----------------------------------------------------------------------------------------------------------
 ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
 LU_B_UM = 20.0               # LU.b: largest distance from any part of an N+ area to a tie
 DISC_SIDES = 128             # growth polygon: 6 nm short of the circle at most, between its vertices
@@ -48,6 +33,7 @@ SPACE_RULES = [
 LAYERS = {name: layer for _, name, layer, _, _, _ in SPACE_RULES}
 
 
+# ---- reading the GDS -------------------------------------------------------------------------------------------------
 class RulesError(ValueError):
     """The GDS can't be checked: the check fails rather than pass on nothing."""
 
@@ -92,6 +78,10 @@ def region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
+# ---- LU.b (layout rules, section 7.2) --------------------------------------------------------------------------------
+# N+ area: Activ outside pSD and NWell (the npn13G2 collector strip; its emitter is not Activ). Tie: Activ in pSD,
+# outside NWell, with a Cont. Ties grow by a 128-gon inside the 20 um circle, edge by edge (the Minkowski sum, holes
+# included): at most 6 nm short between vertices, so a pass is never lenient.
 def disc(radius, sides=DISC_SIDES):
     """A regular polygon with its vertices on or inside the circle of `radius` (database units), centred on 0."""
     pts = []
@@ -128,6 +118,10 @@ def lu_b(layout, top):
     return nplus.count(), ties.count(), out
 
 
+# ---- wide-metal spacing (layout rules, sections 5.16, 5.17, 5.25) ----------------------------------------------------
+# Wide part: the layer opened by W/2. Each of its edges gets a zone of depth S outside it; the metal in the zone is
+# projected onto the edge, and a run is a connected stretch of that projection. A neighbour at exactly S is no
+# violation; one is counted on each wide side that sees it. Exact on Manhattan shapes.
 def _runs(intervals, longer_than):
     """Connected stretches of (start, end, space) intervals: (start, end, smallest space) longer than a length."""
     out = []
@@ -171,6 +165,7 @@ def wide_space(metal, dbu, rule, name, width, run, space):
     return wide.count(), out
 
 
+# ---- figures ---------------------------------------------------------------------------------------------------------
 def check(path, only=None):
     """All figures of a GDS as (figures, lu violations, space violations); RulesError where a check can't run."""
     layout, top = load(path)
