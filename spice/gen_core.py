@@ -4,7 +4,7 @@
 # ======================================================================================================================
 # Every matched npn13G2 is N repeated Nx=1 units (the kit draws 10 % area sigma per instance; no m=).
 
-# ---- device table: name, collector, base, emitter, units, reason ----------------------------------------------------
+# ---- device table: name, collector, base, emitter, units, reason -----------------------------------------------------
 DEVICES = [
     ("Q1H", "CP", "INP", "T1H", 25, "high-range pair +, 20 uA a unit (far below ikf); 25 for offset"),
     ("Q2H", "CN", "INN", "T2H", 25, "high-range pair -, matches Q1H"),
@@ -18,7 +18,7 @@ DEVICES = [
     ("Q6", "ION", "KP", "E6", 25, "tail IY2, cross-coupled: base KP, to ION"),
 ]
 
-# ---- resistor table: name, a, b, w (um), l (um), reason -------------------------------------------------------------
+# ---- resistor table: name, a, b, w (um), l (um), reason --------------------------------------------------------------
 RESISTORS = [
     ("RE_hi", "T1H", "T2H", 2, 49, "174 ohm: A = IX RE + 2 VT = 0.14 V, 20 dB; rsil like RL, so the ratio holds"),
     ("RE_lo", "T1L", "T2L", 1, 402, "2.77 kohm: A = 1.44 V, 0 dB; rsil like RE_hi"),
@@ -36,7 +36,7 @@ SECTIONS = {"Q1H": "input pairs: high range (RE_hi), low range (RE_lo)", "D1": "
 RULE = "* " + "=" * 118
 
 
-# ---- netlist ----------------------------------------------------------------------------------------------------------
+# ---- netlist ---------------------------------------------------------------------------------------------------------
 def title(text):
     head = f"* ---- {text} "
     return head + "-" * (120 - len(head))
