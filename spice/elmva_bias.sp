@@ -19,7 +19,7 @@ XQ2e    C2    B     E2  VEE npn13G2      Nx=1                                   
 XQ2f    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 6 of 8
 XQ2g    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 7 of 8
 XQ2h    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 8 of 8
-XRW     E2    VEE   VEE     rsil         w=1u l=323u                                             ; R_W 2.25 kohm: 56 mV (VT ln 8 with nf and base current) for 25.0 uA; rsil like every load
+XRW     E2    VEE   VEE     rsil         w=1u l=323u                                             ; R_W 2.25 kohm: 56 mV (VT ln 8 = 53.8 mV, the model's nf 1.018, base current) for 25.0 uA; rsil like every load
 
 * ---- start-up --------------------------------------------------------------------------------------------------------
 * While VBN is low MPU lifts S and MS kicks G; past VBN 0.6 V MSN overrides MPU and MS is cut off (VGS -2 V).

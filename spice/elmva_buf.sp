@@ -9,7 +9,7 @@
 XRREF    PG   VEE VEE      rppd         w=1u l=88u                                                  ; 23 kohm rppd (nearly flat): 100 | 76 | 131 uA, tracks the rail load 4.2 | 5.0 | 5.9 mA
 XMPD     PG   PG  VCC  VCC sg13_hv_pmos w=150u  l=0.5u ng=3   as=36p   ad=36p   ps=201.4u pd=201.4u ; mirror diode, 3 fingers of 50 um like the source
 XMPS     RT   PG  VCC  VCC sg13_hv_pmos w=9000u l=0.5u ng=180 as=1725p ad=1710p ps=9169u  pd=9068u  ; source 60:1, 6 mA (5.8 | 5.0 | 6.3 mA); low overdrive: 0.09 V across it in triode, hot
-XRBL     VCC  RT  VEE      rsil         w=1u l=700u                                                 ; 4.9 kohm bleed, 20-55 uA: RT at VCC before the mirror conducts (operating point at fast_hot)
+XRBL     VCC  RT  VEE      rsil         w=1u l=700u                                                 ; 4.9 kohm bleed, 20-55 uA: RT at VCC before the mirror conducts; without it no operating point at fast_hot
 
 * ---- replica of the quad's emitter level, and the lift ---------------------------------------------------------------
 * GR = VCC - 2 VBE(replica) + IL RLIFT; W = VSG(shunt) + IL RLIFT + (2 VBE + IX Rd - 2 VBE(replica)).
