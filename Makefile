@@ -1,4 +1,7 @@
-# ELMVA: the variable-gain IF amplifier. `make test` is the project's test command (CI runs it).
+# =====================================================================================================================
+# Makefile: build, benches and tests of ELMVA
+# =====================================================================================================================
+# `make test` is the project's test command (CI runs it).
 PYTHON ?= python3
 SIGNOFF ?= signoff
 # The layout script needs the klayout Python module: the kit's $PYTHON_EXE where it is set.

@@ -1,7 +1,7 @@
-"""Trim register: figures of the command benches logic, reset and flow (`python3 -m elmva.logic_bench KIND`).
-
-Prints `name = number`; exits 1, with no figure, where a tool stops, a report is missing or a line can't be read.
-"""
+# =====================================================================================================================
+# logic_bench.py: figures of the trim register's benches
+# =====================================================================================================================
+# python3 -m elmva.logic_bench logic|reset|flow; exit 1 and no figure where a tool stops or a line can't be read.
 
 import argparse
 import os
