@@ -9,7 +9,7 @@ CORE_GDS := build/gds/elmva_core.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 plots crossings clean
+.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 plots crossings clean cosim
 
 all: check-gen
 
@@ -70,3 +70,12 @@ plots:
 
 clean:
 	rm -rf build spec
+
+# The trim register for the func bench: rtl/elmva_trim.sv in Icarus, run by ngspice's d_cosim
+# (bench/cosim/serial_port.inc). The RTL has no timescale of its own: it takes the wrapper's 1 ps.
+COSIM_VVP := build/cosim/elmva_trim.vvp
+cosim: $(COSIM_VVP)
+$(COSIM_VVP): bench/cosim/elmva_trim_cosim.v rtl/elmva_trim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s elmva_trim_cosim $^
+sim signoff test: cosim

@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .measure import (MeasureError, adjacent_steps, crossing, foldback, harmonics, hd3_dbc, largest, read_values,
                       read_wrdata, settle_time, window_mean)
 
@@ -79,14 +81,24 @@ def dac(folder):
 GAIN_HI_DB = 20.0    # the specification's maximum gains
 GAIN_LO_DB = 0.0
 TRIM_STEP_MV = 2.3   # the DAC's nominal step at 27 C (architecture, Budgets)
+# Offset windows of the func bench (seconds) and the code the serial frames load before each
+CODE_WINDOWS = (("0", 0, 4.0e-6, 4.4e-6), ("p1", 1, 5.5e-6, 5.9e-6), ("m8", -8, 7.0e-6, 7.5e-6))
+
+
+def pin_codes(ts, tm, vddd):
+    """Trim code c = (TS ? -1 : 1) x TM at every sample, each pin read against half the logic supply."""
+    half = 0.5 * np.asarray(vddd, float)
+    magnitude = sum(weight * (np.asarray(pin, float) > half) for weight, pin in zip((8, 4, 2, 1), tm))
+    return np.where(np.asarray(ts, float) > half, -magnitude, magnitude).astype(int)
 
 
 def func(folder):
-    """Both maximum gains against their nominal values, and the offset moves of the two trim codes.
+    """Both maximum gains against their nominal values, the codes that the serial port put on the TS/TM pins,
+    and the offset moves of the two trim codes.
 
     move_p1_steps and move_m8_steps are in nominal steps (2.3 mV); code_err_steps compares the -8 move with
     eight times the +1 move, so it holds at every corner whatever the step there is."""
-    t, (vout, vin) = read_wrdata(folder / "func.txt", vectors=2)
+    t, (vout, vin, ts, tm3, tm2, tm1, tm0, vddd) = read_wrdata(folder / "func.txt", vectors=8)
     gains = {}
     for name, end in (("hi", 8.6e-6), ("lo", 10.6e-6)):
         out = harmonics(t, vout, F_IF, 4, count=1, end=end)[0]
@@ -95,21 +107,33 @@ def func(folder):
             raise MeasureError(f"func: no signal at the input pins in the {name} burst")
         gains[name] = 20.0 * math.log10(out / pins)
     errors = [("hi", abs(gains["hi"] - GAIN_HI_DB)), ("lo", abs(gains["lo"] - GAIN_LO_DB))]
-    code0 = window_mean(t, vout, 4.0e-6, 4.4e-6)
-    plus1 = window_mean(t, vout, 5.5e-6, 5.9e-6) - code0
-    minus8 = window_mean(t, vout, 7.0e-6, 7.5e-6) - code0
+    lines = [f"gain_hi_db = {gains['hi']:.6g}", f"gain_lo_db = {gains['lo']:.6g}",
+             f"gain_err_db = {largest(errors)[-1]:.6g}"]
+    # The code on the pins at the end of each window, and when it got there (its last change before the window)
+    codes = pin_codes(ts, (tm3, tm2, tm1, tm0), vddd)
+    for name, _want, start, end in CODE_WINDOWS:
+        inside = (t >= start) & (t <= end)
+        if not inside.any():
+            raise MeasureError(f"func: no samples in the window {start}..{end}")
+        held = codes[inside][-1]
+        lines.append(f"pin_code_{name} = {held}")
+        before = np.nonzero((codes != held) & (t <= end))[0]
+        if name != "0" and len(before):
+            lines.append(f"t_load_{name}_us = {t[before[-1] + 1] * 1e6:.6g}")
+    offsets = {name: window_mean(t, vout, start, end) for name, _want, start, end in CODE_WINDOWS}
+    plus1, minus8 = offsets["p1"] - offsets["0"], offsets["m8"] - offsets["0"]
     # The step is the corner's own (it follows the DAC's unit current): code +1 gives the unit, which must be a
     # rise; code -8 must then move eight of them down. A swapped sign or a reversed bit order misses by 2 or more.
-    if abs(plus1) < 0.25e-3 * TRIM_STEP_MV:
-        raise MeasureError(f"func: code +1 moved the offset by {plus1 * 1e3:.4f} mV, no trim step")
+    # Where +1 moved less than a quarter step, the nominal step stands in, and the +1 error reads about 1.
     unit = abs(plus1)
+    if unit < 0.25e-3 * TRIM_STEP_MV:
+        unit = 1e-3 * TRIM_STEP_MV
+        lines.append(f"* code +1 moved the offset by {plus1 * 1e3:.4f} mV: the nominal step stands in")
     code_errors = [("+1", abs(plus1 / unit - 1.0)), ("-8", abs(minus8 / unit + 8.0))]
-    plus1 *= 1e3 / TRIM_STEP_MV
-    minus8 *= 1e3 / TRIM_STEP_MV
-    return [f"gain_hi_db = {gains['hi']:.6g}", f"gain_lo_db = {gains['lo']:.6g}",
-            f"gain_err_db = {largest(errors)[-1]:.6g}", f"vos_code0_mv = {code0 * 1e3:.6g}",
-            f"move_p1_steps = {plus1:.6g}", f"move_m8_steps = {minus8:.6g}",
-            f"code_err_steps = {largest(code_errors)[-1]:.6g}"]
+    return lines + [f"vos_code0_mv = {offsets['0'] * 1e3:.6g}",
+                    f"move_p1_steps = {plus1 * 1e3 / TRIM_STEP_MV:.6g}",
+                    f"move_m8_steps = {minus8 * 1e3 / TRIM_STEP_MV:.6g}",
+                    f"code_err_steps = {largest(code_errors)[-1]:.6g}"]
 
 
 ABSMAX_VPP = 2.0     # the input's absolute maximum, volts peak to peak differential

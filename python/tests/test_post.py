@@ -59,36 +59,104 @@ def test_startup_takes_the_longer_ramp(tmp_path):
         assert float(lines[f"t_start_{name}_us"]) == pytest.approx(np.log(50), abs=0.02)
 
 
-def test_func_gains_and_code_moves(tmp_path):
-    t = np.arange(0, 10.7e-6, 0.5e-9)
+FUNC_T = np.arange(0, 10.7e-6, 0.5e-9)
+
+
+def func_pins(code_p1=1, code_m8=-8, vddd=1.2):
+    """TS, TM3..TM0 as the serial port drives them: 0 from reset, code_p1 from 4.5 us, code_m8 from 6.0 us."""
+    code = np.where(FUNC_T < 4.5e-6, 0, np.where(FUNC_T < 6e-6, code_p1, code_m8))
+    magnitude = np.abs(code)
+    pins = [vddd * (code < 0)] + [vddd * ((magnitude >> bit) & 1) for bit in (3, 2, 1, 0)]
+    return [p.astype(float) for p in pins]
+
+
+def write_func(folder, gain_hi_db=20.4, gain_lo_db=-0.7, moves=(1, -8), step=2.3e-3, pins=None, vddd=1.2):
+    """A func record: the bursts at the given gains, the offset moving by moves x step at 4.5 and 6.0 us."""
+    t = FUNC_T
     sine = np.sin(2 * np.pi * 10e6 * (t - 8e-6))
     hi = (t > 8e-6) & (t < 8.6e-6)
     lo = (t > 10e-6) & (t < 10.6e-6)
     vin = np.where(hi, 0.01, 0.0) * sine + np.where(lo, 0.1, 0.0) * sine
-    gain_hi, gain_lo = 10 ** (20.4 / 20), 10 ** (-0.7 / 20)
-    dc = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, 2.3e-3, -8 * 2.3e-3)) + 0.001
-    vout = np.where(hi, gain_hi, 0.0) * vin + np.where(lo, gain_lo, 0.0) * vin + dc
-    write_pairs(tmp_path / "func.txt", t, vout, vin)
-    lines = dict(line.split(" = ") for line in post.func(tmp_path))
-    assert float(lines["gain_hi_db"]) == pytest.approx(20.4, abs=0.01)
-    assert float(lines["gain_lo_db"]) == pytest.approx(-0.7, abs=0.01)
-    assert float(lines["gain_err_db"]) == pytest.approx(0.7, abs=0.01)        # the low range is the worse
-    assert float(lines["code_err_steps"]) == pytest.approx(0.0, abs=0.01)
-    # TS wired inverted: +1 reads -1 step and -8 reads +8
-    dc_bad = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, -2.3e-3, 8 * 2.3e-3))
-    write_pairs(tmp_path / "func.txt", t, vout - dc + dc_bad, vin)
-    assert float(dict(line.split(" = ") for line in post.func(tmp_path))["code_err_steps"]) == pytest.approx(16, abs=0.01)
+    dc = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, moves[0] * step, moves[1] * step)) + 0.001
+    vout = (np.where(hi, 10 ** (gain_hi_db / 20), 0.0) + np.where(lo, 10 ** (gain_lo_db / 20), 0.0)) * vin + dc
+    pins = func_pins(vddd=vddd) if pins is None else pins
+    write_pairs(folder / "func.txt", t, vout, vin, *pins, np.full_like(t, vddd))
+
+
+def func_figures(folder):
+    return figures(post.func(folder))
+
+
+def test_func_gains_known_answer_both_orders(tmp_path):
+    write_func(tmp_path, 20.4, -0.7)
+    got = func_figures(tmp_path)
+    assert got["gain_hi_db"] == pytest.approx(20.4, abs=0.01)
+    assert got["gain_lo_db"] == pytest.approx(-0.7, abs=0.01)
+    assert got["gain_err_db"] == pytest.approx(0.7, abs=0.01)           # the low range is the worse
+    assert got["code_err_steps"] == pytest.approx(0.0, abs=0.01)
+    assert got["move_p1_steps"] == pytest.approx(1.0, abs=0.01)
+    assert got["move_m8_steps"] == pytest.approx(-8.0, abs=0.01)
+    write_func(tmp_path, 19.1, 0.2)
+    got = func_figures(tmp_path)
+    assert got["gain_err_db"] == pytest.approx(0.9, abs=0.01)           # now the high range is the worse
+
+
+def test_func_reads_the_codes_on_the_pins(tmp_path):
+    write_func(tmp_path)
+    got = func_figures(tmp_path)
+    assert (got["pin_code_0"], got["pin_code_p1"], got["pin_code_m8"]) == (0, 1, -8)
+    assert got["t_load_p1_us"] == pytest.approx(4.5, abs=0.001)
+    assert got["t_load_m8_us"] == pytest.approx(6.0, abs=0.001)
+    # TM bits loaded in reverse order and TS lost, at the slow corner's 1.08 V logic supply
+    write_func(tmp_path, pins=func_pins(code_p1=8, code_m8=1, vddd=1.08), vddd=1.08)
+    got = func_figures(tmp_path)
+    assert (got["pin_code_p1"], got["pin_code_m8"]) == (8, 1)
+
+
+def test_func_code_errors_both_orders(tmp_path):
+    # TS wired inverted: +1 reads -1 step and -8 reads +8 (the -8 error is the larger)
+    write_func(tmp_path, moves=(-1, 8))
+    assert func_figures(tmp_path)["code_err_steps"] == pytest.approx(16, abs=0.01)
+    # +1 alone with the wrong sign: the +1 error is the larger
+    write_func(tmp_path, moves=(-1, -8))
+    assert func_figures(tmp_path)["code_err_steps"] == pytest.approx(2, abs=0.01)
     # TM3..TM0 joined in reverse order: +1 reads +8 steps and -8 reads -1
-    dc_rev = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, 8 * 2.3e-3, -2.3e-3))
-    write_pairs(tmp_path / "func.txt", t, vout - dc + dc_rev, vin)
-    assert float(dict(line.split(" = ") for line in post.func(tmp_path))["code_err_steps"]) == pytest.approx(7.875, abs=0.01)
+    write_func(tmp_path, moves=(8, -1))
+    assert func_figures(tmp_path)["code_err_steps"] == pytest.approx(7.875, abs=0.01)
+    # a DAC bit of twice its weight: -8 moves sixteen of the +1 steps
+    write_func(tmp_path, moves=(1, -16))
+    assert func_figures(tmp_path)["code_err_steps"] == pytest.approx(8, abs=0.01)
     # a smaller step at a cold corner (1.7 mV) is no error
-    dc_cold = np.where(t < 4.5e-6, 0.0, np.where(t < 6e-6, 1.7e-3, -8 * 1.7e-3))
-    write_pairs(tmp_path / "func.txt", t, vout - dc + dc_cold, vin)
-    assert float(dict(line.split(" = ") for line in post.func(tmp_path))["code_err_steps"]) == pytest.approx(0, abs=0.01)
-    # no move at all: the measurement can't give a figure
-    write_pairs(tmp_path / "func.txt", t, vout - dc, vin)
-    with pytest.raises(MeasureError):
+    write_func(tmp_path, step=1.7e-3)
+    assert func_figures(tmp_path)["code_err_steps"] == pytest.approx(0, abs=0.01)
+
+
+def test_func_no_move_is_a_failing_figure(tmp_path):
+    # a frame that never loads: no offset move at all; the nominal step stands in and both codes miss
+    write_func(tmp_path, moves=(0, 0), pins=func_pins(code_p1=0, code_m8=0))
+    lines = post.func(tmp_path)
+    got = figures(lines)
+    assert got["code_err_steps"] == pytest.approx(8, abs=0.01)
+    assert got["pin_code_p1"] == 0 and "t_load_p1_us" not in got
+    assert any(line.startswith("* code +1 moved the offset") for line in lines)
+
+
+def test_func_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):                      # no record
+        post.func(tmp_path)
+    write_func(tmp_path)
+    rows = (tmp_path / "func.txt").read_text().splitlines()
+    (tmp_path / "func.txt").write_text("\n".join(row.rsplit(" ", 2)[0] for row in rows) + "\n")
+    with pytest.raises(MeasureError):                      # the VDDD column lost: the old two-vector record
+        post.func(tmp_path)
+    rows[1000] = rows[1000].replace("e", "x", 1)
+    (tmp_path / "func.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):                      # a number that does not parse
+        post.func(tmp_path)
+    write_func(tmp_path)
+    rows = (tmp_path / "func.txt").read_text().splitlines()
+    (tmp_path / "func.txt").write_text("\n".join(rows[:len(rows) // 2]) + "\n")
+    with pytest.raises(MeasureError):                      # a record that stops at 5.35 us: no bursts, no windows
         post.func(tmp_path)
 
 
