@@ -205,3 +205,22 @@ start, and the first and repeated readings agreed within 1 uV in every one.
 
 **Open: the input pair's smallest VCE at 2 Vpp is 0.288 V at slow, cold and 3.6 V** (crossings record; 0.338 V at
 slow_cold, 3.0 V; project row input_pair_vce_min asks 0.3 V). Cause not isolated yet; not mended in this step.
+
+## Serial port in the whole circuit
+
+The func bench writes its trim codes through the serial port: rtl/elmva_trim.sv runs in Icarus inside ngspice
+(d_cosim, `make cosim`, bench/cosim/), two 25 MHz frames load +1 at 4.50 us and -8 at 6.00 us, and the register's
+outputs drive TS, TM3..TM0 through 0 / VDDD bridges with 200 ps edges. `signoff sim signoff/elmva.toml func
+--corner tt|slow_cold|fast_hot --samples 0`: gain_err_db 0.155 / 0.120 / 0.163, code_err_steps 0.0050 / 0.0003 /
+0.0099, codes on the pins 0, +1, -8 at every corner, loaded at 4.502 and 6.002 us; 71 / 81 / 69 s a run.
+
+**A frame that loads the wrong code left the post without a figure.** The pin-level post stopped with "no trim
+step" when code +1 moved the offset by less than a quarter step: a missing value, not a failing row. Scratch run:
+the register compiled from a copy of rtl/elmva_trim.sv whose fifth edge loads the frame rotated ({sdi, shift}),
+func at tt: +1 moved -0.0016 steps. Fix: below a quarter step the nominal 2.3 mV step stands in, so the +1 error
+reads about 1; the same run now prints code_err_steps = 19.8 (pin_code_p1 = 0, pin_code_m8 = +12) and
+func_code_moves is missed.
+
+**XSPICE devices lower trtol for the whole circuit.** With the bridges and d_cosim in the deck ngspice prints
+"Reducing trtol to 1 for xspice 'A' devices" (default 7): the tt run took 71 s against 66 s for the pin-level
+deck, with gain_err_db and code_err_steps equal to five digits. ngspice's setting is kept.
