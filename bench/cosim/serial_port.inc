@@ -1,8 +1,8 @@
 * ==================================================================================================================
 * serial_port.inc: trim register in the bench, Icarus through d_cosim
 * ==================================================================================================================
-* With bench/fixture.inc: the deck defines the serial sources SCLK_S, SDI_S, SEN_S, RST_N_S and the parameter
-* vddd; the register's outputs drive TS_S and TM3_S..TM0_S, which the fixture's 50 ohm take to the pins.
+* With bench/fixture.inc: the deck defines the serial sources SCLK_S, SDI_S, SEN_S, RST_N_S; the corner sets
+* vddd. The register's outputs drive TS_S and TM3_S..TM0_S, which the fixture's 50 ohm take to the pins.
 
 * ---- Serial pins: 50 ohm drivers, loaded by the register's inputs ------------------------------------------------
 RSCLK   SCLK_S   SCLK    50
