@@ -1,1 +1,3 @@
-"""ELMVA product code: the output-offset trim procedure and the measurements that the benches need."""
+# =====================================================================================================================
+# __init__.py: ELMVA product code, measurements and trim
+# =====================================================================================================================

@@ -1,7 +1,8 @@
-"""Post scripts of the benches: `python3 -m elmva.post BENCH`, run in the project's root by signoff after
-each run of the deck, reading what the deck wrote in $SIGNOFF_DIR and printing figures as `name = number`.
-Exit status 1 (and no figure) where the waveform can't give a true figure.
-"""
+# =====================================================================================================================
+# post.py: post scripts of the benches
+# =====================================================================================================================
+# python3 -m elmva.post BENCH in the project's root, after each run: reads $SIGNOFF_DIR, prints `name = number`;
+# exit 1 and no figure where the waveform can't give a true figure.
 
 import math
 import os
