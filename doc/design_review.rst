@@ -60,7 +60,7 @@ project, not committed. Rows still open are on the pending list.
      - start-up bench could pass without the start-up device
      - medium
      - bench from the zero-current state
-     - startup at every corner; the planted start-up fault is not built (pending)
+     - startup at every corner; planted fault startup_removed (injector MS deleted): 40 us at tt and slow_cold, the whole record after VCC at 90 % (limit 10 us; at fast_hot leakage starts the cell in 3.9 us) (``signoff sim`` on a patched copy; caught in the faults check of CI)
    * - F10
      - vce bench left out the control path
      - medium
@@ -75,7 +75,7 @@ project, not committed. Rows still open are on the pending list.
      - no check that a code reaches the DAC in order and sign
      - medium
      - func writes +1 and -8
-     - func_code_moves; through the serial port not built (pending)
+     - func_code_moves with the codes written through the serial port into the trim register (d_cosim with Icarus): 0.0050 / 0.0003 / 0.0099 step (``signoff sim`` func, tt / slow_cold / fast_hot)
    * - R1
      - Vfs PTAT: mid-control gain drifts 5.8 dB
      - high (stretch row)
