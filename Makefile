@@ -70,3 +70,37 @@ plots:
 
 clean:
 	rm -rf build spec
+
+# ---- Model --------------------------------------------------------------------------------------------------------
+# model: the Verilog-A model compiled by OpenVAF, with the digest of its source beside it (the model bench refuses a
+# compiled model of another source). model-fit: the model bench at tt; its fit file is kept as build/model/fit_tt.json.
+# model-linearity, model-spectrum: records on the model, written into doc/model-records.md (failures too).
+MODEL_DIR := build/model
+MODEL_RUN := build/signoff/elmva.sim.model/spec/model/tt
+MODEL_FIT := $(MODEL_DIR)/fit_tt.json
+.PHONY: model model-fit model-linearity model-spectrum
+
+model:
+	mkdir -p $(MODEL_DIR)
+	rm -f $(MODEL_DIR)/elmva.osdi $(MODEL_DIR)/elmva.va.sha256
+	openvaf model/elmva.va -o $(MODEL_DIR)/elmva.osdi
+	sha256sum model/elmva.va | cut -d' ' -f1 > $(MODEL_DIR)/elmva.va.sha256
+
+model-fit: model check-gen layout
+	rm -f $(MODEL_FIT)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
+	cp $(MODEL_RUN)/fit.json $(MODEL_FIT)
+
+$(MODEL_FIT):
+	$(MAKE) --no-print-directory model-fit
+
+model-linearity: model $(MODEL_FIT)
+	$(PYTHON) -m elmva.model_runs linearity $(MODEL_FIT) doc/model-records.md
+
+model-spectrum: model $(MODEL_FIT)
+	$(PYTHON) -m elmva.model_runs spectrum $(MODEL_FIT) doc/model-records.md
+
+# The model bench loads build/model/elmva.osdi: every target that runs it builds the model first.
+sim: model
+signoff: model
+test: model
