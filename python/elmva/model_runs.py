@@ -22,6 +22,11 @@ TONE_VPP = np.array([0.125, 0.25, 0.5])               # each tone's differential
 STEP = 0.25e-9                                        # s, largest transient step
 
 
+HEADER = ("# ELMVA model records\n\nWritten by `make model-linearity` and `make model-spectrum` "
+          "(python/elmva/model_runs.py); each target rewrites its own section. Records too long for CI, run on the "
+          "Verilog-A model (model/elmva.va) with the parameters that the model bench fitted at typical.\n")
+
+
 class RunError(RuntimeError):
     pass
 
@@ -219,9 +224,7 @@ def replace_section(doc, tag, text):
     """Puts text between <!-- tag --> and <!-- /tag --> in the records file, making the file or the section."""
     doc = Path(doc)
     begin, end = f"<!-- {tag} -->", f"<!-- /{tag} -->"
-    old = doc.read_text() if doc.is_file() else ("# ELMVA model records\n\nRecords too long for CI, run on the "
-                                                 "Verilog-A model (model/elmva.va) by make targets; each section "
-                                                 "is rewritten by its target.\n")
+    old = doc.read_text() if doc.is_file() else HEADER
     block = f"{begin}\n{text.rstrip()}\n{end}"
     if begin in old and end in old:
         new = old[:old.index(begin)] + block + old[old.index(end) + len(end):]
@@ -250,7 +253,7 @@ def linearity_record(fit_path, doc):
     text = [f"## Linearity: HD3 and gain compression against output level (`make model-linearity`)", "",
             f"Run {stamp}. {source_line(record, fit_path)}",
             f"Model at VCTL 1.2 V (maximum gain), {FREQ / 1e6:g} MHz, each output 2 kohm and 0.5 pF, 100 ohm "
-            "source with 100 nF coupling; a transient of 16 periods, Fourier of the last 10 (200 points a "
+            "source with 100 pF coupling; a transient of 50 periods, Fourier of the last 10 (200 points a "
             "period). Compression: the gain at the level against the small-signal gain of an ac run.", "",
             "| output asked (Vpp) | high: output (Vpp) | high: HD3 (dBc) | high: compression (dB) | "
             "low: output (Vpp) | low: HD3 (dBc) | low: compression (dB) |",
@@ -287,8 +290,8 @@ def spectrum_record(fit_path, doc, png=None):
     text = [f"## Two-tone spectrum: IM3 (`make model-spectrum`)", "",
             f"Run {stamp}. {source_line(record, fit_path)}",
             f"Model at VCTL 1.2 V, tones {f1 / 1e6:g} and {f2 / 1e6:g} MHz of equal output level, each output 2 kohm "
-            "and 0.5 pF; a transient of 20.5 us, Fourier of the last 20 us (two common periods, 50 kHz bins, "
-            "1 ns grid). IM3: the larger of 2 f1 - f2 and 2 f2 - f1 against one tone; OIP3: the tone level "
+            "and 0.5 pF, 100 ohm source with 100 pF coupling; a transient of 24 us, Fourier of the last 20 us (two "
+            "common periods, 50 kHz bins, 1 ns grid). IM3: the larger of 2 f1 - f2 and 2 f2 - f1 against one tone; OIP3: the tone level "
             "extrapolated at 3:1 to where IM3 would equal it (differential Vpp).", "",
             "| each tone asked (Vpp) | high: tone (Vpp) | high: IM3 (dBc) | high: OIP3 (Vpp) | "
             "low: tone (Vpp) | low: IM3 (dBc) | low: OIP3 (Vpp) |",

@@ -205,3 +205,39 @@ start, and the first and repeated readings agreed within 1 uV in every one.
 
 **Open: the input pair's smallest VCE at 2 Vpp is 0.288 V at slow, cold and 3.6 V** (crossings record; 0.338 V at
 slow_cold, 3.0 V; project row input_pair_vce_min asks 0.3 V). Cause not isolated yet; not mended in this step.
+
+## Model
+
+The Verilog-A model (model/elmva.va) and its command bench (`signoff sim signoff/elmva.toml model --corner C
+--samples 0`, python/elmva/model_bench.py). Scratch runs are the bench's decks run by hand on the tt header.
+
+**Gain taken as proportional to y was 4.6 dB off at the bottom of the span.** Scratch run of the core with its
+control block, high range, 2 mV input: gm against VCTL beside IY1, IY2. Cause: the quad's emitter degeneration
+(IY Rq = 0.1 V against 2 VT = 52 mV) keeps the transfer exact at full control only; at small y the gain is
+y a (a + 2 Vq) / (a + Vq)^2 = 0.57 y (architecture, F3 lever). Fix: the model carries the quad's share
+(t1 / (2 VT + t1 Vq) - t2 / (2 VT + t2 Vq)) (2 VT + 2 Vq) / 2 with the tails t1, t2 and a fitted Vq; the fit's
+worst residual is 0.001 dB (figure quad_err_db).
+
+**The tails' sum is not constant.** Scratch DC sweep of the control block: IY1 + IY2 = 1.967 mA at the clamp,
+1.97 mA at mid control, 2.028 mA at full control. Cause: the 1.2 uA dead band at each mirror input takes from
+both tails until the off side stops. With t1, t2 = 1 +- y the quad share at small y reads about 0.3 dB high.
+Fix: the model's tails come from the pair's law through a smooth dead band (dbf, wdb, tg), and the control law is
+fitted on the quad's share rather than on y, so the fit weighs each point as the gain sees it: worst 0.095 dB at
+tt (figure law_err_db), against 0.16 dB for a plain smooth limit on y.
+
+**Recovered ngspice warnings failed the bench at slow_cold and fast_hot.** First runs at those corners: "ngspice
+failed on ctl.sp" (slow_cold) and "on core_lo.sp" (fast_hot), both with every row written. Cause: the bench also
+took "singular matrix" as a failure; ngspice prints it from the first, direct iteration of an operating point and
+then recovers by gmin stepping (design notes, "Dummy units and the operating point"). Fix: error lines, aborted
+runs and 'timestep too small' fail a deck, and every table is read with its expected row count, so a sweep that
+stops short still fails.
+
+**The output common mode read 80 mV high with the load.** Buffer block at tt: 1.675 V open, 1.595 V with 2 kohm
+on each output, where 29 ohm of differential output resistance gives only 55 mV. Cause: the follower's
+common-mode drop also holds its base current through RL and the rail's shift. Fix: the model's vocm is set so the
+common mode is right at the specified load; open-circuit it reads about 25 mV low (noted, not modelled).
+
+**The HD3 record showed -84 dBc on a linear model.** `make model-linearity` first cut: the same -84 dBc at 0.1 and
+1 Vpp with a3 set to 1e6 V. Cause: the 100 pF coupling capacitors' start transient (0.26 us time constant) was
+still in the record after 6 periods and leaked into every bin. Fix: 40 periods before the 10 analysed: floor
+-162 dBc, and HD3 now falls 20 dB a decade of level.
