@@ -201,7 +201,7 @@ def whole_deck(header, netlist, rng, vddd):
         *sources(rng, vddd)] + span_lines(f"whole_{rng}", rng, vddd, wide=(rng == "hi")))
 
 
-MODEL_KEYS = ("v0", "vfs", "kcurv", "pend", "vcl", "kcl", "wcl", "dbf", "wdb", "tg", "iyfs", "vq", "a_hi", "a_lo",
+MODEL_KEYS = ("v0", "vfs", "kcurv", "pend", "vcl", "kcl", "wcl", "kb", "wb", "dbf", "wdb", "tg", "iyfs", "vq", "a_hi", "a_lo",
               "a3_hi", "a3_lo", "zt", "fp", "vocm", "rout", "step", "vos0", "rin", "vicm")
 
 

@@ -81,9 +81,9 @@ def fit_quad(sweeps, a2, max_err_db=0.1):
 
 # ---- control law: VCTL -> quad tails ---------------------------------------------------------------------------
 
-LAW = ("v0", "vfs", "kcurv", "pend", "vcl", "kcl", "wcl", "dbf", "wdb", "tg")
-LAW_LOW = (-0.2, 0.2, -0.9, 1.0, 0.0, 0.0, 1e-5, 0.0, 1e-4, 0.8)
-LAW_HIGH = (0.6, 2.0, 5.0, 60.0, 0.6, 0.5, 0.05, 0.3, 0.1, 1.25)
+LAW = ("v0", "vfs", "kcurv", "pend", "vcl", "kcl", "wcl", "kb", "wb", "dbf", "wdb", "tg")
+LAW_LOW = (-0.2, 0.2, -0.9, 1.0, 0.0, 0.0, 1e-5, 0.0, 1e-3, 0.0, 1e-4, 0.8)
+LAW_HIGH = (0.6, 2.0, 5.0, 60.0, 0.6, 0.5, 0.05, 0.5, 0.2, 0.3, 0.1, 1.25)
 
 
 def softplus(x, w):
@@ -92,9 +92,9 @@ def softplus(x, w):
 
 def tails(p, vctl):
     """The model's tails t1, t2 (IY1, IY2 over IYn) against VCTL; p holds LAW, as in model/elmva.va."""
-    v0, vfs, kcurv, pend, vcl, kcl, wcl, dbf, wdb, tg = (p[k] for k in LAW)
+    v0, vfs, kcurv, pend, vcl, kcl, wcl, kb, wb, dbf, wdb, tg = (p[k] for k in LAW)
     dv = np.asarray(vctl, float) - vcl
-    vce = vcl + kcl * dv + (1.0 - kcl) * softplus(dv, wcl)
+    vce = vcl + kcl * dv + (1.0 - kcl - kb) * softplus(dv, wcl) + kb * softplus(dv, wb)
     u = np.maximum((vce - v0) / vfs, 1e-9)
     u = u * (1.0 + kcurv * u) / (1.0 + kcurv)
     yp = u / (1.0 + u ** pend) ** (1.0 / pend)
@@ -113,8 +113,8 @@ def law_start(vctl, t1, t2):
     v0 = -cross / slope
     floor = float(np.min(y))
     vcl = v0 + floor / slope
-    return dict(v0=v0, vfs=1.0 / slope, kcurv=0.0, pend=5.0, vcl=vcl, kcl=0.01, wcl=0.002, dbf=0.05, wdb=0.01,
-                tg=1.0)
+    return dict(v0=v0, vfs=1.0 / slope, kcurv=0.0, pend=5.0, vcl=vcl, kcl=0.01, wcl=0.002, kb=0.01, wb=0.02,
+                dbf=0.05, wdb=0.01, tg=1.0)
 
 
 def fit_control(vctl, iy1, iy2, vq, a2, max_err_db=0.25):

@@ -12,8 +12,8 @@ from elmva.model_fit import (LAW, FitError, fit_buffer, fit_control, fit_cubic, 
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 A2 = 2 * 8.617333262e-5 * 300.15          # 2 VT at 27 C
-LAW_TT = dict(v0=0.1855, vfs=0.855, kcurv=-0.073, pend=7.2, vcl=0.2001, kcl=0.0054, wcl=0.001, dbf=0.088,
-              wdb=0.0054, tg=1.073)
+LAW_TT = dict(v0=0.1859, vfs=0.852, kcurv=-0.079, pend=7.6, vcl=0.2002, kcl=0.0041, wcl=0.0008, kb=0.024,
+              wb=0.027, dbf=0.081, wdb=0.0049, tg=1.067)
 VCTL = np.round(np.arange(0.0, 1.2001, 0.01), 3)
 
 
@@ -81,17 +81,17 @@ def law_tails(law, iyn=1.0139e-3):
 def test_fit_control_recovers_the_law():
     iy1, iy2 = law_tails(LAW_TT)
     law, iyn, err = fit_control(VCTL, iy1, iy2, 0.1, A2)
-    assert law["v0"] == pytest.approx(0.1855, abs=1.5e-3)
-    assert law["vcl"] == pytest.approx(0.2001, abs=1e-3)
-    assert law["vfs"] == pytest.approx(0.855, rel=0.05)
+    assert law["v0"] == pytest.approx(0.1859, abs=1.5e-3)
+    assert law["vcl"] == pytest.approx(0.2002, abs=1e-3)
+    assert law["vfs"] == pytest.approx(0.852, rel=0.05)
     assert iyn == pytest.approx(1.0139e-3, rel=1e-6)
     assert err < 0.05
 
 
 def test_fit_control_tells_vfs_apart_from_twice_vfs():
-    iy1, iy2 = law_tails(dict(LAW_TT, vfs=0.4275))
+    iy1, iy2 = law_tails(dict(LAW_TT, vfs=0.426))
     law, _, _ = fit_control(VCTL, iy1, iy2, 0.1, A2)
-    assert law["vfs"] == pytest.approx(0.4275, rel=0.05)
+    assert law["vfs"] == pytest.approx(0.426, rel=0.05)
 
 
 def test_fit_control_refuses_swapped_tails():
