@@ -19,6 +19,7 @@ FREQ = 10e6                                           # Hz, the specification's 
 LEVELS_VPP = np.array([0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.2, 1.5, 1.7, 2.0])   # differential output, Vpp
 TONES = (9.9e6, 10.1e6)                               # Hz, two-tone pair; common period 10 us
 TONE_VPP = np.array([0.125, 0.25, 0.5])               # each tone's differential output, Vpp
+NAMES = {"hi": "high", "lo": "low"}
 STEP = 0.25e-9                                        # s, largest transient step
 
 
@@ -242,7 +243,7 @@ def linearity_record(fit_path, doc):
         try:
             results[rng] = hd3_sweep(params, rng, temp=record.get("temp", 27.0))
         except RunError as error:
-            failures.append(f"{rng} range: {error}")
+            failures.append(f"{NAMES[rng]} range: {error}")
     for k, level in enumerate(LEVELS_VPP):
         cells = []
         for rng in RANGES:
@@ -262,7 +263,7 @@ def linearity_record(fit_path, doc):
         r = results.get(rng)
         if r is not None:
             at1 = float(np.interp(1.0, r["out_vpp"], r["hd3_dbc"]))
-            text.append(f"- {rng} range: HD3 at 1 Vpp {at1:.1f} dBc (limit -40 dBc, stretch -50 dBc); "
+            text.append(f"- {NAMES[rng]} range: HD3 at 1 Vpp {at1:.1f} dBc (limit -40 dBc, stretch -50 dBc); "
                         f"compression at 2 Vpp asked {r['comp_db'][-1]:.2f} dB.")
     text.append("- Failures: " + ("; ".join(failures) if failures else "none."))
     replace_section(doc, "model-linearity", "\n".join(text))
@@ -277,7 +278,7 @@ def spectrum_record(fit_path, doc, png=None):
         try:
             results[rng] = im3_two_tone(params, rng, temp=record.get("temp", 27.0))
         except RunError as error:
-            failures.append(f"{rng} range: {error}")
+            failures.append(f"{NAMES[rng]} range: {error}")
     rows = []
     for k, level in enumerate(TONE_VPP):
         cells = []

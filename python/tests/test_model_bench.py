@@ -2,6 +2,7 @@
 # test_model_bench.py: decks, compiled-model check and worst range of the model bench
 # ===================================================================================================================
 import hashlib
+import re
 
 import numpy as np
 import pytest
@@ -84,3 +85,10 @@ def test_main_without_signoff_fails(monkeypatch):
 def test_span_covers_the_clamp_and_full_control():
     assert SPAN[0] == 0.0 and SPAN[-1] == pytest.approx(1.2) and np.all(np.diff(SPAN) > 0)
     assert np.count_nonzero(SPAN < 0.2) >= 4
+
+
+def test_every_fitted_parameter_is_a_parameter_of_the_verilog_a_model():
+    text = model_bench.SOURCE.read_text()
+    declared = set(re.findall(r"parameter real (\w+)", text))
+    assert set(MODEL_KEYS) <= declared
+    assert "cross(" not in text and "timer(" not in text and "transition(" not in text and "absdelay(" not in text
