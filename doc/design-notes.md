@@ -241,3 +241,12 @@ common mode is right at the specified load; open-circuit it reads about 25 mV lo
 1 Vpp with a3 set to 1e6 V. Cause: the 100 pF coupling capacitors' start transient (0.26 us time constant) was
 still in the record after 6 periods and leaked into every bin. Fix: 40 periods before the 10 analysed: floor
 -162 dBc, and HD3 now falls 20 dB a decade of level.
+
+**The control-law fit refused a law whose clamp sits next to its null.** Model bench on a scratch copy with the
+planted fault model_clamp_step (VCLMP 1.4 mV above the null), tt: "control law fit: worst residual 1.084 dB". Cause:
+below the clamp y still creeps up, 0.0008 at 0 V to 0.0023 at 0.18 V, bending over about 30 mV, which one sharp
+knee and a straight leak can't follow once y there is that small (0.095 dB in the clean design, where y is 0.02).
+Fix: the clamp has a sharp knee and a broad one (kb, wb). Worst law residual now 0.028 dB at tt in the clean
+design and 0.078 dB with the fault, which then prints null_margin_mv = 1.37 and fails its row; model_agreement
+fails with it (1.57 dB at tt, 1.77 dB at slow_cold): at y near 0.001 the whole circuit's gain holds terms the model
+leaves out (not isolated).
