@@ -248,5 +248,6 @@ below the clamp y still creeps up, 0.0008 at 0 V to 0.0023 at 0.18 V, bending ov
 knee and a straight leak can't follow once y there is that small (0.095 dB in the clean design, where y is 0.02).
 Fix: the clamp has a sharp knee and a broad one (kb, wb). Worst law residual now 0.028 dB at tt in the clean
 design and 0.078 dB with the fault, which then prints null_margin_mv = 1.37 and fails its row; model_agreement
-fails with it (1.57 dB at tt, 1.77 dB at slow_cold): at y near 0.001 the whole circuit's gain holds terms the model
-leaves out (not isolated).
+fails with it (1.57 dB at tt, 1.77 dB at slow_cold, 2.31 dB at fast_hot): at y near 0.001 the whole circuit's gain
+at 10 MHz holds an imaginary part of about 3e-4 (fast_hot, VCTL 0 to 0.15 V, low range), a capacitive feedthrough
+the model leaves out; beside the clean design's smallest gain (0.0126) it adds in quadrature, under 0.01 dB.
