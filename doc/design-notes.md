@@ -251,3 +251,10 @@ design and 0.078 dB with the fault, which then prints null_margin_mv = 1.37 and 
 fails with it (1.57 dB at tt, 1.77 dB at slow_cold, 2.31 dB at fast_hot): at y near 0.001 the whole circuit's gain
 at 10 MHz holds an imaginary part of about 3e-4 (fast_hot, VCTL 0 to 0.15 V, low range), a capacitive feedthrough
 the model leaves out; beside the clean design's smallest gain (0.0126) it adds in quadrature, under 0.01 dB.
+
+**Open: the model's HD3 in the low range reads 5 dB better than the transistors.** At tt and 1 Vpp: model -48.7 /
+-78.3 dBc (high / low range, `make model-linearity` on the tt fit), transistors -48.19 / -72.98 dBc (`signoff sim
+signoff/elmva.toml hd3 --corner tt`). The model's third-order term is the gain cell's DC transfer alone; the output
+buffer's DC transfer adds about -103 dBc at 1 Vpp (scratch sweep of the buffer block to +-0.5 mA), so the low range's
+extra distortion is not static in the output stage: dynamic (10 MHz) terms, not isolated. Low-range records from
+the model are optimistic by about that much; the high range, where HD3 binds, agrees within 0.5 dB.
