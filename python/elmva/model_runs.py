@@ -255,7 +255,9 @@ def linearity_record(fit_path, doc):
             f"Run {stamp}. {source_line(record, fit_path)}",
             f"Model at VCTL 1.2 V (maximum gain), {FREQ / 1e6:g} MHz, each output 2 kohm and 0.5 pF, 100 ohm "
             "source with 100 pF coupling; a transient of 50 periods, Fourier of the last 10 (200 points a "
-            "period). Compression: the gain at the level against the small-signal gain of an ac run.", "",
+            "period). Compression: the gain at the level against the small-signal gain of an ac run. The model's "
+            "third-order term is the gain cell's DC transfer (the model bench's core block); the output stage's "
+            "and the dynamic terms are not in it.", "",
             "| output asked (Vpp) | high: output (Vpp) | high: HD3 (dBc) | high: compression (dB) | "
             "low: output (Vpp) | low: HD3 (dBc) | low: compression (dB) |",
             "|---|---|---|---|---|---|---|", *rows, ""]
