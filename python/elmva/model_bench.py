@@ -3,7 +3,6 @@
 # ===================================================================================================================
 import hashlib
 import json
-import math
 import os
 import re
 import subprocess
@@ -335,11 +334,12 @@ def compare(folder, header, netlist, vddd, p):
     wide = table(folder / "whole_hi_wide.dat", 3)
     fp, pole_err = fit_pole(wide[:, 0], np.hypot(wide[:, 1], wide[:, 2]))
     p["fp"] = check("pole_mhz", fp / 1e6, 50.0, 20000.0) * 1e6
-    worst = {}
+    worst, mod = {}, {}
     for rng in RANGES:
         run(folder, f"model_{rng}", model_deck(header, rng, vddd, p))
-        worst[rng] = gain_error(SPAN, tr[rng], gains(folder / f"model_{rng}.dat"))
-    return tr, worst, pole_err
+        mod[rng] = gains(folder / f"model_{rng}.dat")
+        worst[rng] = gain_error(SPAN, tr[rng], mod[rng])
+    return tr, mod, worst, pole_err
 
 
 def worst_of(worst):
@@ -356,7 +356,7 @@ def main():
         vdd, vddd, temp = (float(environment(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP"))
         osdi_path()
         p, notes = characterise(folder, header, netlist, vdd, vddd, temp)
-        tr, worst, pole_err = compare(folder, header, netlist, vddd, p)
+        tr, mod, worst, pole_err = compare(folder, header, netlist, vddd, p)
     except (BenchError, FitError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -375,7 +375,7 @@ def main():
               "params": p, "figures": figures,
               "span": {"vctl": SPAN.tolist(),
                        **{f"{src}_{rng}_db": (DB * np.log(np.abs(g))).tolist()
-                          for rng in RANGES for src, g in (("whole", tr[rng]),)}}}
+                          for rng in RANGES for src, g in (("whole", tr[rng]), ("model", mod[rng]))}}}
     (folder / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"* parameters of the model at this corner: {folder / 'fit.json'}")
     print(f"* worst gain difference at VCTL {where:g} V")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .model_bench import MODEL_KEYS, RANGES, osdi_path
+from .model_bench import MODEL_KEYS, RANGES, model_card, osdi_path
 
 ROOT = Path(__file__).resolve().parents[2]
 FREQ = 10e6                                           # Hz, the specification's test frequency
@@ -75,10 +75,6 @@ def harmonics(samples, periods):
 
 
 # ---- decks -----------------------------------------------------------------------------------------------------
-
-def model_card(params):
-    return ".model elmva_fit elmva_va " + " ".join(f"{k}={params[k]:.9g}" for k in MODEL_KEYS)
-
 
 def instance(k, rng, sp, sn):
     """One model on its own fixture (two 50 ohm, 100 pF coupling, 2 kohm and 0.5 pF each output).
