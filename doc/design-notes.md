@@ -222,6 +222,7 @@ fault. The clean design reads 0.18 us at slow_cold with gmin as without it.
 **The trim used a typed nominal step.** The first trim procedure divided the reading by the DAC's nominal 2.3 mV.
 Now it takes the dac bench's measured transfer at tt (all 31 codes, python/elmva/data/dac_transfer_tt.txt, made by
 `make dac-transfer`) and picks the code whose move best cancels the reading.
+
 ## Trim register (elmva_trim)
 
 **The first frame after power-up was lost in simulation.** Self-checking bench (`make logic`), pins driven from
@@ -262,3 +263,56 @@ func_code_moves is missed.
 **XSPICE devices lower trtol for the whole circuit.** With the bridges and d_cosim in the deck ngspice prints
 "Reducing trtol to 1 for xspice 'A' devices" (default 7): the tt run took 71 s against 66 s for the pin-level
 deck, with gain_err_db and code_err_steps equal to five digits. ngspice's setting is kept.
+
+## Model
+
+The Verilog-A model (model/elmva.va) and its command bench (`signoff sim signoff/elmva.toml model --corner C
+--samples 0`, python/elmva/model_bench.py). Scratch runs are the bench's decks run by hand on the tt header.
+
+**Gain taken as proportional to y was 4.6 dB off at the bottom of the span.** Scratch run of the core with its
+control block, high range, 2 mV input: gm against VCTL beside IY1, IY2. Cause: the quad's emitter degeneration
+(IY Rq = 0.1 V against 2 VT = 52 mV) keeps the transfer exact at full control only; at small y the gain is
+y a (a + 2 Vq) / (a + Vq)^2 = 0.57 y (architecture, F3 lever). Fix: the model carries the quad's share
+(t1 / (2 VT + t1 Vq) - t2 / (2 VT + t2 Vq)) (2 VT + 2 Vq) / 2 with the tails t1, t2 and a fitted Vq; the fit's
+worst residual is 0.001 dB (figure quad_err_db).
+
+**The tails' sum is not constant.** Scratch DC sweep of the control block: IY1 + IY2 = 1.967 mA at the clamp,
+1.97 mA at mid control, 2.028 mA at full control. Cause: the 1.2 uA dead band at each mirror input takes from
+both tails until the off side stops. With t1, t2 = 1 +- y the quad share at small y reads about 0.3 dB high.
+Fix: the model's tails come from the pair's law through a smooth dead band (dbf, wdb, tg), and the control law is
+fitted on the quad's share rather than on y, so the fit weighs each point as the gain sees it: worst 0.095 dB at
+tt (figure law_err_db), against 0.16 dB for a plain smooth limit on y.
+
+**Recovered ngspice warnings failed the bench at slow_cold and fast_hot.** First runs at those corners: "ngspice
+failed on ctl.sp" (slow_cold) and "on core_lo.sp" (fast_hot), both with every row written. Cause: the bench also
+took "singular matrix" as a failure; ngspice prints it from the first, direct iteration of an operating point and
+then recovers by gmin stepping (design notes, "Dummy units and the operating point"). Fix: error lines, aborted
+runs and 'timestep too small' fail a deck, and every table is read with its expected row count, so a sweep that
+stops short still fails.
+
+**The output common mode read 80 mV high with the load.** Buffer block at tt: 1.675 V open, 1.595 V with 2 kohm
+on each output, where 29 ohm of differential output resistance gives only 55 mV. Cause: the follower's
+common-mode drop also holds its base current through RL and the rail's shift. Fix: the model's vocm is set so the
+common mode is right at the specified load; open-circuit it reads about 25 mV low (noted, not modelled).
+
+**The HD3 record showed -84 dBc on a linear model.** `make model-linearity` first cut: the same -84 dBc at 0.1 and
+1 Vpp with a3 set to 1e6 V. Cause: the 100 pF coupling capacitors' start transient (0.26 us time constant) was
+still in the record after 6 periods and leaked into every bin. Fix: 40 periods before the 10 analysed: floor
+-162 dBc, and HD3 now falls 20 dB a decade of level.
+
+**The control-law fit refused a law whose clamp sits next to its null.** Model bench on a scratch copy with the
+planted fault model_clamp_step (VCLMP 1.4 mV above the null), tt: "control law fit: worst residual 1.084 dB". Cause:
+below the clamp y still creeps up, 0.0008 at 0 V to 0.0023 at 0.18 V, bending over about 30 mV, which one sharp
+knee and a straight leak can't follow once y there is that small (0.095 dB in the clean design, where y is 0.02).
+Fix: the clamp has a sharp knee and a broad one (kb, wb). Worst law residual now 0.028 dB at tt in the clean
+design and 0.078 dB with the fault, which then prints null_margin_mv = 1.37 and fails its row; model_agreement
+fails with it (1.57 dB at tt, 1.77 dB at slow_cold, 2.31 dB at fast_hot): at y near 0.001 the whole circuit's gain
+at 10 MHz holds an imaginary part of about 3e-4 (fast_hot, VCTL 0 to 0.15 V, low range), a capacitive feedthrough
+the model leaves out; beside the clean design's smallest gain (0.0126) it adds in quadrature, under 0.01 dB.
+
+**Open: the model's HD3 in the low range reads 5 dB better than the transistors.** At tt and 1 Vpp: model -48.7 /
+-78.3 dBc (high / low range, `make model-linearity` on the tt fit), transistors -48.19 / -72.98 dBc (`signoff sim
+signoff/elmva.toml hd3 --corner tt`). The model's third-order term is the gain cell's DC transfer alone; the output
+buffer's DC transfer adds about -103 dBc at 1 Vpp (scratch sweep of the buffer block to +-0.5 mA), so the low range's
+extra distortion is not static in the output stage: dynamic (10 MHz) terms, not isolated. Low-range records from
+the model are optimistic by about that much; the high range, where HD3 binds, agrees within 0.5 dB.
