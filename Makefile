@@ -73,7 +73,7 @@ crossings: check-gen layout
 	bash tools/crossings.sh
 
 # The datasheet's curves (doc/plots/*.png): the curves bench at -40, 27 and 85 C (tools/datasheet.toml), the offset
-# bench over 30 mismatch samples at tt, HD3 against output level on the model; outside CI.
+# bench over 30 mismatch samples at tt, HD3 against output level on the model beside the hd3 bench at tt; outside CI.
 DATASHEET_CORNERS := tt_cold tt tt_hot
 datasheet-plots: check-gen layout model-fit
 	mkdir -p build/datasheet
@@ -83,6 +83,8 @@ datasheet-plots: check-gen layout model-fit
 	done
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
 	rm -rf build/datasheet/offset; cp -r build/signoff/elmva.sim.offset/spec/offset build/datasheet/offset
+	$(SIGNOFF) sim $(CONFIG) hd3 --corner tt --samples 0
+	rm -rf build/datasheet/hd3_tt; cp -r build/signoff/elmva.sim.hd3/spec/hd3/tt build/datasheet/hd3_tt
 	$(PYTHON) tools/datasheet_plots.py
 
 clean:

@@ -128,6 +128,51 @@ def plot_offset():
     save(fig, "offset_trim.png")
 
 
+def plot_hd3():
+    """HD3 against output level on the model with the tt fit, beside the transistors' 1 Vpp figures of the hd3 bench."""
+    sys.path.insert(0, str(ROOT / "python"))
+    from elmva import model_runs  # noqa: E402
+
+    fit = ROOT / "build" / "model" / "fit_tt.json"
+    try:
+        params, _ = model_runs.load_fit(fit)
+    except Exception as error:  # the reader's own error names the file and the cause
+        raise PlotError(f"{fit}: {error}: run make model-fit") from None
+    points = transistor_hd3()
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+    for rng, colour, name in (("hi", "C0", "high"), ("lo", "C1", "low")):
+        sweep = model_runs.hd3_sweep(params, rng=rng)
+        ax.plot(sweep["out_vpp"], sweep["hd3_dbc"], "-", color=colour, label=f"{name} range, model")
+        ax.plot([1.0], [points[rng]], "o", color=colour, label=f"{name} range, transistors ({points[rng]:.1f} dBc)")
+    ax.axhline(-40.0, color="k", lw=0.8, ls="--")
+    ax.text(0.1, -38.5, " limit -40 dBc at 1 Vpp", fontsize=7)
+    ax.set_xscale("log")
+    ax.set_xlabel("differential output (Vpp)")
+    ax.set_ylabel("HD3 at 10 MHz (dBc)")
+    ax.set_title("HD3 against level, VCTL 1.2 V, tt, 3.3 V, 27 C: model (tt fit), points hd3 bench", fontsize=9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    save(fig, "hd3_level.png")
+
+
+def transistor_hd3():
+    """{range: HD3 dBc at 1 Vpp} from the hd3 bench's tt run copied to build/datasheet/hd3_tt."""
+    log = RUNS / "hd3_tt" / "post.log"
+    if not log.is_file():
+        raise PlotError(f"no file {log}: run make datasheet-plots")
+    text = log.read_text()
+    found = {}
+    for rng, name in (("hi", "hd3_hi_dbc"), ("lo", "hd3_lo_dbc")):
+        values = re.findall(rf"(?m)^{name} = (\S+)$", text)
+        if len(values) != 1:
+            raise PlotError(f"{log}: no single {name}")
+        try:
+            found[rng] = float(values[0])
+        except ValueError:
+            raise PlotError(f"{log}: {name} is not a number") from None
+    return found
+
+
 def save(fig, name):
     fig.tight_layout()
     PLOTS.mkdir(parents=True, exist_ok=True)
@@ -141,6 +186,7 @@ def main():
         plot_gain_vctl()
         plot_frequency()
         plot_offset()
+        plot_hd3()
     except PlotError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
