@@ -114,11 +114,11 @@ sim signoff test: cosim
 # ---- Model --------------------------------------------------------------------------------------------------------
 # model: the Verilog-A model compiled by OpenVAF, with the digest of its source beside it (the model bench refuses a
 # compiled model of another source). model-fit: the model bench at tt; its fit file is kept as build/model/fit_tt.json.
-# model-linearity, model-spectrum: records on the model, written into doc/model-records.md (failures too).
+# model-linearity, model-spectrum, model-trim: records on the model, written into doc/model-records.md (failures too).
 MODEL_DIR := build/model
 MODEL_RUN := build/signoff/elmva.sim.model/spec/model/tt
 MODEL_FIT := $(MODEL_DIR)/fit_tt.json
-.PHONY: model model-fit model-linearity model-spectrum
+.PHONY: model model-fit model-linearity model-spectrum model-trim
 
 model:
 	mkdir -p $(MODEL_DIR)
@@ -139,6 +139,9 @@ model-linearity: model $(MODEL_FIT)
 
 model-spectrum: model $(MODEL_FIT)
 	$(PYTHON) -m elmva.model_runs spectrum $(MODEL_FIT) doc/model-records.md
+
+model-trim: model $(MODEL_FIT)
+	$(PYTHON) -m elmva.model_runs trim $(MODEL_FIT) doc/model-records.md
 
 # The model bench loads build/model/elmva.osdi: every target that runs it builds the model first.
 sim: model

@@ -13,17 +13,19 @@ from pathlib import Path
 import numpy as np
 
 from .model_bench import MODEL_KEYS, RANGES, model_card, osdi_path
+from .trim import TrimError, trim_code
 
 ROOT = Path(__file__).resolve().parents[2]
 FREQ = 10e6                                           # Hz, the specification's test frequency
 LEVELS_VPP = np.array([0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.2, 1.5, 1.7, 2.0])   # differential output, Vpp
 TONES = (9.9e6, 10.1e6)                               # Hz, two-tone pair; common period 10 us
 TONE_VPP = np.array([0.125, 0.25, 0.5])               # each tone's differential output, Vpp
+VOS0_MV = np.arange(-40.0, 40.1, 5.0)                 # untrimmed output offsets of the calibration record, mV
 NAMES = {"hi": "high", "lo": "low"}
 STEP = 0.25e-9                                        # s, largest transient step
 
 
-HEADER = ("# ELMVA model records\n\nWritten by `make model-linearity` and `make model-spectrum` "
+HEADER = ("# ELMVA model records\n\nWritten by `make model-linearity`, `make model-spectrum` and `make model-trim` "
           "(python/elmva/model_runs.py); each target rewrites its own section. Records too long for CI, run on the "
           "Verilog-A model (model/elmva.va) with the parameters that the model bench fitted at typical.\n")
 
@@ -207,6 +209,61 @@ def im3_two_tone(params, rng="hi", tone_vpp=TONE_VPP, vctl=1.2, temp=27.0, recor
     return dict(tone_vpp=levels, out_tone_vpp=tone, im3_dbc=im3, oip3_vpp=oip3, spectrum=spectrum)
 
 
+def code_pins(code, vddd=1.2):
+    """TS, TM3..TM0 levels of a signed code, c = (TS ? -1 : 1) x TM."""
+    if not -15 <= code <= 15 or code != int(code):
+        raise RunError(f"trim code {code} is not an integer in -15..15")
+    mag = abs(int(code))
+    return [vddd if code < 0 else 0.0] + [vddd if mag >> b & 1 else 0.0 for b in (3, 2, 1, 0)]
+
+
+def offsets_mv(params, vos0_mv, codes, temp=27.0):
+    """V(OUTP) - V(OUTN) in mV from the model's operating point, one instance for each untrimmed offset and code."""
+    with tempfile.TemporaryDirectory(prefix="elmva_trim_") as folder:
+        lines = [f"* ELMVA model: output offset against the trim code (written by python/elmva/model_runs.py)",
+                 *common(params, temp, 1.2)]
+        for k, (vos0, code) in enumerate(zip(vos0_mv, codes)):
+            card = model_card({**params, "vos0": vos0 * 1e-3}, name=f"elmva_v{k}")
+            pins = code_pins(code)
+            lines += [card, f"NDUT{k} inp{k} inn{k} outp{k} outn{k} vctl rng_hi ts{k} tm3_{k} tm2_{k} tm1_{k} tm0_{k} elmva_v{k}",
+                      f"RSP{k} inp{k} 0 1e12", f"RSN{k} inn{k} 0 1e12",
+                      f"RLP{k} outp{k} 0 2k", f"RLN{k} outn{k} 0 2k"]
+            lines += [f"V{pin.upper()}{k} {pin}{k if pin == 'ts' else '_' + str(k)} 0 {level:g}"
+                      for pin, level in zip(("ts", "tm3", "tm2", "tm1", "tm0"), pins)]
+        vectors = " ".join(f"v(outp{k})-v(outn{k})" for k in range(len(codes)))
+        lines += [".control", f"pre_osdi {osdi_path()}", ".endc",
+                  ".control", "op", f"print {vectors} > op.txt", ".endc"]
+        run(folder, "trim", lines)
+        text = (Path(folder) / "op.txt").read_text()
+    return op_values(text, len(codes)) * 1e3
+
+
+def op_values(text, count):
+    """The count values of ngspice's `print` of an operating point, one 'name = value' a line; else a failure."""
+    values = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*\S+\s*=\s*(\S+)\s*", line)
+        try:
+            values.append(float(found.group(1)))
+        except (AttributeError, ValueError):
+            raise RunError(f"operating point: unparsed line {line!r}") from None
+    if len(values) != count or not all(math.isfinite(v) for v in values):
+        raise RunError(f"operating point: {len(values)} of {count} values read")
+    return np.array(values)
+
+
+def trim_sweep(params, vos0_mv=VOS0_MV, temp=27.0):
+    """The calibration on the model: read at code 0, the trim procedure's code, the offset left with that code."""
+    raw = offsets_mv(params, vos0_mv, [0] * len(vos0_mv), temp)
+    trims = [trim_code(v) for v in raw]
+    left = offsets_mv(params, vos0_mv, [t.code for t in trims], temp)
+    return dict(vos0_mv=np.asarray(vos0_mv, float), raw_mv=raw, code=np.array([t.code for t in trims]),
+                predicted_mv=np.array([t.residual_mv for t in trims]), left_mv=left,
+                beyond=np.array([t.beyond_range for t in trims]))
+
+
 # ---- records ---------------------------------------------------------------------------------------------------
 
 def source_line(record, fit_path):
@@ -306,6 +363,42 @@ def spectrum_record(fit_path, doc, png=None):
     return results, failures
 
 
+def trim_record(fit_path, doc, limit_mv=8.0):
+    params, record = load_fit(fit_path)
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    failures = []
+    try:
+        r = trim_sweep(params, temp=record.get("temp", 27.0))
+    except (RunError, TrimError) as error:
+        r, failures = None, [str(error)]
+    rows = []
+    if r is not None:
+        for k in range(len(r["vos0_mv"])):
+            note = "beyond the trim range: end code" if r["beyond"][k] else ""
+            rows.append(f"| {r['vos0_mv'][k]:+.1f} | {r['raw_mv'][k]:+.3f} | {r['code'][k]:+d} | "
+                        f"{r['predicted_mv'][k]:+.3f} | {r['left_mv'][k]:+.3f} | {note} |")
+            if not r["beyond"][k] and abs(r["left_mv"][k]) > limit_mv:
+                failures.append(f"{r['vos0_mv'][k]:+.1f} mV leaves {r['left_mv'][k]:+.3f} mV")
+    text = ["## Calibration: the trim procedure on the model (`make model-trim`)", "",
+            f"Run {stamp}. {source_line(record, fit_path)}",
+            "Model at VCTL 1.2 V, high range, inputs open, each output 2 kohm; its untrimmed output offset vos0 set "
+            "from -40 to +40 mV. Each row: the offset read at code 0, the code the trim procedure (python/elmva/"
+            "trim.py, on the dac bench's measured transfer at tt) returns, the offset it predicts, and the offset "
+            "the model shows with that code. The model's DAC is one fitted step; the procedure's transfer is the "
+            "transistors' own, so the difference between the last two columns is the model's step against the "
+            "measured codes.", "",
+            "| vos0 (mV) | read at code 0 (mV) | code | predicted (mV) | with the code (mV) | note |",
+            "|---|---|---|---|---|---|", *rows, ""]
+    if r is not None:
+        inside = ~r["beyond"]
+        text.append(f"- Within the trim range: largest offset left {np.max(np.abs(r['left_mv'][inside])):.3f} mV "
+                    f"(limit {limit_mv:g} mV), largest difference from the prediction "
+                    f"{np.max(np.abs(r['left_mv'] - r['predicted_mv'])):.3f} mV.")
+    text.append("- Failures: " + ("; ".join(failures) if failures else "none."))
+    replace_section(doc, "model-trim", "\n".join(text))
+    return r, failures
+
+
 def draw_spectrum(spectrum, png):
     import matplotlib
     matplotlib.use("Agg")
@@ -324,16 +417,18 @@ def draw_spectrum(spectrum, png):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[0] not in ("linearity", "spectrum"):
-        print("usage: python3 -m elmva.model_runs linearity|spectrum FIT_JSON RECORDS_MD", file=sys.stderr)
+    if len(argv) != 3 or argv[0] not in ("linearity", "spectrum", "trim"):
+        print("usage: python3 -m elmva.model_runs linearity|spectrum|trim FIT_JSON RECORDS_MD", file=sys.stderr)
         return 2
     what, fit_path, doc = argv
     try:
         if what == "linearity":
             _, failures = linearity_record(fit_path, doc)
+        elif what == "trim":
+            _, failures = trim_record(fit_path, doc)
         else:
             _, failures = spectrum_record(fit_path, doc, png=Path(doc).parent / "model_im3.png")
-    except RunError as error:
+    except (RunError, TrimError) as error:
         print(f"model_runs: {error}", file=sys.stderr)
         return 1
     print(Path(doc).read_text())

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from elmva.model_bench import MODEL_KEYS
-from elmva.model_runs import RunError, amplitudes, harmonics, load_fit, replace_section, uniform
+from elmva.model_runs import RunError, amplitudes, code_pins, harmonics, load_fit, op_values, replace_section, uniform
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
@@ -60,3 +60,31 @@ def test_replace_section_rewrites_only_its_own(tmp_path):
     text = doc.read_text()
     assert "second A" in text and "first A" not in text and "first B" in text
     assert text.count("<!-- a -->") == 1 and text.index("<!-- a -->") < text.index("<!-- b -->")
+
+
+# ---- calibration record: code pins and the operating-point reader ------------------------------------------------
+
+def test_code_pins_sign_and_order():
+    assert code_pins(5) == [0.0, 0.0, 1.2, 0.0, 1.2]           # TS low, TM = 0101
+    assert code_pins(-8) == [1.2, 1.2, 0.0, 0.0, 0.0]          # TS high, TM = 1000
+    assert code_pins(-1) != code_pins(1)
+
+
+@pytest.mark.parametrize("code", [16, -16, 2.5])
+def test_code_pins_refuses_a_code_out_of_range(code):
+    with pytest.raises(RunError):
+        code_pins(code)
+
+
+def test_op_values_known_answer():
+    text = "v(outp0)-v(outn0) = -3.94200e-02\n\nv(outp1)-v(outn1) = 2.000e-03\n"
+    assert list(op_values(text, 2)) == [pytest.approx(-0.03942), pytest.approx(0.002)]
+
+
+@pytest.mark.parametrize("text", ["v(a) = 1e-3\n",                      # one of two
+                                  "v(a) = 1e-3\nv(b) = nan\n",          # not finite
+                                  "v(a) = 1e-3\nv(b) = x1\n",           # garbled
+                                  "v(a) = 1e-3\nError: no such vector\n"])
+def test_op_values_refuses_a_short_or_garbled_print(text):
+    with pytest.raises(RunError):
+        op_values(text, 2)

@@ -223,6 +223,14 @@ fault. The clean design reads 0.18 us at slow_cold with gmin as without it.
 Now it takes the dac bench's measured transfer at tt (all 31 codes, python/elmva/data/dac_transfer_tt.txt, made by
 `make dac-transfer`) and picks the code whose move best cancels the reading.
 
+**The control-range rows under mismatch had no figure at fast_hot** (no ac operating point in any sample; see
+"Dummy units and the operating point"). Fix: bench ctlmmpu starts from a 3 us supply ramp (uic) and holds four
+states for 2 us each (high and low range, VCTL 1.2 and 0.2 V), reading each gain as the ratio of the output's and
+the input's 10 MHz Fourier terms over the state's last ten periods. Nominal fast_hot, against the ac bench: 20.15 /
+-15.52 dB (high range, 1.2 / 0.2 V) against 20.21 / -15.61 dB, control range 35.68 against 35.82 dB; two mismatch
+samples 37.62 to 37.72 dB, signs kept (`signoff sim signoff/elmva.toml ctlmmpu|ctlmm --corner fast_hot`). About
+60 s a sample on one thread; the rows at tt and slow_cold stay on the ac bench.
+
 ## Trim register (elmva_trim)
 
 **The first frame after power-up was lost in simulation.** Self-checking bench (`make logic`), pins driven from

@@ -1,6 +1,6 @@
 # ELMVA model records
 
-Written by `make model-linearity` and `make model-spectrum` (python/elmva/model_runs.py); each target rewrites its own section. Records too long for CI, run on the Verilog-A model (model/elmva.va) with the parameters that the model bench fitted at typical.
+Written by `make model-linearity`, `make model-spectrum` and `make model-trim` (python/elmva/model_runs.py); each target rewrites its own section. Records too long for CI, run on the Verilog-A model (model/elmva.va) with the parameters that the model bench fitted at typical.
 
 <!-- model-linearity -->
 ## Linearity: HD3 and gain compression against output level (`make model-linearity`)
@@ -42,3 +42,33 @@ Model at VCTL 1.2 V, tones 9.9 and 10.1 MHz of equal output level, each output 2
 
 - Failures: none.
 <!-- /model-spectrum -->
+
+<!-- model-trim -->
+## Calibration: the trim procedure on the model (`make model-trim`)
+
+Run 2026-12-24 22:40 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
+Model at VCTL 1.2 V, high range, inputs open, each output 2 kohm; its untrimmed output offset vos0 set from -40 to +40 mV. Each row: the offset read at code 0, the code the trim procedure (python/elmva/trim.py, on the dac bench's measured transfer at tt) returns, the offset it predicts, and the offset the model shows with that code. The model's DAC is one fitted step; the procedure's transfer is the transistors' own, so the difference between the last two columns is the model's step against the measured codes.
+
+| vos0 (mV) | read at code 0 (mV) | code | predicted (mV) | with the code (mV) | note |
+|---|---|---|---|---|---|
+| -40.0 | -39.420 | +15 | -5.486 | -5.359 | beyond the trim range: end code |
+| -35.0 | -34.493 | +15 | -0.558 | -0.431 |  |
+| -30.0 | -29.565 | +13 | -0.149 | -0.045 |  |
+| -25.0 | -24.638 | +11 | +0.259 | +0.341 |  |
+| -20.0 | -19.710 | +9 | +0.664 | +0.727 |  |
+| -15.0 | -14.783 | +7 | +1.078 | +1.113 |  |
+| -10.0 | -9.855 | +4 | -0.788 | -0.772 |  |
+| -5.0 | -4.928 | +2 | -0.391 | -0.386 |  |
+| +0.0 | +0.000 | +0 | +0.000 | +0.000 |  |
+| +5.0 | +4.928 | -2 | +0.391 | +0.386 |  |
+| +10.0 | +9.855 | -4 | +0.788 | +0.772 |  |
+| +15.0 | +14.783 | -7 | -1.078 | -1.113 |  |
+| +20.0 | +19.710 | -9 | -0.664 | -0.727 |  |
+| +25.0 | +24.638 | -11 | -0.259 | -0.341 |  |
+| +30.0 | +29.565 | -13 | +0.149 | +0.045 |  |
+| +35.0 | +34.493 | -15 | +0.558 | +0.431 |  |
+| +40.0 | +39.420 | -15 | +5.486 | +5.359 | beyond the trim range: end code |
+
+- Within the trim range: largest offset left 1.113 mV (limit 8 mV), largest difference from the prediction 0.127 mV.
+- Failures: none.
+<!-- /model-trim -->
