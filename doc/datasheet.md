@@ -121,7 +121,8 @@ The trim is made once, at test, at 3.3 V and 27 C, maximum gain (VCTL 1.2 V), hi
 
 The procedure takes the DAC's transfer as the dac bench measures it at tt (all 31 codes,
 python/elmva/data/dac_transfer_tt.txt, `make dac-transfer`), and picks the code whose move best cancels the
-reading. A reading beyond the trim range (about +-34 mV) gives the end code and says so.
+reading. A reading beyond the trim range (about +-34 mV) gives the end code and says so. On the model, every
+untrimmed offset from -35 to +35 mV is left within 1.2 mV by the procedure's code (model records, Calibration).
 
 ### 8.2 Serial frame
 
@@ -139,9 +140,33 @@ code c = (S ? -1 : 1) x M.
 
 ## 9. Verilog-A model
 
-model/elmva.va holds the gain law G(VCTL, RANGE) with its clamp below 0.2 V and its end at full control, one
-pole, the output offset against the trim code, and a third-order term. The model bench fits its parameters from
-block simulations at each corner and compares it with the transistors over the control span in both ranges.
+model/elmva.va (compiled by OpenVAF, `make model`) is the amplifier for an AGC-loop simulation: differential in
+and out, VCTL, RANGE and the trim pins. It holds
+
+    G(VCTL, RANGE) = ZT IYFS fq(t1, t2) / A(RANGE)
+    fq             = (t1 / (2 VT + t1 Vq) - t2 / (2 VT + t2 Vq)) (2 VT + 2 Vq) / 2
+    t1, t2         = the quad's tails from the control pair's law: a clamp below VCLMP, an end at full control
+    vout           = G a3 tanh(vin / a3) + step c + vos0,  one pole at fp,  29 ohm behind each output
+
+The model bench (`signoff sim signoff/elmva.toml model`) fits every parameter from block simulations at its own
+corner (control block, core in each range, buffer, DAC, the whole circuit's pole) and then runs the model and the
+transistors over the control span in both ranges at 10 MHz; its figure is the largest gain difference
+(model_agreement, at most 0.5 dB at tt). The fitted parameters of a corner are in its run folder (fit.json) and
+printed with the figure; the module's defaults are the tt fit.
+
+Where the model is not the circuit (design notes, Model); figures at tt, 3.3 V, 27 C, the model's from its records
+on the tt fit (`make model-linearity`), the transistors' from `signoff sim signoff/elmva.toml hd3 --corner tt`:
+
+| effect | model against transistors |
+|---|---|
+| HD3, low range, 1 Vpp | -78.3 dBc against -73.0 dBc: the model's cubic term is the gain cell's DC transfer only |
+| HD3, high range, 1 Vpp | -48.7 dBc against -48.2 dBc |
+| output common mode without load | about 25 mV low (set right at 2 kohm a side) |
+| gain with VCTL far below the clamp | capacitive feedthrough (about 3e-4 at 10 MHz) left out |
+
+Records too long for CI run on the model and are kept in the model records (`make model-linearity`, `make
+model-spectrum`, `make model-trim`): HD3 and compression against level, two-tone IM3, and the trim procedure over
+untrimmed offsets from -40 to +40 mV.
 
 ## 10. Layout
 
