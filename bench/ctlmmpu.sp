@@ -4,7 +4,7 @@
 .include spice/elmva.sp
 .include bench/fixture.inc
 
-* ---- sources: supplies ramp in 3 us from uic; then four states of 2 us each -------------------------------------------
+* ---- sources: supplies ramp in 3 us from uic; then four states of 2 us each ------------------------------------------
 * No operating point: at fast_hot none was found in any mismatch sample (the ctlmm bench's ac runs).
 *   3-6 us   high range, VCTL 1.2 V     input 20 mV differential
 *   6-8 us   high range, VCTL 0.2 V     input 20 mV
@@ -25,7 +25,7 @@ VTM2   TM2_S   0 0
 VTM1   TM1_S   0 0
 VTM0   TM0_S   0 0
 
-* ---- figures: the fundamental of input and output over each window (whole periods), gain = out / in --------------------
+* ---- figures: the fundamental of input and output over each window (whole periods), gain = out / in ------------------
 * ctrl_range_*_db = G(1.2 V) - G(0.2 V); sign_0v2_* = sign of Re G(0.2 V) against Re G(1.2 V), as the ctlmm bench.
 * A drift of the output's DC of b V/s reads as b / (pi fin) in the sine term: 11 uV for 1.8 mV in 5 us, under 0.5 %
 * of the smallest output (about 2.5 mV at 0.2 V in either range).

@@ -1,7 +1,9 @@
 # =====================================================================================================================
 # datasheet_table.py: electrical characteristics table from a sign-off run
 # =====================================================================================================================
-# python3 tools/datasheet_table.py VALUES_CSV "RUN" : types the table between the datasheet's table markers.
+# python3 tools/datasheet_table.py VALUES_CSV CORE_VALUES_CSV "RUN": types the table between the datasheet's
+# table markers, from the values of the whole amplifier's run (signoff/elmva.toml) and of the drawn core's
+# (signoff/elmva_core.toml).
 
 import csv
 import sys
@@ -49,6 +51,16 @@ def values(path):
     return found
 
 
+def view(spec, raw):
+    """Where a figure comes from, in the datasheet's words (its section 6 explains them)."""
+    bench = spec["figure"].split(".", 1)[0]
+    if bench == "model":
+        return "model, core extracted"
+    if raw == "configured":
+        return {"logic": "RTL", "reset": "RTL", "flow": "routed"}.get(bench, raw)
+    return {"schematic": "core extracted", "layout": "core alone, extracted"}.get(raw, raw)
+
+
 def table(specs, found):
     lines = ["| row | about | limit | tt | slow_cold | fast_hot | view |", "|---|---|---|---|---|---|---|"]
     for spec in specs:
@@ -57,7 +69,7 @@ def table(specs, found):
             hit = found.get((spec["name"], corner))
             cells.append(f"{hit[0]:.4g}" if hit else "")
             if hit:
-                views.add(hit[1])
+                views.add(view(spec, hit[1]))
         if not views:
             continue
         lines.append(f"| {spec['name']} | {spec.get('about', '')} | {limit(spec)} | " + " | ".join(cells)
@@ -66,18 +78,19 @@ def table(specs, found):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print('usage: python3 tools/datasheet_table.py VALUES_CSV "RUN"', file=sys.stderr)
+    if len(argv) != 3:
+        print('usage: python3 tools/datasheet_table.py VALUES_CSV CORE_VALUES_CSV "RUN"', file=sys.stderr)
         return 2
     try:
         lines = table(rows_of(ROOT / "signoff" / "elmva.toml"), values(Path(argv[0])))
+        lines += table(rows_of(ROOT / "signoff" / "elmva_core.toml"), values(Path(argv[1])))[2:]
         text = DATASHEET.read_text()
         head, rest = text.split(BEGIN, 1)
         _, tail = rest.split(END, 1)
     except (OSError, ValueError, KeyError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1
-    body = [BEGIN, f"Figures of {argv[1]}; empty cells: the row is not held at that corner.", "", *lines, END]
+    body = [BEGIN, f"Figures of {argv[2]}; empty cells: the row is not held at that corner.", "", *lines, END]
     DATASHEET.write_text(head + "\n".join(body) + tail)
     print(f"typed {len(lines) - 2} rows into doc/datasheet.md")
     return 0

@@ -34,7 +34,7 @@ view (schematic, extracted, model) of each figure, curves, the trim procedure an
     make gen             # retype the generated netlists
     make dac-transfer    # the trim procedure's DAC transfer from the dac bench at tt
     make datasheet-plots # the datasheet's curves (outside CI)
-    make model-linearity model-spectrum    # long records on the model (outside CI), into doc/model-records.md
+    make model-linearity model-spectrum model-trim    # long records on the model (outside CI), into doc/model-records.md
     make crossings       # the shortest benches at the crossings of the specification's ranges (outside CI)
 
 ## Tools

@@ -231,6 +231,14 @@ the input's 10 MHz Fourier terms over the state's last ten periods. Nominal fast
 samples 37.62 to 37.72 dB, signs kept (`signoff sim signoff/elmva.toml ctlmmpu|ctlmm --corner fast_hot`). About
 60 s a sample on one thread; the rows at tt and slow_cold stay on the ac bench.
 
+**The drift row had no figure at fast_hot** (stretch row gain_drift_mid: "AC operating point failed" at 27 C with
+ff transistors and 3.6 V, as the offset bench's reading there). Fix: the drift bench starts each temperature from
+a power-up transient and reads the gains at 0.45, 0.7 and 0.95 V by Fourier, as ctlmmpu. First cut with 20 mV at
+the input: 13.946 dB at 0.7 V, tt, 27 C, steady from 6 to 20 us (scratch run), against 13.765 dB from the ac
+run: at partial control the quad expands by about 2 % at that level. With 4 mV: 13.764 dB. Now 0.052 / 0.062 /
+0.095 dB at tt / slow_cold / fast_hot (`signoff sim signoff/elmva.toml drift`), where the ac bench read 0.108 /
+0.109 dB and no figure; its gains at -40 and 85 C sit 0.02 to 0.03 dB from the ac runs'.
+
 ## Trim register (elmva_trim)
 
 **The first frame after power-up was lost in simulation.** Self-checking bench (`make logic`), pins driven from
