@@ -2,13 +2,13 @@
 # Makefile: build, benches and tests of ELMVA
 # =====================================================================================================================
 # `make test` is the project's test command (CI runs it).
-PYTHON ?= python3
-SIGNOFF ?= signoff
+PYTHON      ?= python3
+SIGNOFF     ?= signoff
 # The layout script needs the klayout Python module: the kit's $PYTHON_EXE where it is set.
-KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
-CONFIG := signoff/elmva.toml
+KLAYOUT_PY  ?= $(or $(PYTHON_EXE),$(PYTHON))
+CONFIG      := signoff/elmva.toml
 CORE_CONFIG := signoff/elmva_core.toml
-CORE_GDS := build/gds/elmva_core.gds
+CORE_GDS    := build/gds/elmva_core.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
@@ -16,6 +16,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 all: check-gen
 
+# ---- Netlists and layout --------------------------------------------------------------------------------------------
 # Generated netlists: the core's and the control block's repeated units, and the vce bench's probes (each file says it is generated).
 gen:
 	$(PYTHON) spice/gen_core.py > spice/elmva_core.sp
@@ -40,6 +41,7 @@ layout-png: layout
 rules: layout
 	$(PYTHON) -m elmva.rules $(CORE_GDS)
 
+# ---- Tests and sign-off ---------------------------------------------------------------------------------------------
 pytest:
 	$(PYTHON) -m pytest -q python/tests
 
@@ -59,6 +61,7 @@ test: check-gen layout rules pytest
 	status=0; $(SIGNOFF) run $(CONFIG) || status=1; $(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
+# ---- Records outside CI ---------------------------------------------------------------------------------------------
 # Finding F2: the high-range gain with the range switches' width halved, beside the design (a recorded run).
 review-f2: check-gen
 	bash tools/review_f2.sh
@@ -87,10 +90,7 @@ datasheet-plots: check-gen layout model-fit
 	rm -rf build/datasheet/hd3_tt; cp -r build/signoff/elmva.sim.hd3/spec/hd3/tt build/datasheet/hd3_tt
 	$(PYTHON) tools/datasheet_plots.py
 
-clean:
-	rm -rf build spec
-
-# ---- Trim register ----------------------------------------------------------------------------------------------
+# ---- Trim register --------------------------------------------------------------------------------------------------
 # The self-checking bench and the reset test in Icarus (build/logic), and the stock OpenROAD flow with OpenSTA at the
 # slow and fast corners (build/flow); each prints its figures and exits non-zero where it can't give them.
 logic:
@@ -104,20 +104,20 @@ flow:
 
 # The trim register for the func bench: rtl/elmva_trim.sv in Icarus, run by ngspice's d_cosim
 # (bench/cosim/serial_port.inc). The RTL has no timescale of its own: it takes the wrapper's 1 ps.
-COSIM_VVP := build/cosim/elmva_trim.vvp
+COSIM_VVP   := build/cosim/elmva_trim.vvp
 cosim: $(COSIM_VVP)
 $(COSIM_VVP): bench/cosim/elmva_trim_cosim.v rtl/elmva_trim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s elmva_trim_cosim $^
 sim signoff test: cosim
 
-# ---- Model --------------------------------------------------------------------------------------------------------
+# ---- Model ----------------------------------------------------------------------------------------------------------
 # model: the Verilog-A model compiled by OpenVAF, with the digest of its source beside it (the model bench refuses a
 # compiled model of another source). model-fit: the model bench at tt; its fit file is kept as build/model/fit_tt.json.
 # model-linearity, model-spectrum, model-trim: records on the model, written into doc/model-records.md (failures too).
-MODEL_DIR := build/model
-MODEL_RUN := build/signoff/elmva.sim.model/spec/model/tt
-MODEL_FIT := $(MODEL_DIR)/fit_tt.json
+MODEL_DIR   := build/model
+MODEL_RUN   := build/signoff/elmva.sim.model/spec/model/tt
+MODEL_FIT   := $(MODEL_DIR)/fit_tt.json
 .PHONY: model model-fit model-linearity model-spectrum model-trim
 
 model:
@@ -147,3 +147,7 @@ model-trim: model $(MODEL_FIT)
 sim: model
 signoff: model
 test: model
+
+# ---- Clean ----------------------------------------------------------------------------------------------------------
+clean:
+	rm -rf build spec

@@ -287,23 +287,29 @@ def replace_section(doc, tag, text):
     doc.write_text(new if new.endswith("\n") else new + "\n")
 
 
+def range_rows(levels, level_format, results, columns):
+    """Table rows: the level, then each range's columns (key, format) at that level; 'failed' where a range failed."""
+    rows = []
+    for k, level in enumerate(levels):
+        cells = []
+        for rng in RANGES:
+            r = results.get(rng)
+            cells += [form.format(r[key][k]) for key, form in columns] if r else ["failed"] * len(columns)
+        rows.append(f"| {level_format.format(level)} | " + " | ".join(cells) + " |")
+    return rows
+
+
 def linearity_record(fit_path, doc):
     params, record = load_fit(fit_path)
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    rows, failures = [], []
-    results = {}
+    results, failures = {}, []
     for rng in RANGES:
         try:
             results[rng] = hd3_sweep(params, rng, temp=record.get("temp", 27.0))
         except RunError as error:
             failures.append(f"{NAMES[rng]} range: {error}")
-    for k, level in enumerate(LEVELS_VPP):
-        cells = []
-        for rng in RANGES:
-            r = results.get(rng)
-            cells += ([f"{r['out_vpp'][k]:.3f}", f"{r['hd3_dbc'][k]:.1f}", f"{r['comp_db'][k]:.3f}"]
-                      if r else ["failed"] * 3)
-        rows.append(f"| {level:.1f} | " + " | ".join(cells) + " |")
+    rows = range_rows(LEVELS_VPP, "{:.1f}", results,
+                      (("out_vpp", "{:.3f}"), ("hd3_dbc", "{:.1f}"), ("comp_db", "{:.3f}")))
     text = [f"## Linearity: HD3 and gain compression against output level (`make model-linearity`)", "",
             f"Run {stamp}. {source_line(record, fit_path)}",
             f"Model at VCTL 1.2 V (maximum gain), {FREQ / 1e6:g} MHz, each output 2 kohm and 0.5 pF, 100 ohm "
@@ -334,14 +340,8 @@ def spectrum_record(fit_path, doc, png=None):
             results[rng] = im3_two_tone(params, rng, temp=record.get("temp", 27.0))
         except RunError as error:
             failures.append(f"{NAMES[rng]} range: {error}")
-    rows = []
-    for k, level in enumerate(TONE_VPP):
-        cells = []
-        for rng in RANGES:
-            r = results.get(rng)
-            cells += ([f"{r['out_tone_vpp'][k]:.3f}", f"{r['im3_dbc'][k]:.1f}", f"{r['oip3_vpp'][k]:.2f}"]
-                      if r else ["failed"] * 3)
-        rows.append(f"| {level:.3f} | " + " | ".join(cells) + " |")
+    rows = range_rows(TONE_VPP, "{:.3f}", results,
+                      (("out_tone_vpp", "{:.3f}"), ("im3_dbc", "{:.1f}"), ("oip3_vpp", "{:.2f}")))
     f1, f2 = TONES
     text = [f"## Two-tone spectrum: IM3 (`make model-spectrum`)", "",
             f"Run {stamp}. {source_line(record, fit_path)}",

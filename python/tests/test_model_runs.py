@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from elmva.model_bench import MODEL_KEYS
-from elmva.model_runs import RunError, amplitudes, code_pins, harmonics, load_fit, op_values, replace_section, uniform
+from elmva.model_runs import (RunError, amplitudes, code_pins, harmonics, load_fit, op_values, range_rows,
+                               replace_section, uniform)
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
@@ -88,3 +89,9 @@ def test_op_values_known_answer():
 def test_op_values_refuses_a_short_or_garbled_print(text):
     with pytest.raises(RunError):
         op_values(text, 2)
+
+
+def test_range_rows_marks_a_failed_range():
+    results = {"hi": {"a": np.array([1.0, 2.0])}}
+    rows = range_rows(np.array([0.5, 1.0]), "{:.1f}", results, (("a", "{:.2f}"),))
+    assert rows == ["| 0.5 | 1.00 | failed |", "| 1.0 | 2.00 | failed |"]

@@ -5,7 +5,7 @@ Written by `make model-linearity`, `make model-spectrum` and `make model-trim` (
 <!-- model-linearity -->
 ## Linearity: HD3 and gain compression against output level (`make model-linearity`)
 
-Run 2026-12-24 22:17 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
+Run 2026-12-24 23:13 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
 Model at VCTL 1.2 V (maximum gain), 10 MHz, each output 2 kohm and 0.5 pF, 100 ohm source with 100 pF coupling; a transient of 50 periods, Fourier of the last 10 (200 points a period). Compression: the gain at the level against the small-signal gain of an ac run. The model's third-order term is the gain cell's DC transfer (the model bench's core block); the output stage's and the dynamic terms are not in it.
 
 | output asked (Vpp) | high: output (Vpp) | high: HD3 (dBc) | high: compression (dB) | low: output (Vpp) | low: HD3 (dBc) | low: compression (dB) |
