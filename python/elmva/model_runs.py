@@ -299,15 +299,21 @@ def range_rows(levels, level_format, results, columns):
     return rows
 
 
-def linearity_record(fit_path, doc):
+def each_range(run_one, fit_path):
+    """The fit file's record, the time, and run_one(params, range) for each range; a range that fails is listed."""
     params, record = load_fit(fit_path)
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     results, failures = {}, []
     for rng in RANGES:
         try:
-            results[rng] = hd3_sweep(params, rng, temp=record.get("temp", 27.0))
+            results[rng] = run_one(params, rng, temp=record.get("temp", 27.0))
         except RunError as error:
             failures.append(f"{NAMES[rng]} range: {error}")
+    return record, stamp, results, failures
+
+
+def linearity_record(fit_path, doc):
+    record, stamp, results, failures = each_range(hd3_sweep, fit_path)
     rows = range_rows(LEVELS_VPP, "{:.1f}", results,
                       (("out_vpp", "{:.3f}"), ("hd3_dbc", "{:.1f}"), ("comp_db", "{:.3f}")))
     text = [f"## Linearity: HD3 and gain compression against output level (`make model-linearity`)", "",
@@ -332,14 +338,7 @@ def linearity_record(fit_path, doc):
 
 
 def spectrum_record(fit_path, doc, png=None):
-    params, record = load_fit(fit_path)
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    results, failures = {}, []
-    for rng in RANGES:
-        try:
-            results[rng] = im3_two_tone(params, rng, temp=record.get("temp", 27.0))
-        except RunError as error:
-            failures.append(f"{NAMES[rng]} range: {error}")
+    record, stamp, results, failures = each_range(im3_two_tone, fit_path)
     rows = range_rows(TONE_VPP, "{:.3f}", results,
                       (("out_tone_vpp", "{:.3f}"), ("im3_dbc", "{:.1f}"), ("oip3_vpp", "{:.2f}")))
     f1, f2 = TONES

@@ -29,12 +29,12 @@ Model at VCTL 1.2 V (maximum gain), 10 MHz, each output 2 kohm and 0.5 pF, 100 o
 <!-- model-spectrum -->
 ## Two-tone spectrum: IM3 (`make model-spectrum`)
 
-Run 2026-12-24 22:09 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
+Run 2026-12-24 23:14 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
 Model at VCTL 1.2 V, tones 9.9 and 10.1 MHz of equal output level, each output 2 kohm and 0.5 pF, 100 ohm source with 100 pF coupling; a transient of 24 us, Fourier of the last 20 us (two common periods, 50 kHz bins, 1 ns grid). IM3: the larger of 2 f1 - f2 and 2 f2 - f1 against one tone; OIP3: the tone level extrapolated at 3:1 to where IM3 would equal it (differential Vpp).
 
 | each tone asked (Vpp) | high: tone (Vpp) | high: IM3 (dBc) | high: OIP3 (Vpp) | low: tone (Vpp) | low: IM3 (dBc) | low: OIP3 (Vpp) |
 |---|---|---|---|---|---|---|
-| 0.125 | 0.125 | -75.4 | 9.60 | 0.125 | -104.8 | 51.96 |
+| 0.125 | 0.125 | -75.4 | 9.59 | 0.125 | -104.8 | 51.96 |
 | 0.250 | 0.249 | -63.4 | 9.58 | 0.250 | -92.8 | 52.17 |
 | 0.500 | 0.496 | -51.4 | 9.55 | 0.500 | -80.8 | 52.21 |
 
