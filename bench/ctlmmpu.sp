@@ -10,13 +10,17 @@
 *   6-8 us   high range, VCTL 0.2 V     input 20 mV
 *   8-10 us  low range,  VCTL 1.2 V     input 200 mV
 *  10-12 us  low range,  VCTL 0.2 V     input 200 mV
-* Each state is read over its last 1 us (ten periods of 10 MHz); the first 1 us lets it settle.
+* Each state is read over its last 1 us (ten periods of 10 MHz); the first 1 us lets it settle. Steps take 100 ns.
+* Gear integration: with trapezoidal and 10 ns steps, fast_hot sample 11 stopped at the range switch (timestep too
+* small in a buffer npn13G2); either change alone cured it, with figures equal to 4 digits. 2 ns largest step: the
+* same figures as 1 ns in half the time.
 .param ccpl=100p fin=10e6
+.options method=gear
 VCC    VCC     0 pwl(0 0 3u {vdd})
 VDDD   VDDD    0 pwl(0 0 3u {vddd})
-VCTLS  VCTL_S  0 pwl(0 0 3u 1.2  6u 1.2  6.01u 0.2  8u 0.2  8.01u 1.2  10u 1.2  10.01u 0.2)
-VRANGE RANGE_S 0 pwl(0 0 3u {vddd}  8u {vddd}  8.01u 0)
-VAMP   AMP     0 pwl(0 0.01  8u 0.01  8.01u 0.1)
+VCTLS  VCTL_S  0 pwl(0 0 3u 1.2  6u 1.2  6.1u 0.2  8u 0.2  8.1u 1.2  10u 1.2  10.1u 0.2)
+VRANGE RANGE_S 0 pwl(0 0 3u {vddd}  8u {vddd}  8.1u 0)
+VAMP   AMP     0 pwl(0 0.01  8u 0.01  8.1u 0.1)
 BSP    SP      0 V =  v(AMP) * sin(2 * pi * fin * time)
 BSN    SN      0 V = -v(AMP) * sin(2 * pi * fin * time)
 VTS    TS_S    0 0
@@ -31,7 +35,7 @@ VTM0   TM0_S   0 0
 * of the smallest output (about 2.5 mV at 0.2 V in either range).
 .control
 save inp inn outp outn
-tran 1n 12u 0 1n uic
+tran 2n 12u 0 2n uic
 let vi = v(inp) - v(inn)
 let vo = v(outp) - v(outn)
 let sw = sin(2 * pi * 10e6 * time)

@@ -228,16 +228,27 @@ Now it takes the dac bench's measured transfer at tt (all 31 codes, python/elmva
 states for 2 us each (high and low range, VCTL 1.2 and 0.2 V), reading each gain as the ratio of the output's and
 the input's 10 MHz Fourier terms over the state's last ten periods. Nominal fast_hot, against the ac bench: 20.15 /
 -15.52 dB (high range, 1.2 / 0.2 V) against 20.21 / -15.61 dB, control range 35.68 against 35.82 dB; two mismatch
-samples 37.62 to 37.72 dB, signs kept (`signoff sim signoff/elmva.toml ctlmmpu|ctlmm --corner fast_hot`). About
-60 s a sample on one thread; the rows at tt and slow_cold stay on the ac bench.
+samples 37.62 to 37.72 dB, signs kept (`signoff sim signoff/elmva.toml ctlmmpu|ctlmm --corner fast_hot`). The
+rows at tt and slow_cold stay on the ac bench.
+
+**The first CI run of ctlmmpu lost fast_hot sample 11** at the range switch (8 us: "timestep too small" in the
+buffer's xqcn_4, trapezoidal integration, 10 ns steps of RANGE, VCTL and the input level). Scratch runs of that
+sample: gear integration alone, or 100 ns steps alone, ran through, with figures equal to four digits (32.463 /
+32.481 dB); a 2 ns largest step in place of 1 ns gave the same figures in 47 s against 88 s. The bench now has
+all three. Over 30 samples at fast_hot: signs kept, control range 30.001 to 41.73 dB (`signoff sim
+signoff/elmva.toml ctlmmpu --corner fast_hot --samples 30`). The worst sample (7, 20.04 dB at 1.2 V, -9.96 dB at
+0.2 V) meets the project's 30 dB with no margin: its null sits far enough below VCLMP that the clamp leaves y
+about 0.05 (finding R2's spread against the 15 mV clamp step). Not mended: a larger step trades it for sign flips
+at the other end of the spread.
 
 **The drift row had no figure at fast_hot** (stretch row gain_drift_mid: "AC operating point failed" at 27 C with
 ff transistors and 3.6 V, as the offset bench's reading there). Fix: the drift bench starts each temperature from
 a power-up transient and reads the gains at 0.45, 0.7 and 0.95 V by Fourier, as ctlmmpu. First cut with 20 mV at
 the input: 13.946 dB at 0.7 V, tt, 27 C, steady from 6 to 20 us (scratch run), against 13.765 dB from the ac
 run: at partial control the quad expands by about 2 % at that level. With 4 mV: 13.764 dB. Now 0.052 / 0.062 /
-0.095 dB at tt / slow_cold / fast_hot (`signoff sim signoff/elmva.toml drift`), where the ac bench read 0.108 /
-0.109 dB and no figure; its gains at -40 and 85 C sit 0.02 to 0.03 dB from the ac runs'.
+0.094 dB at tt / slow_cold / fast_hot (`signoff sim signoff/elmva.toml drift`, gear and a 2 ns largest step as
+ctlmmpu), where the ac bench read 0.108 / 0.109 dB and no figure; its gains at -40 and 85 C sit 0.02 to 0.03 dB
+from the ac runs'.
 
 ## Trim register (elmva_trim)
 
