@@ -238,8 +238,8 @@ sample: gear integration alone, or 100 ns steps alone, ran through, with figures
 all three. Over 30 samples at fast_hot: signs kept, control range 30.001 to 41.73 dB (`signoff sim
 signoff/elmva.toml ctlmmpu --corner fast_hot --samples 30`). The worst sample (7, 20.04 dB at 1.2 V, -9.96 dB at
 0.2 V) meets the project's 30 dB with no margin: its null sits far enough below VCLMP that the clamp leaves y
-about 0.05 (finding R2's spread against the 15 mV clamp step). Not mended: a larger step trades it for sign flips
-at the other end of the spread.
+about 0.05 (finding R2's spread against the 15 mV clamp step). Not mended: by the clamp's own trade, a larger
+step would move the other end of the spread toward a sign flip (reasoned, not run).
 
 **The drift row had no figure at fast_hot** (stretch row gain_drift_mid: "AC operating point failed" at 27 C with
 ff transistors and 3.6 V, as the offset bench's reading there). Fix: the drift bench starts each temperature from
