@@ -30,17 +30,17 @@ project, not committed. Rows still open are on the pending list.
      - 10 % area sigma per npn13G2 instance: 130 mV untrimmed offset
      - high
      - 25 repeated units a device, scale-matched Rd and Rq
-     - offset_trimmed and offset_sigma_raw over 30 samples at every corner: worst trimmed 2.68 / 2.27 / 2.43 mV, raw sigma 10.86 / 10.74 / 10.90 mV (sigma at slow_cold and fast_hot from signoff sim) (CI run of this step, tt / slow_cold / fast_hot)
+     - offset_trimmed and offset_sigma_raw over 30 samples at every corner: worst trimmed 2.68 / 2.27 / 2.43 mV, raw sigma 10.86 / 10.74 / 10.90 mV (closing CI run, tt / slow_cold / fast_hot; the sigma at slow_cold and fast_hot from the same run's offset samples, which the sign-off row reports at tt only)
    * - F4
      - VCTL 1.2 V not full control over temperature
      - high
      - Vfs 0.74 V, dead band at the mirror inputs; flat Vfs (R1)
-     - gain_droop_1v1 at every corner: 0.014 / 0.017 / -0.004 dB (ac, control-pair helper's runs)
+     - gain_droop_1v1 at every corner: 0.014 / 0.017 / 0.011 dB (closing CI run)
    * - F5
      - no budget for the zero point; inverted gain below it
      - high
      - flat VCREF, clamp at VCLMP
-     - gain_sign rows at every corner; ctlmm rows over 30 samples at tt and slow_cold (every sign kept; fast_hot pending: no ac operating point under mismatch)
+     - gain_sign rows at every corner; over 30 samples, the ctlmm rows at tt and slow_cold and the ctlmmpu rows (power-up start) at fast_hot: every sign kept (closing CI run)
    * - F6
      - HD3 worst at slow_cold
      - medium
@@ -50,7 +50,7 @@ project, not committed. Rows still open are on the pending list.
      - quad VCE falls 0.8 V from cold to hot; quad saturated at fast_hot
      - high
      - temperature-shifted RL rail
-     - hd3_hi -48.2 / -43.1 / -49.1 dBc; vce_max 1.45 / 1.47 / 1.47 V (CI run of this step, tt / slow_cold / fast_hot)
+     - hd3_hi -48.2 / -43.1 / -49.1 dBc; vce_max 1.45 / 1.47 / 1.47 V (closing CI run, tt / slow_cold / fast_hot)
    * - F8
      - input-pair VCE under low-range overload
      - medium
@@ -80,24 +80,24 @@ project, not committed. Rows still open are on the pending list.
      - Vfs PTAT: mid-control gain drifts 5.8 dB
      - high (stretch row)
      - Re as rhigh + rppd
-     - drift at 0.45, 0.7, 0.95 V at every corner: 0.083 / 0.088 / 0.059 dB at 0.7 V
+     - drift at 0.45, 0.7, 0.95 V at every corner, from a power-up start: 0.052 / 0.062 / 0.094 dB at 0.7 V (closing CI run)
    * - R2
      - rhigh share of Re moves the null past the clamp
      - high
      - 176 um2 of rhigh a side; output mirrors at l = 2 um
-     - ac, 30 samples at tt: 0 of 30 sign flips (was 5); ctlmm rows: control range at least 31.33 / 30.99 dB over 30 samples (CI run of this step, tt / slow_cold; fast_hot pending)
+     - ac, 30 samples at tt: 0 of 30 sign flips (was 5); ctlmm and ctlmmpu rows: control range at least 31.33 / 30.99 / 30.00 dB over 30 samples (closing CI run, tt / slow_cold / fast_hot; no margin left at fast_hot)
    * - R3
      - fully steered quad puts Vr + 2 IY RL across the followers (1.74 V at power-up)
      - high
      - follower collectors from the rail, clamps from the rail to IOP/ION
-     - vce run absmax_hi and the power-up runs: largest 1.45 / 1.47 / 1.47 V (CI run of this step)
+     - vce run absmax_hi and the power-up runs: largest 1.45 / 1.47 / 1.47 V (closing CI run)
    * - R4
      - input pair saturates at 2 Vpp; output folds back 150 mV
      - high
      - VICM 0.4 V lower, wider cascodes, gate from the bases' mid-point
-     - absmax bench: input_pair_vce_min 0.337 / 0.338 / 0.335 V, fold-back below 1.7 mV (CI run of this step, tt / slow_cold / fast_hot)
+     - absmax bench: input_pair_vce_min 0.335 / 0.339 / 0.337 V, fold-back below 1.7 mV (closing CI run, tt / slow_cold / fast_hot); 0.288 V at slow, cold and 3.6 V (crossings record, pending)
    * - R5
      - hd3 low range had no figure when the high range failed
      - low
      - each range measured by itself
-     - hd3 post script and its tests; hd3_lo -73.0 / -70.5 / -59.7 dBc (CI run of this step)
+     - hd3 post script and its tests; hd3_lo -73.0 / -70.5 / -59.7 dBc (closing CI run)

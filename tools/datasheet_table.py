@@ -6,6 +6,8 @@
 # (signoff/elmva_core.toml).
 
 import csv
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -37,18 +39,42 @@ def limit(spec):
 
 
 def values(path):
-    """{(row, corner): (value, view)} from signoff's values.csv."""
-    found = {}
+    """{(row, corner): (value, view)} from signoff's values.csv; mismatch samples as {(row, corner): [(value, view)]}.
+
+    signoff names a corner's run "CORNER", a mismatch sample "CORNER sample N" and a statistic over the samples
+    "CORNER, sigma of N samples"; any other name fails.
+    """
+    found, samples = {}, {}
     with open(path, newline="") as f:
         reader = csv.DictReader(f)
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise ValueError(f"{path}: not a signoff values table (columns {reader.fieldnames})")
         for line in reader:
-            value = float(line["value"])
-            found[(line["row"], line["where"])] = (value, line["netlist"])
-    if not found:
+            value, where = float(line["value"]), line["where"]
+            sample = re.fullmatch(r"(\w+) sample \d+", where)
+            statistic = re.fullmatch(r"(\w+), \w+ of \d+ samples", where)
+            if sample:
+                samples.setdefault((line["row"], sample.group(1)), []).append((value, line["netlist"]))
+            elif statistic:
+                found[(line["row"], statistic.group(1))] = (value, line["netlist"])
+            elif re.fullmatch(r"\w+", where):
+                found[(line["row"], where)] = (value, line["netlist"])
+            else:
+                raise ValueError(f"{path}: run name {where!r} not understood")
+    if not found and not samples:
         raise ValueError(f"{path}: no values")
+    for key, runs in samples.items():
+        found[key] = runs
     return found
+
+
+def worst(spec, runs):
+    """The sample nearest its limit, or beyond it by most: the largest under max, the smallest under min, and under
+    both the one with the least margin to either."""
+    def margin(run):
+        value = run[0]
+        return min(value - spec.get("min", -math.inf), spec.get("max", math.inf) - value)
+    return min(runs, key=margin)
 
 
 def view(spec, raw):
@@ -61,18 +87,28 @@ def view(spec, raw):
     return {"schematic": "core extracted", "layout": "core alone, extracted"}.get(raw, raw)
 
 
+def number(value):
+    """Four significant digits, and two decimals from 10 up (30.00 dB is not rounded to 30)."""
+    return f"{value:.2f}" if abs(value) >= 10 else f"{value:.4g}"
+
+
 def table(specs, found):
     lines = ["| row | about | limit | tt | slow_cold | fast_hot | view |", "|---|---|---|---|---|---|---|"]
     for spec in specs:
         cells, views = [], set()
         for corner in CORNERS:
             hit = found.get((spec["name"], corner))
-            cells.append(f"{hit[0]:.4g}" if hit else "")
+            if isinstance(hit, list):
+                count, hit = len(hit), worst(spec, hit)
+                cells.append(f"{number(hit[0])} (worst of {count})")
+            else:
+                cells.append(number(hit[0]) if hit else "")
             if hit:
                 views.add(view(spec, hit[1]))
         if not views:
             continue
-        lines.append(f"| {spec['name']} | {spec.get('about', '')} | {limit(spec)} | " + " | ".join(cells)
+        about = spec.get("about", "").replace("|", "\\|")
+        lines.append(f"| {spec['name']} | {about} | {limit(spec)} | " + " | ".join(cells)
                      + f" | {', '.join(sorted(views))} |")
     return lines
 

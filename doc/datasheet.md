@@ -93,6 +93,61 @@ blocks from their schematics with estimated wire loads), "schematic" where every
 where the Verilog-A model made it. Rows over mismatch take the worst of 30 fixed-seed samples.
 
 <!-- electrical table: typed by tools/datasheet_table.py -->
+Figures of the closing CI run (`.ci/run` in a fresh clone, 2026-12-24, 29 minutes on 8 cores; SIGNOFF PASS on both configurations); empty cells: the row is not held at that corner.
+
+| row | about | limit | tt | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|---|
+| control_range_hi | Control range over the VCTL span, high range, at 10 MHz (core extracted once drawn) | >= 30 dB | 38.48 | 38.95 | 35.82 | core extracted |
+| control_range_lo | Control range over the VCTL span, low range, at 10 MHz (core extracted once drawn) | >= 30 dB | 38.48 | 38.95 | 35.82 | core extracted |
+| gain_max_hi | Maximum gain, high range, at 10 MHz | 19 to 21 dB | 20.18 | 20.13 | 20.21 | core extracted |
+| gain_max_lo | Maximum gain, low range, at 10 MHz | -1 to 1 dB | 0.08639 | 0.09543 | 0.07175 | core extracted |
+| bandwidth | -3 dB bandwidth at maximum gain, high range (core extracted once drawn) | >= 100 MHz | 684.11 | 716.33 | 692.66 | core extracted |
+| hd3_hi | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, high range | <= -40 dBc | -48.19 | -43.07 | -49.11 | core extracted |
+| hd3_lo | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, low range | <= -40 dBc | -72.98 | -70.49 | -59.68 | core extracted |
+| offset_trimmed | \|Output offset\| at maximum gain, high range, after the trim made at 3.3 V and 27 C, every mismatch sample | <= 8 mV | 2.684 (worst of 30) | 2.27 (worst of 30) | 2.427 (worst of 30) | core extracted |
+| offset_sigma_raw | Sigma of the output offset before trim, maximum gain, high range (reported) | reported | 10.86 |  |  | core extracted |
+| noise_in | Input-referred noise at 10 MHz, maximum gain, high range, source noise excluded (.noise) | <= 10 nV/rtHz | 2.99 | 2.521 | 3.287 | core extracted |
+| supply_current | Supply current, both supplies, loads included, idle at maximum gain | <= 12 mA | 8.08 |  |  | core extracted |
+| vce_max | Largest collector-emitter voltage of any npn13G2, power-up and full swing in both ranges | <= 1.6 V |  |  | 1.474 | core extracted |
+| dac_step | Largest output-offset step between adjacent trim codes, maximum gain, high range | <= 3 mV | 2.269 | 1.724 | 2.756 | core extracted |
+| hd3_hi_stretch | HD3, high range (stretch) | <= -50 dBc | -48.19 | -43.07 | -49.11 | core extracted |
+| hd3_lo_stretch | HD3, low range (stretch) | <= -50 dBc | -72.98 | -70.49 | -59.68 | core extracted |
+| gain_drift_mid | Gain drift at mid control, -40 to 85 C, transistors (stretch) | <= 0.3 dB | 0.0518 | 0.0622 | 0.0944 | core extracted |
+| function_tt | Whole circuit from power-up, trim code written, range switched: \|gain error\| at maximum gain in both ranges | <= 1 dB | 0.1553 |  |  | core extracted |
+| function | Whole circuit from power-up, trim code written, range switched: \|gain error\| at maximum gain in both ranges | <= 1 dB | 0.1553 | 0.1199 | 0.1635 | core extracted |
+| startup | Bias start-up: from VCC at 90% to bias current within 2% of final, fast and slow supply ramps | <= 10 us | 0.1125 | 0.1792 | 0.08102 | core extracted |
+| model_agreement | Verilog-A model against transistors: worst gain difference over the control span, both ranges | <= 0.5 dB | 0.04512 |  |  | model, core extracted |
+| logic_bench | Self-checking bench of the trim register: failed checks | <= 0 | 0 |  |  | RTL |
+| logic_reset | Outputs unknown after reset, Icarus | <= 0 | 0 |  |  | RTL |
+| flow_violations | Routing DRC violations of the trim register in the kit's stock OpenROAD flow | <= 0 | 0 |  |  | routed |
+| flow_slack_slow | Worst setup or hold slack, slow corner, 5% derate | >= 0 ns | 0.6943 |  |  | routed |
+| flow_slack_fast | Worst setup or hold slack, fast corner, 5% derate | >= 0 ns | 0.2334 |  |  | routed |
+| flow_derate | Derate that the flow applied to cells and nets | >= 5 % | 5 |  |  | routed |
+| flow_period | SCLK period that the flow timed (the serial port runs at 25 MHz) | <= 40 ns | 40.00 |  |  | routed |
+| vce_max_all_corners | Largest npn13G2 collector-emitter voltage at every corner (findings F7, F10; the locked row holds fast_hot) | <= 1.6 V | 1.45 | 1.472 | 1.474 | core extracted |
+| gain_sign_0v2_hi | Gain at VCTL 0.2 V has the sign of the maximum gain, high range (finding F5) | >= 1 | 1 | 1 | 1 | core extracted |
+| gain_sign_0v_hi | Gain at VCTL 0 V keeps the sign of the maximum gain, high range (finding F5) | >= 1 | 1 | 1 | 1 | core extracted |
+| gain_sign_0v2_lo | Gain at VCTL 0.2 V has the sign of the maximum gain, low range (finding F5) | >= 1 | 1 | 1 | 1 | core extracted |
+| gain_sign_0v_lo | Gain at VCTL 0 V keeps the sign of the maximum gain, low range (finding F5) | >= 1 | 1 | 1 | 1 | core extracted |
+| gain_droop_1v1 | G(1.2 V) - G(1.1 V), high range: 1.2 V is full control, y >= 0.98 (finding F4) | <= 0.2 dB | 0.0136 | 0.0169 | 0.0106 | core extracted |
+| dac_monotonic | Smallest step between adjacent trim codes: at least half the nominal 2.3 mV step (monotonic) | >= 1.15 mV | 2.251 | 1.711 | 2.73 | core extracted |
+| func_code_moves | Whole circuit: the offset moves by +1 and -8 trim steps for codes +1 and -8, written through the serial port into the trim register (rtl/elmva_trim.sv in Icarus) | <= 0.5 steps | 0.005003 | 0.0003017 | 0.009902 | core extracted |
+| gain_sign_0v2_hi_mismatch | Gain at VCTL 0.2 V keeps the sign of the maximum gain, high range, every mismatch sample (findings F5, R2) | >= 1 | 1 (worst of 30) | 1 (worst of 30) |  | core extracted |
+| gain_sign_0v2_lo_mismatch | Gain at VCTL 0.2 V keeps the sign of the maximum gain, low range, every mismatch sample (findings F5, R2) | >= 1 | 1 (worst of 30) | 1 (worst of 30) |  | core extracted |
+| control_range_hi_mismatch | Control range G(1.2 V) - G(0.2 V), high range, every mismatch sample (the null moves with the control pair, Re, mirrors and clamp) | >= 30 dB | 31.33 (worst of 30) | 30.99 (worst of 30) |  | core extracted |
+| control_range_lo_mismatch | Control range G(1.2 V) - G(0.2 V), low range, every mismatch sample | >= 30 dB | 31.33 (worst of 30) | 30.99 (worst of 30) |  | core extracted |
+| gain_sign_0v2_hi_mismatch_powerup | As gain_sign_0v2_hi_mismatch, from a power-up start (the fast_hot corner, where no ac operating point is found) | >= 1 |  |  | 1 (worst of 30) | core extracted |
+| gain_sign_0v2_lo_mismatch_powerup | As gain_sign_0v2_lo_mismatch, from a power-up start | >= 1 |  |  | 1 (worst of 30) | core extracted |
+| control_range_hi_mismatch_powerup | As control_range_hi_mismatch, from a power-up start | >= 30 dB |  |  | 30.00 (worst of 30) | core extracted |
+| control_range_lo_mismatch_powerup | As control_range_lo_mismatch, from a power-up start | >= 30 dB |  |  | 30.00 (worst of 30) | core extracted |
+| dac_monotonic_mismatch | Smallest step between adjacent trim codes at the sign change and the carries, every mismatch sample: monotonic with at least half the nominal step | >= 1.15 mV | 2.014 (worst of 30) | 1.53 (worst of 30) | 2.444 (worst of 30) | core extracted |
+| input_pair_vce_min | Smallest VCE of the selected input pair with 2 Vpp at the inputs, VCTL 1.2 V, either range (finding R4: no saturation) | >= 0.3 V | 0.3346 | 0.3385 | 0.3374 | core extracted |
+| output_monotonic_2vpp | Largest fall of the output while the input still rises, 2 Vpp triangle at 10 MHz, either range (finding R4) | <= 5 mV | 0.6623 | 0.04949 | 1.634 | core extracted |
+| logic_reset_code | Known trim code other than 0 after reset, Icarus | <= 0 | 0 |  |  | RTL |
+| model_null_margin | Clamp level above the fitted null of the control law, vcl - v0: the design sets 15 mV; the null spreads 5 mV sigma at VCTL (finding R2), so VCTL below 0.2 V never reaches it (finding F5) | >= 10 mV | 14.30 | 14.23 | 14.15 | model, core extracted |
+| core_bandwidth | -3 dB bandwidth from INP/INN to IOP/ION, high range, VCTL 1.2 V, core extracted (specification row 3) | >= 100 MHz | 689.26 | 721.93 | 698.13 | core alone, extracted |
+| core_gain_max_hi | Gain from INP/INN to IOP/ION at 10 MHz, high range, VCTL 1.2 V, core extracted (specification row 2's limits) | 19 to 21 dB | 20.29 | 20.24 | 20.31 | core alone, extracted |
+| core_control_range_hi | G(1.2 V) - G(0.2 V) at IOP/ION, high range, core extracted (specification row 1) | >= 30 dB | 38.48 | 38.95 | 35.82 | core alone, extracted |
 <!-- end of electrical table -->
 
 ## 7. Typical curves
@@ -176,7 +231,23 @@ DRC and matches its netlist in LVS (signoff/elmva_core.toml).
 
 ![Drawn core](elmva_core_layout.png)
 
-## 11. Not met
+## 11. Not met and limits of this datasheet
 
-What the sign-off does not hold yet, with its best figure, is on the pending list (signoff/pending), which CI
-prints.
+Every row of section 6 holds at every corner it names in the closing CI run. What does not hold, or was not
+shown, with its best figure; all but the stretch row stand on the pending list (signoff/pending), which CI prints:
+
+| item | figure | where it stands |
+|---|---|---|
+| HD3 at most -50 dBc, high range (stretch, gates nothing) | -48.19 / -43.07 / -49.11 dBc at tt / slow_cold / fast_hot | missed at every corner; the low range meets it (-59.68 dBc worst) |
+| input pair VCE at 2 Vpp beyond the corners | 0.288 V at slow, cold and 3.6 V against the project's 0.3 V (0.335 V or more at the three corners) | crossings record; not mended |
+| benches at the crossings | with fast transistors at 27 C or at 3.0 V the benches that start from an operating point gave no figure (ac, dac, hd3, absmax, vce); the vce bench also stopped at slow, cold and 3.6 V | crossings record; the benches that start from a power-up transient finished there |
+| G(1.2 V) - G(1.1 V) under mismatch | 5 of 30 samples above 0.2 dB at tt, worst 1.57 dB | no row; nominal 0.014 dB at tt |
+| the project's LU.b and wide-metal rules as sign-off rows | 0 violations on the core (`make rules`, in `make test`) | the sign-off command refuses a bench that reads only the layout; the rule script gates CI instead |
+
+Margins worth knowing:
+
+- Control range under mismatch at fast_hot (ctlmmpu): the worst of 30 samples is 30.00 dB against 30 dB (design
+  notes, "The first CI run of ctlmmpu"); the nominal figure is 35.82 dB.
+- The offset before trim is a sign-off figure at tt only (10.86 mV sigma over 30 samples); the same run's samples
+  give 10.74 and 10.90 mV at slow_cold and fast_hot (section 7, offset curve).
+- The model's HD3 in the low range reads about 5 dB better than the transistors (section 9).
