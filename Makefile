@@ -76,7 +76,8 @@ crossings: check-gen layout
 	bash tools/crossings.sh
 
 # The datasheet's curves (doc/plots/*.png): the curves bench at -40, 27 and 85 C (tools/datasheet.toml), the offset
-# bench over 30 mismatch samples at tt, HD3 against output level on the model beside the hd3 bench at tt; outside CI.
+# bench over 30 mismatch samples at each corner, HD3 against output level on the model beside the hd3 bench at tt;
+# outside CI.
 DATASHEET_CORNERS := tt_cold tt tt_hot
 datasheet-plots: check-gen layout model-fit
 	mkdir -p build/datasheet
@@ -84,8 +85,11 @@ datasheet-plots: check-gen layout model-fit
 	  $(SIGNOFF) sim tools/datasheet.toml curves --corner $$c --samples 0 || exit 1; \
 	  rm -rf build/datasheet/curves_$$c; cp -r build/signoff/datasheet.sim.curves/spec/curves/$$c build/datasheet/curves_$$c; \
 	done
-	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
-	rm -rf build/datasheet/offset; cp -r build/signoff/elmva.sim.offset/spec/offset build/datasheet/offset
+	rm -rf build/datasheet/offset; mkdir -p build/datasheet/offset
+	for c in tt slow_cold fast_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) offset --corner $$c --samples 30 || exit 1; \
+	  cp -r build/signoff/elmva.sim.offset/spec/offset/$${c}_sample_* build/datasheet/offset/; \
+	done
 	$(SIGNOFF) sim $(CONFIG) hd3 --corner tt --samples 0
 	rm -rf build/datasheet/hd3_tt; cp -r build/signoff/elmva.sim.hd3/spec/hd3/tt build/datasheet/hd3_tt
 	$(PYTHON) tools/datasheet_plots.py

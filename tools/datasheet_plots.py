@@ -122,7 +122,7 @@ def plot_offset():
     ax.text(ax.get_xlim()[0], 8.2, " limit 8 mV", fontsize=7)
     ax.set_xlabel("output offset before trim, code 0 (mV)")
     ax.set_ylabel("|offset| after trim (mV)")
-    ax.set_title("Offset over 30 mismatch samples, maximum gain, high range (schematic, core extracted)", fontsize=9)
+    ax.set_title("Offset over 30 mismatch samples a corner, VCTL 1.2 V, high range (core extracted)", fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
     save(fig, "offset_trim.png")

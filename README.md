@@ -47,7 +47,7 @@ failure is on the pending list (signoff/pending), which CI prints.
 
 ## Status
 
-The closing CI run: `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, 29 minutes on 8 cores.
+The closing CI run: `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, 28 minutes on 8 cores.
 Both configurations end in SIGNOFF PASS: signoff/elmva.toml (the whole amplifier, kind models: 44 of 44 items,
 3 of 3 planted faults caught) and signoff/elmva_core.toml (the drawn core, kind analog: DRC, LVS, extraction, 4
 rows, 1 planted layout fault caught). Each figure below is from that run, with the drawn core extracted and the

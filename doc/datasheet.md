@@ -93,7 +93,7 @@ blocks from their schematics with estimated wire loads), "schematic" where every
 where the Verilog-A model made it. Rows over mismatch take the worst of 30 fixed-seed samples.
 
 <!-- electrical table: typed by tools/datasheet_table.py -->
-Figures of the closing CI run (`.ci/run` in a fresh clone, 2026-12-24, 29 minutes on 8 cores; SIGNOFF PASS on both configurations); empty cells: the row is not held at that corner.
+Figures of the closing CI run (`.ci/run` in a fresh clone, 2026-12-24, 28 minutes on 8 cores; SIGNOFF PASS on both configurations); empty cells: the row is not held at that corner.
 
 | row | about | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|---|
@@ -152,8 +152,10 @@ Figures of the closing CI run (`.ci/run` in a fresh clone, 2026-12-24, 29 minute
 
 ## 7. Typical curves
 
-The curves are drawn by `make datasheet-plots` (tools/datasheet_plots.py) from `signoff sim` runs of the curves
-and offset benches and from the model; each plot names its corner and view.
+The curves are drawn by `make datasheet-plots` (tools/datasheet_plots.py), which runs the benches it needs; each
+plot names its corner and view. The plots here: gain and frequency response from `signoff sim tools/datasheet.toml
+curves --corner tt_cold|tt|tt_hot` (2026-12-25); the offset samples and the transistors' HD3 points from the
+closing CI run's offset and hd3 runs; the HD3 curve from the model on its tt fit (`make model-fit`, 2026-12-24).
 
 ![Gain at 10 MHz against VCTL, both ranges, -40, 27 and 85 C](plots/gain_vctl.png)
 
