@@ -10,7 +10,7 @@ process, supply and temperature.
 
 - Two gain ranges, pin-selected: 20 dB and 0 dB maximum gain.
 - Control range above 30 dB in each range, set by VCTL from 0.2 V to 1.2 V.
-- Bandwidth above 600 MHz at maximum gain.
+- Bandwidth above 600 MHz at maximum gain in the high range.
 - HD3 below -43 dBc at 1 Vpp differential output, 10 MHz.
 - Input noise about 3 nV/rtHz at 10 MHz.
 - Signed 5-bit output-offset trim DAC, steps of about 2.3 mV, loaded through a 5-bit serial register.
