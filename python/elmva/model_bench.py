@@ -142,7 +142,10 @@ def core_deck(header, netlist, rng, vddd, viop):
 
 
 def code_levels(code, vddd):
-    magnitude = abs(code)
+    """Source levels of TS, TM3..TM0 for a signed code, c = (TS ? -1 : 1) x TM."""
+    if code != int(code) or not -15 <= code <= 15:
+        raise BenchError(f"trim code {code} is not an integer in -15..15")
+    magnitude = abs(int(code))
     return {"vts": vddd if code < 0 else 0.0,
             **{f"vtm{k}": vddd * ((magnitude >> k) & 1) for k in (3, 2, 1, 0)}}
 

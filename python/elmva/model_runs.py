@@ -4,15 +4,15 @@
 import datetime
 import json
 import math
-import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from .model_bench import MODEL_KEYS, RANGES, model_card, osdi_path
+from . import model_bench, model_fit
+from .measure import MeasureError, read_values
+from .model_bench import MODEL_KEYS, RANGES, code_levels, model_card, osdi_path
 from .trim import TrimError, trim_code
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -101,23 +101,19 @@ def common(params, temp, vctl, vddd=1.2):
 
 
 def run(folder, name, lines):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text("\n".join(lines + [".end", ""]))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|simulation\(s\) aborted|timestep too small", log):
-        raise RunError(f"ngspice failed on {path}")
+    """The model bench's runner on a deck of lines; its failure is this record's."""
+    try:
+        model_bench.run(folder, name, "\n".join(lines + [".end", ""]))
+    except model_bench.BenchError as error:
+        raise RunError(str(error)) from None
 
 
 def read(path, columns):
+    """The model fit's wrdata reader; its failure is this record's."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        return model_fit.table(path, columns)
+    except model_fit.FitError as error:
         raise RunError(f"{path}: {error}") from None
-    if data.shape[1] != columns or not np.all(np.isfinite(data)):
-        raise RunError(f"{path}: expected {columns} finite columns")
-    return data
 
 
 def small_signal(params, folder, temp, vctl):
@@ -209,14 +205,6 @@ def im3_two_tone(params, rng="hi", tone_vpp=TONE_VPP, vctl=1.2, temp=27.0, recor
     return dict(tone_vpp=levels, out_tone_vpp=tone, im3_dbc=im3, oip3_vpp=oip3, spectrum=spectrum)
 
 
-def code_pins(code, vddd=1.2):
-    """TS, TM3..TM0 levels of a signed code, c = (TS ? -1 : 1) x TM."""
-    if not -15 <= code <= 15 or code != int(code):
-        raise RunError(f"trim code {code} is not an integer in -15..15")
-    mag = abs(int(code))
-    return [vddd if code < 0 else 0.0] + [vddd if mag >> b & 1 else 0.0 for b in (3, 2, 1, 0)]
-
-
 def offsets_mv(params, vos0_mv, codes, temp=27.0):
     """V(OUTP) - V(OUTN) in mV from the model's operating point, one instance for each untrimmed offset and code."""
     with tempfile.TemporaryDirectory(prefix="elmva_trim_") as folder:
@@ -224,32 +212,25 @@ def offsets_mv(params, vos0_mv, codes, temp=27.0):
                  *common(params, temp, 1.2)]
         for k, (vos0, code) in enumerate(zip(vos0_mv, codes)):
             card = model_card({**params, "vos0": vos0 * 1e-3}, name=f"elmva_v{k}")
-            pins = code_pins(code)
-            lines += [card, f"NDUT{k} inp{k} inn{k} outp{k} outn{k} vctl rng_hi ts{k} tm3_{k} tm2_{k} tm1_{k} tm0_{k} elmva_v{k}",
+            pins = [f"{pin}_{k}" for pin in ("vts", "vtm3", "vtm2", "vtm1", "vtm0")]
+            lines += [card, f"NDUT{k} inp{k} inn{k} outp{k} outn{k} vctl rng_hi {' '.join(pins)} elmva_v{k}",
                       f"RSP{k} inp{k} 0 1e12", f"RSN{k} inn{k} 0 1e12",
                       f"RLP{k} outp{k} 0 2k", f"RLN{k} outn{k} 0 2k"]
-            lines += [f"V{pin.upper()}{k} {pin}{k if pin == 'ts' else '_' + str(k)} 0 {level:g}"
-                      for pin, level in zip(("ts", "tm3", "tm2", "tm1", "tm0"), pins)]
+            lines += [f"V{pin}_{k} {pin}_{k} 0 {level:g}" for pin, level in code_levels(code, 1.2).items()]
         vectors = " ".join(f"v(outp{k})-v(outn{k})" for k in range(len(codes)))
         lines += [".control", f"pre_osdi {osdi_path()}", ".endc",
                   ".control", "op", f"print {vectors} > op.txt", ".endc"]
         run(folder, "trim", lines)
-        text = (Path(folder) / "op.txt").read_text()
-    return op_values(text, len(codes)) * 1e3
+        return op_values(Path(folder) / "op.txt", len(codes)) * 1e3
 
 
-def op_values(text, count):
-    """The count values of ngspice's `print` of an operating point, one 'name = value' a line; else a failure."""
-    values = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        found = re.fullmatch(r"\s*\S+\s*=\s*(\S+)\s*", line)
-        try:
-            values.append(float(found.group(1)))
-        except (AttributeError, ValueError):
-            raise RunError(f"operating point: unparsed line {line!r}") from None
-    if len(values) != count or not all(math.isfinite(v) for v in values):
+def op_values(path, count):
+    """The count values of ngspice's `print` of an operating point ('name = value' lines); else a failure."""
+    try:
+        values = [row[-1] for row in read_values(path, 3)]
+    except MeasureError as error:
+        raise RunError(f"operating point: {error}") from None
+    if len(values) != count:
         raise RunError(f"operating point: {len(values)} of {count} values read")
     return np.array(values)
 
@@ -368,7 +349,7 @@ def trim_record(fit_path, doc, limit_mv=8.0):
     failures = []
     try:
         r = trim_sweep(params, temp=record.get("temp", 27.0))
-    except (RunError, TrimError) as error:
+    except (RunError, TrimError, model_bench.BenchError) as error:
         r, failures = None, [str(error)]
     rows = []
     if r is not None:
@@ -427,7 +408,7 @@ def main(argv):
             _, failures = trim_record(fit_path, doc)
         else:
             _, failures = spectrum_record(fit_path, doc, png=Path(doc).parent / "model_im3.png")
-    except (RunError, TrimError) as error:
+    except (RunError, TrimError, model_bench.BenchError) as error:
         print(f"model_runs: {error}", file=sys.stderr)
         return 1
     print(Path(doc).read_text())

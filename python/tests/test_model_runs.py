@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from elmva.model_bench import MODEL_KEYS
-from elmva.model_runs import (RunError, amplitudes, code_pins, harmonics, load_fit, op_values, range_rows,
-                               replace_section, uniform)
+from elmva.model_bench import MODEL_KEYS, BenchError, code_levels
+from elmva.model_runs import (RunError, amplitudes, harmonics, load_fit, op_values, range_rows, replace_section,
+                              uniform)
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
@@ -65,30 +65,38 @@ def test_replace_section_rewrites_only_its_own(tmp_path):
 
 # ---- calibration record: code pins and the operating-point reader ------------------------------------------------
 
-def test_code_pins_sign_and_order():
-    assert code_pins(5) == [0.0, 0.0, 1.2, 0.0, 1.2]           # TS low, TM = 0101
-    assert code_pins(-8) == [1.2, 1.2, 0.0, 0.0, 0.0]          # TS high, TM = 1000
-    assert code_pins(-1) != code_pins(1)
+def test_code_levels_sign_and_order():
+    assert list(code_levels(5, 1.2).values()) == [0.0, 0.0, 1.2, 0.0, 1.2]      # TS low, TM = 0101
+    assert list(code_levels(-8, 1.2).values()) == [1.2, 1.2, 0.0, 0.0, 0.0]     # TS high, TM = 1000
+    assert code_levels(-1, 1.2) != code_levels(1, 1.2)
 
 
 @pytest.mark.parametrize("code", [16, -16, 2.5])
-def test_code_pins_refuses_a_code_out_of_range(code):
-    with pytest.raises(RunError):
-        code_pins(code)
+def test_code_levels_refuses_a_code_out_of_range(code):
+    with pytest.raises(BenchError):
+        code_levels(code, 1.2)
 
 
-def test_op_values_known_answer():
-    text = "v(outp0)-v(outn0) = -3.94200e-02\n\nv(outp1)-v(outn1) = 2.000e-03\n"
-    assert list(op_values(text, 2)) == [pytest.approx(-0.03942), pytest.approx(0.002)]
+def test_op_values_known_answer(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("v(outp0)-v(outn0) = -3.94200e-02\n\nv(outp1)-v(outn1) = 2.000e-03\n")
+    assert list(op_values(path, 2)) == [pytest.approx(-0.03942), pytest.approx(0.002)]
 
 
 @pytest.mark.parametrize("text", ["v(a) = 1e-3\n",                      # one of two
                                   "v(a) = 1e-3\nv(b) = nan\n",          # not finite
                                   "v(a) = 1e-3\nv(b) = x1\n",           # garbled
                                   "v(a) = 1e-3\nError: no such vector\n"])
-def test_op_values_refuses_a_short_or_garbled_print(text):
+def test_op_values_refuses_a_short_or_garbled_print(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
     with pytest.raises(RunError):
-        op_values(text, 2)
+        op_values(path, 2)
+
+
+def test_op_values_refuses_a_missing_print(tmp_path):
+    with pytest.raises(RunError):
+        op_values(tmp_path / "op.txt", 2)
 
 
 def test_range_rows_marks_a_failed_range():

@@ -5,7 +5,7 @@ Written by `make model-linearity`, `make model-spectrum` and `make model-trim` (
 <!-- model-linearity -->
 ## Linearity: HD3 and gain compression against output level (`make model-linearity`)
 
-Run 2026-12-24 23:13 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
+Run 2026-12-25 00:58 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
 Model at VCTL 1.2 V (maximum gain), 10 MHz, each output 2 kohm and 0.5 pF, 100 ohm source with 100 pF coupling; a transient of 50 periods, Fourier of the last 10 (200 points a period). Compression: the gain at the level against the small-signal gain of an ac run. The model's third-order term is the gain cell's DC transfer (the model bench's core block); the output stage's and the dynamic terms are not in it.
 
 | output asked (Vpp) | high: output (Vpp) | high: HD3 (dBc) | high: compression (dB) | low: output (Vpp) | low: HD3 (dBc) | low: compression (dB) |
@@ -29,7 +29,7 @@ Model at VCTL 1.2 V (maximum gain), 10 MHz, each output 2 kohm and 0.5 pF, 100 o
 <!-- model-spectrum -->
 ## Two-tone spectrum: IM3 (`make model-spectrum`)
 
-Run 2026-12-24 23:14 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
+Run 2026-12-25 00:58 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
 Model at VCTL 1.2 V, tones 9.9 and 10.1 MHz of equal output level, each output 2 kohm and 0.5 pF, 100 ohm source with 100 pF coupling; a transient of 24 us, Fourier of the last 20 us (two common periods, 50 kHz bins, 1 ns grid). IM3: the larger of 2 f1 - f2 and 2 f2 - f1 against one tone; OIP3: the tone level extrapolated at 3:1 to where IM3 would equal it (differential Vpp).
 
 | each tone asked (Vpp) | high: tone (Vpp) | high: IM3 (dBc) | high: OIP3 (Vpp) | low: tone (Vpp) | low: IM3 (dBc) | low: OIP3 (Vpp) |
@@ -46,7 +46,7 @@ Model at VCTL 1.2 V, tones 9.9 and 10.1 MHz of equal output level, each output 2
 <!-- model-trim -->
 ## Calibration: the trim procedure on the model (`make model-trim`)
 
-Run 2026-12-24 22:40 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
+Run 2026-12-25 00:58 UTC. Parameters: build/model/fit_tt.json (corner tt, 3.3 V, 27.0 C), written by `make model-fit` from the model bench's run (`signoff sim signoff/elmva.toml model --corner tt --samples 0`, model.gain_err_db = 0.045 dB in that run).
 Model at VCTL 1.2 V, high range, inputs open, each output 2 kohm; its untrimmed output offset vos0 set from -40 to +40 mV. Each row: the offset read at code 0, the code the trim procedure (python/elmva/trim.py, on the dac bench's measured transfer at tt) returns, the offset it predicts, and the offset the model shows with that code. The model's DAC is one fitted step; the procedure's transfer is the transistors' own, so the difference between the last two columns is the model's step against the measured codes.
 
 | vos0 (mV) | read at code 0 (mV) | code | predicted (mV) | with the code (mV) | note |
