@@ -3,7 +3,6 @@
 # =====================================================================================================================
 # make datasheet-plots runs the benches into build/datasheet/ and then this script; each plot names its run.
 
-import re
 import sys
 from pathlib import Path
 
@@ -14,6 +13,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from elmva import model_fit, model_runs  # noqa: E402
+from elmva.measure import MeasureError, read_values  # noqa: E402
+
 RUNS = ROOT / "build" / "datasheet"
 PLOTS = ROOT / "doc" / "plots"
 TEMPS = (("tt_cold", "-40 C"), ("tt", "27 C"), ("tt_hot", "85 C"))
@@ -27,21 +30,11 @@ class PlotError(RuntimeError):
 # ---- readers -------------------------------------------------------------------------------------------------------
 
 def numbers(path, columns):
-    """Rows of `columns` numbers from a text file; anything else fails."""
-    if not path.is_file():
-        raise PlotError(f"no file {path}: run make datasheet-plots")
-    rows = []
-    for k, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != columns:
-            raise PlotError(f"{path}:{k}: expected {columns} numbers: {line!r}")
-        try:
-            rows.append([float(f) for f in fields])
-        except ValueError:
-            raise PlotError(f"{path}:{k}: not numbers: {line!r}") from None
-    if not rows:
-        raise PlotError(f"{path}: empty")
-    return np.array(rows)
+    """Rows of `columns` numbers from a table a bench wrote (the model fit's reader); anything else fails."""
+    try:
+        return model_fit.table(path, columns)
+    except model_fit.FitError as error:
+        raise PlotError(f"{path}: {error}: run make datasheet-plots") from None
 
 
 def gain_curve(corner):
@@ -61,19 +54,29 @@ def sweeps(corner):
     return [rows[a:b] for a, b in zip(starts, starts[1:])]
 
 
+def figures(path, names):
+    """{name: value} of 'name = value' lines a bench printed ('*' comment lines skipped); each name exactly once."""
+    try:
+        rows = read_values(path, 3)
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
+    found = {}
+    for name, sign, value in rows:
+        if sign != "=" or name in found:
+            raise PlotError(f"{path}: line '{name} {sign} {value}' is not a single 'name = value'")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PlotError(f"{path}: no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
 def offsets():
     """{corner: (raw, trimmed)} in mV from the offset bench's mismatch samples (30 a corner)."""
     found = {}
     for log in sorted((RUNS / "offset").glob("*_sample_*/command.log")):
         corner = log.parent.name.rsplit("_sample_", 1)[0]
-        text = log.read_text()
-        values = [re.findall(rf"(?m)^{name} = (\S+)$", text) for name in ("vos_raw_mv", "vos_trim_mv")]
-        if any(len(v) != 1 for v in values):
-            raise PlotError(f"{log}: no single vos_raw_mv and vos_trim_mv")
-        try:
-            found.setdefault(corner, []).append([float(v[0]) for v in values])
-        except ValueError:
-            raise PlotError(f"{log}: offsets are not numbers") from None
+        found.setdefault(corner, []).append(figures(log, ("vos_raw_mv", "vos_trim_mv")))
     if not found:
         raise PlotError(f"no offset samples under {RUNS / 'offset'}: run make datasheet-plots")
     for corner, rows in found.items():
@@ -130,14 +133,10 @@ def plot_offset():
 
 def plot_hd3():
     """HD3 against output level on the model with the tt fit, beside the transistors' 1 Vpp figures of the hd3 bench."""
-    sys.path.insert(0, str(ROOT / "python"))
-    from elmva import model_runs  # noqa: E402
-
-    fit = ROOT / "build" / "model" / "fit_tt.json"
     try:
-        params, _ = model_runs.load_fit(fit)
-    except Exception as error:  # the reader's own error names the file and the cause
-        raise PlotError(f"{fit}: {error}: run make model-fit") from None
+        params, _ = model_runs.load_fit(ROOT / "build" / "model" / "fit_tt.json")
+    except model_runs.RunError as error:
+        raise PlotError(f"{error}: run make model-fit") from None
     points = transistor_hd3()
     fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
     for rng, colour, name in (("hi", "C0", "high"), ("lo", "C1", "low")):
@@ -157,20 +156,8 @@ def plot_hd3():
 
 def transistor_hd3():
     """{range: HD3 dBc at 1 Vpp} from the hd3 bench's tt run copied to build/datasheet/hd3_tt."""
-    log = RUNS / "hd3_tt" / "post.log"
-    if not log.is_file():
-        raise PlotError(f"no file {log}: run make datasheet-plots")
-    text = log.read_text()
-    found = {}
-    for rng, name in (("hi", "hd3_hi_dbc"), ("lo", "hd3_lo_dbc")):
-        values = re.findall(rf"(?m)^{name} = (\S+)$", text)
-        if len(values) != 1:
-            raise PlotError(f"{log}: no single {name}")
-        try:
-            found[rng] = float(values[0])
-        except ValueError:
-            raise PlotError(f"{log}: {name} is not a number") from None
-    return found
+    hi, lo = figures(RUNS / "hd3_tt" / "post.log", ("hd3_hi_dbc", "hd3_lo_dbc"))
+    return {"hi": hi, "lo": lo}
 
 
 def save(fig, name):
