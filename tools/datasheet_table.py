@@ -6,7 +6,6 @@
 # (signoff/elmva_core.toml).
 
 import csv
-import math
 import re
 import sys
 import tomllib
@@ -68,15 +67,6 @@ def values(path):
     return found
 
 
-def worst(spec, runs):
-    """The sample nearest its limit, or beyond it by most: the largest under max, the smallest under min, and under
-    both the one with the least margin to either."""
-    def margin(run):
-        value = run[0]
-        return min(value - spec.get("min", -math.inf), spec.get("max", math.inf) - value)
-    return min(runs, key=margin)
-
-
 def view(spec, raw):
     """Where a figure comes from, in the datasheet's words (its section 6 explains them)."""
     bench = spec["figure"].split(".", 1)[0]
@@ -99,8 +89,9 @@ def table(specs, found):
         for corner in CORNERS:
             hit = found.get((spec["name"], corner))
             if isinstance(hit, list):
-                count, hit = len(hit), worst(spec, hit)
-                cells.append(f"{number(hit[0])} (worst of {count})")
+                low, high = min(run[0] for run in hit), max(run[0] for run in hit)
+                cells.append(f"{number(low)} to {number(high)} ({len(hit)} samples)")
+                hit = hit[0]
             else:
                 cells.append(number(hit[0]) if hit else "")
             if hit:

@@ -20,16 +20,13 @@ def test_values_reads_corners_samples_and_a_statistic():
     assert found[("sigma_raw", "tt")][0] == pytest.approx(10.86)
 
 
-@pytest.mark.parametrize("spec, expected", [({"min": 30}, 30.2), ({"max": 32}, 33.0), ({"min": 29, "max": 34}, 33.0)])
-def test_worst_in_both_orders(spec, expected):
-    runs = [(31.5, "s"), (30.2, "s"), (33.0, "s")]
-    assert dt.worst(spec, runs)[0] == expected
-    assert dt.worst(spec, runs[::-1])[0] == expected
-
-
-def test_worst_beyond_a_limit_is_the_one_furthest_out():
-    assert dt.worst({"max": 8}, [(9.0, "s"), (12.0, "s"), (1.0, "s")])[0] == 12.0
-    assert dt.worst({"max": 8}, [(1.0, "s"), (12.0, "s"), (9.0, "s")])[0] == 12.0
+def test_samples_print_as_their_span_in_any_order(tmp_path):
+    spec = [{"name": "range_mm", "figure": "ctlmm.r", "min": 30, "unit": "dB"}]
+    found = dt.values(CASES / "values_samples.csv")
+    line = dt.table(spec, found)[2]
+    assert "30.20 to 33.00 (3 samples)" in line
+    found[("range_mm", "tt")] = found[("range_mm", "tt")][::-1]
+    assert dt.table(spec, found)[2] == line
 
 
 def test_values_refuses_a_run_name_it_does_not_know():

@@ -90,7 +90,7 @@ Every figure below is at these conditions unless a row says otherwise.
 Each figure is from the sign-off run named above the table, at the corners named in its row. The view says
 where the figure comes from: "extracted" where the drawn core's extracted netlist is in the run (all other
 blocks from their schematics with estimated wire loads), "schematic" where every block is a schematic, "model"
-where the Verilog-A model made it. Rows over mismatch take the worst of 30 fixed-seed samples.
+where the Verilog-A model made it. Rows over mismatch give the least and greatest of their 30 fixed-seed samples.
 
 <!-- electrical table: typed by tools/datasheet_table.py -->
 Figures of the closing CI run (`.ci/run` in a fresh clone, 2026-12-24, 28 minutes on 8 cores; SIGNOFF PASS on both configurations); empty cells: the row is not held at that corner.
@@ -104,7 +104,7 @@ Figures of the closing CI run (`.ci/run` in a fresh clone, 2026-12-24, 28 minute
 | bandwidth | -3 dB bandwidth at maximum gain, high range (core extracted once drawn) | >= 100 MHz | 684.11 | 716.33 | 692.66 | core extracted |
 | hd3_hi | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, high range | <= -40 dBc | -48.19 | -43.07 | -49.11 | core extracted |
 | hd3_lo | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, low range | <= -40 dBc | -72.98 | -70.49 | -59.68 | core extracted |
-| offset_trimmed | \|Output offset\| at maximum gain, high range, after the trim made at 3.3 V and 27 C, every mismatch sample | <= 8 mV | 2.684 (worst of 30) | 2.27 (worst of 30) | 2.427 (worst of 30) | core extracted |
+| offset_trimmed | \|Output offset\| at maximum gain, high range, after the trim made at 3.3 V and 27 C, every mismatch sample | <= 8 mV | 0.03738 to 2.684 (30 samples) | 0.01086 to 2.27 (30 samples) | 0.00328 to 2.427 (30 samples) | core extracted |
 | offset_sigma_raw | Sigma of the output offset before trim, maximum gain, high range (reported) | reported | 10.86 |  |  | core extracted |
 | noise_in | Input-referred noise at 10 MHz, maximum gain, high range, source noise excluded (.noise) | <= 10 nV/rtHz | 2.99 | 2.521 | 3.287 | core extracted |
 | supply_current | Supply current, both supplies, loads included, idle at maximum gain | <= 12 mA | 8.08 |  |  | core extracted |
@@ -132,15 +132,15 @@ Figures of the closing CI run (`.ci/run` in a fresh clone, 2026-12-24, 28 minute
 | gain_droop_1v1 | G(1.2 V) - G(1.1 V), high range: 1.2 V is full control, y >= 0.98 (finding F4) | <= 0.2 dB | 0.0136 | 0.0169 | 0.0106 | core extracted |
 | dac_monotonic | Smallest step between adjacent trim codes: at least half the nominal 2.3 mV step (monotonic) | >= 1.15 mV | 2.251 | 1.711 | 2.73 | core extracted |
 | func_code_moves | Whole circuit: the offset moves by +1 and -8 trim steps for codes +1 and -8, written through the serial port into the trim register (rtl/elmva_trim.sv in Icarus) | <= 0.5 steps | 0.005003 | 0.0003017 | 0.009902 | core extracted |
-| gain_sign_0v2_hi_mismatch | Gain at VCTL 0.2 V keeps the sign of the maximum gain, high range, every mismatch sample (findings F5, R2) | >= 1 | 1 (worst of 30) | 1 (worst of 30) |  | core extracted |
-| gain_sign_0v2_lo_mismatch | Gain at VCTL 0.2 V keeps the sign of the maximum gain, low range, every mismatch sample (findings F5, R2) | >= 1 | 1 (worst of 30) | 1 (worst of 30) |  | core extracted |
-| control_range_hi_mismatch | Control range G(1.2 V) - G(0.2 V), high range, every mismatch sample (the null moves with the control pair, Re, mirrors and clamp) | >= 30 dB | 31.33 (worst of 30) | 30.99 (worst of 30) |  | core extracted |
-| control_range_lo_mismatch | Control range G(1.2 V) - G(0.2 V), low range, every mismatch sample | >= 30 dB | 31.33 (worst of 30) | 30.99 (worst of 30) |  | core extracted |
-| gain_sign_0v2_hi_mismatch_powerup | As gain_sign_0v2_hi_mismatch, from a power-up start (the fast_hot corner, where no ac operating point is found) | >= 1 |  |  | 1 (worst of 30) | core extracted |
-| gain_sign_0v2_lo_mismatch_powerup | As gain_sign_0v2_lo_mismatch, from a power-up start | >= 1 |  |  | 1 (worst of 30) | core extracted |
-| control_range_hi_mismatch_powerup | As control_range_hi_mismatch, from a power-up start | >= 30 dB |  |  | 30.00 (worst of 30) | core extracted |
-| control_range_lo_mismatch_powerup | As control_range_lo_mismatch, from a power-up start | >= 30 dB |  |  | 30.00 (worst of 30) | core extracted |
-| dac_monotonic_mismatch | Smallest step between adjacent trim codes at the sign change and the carries, every mismatch sample: monotonic with at least half the nominal step | >= 1.15 mV | 2.014 (worst of 30) | 1.53 (worst of 30) | 2.444 (worst of 30) | core extracted |
+| gain_sign_0v2_hi_mismatch | Gain at VCTL 0.2 V keeps the sign of the maximum gain, high range, every mismatch sample (findings F5, R2) | >= 1 | 1 to 1 (30 samples) | 1 to 1 (30 samples) |  | core extracted |
+| gain_sign_0v2_lo_mismatch | Gain at VCTL 0.2 V keeps the sign of the maximum gain, low range, every mismatch sample (findings F5, R2) | >= 1 | 1 to 1 (30 samples) | 1 to 1 (30 samples) |  | core extracted |
+| control_range_hi_mismatch | Control range G(1.2 V) - G(0.2 V), high range, every mismatch sample (the null moves with the control pair, Re, mirrors and clamp) | >= 30 dB | 31.33 to 47.71 (30 samples) | 30.99 to 47.74 (30 samples) |  | core extracted |
+| control_range_lo_mismatch | Control range G(1.2 V) - G(0.2 V), low range, every mismatch sample | >= 30 dB | 31.33 to 47.70 (30 samples) | 30.99 to 47.74 (30 samples) |  | core extracted |
+| gain_sign_0v2_hi_mismatch_powerup | As gain_sign_0v2_hi_mismatch, from a power-up start (the fast_hot corner, where no ac operating point is found) | >= 1 |  |  | 1 to 1 (30 samples) | core extracted |
+| gain_sign_0v2_lo_mismatch_powerup | As gain_sign_0v2_lo_mismatch, from a power-up start | >= 1 |  |  | 1 to 1 (30 samples) | core extracted |
+| control_range_hi_mismatch_powerup | As control_range_hi_mismatch, from a power-up start | >= 30 dB |  |  | 30.00 to 41.73 (30 samples) | core extracted |
+| control_range_lo_mismatch_powerup | As control_range_lo_mismatch, from a power-up start | >= 30 dB |  |  | 30.00 to 41.73 (30 samples) | core extracted |
+| dac_monotonic_mismatch | Smallest step between adjacent trim codes at the sign change and the carries, every mismatch sample: monotonic with at least half the nominal step | >= 1.15 mV | 2.014 to 2.926 (30 samples) | 1.53 to 2.239 (30 samples) | 2.444 to 3.399 (30 samples) | core extracted |
 | input_pair_vce_min | Smallest VCE of the selected input pair with 2 Vpp at the inputs, VCTL 1.2 V, either range (finding R4: no saturation) | >= 0.3 V | 0.3346 | 0.3385 | 0.3374 | core extracted |
 | output_monotonic_2vpp | Largest fall of the output while the input still rises, 2 Vpp triangle at 10 MHz, either range (finding R4) | <= 5 mV | 0.6623 | 0.04949 | 1.634 | core extracted |
 | logic_reset_code | Known trim code other than 0 after reset, Icarus | <= 0 | 0 |  |  | RTL |
