@@ -14,6 +14,10 @@ class MeasureError(ValueError):
     """The input can't give the figure asked for."""
 
 
+class NotSettled(MeasureError):
+    """The record ends while the value still moves: only a least settling time is known."""
+
+
 def _numbered_lines(path):
     """(line number, line) of a file that a simulation wrote; a missing file raises MeasureError."""
     path = Path(path)
@@ -139,7 +143,7 @@ def settle_time(t, v, start, band=0.02):
         raise MeasureError("settle: the final value is zero or not finite")
     tail = v[t >= t[-1] - 0.05 * (t[-1] - t[0])]
     if np.max(np.abs(tail - final)) > 0.5 * band * abs(final):
-        raise MeasureError("settle: still moving at the end of the record")
+        raise NotSettled("settle: still moving at the end of the record")
     outside = np.nonzero(np.abs(v - final) > band * abs(final))[0]
     if len(outside) == 0:
         return 0.0

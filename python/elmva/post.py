@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, adjacent_steps, crossing, foldback, harmonics, hd3_dbc, largest, read_values,
-                      read_wrdata, settle_time, window_mean)
+from .measure import (MeasureError, NotSettled, adjacent_steps, crossing, foldback, harmonics, hd3_dbc, largest,
+                      read_values, read_wrdata, settle_time, window_mean)
 
 F_IF = 10e6          # the specification's test frequency
 PERIODS = 8          # settled periods taken into the Fourier transform (architecture, Rows: hd3)
@@ -56,9 +56,7 @@ def start_time(t, vcc, iu):
         return t[-1] - at90, f"the bias never started ({iu[-1] * 1e3:.3g} mV on R_W at the end): at least the record"
     try:
         return settle_time(t, iu, at90), ""
-    except MeasureError as error:
-        if "still moving" not in str(error):
-            raise
+    except NotSettled:
         return t[-1] - at90, "the bias still moves at the end of the record: at least the record"
 
 

@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from elmva.measure import (foldback, MeasureError, adjacent_steps, crossing, harmonics, hd3_dbc, largest, read_values,
-                           read_wrdata, settle_time, window_mean)
+from elmva.measure import (foldback, MeasureError, NotSettled, adjacent_steps, crossing, harmonics, hd3_dbc, largest,
+                           read_values, read_wrdata, settle_time, window_mean)
 
 F = 10e6
 
@@ -110,7 +110,7 @@ def test_settle_time_known_answer():
     # within 2% once exp(-t/tau) < 0.02: t = tau ln 50 = 3.912 us, counted from start = 1 us
     assert settle_time(t, v, 1e-6) * 1e6 == pytest.approx(math.log(50) - 1, abs=0.01)
     assert settle_time(t, v, 10e-6) == 0.0
-    with pytest.raises(MeasureError):
+    with pytest.raises(NotSettled):
         settle_time(t[:2000], v[:2000], 0)      # still rising at the end
 
 
