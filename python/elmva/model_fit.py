@@ -84,6 +84,7 @@ def fit_quad(sweeps, a2, max_err_db=0.1):
 LAW = ("v0", "vfs", "kcurv", "pend", "vcl", "kcl", "wcl", "kb", "wb", "dbf", "wdb", "tg")
 LAW_LOW = (-0.2, 0.2, -0.9, 1.0, 0.0, 0.0, 1e-5, 0.0, 1e-3, 0.0, 1e-4, 0.8)
 LAW_HIGH = (0.6, 2.0, 5.0, 60.0, 0.6, 0.5, 0.05, 0.5, 0.2, 0.3, 0.1, 1.25)
+CLAMP_STARTS = [(dv, w) for dv in (0.0, 0.005, -0.005, 0.01) for w in (0.002, 0.0005, 0.008)]  # V, V
 
 
 def softplus(x, w):
@@ -134,16 +135,23 @@ def fit_control(vctl, iy1, iy2, vq, a2, max_err_db=0.25):
     if np.any(target <= 0):
         raise FitError("control law: the gain changes sign in the span")
     start = law_start(vctl, t1, t2)
-    x0 = np.clip([start[k] for k in LAW], np.array(LAW_LOW) + 1e-9, np.array(LAW_HIGH) - 1e-9)
 
     def residual(x):
         m1, m2 = tails(dict(zip(LAW, x)), vctl)
         share = quad_share(m1, m2, vq, a2)
         return np.log(np.maximum(share, 1e-12) / target)
 
-    fit = least_squares(residual, x0, bounds=(LAW_LOW, LAW_HIGH))
-    worst = float(np.max(np.abs(fit.fun))) * DB
-    if not fit.success or worst > max_err_db:
+    # A clamp that lands within a few mV of the null leaves local minima; the fit starts from a small fixed
+    # grid of clamp positions and widths and keeps the lowest worst residual (the first of equals).
+    fit, worst = None, math.inf
+    for dvcl, wcl in CLAMP_STARTS:
+        x0 = [dict(start, vcl=start["vcl"] + dvcl, wcl=wcl)[k] for k in LAW]
+        x0 = np.clip(x0, np.array(LAW_LOW) + 1e-9, np.array(LAW_HIGH) - 1e-9)
+        trial = least_squares(residual, x0, bounds=(LAW_LOW, LAW_HIGH))
+        err = float(np.max(np.abs(trial.fun))) * DB if trial.success else math.inf
+        if err < worst:
+            fit, worst = trial, err
+    if fit is None or worst > max_err_db:
         raise FitError(f"control law fit: worst residual {worst:.3f} dB (limit {max_err_db} dB)")
     return dict(zip(LAW, map(float, fit.x))), float(iyn), worst
 

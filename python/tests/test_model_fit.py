@@ -88,6 +88,14 @@ def test_fit_control_recovers_the_law():
     assert err < 0.05
 
 
+def test_fit_control_finds_a_clamp_next_to_its_null():
+    # a clamp 0.8 mV above the null with a sharp knee: one start alone stopped in a local minimum (93.8 dB)
+    iy1, iy2 = law_tails(dict(LAW_TT, vcl=LAW_TT["v0"] + 0.8e-3, wcl=1e-4))
+    law, _, err = fit_control(VCTL, iy1, iy2, 0.078, A2)
+    assert 1e3 * (law["vcl"] - law["v0"]) == pytest.approx(0.8, abs=0.1)
+    assert err < 0.05
+
+
 def test_fit_control_tells_vfs_apart_from_twice_vfs():
     iy1, iy2 = law_tails(dict(LAW_TT, vfs=0.426))
     law, _, _ = fit_control(VCTL, iy1, iy2, 0.1, A2)

@@ -337,6 +337,16 @@ fails with it (1.57 dB at tt, 1.77 dB at slow_cold, 2.31 dB at fast_hot): at y n
 at 10 MHz holds an imaginary part of about 3e-4 (fast_hot, VCTL 0 to 0.15 V, low range), a capacitive feedthrough
 the model leaves out; beside the clean design's smallest gain (0.0126) it adds in quadrature, under 0.01 dB.
 
+**The clamp-step fault gave no figure on the CI machine.** CI of the Verilog-A model, trim and datasheet issue,
+faults check: at slow_cold the fault's model bench stopped with "control law fit: worst residual 0.577 dB"; the
+same data had fitted to 0.068 dB here. Cause: with the clamp 1.4 mV above the null the law's fit has local minima,
+and one start lands in either by round-off: the fault's slow_cold table, its two tail currents scaled by 1e-6 noise,
+fitted to 0.07 or 0.58 dB. Fix: the fit starts from twelve fixed clamp positions and widths (clamp shifted 0, +5,
+-5 and +10 mV; knee 0.5, 2 and 8 mV) and keeps the lowest worst residual: 0.065 to 0.071 dB for all twelve noisy
+copies; the clean design's fits are unchanged (0.028 / 0.026 / 0.043 dB at tt / slow_cold / fast_hot, replayed
+on the closing CI run's tables). A scratch `signoff run signoff/elmva.toml --only faults` then caught the fault at
+every corner (null_margin_mv 1.37 / 1.33 / 1.25).
+
 **Open: the model's HD3 in the low range reads 5 dB better than the transistors.** At tt and 1 Vpp: model -48.7 /
 -78.3 dBc (high / low range, `make model-linearity` on the tt fit), transistors -48.19 / -72.98 dBc (`signoff sim
 signoff/elmva.toml hd3 --corner tt`). The model's third-order term is the gain cell's DC transfer alone; the output
