@@ -14,8 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from elmva import model_fit, model_runs  # noqa: E402
-from elmva.measure import MeasureError, read_values  # noqa: E402
+from elmva import model_fit, model_runs, offset_bench  # noqa: E402
 
 RUNS = ROOT / "build" / "datasheet"
 PLOTS = ROOT / "doc" / "plots"
@@ -55,20 +54,12 @@ def sweeps(corner):
 
 
 def figures(path, names):
-    """{name: value} of 'name = value' lines a bench printed ('*' comment lines skipped); each name exactly once."""
+    """The figures a bench printed as 'name = value', each exactly once (the offset bench's reader)."""
     try:
-        rows = read_values(path, 3)
-    except MeasureError as error:
-        raise PlotError(str(error)) from None
-    found = {}
-    for name, sign, value in rows:
-        if sign != "=" or name in found:
-            raise PlotError(f"{path}: line '{name} {sign} {value}' is not a single 'name = value'")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
-    return [found[name] for name in names]
+        text = path.read_text()
+        return [offset_bench.value(text, name) for name in names]
+    except (OSError, offset_bench.BenchError) as error:
+        raise PlotError(f"{path}: {error}: run make datasheet-plots") from None
 
 
 def offsets():

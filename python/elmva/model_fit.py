@@ -145,8 +145,8 @@ def fit_control(vctl, iy1, iy2, vq, a2, max_err_db=0.25):
     # grid of clamp positions and widths and keeps the lowest worst residual (the first of equals).
     fit, worst = None, math.inf
     for dvcl, wcl in CLAMP_STARTS:
-        x0 = [dict(start, vcl=start["vcl"] + dvcl, wcl=wcl)[k] for k in LAW]
-        x0 = np.clip(x0, np.array(LAW_LOW) + 1e-9, np.array(LAW_HIGH) - 1e-9)
+        begin = dict(start, vcl=start["vcl"] + dvcl, wcl=wcl)
+        x0 = np.clip([begin[k] for k in LAW], np.array(LAW_LOW) + 1e-9, np.array(LAW_HIGH) - 1e-9)
         trial = least_squares(residual, x0, bounds=(LAW_LOW, LAW_HIGH))
         err = float(np.max(np.abs(trial.fun))) * DB if trial.success else math.inf
         if err < worst:
