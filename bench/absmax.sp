@@ -1,5 +1,5 @@
 * ======================================================================================================================
-* absmax.sp: input pair and output at the 2 Vpp absolute maximum
+* absmax.sp: input pair and output at 2 Vpp absolute maximum
 * ======================================================================================================================
 .include spice/elmva.sp
 .include bench/fixture.inc

@@ -1,5 +1,5 @@
 * ======================================================================================================================
-* ctlmmpu.sp: control range and gain sign from a power-up start, for mismatch where no operating point is found
+* ctlmmpu.sp: control range and gain sign from a power-up start
 * ======================================================================================================================
 .include spice/elmva.sp
 .include bench/fixture.inc

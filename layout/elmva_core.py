@@ -1,5 +1,5 @@
 # ======================================================================================================================
-# elmva_core.py: the gain cell drawn from the kit's npn13G2 and rsil PCells
+# elmva_core.py: gain cell drawn from the kit's npn13G2 and rsil PCells
 # ======================================================================================================================
 import os
 import sys

@@ -1,5 +1,5 @@
 * ======================================================================================================================
-* elmva_ls.sp: 1.2 V to VCC level shifter, true and inverted outputs
+* elmva_ls.sp: VDDD to VCC level shifter, true and inverted outputs
 * ======================================================================================================================
 .subckt elmva_ls VCC VDDD VEE A Y YB
 

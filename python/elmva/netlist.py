@@ -1,5 +1,5 @@
 # ======================================================================================================================
-# netlist.py: every npn13G2 of the block files, as the benches name its nets
+# netlist.py: every npn13G2 of the block files, by bench net names
 # ======================================================================================================================
 # Reads the project's own SPICE only: one .subckt a file, instances `Xname nodes... cell k=v...`. A line that can't
 # be read raises NetlistError; nothing is skipped in silence.

@@ -1,5 +1,5 @@
 # ======================================================================================================================
-# offset_bench.py: command bench offset, trim at 27 C, residual at the corner
+# offset_bench.py: command bench offset: trim at 27 C, residual at corner
 # ======================================================================================================================
 # Every reading is a power-up transient: direct operating points at the fast process and 27 C failed in all 30
 # samples (NaN temperature steps in zero-bias npn13G2, design notes).

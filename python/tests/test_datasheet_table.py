@@ -1,5 +1,5 @@
 # =====================================================================================================================
-# test_datasheet_table.py: the datasheet table's reader of sign-off values and its worst sample
+# test_datasheet_table.py: the datasheet table's reader of sign-off values
 # =====================================================================================================================
 import sys
 from pathlib import Path

@@ -1,5 +1,5 @@
 # ===================================================================================================================
-# test_model_bench.py: decks, compiled-model check and worst range of the model bench
+# test_model_bench.py: model bench decks, compiled-model check and worst range
 # ===================================================================================================================
 import hashlib
 import re

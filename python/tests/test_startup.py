@@ -1,5 +1,5 @@
 # =====================================================================================================================
-# test_startup.py: tests of the start-up time where the bias starts late or never
+# test_startup.py: start-up time where the bias starts late or never
 # =====================================================================================================================
 
 import numpy as np
