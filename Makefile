@@ -37,7 +37,7 @@ layout-png: layout
 	$(KLAYOUT_PY) layout/draw_png.py $(CORE_GDS) doc/elmva_core_layout.png
 
 # The project's own measure of two kit rules on the drawn core (LU.b, wide-metal spacing): figures, non-zero exit
-# on a violation or on a reading that can't run.
+# on a violation or on a reading that can't run. The sign-off runs it as the rules bench, whose figures are rows.
 rules: layout
 	$(PYTHON) -m elmva.rules $(CORE_GDS)
 
@@ -57,7 +57,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: check-gen layout rules pytest
+test: check-gen layout pytest
 	status=0; $(SIGNOFF) run $(CONFIG) || status=1; $(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
