@@ -255,8 +255,12 @@ def gains(path):
 
 # ---- the fit ---------------------------------------------------------------------------------------------------
 
-def characterise(folder, header, netlist, vdd, vddd, temp):
-    """Block simulations and fits: the model's parameters at this corner, and the fits' residuals."""
+def control_law(folder, header, netlist, vdd, vddd, temp):
+    """The control law at this corner from block simulations: the control block alone, the buffer (for the quad's
+    collector level), the gain cell in both ranges (for the quad's degeneration vq) and the law's fit.
+
+    Returns (parameters, notes, the buffer's loaded transimpedance, the quad's collector level).
+    """
     a2 = 2.0 * K_Q * (temp + 273.15)
     p, notes = {}, {}
 
@@ -313,6 +317,17 @@ def characterise(folder, header, netlist, vdd, vddd, temp):
     check("vcl_v", p["vcl"], 0.05, 0.5)
     notes.update(law_err_db=law_err)
 
+    # input: VICM at the undisturbed input, each input's resistance from the probe current on the other
+    p["vicm"] = check("vicm_v", float(np.mean(ctl[:, 3])), 0.5, vdd)
+    p["rin"] = check("rin_ohm", float(np.mean(ctl[:, 3] - ctl[:, 4])) / RIN_PROBE, 500.0, 50e3)
+    return p, notes, zt_loaded, viop
+
+
+def characterise(folder, header, netlist, vdd, vddd, temp):
+    """Block simulations and fits: the model's parameters at this corner, and the fits' residuals."""
+    p, notes, zt_loaded, viop = control_law(folder, header, netlist, vdd, vddd, temp)
+    zt_open = p["zt"]
+
     # trim DAC: output step per code
     run(folder, "dac", dac_deck(header, netlist, vddd, viop))
     dac = table(folder / "dac.dat", 2, rows=len(CODES))
@@ -322,9 +337,6 @@ def characterise(folder, header, netlist, vdd, vddd, temp):
     p["vos0"] = 0.0
     notes.update(step_mv=1e3 * step_loaded, step_dev=dev)
 
-    # input: VICM at the undisturbed input, each input's resistance from the probe current on the other
-    p["vicm"] = check("vicm_v", float(np.mean(ctl[:, 3])), 0.5, vdd)
-    p["rin"] = check("rin_ohm", float(np.mean(ctl[:, 3] - ctl[:, 4])) / RIN_PROBE, 500.0, 50e3)
     return p, notes
 
 
@@ -352,11 +364,28 @@ def worst_of(worst):
     return max(worst.values(), key=lambda w: w[0])
 
 
-def main():
+def law_figures(p, notes):
+    """The control law's figures: null, full scale, clamp and the clamp's margin above the null."""
+    return {"v0_v": p["v0"], "vfs_v": p["vfs"], "vcl_v": p["vcl"], "null_margin_mv": 1e3 * (p["vcl"] - p["v0"]),
+            "law_err_db": notes["law_err_db"]}
+
+
+def main(argv=None):
+    """`model_bench` fits the whole model and compares it with the transistors; `model_bench law` fits the control
+    law alone (the null margin at every corner, without the whole circuit's and the model's span runs)."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["law"]):
+        print("usage: python3 -m elmva.model_bench [law]", file=sys.stderr)
+        return 2
     try:
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         folder = Path(environment("SIGNOFF_DIR"))
         vdd, vddd, temp = (float(environment(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP"))
+        if argv == ["law"]:
+            p, notes, _, _ = control_law(folder, header, netlist, vdd, vddd, temp)
+            for name, number in law_figures(p, notes).items():
+                print(f"{name} = {number:.6g}")
+            return 0
         osdi_path()
         p, notes = characterise(folder, header, netlist, vdd, vddd, temp)
         tr, mod, worst, pole_err = compare(folder, header, netlist, vddd, p)
@@ -365,11 +394,11 @@ def main():
         return 1
     err, where, _ = worst_of(worst)
     figures = {
-        "v0_v": p["v0"], "vfs_v": p["vfs"], "vcl_v": p["vcl"], "null_margin_mv": 1e3 * (p["vcl"] - p["v0"]),
+        **law_figures(p, notes),
         "iyfs_ma": 1e3 * p["iyfs"], "vq_v": p["vq"], "a_hi_v": p["a_hi"], "a_lo_v": p["a_lo"],
         "a3_hi_v": p["a3_hi"], "a3_lo_v": p["a3_lo"], "rl_ohm": notes["rl_ohm"], "zt_ohm": notes["zt_ohm"],
         "rout_ohm": p["rout"], "vocm_v": notes["vocm_loaded_v"], "pole_mhz": p["fp"] / 1e6,
-        "step_mv": notes["step_mv"], "law_err_db": notes["law_err_db"], "quad_err_db": notes["quad_err_db"],
+        "step_mv": notes["step_mv"], "quad_err_db": notes["quad_err_db"],
         "pole_err_db": pole_err,
         "gain_err_hi_db": worst["hi"][0], "gain_err_lo_db": worst["lo"][0], "sign_flips": worst["hi"][2] + worst["lo"][2],
         "gain_err_db": err,

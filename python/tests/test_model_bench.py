@@ -79,7 +79,23 @@ def test_a_missing_or_stale_compiled_model_fails(tmp_path, monkeypatch):
 def test_main_without_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main() == 1
+    assert model_bench.main([]) == 1
+    assert model_bench.main(["law"]) == 1
+
+
+def test_main_refuses_an_unknown_mode():
+    assert model_bench.main(["lawn"]) == 2
+    assert model_bench.main(["law", "extra"]) == 2
+
+
+def test_null_margin_is_the_clamp_above_the_null_in_mv():
+    # clamp 0.2006 V over a null of 0.1856 V: 15.0 mV; a clamp below the null gives a negative margin
+    above = model_bench.law_figures({"v0": 0.1856, "vfs": 0.74, "vcl": 0.2006}, {"law_err_db": 0.01})
+    assert above["null_margin_mv"] == pytest.approx(15.0, abs=1e-9)
+    below = model_bench.law_figures({"v0": 0.2006, "vfs": 0.74, "vcl": 0.1856}, {"law_err_db": 0.01})
+    assert below["null_margin_mv"] == pytest.approx(-15.0, abs=1e-9)
+    with pytest.raises(KeyError):
+        model_bench.law_figures({"v0": 0.1856, "vfs": 0.74}, {"law_err_db": 0.01})
 
 
 def test_span_covers_the_clamp_and_full_control():
