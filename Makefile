@@ -12,7 +12,7 @@ CORE_GDS    := build/gds/elmva_core.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 datasheet-plots crossings dac-transfer logic reset flow cosim clean
+.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 datasheet-plots crossings yield dac-transfer logic reset flow cosim clean
 
 all: check-gen
 
@@ -74,6 +74,14 @@ dac-transfer: check-gen layout
 # Crossings of the specification's ranges, outside CI; the figures go into the project's crossings record.
 crossings: check-gen layout
 	bash tools/crossings.sh
+
+# The long mismatch record (finding R11): the ctlmm and dacmm benches over 300 fixed-seed samples at tt, outside CI;
+# how many samples gave figures, the worst of each row, the misses and the samples with no value go into doc/yield.md.
+YIELD_SAMPLES ?= 300
+yield: check-gen layout
+	$(SIGNOFF) sim $(CONFIG) ctlmm dacmm --corner tt --samples $(YIELD_SAMPLES) --out build/signoff/yield; \
+	status=$$?; $(PYTHON) tools/yield_record.py build/signoff/yield/spec/values.csv $(YIELD_SAMPLES) \
+	  "make yield ($(YIELD_SAMPLES) samples at tt, exit $$status)"
 
 # The datasheet's curves (doc/plots/*.png): the curves bench at -40, 27 and 85 C (tools/datasheet.toml), the offset
 # bench over 30 mismatch samples at each corner, HD3 against output level on the model beside the hd3 bench at tt;

@@ -1,0 +1,13 @@
+# ELMVA mismatch yield record
+
+The control law's and the trim DAC's mismatch benches (ctlmm: gain sign at VCTL 0.2 V and control range in both
+ranges; dacmm: the DAC's steps at the sign change and the carries) over 300 fixed-seed samples at tt, ten times
+CI's 30, outside CI. A sample with no value is one whose run gave no figure (no operating point, a transient that
+stopped); it counts as a failure here, as it does in CI.
+
+Command: `make yield` (`signoff sim signoff/elmva.toml ctlmm dacmm --corner tt --samples 300`, then
+tools/yield_record.py on the run's values). Samples 1 to 30 are CI's samples.
+
+<!-- yield table: typed by tools/yield_record.py -->
+Not run yet on this step's circuits.
+<!-- end of yield table -->
