@@ -17,15 +17,18 @@ export PYTHONPATH := $(CURDIR)/python
 all: check-gen
 
 # ---- Netlists and layout --------------------------------------------------------------------------------------------
-# Generated netlists: the core's and the control block's repeated units, and the vce bench's probes (each file says it is generated).
+# Generated netlists: the core's and the control block's repeated units, the control block with its clamp loop open
+# for the stability bench, and the vce bench's probes (each file says it is generated).
 gen:
 	$(PYTHON) spice/gen_core.py > spice/elmva_core.sp
 	$(PYTHON) spice/gen_ctl.py > spice/elmva_ctl.sp
+	$(PYTHON) spice/gen_ctl.py stb > bench/ctl_stb.inc
 	$(PYTHON) -m elmva.gen_vce > bench/vce.sp
 
 check-gen:
 	$(PYTHON) spice/gen_core.py | cmp -s - spice/elmva_core.sp || { echo "spice/elmva_core.sp is stale: make gen"; exit 1; }
 	$(PYTHON) spice/gen_ctl.py | cmp -s - spice/elmva_ctl.sp || { echo "spice/elmva_ctl.sp is stale: make gen"; exit 1; }
+	$(PYTHON) spice/gen_ctl.py stb | cmp -s - bench/ctl_stb.inc || { echo "bench/ctl_stb.inc is stale: make gen"; exit 1; }
 	$(PYTHON) -m elmva.gen_vce | cmp -s - bench/vce.sp || { echo "bench/vce.sp is stale: make gen"; exit 1; }
 
 # The drawn core: the GDS is built from its script (never committed); both configurations read it.
