@@ -4,12 +4,13 @@
 .include spice/elmva.sp
 .include bench/fixture.inc
 
-* ---- sources: supplies ramp in 3 us from uic; then four states of 2 us each ------------------------------------------
+* ---- sources: supplies ramp in 3 us from uic; then five states of 2 us each ------------------------------------------
 * No operating point: at fast_hot none was found in any mismatch sample (the ctlmm bench's ac runs).
 *   3-6 us   high range, VCTL 1.2 V     input 20 mV differential
-*   6-8 us   high range, VCTL 0.2 V     input 20 mV
-*   8-10 us  low range,  VCTL 1.2 V     input 200 mV
-*  10-12 us  low range,  VCTL 0.2 V     input 200 mV
+*   6-8 us   high range, VCTL 1.1 V     input 20 mV (droop, findings F4, R7)
+*   8-10 us  high range, VCTL 0.2 V     input 20 mV
+*  10-12 us  low range,  VCTL 1.2 V     input 200 mV
+*  12-14 us  low range,  VCTL 0.2 V     input 200 mV
 * Each state is read over its last 1 us (ten periods of 10 MHz); the first 1 us lets it settle. Steps take 100 ns.
 * Gear integration: with trapezoidal and 10 ns steps, fast_hot sample 11 stopped at the range switch (timestep too
 * small in a buffer npn13G2); either change alone cured it, with figures equal to 4 digits. 2 ns largest step: the
@@ -18,9 +19,9 @@
 .options method=gear
 VCC    VCC     0 pwl(0 0 3u {vdd})
 VDDD   VDDD    0 pwl(0 0 3u {vddd})
-VCTLS  VCTL_S  0 pwl(0 0 3u 1.2  6u 1.2  6.1u 0.2  8u 0.2  8.1u 1.2  10u 1.2  10.1u 0.2)
-VRANGE RANGE_S 0 pwl(0 0 3u {vddd}  8u {vddd}  8.1u 0)
-VAMP   AMP     0 pwl(0 0.01  8u 0.01  8.1u 0.1)
+VCTLS  VCTL_S  0 pwl(0 0 3u 1.2  6u 1.2  6.1u 1.1  8u 1.1  8.1u 0.2  10u 0.2  10.1u 1.2  12u 1.2  12.1u 0.2)
+VRANGE RANGE_S 0 pwl(0 0 3u {vddd}  10u {vddd}  10.1u 0)
+VAMP   AMP     0 pwl(0 0.01  10u 0.01  10.1u 0.1)
 BSP    SP      0 V =  v(AMP) * sin(2 * pi * fin * time)
 BSN    SN      0 V = -v(AMP) * sin(2 * pi * fin * time)
 VTS    TS_S    0 0
@@ -30,12 +31,13 @@ VTM1   TM1_S   0 0
 VTM0   TM0_S   0 0
 
 * ---- figures: the fundamental of input and output over each window (whole periods), gain = out / in ------------------
-* ctrl_range_*_db = G(1.2 V) - G(0.2 V); sign_0v2_* = sign of Re G(0.2 V) against Re G(1.2 V), as the ctlmm bench.
+* ctrl_range_*_db = G(1.2 V) - G(0.2 V); sign_0v2_* = sign of Re G(0.2 V) against Re G(1.2 V), as the ctlmm bench;
+* droop_1v1_hi_db = G(1.2 V) - G(1.1 V), high range.
 * A drift of the output's DC of b V/s reads as b / (pi fin) in the sine term: 11 uV for 1.8 mV in 5 us, under 0.5 %
 * of the smallest output (about 2.5 mV at 0.2 V in either range).
 .control
 save inp inn outp outn
-tran 2n 12u 0 2n uic
+tran 2n 14u 0 2n uic
 let vi = v(inp) - v(inn)
 let vo = v(outp) - v(outn)
 let sw = sin(2 * pi * 10e6 * time)
@@ -48,21 +50,27 @@ meas tran is_h12 integ vis from=5u  to=6u
 meas tran ic_h12 integ vic from=5u  to=6u
 meas tran os_h12 integ vos from=5u  to=6u
 meas tran oc_h12 integ voc from=5u  to=6u
-meas tran is_h02 integ vis from=7u  to=8u
-meas tran ic_h02 integ vic from=7u  to=8u
-meas tran os_h02 integ vos from=7u  to=8u
-meas tran oc_h02 integ voc from=7u  to=8u
-meas tran is_l12 integ vis from=9u  to=10u
-meas tran ic_l12 integ vic from=9u  to=10u
-meas tran os_l12 integ vos from=9u  to=10u
-meas tran oc_l12 integ voc from=9u  to=10u
-meas tran is_l02 integ vis from=11u to=12u
-meas tran ic_l02 integ vic from=11u to=12u
-meas tran os_l02 integ vos from=11u to=12u
-meas tran oc_l02 integ voc from=11u to=12u
+meas tran is_h11 integ vis from=7u  to=8u
+meas tran ic_h11 integ vic from=7u  to=8u
+meas tran os_h11 integ vos from=7u  to=8u
+meas tran oc_h11 integ voc from=7u  to=8u
+meas tran is_h02 integ vis from=9u  to=10u
+meas tran ic_h02 integ vic from=9u  to=10u
+meas tran os_h02 integ vos from=9u  to=10u
+meas tran oc_h02 integ voc from=9u  to=10u
+meas tran is_l12 integ vis from=11u to=12u
+meas tran ic_l12 integ vic from=11u to=12u
+meas tran os_l12 integ vos from=11u to=12u
+meas tran oc_l12 integ voc from=11u to=12u
+meas tran is_l02 integ vis from=13u to=14u
+meas tran ic_l02 integ vic from=13u to=14u
+meas tran os_l02 integ vos from=13u to=14u
+meas tran oc_l02 integ voc from=13u to=14u
 * complex gain (os + j oc) / (is + j ic): real part and magnitude
 let re_h12 = (os_h12 * is_h12 + oc_h12 * ic_h12) / (is_h12^2 + ic_h12^2)
 let im_h12 = (oc_h12 * is_h12 - os_h12 * ic_h12) / (is_h12^2 + ic_h12^2)
+let re_h11 = (os_h11 * is_h11 + oc_h11 * ic_h11) / (is_h11^2 + ic_h11^2)
+let im_h11 = (oc_h11 * is_h11 - os_h11 * ic_h11) / (is_h11^2 + ic_h11^2)
 let re_h02 = (os_h02 * is_h02 + oc_h02 * ic_h02) / (is_h02^2 + ic_h02^2)
 let im_h02 = (oc_h02 * is_h02 - os_h02 * ic_h02) / (is_h02^2 + ic_h02^2)
 let re_l12 = (os_l12 * is_l12 + oc_l12 * ic_l12) / (is_l12^2 + ic_l12^2)
@@ -70,19 +78,23 @@ let im_l12 = (oc_l12 * is_l12 - os_l12 * ic_l12) / (is_l12^2 + ic_l12^2)
 let re_l02 = (os_l02 * is_l02 + oc_l02 * ic_l02) / (is_l02^2 + ic_l02^2)
 let im_l02 = (oc_l02 * is_l02 - os_l02 * ic_l02) / (is_l02^2 + ic_l02^2)
 let g_h12 = 10 * log10(re_h12^2 + im_h12^2)
+let g_h11 = 10 * log10(re_h11^2 + im_h11^2)
 let g_h02 = 10 * log10(re_h02^2 + im_h02^2)
 let g_l12 = 10 * log10(re_l12^2 + im_l12^2)
 let g_l02 = 10 * log10(re_l02^2 + im_l02^2)
 let ctrl_range_hi_db = g_h12 - g_h02
 let ctrl_range_lo_db = g_l12 - g_l02
+let droop_1v1_hi_db  = g_h12 - g_h11
 let sign_0v2_hi      = (re_h02 * re_h12) / abs(re_h02 * re_h12)
 let sign_0v2_lo      = (re_l02 * re_l12) / abs(re_l02 * re_l12)
 echo "gain_1v2_hi_db = $&g_h12"
+echo "gain_1v1_hi_db = $&g_h11"
 echo "gain_0v2_hi_db = $&g_h02"
 echo "gain_1v2_lo_db = $&g_l12"
 echo "gain_0v2_lo_db = $&g_l02"
 echo "ctrl_range_hi_db = $&ctrl_range_hi_db"
 echo "ctrl_range_lo_db = $&ctrl_range_lo_db"
+echo "droop_1v1_hi_db = $&droop_1v1_hi_db"
 echo "sign_0v2_hi = $&sign_0v2_hi"
 echo "sign_0v2_lo = $&sign_0v2_lo"
 .endc
