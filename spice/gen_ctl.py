@@ -16,6 +16,15 @@ RP_WHY = "Re, rppd +170 ppm/K: 4 x 14 um2, 0.20 % sigma; share sets TC(Re) -0.15
 KINDS = {"npn13G2": "npn", "sg13_hv_nmos": "mos", "sg13_hv_pmos": "mos", "rppd": "res", "rhigh": "res",
          "cparasitic": "cap", "cap_cmim": "cmim"}
 
+# ---- attenuator A -> Nc -> R (rppd units) and the clamp's anti-windup device ------------------------------------------
+# alpha 0.6 (it was 0.5): 1.2 V and 1.1 V are full control in every mismatch sample at every corner, also where It rides
+# 27 % high on IU0 (finding R7); the cost is about 1.4 dB of control range.
+ATT_A, ATT_B = 2, 3
+ATT_WHY = "Nc 1.60 V at VCTL 0.7 V."
+# W/L 1: PAW takes the OTA's current only within about 60 mV of VCC, away from the clamp's knee (a 10u/1u PAW held oo
+# 0.35 to 0.42 V below VCC, loaded the OTA near its balance and lifted A by 9 mV at VCTL 0.2 V at fast_hot).
+PAW = (2, 2)
+
 
 # ---- helpers ---------------------------------------------------------------------------------------------------------
 def geo(w, ng):
@@ -119,29 +128,30 @@ o(mos("PFR", "VEE", "VCREF", "R", "R", "pmos", 30, 2, 1, "VCREF copy R, matched 
 o(mos("PFB", "VEE", "VCLMP", "B", "B", "pmos", 30, 2, 1, "VCLMP copy B, matched to PFA: sets the clamp level"))
 o("")
 o(title("clamp: A >= B, so below 0.2 V the gain holds its minimum with the same sign"))
-o("* OTA (NMOS pair, PMOS mirror) drives a PMOS pull-up into A; idle above VCLMP, oo held 0.25 V below VCC by PAW.")
-o("* Loop at VCTL 0 V (stability bench, Tian probe at the PPU gate): 36 MHz, 59 deg at tt; 2 IU and 0.3 pF let it")
-o("* catch a 1.2 V/us VCTL ramp within a 10 MHz cycle (slew bench).")
-o(mos("MOT", "ot", "VBN", "VEE", "VEE", "nmos", 8, 2, 2, "2 IU = 50 uA OTA tail: slews oo 0.96 V into 0.3 pF in 6 ns"))
+o("* OTA (NMOS pair, PMOS mirror) drives a PMOS pull-up into A; idle above VCLMP, oo held about 60 mV below VCC by PAW.")
+o("* 2 IU into 0.3 pF slews oo from idle to the pull-up's 50 uA (1.15 V) in 7 ns: VCTL crosses the 13.5 mV from the clamp")
+o("* to the null in 11 ns at 1.2 V/us (finding R6). The 20 k zero holds the phase at the loop's crossing.")
+o(mos("MOT", "ot", "VBN", "VEE", "VEE", "nmos", 8, 2, 2, "2 IU = 50 uA OTA tail (1 IU slewed 40 ns behind a 1.2 V/us ramp)"))
 o(mos("MO1", "o1", "A", "ot", "VEE", "nmos", 40, 4, 1, "long pair: OTA gain about 300, 160 um2 against offset (error of the y floor)"))
 o(mos("MO2", "oo", "B", "ot", "VEE", "nmos", 40, 4, 1, "matched to MO1"))
 o(mos("PM1", "o1", "o1", "VCC", "VCC", "pmos", 20, 4, 1, "mirror diode, l=4u for output resistance"))
 o(mos("PM2", "oo", "o1", "VCC", "VCC", "pmos", 20.4, 4, 1, "2 % wider than PM1: the clamp engages about 1.5 mV below B, stays off at VCTL = VCLMP"))
 o(mos(PPU_NAME, "A", PPU_GATE, "VCC", "VCC", "pmos", 10, 1, 1, "pull-up, up to 50 uA at VCTL 0 V (PFA then carries 100 uA)"))
-o(mos("PAW", "VEE", "o1", "oo", "oo", "pmos", 10, 1, 1, "anti-windup: holds the idle OTA output at VCC - 0.25 V, not VCC, so the clamp engages sooner"))
+o(mos("PAW", "VEE", "o1", "oo", "oo", "pmos", *PAW, 1, "anti-windup: the idle OTA output stops about 60 mV below VCC, the OTA mirror stays saturated"))
 o("XRZ oo ncz VEE rppd w=1u l=77u ; 20 k zero at 26 MHz: phase back at the loop's crossing (the pole at A)")
 o("XCC ncz VCC cap_cmim w=10u l=20u ; 0.3 pF dominant pole")
 o("")
-o(title("attenuator, alpha = 0.5: Nc = R + (A - R) / 2"))
-o("* rppd units of 29.8 k (w=1u l=115u); 179 k in all draws at most 5.6 uA from A. Nc 1.58 V at VCTL 0.7 V.")
-why = {"XRDA1": "A to Nc: 3 units", "XRDB1": "Nc to R: 3 units (ratio of like units sets alpha)"}
-for nm, a, b in (("XRDA1", "A", "da1"), ("XRDA2", "da1", "da2"), ("XRDA3", "da2", "Nc"),
-                 ("XRDB1", "Nc", "db1"), ("XRDB2", "db1", "db2"), ("XRDB3", "db2", "R")):
+o(title(f"attenuator, alpha = {ATT_B}/{ATT_A + ATT_B}: Nc = R + alpha (A - R)"))
+o(f"* rppd units of 29.8 k (w=1u l=115u); {(ATT_A + ATT_B) * 29.8:.0f} k from A to R. {ATT_WHY}")
+chain = lambda p, a, b, n: [(f"{p}{k + 1}", a if k == 0 else f"{p.lower()[1:]}{k}", b if k == n - 1 else f"{p.lower()[1:]}{k + 1}")
+                            for k in range(n)]
+why = {"XRDA1": f"A to Nc: {ATT_A} units", "XRDB1": f"Nc to R: {ATT_B} units (ratio of like units sets alpha)"}
+for nm, a, b in chain("XRDA", "A", "Nc", ATT_A) + chain("XRDB", "Nc", "R", ATT_B):
     line = f"{nm} {a} {b} VEE rppd w=1u l=115u"
     o(f"{line} ; {why[nm]}" if nm in why else line)
-o("* reference base: the same 3 + 3 units, both ends on R: Nr sees R through 44.7 k like Nc (base currents cancel)")
-for nm, a, b in (("XRRA1", "R", "ra1"), ("XRRA2", "ra1", "ra2"), ("XRRA3", "ra2", "Nr"),
-                 ("XRRB1", "Nr", "rb1"), ("XRRB2", "rb1", "rb2"), ("XRRB3", "rb2", "R")):
+o(f"* reference base: the same {ATT_A} + {ATT_B} units, both ends on R: Nr sees R through the Thevenin resistance of Nc")
+o("* (base currents cancel)")
+for nm, a, b in chain("XRRA", "R", "Nr", ATT_A) + chain("XRRB", "Nr", "R", ATT_B):
     o(f"{nm} {a} {b} VEE rppd w=1u l=115u")
 o("")
 o(title("control pair: 16 + 16 npn13G2 units on their own tail It = 4 IU"))
