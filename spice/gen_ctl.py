@@ -24,6 +24,7 @@ ATT_WHY = "Nc 1.60 V at VCTL 0.7 V."
 # W/L 1: PAW takes the OTA's current only within about 60 mV of VCC, away from the clamp's knee (a 10u/1u PAW held oo
 # 0.35 to 0.42 V below VCC, loaded the OTA near its balance and lifted A by 9 mV at VCTL 0.2 V at fast_hot).
 PAW = (2, 2)
+MM_WHY = "sigma 0.006, largest 0.039; null sigma 4.4 mV at VCTL, with elmva_bias (R7)"
 
 
 # ---- helpers ---------------------------------------------------------------------------------------------------------
@@ -109,7 +110,7 @@ else:
     o(".subckt elmva_ctl VCC VCTL VCREF VCLMP IY1 IY2 VBN VEE")
 o("")
 o(title("bias: PMOS current sources from the VBN unit"))
-o("* At tt, 3.3 V, 27 C, VCTL 0.7 V: 0.52 mA from VCC besides the sinks.")
+o("* At tt, 3.3 V, 27 C, VCTL 0.7 V: 0.54 mA from VCC besides the sinks.")
 o(mos("MB1", "pb", "VBN", "VEE", "VEE", "nmos", 8, 2, 2, "2 IU = 50 uA reference for the PMOS sources"))
 o(mos("PB1", "pb", "pb", "VCC", "VCC", "pmos", 80, 2, 2, "50 uA diode, 40u/2u a 25 uA unit: Vov 0.26 V (headroom under A at 3.0 V)"))
 o(mos("PSA", "A", "pb", "VCC", "VCC", "pmos", 80, 2, 2, "50 uA into the VCTL follower; same size and VSD as PSR at V0 (matching)"))
@@ -135,7 +136,7 @@ o(mos("MOT", "ot", "VBN", "VEE", "VEE", "nmos", 8, 2, 2, "2 IU = 50 uA OTA tail 
 o(mos("MO1", "o1", "A", "ot", "VEE", "nmos", 40, 4, 1, "long pair: OTA gain about 300, 160 um2 against offset (error of the y floor)"))
 o(mos("MO2", "oo", "B", "ot", "VEE", "nmos", 40, 4, 1, "matched to MO1"))
 o(mos("PM1", "o1", "o1", "VCC", "VCC", "pmos", 20, 4, 1, "mirror diode, l=4u for output resistance"))
-o(mos("PM2", "oo", "o1", "VCC", "VCC", "pmos", 20.4, 4, 1, "2 % wider than PM1: the clamp engages about 1.5 mV below B, stays off at VCTL = VCLMP"))
+o(mos("PM2", "oo", "o1", "VCC", "VCC", "pmos", 20.4, 4, 1, "2 % wider than PM1: PPU 0.1 uA at VCTL = VCLMP at tt (A 0.1 mV below B); 0.5 uA at fast_hot"))
 o(mos(PPU_NAME, "A", PPU_GATE, "VCC", "VCC", "pmos", 10, 1, 1, "pull-up, up to 50 uA at VCTL 0 V (PFA then carries 100 uA)"))
 o(mos("PAW", "VEE", "o1", "oo", "oo", "pmos", *PAW, 1, "anti-windup: the idle OTA output stops about 60 mV below VCC, the OTA mirror stays saturated"))
 o("XRZ oo ncz VEE rppd w=1u l=77u ; 20 k zero at 26 MHz: phase back at the loop's crossing (the pole at A)")
@@ -156,15 +157,15 @@ for nm, a, b in chain("XRRA", "R", "Nr", ATT_A) + chain("XRRB", "Nr", "R", ATT_B
 o("")
 o(title("control pair: 16 + 16 npn13G2 units on their own tail It = 4 IU"))
 o("* y = (VCTL - VCREF) / Vfs, where alpha (VCTL - VCREF) = It Re y + VT ln((1 + y) / (1 - y)).")
-o("* 3.1 uA a unit at balance; 10 % area sigma a unit: 0.9 mV pair offset, 1.8 mV at VCTL.")
+o("* 3.1 uA a unit at balance; 10 % area sigma a unit: 0.9 mV pair offset, 1.5 mV at VCTL.")
 o("* Re a side 3.03 kohm (rhigh 2.05 k + rppd 0.98 k; 3.36 / 2.78 kohm at -40 / 85 C): It Re 0.318 / 0.296 /")
 o("* 0.277 V at -40 / 27 / 85 C falls 0.11 %/K against the pair's VT term, so Vfs and the gain curve hold over")
 o("* temperature (R1); IY stays VT/R, so the maximum gain stays a ratio.")
-o("*   Vfs                    0.74 V at tt; 0.78 V ss, wcs; 0.70 V ff, bcs")
-o("*   y at 0.7 V             0.676 / 0.677 / 0.681 at -40 / 27 / 85 C")
-o("*   y at 0.2 V, 1.2 V      0.020, 1.000 at tt; 0.020 to 0.029 and 1.000 at every corner")
-o("*   y at 0.2 V, 30 seeds   sigma 0.007 (5 mV at VCTL), smallest 0.004, with elmva_bias (R2)")
-o("*   nodes at 0.7 V         tail 0.63 V, collectors 1.60 / 1.67 V")
+o("*   Vfs (slope, 0.3-0.5 V) 0.61 V at tt; 0.64 V at slow_cold; 0.57 V at fast_hot")
+o("*   y at 0.7 V             0.827 / 0.826 / 0.827 at -40 / 27 / 85 C")
+o("*   y at 0.2 V, 1.2 V      0.027, 1.000 at tt; 0.025 to 0.035 and 1.000 at every corner")
+o(f"*   y at 0.2 V, 30 seeds   {MM_WHY}")
+o("*   nodes at 0.7 V         tail 0.66 V, collectors 1.59 / 1.68 V")
 for s, b, c, e in (("1", "Nc", "c1", "e1"), ("2", "Nr", "c2", "e2")):
     for i in range(16):
         line = f"XQ{s}_{i+1:02d} {c} {b} {e} VEE npn13G2 Nx=1"
@@ -181,7 +182,7 @@ for s, b, c, e in (("1", "Nc", "c1", "e1"), ("2", "Nr", "c2", "e2")):
             line = f"XREP{s}_{i-RH_N+1} {nodes[i]} {nodes[i+1]} VEE rppd w={RP_W}u l={RP_L}u"
             why = RP_WHY if i == RH_N else ""
         o(f"{line} ; {why}" if why else line)
-o(mos("MT", "t", "VBN", "VEE", "VEE", "nmos", 16, 2, 4, "tail 4 IU = 100 uA; VDS 0.47 V at least (ss, -40 C, VCTL 0), 0.49 V at tt"))
+o(mos("MT", "t", "VBN", "VEE", "VEE", "nmos", 16, 2, 4, "tail 4 IU = 100 uA; VDS 0.42 V at least (slow_cold, VCTL 0), 0.49 V at tt"))
 o("")
 o(title("collector cascodes and their gate, vcas 2.62 V at tt"))
 o("* vcas = VCREF + VSG(25 uA) + 25 uA x 12 k + VGS(25 uA, VSB 1.6 V).")
@@ -193,7 +194,7 @@ o(mos("MC2", "d2", "vcas", "c2", "VEE", "nmos", 80, 0.5, 1, "matched to MC1"))
 o("")
 o(title("PMOS turnarounds 1:1"))
 o("* 160u/4u, 640 um2 a device: 0.18 mV VT sigma in strong inversion, the null's share 1.0 mV at VCTL (4.1 mV with")
-o("* 80u/1u). VSG 1.1 V at 100 uA; l=4u: VSD 2.2 V against 1.1 V costs under 0.1 %.")
+o("* 80u/1u). VSG 1.1 V at 100 uA (cascode VDS 0.29 V at slow_cold); l=4u: VSD 2.2 V against 1.1 V costs under 0.1 %.")
 o(mos("PD1", "d1", "d1", "VCC", "VCC", "pmos", 160, 4, 1, "diode, I1"))
 o(mos("PO1", "g1", "d1", "VCC", "VCC", "pmos", 160, 4, 1, "I1 into the IY1 mirror"))
 o(mos("PD2", "d2", "d2", "VCC", "VCC", "pmos", 160, 4, 1, "diode, I2"))
