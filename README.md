@@ -18,7 +18,7 @@ view (schematic, extracted, model) of each figure, curves, the trim procedure an
 | layout | layout/elmva_core.py | the core drawn from the kit's PCells in common centroid (`make layout`; the GDS is never committed) |
 | trim register | rtl/elmva_trim.sv | 5-bit serial register, 1.2 V logic; tb/ holds its self-checking bench and reset test, flow/ the stock OpenROAD flow script |
 | model | model/elmva.va | Verilog-A model (gain law, pole, offset against code, cubic term), compiled with OpenVAF (`make model`) |
-| benches | bench/*.sp | plain ngspice decks; bench/fixture.inc is the board they share, bench/cosim/ the trim register in the func bench (d_cosim with Icarus) |
+| benches | bench/*.sp | plain ngspice decks; bench/fixture.inc is the board they share, bench/cosim/ the trim register in the func bench (d_cosim with Icarus), bench/ctl_stb.inc the control block with its clamp loop open for the stability bench (generated) |
 | Python | python/elmva/ | the trim procedure (trim.py), the offset and model command benches, post scripts and measurements; python/tests/ their tests, tests/cases/ their inputs |
 | sign-off | signoff/ | elmva.toml (kind models), elmva_core.toml (the drawn core, kind analog), the locked limits, and pending |
 | records | doc/ | datasheet, design notes (each failure, cause, fix), design review table, crossings record, model records |
