@@ -397,7 +397,7 @@ the phase margin 5 to 10 deg high (the B path skips the OTA's mirror pole), and 
 grounded by a large capacitor read a DC loop gain of 345 against 253 (the DC check of the loop gives 278). Fix:
 spice/gen_ctl.py also types bench/ctl_stb.inc, the same netlist as elmva_ctl with the pull-up's gate on its own port
 (`make check-gen` holds both to the generator), and the bench closes the loop there through a Tian probe. Now
-(bench stability, VCTL 0, 0.1, 0.2, 0.3 V): worst 58.9 / STAB_SC / 55.5 deg at 38.4 / STAB_SC_F / 35.4 MHz, always at
+(bench stability, VCTL 0, 0.1, 0.2, 0.3 V): worst 58.9 / 60.2 / 55.5 deg at 38.4 / 43.0 / 35.4 MHz, always at
 VCTL 0 (tt / slow_cold / fast_hot); at 0.3 V the loop gain stays below 1 (the clamp idle).
 
 **The control law's null spread: its shares (R7).** Block runs, tt, 30 seeds: standard deviation of the null (VCTL
@@ -442,7 +442,10 @@ worst 33.14 / 33.15 / 30.96 dB (31.33 / 30.99 / 30.00 before this step), droop w
 sign kept at 0.2 V. The 33 dB aim is missed at fast_hot (sample 7, G(0.2 V) -10.99 dB): there the nominal range is
 33.92 dB, 2.5 dB of it lost to the clamp's knee (PPU carries 0.5 uA at VCTL 0.2 V with A 3.4 mV above B; a sharp knee
 would give y(0.2 V) 0.026 against 0.035, block run), and the bias cell's share of the null (4.2 mV) is the largest
-left.
+left. Part of the knee is PAW itself (0.6 uA at VCTL 0.2 V at fast_hot: its gate on o1, VSG 0.72 V against a low
+hot VT) and part PM2's channel-length modulation (0.52 V VSD against PM1's 1.24 V). Block runs, not taken into the
+design in this step: without PAW y(0.2 V) 0.0317 at fast_hot (about +0.8 dB of range), PAW 1u/4u 0.0325, the phase
+margin and the ramp's worst cycle unchanged; an OTA with more output resistance (a cascoded mirror) is the next lever.
 
 **fast_hot still finds no ac operating point under mismatch** (ctlmm, 2 samples: "Transient op failed, timestep too
 small" in both); the fast_hot rows stay on ctlmmpu.
