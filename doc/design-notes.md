@@ -436,7 +436,7 @@ which ends the law at y = 1 wherever the off side carries less: y(1.2 V) 1 in ev
 sample still drooped 1.32 dB at tt and 1.86 dB at slow_cold (ctlmm, 30 samples, alpha 0.5); block runs at slow_cold
 gave y(1.2 V) 0.979 at worst. (2) attenuation 0.55 (4 + 5 units): y(1.1 V) 0.979 at worst at slow_cold. (3)
 attenuation 0.6 (2 + 3 units) with the dead band: y(1.1 V) and y(1.2 V) 1 in every block sample at tt, slow_cold and
-fast_hot. The cost: y(0.2 V) grows by the same 20 %, about 1.5 dB of control range, and the control pair's full-steer VCE falls to 0.33 V at fast_hot (vce bench: the base
+fast_hot. The cost: y(0.2 V) grows by the same 20 %, about 1.5 dB of control range, and the control pair's full-steer VCE is 0.33 V at fast_hot (vce bench; the former comment gave 0.40 V: the base
 of the steered side sits 0.1 V higher) (ac, nominal: 36.26 / 36.90 /
 33.92 dB at tt / slow_cold / fast_hot against 38.48 / 38.95 / 35.82 before this step). Now, over 30 samples (ctlmm at tt and slow_cold, ctlmmpu at fast_hot): control range
 worst 33.14 / 33.15 / 30.96 dB (31.33 / 30.99 / 30.00 before this step), droop worst 0.018 / 0.032 / 0.003 dB, every
