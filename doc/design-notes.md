@@ -364,41 +364,43 @@ signoff/elmva.toml BENCH --corner C` at the commit that adds this section.
 **The clamp slewed behind a falling VCTL (R6).** Block run, tt, VCTL 1.2 to 0 V in 1 us: y fell to -0.057 and stayed
 negative for 82 ns, the 1.3-1.4 us cycle's mean -0.016 (the review's whole-circuit figure: gain -0.108 against the
 +0.109 floor). Cause: the OTA's 25 uA had to slew oo from its idle, 0.25 V below VCC, to the pull-up's 50 uA level
-0.96 V lower, into 0.5 pF; the OTA only steers fully once A is tens of mV below B, so oo took about 200 ns.
-Fix: a 50 uA tail (2 IU) into 0.3 pF, with a 20 k rppd zero in series with the capacitor for the phase (the pole at
-A, 1/gm of PFA against the OTA pair's gate); the anti-windup device PAW at W/L 1, so the idle OTA output stops about
-60 mV below VCC (below). Now (bench slew, both ramps at 1.2 V/us and both 100 ns steps, the gain of each 10 MHz cycle
+0.96 V lower, into 0.5 pF; the OTA only steers fully once A is tens of mV below B, so oo took about 200 ns. Fix: a
+50 uA tail (2 IU) into 0.3 pF, with a 20 k rppd zero in series with the capacitor for the phase (the pole at A, 1/gm
+of PFA against the OTA pair's gate); the anti-windup device PAW at W/L 1, so the idle OTA output stops about 60 mV
+below VCC (below). Now (bench slew, both ramps at 1.2 V/us and both 100 ns steps, the gain of each 10 MHz cycle
 projected on the maximum gain's phase): every cycle keeps the sign at tt, slow_cold and fast_hot; the smallest cycle
 against the floor (gain_min_rel_floor) 0.65 / 0.34 / 0.83, in the cycle at 1.5 us, VCTL 0.06 V, on the falling ramp.
 The 100 ns steps never reach the floor: the mirrors' gates (NO's 3280 um2) smooth the step more than the clamp lags.
 The same bench on the clamp as it was (scratch copy of the tt run with the former elmva_ctl): sign_min = -1,
-gain_min_rel_floor = -1.19 in the cycle after the falling 100 ns step. This closes the open note "a fast falling VCTL
-edge flips the sign of y for a moment" of the gain-control section.
+gain_min_rel_floor = -1.19 in the cycle after the falling 100 ns step. This closes the open note "a fast falling
+VCTL edge flips the sign of y for a moment" of the gain-control section.
 
-**A pull-up held at its threshold softened the clamp's knee.** First attempt: oo's idle set by a replica stack (PPU's
-replica diode and PAW's, fed by IU) so that PPU carried 1.5 uA at idle, matched by copies into R and B. Block run, tt:
-at VCTL 0.2 V, A sat 56 mV above B with PPU well on, and the loop gain at VCTL 0.1 V fell to 2.4 (Tian probe, scratch).
-Cause: the OTA, a tanh pair, leaves full steering some 70 mV before balance, and PAW's level follows the current it
-takes, so oo sagged below idle and the exponential PPU turned on far above the clamp level. Dropped.
+**A pull-up held at its threshold softened the clamp's knee.** First attempt: oo's idle set by a replica stack
+(PPU's replica diode and PAW's, fed by IU) so that PPU carried 1.5 uA at idle, matched by copies into R and B. Block
+run, tt: at VCTL 0.2 V, A sat 56 mV above B with PPU well on, and the loop gain at VCTL 0.1 V fell to 2.4 (Tian
+probe, scratch). Cause: the OTA, a tanh pair, leaves full steering some 70 mV before balance, and PAW's level
+follows the current it takes, so oo sagged below idle and the exponential PPU turned on far above the clamp level.
+Dropped.
 
 **A 0.2 pF compensation alone left 27 deg.** Block Tian runs, VCTL 0: 0.5 pF with 1 IU (the old clamp) 49.5 deg at
 15 MHz at tt; 0.2 pF with 2 IU 27 deg at 34 MHz. With the 20 k zero: 0.2 pF gave 49 / 45 / 52 deg (tt / fast_hot /
 slow_cold), 0.3 pF gives 59 / 55 / 61 deg. 3 IU with 0.3 pF: 50 to 52 deg, kept at 2 IU.
 
 **The anti-windup device loaded the OTA near its balance.** With the first PAW (10u/1u: idle oo 0.35 to 0.42 V below
-VCC), block run at fast_hot: A 9 mV above B at VCTL 0.2 V and y(0.2 V) 0.042 against 0.029 with the old clamp. Cause:
-PAW, gate on the mirror node o1, took part of the OTA's output current while the pair was still steering, so the OTA's
-gain near the knee was low. Fix: PAW 2u/2u: y(0.2 V) 0.035 at fast_hot, 0.027 at tt, and the slew margin above.
+VCC), block run at fast_hot: A 9 mV above B at VCTL 0.2 V and y(0.2 V) 0.042 against 0.029 with the old clamp.
+Cause: PAW, gate on the mirror node o1, took part of the OTA's output current while the pair was still steering, so
+the OTA's gain near the knee was low. Fix: PAW 2u/2u: y(0.2 V) 0.035 at fast_hot, 0.027 at tt, and the slew margin
+above.
 
 **The stability bench needs the loop open inside elmva_ctl.** The block's port list is fixed (the model bench
-instantiates it), and a deck can't cut a net inside a subcircuit. Two estimates from outside were tried in block runs
-against a Tian probe inside a scratch copy: the closed-loop ratio A/(B - A) with a current injected into VCLMP read
-the phase margin 5 to 10 deg high (the B path skips the OTA's mirror pole), and the driving-point ratio at A with oo
-grounded by a large capacitor read a DC loop gain of 345 against 253 (the DC check of the loop gives 278). Fix:
-spice/gen_ctl.py also types bench/ctl_stb.inc, the same netlist as elmva_ctl with the pull-up's gate on its own port
-(`make check-gen` holds both to the generator), and the bench closes the loop there through a Tian probe. Now
-(bench stability, VCTL 0, 0.1, 0.2, 0.3 V): worst 58.9 / 60.2 / 55.5 deg at 38.4 / 43.0 / 35.4 MHz, always at
-VCTL 0 (tt / slow_cold / fast_hot); at 0.3 V the loop gain stays below 1 (the clamp idle).
+instantiates it), and a deck can't cut a net inside a subcircuit. Two estimates from outside were tried in block
+runs against a Tian probe inside a scratch copy: the closed-loop ratio A/(B - A) with a current injected into VCLMP
+read the phase margin 5 to 10 deg high (the B path skips the OTA's mirror pole), and the driving-point ratio at A
+with oo grounded by a large capacitor read a DC loop gain of 345 against 253 (the DC check of the loop gives 278).
+Fix: spice/gen_ctl.py also types bench/ctl_stb.inc, the same netlist as elmva_ctl with the pull-up's gate on its own
+port (`make check-gen` holds both to the generator), and the bench closes the loop there through a Tian probe. Now
+(bench stability, VCTL 0, 0.1, 0.2, 0.3 V): worst 58.9 / 60.2 / 55.5 deg at 38.4 / 43.0 / 35.4 MHz, always at VCTL 0
+(tt / slow_cold / fast_hot); at 0.3 V the loop gain stays below 1 (the clamp idle).
 
 **The control law's null spread: its shares (R7).** Block runs, tt, 30 seeds: standard deviation of the null (VCTL
 where IY1 = IY2, clamp disabled) with only the named group mismatched, before this step and at its end:
@@ -419,34 +421,35 @@ where IY1 = IY2, clamp disabled) with only the named group mismatched, before th
 
 The shares at the end are at attenuation 0.6 (below), which scales the pair's, Re's and the mirrors' shares at VCTL
 by 0.83. The clamp OTA moves the floor, not the null: y(0 V) sigma 0.0014 (0.9 mV at VCTL). The mirror inputs' share
-is the kit's length spread (3 nm a device, not scaled by area) as much as VT: four units in place of two took it only
-to 2.9 mV, l = 4u to 1.7 mV. Fix: turnarounds 160u/4u, mirror units 20u/4u at both ends (the cascodes set ND's VDS to
-NO's, so the ratio holds with NO at 0.29 V VDS at slow_cold). The bias cell's share is now the largest.
+is the kit's length spread (3 nm a device, not scaled by area) as much as VT: four units in place of two took it
+only to 2.9 mV, l = 4u to 1.7 mV. Fix: turnarounds 160u/4u, mirror units 20u/4u at both ends (the cascodes set ND's
+VDS to NO's, so the ratio holds with NO at 0.29 V VDS at slow_cold). The bias cell's share is now the largest.
 
-**The bias cell: Vfs and the null ride on IU0.** Block runs, tt, only elmva_bias mismatched: null sigma 4.2 mV (VCREF
-moves with IU0; VCLMP follows, so the floor moves 0.0008 sigma only). Seed 29: IU0 27 % high (R_W at 71.3 mV against
-56 mV), VCREF 199.5 mV, VCLMP 215.6 mV; the control pair's tail It = 4 IU rides along, It Re grows by 27 %, and the off
-side still carried 1.6 uA above the 1.2 uA dead band at VCTL 1.2 V: y(1.1 V) 0.906, y(1.2 V) 0.971. Whole circuit
-(ctlmm, 30 samples, tt, at alpha 0.5): droop 1.32 dB in sample 29, 0.008 to 0.2 dB in the others. For the lead: the
-bias cell's single Q1 and VBN copies set both.
+**The bias cell: Vfs and the null ride on IU0.** Block runs, tt, only elmva_bias mismatched: null sigma 4.2 mV
+(VCREF moves with IU0; VCLMP follows, so the floor moves 0.0008 sigma only). Seed 29: IU0 27 % high (R_W at 71.3 mV
+against 56 mV), VCREF 199.5 mV, VCLMP 215.6 mV; the control pair's tail It = 4 IU rides along, It Re grows by 27 %,
+and the off side still carried 1.6 uA above the 1.2 uA dead band at VCTL 1.2 V: y(1.1 V) 0.906, y(1.2 V) 0.971.
+Whole circuit (ctlmm, 30 samples, tt, at alpha 0.5): droop 1.32 dB in sample 29, 0.008 to 0.2 dB in the others. For
+the lead: the bias cell's single Q1 and VBN copies set both.
 
 **1.2 V was not full control in every sample.** The droop G(1.2 V) - G(1.1 V) over mismatch: 5 of 30 above 0.2 dB at
-tt before this step (1.57 dB worst, pending droop_mismatch). Attempts: (1) a 3 uA dead band (PDL 4.8u/2u, NDL 8u/4u),
-which ends the law at y = 1 wherever the off side carries less: y(1.2 V) 1 in every block sample at tt, but the IU0
-sample still drooped 1.32 dB at tt and 1.86 dB at slow_cold (ctlmm, 30 samples, alpha 0.5); block runs at slow_cold
-gave y(1.2 V) 0.979 at worst. (2) attenuation 0.55 (4 + 5 units): y(1.1 V) 0.979 at worst at slow_cold. (3)
-attenuation 0.6 (2 + 3 units) with the dead band: y(1.1 V) and y(1.2 V) 1 in every block sample at tt, slow_cold and
-fast_hot. The cost: y(0.2 V) grows by the same 20 %, about 1.5 dB of control range, and the control pair's full-steer VCE is 0.33 V at fast_hot (vce bench; the former comment gave 0.40 V: the base
-of the steered side sits 0.1 V higher) (ac, nominal: 36.26 / 36.90 /
-33.92 dB at tt / slow_cold / fast_hot against 38.48 / 38.95 / 35.82 before this step). Now, over 30 samples (ctlmm at tt and slow_cold, ctlmmpu at fast_hot): control range
-worst 33.14 / 33.15 / 30.96 dB (31.33 / 30.99 / 30.00 before this step), droop worst 0.018 / 0.032 / 0.003 dB, every
-sign kept at 0.2 V. The 33 dB aim is missed at fast_hot (sample 7, G(0.2 V) -10.99 dB): there the nominal range is
-33.92 dB, 2.5 dB of it lost to the clamp's knee (PPU carries 0.5 uA at VCTL 0.2 V with A 3.4 mV above B; a sharp knee
-would give y(0.2 V) 0.026 against 0.035, block run), and the bias cell's share of the null (4.2 mV) is the largest
-left. Part of the knee is PAW itself (0.6 uA at VCTL 0.2 V at fast_hot: its gate on o1, VSG 0.72 V against a low
-hot VT) and part PM2's channel-length modulation (0.52 V VSD against PM1's 1.24 V). Block runs, not taken into the
-design in this step: without PAW y(0.2 V) 0.0317 at fast_hot (about +0.8 dB of range), PAW 1u/4u 0.0325, the phase
-margin and the ramp's worst cycle unchanged; an OTA with more output resistance (a cascoded mirror) is the next lever.
+tt before this step (1.57 dB worst, pending droop_mismatch). Attempts: (1) a 3 uA dead band (PDL 4.8u/2u, NDL
+8u/4u), which ends the law at y = 1 wherever the off side carries less: y(1.2 V) 1 in every block sample at tt, but
+the IU0 sample still drooped 1.32 dB at tt and 1.86 dB at slow_cold (ctlmm, 30 samples, alpha 0.5); block runs at
+slow_cold gave y(1.2 V) 0.979 at worst. (2) attenuation 0.55 (4 + 5 units): y(1.1 V) 0.979 at worst at slow_cold.
+(3) attenuation 0.6 (2 + 3 units) with the dead band: y(1.1 V) and y(1.2 V) 1 in every block sample at tt, slow_cold
+and fast_hot. The cost: y(0.2 V) grows by the same 20 %, about 1.5 dB of control range, and the control pair's
+full-steer VCE is 0.33 V at fast_hot (vce bench; the former comment gave 0.40 V: the base of the steered side sits
+0.1 V higher) (ac, nominal: 36.26 / 36.90 / 33.92 dB at tt / slow_cold / fast_hot against 38.48 / 38.95 / 35.82
+before this step). Now, over 30 samples (ctlmm at tt and slow_cold, ctlmmpu at fast_hot): control range worst 33.14
+/ 33.15 / 30.96 dB (31.33 / 30.99 / 30.00 before this step), droop worst 0.018 / 0.032 / 0.003 dB, every sign kept
+at 0.2 V. The 33 dB aim is missed at fast_hot (sample 7, G(0.2 V) -10.99 dB): there the nominal range is 33.92 dB,
+2.5 dB of it lost to the clamp's knee (PPU carries 0.5 uA at VCTL 0.2 V with A 3.4 mV above B; a sharp knee would
+give y(0.2 V) 0.026 against 0.035, block run), and the bias cell's share of the null (4.2 mV) is the largest left.
+Part of the knee is PAW itself (0.6 uA at VCTL 0.2 V at fast_hot: its gate on o1, VSG 0.72 V against a low hot VT)
+and part PM2's channel-length modulation (0.52 V VSD against PM1's 1.24 V). Block runs, not taken into the design in
+this step: without PAW y(0.2 V) 0.0317 at fast_hot (about +0.8 dB of range), PAW 1u/4u 0.0325, the phase margin and
+the ramp's worst cycle unchanged; an OTA with more output resistance (a cascoded mirror) is the next lever.
 
 **fast_hot still finds no ac operating point under mismatch** (ctlmm, 2 samples: "Transient op failed, timestep too
 small" in both); the fast_hot rows stay on ctlmmpu.
