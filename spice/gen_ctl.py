@@ -21,9 +21,10 @@ KINDS = {"npn13G2": "npn", "sg13_hv_nmos": "mos", "sg13_hv_pmos": "mos", "rppd":
 # 27 % high on IU0 (finding R7); the cost is about 1.4 dB of control range.
 ATT_A, ATT_B = 2, 3
 ATT_WHY = "Nc 1.60 V at VCTL 0.7 V."
-# W/L 1: PAW takes the OTA's current only within about 60 mV of VCC, away from the clamp's knee (a 10u/1u PAW held oo
-# 0.35 to 0.42 V below VCC, loaded the OTA near its balance and lifted A by 9 mV at VCTL 0.2 V at fast_hot).
-PAW = (2, 2)
+# The anti-windup PAW's gate is the fixed diode PAD, not the OTA's mirror node: with its gate on o1, a 10u/1u PAW
+# took part of the OTA's current near its balance and lifted A 9 mV at VCTL 0.2 V at fast_hot; a 2u/2u one let oo
+# idle 60 mV below VCC, and the model bench's DC sweeps lost convergence there.
+PAW = (10, 1)
 MM_WHY = "sigma 0.006, largest 0.039; null sigma 4.4 mV at VCTL, with elmva_bias (R7)"
 
 
@@ -129,8 +130,8 @@ o(mos("PFR", "VEE", "VCREF", "R", "R", "pmos", 30, 2, 1, "VCREF copy R, matched 
 o(mos("PFB", "VEE", "VCLMP", "B", "B", "pmos", 30, 2, 1, "VCLMP copy B, matched to PFA: sets the clamp level"))
 o("")
 o(title("clamp: A >= B, so below 0.2 V the gain holds its minimum with the same sign"))
-o("* OTA (NMOS pair, PMOS mirror) drives a PMOS pull-up into A; idle above VCLMP, oo held about 60 mV below VCC by PAW.")
-o("* 2 IU into 0.3 pF slews oo from idle to the pull-up's 50 uA (1.15 V) in 7 ns: VCTL crosses the 13.5 mV from the clamp")
+o("* OTA (NMOS pair, PMOS mirror) drives a PMOS pull-up into A; idle above VCLMP, oo held 0.09 to 0.13 V below VCC.")
+o("* 2 IU into 0.3 pF slews oo from idle to the pull-up's 50 uA (1.1 V) in 7 ns: VCTL crosses the 13.5 mV from the clamp")
 o("* to the null in 11 ns at 1.2 V/us (finding R6). The 20 k zero holds the phase at the loop's crossing.")
 o(mos("MOT", "ot", "VBN", "VEE", "VEE", "nmos", 8, 2, 2, "2 IU = 50 uA OTA tail (1 IU slewed 40 ns behind a 1.2 V/us ramp)"))
 o(mos("MO1", "o1", "A", "ot", "VEE", "nmos", 40, 4, 1, "long pair: OTA gain about 300, 160 um2 against offset (error of the y floor)"))
@@ -138,7 +139,9 @@ o(mos("MO2", "oo", "B", "ot", "VEE", "nmos", 40, 4, 1, "matched to MO1"))
 o(mos("PM1", "o1", "o1", "VCC", "VCC", "pmos", 20, 4, 1, "mirror diode, l=4u for output resistance"))
 o(mos("PM2", "oo", "o1", "VCC", "VCC", "pmos", 20.4, 4, 1, "2 % wider than PM1: PPU 0.1 uA at VCTL = VCLMP at tt (A 0.1 mV below B); 0.5 uA at fast_hot"))
 o(mos(PPU_NAME, "A", PPU_GATE, "VCC", "VCC", "pmos", 10, 1, 1, "pull-up, up to 50 uA at VCTL 0 V (PFA then carries 100 uA)"))
-o(mos("PAW", "VEE", "o1", "oo", "oo", "pmos", *PAW, 1, "anti-windup: the idle OTA output stops about 60 mV below VCC, the OTA mirror stays saturated"))
+o(mos("PAW", "VEE", "pag", "oo", "oo", "pmos", *PAW, 1, "anti-windup: conducts once oo is within about 0.1 V of VCC (0.1 uA at the knee)"))
+o(mos("PAD", "pag", "pag", "VCC", "VCC", "pmos", 20, 2, 1, "PAW's gate, VSG 1.1 V at 25 uA: its level does not move with the OTA's balance"))
+o(mos("MAD", "pag", "VBN", "VEE", "VEE", "nmos", 4, 2, 1, "IU = 25 uA into PAD"))
 o("XRZ oo ncz VEE rppd w=1u l=77u ; 20 k zero at 26 MHz: phase back at the loop's crossing (the pole at A)")
 o("XCC ncz VCC cap_cmim w=10u l=20u ; 0.3 pF dominant pole")
 o("")
@@ -216,7 +219,7 @@ o("")
 o(title("estimated wire loads (cparasitic)"))
 o("* 3 fF a net, 5 fF on wide devices, 10 fF on VCTL, IY1 and IY2.")
 caps = [("VCTL", 10), ("A", 5), ("R", 5), ("B", 3), ("Nc", 3), ("Nr", 3), ("e1", 3), ("e2", 3), ("t", 3), ("c1", 5), ("c2", 5),
-        ("d1", 5), ("d2", 5), ("g1", 5), ("g2", 5), ("so1", 5), ("so2", 5), ("IY1", 10), ("IY2", 10), ("oo", 3), ("o1", 3), ("ncz", 3),
+        ("d1", 5), ("d2", 5), ("g1", 5), ("g2", 5), ("so1", 5), ("so2", 5), ("IY1", 10), ("IY2", 10), ("oo", 3), ("o1", 3), ("ncz", 3), ("pag", 3),
         ("ot", 3), ("vcas", 3), ("vcb", 5), ("pb", 5), ("pk", 3), ("dl", 3)]
 for n, c in caps:
     o(f"XCw_{n} {n} VEE cparasitic c={c}f")
