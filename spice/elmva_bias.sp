@@ -4,22 +4,88 @@
 .subckt elmva_bias VCC VEE INP INN VBN VCREF VCLMP
 
 * ---- delta-VBE current cell ------------------------------------------------------------------------------------------
-* IU0 = VT ln 8 / R_W = 25.0 uA at 27 C (VT +0.33 %/K, rsil +0.31 %/K); 0.31 mA from VCC in all.
-* MN1 and MN2 hold both collectors one VBE above VEE: every npn13G2 here at VCE 0.6-0.86 V whatever the supply.
+* IU0 = VT ln 8 / R_W = 25.0 uA at 27 C (VT +0.33 %/K, rsil +0.31 %/K); 0.61 mA from VCC in all.
+* MN1 and MN2 hold both collectors one VBE above VEE: every npn13G2 here at VCE 0.55-0.86 V whatever the supply.
 XM1     G     PG    VCC VCC sg13_hv_pmos w=8u   l=2u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror unit, 25 uA at VSG 1.32 V; l=2u for matching
 XM2     PG    PG    VCC VCC sg13_hv_pmos w=8u   l=2u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror diode, Q2 branch; PG feeds every pmos unit
 XMN1    G     G     B   VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; diode: G = VBE + VGS(25 uA), cascode bias
 XMN2    PG    G     C2  VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; cascode as MN1: C2 at VBE(Q1), supply off Q2
-XQ1     B     B     VEE VEE npn13G2      Nx=1                                                    ; Q1: 1 unit at 25 uA, diode, VCE 0.75 V
-XQ2a    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 1 of 8: 3.1 uA each, ln 8 = 2.08; VCE 0.70 V
-XQ2b    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 2 of 8
-XQ2c    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 3 of 8
-XQ2d    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 4 of 8
-XQ2e    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 5 of 8
-XQ2f    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 6 of 8
-XQ2g    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 7 of 8
-XQ2h    C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 8 of 8
-XRW     E2    VEE   VEE     rsil         w=1u l=323u                                             ; R_W 2.25 kohm: 56 mV (VT ln 8 = 53.8 mV, the model's nf 1.018, base current) for 25.0 uA; rsil like every load
+* Q1 and Q2 as 8 and 64 repeated units (10 % area sigma a unit): IU0, and with it the trim DAC's step, spreads
+* 2.4 % sigma instead of 6 % (finding R8). Layout: one 6 x 12 array, Q1's eight units the centre 2 x 4 block
+* (rows 3-4, columns 5-8), Q2's 64 around them, both centroids at the array's centre; a ring of dummies outside.
+XQ1_1   B     B     VEE VEE npn13G2      Nx=1                                                    ; Q1 unit 1 of 8: 3.1 uA each, diode, VCE 0.70 V (0.62-0.78 V)
+XQ1_2   B     B     VEE VEE npn13G2      Nx=1                                                    ; Q1 unit 2 of 8
+XQ1_3   B     B     VEE VEE npn13G2      Nx=1                                                    ; Q1 unit 3 of 8
+XQ1_4   B     B     VEE VEE npn13G2      Nx=1                                                    ; Q1 unit 4 of 8
+XQ1_5   B     B     VEE VEE npn13G2      Nx=1                                                    ; Q1 unit 5 of 8
+XQ1_6   B     B     VEE VEE npn13G2      Nx=1                                                    ; Q1 unit 6 of 8
+XQ1_7   B     B     VEE VEE npn13G2      Nx=1                                                    ; Q1 unit 7 of 8
+XQ1_8   B     B     VEE VEE npn13G2      Nx=1                                                    ; Q1 unit 8 of 8
+XQ2_1   C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 1 of 64: 0.39 uA each, density 1/8 of Q1's: ln 8 = 2.08; VCE 0.64 V (0.55-0.74 V)
+XQ2_2   C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 2 of 64
+XQ2_3   C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 3 of 64
+XQ2_4   C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 4 of 64
+XQ2_5   C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 5 of 64
+XQ2_6   C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 6 of 64
+XQ2_7   C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 7 of 64
+XQ2_8   C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 8 of 64
+XQ2_9   C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 9 of 64
+XQ2_10  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 10 of 64
+XQ2_11  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 11 of 64
+XQ2_12  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 12 of 64
+XQ2_13  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 13 of 64
+XQ2_14  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 14 of 64
+XQ2_15  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 15 of 64
+XQ2_16  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 16 of 64
+XQ2_17  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 17 of 64
+XQ2_18  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 18 of 64
+XQ2_19  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 19 of 64
+XQ2_20  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 20 of 64
+XQ2_21  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 21 of 64
+XQ2_22  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 22 of 64
+XQ2_23  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 23 of 64
+XQ2_24  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 24 of 64
+XQ2_25  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 25 of 64
+XQ2_26  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 26 of 64
+XQ2_27  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 27 of 64
+XQ2_28  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 28 of 64
+XQ2_29  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 29 of 64
+XQ2_30  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 30 of 64
+XQ2_31  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 31 of 64
+XQ2_32  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 32 of 64
+XQ2_33  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 33 of 64
+XQ2_34  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 34 of 64
+XQ2_35  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 35 of 64
+XQ2_36  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 36 of 64
+XQ2_37  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 37 of 64
+XQ2_38  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 38 of 64
+XQ2_39  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 39 of 64
+XQ2_40  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 40 of 64
+XQ2_41  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 41 of 64
+XQ2_42  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 42 of 64
+XQ2_43  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 43 of 64
+XQ2_44  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 44 of 64
+XQ2_45  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 45 of 64
+XQ2_46  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 46 of 64
+XQ2_47  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 47 of 64
+XQ2_48  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 48 of 64
+XQ2_49  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 49 of 64
+XQ2_50  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 50 of 64
+XQ2_51  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 51 of 64
+XQ2_52  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 52 of 64
+XQ2_53  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 53 of 64
+XQ2_54  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 54 of 64
+XQ2_55  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 55 of 64
+XQ2_56  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 56 of 64
+XQ2_57  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 57 of 64
+XQ2_58  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 58 of 64
+XQ2_59  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 59 of 64
+XQ2_60  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 60 of 64
+XQ2_61  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 61 of 64
+XQ2_62  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 62 of 64
+XQ2_63  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 63 of 64
+XQ2_64  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 64 of 64
+XRW     E2    VEE   VEE     rsil         w=1u l=319.7u                                           ; R_W 2.23 kohm: 55 mV (VT ln 8 = 53.8 mV, the model's nf 1.018, base current) for 25.0 uA; rsil like every load
 
 * ---- start-up --------------------------------------------------------------------------------------------------------
 * While VBN is low MPU lifts S and MS kicks G; past VBN 0.6 V MSN overrides MPU and MS is cut off (VGS -2 V).
@@ -32,13 +98,30 @@ XM3     VBN   PG    VCC VCC sg13_hv_pmos w=8u   l=2u  ng=1 as=2.72p ad=2.72p ps=
 XMB     VBN   VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; the VBN reference diode, VGS 1.106 V
 
 * ---- VICM and input bias ---------------------------------------------------------------------------------------------
-* VICM = VCC - VBE(QV) - 4 IU0 R_P = VCC - 1.40 V, within 0.1 V over -40..85 C (finding R4).
-XQV     VCC   VCC   EV  VEE npn13G2      Nx=1                                                    ; diode from VCC, 100 uA, VBE 0.79 V
-XRP     EV    VICM  VEE     rsil         w=1u l=830u                                             ; R_P 5.8 kohm: 0.58 V PTAT against QV's falling VBE
-XMV1    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 1 of 4: 100 uA, 50 x the 2 uA base load
-XMV2    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 2 of 4
-XMV3    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 3 of 4
-XMV4    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 4 of 4
+* VICM = VCC - VBE(QV) - 16 IU0 R_P = VCC - 1.40 V, within 0.1 V over -40..85 C (finding R4). Its source resistance R_P
+* and the two 100 pF input couplings set the input common mode's settling after power-up: 0.54 us with 1.45 kohm
+* at 0.4 mA, against 1.4 us with 5.8 kohm at 0.1 mA, which left the offset moving 0.1-0.2 mV at 10 us (finding R9).
+XQV1    VCC   VCC   EV  VEE npn13G2      Nx=1                                                    ; QV unit 1 of 4: diode from VCC, 100 uA a unit, VBE 0.79 V
+XQV2    VCC   VCC   EV  VEE npn13G2      Nx=1                                                    ; QV unit 2 of 4
+XQV3    VCC   VCC   EV  VEE npn13G2      Nx=1                                                    ; QV unit 3 of 4
+XQV4    VCC   VCC   EV  VEE npn13G2      Nx=1                                                    ; QV unit 4 of 4
+XRP     EV    VICM  VEE     rsil         w=2u l=410.5u                                           ; R_P 1.45 kohm: 0.58 V PTAT against QV's falling VBE; w=2u for 0.4 mA
+XMV1    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 1 of 16: 0.4 mA, 200 x the 2 uA base load
+XMV2    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 2 of 16
+XMV3    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 3 of 16
+XMV4    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 4 of 16
+XMV5    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 5 of 16
+XMV6    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 6 of 16
+XMV7    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 7 of 16
+XMV8    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 8 of 16
+XMV9    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 9 of 16
+XMV10   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 10 of 16
+XMV11   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 11 of 16
+XMV12   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 12 of 16
+XMV13   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 13 of 16
+XMV14   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 14 of 16
+XMV15   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 15 of 16
+XMV16   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 16 of 16
 XRINP   VICM  INP   VEE     rppd         w=2u l=19u                                              ; 2.5 kohm rppd: 5.0 kohm differential (4.5 kohm at bcs)
 XRINN   VICM  INN   VEE     rppd         w=2u l=19u                                              ; matches XRINP, side by side; w=2u for 1.5 % sheet sigma
 
@@ -58,13 +141,13 @@ XRB1    VCREF VEE   VEE     rsil         w=1u l=306.2u                          
 * ---- estimated wire loads (cparasitic, follows the corner) -----------------------------------------------------------
 XCW_G   G     VEE           cparasitic   c=3f                                                    ; cascode gate
 XCW_PG  PG    VEE           cparasitic   c=15f                                                   ; pmos gate line, nine units
-XCW_B   B     VEE           cparasitic   c=4f                                                    ; Q1/Q2 bases
-XCW_C2  C2    VEE           cparasitic   c=3f                                                    ; Q2 collectors
-XCW_E2  E2    VEE           cparasitic   c=4f                                                    ; Q2 emitters to R_W
+XCW_B   B     VEE           cparasitic   c=20f                                                   ; Q1/Q2 bases across the 6 x 12 array
+XCW_C2  C2    VEE           cparasitic   c=12f                                                   ; Q2 collectors, 64 units
+XCW_E2  E2    VEE           cparasitic   c=12f                                                   ; Q2 emitters to R_W, 64 units
 XCW_S   S     VEE           cparasitic   c=2f                                                    ; start-up node
 XCW_VBN VBN   VEE           cparasitic   c=30f                                                   ; VBN to every sink of the amplifier
-XCW_EV  EV    VEE           cparasitic   c=2f                                                    ; QV to R_P
-XCW_VI  VICM  VEE           cparasitic   c=5f                                                    ; VICM to the input resistors
+XCW_EV  EV    VEE           cparasitic   c=4f                                                    ; QV's four units to R_P
+XCW_VI  VICM  VEE           cparasitic   c=10f                                                   ; VICM: 16 sinks and the input resistors
 XCW_A   A     VEE           cparasitic   c=3f                                                    ; QA, MA and R_T
 XCW_VL  VCLMP VEE           cparasitic   c=8f                                                    ; VCLMP to the control block
 XCW_VR  VCREF VEE           cparasitic   c=8f                                                    ; VCREF to the control block
