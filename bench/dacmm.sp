@@ -14,12 +14,12 @@ VSN    SN      0 0
 VCTLS  VCTL_S  0 pwl(0 0 3u 1.2)
 VRANGE RANGE_S 0 pwl(0 0 3u {vddd})
 
-* ---- trim code: -8 from the start, then -8 -7 -4 -3 -2 -1 0 1 2 3 4 7 8 from 10 us, 200 ns each ----------------------
+* ---- trim code: -8 from the start, then -8 -7 -4 -3 -2 -1 0 1 2 3 4 7 8 from 6 us, 200 ns each -----------------------
 * Sign change and carries 1-2, 3-4, 7-8 each side: where a sign-magnitude DAC can lose monotonicity.
 VCODE CODE 0 pwl(
-+ 0 -8 9800n -8 10000n -8 10002n -7 10200n -7 10202n -4 10400n -4 10402n -3 10600n -3 10602n -2 10800n -2 10802n -1 11000n -1
-+ 11002n 0 11200n 0 11202n 1 11400n 1 11402n 2 11600n 2 11602n 3 11800n 3 11802n 4 12000n 4 12002n 7 12200n 7
-+ 12202n 8 12400n 8 )
++ 0 -8 5800n -8 6000n -8 6002n -7 6200n -7 6202n -4 6400n -4 6402n -3 6600n -3 6602n -2 6800n -2 6802n -1 7000n -1
++ 7002n 0 7200n 0 7202n 1 7400n 1 7402n 2 7600n 2 7602n 3 7800n 3 7802n 4 8000n 4 8002n 7 8200n 7
++ 8202n 8 8400n 8 )
 BMAG   MAG     0 V = abs(v(CODE))
 BB3    B3      0 V = u(v(MAG) - 7.5)
 BR3    R3      0 V = v(MAG) - 8*v(B3)
@@ -37,21 +37,21 @@ BTM0   TM0_S   0 V = v(VDDD) * v(B0)
 * At tt within 0.051 mV of the dac bench's sweep (steps 2.250 to 2.291 mV here, 2.251 to 2.269 there).
 .control
 save outp outn
-tran 1n 12.4u 0 5n uic
+tran 1n 8.4u 0 5n uic
 let vos = v(outp) - v(outn)
-meas tran v_m8  avg vos from=9948n to=9998n
-meas tran v_m7  avg vos from=10148n to=10198n
-meas tran v_m4  avg vos from=10348n to=10398n
-meas tran v_m3  avg vos from=10548n to=10598n
-meas tran v_m2  avg vos from=10748n to=10798n
-meas tran v_m1  avg vos from=10948n to=10998n
-meas tran v_p0  avg vos from=11148n to=11198n
-meas tran v_p1  avg vos from=11348n to=11398n
-meas tran v_p2  avg vos from=11548n to=11598n
-meas tran v_p3  avg vos from=11748n to=11798n
-meas tran v_p4  avg vos from=11948n to=11998n
-meas tran v_p7  avg vos from=12148n to=12198n
-meas tran v_p8  avg vos from=12348n to=12398n
+meas tran v_m8  avg vos from=5948n to=5998n
+meas tran v_m7  avg vos from=6148n to=6198n
+meas tran v_m4  avg vos from=6348n to=6398n
+meas tran v_m3  avg vos from=6548n to=6598n
+meas tran v_m2  avg vos from=6748n to=6798n
+meas tran v_m1  avg vos from=6948n to=6998n
+meas tran v_p0  avg vos from=7148n to=7198n
+meas tran v_p1  avg vos from=7348n to=7398n
+meas tran v_p2  avg vos from=7548n to=7598n
+meas tran v_p3  avg vos from=7748n to=7798n
+meas tran v_p4  avg vos from=7948n to=7998n
+meas tran v_p7  avg vos from=8148n to=8198n
+meas tran v_p8  avg vos from=8348n to=8398n
 let s_m8_m7 = (v_m7 - v_m8) * 1000
 let s_m4_m3 = (v_m3 - v_m4) * 1000
 let s_m3_m2 = (v_m2 - v_m3) * 1000

@@ -36,19 +36,25 @@ def environment(name):
 
 # ---- power-up deck ---------------------------------------------------------------------------------------------------
 # A transient that stops ('timestep too small', 2 of 30 at slow_cold with a 3 us ramp) gets one second start.
-START = (3e-6, 10e-6)          # supply ramp, record length
-SECOND_START = (6e-6, 16e-6)   # the one retry after a transient that stopped
+# Each deck reads the offset twice, averaged over 0.5 us: early, ending 2.5 us before the record does, and late, at
+# its end. The late one is the reading; their difference is the settling figure. The input common mode settles
+# with a 0.54 us time constant after the ramp (the bias cell's VICM source and the 100 pF couplings).
+START = (3e-6, 9e-6)           # supply ramp, record length
+SECOND_START = (6e-6, 12e-6)   # the one retry after a transient that stopped
+WINDOW, APART = 0.5e-6, 2.5e-6  # averaging window; from the early window's end to the late window's end
 
 
 def deck(header, netlist, vcc, code, vddd, start=START):
-    """A power-up deck (uic) reading the offset, averaged over the last 1 us, and the level shifters' outputs."""
+    """A power-up deck (uic) reading the offset twice (early and late windows) and the level shifters' outputs."""
     # gear, a 20 ns step, the ramp and gmin 1e-10 S (0.3 nA at 3 V) carry the transient over the moment the bias
     # starts, where one slow_cold sample stalled with a 1 us ramp
     sign = 1 if code < 0 else 0
     magnitude = abs(code)
     levels = [("VTS", "TS_S", sign)] + [(f"VTM{k}", f"TM{k}_S", (magnitude >> k) & 1) for k in (3, 2, 1, 0)]
     rise, stop = (f"{t * 1e6:g}u" for t in start)
-    begin = f"{(start[1] - 1e-6) * 1e6:g}u"
+    late = f"{(start[1] - WINDOW) * 1e6:g}u"
+    early_to = f"{(start[1] - APART) * 1e6:g}u"
+    early = f"{(start[1] - APART - WINDOW) * 1e6:g}u"
     ramp = "pwl(0 0 " + rise + " {})"
     sources = [f"VCC VCC 0 {ramp.format(vcc)}", f"VDDD VDDD 0 pwl(0 0 {rise} {{vddd}})",
                f"VRANGE RANGE_S 0 pwl(0 0 {rise} {{vddd}})"]
@@ -70,9 +76,12 @@ def deck(header, netlist, vcc, code, vddd, start=START):
         "save vcc outp outn " + " ".join(f"xdut.{n}" for n in LEVEL_SHIFTED),
         f"tran 10n {stop} 0 20n uic",
         "let vout = v(outp) - v(outn)",
-        f"meas tran vos_avg avg vout from={begin} to={stop}",
+        f"meas tran vos_avg avg vout from={late} to={stop}",
+        f"meas tran vos_early avg vout from={early} to={early_to}",
         "let vos_mv = vos_avg * 1000",
+        "let vos_early_mv = vos_early * 1000",
         'echo "vos_mv = $&vos_mv"',
+        'echo "vos_early_mv = $&vos_early_mv"',
         *[f"let ls_{n} = v(xdut.{n}){at}" for n in LEVEL_SHIFTED],
         *[f'echo "ls_{n} = $&ls_{n}"' for n in LEVEL_SHIFTED],
         f"let vcc_now = v(vcc){at}",
@@ -107,7 +116,7 @@ def run(folder, name, text):
 
 
 def settled(folder, name, header, netlist, vcc, code, vddd):
-    """The offset after power-up; a transient that ngspice stopped is run once more with the second start."""
+    """(offset, settling, tries) after power-up; a transient that ngspice stopped is run once more, second start."""
     try:
         return reading(run(folder, name, deck(header, netlist, vcc, code, vddd))), 1
     except NgspiceFailed:
@@ -128,17 +137,20 @@ def value(log, name):
 
 
 def reading(log):
-    """The offset in a deck's log, once every level shifter is seen at a rail."""
+    """(offset, settling) in a deck's log, once every level shifter is seen at a rail: the late reading, and
+    its change from the early one (late minus early, mV)."""
     vcc = value(log, "vcc_now")
     stuck = [n for n in LEVEL_SHIFTED if min(value(log, f"ls_{n}"), vcc - value(log, f"ls_{n}")) > 0.1 * vcc]
     if stuck:
         raise BenchError(f"level shifters between the rails: {stuck}")
-    return value(log, "vos_mv")
+    late = value(log, "vos_mv")
+    return late, late - value(log, "vos_early_mv")
 
 
 # ---- bench -----------------------------------------------------------------------------------------------------------
-# Prints vos_raw_mv (signed), trim_code, vos_trim_mv (|residual|) and vos_reread_uv; exit 1 where a simulation fails
-# or a reading is missing. Every deck checks that the level shifters sit at a rail (a latch between them is no code).
+# Prints vos_raw_mv (signed), trim_code, vos_trim_mv (|residual|), vos_reread_uv and settle_mv (the largest change
+# between the early and late readings of the three decks); exit 1 where a simulation fails or a reading is missing.
+# Every deck checks that the level shifters sit at a rail (a latch between them is no code).
 def main():
     try:
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
@@ -146,12 +158,13 @@ def main():
         vdd, vddd = (float(environment(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_VDDD"))
         header_27 = at_27c(header, folder)
         # read at the corner's process, 3.3 V and 27 C; trim; apply at the corner; read again: the same draw
-        first, tries_read = settled(folder, "read", header_27, netlist, READ_VOLTS, 0, vddd)
+        (first, moved_read), tries_read = settled(folder, "read", header_27, netlist, READ_VOLTS, 0, vddd)
         result = trim_code(first)
-        residual, tries_apply = settled(folder, "apply", header, netlist, vdd, result.code, vddd)
-        again, tries_reread = settled(folder, "reread", header_27, netlist, READ_VOLTS, 0, vddd)
+        (residual, moved_apply), tries_apply = settled(folder, "apply", header, netlist, vdd, result.code, vddd)
+        (again, moved_reread), tries_reread = settled(folder, "reread", header_27, netlist, READ_VOLTS, 0, vddd)
         if abs(again - first) > 1e-3:
             raise BenchError(f"the repeated reading is {again} mV where the first was {first} mV: not the same sample")
+        settle = worst_settling(moved_read, moved_apply, moved_reread)
     except (BenchError, TrimError, ValueError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
@@ -162,7 +175,17 @@ def main():
         print(f"* {result.note}")
     print(f"vos_trim_mv = {abs(residual):.6g}")
     print(f"vos_reread_uv = {(again - first) * 1e3:.6g}")
+    print(f"* settling (late minus early reading, mV): read {moved_read:.4g}, apply {moved_apply:.4g}, "
+          f"reread {moved_reread:.4g}")
+    print(f"settle_mv = {settle:.6g}")
     return 0
+
+
+def worst_settling(*moves):
+    """The largest |change| between a deck's early and late readings, mV."""
+    if not moves or not all(math.isfinite(m) for m in moves):
+        raise BenchError(f"settling readings missing or not finite: {moves}")
+    return max(abs(m) for m in moves)
 
 
 if __name__ == "__main__":

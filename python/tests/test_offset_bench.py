@@ -4,10 +4,11 @@
 import pytest
 
 from elmva import offset_bench
-from elmva.offset_bench import BenchError, at_27c, deck, reading, value
+from elmva.offset_bench import BenchError, at_27c, deck, reading, value, worst_settling
 
 LOG = """Doing analysis at TEMP = 85.000000
 vos_mv = -2.75
+vos_early_mv = -2.5
 ls_s = 3.6
 ls_sb = 1e-9
 ls_m3 = 3.6
@@ -19,7 +20,26 @@ vcc_now = 3.6
 
 
 def test_reading_known_answer():
-    assert reading(LOG) == pytest.approx(-2.75)
+    late, moved = reading(LOG)
+    assert late == pytest.approx(-2.75)
+    assert moved == pytest.approx(-0.25)      # late minus early: the reading fell 0.25 mV
+
+
+def test_settling_picks_the_largest_change_in_either_order():
+    assert worst_settling(0.05, -0.31, 0.2) == pytest.approx(0.31)
+    assert worst_settling(-0.31, 0.2, 0.05) == pytest.approx(0.31)
+    assert worst_settling(0.2, 0.05, -0.03) == pytest.approx(0.2)
+
+
+def test_missing_or_not_finite_settling_fails():
+    with pytest.raises(BenchError):
+        worst_settling()
+    with pytest.raises(BenchError):
+        worst_settling(0.1, float("nan"), 0.0)
+    with pytest.raises(BenchError):
+        reading(LOG.replace("vos_early_mv = -2.5\n", ""))
+    with pytest.raises(BenchError):
+        reading(LOG.replace("-2.5\n", "garbled\n"))
 
 
 def test_a_level_shifter_between_the_rails_fails():
@@ -63,10 +83,10 @@ def test_main_without_signoff_fails(monkeypatch, capsys):
 def test_second_start_ramps_slower_and_records_longer():
     first = deck("h.spice", "c.spice", 3.0, 0, 1.08)
     second = deck("h.spice", "c.spice", 3.0, 0, 1.08, start=offset_bench.SECOND_START)
-    assert "VCC VCC 0 pwl(0 0 3u 3.0)" in first and "tran 10n 10u 0 20n uic" in first
-    assert "from=9u to=10u" in first
-    assert "VCC VCC 0 pwl(0 0 6u 3.0)" in second and "tran 10n 16u 0 20n uic" in second
-    assert "from=15u to=16u" in second
+    assert "VCC VCC 0 pwl(0 0 3u 3.0)" in first and "tran 10n 9u 0 20n uic" in first
+    assert "vos_avg avg vout from=8.5u to=9u" in first and "vos_early avg vout from=6u to=6.5u" in first
+    assert "VCC VCC 0 pwl(0 0 6u 3.0)" in second and "tran 10n 12u 0 20n uic" in second
+    assert "vos_avg avg vout from=11.5u to=12u" in second and "vos_early avg vout from=9u to=9.5u" in second
 
 
 def test_a_transient_that_stops_twice_fails(tmp_path, monkeypatch):
@@ -86,3 +106,9 @@ def test_a_bad_reading_gets_no_second_start(tmp_path, monkeypatch):
     with pytest.raises(BenchError):
         offset_bench.settled(tmp_path, "read", "h.spice", "c.spice", 3.3, 0, 1.2)
     assert runs == ["read"]
+
+
+def test_settled_returns_the_late_reading_and_its_change(tmp_path, monkeypatch):
+    monkeypatch.setattr(offset_bench, "run", lambda folder, name, text: LOG)
+    (late, moved), tries = offset_bench.settled(tmp_path, "read", "h.spice", "c.spice", 3.3, 0, 1.2)
+    assert (late, moved, tries) == (pytest.approx(-2.75), pytest.approx(-0.25), 1)
