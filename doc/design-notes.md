@@ -366,10 +366,10 @@ negative for 82 ns, the 1.3-1.4 us cycle's mean -0.016 (the review's whole-circu
 +0.109 floor). Cause: the OTA's 25 uA had to slew oo from its idle, 0.25 V below VCC, to the pull-up's 50 uA level
 0.96 V lower, into 0.5 pF; the OTA only steers fully once A is tens of mV below B, so oo took about 200 ns. Fix: a
 50 uA tail (2 IU) into 0.3 pF, with a 20 k rppd zero in series with the capacitor for the phase (the pole at A, 1/gm
-of PFA against the OTA pair's gate); the anti-windup device PAW at W/L 1, so the idle OTA output stops about 60 mV
-below VCC (below). Now (bench slew, both ramps at 1.2 V/us and both 100 ns steps, the gain of each 10 MHz cycle
+of PFA against the OTA pair's gate); the anti-windup device PAW with its gate on a fixed PMOS diode (PAD), so the idle OTA output
+stops 0.09 to 0.13 V below VCC (below). Now (bench slew, both ramps at 1.2 V/us and both 100 ns steps, the gain of each 10 MHz cycle
 projected on the maximum gain's phase): every cycle keeps the sign at tt, slow_cold and fast_hot; the smallest cycle
-against the floor (gain_min_rel_floor) 0.65 / 0.34 / 0.83, in the cycle at 1.5 us, VCTL 0.06 V, on the falling ramp.
+against the floor (gain_min_rel_floor) 0.69 / 0.38 / 0.83, in the cycle at 1.5 us, VCTL 0.06 V, on the falling ramp.
 The 100 ns steps never reach the floor: the mirrors' gates (NO's 3280 um2) smooth the step more than the clamp lags.
 The same bench on the clamp as it was (scratch copy of the tt run with the former elmva_ctl): sign_min = -1,
 gain_min_rel_floor = -1.19 in the cycle after the falling 100 ns step. This closes the open note "a fast falling
@@ -386,11 +386,17 @@ Dropped.
 15 MHz at tt; 0.2 pF with 2 IU 27 deg at 34 MHz. With the 20 k zero: 0.2 pF gave 49 / 45 / 52 deg (tt / fast_hot /
 slow_cold), 0.3 pF gives 59 / 55 / 61 deg. 3 IU with 0.3 pF: 50 to 52 deg, kept at 2 IU.
 
-**The anti-windup device loaded the OTA near its balance.** With the first PAW (10u/1u: idle oo 0.35 to 0.42 V below
-VCC), block run at fast_hot: A 9 mV above B at VCTL 0.2 V and y(0.2 V) 0.042 against 0.029 with the old clamp.
-Cause: PAW, gate on the mirror node o1, took part of the OTA's output current while the pair was still steering, so
-the OTA's gain near the knee was low. Fix: PAW 2u/2u: y(0.2 V) 0.035 at fast_hot, 0.027 at tt, and the slew margin
-above.
+**The anti-windup device loaded the OTA near its balance, then stalled the model bench.** With the first PAW
+(10u/1u, gate on the mirror node o1: idle oo 0.35 to 0.42 V below VCC), block run at fast_hot: A 9 mV above B at
+VCTL 0.2 V and y(0.2 V) 0.042 against 0.029 with the old clamp. Cause: o1 rises as the pair balances, and PAW took
+part of the OTA's output current while the pair was still steering. A 2u/2u PAW gave y(0.2 V) 0.035 at fast_hot but
+let oo idle 60 mV below VCC, with PM2 deep in triode: the model bench's DC sweep of the core with this block (tt)
+stopped at VCTL 0.95 V with 'timestep too small' and then failed its next sweep at 0 V (the same deck passed with the
+former block, with the new mirrors alone, and with PAW 10u/1u). Fix: PAW 10u/1u with its gate on PAD, a 20u/2u diode
+at IU (VCC - 1.04 to 1.12 V), which does not move with the OTA's balance: idle oo 0.09 to 0.13 V below VCC, y(0.2 V)
+0.035 / 0.026 / 0.025 at fast_hot / tt / slow_cold, and the core decks of the model bench converge at tt, slow_cold
+and fast_hot in both ranges (scratch copies of the tt deck with the corner's models); the model bench at tt:
+model_agreement 0.050 dB, null_margin_mv 14.2.
 
 **The stability bench needs the loop open inside elmva_ctl.** The block's port list is fixed (the model bench
 instantiates it), and a deck can't cut a net inside a subcircuit. Two estimates from outside were tried in block
@@ -399,7 +405,7 @@ read the phase margin 5 to 10 deg high (the B path skips the OTA's mirror pole),
 with oo grounded by a large capacitor read a DC loop gain of 345 against 253 (the DC check of the loop gives 278).
 Fix: spice/gen_ctl.py also types bench/ctl_stb.inc, the same netlist as elmva_ctl with the pull-up's gate on its own
 port (`make check-gen` holds both to the generator), and the bench closes the loop there through a Tian probe. Now
-(bench stability, VCTL 0, 0.1, 0.2, 0.3 V): worst 58.9 / 60.2 / 55.5 deg at 38.4 / 43.0 / 35.4 MHz, always at VCTL 0
+(bench stability, VCTL 0, 0.1, 0.2, 0.3 V): worst 57.5 / 58.6 / 54.3 deg at 37.7 / 42.1 / 34.8 MHz, always at VCTL 0
 (tt / slow_cold / fast_hot); at 0.3 V the loop gain stays below 1 (the clamp idle).
 
 **The control law's null spread: its shares (R7).** Block runs, tt, 30 seeds: standard deviation of the null (VCTL
@@ -440,16 +446,31 @@ slow_cold gave y(1.2 V) 0.979 at worst. (2) attenuation 0.55 (4 + 5 units): y(1.
 (3) attenuation 0.6 (2 + 3 units) with the dead band: y(1.1 V) and y(1.2 V) 1 in every block sample at tt, slow_cold
 and fast_hot. The cost: y(0.2 V) grows by the same 20 %, about 1.5 dB of control range, and the control pair's
 full-steer VCE is 0.33 V at fast_hot (vce bench; the former comment gave 0.40 V: the base of the steered side sits
-0.1 V higher) (ac, nominal: 36.26 / 36.90 / 33.92 dB at tt / slow_cold / fast_hot against 38.48 / 38.95 / 35.82
-before this step). Now, over 30 samples (ctlmm at tt and slow_cold, ctlmmpu at fast_hot): control range worst 33.14
-/ 33.15 / 30.96 dB (31.33 / 30.99 / 30.00 before this step), droop worst 0.018 / 0.032 / 0.003 dB, every sign kept
-at 0.2 V. The 33 dB aim is missed at fast_hot (sample 7, G(0.2 V) -10.99 dB): there the nominal range is 33.92 dB,
-2.5 dB of it lost to the clamp's knee (PPU carries 0.5 uA at VCTL 0.2 V with A 3.4 mV above B; a sharp knee would
-give y(0.2 V) 0.026 against 0.035, block run), and the bias cell's share of the null (4.2 mV) is the largest left.
-Part of the knee is PAW itself (0.6 uA at VCTL 0.2 V at fast_hot: its gate on o1, VSG 0.72 V against a low hot VT)
-and part PM2's channel-length modulation (0.52 V VSD against PM1's 1.24 V). Block runs, not taken into the design in
-this step: without PAW y(0.2 V) 0.0317 at fast_hot (about +0.8 dB of range), PAW 1u/4u 0.0325, the phase margin and
-the ramp's worst cycle unchanged; an OTA with more output resistance (a cascoded mirror) is the next lever.
+0.1 V higher) (ac, nominal: 36.37 / 36.90 / 33.87 dB at tt / slow_cold / fast_hot against 38.48 / 38.95 / 35.82
+before this step). Now, over 30 samples (ctlmm at tt and slow_cold, ctlmmpu at fast_hot): control range worst 32.66 / 32.33 / 30.53 dB
+(31.33 / 30.99 / 30.00 before this step; 33.14 / 33.15 / 30.96 with the 2u/2u PAW that the model bench could not
+sweep), droop worst 0.018 / 0.031 / 0.003 dB, every sign kept at 0.2 V. The 33 dB aim is missed, by 0.3 to 0.7 dB at
+tt and slow_cold and by 2.5 dB at fast_hot (sample 16): there the nominal range is 33.87 dB, about 2.5 dB of it lost
+to the clamp's knee (PPU carries 0.6 uA at VCTL 0.2 V with A 3.2 mV above B; a sharp knee would give y(0.2 V) 0.026
+against 0.035, block run), and the bias cell's share of the null (4.2 mV) is the largest left. Part of the knee is PAW itself (0.6 uA at VCTL 0.2 V at fast_hot, where the hot VT is low) and part PM2's
+channel-length modulation (0.52 V VSD against PM1's 1.24 V). Block run, not taken into the design in this step:
+without PAW y(0.2 V) 0.0317 at fast_hot (about +0.8 dB of range), phase margin and the ramp's worst cycle unchanged,
+but with oo at the rail when idle (the convergence case above); an OTA with more output resistance (a cascoded
+mirror) and PAW on a higher fixed level are the next levers.
 
 **fast_hot still finds no ac operating point under mismatch** (ctlmm, 2 samples: "Transient op failed, timestep too
 small" in both); the fast_hot rows stay on ctlmmpu.
+
+**The model bench's buffer deck finds no operating point at fast_hot** (`signoff sim signoff/elmva.toml model
+--corner fast_hot`: "ngspice failed on buf.sp", 'timestep too small' at xbias.xq1 at the sweep's first point). That
+deck holds elmva_bias and elmva_buf alone, with the quad's collectors as sinks of the full-scale current taken from
+this block's deck: 1.1795 mA now (the dead band takes 3 uA a side, not 1.2 uA). Rerun by hand with
+the sinks at 1.15, 1.19 and 1.20 mA it converges, at 1.1795 and 1.21 mA it does not: the bias and buffer's DC
+convergence at fast_hot, not this block. Open (pending); the model bench passes at tt (0.050 dB, null margin 14.2 mV)
+and slow_cold (0.074 dB, 14.1 mV).
+
+**The mid-control drift at fast_hot grew** (stretch row gain_drift_mid, drift bench): 0.049 / 0.022 / 0.258 dB at tt /
+slow_cold / fast_hot, against 0.052 / 0.062 / 0.094 dB before this step. At attenuation 0.6, VCTL 0.7 V sits at y
+0.83 to 0.86, further up the pair's atanh bend, where Re's rhigh/rppd mix (set for y near 0.68) no longer cancels the
+VT term at 85 C. The row is met (0.3 dB); a retuned mix or the drift points moved to the same y are left for the next
+step.
