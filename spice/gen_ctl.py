@@ -166,7 +166,7 @@ o("* 0.277 V at -40 / 27 / 85 C falls 0.11 %/K against the pair's VT term, so Vf
 o("* temperature (R1); IY stays VT/R, so the maximum gain stays a ratio.")
 o("*   Vfs (slope, 0.3-0.5 V) 0.61 V at tt; 0.64 V at slow_cold; 0.57 V at fast_hot")
 o("*   y at 0.7 V             0.827 / 0.826 / 0.827 at -40 / 27 / 85 C")
-o("*   y at 0.2 V, 1.2 V      0.027, 1.000 at tt; 0.025 to 0.035 and 1.000 at every corner")
+o("*   y at 0.2 V, 1.2 V      0.026, 1.000 at tt; 0.025 to 0.035 and 1.000 at every corner")
 o(f"*   y at 0.2 V, 30 seeds   {MM_WHY}")
 o("*   nodes at 0.7 V         tail 0.66 V, collectors 1.59 / 1.68 V")
 for s, b, c, e in (("1", "Nc", "c1", "e1"), ("2", "Nr", "c2", "e2")):
