@@ -39,8 +39,10 @@ def environment(name):
 # Each deck reads the offset twice, averaged over 0.5 us: early, ending 2.5 us before the record does, and late, at
 # its end. The late one is the reading; their difference is the settling figure. The input common mode settles
 # with a 0.54 us time constant after the ramp (the bias cell's VICM source and the 100 pF couplings).
-START = (3e-6, 9e-6)           # supply ramp, record length
-SECOND_START = (6e-6, 12e-6)   # the one retry after a transient that stopped
+# slow_cold sample 17 stalled at VCC 1.96 V on both ramps ('timestep too small' in the buffer's collector diode
+# xqcn_4 with 20 ns steps); the retry with 5 ns steps, or trapezoidal integration, ran through to the same reading.
+START = (3e-6, 9e-6, 20e-9)          # supply ramp, record length, largest step
+SECOND_START = (6e-6, 12e-6, 5e-9)   # the one retry after a transient that stopped
 WINDOW, APART = 0.5e-6, 2.5e-6  # averaging window; from the early window's end to the late window's end
 
 
@@ -51,7 +53,8 @@ def deck(header, netlist, vcc, code, vddd, start=START):
     sign = 1 if code < 0 else 0
     magnitude = abs(code)
     levels = [("VTS", "TS_S", sign)] + [(f"VTM{k}", f"TM{k}_S", (magnitude >> k) & 1) for k in (3, 2, 1, 0)]
-    rise, stop = (f"{t * 1e6:g}u" for t in start)
+    rise, stop = (f"{t * 1e6:g}u" for t in start[:2])
+    largest = f"{start[2] * 1e9:g}n"
     late = f"{(start[1] - WINDOW) * 1e6:g}u"
     early_to = f"{(start[1] - APART) * 1e6:g}u"
     early = f"{(start[1] - APART - WINDOW) * 1e6:g}u"
@@ -74,7 +77,7 @@ def deck(header, netlist, vcc, code, vddd, start=START):
         ".options method=gear gmin=1e-10",
         ".control",
         "save vcc outp outn " + " ".join(f"xdut.{n}" for n in LEVEL_SHIFTED),
-        f"tran 10n {stop} 0 20n uic",
+        f"tran 10n {stop} 0 {largest} uic",
         "let vout = v(outp) - v(outn)",
         f"meas tran vos_avg avg vout from={late} to={stop}",
         f"meas tran vos_early avg vout from={early} to={early_to}",

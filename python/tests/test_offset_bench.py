@@ -85,7 +85,7 @@ def test_second_start_ramps_slower_and_records_longer():
     second = deck("h.spice", "c.spice", 3.0, 0, 1.08, start=offset_bench.SECOND_START)
     assert "VCC VCC 0 pwl(0 0 3u 3.0)" in first and "tran 10n 9u 0 20n uic" in first
     assert "vos_avg avg vout from=8.5u to=9u" in first and "vos_early avg vout from=6u to=6.5u" in first
-    assert "VCC VCC 0 pwl(0 0 6u 3.0)" in second and "tran 10n 12u 0 20n uic" in second
+    assert "VCC VCC 0 pwl(0 0 6u 3.0)" in second and "tran 10n 12u 0 5n uic" in second
     assert "vos_avg avg vout from=11.5u to=12u" in second and "vos_early avg vout from=9u to=9.5u" in second
 
 
