@@ -34,7 +34,7 @@ BTM1   TM1_S   0 V = v(VDDD) * v(B1)
 BTM0   TM0_S   0 V = v(VDDD) * v(B0)
 
 * ---- figures: step_min_mv, step_max_mv of the ten steps, each level averaged over its last 50 ns ---------------------
-* At tt within 0.051 mV of the dac bench's sweep (steps 2.250 to 2.291 mV here, 2.251 to 2.269 there).
+* At tt within 0.051 mV of the dac bench's sweep (steps 2.129 to 2.171 mV here, 2.131 to 2.148 there).
 .control
 save outp outn
 tran 1n 8.4u 0 5n uic

@@ -353,3 +353,63 @@ signoff/elmva.toml hd3 --corner tt`). The model's third-order term is the gain c
 buffer's DC transfer adds about -103 dBc at 1 Vpp (scratch sweep of the buffer block to +-0.5 mA), so the low range's
 extra distortion is not static in the output stage: dynamic (10 MHz) terms, not isolated. Low-range records from
 the model are optimistic by about that much; the high range, where HD3 binds, agrees within 0.5 dB.
+
+## Bias cell and trim DAC: step over mismatch, settled offset
+
+**The trim step spread with one npn13G2 in the delta-VBE cell** (findings R8, P3). Shares found by scratch runs of
+the bias cell and the DAC alone (operating point at code 15, ION held at VCC - 1 V, 200 seeds, the kit's mismatch
+turned off one group at a time with mm_ok=0): the unit current spread 6.2 % sigma at tt (6.0 % at fast_hot); with
+Q1 and Q2 exact 1.7 % (1.5 %); with Q1 alone exact 2.25 % at fast_hot, so Q1 gives about 5.6 %, Q2's eight units
+1.6 %, the VBN reference diode XMB with the DAC's unit sink XMR 1.4 %, the DAC's own diode and units 0.8 % of the
+full scale, R_W 0.3 %. In the first 30 seeds of that deck one draw gave Q1 an area of 0.574 (-4.3 sigma) and the
+unit current +30 %, the size of the 3.55 mV worst step (+29 % on 2.76 mV). Fix 1: Q1 and Q2 as 8 and 64 repeated
+units (one 6 x 12 array, Q1 the centre 2 x 4 block), R_W shortened 1 % for the same IU0 (the lower density in Q2
+lowers its VBE error): unit-current sigma 2.4 % at fast_hot (4 and 32 units gave 3.1 %). First dacmm run with it,
+fast_hot, 30 samples: largest step 2.68 to 2.97 mV, 1 % below the limit. The rest is the DAC's own carries: 15 units
+of 1.2 % each give the 7-to-8 step 3.2 % sigma, and the largest of the ten steps sits 1.4 % above the mean unit
+with 2.3 % sigma (scratch runs as above), so the worst of 30 lands near 2.76 x (1.014 + 2 x 0.023) = 2.93 mV. Fix 2:
+the unit current is 2/17 of IU0 (17 diode units, 2 out) instead of 1/8: 5.9 % lower, step 2.148 mV at tt (dac bench),
++-15 steps still cover +-32 mV against a raw offset of 8.5 mV sigma (offset bench, tt, 30 samples). Not taken: the
+DAC units at w=2u l=16u (same area, a quarter of the W/L) bring the carry to 2.5 % sigma but lift VCAS about 0.3 V,
+against 0.55 V of headroom below VCC at slow_cold. Now: the table at the end of this section.
+
+**The offset was still settling when the offset bench read it** (finding R9). Scratch power-up of the offset
+bench's deck at slow_cold, seed 22, code 0, 40 us: the offset at 5, 6, 7, 8, 9, 10, 12 and 20 us read 2.330,
+0.077, -0.992, -1.501, -1.743, -1.859, -1.941 and -1.965 mV: a 1.35 us time constant, and the bench's 9-10 us
+average sat 0.16 mV from the end. The nodes decaying with it: INP/INN, VICM, the input pair's emitters and the input
+cascodes' gate, i.e. the input common mode (the output follows it through the mismatch, about 3 % of the common-mode
+move here). Cause: VICM's source resistance R_P (5.8 kohm) charging the two 100 pF couplings through the 2.5 kohm
+input resistors: (5.8 + 1.25) kohm x 200 pF = 1.4 us. Fix: R_P a quarter (1.45 kohm) at four times the current
+(QV four units, sixteen sinks; VICM within 2 mV of before at every corner, 0.3 mA more supply current): 0.54 us;
+the same deck then read 10.604, 10.767, 10.794 and 10.798 mV at 5, 6, 7 and 8 us and did not move after. An
+npn13G2 follower in place of R_P would drive VICM harder, but its collector-emitter voltage reaches the supply for a
+moment on a fast supply ramp. Not slow, not mended: the emitters of the unselected pair (T1L/T2L) and the off tail
+IY2 float on leakage and drift for tens of microseconds, 0.03 mV at the output. The offset bench now reads each
+deck twice, 6.0-6.5 us and 8.5-9.0 us (record 9 us, was 10 us) and prints the larger change as settle_mv (row
+offset_settled, at most 0.2 mV); the dacmm codes start at 6 us (record 8.4 us, was 12.4 us). In tt sample 18 (offset
+bench, 30 samples, the largest settle_mv there, 0.087 mV) a 30 us scratch rerun of its reading deck put the 8.5-9 us
+reading within 1 uV of the 30 us value, and in slow_cold sample 18 (0.149 mV, the largest of the three corners)
+within 3 uV: the figure is the early reading's lag, an upper bound on the late one's.
+
+**slow_cold sample 17 stalled on both power-up ramps** of the offset bench's reading at 27 C ('timestep too small'
+in the buffer's collector diode xqcn_4, both times at VCC 1.96 V, 20 ns largest step). The same retry with 5 ns
+steps, or with trapezoidal integration, ran through to the same reading (6.2176 mV, scratch runs of its decks). The
+retry now takes 5 ns steps; 6 of 30 slow_cold samples used it in the run below.
+
+Figures with these changes (`signoff sim signoff/elmva.toml BENCH --corner C`, 30 samples where a row has them;
+commits a58d7ab and after; tt / slow_cold / fast_hot):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dac step_max_mv, step_min_mv (nominal) | 2.148, 2.131 | 1.627, 1.616 | 2.613, 2.589 |
+| dacmm step_max_mv over 30 samples (row dac_step_max_mismatch, <= 3 mV) | 2.071 to 2.362 | 1.560 to 1.806 | 2.530 to 2.845 |
+| dacmm step_min_mv over 30 samples (row dac_monotonic_mismatch, >= 1.15 mV) | 2.003 to 2.281 | 1.498 to 1.745 | 2.451 to 2.754 |
+| offset vos_trim_mv over 30 samples (<= 8 mV) | 0.001 to 1.017 | 0.005 to 1.571 | 0.039 to 1.786 |
+| offset vos_raw_mv sigma | 8.51 | 8.50 | 8.46 |
+| offset settle_mv over 30 samples (row offset_settled, <= 0.2 mV) | 0.001 to 0.087 | 0.001 to 0.149 | 0.001 to 0.083 |
+| startup t_start_us | 0.112 | 0.186 | 0.101 |
+
+At tt also: gain_max_hi 20.18 dB, ctrl_range_hi 38.48 dB, bandwidth 684 MHz, droop 0.014 dB (ac); icc 8.38 mA (idd,
+0.30 mA more than before for VICM); gain_err 0.155 dB, code_err 0.014 steps (func). The start-up fault on a copy:
+t_start_us = 40 at tt, row missed. A dacmm sample runs about 30 s at 8.4 us (37 s at 12.4 us); an offset corner of 30
+samples took about 9 minutes on two cores.
