@@ -410,6 +410,6 @@ commits a58d7ab and after; tt / slow_cold / fast_hot):
 | startup t_start_us | 0.112 | 0.186 | 0.101 |
 
 At tt also: gain_max_hi 20.18 dB, ctrl_range_hi 38.48 dB, bandwidth 684 MHz, droop 0.014 dB (ac); icc 8.38 mA (idd,
-0.30 mA more than before for VICM); gain_err 0.155 dB, code_err 0.014 steps (func). The start-up fault on a copy:
+0.30 mA more than before for VICM); gain_err 0.155 dB, code_err 0.014 steps (func). vce_max 1.449 V at tt, 1.480 V at fast_hot (vce). The start-up fault on a copy:
 t_start_us = 40 at tt, row missed. A dacmm sample runs about 30 s at 8.4 us (37 s at 12.4 us); an offset corner of 30
 samples took about 9 minutes on two cores.
