@@ -63,14 +63,19 @@ ARRAYS = [  # rows bottom to top; channels: net -> (side, trunk index)
 # resistors: horizontal rsil strips in bands, RE_lo and RE_hi under the input array, RD1/RD2 between diodes and
 # quad, RQ3-RQ6 above the quad (mirror pairs end to end, tails meeting in the middle)
 RES = [  # name, w, l a segment, segments, left end, right end, band (its height follows the array stack)
-    ("RE_lo", 1.0, 80.4, 5, "T1L", "T2L", "re_lo"),   # 402 um in five 80.4 um strips (PCell serial segments)
-    ("RE_hi", 2.0, 49.0, 1, "T1H", "T2H", "re_hi"),
-    ("RD1", 2.0, 56.0, 1, "DP", "KP", "rd1"), ("RD2", 2.0, 56.0, 1, "KN", "DN", "rd2"),
+    ("RE_lo", 0.65, 80.4, 5, "T1L", "T2L", "re_lo"),   # 402 um in five 80.4 um strips (PCell serial segments)
+    ("RE_hi", 1.1, 49.0, 1, "T1H", "T2H", "re_hi"),
+    ("RD1", 1.2, 56.0, 1, "DP", "KP", "rd1"), ("RD2", 1.2, 56.0, 1, "KN", "DN", "rd2"),
     ("RQ3", 2.0, 27.5, 1, "E3", "IY1", "rq34"), ("RQ4", 2.0, 27.5, 1, "IY1", "E4", "rq34"),
     ("RQ5", 2.0, 27.5, 1, "E5", "IY2", "rq56"), ("RQ6", 2.0, 27.5, 1, "IY2", "E6", "rq56"),
 ]
 PORTS = "VD INP INN CP CN KP KN T1H T2H T1L T2L IY1 IY2 IOP ION VEE".split()
 INNER = "DP DN E3 E4 E5 E6".split()
+
+
+def snap(v):
+    """v on the kit's 5 nm drawing grid."""
+    return round(v / 0.005) * 0.005
 
 
 # ---- common-centroid report ------------------------------------------------------------------------------------------
@@ -249,8 +254,8 @@ def build(path):
         pins = [tr * s.dbbox() for s in cell.shapes(d.li["M1pin"]).each()]
         a = max((p for p in pins if p.center().x < xl), key=lambda p: p.center().y)
         b = min((p for p in pins if p.center().x > xl + lseg), key=lambda p: p.center().y)
-        ends[(name, "a")] = (na, a.center().x, a.center().y)
-        ends[(name, "b")] = (nb, b.center().x, b.center().y)
+        ends[(name, "a")] = (na, snap(a.center().x), snap(a.center().y))
+        ends[(name, "b")] = (nb, snap(b.center().x), snap(b.center().y))
     side_of = {}
     for _, _, channels in ARRAYS:
         for n, (sd, k) in channels.items():
@@ -281,7 +286,7 @@ def build(path):
             if net in labelled:
                 continue
             labelled.add(net)
-            ym = (y0 + y1) / 2
+            ym = snap((y0 + y1) / 2)
             if net in PORTS:
                 d.box("M4pin", x - KW / 2, ym - 0.5, x + KW / 2, ym + 0.5)
                 d.text("M4pin", net, x, ym)
