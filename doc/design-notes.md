@@ -353,3 +353,63 @@ signoff/elmva.toml hd3 --corner tt`). The model's third-order term is the gain c
 buffer's DC transfer adds about -103 dBc at 1 Vpp (scratch sweep of the buffer block to +-0.5 mA), so the low range's
 extra distortion is not static in the output stage: dynamic (10 MHz) terms, not isolated. Low-range records from
 the model are optimistic by about that much; the high range, where HD3 binds, agrees within 0.5 dB.
+
+## Headroom, operating points and HD3 of the core and range block (findings R10, R11, R13)
+
+Runs here are `signoff sim signoff/elmva.toml BENCH --corner C --samples 0` with the drawn core extracted, on the
+commits named; "scratch" runs are a run folder's deck edited by hand (probes added, or the extracted core's lines
+changed) and run in ngspice, the other blocks as in the commit.
+
+**The input pair's VCE at 2 Vpp was 0.288 V at slow, cold and 3.6 V** (absmax, slow_cold with `--at vdd=3.6`,
+commit bdad4de; limit 0.3 V). Cause: the cascode gate G sits near VCC there (3.49 V at 3.6 V) and the cascode's VGS
+at 1 mA (the fully steered pair) is large, its body being the substrate with its source at 2.3 V; the emitters
+follow VICM = VCC - 1.40 V up. Fix (commit 021698e, then b46673c): the cascodes twice as wide (480 um): +44 mV at
+the crossing. A 10 kohm lift in series with the gate follower added 18 mV there but raised the pair's power-up VCE
+to 1.58 V at fast_hot (vce bench; limit 1.6 V), so it was taken out again. The range switches are four times as
+wide (40 um): the sink drains at 2 Vpp in the low range at slow_cold rose from 0.338 to 0.377 V (scratch run of the
+absmax deck, 021698e; 0.347 V with RE_lo of e5810c9); the comment in the range block, written for VICM = VCC - 1.0 V, now gives the operating points of
+VCC - 1.40 V. Now, with the core of e5810c9: vce_pair_min_v 0.378 / 0.377 / 0.384 V at tt / slow_cold / fast_hot and
+0.328 V at slow, cold and 3.6 V (row input_pair_vce_min_crossing); the pair's power-up VCE 1.496 V at fast_hot
+(vce_max_v, vce bench); foldback at most 2.16 mV.
+
+**HD3 in the high range is set by the input pair's V-to-I conversion** (finding R13). Scratch hd3 decks at tt and
+slow_cold (commit 021698e) with the pair's differential current read from the drops across RD1 and RD2 (linear rsil,
+so I1 - I2 exactly) and the quad's from IOP - ION: pair -47.9 / -42.8 dBc, quad output -48.2 / -43.1 dBc, amplifier
+output -48.2 / -43.1 dBc at 1 Vpp. The quad adds nothing. The hand law (VT / 6A) x^2 holds once x is read at the
+corner: x = 0.34 at tt but 0.49 at slow_cold (the pair's peak current over IX Rd), since both RL IY and IX Rd
+follow VT (and wcs), so the same 0.5 V output needs more x where A is smaller: about -42 dBc by hand at slow_cold.
+At a fixed gain and output, HD3 falls as 1 / (RL IY)^3; every lever on RL IY costs headroom or another block.
+
+Attempts to reach the stretch -50 dBc at every corner:
+1. *Diode degeneration above the quad's (landed, commit e5810c9).* With r = (2 VT + 2 IX Rd) / (2 VT + 2 IY Rq)
+   above 1 the quad gives current gain r, so the pair runs at x / r; r is a ratio of PTAT drops, so the gain stays a
+   ratio. Rd 331 ohm (r = 1.52), RE_hi 316 ohm and RE_lo 4.28 kohm hold both gains (20.30 / 0.22 dB at tt).
+   hd3_hi -51.6 / -46.4 / -52.8 dBc at tt / slow_cold / fast_hot (was -48.2 / -43.1 / -49.1). The quad's own cubic,
+   (VT / 6b) (r^3 - 1) / r x^2 with b = 2 VT + 2 IY Rq, now sets the low range: hd3_lo -56.7 / -51.7 / -56.1 dBc (was
+   -71.0 / -67.6 / -59.7; limit -40). Scratch run with r = 2 (Rd about 445 ohm, RE_hi about 480 ohm): -52.6 / -47.5 dBc; the
+   lever saturates near -4.8 dB (the quad's compression), and the KP drop at full steer grows by 0.13 V against the
+   cascodes' 0.3 V of VDS, so r = 1.5 was taken.
+2. *RL IY and A a third larger (not made).* -7.4 dB by the cube law, but RL IY at rest rises 0.25 V: at fast_hot the
+   quad's VCE at rest was 0.50 V (0.57 V with Rd of attempt 1, scratch operating point) and the rail span cannot grow (the rail source is in triode, 0.09 V below VCC). A PMOS
+   bleed of a quarter of IY into IOP/ION would keep RL's DC drop, but then RL itself rises a third and with it the
+   trim step (2.3 to about 3.1 mV nominal, over the 3 mV row); the other way, IY a third larger, is the control
+   block's, not this one's.
+3. *A linearised V-to-I converter (not made).* A multi-tanh or cross-quad input stage redraws the input array and
+   its cascodes; not attempted in this step.
+The stretch row hd3_hi stays missed at slow_cold (best -46.4 dBc).
+
+**Operating points with the dummies as drawn (R11), open.** Operating-point decks (the ac bench's deck with `op`
+alone, scratch) on the extraction of e5810c9: tt, slow_cold, fast_hot and fast_hot at 3.0 V converge (the ac bench itself at fast_hot and 3.0 V does not: singular
+matrix at nodes of the control block, `--at vdd=3.0`, b46673c); tt sample 49
+(singular matrix at dummy x103) and the fast_hot process at 27 C (dummy x114) do not; with the 120 dummies deleted
+from the extracted core both converge. Dummy wirings tried on the extraction of bdad4de (tt samples 1-10 and 49,
+ff at 27 C, ff at 85 C and 3.0 V, nominal tt, slow_cold, fast_hot): collector on VD with base and emitter on VEE
+fails sample 49 and ff 27 C, and would put VCC across each dummy against the 1.6 V vce row; all terminals on VD
+fails sample 49; base-collector diodes across Rd or Rq fail sample 49 (and ff 27 C across Rq); collector on VD with
+base on DP and emitter on KP passes sample 49 and ff 27 C but fails nominal fast_hot and ff at 3.0 V (singular
+matrix in the control block) and costs 48 MHz of bandwidth; the same split between both sides fails ff 27 C. No
+wiring was robust, so the dummies stay as drawn. The fast_hot mismatch samples fail with the dummies deleted too:
+with the control block replaced by two 1 mA sinks, the DAC and the level shifters by sources, sample 1 converges;
+with only the control block, or only the level shifters, replaced it does not, so each of elmva_ctl and elmva_ls
+alone loses it (NaN from the first gmin step, nodes of the control block's resistor strings singular). Those
+blocks are not this one's. With MOS or HBT mismatch alone, the others nominal, sample 1 still fails.
