@@ -4,10 +4,11 @@
 .subckt elmva_cas VCC INP INN CP CN KP KN VEE
 
 * ---- cascodes --------------------------------------------------------------------------------------------------------
-* G = min(VCC, VM + |VGS,p|), VM the mid-point of the bases: VCC - 0.2 V in operation, pair VCE 0.85 V.
-* While the AC-coupled bases lag at power-up G follows them: pair VCE under 1.5 V for any base level.
-XMCP   KP  G   CP  VEE sg13_hv_nmos w=240u l=0.45u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; cascode +: wide for a low VGS at 1 mA (full steer): pair VCE
-XMCN   KN  G   CN  VEE sg13_hv_nmos w=240u l=0.45u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; cascode -, matches XMCP
+* G = VM + |VGS,p| up to VCC less XMPS's drop, VM the bases' mid-point: 3.12 V at tt; pair VCE at rest 0.91 V
+* (0.91 / 0.93 / 0.86 V at slow_cold / fast_hot / ss, -40 C, 3.6 V), at 2 Vpp 0.38 / 0.38 / 0.38 / 0.33 V (R10).
+* While the AC-coupled bases lag at power-up G follows them: pair VCE at most 1.50 V (vce bench, fast_hot).
+XMCP   KP  G   CP  VEE sg13_hv_nmos w=480u l=0.45u ng=48 as=93.6p ad=91.2p ps=519.4u pd=498.2u ; cascode +: wide for a low VGS at 1 mA (full steer) with the body at VEE: +44 mV of pair VCE at 2 Vpp against 240u
+XMCN   KN  G   CN  VEE sg13_hv_nmos w=480u l=0.45u ng=48 as=93.6p ad=91.2p ps=519.4u pd=498.2u ; cascode -, matches XMCP
 
 * ---- gate follower on the bases' mid-point (finding R4: a 2 Vpp input does not pull G down) --------------------------
 XMF    VEE M   G   G   sg13_hv_pmos w=2u   l=2u    ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; follower, |VGS| 1.2 V at 10 uA; a weaker one lifts the power-up VCE
