@@ -2,9 +2,10 @@
 ELMVA design review table
 =============================================================================================
 
-Each finding of the design review of the plan (F1 to F10), of the second review (cases 1 and 2) and of the
-review of the first whole circuit (R1 to R5), with the failing case, its severity, the fix and the test or run
-that covers it. Figures name their run; "scratch" runs are ngspice or ``signoff sim`` runs on copies of the
+Each finding of the design review of the plan (F1 to F10), of the second review (cases 1 and 2), of the review
+of the first whole circuit (R1 to R5), of the review of the signed-off amplifier (R6 to R14) and of the review of
+the plan for margins (P3 to P5; P1 and P2 belong to the power-down mode, not built yet), with the failing case,
+its severity, the fix and the test or run that covers it. Figures name their run; "scratch" runs are ngspice or ``signoff sim`` runs on copies of the
 project, not committed. Rows still open are on the pending list.
 
 .. list-table::
@@ -101,3 +102,77 @@ project, not committed. Rows still open are on the pending list.
      - low
      - each range measured by itself
      - hd3 post script and its tests; hd3_lo -73.0 / -70.5 / -59.7 dBc (closing CI run)
+   * - R6
+     - VCTL ramped 1.2 to 0 V in 1 us: the gain's sign inverts for about 100 ns (the clamp OTA idled 0.25 V from
+       VCC behind 0.5 pF and slewed)
+     - high
+     - clamp OTA at 2 IU into 0.3 pF with a 20 k zero; anti-windup device on a fixed diode, so the idle output
+       stops 0.09 to 0.13 V below VCC (design notes, "Control block: clamp slew, stability, droop")
+     - slew bench, row vctl_slew_sign (every 10 MHz cycle keeps its sign, both ramps at 1.2 V/us and both 100 ns
+       steps, every corner): {R6_SLEW}; the former clamp on the same bench gives sign_min = -1 (scratch copy);
+       locked row stability (Tian probe at the pull-up's gate, VCTL 0 to 0.3 V): {R6_PM}
+   * - R7
+     - control range under mismatch 30.00 dB at fast_hot; a null 28 mV below the clamp; G(1.2 V) - G(1.1 V) above
+       0.2 dB in 5 of 30 samples at tt
+     - high
+     - the null's shares found by block runs and cut (turnarounds 160u/4u, mirror units l = 4u, 3 uA dead band;
+       the bias cell's Q1 in 8 units, R8); attenuation 0.6 so 1.1 V is already full control
+     - rows control_range_*_mismatch(_powerup) and gain_droop_1v1_mismatch(_powerup) over 30 samples at every
+       corner: {R7_FIG}; the 33 dB aim is missed (design notes)
+   * - R8
+     - the DAC step above 3 mV in 8 of 30 samples at fast_hot (3.55 mV); the trim 2.68 mV off at the trim corner
+     - high
+     - Q1 and Q2 of the delta-VBE cell as 8 and 64 units (unit-current sigma 6.0 to 2.4 % at fast_hot); DAC unit
+       2/17 of IU0 (step 2.15 mV at tt)
+     - row dac_step_max_mismatch (largest step over 30 samples, every corner, at most 3 mV): {R8_FIG}; trimmed
+       offset at the trim corner (tt, 3.3 V, 27 C) at most {R8_TRIM} over 30 samples
+   * - R9
+     - offset read 9 to 10 us after power-up while still moving (1.35 us time constant at slow_cold)
+     - medium
+     - VICM's source resistance a quarter (the input couplings settle in 0.54 us); two readings 2.5 us apart
+     - row offset_settled (at most 0.2 mV over 30 samples, every corner): {R9_FIG}
+   * - R10
+     - range-block comment of the former VICM; input pair VCE 0.288 V at 2 Vpp at slow, cold and 3.6 V
+     - medium
+     - cascodes 480 um, range switches 40 um, comments re-derived for VICM = VCC - 1.40 V
+     - input_pair_vce_min at every corner: {R10_FIG}; row input_pair_vce_min_crossing at slow, cold and 3.6 V:
+       {R10_X}
+   * - R11
+     - operating points lost in some mismatch samples, at fast transistors and 27 C or 3.0 V, and at fast_hot under
+       mismatch
+     - high
+     - {R11_FIX}
+     - {R11_FIG}
+   * - R12
+     - the rule script's 'tool:' pending row was not true
+     - low
+     - a command bench (rules, no corners) in signoff/elmva.toml; its figures are rows
+     - rows core_lu_b_violations and core_wide_space_violations: 0 and 0 ({CLOSING})
+   * - R13
+     - hd3_hi -43.1 dBc at slow_cold (3 dB to spare); the stretch row missed everywhere
+     - medium
+     - runs confirmed the input pair sets it (pair -42.8, output -43.1 dBc at slow_cold); diode degeneration 1.5
+       times the quad's, so the pair runs at x / 1.5
+     - hd3_hi: {R13_FIG}; the stretch row stays missed at slow_cold (three attempts in the design notes)
+   * - R14
+     - CI 27 min 48 s and 187 CPU-minutes; the model bench ran six times
+     - medium
+     - the null margin on a short bench of its own (ctllaw, 13 s a corner) with the clamp-step fault aimed at it;
+       the whole model bench once, at tt, where its row is; shorter offset and dacmm records
+     - {R14_FIG}
+   * - P3
+     - a repeated-unit Q1 mends only half of the step's spread
+     - medium
+     - the shares by runs (Q1 5.6 %, Q2 1.6 %, VBN copies 1.4 %, DAC 0.8 %); Q1 and Q2 in units and a 5.9 % lower
+       step
+     - as R8
+   * - P4
+     - the model bench's six runs take half of CI's CPU time
+     - medium
+     - as R14
+     - as R14
+   * - P5
+     - a clamp without a loop would leave the stability row with nothing to judge
+     - low
+     - the clamp keeps its loop, made fast (R6); a floor without a loop rounds the law by about 24 mV at the knee
+     - locked row stability, as R6

@@ -10,11 +10,12 @@ process, supply and temperature.
 
 - Two gain ranges, pin-selected: 20 dB and 0 dB maximum gain.
 - Control range above 30 dB in each range, set by VCTL from 0.2 V to 1.2 V.
-- Bandwidth above 600 MHz at maximum gain in the high range.
-- HD3 below -43 dBc at 1 Vpp differential output, 10 MHz.
-- Input noise about 3 nV/rtHz at 10 MHz.
-- Signed 5-bit output-offset trim DAC, steps of about 2.3 mV, loaded through a 5-bit serial register.
-- Supply: 3.0 to 3.6 V analog, 1.08 to 1.32 V logic; about 8 mA; -40 to 85 C.
+- Bandwidth above 550 MHz at maximum gain in the high range.
+- HD3 below -46 dBc at 1 Vpp differential output, 10 MHz, in both ranges.
+- Input noise about 4 nV/rtHz at 10 MHz.
+- VCTL may slew at 1.2 V/us or step in 100 ns: the gain keeps its sign through every cycle.
+- Signed 5-bit output-offset trim DAC, steps of about 2.15 mV, loaded through a 5-bit serial register.
+- Supply: 3.0 to 3.6 V analog, 1.08 to 1.32 V logic; about 8.4 mA; -40 to 85 C.
 
 ## 2. Block diagram
 
@@ -178,7 +179,9 @@ The trim is made once, at test, at 3.3 V and 27 C, maximum gain (VCTL 1.2 V), hi
 
 The procedure takes the DAC's transfer as the dac bench measures it at tt (all 31 codes,
 python/elmva/data/dac_transfer_tt.txt, `make dac-transfer`), and picks the code whose move best cancels the
-reading. A reading beyond the trim range (about +-34 mV) gives the end code and says so. On the model, every
+reading. A reading beyond the trim range (about +-32 mV at tt) gives the end code and says so. At the trim corner
+itself (tt, 3.3 V, 27 C) the trimmed offset is within half a step plus the DAC's own error: {TRIM_TT} over the 30
+mismatch samples of the closing CI run's offset bench (half a step is 1.07 mV). On the model, every
 untrimmed offset from -35 to +35 mV is left within 1.2 mV by the procedure's code (model records, Calibration).
 
 ### 8.2 Serial frame
