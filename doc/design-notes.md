@@ -594,3 +594,40 @@ with the control block replaced by two 1 mA sinks, the DAC and the level shifter
 with only the control block, or only the level shifters, replaced it does not, so each of elmva_ctl and elmva_ls
 alone loses it (NaN from the first gmin step, nodes of the control block's resistor strings singular). Those
 blocks are not this one's. With MOS or HBT mismatch alone, the others nominal, sample 1 still fails.
+
+## Operating points: where the NaN starts (R11, second look)
+
+Runs here are scratch operating-point decks: the run folders' decks of `signoff sim signoff/elmva.toml ac` on commit
+843acfc (the drawn core extracted, options `reltol=1e-4 noopiter`) with the control section replaced by `op` alone
+(VCTL 1.2 V, high range), run in ngspice; "selft=0" is the kit's self-heating switch of npn13G2 set on some
+instances of the scratch deck only, as a probe, never as a design change. A failed operating point takes 2.5 min
+(every stepping method and the transient op), a found one 0.5 to 23 s.
+
+**fast_hot at 3.0 V (`--at vdd=3.0`).** The deck fails: "The temperature limiting function received NaN" in the
+first dynamic gmin step, then every node NaN. Without `noopiter` it fails the same way. With self-heating off on
+every npn13G2 it converges in 2.7 s (VBN 1.098 V, IY1 1.308 V, IY2 1.899 V, outputs 1.234 V). Bisected by block:
+self-heating on in the core only converges; on everywhere but the core fails; on in the bias cell only fails; on in
+the control block only converges. Within the bias cell, self-heating on in one group alone (QV, QA, Q1 or Q2) and
+off elsewhere converges in each of the four cases. So at 3.0 V the NaN is the npn13G2 self-heating branch of the
+bias cell's delta-VBE pair taken together (Q1 and Q2), not a single device, a floating node or a dummy.
+
+**fast_hot sample 1 (`--samples 5`; the signoff run found none of samples 1 to 3).** The deck fails also with
+self-heating off everywhere (first singular node an internal node of the control block's rhigh unit XREH1_2, then
+NaN), so here self-heating is not the trigger. Still failing: the eight rhigh units replaced by rppd of about the
+same value; resistor mismatch off. Found: MOS mismatch off with HBT mismatch on (23 s), HBT mismatch off with MOS
+mismatch on (4 s). The nominal fast_hot ac bench finds its operating point (g_hi_1v2 20.29 dB, same run).
+
+**tt sample 49 (seed 49, VCTL 1.2 V high range).** This operating point is found (5.9 s; the bench's failure is in
+one of its later operating points, not located here). With self-heating off on the 120 dummy units alone (a probe
+that should only help if the zero-bias dummies were the cause) it is lost.
+
+Reading: no device or block is the cause alone. Taking self-heating off a group of devices, or mismatch off one
+device kind, flips a case either way, and so did every dummy wiring of the first look (each moved which case
+failed). The failures are the Newton path through a NaN of the npn13G2 self-heating branch, reached from different
+places in different cases; a dummy rewiring, a bleed or a shifter input would move which case fails, not close
+it. Not mended in this step (no circuit change committed); the dummies stay as drawn and `noopiter` stays (not
+tested without it beyond the 3.0 V deck above, where it makes no difference). Next levers, not tried for lack of
+time: a start-up path that holds the delta-VBE pair's collectors at a defined current from the first iterate (the
+bias cell's start-up acts only through G), and the same probes at the ac bench's later operating points (VCTL 0 V,
+low range) where tt sample 49 fails. The fast_hot mismatch rows stay where they are: no fast_hot mismatch sample
+has an ac operating point.
