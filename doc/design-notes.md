@@ -617,17 +617,44 @@ NaN), so here self-heating is not the trigger. Still failing: the eight rhigh un
 same value; resistor mismatch off. Found: MOS mismatch off with HBT mismatch on (23 s), HBT mismatch off with MOS
 mismatch on (4 s). The nominal fast_hot ac bench finds its operating point (g_hi_1v2 20.29 dB, same run).
 
-**tt sample 49 (seed 49, VCTL 1.2 V high range).** This operating point is found (5.9 s; the bench's failure is in
-one of its later operating points, not located here). With self-heating off on the 120 dummy units alone (a probe
-that should only help if the zero-bias dummies were the cause) it is lost.
+**tt sample 49.** Not lost on this commit: `signoff sim signoff/elmva.toml ac --corner tt --samples 60 -j 2` (843acfc)
+finds every sample's operating points and figures (sample 49: g_hi_1v2 20.275 dB; over the 60 samples g_hi_1v2 20.089
+to 20.419 dB, f3db 559 to 579 MHz, every sign row 1). The first look's loss of sample 49 was on older extractions
+(bdad4de, e5810c9). In a scratch deck of seed 49 with self-heating off on the 120 dummy units alone (a probe that
+should only help if the dummies were the cause) the operating point is lost.
 
-Reading: no device or block is the cause alone. Taking self-heating off a group of devices, or mismatch off one
-device kind, flips a case either way, and so did every dummy wiring of the first look (each moved which case
-failed). The failures are the Newton path through a NaN of the npn13G2 self-heating branch, reached from different
-places in different cases; a dummy rewiring, a bleed or a shifter input would move which case fails, not close
-it. Not mended in this step (no circuit change committed); the dummies stay as drawn and `noopiter` stays (not
-tested without it beyond the 3.0 V deck above, where it makes no difference). Next levers, not tried for lack of
-time: a start-up path that holds the delta-VBE pair's collectors at a defined current from the first iterate (the
-bias cell's start-up acts only through G), and the same probes at the ac bench's later operating points (VCTL 0 V,
-low range) where tt sample 49 fails. The fast_hot mismatch rows stay where they are: no fast_hot mismatch sample
-has an ac operating point.
+**One npn13G2 alone (scratch decks, kit corners hbt_typ/bcs/wcs at -40, 27, 85 C, `noopiter`).** A unit that carries
+no current gives the NaN (or a singular matrix at its internal collector node collCI): all terminals on ground (at
+bcs 27 C and at 85 C in every corner), all three on 1 V, collector alone on 1 V, emitter alone on 1 V; clean at -40 C
+and (most cases) at typ/wcs 27 C. The same unit with self-heating off is clean everywhere. A diode-connected unit fed
+1 nA or 100 nA is clean at every corner; a unit with its collector on 3.3 V and 10 nA into its base gives the NaN and
+loses dynamic gmin stepping. So the dummies as drawn (collector, base and emitter on VEE) sit for good on the point
+where the model is singular at fast and hot corners, while every real unit leaves it after the first iterate.
+
+**Diode-connected dummies (scratch, not drawn).** The 120 dummies of the extracted core rewired with collector and
+base on a new net, emitter on VEE, and the net fed from VD through one rppd (w=1u l=386u, about 100 kohm, some
+25 uA in all): fast_hot process at 27 C (`--at temp=27`'s deck), which loses its operating point with the dummies
+as drawn (also with self-heating off on the dummies alone, or on the bias cell alone), converges, and its whole ac
+deck gives every figure (g_hi_1v2 20.289 dB, f3db 689 MHz, re_lo_0v 0.0142). With the bleed ten times longer (about
+1 Mohm, 3 uA, 25 nA a dummy, the net at 0.56 V) the same: 20.289 dB / 689 MHz; nominal ac decks with it: fast_hot
+20.285 dB / 575 MHz (the same as drawn: the dummies touch no signal net), slow_cold 20.201 dB / 594 MHz, tt
+20.255 dB / 567 MHz. It does not mend fast_hot at 3.0 V or fast_hot
+sample 1. Not drawn in this step: the net would have to reach the 48 end-column dummies of the rows that use every
+track (a Metal2 line down each outer column), and the bleed is a resistor the core does not have yet (3 uA is enough at 27 C; 1 Mohm is about 355 um
+of rhigh at w=0.5u, or a 1 uA PMOS unit of the bias cell through a new port).
+
+**Other probes, none mending.** fast_hot sample 1 with 1 uA sinks on IY1 and IY2 (so that the quad's off half does
+not sit at zero current at VCTL 1.2 V): fails; at 3.0 V: fails. fast_hot sample 1 with the lv MOS (the level
+shifters' inverters) nominal: fails; with the core's units nominal (HBT mismatch elsewhere): fails. The bias cell
+alone (inputs on 100 pF) at fast_hot 3.0 V converges (VBN 1.098 V).
+
+Reading: two causes. (1) The dummies as drawn are a fixed singular point of the kit's model at fast and hot corners;
+diode-connected dummies on a bleed remove it (fast_hot at 27 C mended in scratch, nothing lost at the nominal
+corners). (2) Apart from the dummies, the failures are the Newton path through a NaN of the npn13G2 model reached from
+different places (the bias cell's delta-VBE pair at 3.0 V; MOS and HBT mismatch together at fast_hot): taking
+self-heating off a group of devices, or mismatch off one device kind, flips a case either way, as did every dummy
+wiring of the first look. No circuit change is committed in this step: the dummies stay as drawn, `noopiter` stays
+(without it the 3.0 V deck fails the same way). Next: draw the diode-connected dummies with their bleed (layout,
+schematic, LVS), then look at the bias cell's start-up (it acts only through G, so the delta-VBE pair's collectors
+have no defined current at the first iterate) for the 3.0 V case. The fast_hot mismatch rows stay where they are:
+no fast_hot mismatch sample has an ac operating point.
