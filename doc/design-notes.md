@@ -646,7 +646,11 @@ of rhigh at w=0.5u, or a 1 uA PMOS unit of the bias cell through a new port).
 **Other probes, none mending.** fast_hot sample 1 with 1 uA sinks on IY1 and IY2 (so that the quad's off half does
 not sit at zero current at VCTL 1.2 V): fails; at 3.0 V: fails. fast_hot sample 1 with the lv MOS (the level
 shifters' inverters) nominal: fails; with the core's units nominal (HBT mismatch elsewhere): fails. The bias cell
-alone (inputs on 100 pF) at fast_hot 3.0 V converges (VBN 1.098 V).
+alone (inputs on 100 pF) at fast_hot 3.0 V converges (VBN 1.098 V). Nodes whose only DC path is a collector
+junction while the cascode above them is still off: a bleed rppd from the bias cell's C2 to B (equal in operation,
+so no current there; 30 kohm or 300 kohm) fails at 3.0 V; bleeds of 300 kohm from the control pair's collectors c1
+and c2 to the cascode replica's source kd fail at 3.0 V and at sample 1; all three bleeds with the diode-connected
+dummies (1 Mohm) fail at both.
 
 Reading: two causes. (1) The dummies as drawn are a fixed singular point of the kit's model at fast and hot corners;
 diode-connected dummies on a bleed remove it (fast_hot at 27 C mended in scratch, nothing lost at the nominal
