@@ -631,17 +631,17 @@ and (most cases) at typ/wcs 27 C. The same unit with self-heating off is clean e
 loses dynamic gmin stepping. So the dummies as drawn (collector, base and emitter on VEE) sit for good on the point
 where the model is singular at fast and hot corners, while every real unit leaves it after the first iterate.
 
-**Diode-connected dummies (scratch, not drawn).** The 120 dummies of the extracted core rewired with collector and
-base on a new net, emitter on VEE, and the net fed from VD through one rppd (w=1u l=386u, about 100 kohm, some
-25 uA in all): fast_hot process at 27 C (`--at temp=27`'s deck), which loses its operating point with the dummies
-as drawn (also with self-heating off on the dummies alone, or on the bias cell alone), converges, and its whole ac
-deck gives every figure (g_hi_1v2 20.289 dB, f3db 689 MHz, re_lo_0v 0.0142). With the bleed ten times longer (about
-1 Mohm, 3 uA, 25 nA a dummy, the net at 0.56 V) the same: 20.289 dB / 689 MHz; nominal ac decks with it: fast_hot
-20.285 dB / 575 MHz (the same as drawn: the dummies touch no signal net), slow_cold 20.201 dB / 594 MHz, tt
-20.255 dB / 567 MHz. It does not mend fast_hot at 3.0 V or fast_hot
-sample 1. Not drawn in this step: the net would have to reach the 48 end-column dummies of the rows that use every
-track (a Metal2 line down each outer column), and the bleed is a resistor the core does not have yet (3 uA is enough at 27 C; 1 Mohm is about 355 um
-of rhigh at w=0.5u, or a 1 uA PMOS unit of the bias cell through a new port).
+**Diode-connected dummies (scratch, not drawn).** The 120 dummies of the extracted core rewired with collector and base
+on a new net, emitter on VEE, and the net fed from VD through one rppd (w=1u l=386u, about 100 kohm, some 25 uA in all):
+fast_hot process at 27 C (`--at temp=27`'s deck), which loses its operating point with the dummies as drawn (also with
+self-heating off on the dummies alone, or on the bias cell alone), converges, and its whole ac deck gives every figure
+(g_hi_1v2 20.289 dB, f3db 689 MHz, re_lo_0v 0.0142). With the bleed ten times longer (about 1 Mohm, 3 uA, 25 nA a dummy,
+the net at 0.56 V) the same: 20.289 dB / 689 MHz; nominal ac decks with it: fast_hot 20.285 dB / 575 MHz (the same as
+drawn: the dummies touch no signal net), slow_cold 20.201 dB / 594 MHz, tt 20.255 dB / 567 MHz. It does not mend
+fast_hot at 3.0 V or fast_hot sample 1. Not drawn in this step: the net would have to reach the 48 end-column dummies of
+the rows that use every track (a Metal2 line down each outer column), and the bleed is a resistor the core does not have
+yet (3 uA is enough at 27 C; 1 Mohm is about 355 um of rhigh at w=0.5u, or a 1 uA PMOS unit of the bias cell through a
+new port).
 
 **Other probes, none mending.** fast_hot sample 1 with 1 uA sinks on IY1 and IY2 (so that the quad's off half does
 not sit at zero current at VCTL 1.2 V): fails; at 3.0 V: fails. fast_hot sample 1 with the lv MOS (the level
