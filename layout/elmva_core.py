@@ -27,6 +27,9 @@ KW = 0.36                    # Metal4 trunk width
 KP0, KPITCH = 1.0, 1.0       # first trunk 1 um outside the array, then 1 um apart
 VIA = 0.19                   # Via1-Via4 and their landing: 0.05 um on the long sides
 PAD = 0.40                   # intermediate metal pad (0.16 um2 >= 0.144 um2 Mn.d)
+DM_X, DM_Y = -2.15, 2.20     # a dummy's Metal1 bar and its Via1 onto the dummy net DM's Metal2 line
+DM_GAP = 9.0                 # band between the input array and the diodes for DM's bleed
+DM_RES = (0.5, 61.0, 3)      # bleed rhigh: w, l a segment, segments (about 0.5 Mohm)
 
 L = {  # (layer, datatype)
     "Activ": (1, 0), "Cont": (6, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
@@ -144,9 +147,13 @@ class Drawing:
         for k in range(10):
             for cy in (y0 + WALL / 2, y1 - WALL / 2):
                 self.box("Cont", x - 2.48 + 0.5 * k, cy - 0.08, x - 2.32 + 0.5 * k, cy + 0.08)
-        if dummy:  # collector, base and emitter on the ring (VEE): the netlist drops it as a shorted device
-            self.box("M1", x - RING_X + WALL, y + 1.01, x - 0.9, y + 1.25)
-            self.box("M1", x - RING_X + WALL, y - 1.26, x - 0.95, y - 1.02)
+        if dummy:  # a diode on DM: collector and base joined on Metal1 up to DM's Metal2, emitter on the ring (VEE)
+            xb = x + DM_X
+            self.box("M1", xb - 0.15, y + 1.01, x - 0.9, y + 1.25)
+            self.box("M1", xb - 0.15, y - 1.26, x - 0.95, y - 1.02)
+            self.box("M1", xb - 0.15, y - 1.26, xb + 0.15, y + DM_Y + 0.15)
+            self.via("V1", xb, y + DM_Y)
+            self.box("M2", xb - 0.15, y + DM_Y - 0.15, xb + 0.15, y + DM_Y + 0.15)
             self.box("M1", x + 0.3, y - 0.25, x + RING_X - WALL, y + 0.25)
 
     def tap(self, x, y, term, slot):
@@ -183,6 +190,7 @@ def build(path):
     res_y = {"re_lo": 0.0, "re_hi": 11.0}
     y = 15.0
     bottoms = []
+    dm_y = []
     for name, rows, channels in ARRAYS:
         grid = ["." * cols] + ["." + r + "." for r in rows] + ["." * cols]
         bottoms.append(y)
@@ -204,6 +212,13 @@ def build(path):
                 for n, s in zip(ns, slots):
                     slot[(t, n)] = s
             span = {}
+            # DM on Metal2: a line over each run of dummies from either end of the row
+            lrun = len(row) - len(row.lstrip("."))
+            rrun = len(row) - len(row.rstrip("."))
+            spans = [(0, len(row) - 1)] if lrun == len(row) else [(0, lrun - 1), (len(row) - rrun, len(row) - 1)]
+            for j0, j1 in spans:
+                d.box("M2", RING_X + PX * j0 + DM_X - 0.15, yu + DM_Y - 0.15, RING_X + PX * j1 + DM_X + 0.15, yu + DM_Y + 0.15)
+            dm_y.append(yu + DM_Y)
             for j, ch in enumerate(row):
                 xu = RING_X + PX * j
                 d.unit(xu, yu, ch == ".")
@@ -229,10 +244,18 @@ def build(path):
         for (n, sd), lo in ymin.items():
             d.trunk(n, chan[sd](channels[n][1]), lo, ymax[(n, sd)])
         y += len(grid) * PY
+        if name == "input":
+            res_y["dm"] = y + 1.5
+            y += DM_GAP
         if name == "diodes":
             res_y["rd1"], res_y["rd2"] = y + 2.0, y + 6.0
             y += 10.0
     res_y["rq34"], res_y["rq56"] = y + 2.0, y + 6.0
+
+    # DM: Metal2 lines down the outer columns, over every array's dummies
+    xdm = (RING_X + DM_X, RING_X + PX * (cols - 1) + DM_X)
+    for xl in xdm:
+        d.box("M2", xl - 0.15, min(dm_y) - 0.15, xl + 0.15, max(dm_y) + 0.15)
 
     # resistors: horizontal strips centred on the arrays; trunks run to each end, or a Metal1 bar joins two ends
     ends = {}
@@ -256,6 +279,25 @@ def build(path):
         b = min((p for p in pins if p.center().x > xl + lseg), key=lambda p: p.center().y)
         ends[(name, "a")] = (na, snap(a.center().x), snap(a.center().y))
         ends[(name, "b")] = (nb, snap(b.center().x), snap(b.center().y))
+    # the dummies' bleed from VD: rhigh in the band between the input array and the diodes
+    w, lseg, nseg = DM_RES
+    yb = res_y["dm"]
+    xl = xc - lseg / 2
+    cell = d.ly.create_cell("rhigh", "SG13_dev", {"w": f"{w:g}u", "l": f"{lseg:g}u",
+                                                   "NumberOfSegments": nseg, "SegmentSpacing": "2u"})
+    tr = pya.DCplxTrans(1, 90, False, xl + lseg, yb)
+    d.top.insert(pya.DCellInstArray(cell.cell_index(), tr))
+    pins = [tr * sh.dbbox() for sh in cell.shapes(d.li["M1pin"]).each()]
+    pa = max((p for p in pins if p.center().x < xl), key=lambda p: p.center().y)
+    pb = min((p for p in pins if p.center().x > xl + lseg), key=lambda p: p.center().y)
+    xa, ya = snap(pa.center().x), snap(pa.center().y)
+    xb_, yb_ = snap(pb.center().x), snap(pb.center().y)
+    d.via("V1", xa, ya)
+    d.box("M2", xdm[0] - 0.15, ya - 0.15, xa + 0.2, ya + 0.15)
+    xt = chan["R"](0)
+    d.strap("VD", xt, yb_, xb_)
+    d.trunk("VD", xt, yb_, yb_)
+
     side_of = {}
     for _, _, channels in ARRAYS:
         for n, (sd, k) in channels.items():

@@ -16,6 +16,7 @@ DEVICES = [
     ("Q4", "ION", "KN", "E4", 25, "tail IY1, other half; to ION"),
     ("Q5", "IOP", "KN", "E5", 25, "tail IY2, cross-coupled: base KN, to IOP"),
     ("Q6", "ION", "KP", "E6", 25, "tail IY2, cross-coupled: base KP, to ION"),
+    ("QD", "DM", "DM", "VEE", 120, "dummy ring, a diode on DM: 25 nA a unit keeps it off the model's zero-bias point"),
 ]
 
 # ---- resistor table: name, a, b, w (um), l (um), reason --------------------------------------------------------------
@@ -28,11 +29,12 @@ RESISTORS = [
     ("RQ4", "E4", "IY1", 2, 27.5, "100 ohm, matches RQ3"),
     ("RQ5", "E5", "IY2", 2, 27.5, "100 ohm, matches RQ3"),
     ("RQ6", "E6", "IY2", 2, 27.5, "100 ohm, matches RQ3"),
+    ("RDM", "VD", "DM", 0.5, 183, "bleed into the dummies, rhigh about 0.5 Mohm: 6 uA at 3.3 V", "rhigh"),
 ]
 
 PORTS = "VD INP INN CP CN KP KN T1H T2H T1L T2L IY1 IY2 IOP ION VEE"
 SECTIONS = {"Q1H": "input pairs: high range (RE_hi), low range (RE_lo)", "D1": "predistortion diodes",
-            "Q3": "quad", "RE_hi": "degeneration, rsil"}
+            "Q3": "quad", "QD": "dummy units", "RE_hi": "degeneration, rsil", "RDM": "dummies' bleed"}
 RULE = "* " + "=" * 118
 
 
@@ -53,10 +55,10 @@ def netlist():
         for k in range(1, units + 1):
             line = f"{'X' + name + '_' + str(k):<8} {c:<3} {b:<3} {e:<3} VEE npn13G2 Nx=1"
             out.append(f"{line:<44} ; {name} 1 of {units}: {reason}" if k == 1 else line)
-    for name, a, b, w, l, reason in RESISTORS:
+    for name, a, b, w, l, reason, *model in RESISTORS:
         if name in SECTIONS:
             out += ["", title(SECTIONS[name])]
-        line = f"{'X' + name:<8} {a:<3} {b:<3} VEE rsil w={w}u l={l}u"
+        line = f"{'X' + name:<8} {a:<3} {b:<3} VEE {(model or ['rsil'])[0]} w={w}u l={l}u"
         out.append(f"{line:<44} ; {reason}")
     out.append(".ends elmva_core")
     return "\n".join(out) + "\n"
