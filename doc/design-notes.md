@@ -631,17 +631,24 @@ and (most cases) at typ/wcs 27 C. The same unit with self-heating off is clean e
 loses dynamic gmin stepping. So the dummies as drawn (collector, base and emitter on VEE) sit for good on the point
 where the model is singular at fast and hot corners, while every real unit leaves it after the first iterate.
 
-**Diode-connected dummies (scratch, not drawn).** The 120 dummies of the extracted core rewired with collector and base
-on a new net, emitter on VEE, and the net fed from VD through one rppd (w=1u l=386u, about 100 kohm, some 25 uA in all):
-fast_hot process at 27 C (`--at temp=27`'s deck), which loses its operating point with the dummies as drawn (also with
+**Diode-connected dummies (scratch).** The 120 dummies of the extracted core rewired with collector and base on a new
+net, emitter on VEE, and the net fed from VD through one rppd (w=1u l=386u, about 100 kohm, some 25 uA in all): fast_hot
+process at 27 C (`--at temp=27`'s deck), which loses its operating point with the dummies as drawn (also with
 self-heating off on the dummies alone, or on the bias cell alone), converges, and its whole ac deck gives every figure
 (g_hi_1v2 20.289 dB, f3db 689 MHz, re_lo_0v 0.0142). With the bleed ten times longer (about 1 Mohm, 3 uA, 25 nA a dummy,
 the net at 0.56 V) the same: 20.289 dB / 689 MHz; nominal ac decks with it: fast_hot 20.285 dB / 575 MHz (the same as
 drawn: the dummies touch no signal net), slow_cold 20.201 dB / 594 MHz, tt 20.255 dB / 567 MHz. It does not mend
-fast_hot at 3.0 V or fast_hot sample 1. Not drawn in this step: the net would have to reach the 48 end-column dummies of
-the rows that use every track (a Metal2 line down each outer column), and the bleed is a resistor the core does not have
-yet (3 uA is enough at 27 C; 1 Mohm is about 355 um of rhigh at w=0.5u, or a 1 uA PMOS unit of the bias cell through a
-new port).
+fast_hot at 3.0 V or fast_hot sample 1.
+
+**Diode-connected dummies drawn (commit f13e4ad).** The 120 dummy units are now diodes on the net DM (collector and
+base joined on Metal1 beside each unit, up to a Via1 onto a Metal2 line over each run of dummies and down each outer
+column; emitter on the ring, VEE), fed from VD through a bleed RDM, rhigh w=0.5u, three 61 um segments (about
+0.5 Mohm, some 6 uA; a 9 um band between the input array and the diodes, VD's right trunk strapped down to it). The
+schematic (spice/gen_core.py) has the same 120 units and RDM; `signoff run signoff/elmva_core.toml -j 2`: SIGNOFF PASS
+(DRC, LVS, extraction; area 20095 um2, was 19310); `make layout rules`: 0 violations. The vce bench's generator now
+probes DM too. With it: `signoff sim signoff/elmva.toml ac --corner fast_hot --at temp=27` gives every figure
+(g_hi_1v2 20.289 dB, bandwidth 687.7 MHz, control range 35.66 dB, every sign row 1; before: no operating point);
+`ac --corner tt`: 20.255 dB, 566.2 MHz (566.98 MHz before).
 
 **Other probes, none mending.** fast_hot sample 1 with 1 uA sinks on IY1 and IY2 (so that the quad's off half does
 not sit at zero current at VCTL 1.2 V): fails; at 3.0 V: fails. fast_hot sample 1 with the lv MOS (the level
@@ -652,13 +659,11 @@ so no current there; 30 kohm or 300 kohm) fails at 3.0 V; bleeds of 300 kohm fro
 and c2 to the cascode replica's source kd fail at 3.0 V and at sample 1; all three bleeds with the diode-connected
 dummies (1 Mohm) fail at both.
 
-Reading: two causes. (1) The dummies as drawn are a fixed singular point of the kit's model at fast and hot corners;
-diode-connected dummies on a bleed remove it (fast_hot at 27 C mended in scratch, nothing lost at the nominal
-corners). (2) Apart from the dummies, the failures are the Newton path through a NaN of the npn13G2 model reached from
-different places (the bias cell's delta-VBE pair at 3.0 V; MOS and HBT mismatch together at fast_hot): taking
-self-heating off a group of devices, or mismatch off one device kind, flips a case either way, as did every dummy
-wiring of the first look. No circuit change is committed in this step: the dummies stay as drawn, `noopiter` stays
-(without it the 3.0 V deck fails the same way). Next: draw the diode-connected dummies with their bleed (layout,
-schematic, LVS), then look at the bias cell's start-up (it acts only through G, so the delta-VBE pair's collectors
-have no defined current at the first iterate) for the 3.0 V case. The fast_hot mismatch rows stay where they are:
-no fast_hot mismatch sample has an ac operating point.
+Reading: two causes. (1) The dummies as drawn were a fixed singular point of the kit's model at fast and hot corners;
+the diode-connected dummies on their bleed remove it (fast_hot at 27 C mended, commit f13e4ad). (2) Apart from the
+dummies, the failures are the Newton path through a NaN of the npn13G2 model reached from different places (the bias
+cell's delta-VBE pair at 3.0 V; MOS and HBT mismatch together at fast_hot): taking self-heating off a group of
+devices, or mismatch off one device kind, flips a case either way, and no bleed tried mends them (scratch decks with
+the 100 kohm and 1 Mohm bleeds: fast_hot at 3.0 V and fast_hot sample 1 still fail). `noopiter` stays (without it the
+3.0 V deck fails the same way). Next: the bias cell's start-up (it acts only through G) for the 3.0 V case. The
+fast_hot mismatch rows stay where they are: no fast_hot mismatch sample has an ac operating point.
