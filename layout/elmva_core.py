@@ -39,7 +39,7 @@ L = {  # (layer, datatype)
 METAL = ["M1", "M2", "M3", "M4"]
 VIAS = ["V1", "V2", "V3"]
 
-# ---- arrays: one letter a unit, '.' a dummy on VEE; each array in a ring of dummies ----------------------------------
+# ---- arrays: one letter a unit, '.' a dummy (a diode on DM); each array in a ring of dummies -------------------------
 # Stacked: input pairs (bottom), diodes, quad (top). Nets of the + side leave left, of the - side right: same wire.
 # name: collector, base, emitter, channel side of each ('L' or 'R')
 UNITS = {
