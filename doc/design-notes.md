@@ -648,7 +648,12 @@ schematic (spice/gen_core.py) has the same 120 units and RDM; `signoff run signo
 (DRC, LVS, extraction; area 20095 um2, was 19310); `make layout rules`: 0 violations. The vce bench's generator now
 probes DM too. With it: `signoff sim signoff/elmva.toml ac --corner fast_hot --at temp=27` gives every figure
 (g_hi_1v2 20.289 dB, bandwidth 687.7 MHz, control range 35.66 dB, every sign row 1; before: no operating point);
-`ac --corner tt`: 20.255 dB, 566.2 MHz (566.98 MHz before).
+`ac --corner tt`: 20.255 dB, 566.2 MHz (566.98 MHz before); `ac --corner slow_cold,fast_hot`: 20.201 / 20.285 dB,
+every sign row 1. `vce idd --corner tt,slow_cold,fast_hot -j 2`: the dummies' VCE 0.58 / 0.69 / 0.49 V (tt /
+slow_cold / fast_hot, up10n); vce_max_v 1.616 / 1.518 V at tt / fast_hot (absmax_hi, quad Q3), the tt figure the
+same on 87625d2 before the change (1.61588 V, a scratch copy of that commit), so the row vce_max_all_corners is
+missed at tt independently of the dummies; icc 8.417 mA at tt, 9.416 mA at fast_hot; idd at slow_cold gives no
+figure (transient timestep too small at 0.66 us in the buffer's QCN_4), the same on 87625d2.
 
 **Other probes, none mending.** fast_hot sample 1 with 1 uA sinks on IY1 and IY2 (so that the quad's off half does
 not sit at zero current at VCTL 1.2 V): fails; at 3.0 V: fails. fast_hot sample 1 with the lv MOS (the level
