@@ -54,4 +54,7 @@ def test_arrays_hold_the_netlists_unit_counts():
             for ch in r:
                 if ch != ".":
                     got[layout.UNITS[ch][0]] = got.get(layout.UNITS[ch][0], 0) + 1
+        # dummies: the '.' places and the ring around the array (two more columns, two more rows)
+        cols = len(rows[0]) + 2
+        got["QD"] = got.get("QD", 0) + sum(r.count(".") + 2 for r in rows) + 2 * cols
     assert got == want
