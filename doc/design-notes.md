@@ -594,3 +594,81 @@ with the control block replaced by two 1 mA sinks, the DAC and the level shifter
 with only the control block, or only the level shifters, replaced it does not, so each of elmva_ctl and elmva_ls
 alone loses it (NaN from the first gmin step, nodes of the control block's resistor strings singular). Those
 blocks are not this one's. With MOS or HBT mismatch alone, the others nominal, sample 1 still fails.
+
+## Operating points: where the NaN starts (R11, second look)
+
+Runs here are scratch operating-point decks: the run folders' decks of `signoff sim signoff/elmva.toml ac` on commit
+843acfc (the drawn core extracted, options `reltol=1e-4 noopiter`) with the control section replaced by `op` alone
+(VCTL 1.2 V, high range), run in ngspice; "selft=0" is the kit's self-heating switch of npn13G2 set on some
+instances of the scratch deck only, as a probe, never as a design change. A failed operating point takes 2.5 min
+(every stepping method and the transient op), a found one 0.5 to 23 s.
+
+**fast_hot at 3.0 V (`--at vdd=3.0`).** The deck fails: "The temperature limiting function received NaN" in the
+first dynamic gmin step, then every node NaN. Without `noopiter` it fails the same way. With self-heating off on
+every npn13G2 it converges in 2.7 s (VBN 1.098 V, IY1 1.308 V, IY2 1.899 V, outputs 1.234 V). Bisected by block:
+self-heating on in the core only converges; on everywhere but the core fails; on in the bias cell only fails; on in
+the control block only converges. Within the bias cell, self-heating on in one group alone (QV, QA, Q1 or Q2) and
+off elsewhere converges in each of the four cases. So at 3.0 V the NaN is the npn13G2 self-heating branch of the
+bias cell's delta-VBE pair taken together (Q1 and Q2), not a single device, a floating node or a dummy.
+
+**fast_hot sample 1 (`--samples 5`; the signoff run found none of samples 1 to 3).** The deck fails also with
+self-heating off everywhere (first singular node an internal node of the control block's rhigh unit XREH1_2, then
+NaN), so here self-heating is not the trigger. Still failing: the eight rhigh units replaced by rppd of about the
+same value; resistor mismatch off. Found: MOS mismatch off with HBT mismatch on (23 s), HBT mismatch off with MOS
+mismatch on (4 s). The nominal fast_hot ac bench finds its operating point (g_hi_1v2 20.29 dB, same run).
+
+**tt sample 49.** Not lost on this commit: `signoff sim signoff/elmva.toml ac --corner tt --samples 60 -j 2` (843acfc)
+finds every sample's operating points and figures (sample 49: g_hi_1v2 20.275 dB; over the 60 samples g_hi_1v2 20.089
+to 20.419 dB, f3db 559 to 579 MHz, every sign row 1). The first look's loss of sample 49 was on older extractions
+(bdad4de, e5810c9). In a scratch deck of seed 49 with self-heating off on the 120 dummy units alone (a probe that
+should only help if the dummies were the cause) the operating point is lost.
+
+**One npn13G2 alone (scratch decks, kit corners hbt_typ/bcs/wcs at -40, 27, 85 C, `noopiter`).** A unit that carries
+no current gives the NaN (or a singular matrix at its internal collector node collCI): all terminals on ground (at
+bcs 27 C and at 85 C in every corner), all three on 1 V, collector alone on 1 V, emitter alone on 1 V; clean at -40 C
+and (most cases) at typ/wcs 27 C. The same unit with self-heating off is clean everywhere. A diode-connected unit fed
+1 nA or 100 nA is clean at every corner; a unit with its collector on 3.3 V and 10 nA into its base gives the NaN and
+loses dynamic gmin stepping. So the dummies as drawn (collector, base and emitter on VEE) sit for good on the point
+where the model is singular at fast and hot corners, while every real unit leaves it after the first iterate.
+
+**Diode-connected dummies (scratch).** The 120 dummies of the extracted core rewired with collector and base on a new
+net, emitter on VEE, and the net fed from VD through one rppd (w=1u l=386u, about 100 kohm, some 25 uA in all): fast_hot
+process at 27 C (`--at temp=27`'s deck), which loses its operating point with the dummies as drawn (also with
+self-heating off on the dummies alone, or on the bias cell alone), converges, and its whole ac deck gives every figure
+(g_hi_1v2 20.289 dB, f3db 689 MHz, re_lo_0v 0.0142). With the bleed ten times longer (about 1 Mohm, 3 uA, 25 nA a dummy,
+the net at 0.56 V) the same: 20.289 dB / 689 MHz; nominal ac decks with it: fast_hot 20.285 dB / 575 MHz (the same as
+drawn: the dummies touch no signal net), slow_cold 20.201 dB / 594 MHz, tt 20.255 dB / 567 MHz. It does not mend
+fast_hot at 3.0 V or fast_hot sample 1.
+
+**Diode-connected dummies drawn (commit f13e4ad).** The 120 dummy units are now diodes on the net DM (collector and
+base joined on Metal1 beside each unit, up to a Via1 onto a Metal2 line over each run of dummies and down each outer
+column; emitter on the ring, VEE), fed from VD through a bleed RDM, rhigh w=0.5u, three 61 um segments (about
+0.5 Mohm, some 6 uA; a 9 um band between the input array and the diodes, VD's right trunk strapped down to it). The
+schematic (spice/gen_core.py) has the same 120 units and RDM; `signoff run signoff/elmva_core.toml -j 2`: SIGNOFF PASS
+(DRC, LVS, extraction; area 20095 um2, was 19310); `make layout rules`: 0 violations. The vce bench's generator now
+probes DM too. With it: `signoff sim signoff/elmva.toml ac --corner fast_hot --at temp=27` gives every figure
+(g_hi_1v2 20.289 dB, bandwidth 687.7 MHz, control range 35.66 dB, every sign row 1; before: no operating point);
+`ac --corner tt`: 20.255 dB, 566.2 MHz (566.98 MHz before); `ac --corner slow_cold,fast_hot`: 20.201 / 20.285 dB,
+every sign row 1. `vce idd --corner tt,slow_cold,fast_hot -j 2`: the dummies' VCE 0.58 / 0.69 / 0.49 V (tt /
+slow_cold / fast_hot, up10n); vce_max_v 1.616 / 1.518 V at tt / fast_hot (absmax_hi, quad Q3), the tt figure the
+same on 87625d2 before the change (1.61588 V, a scratch copy of that commit), so the row vce_max_all_corners is
+missed at tt independently of the dummies; icc 8.417 mA at tt, 9.416 mA at fast_hot; idd at slow_cold gives no
+figure (transient timestep too small at 0.66 us in the buffer's QCN_4), the same on 87625d2.
+
+**Other probes, none mending.** fast_hot sample 1 with 1 uA sinks on IY1 and IY2 (so that the quad's off half does
+not sit at zero current at VCTL 1.2 V): fails; at 3.0 V: fails. fast_hot sample 1 with the lv MOS (the level
+shifters' inverters) nominal: fails; with the core's units nominal (HBT mismatch elsewhere): fails. The bias cell
+alone (inputs on 100 pF) at fast_hot 3.0 V converges (VBN 1.098 V). Nodes whose only DC path is a collector
+junction while the cascode above them is still off: a bleed rppd from the bias cell's C2 to B (equal in operation,
+so no current there; 30 kohm or 300 kohm) fails at 3.0 V; bleeds of 300 kohm from the control pair's collectors c1
+and c2 to the cascode replica's source kd fail at 3.0 V and at sample 1; all three bleeds with the diode-connected
+dummies (1 Mohm) fail at both.
+
+Reading: two causes. (1) The dummies as drawn were a fixed singular point of the kit's model at fast and hot corners;
+the diode-connected dummies on their bleed remove it (fast_hot at 27 C mended, commit f13e4ad). (2) Apart from the
+dummies, the failures are the Newton path through a NaN of the npn13G2 model reached from different places (the bias
+cell's delta-VBE pair at 3.0 V; MOS and HBT mismatch together at fast_hot): taking self-heating off a group of
+devices, or mismatch off one device kind, flips a case either way, and no bleed tried mends them (scratch decks with
+the 100 kohm and 1 Mohm bleeds: fast_hot at 3.0 V and fast_hot sample 1 still fail). `noopiter` stays (without it the
+3.0 V deck fails the same way). Next: the bias cell's start-up (it acts only through G) for the 3.0 V case. The
+fast_hot mismatch rows stay where they are: no fast_hot mismatch sample has an ac operating point.
