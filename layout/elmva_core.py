@@ -66,9 +66,9 @@ ARRAYS = [  # rows bottom to top; channels: net -> (side, trunk index)
 # resistors: horizontal rsil strips in bands, RE_lo and RE_hi under the input array, RD1/RD2 between diodes and
 # quad, RQ3-RQ6 above the quad (mirror pairs end to end, tails meeting in the middle)
 RES = [  # name, w, l a segment, segments, left end, right end, band (its height follows the array stack)
-    ("RE_lo", 0.65, 80.4, 5, "T1L", "T2L", "re_lo"),   # 402 um in five 80.4 um strips (PCell serial segments)
-    ("RE_hi", 1.1, 49.0, 1, "T1H", "T2H", "re_hi"),
-    ("RD1", 1.2, 56.0, 1, "DP", "KP", "rd1"), ("RD2", 1.2, 56.0, 1, "KN", "DN", "rd2"),
+    ("RE_lo", 1.0, 80.4, 5, "T1L", "T2L", "re_lo"),   # 402 um in five 80.4 um strips (PCell serial segments)
+    ("RE_hi", 2.0, 49.0, 1, "T1H", "T2H", "re_hi"),
+    ("RD1", 2.0, 56.0, 1, "DP", "KP", "rd1"), ("RD2", 2.0, 56.0, 1, "KN", "DN", "rd2"),
     ("RQ3", 2.0, 27.5, 1, "E3", "IY1", "rq34"), ("RQ4", 2.0, 27.5, 1, "IY1", "E4", "rq34"),
     ("RQ5", 2.0, 27.5, 1, "E5", "IY2", "rq56"), ("RQ6", 2.0, 27.5, 1, "IY2", "E6", "rq56"),
 ]

@@ -4,8 +4,8 @@
 .subckt elmva_buf VCC IOP ION OUTP OUTN VBN VEE
 
 * ---- rail source -----------------------------------------------------------------------------------------------------
-* RT sits Vr below VCC so the quad's span W = RT - Equad stays near 1.5 V at every corner (finding F7).
-* Core extracted, maximum gain, no signal, tt | slow_cold | fast_hot: Vr 0.12 | 0.26 | 0.09 V, W 1.56 | 1.53 | 1.49 V.
+* RT sits Vr below VCC so the quad's span W = RT - Equad stays near 1.45 V at every corner (finding F7).
+* Schematic, maximum gain, no signal, tt | slow_cold | fast_hot: Vr 0.12 | 0.27 | 0.09 V, W 1.49 | 1.47 | 1.41 V.
 XRREF    PG   VEE VEE      rppd         w=1u l=88u                                                  ; 23 kohm rppd (nearly flat): 100 | 76 | 131 uA, tracks the rail load 4.2 | 5.0 | 5.9 mA
 XMPD     PG   PG  VCC  VCC sg13_hv_pmos w=150u  l=0.5u ng=3   as=36p   ad=36p   ps=201.4u pd=201.4u ; mirror diode, 3 fingers of 50 um like the source
 XMPS     RT   PG  VCC  VCC sg13_hv_pmos w=9000u l=0.5u ng=180 as=1725p ad=1710p ps=9169u  pd=9068u  ; source 60:1, 6 mA (5.8 | 5.0 | 6.3 mA); low overdrive: 0.09 V across it in triode, hot
@@ -33,7 +33,7 @@ XMK5     ER   VBN VEE  VEE sg13_hv_nmos w=4u    l=2u   ng=1   as=1.36p ad=1.36p 
 XMSH     VEE  GR  RT   RT  sg13_hv_pmos w=320u  l=0.5u ng=32  as=63.8p ad=60.8p ps=352.8u pd=332.2u ; 0.4-0.8 mA at VSG 0.66-0.99 V; wide, so VSG moves little with the excess
 
 * ---- load resistors --------------------------------------------------------------------------------------------------
-* Both share RT: the rail's noise is common mode. Quad VCE at rest 0.81 | 0.95 | 0.57 V.
+* Both share RT: the rail's noise is common mode. Quad VCE at rest 0.73 | 0.89 | 0.50 V.
 XRLP     RT   IOP VEE      rsil         w=2u l=213u                                                 ; RL+ 743 ohm: RL 2 IY = 1.5 V full scale (finding F6); rsil like RE, Rd, Rq and R_W
 XRLN     RT   ION VEE      rsil         w=2u l=213u                                                 ; RL-, matches RL+
 

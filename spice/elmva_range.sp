@@ -5,8 +5,8 @@
 
 * ---- tail sinks, IX = 0.5 mA = 20 bias units each --------------------------------------------------------------------
 * VICM = VCC - 1.40 V: emitters 1.17 V high range, 1.14 V low range at tt; 0.87 / 0.84 V at slow_cold; sink drains
-* 28 / 19 / 40 mV below them at tt / slow_cold / fast_hot. At 2 Vpp in the low range the drains fall to 0.64 V at tt
-* and 0.35 V at slow_cold, the sink's knee (there 4 % below its current at 0.8 V, ss, -40 C).
+* 28 / 19 / 40 mV below them at tt / slow_cold / fast_hot. At 2 Vpp in the low range the drains fall to 0.38 V at
+* slow_cold, near the sink's knee (0.35 V, where it is 4 % below its current at 0.8 V, ss, -40 C).
 XMS1   S1  VBN  VEE VEE sg13_hv_nmos w=80u l=2u    ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u ; tail sink +: 20 units of the w=4u l=2u bias device
 XMS2   S2  VBN  VEE VEE sg13_hv_nmos w=80u l=2u    ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u ; tail sink -, matches XMS1 (the pair's offset sees their difference)
 

@@ -21,11 +21,11 @@ DEVICES = [
 
 # ---- resistor table: name, a, b, w (um), l (um), reason --------------------------------------------------------------
 RESISTORS = [
-    ("RE_hi", "T1H", "T2H", 1.1, 49, "316 ohm: A = IX RE + 2 VT = 0.21 V, 20 dB with the quad's r = 1.5; rsil like RL"),
-    ("RE_lo", "T1L", "T2L", 0.65, 402, "4.28 kohm: A = 2.19 V, 0 dB with r = 1.52; rsil like RE_hi"),
-    ("RD1", "DP", "KP", 1.2, 56, "331 ohm: r = (2 VT + 2 IX Rd) / (2 VT + 2 IY Rq) = 1.52, x / 1.5 for HD3 (R13)"),
-    ("RD2", "DN", "KN", 1.2, 56, "331 ohm, matches RD1"),
-    ("RQ3", "E3", "IY1", 2, 27.5, "100 ohm: IY Rq 0.1 V; r a ratio of PTAT drops, so the gain holds"),
+    ("RE_hi", "T1H", "T2H", 2, 49, "174 ohm: A = IX RE + 2 VT = 0.14 V, 20 dB; rsil like RL, so the ratio holds"),
+    ("RE_lo", "T1L", "T2L", 1, 402, "2.77 kohm: A = 1.44 V, 0 dB; rsil like RE_hi"),
+    ("RD1", "DP", "KP", 2, 56, "200 ohm: IX Rd = 0.1 V = IY Rq; 1.5 x gave 1.62 V quad VCE at 2 Vpp (design notes)"),
+    ("RD2", "DN", "KN", 2, 56, "200 ohm, matches RD1"),
+    ("RQ3", "E3", "IY1", 2, 27.5, "100 ohm: IY Rq = 1 mA x 100 ohm = IX Rd (translinear at full control)"),
     ("RQ4", "E4", "IY1", 2, 27.5, "100 ohm, matches RQ3"),
     ("RQ5", "E5", "IY2", 2, 27.5, "100 ohm, matches RQ3"),
     ("RQ6", "E6", "IY2", 2, 27.5, "100 ohm, matches RQ3"),

@@ -5,9 +5,11 @@ blocks each bench stands for: ac (core, cascodes, range switches, control), star
 shifters), hd3 (load rail and followers), absmax (input pair at the 2 Vpp absolute maximum), vce (every npn13G2).
 
 Command: `make crossings` (tools/crossings.sh on tools/crossings.toml: `signoff sim tools/crossings.toml BENCH
---corner CORNER --samples 0`, one bench a worker, its corners one after another), run on 2026-12-24 on the commit
-"dacmm: codes from 10 us after power-up" (the circuits of this record's commit), with the drawn core extracted and the other blocks from their
-schematics. Logs in build/crossings/ (not committed).
+--corner CORNER --samples 0`, one bench a worker, its corners one after another), run on 2026-12-25 on the
+circuits of commit 843acfc (the control block's fast clamp, the bias cell in repeated units, the core with
+diode degeneration 1.5 times the quad's, wider input cascodes and range switches), with the drawn core extracted
+and the other blocks from their schematics. The dummy units of the drawn core changed after this run (design
+notes, operating points); {DUMMY_NOTE} Logs in build/crossings/ (not committed).
 
 ## 1. Corners
 
@@ -20,41 +22,40 @@ schematics. Logs in build/crossings/ (not committed).
 
 ## 2. Figures
 
-Each row as signoff printed it; "no value" is a run that ngspice did not finish (no operating point, or a
-transient that stopped), "not run" a run that was stopped unfinished to free the machine for the CI run of
-this step (ac and vce at the two rc corners).
+Each row as signoff printed it; "no OP" is a run whose operating point ngspice did not find ("Transient op
+failed, timestep too small"), "30 min" a run that signoff stopped after its 30 minutes without a figure (gmin
+stepping that did not end).
 
 | bench | row | limit | x_slow_cold_hv | x_fast_hot_lv | x_rc_wcs_dev_ff | x_rc_bcs_dev_ss |
 |---|---|---|---|---|---|---|
-| ac | control_range_hi / _lo | >= 30 dB | 39.14 | no value | not run | not run |
-| ac | gain_max_hi | 19 to 21 dB | 20.19 | no value | not run | not run |
-| ac | gain_max_lo | -1 to 1 dB | 0.03 | no value | not run | not run |
-| ac | bandwidth | >= 100 MHz | 726 | no value | not run | not run |
-| ac | gain sign at 0.2 V and 0 V, both ranges | +1 | +1 | no value | not run | not run |
-| ac | gain_droop_1v1 | <= 0.2 dB | 0.017 | no value | not run | not run |
-| startup | startup | <= 10 us | 0.095 | 0.122 | 0.098 | 0.125 |
-| dac | dac_step | <= 3 mV | 1.77 | no value | no value | 2.25 |
-| dac | dac_monotonic | >= 1.15 mV | 1.76 | no value | no value | 2.23 |
-| hd3 | hd3_hi | <= -40 dBc | -43.4 | -48.5 | no value | -48.1 |
-| hd3 | hd3_lo | <= -40 dBc | -64.7 | -54.3 | no value | -74.0 |
-| absmax | input_pair_vce_min | >= 0.3 V | **0.288 (missed)** | 0.377 | no value | 0.313 |
-| absmax | output_monotonic_2vpp | <= 5 mV | 0.099 (1) | 1.59 | no value | 0.198 |
-| vce | vce_max | <= 1.6 V | no value | no value | not run | not run |
-
-(1) signoff did not take 0.099 mV as a figure in mV; the bench now says so (`as_printed`), and the figure is as
-the deck printed it.
+| ac | control_range_hi / _lo | >= 30 dB | 36.85 | 30 min | no OP | 35.90 |
+| ac | gain_max_hi | 19 to 21 dB | 20.25 | 30 min | no OP | 20.10 |
+| ac | gain_max_lo | -1 to 1 dB | 0.105 | 30 min | no OP | 0.055 |
+| ac | bandwidth | >= 100 MHz | 602 | 30 min | no OP | 621 |
+| ac | gain sign at 0.2 V and 0 V, both ranges | +1 | +1 | 30 min | no OP | +1 |
+| ac | gain_droop_1v1 | <= 0.2 dB | 0.0048 | 30 min | no OP | 0.0035 |
+| startup | startup | <= 10 us | 0.132 | 0.123 | 0.124 | 0.129 |
+| dac | dac_step | <= 3 mV | 1.66 | 30 min | no OP | 2.13 |
+| dac | dac_monotonic | >= 1.15 mV | 1.65 | 30 min | no OP | 2.11 |
+| hd3 | hd3_hi | <= -40 dBc | -46.1 | 30 min | no OP | -51.0 |
+| hd3 | hd3_lo | <= -40 dBc | -50.0 | 30 min | no OP | -56.3 |
+| absmax | input_pair_vce_min | >= 0.3 V | 0.324 | no OP | no OP | 0.353 |
+| absmax | output_monotonic_2vpp | <= 5 mV | **5.51 (missed)** | no OP | no OP | 1.59 |
+| vce | vce_max | <= 1.6 V | **1.607 (missed)** | no OP | {VCE_WCS} | {VCE_BCS} |
 
 ## 3. What the crossings found
 
-- **The input pair's smallest VCE at 2 Vpp misses 0.3 V at slow, cold and 3.6 V: 0.288 V** (absmax,
-  x_slow_cold_hv; 0.338 V at slow_cold, which is at 3.0 V). Not mended in this step; on the pending list.
-- **No operating point with fast transistors at 27 C or at 3.0 V**: ac and dac at x_fast_hot_lv, and every
-  bench but startup at x_rc_wcs_dev_ff, stopped before a figure. This is the failure met in the offset bench at
-  the fast_hot process and 27 C and in the fast_hot mismatch runs (design notes, "The offset bench's reading");
-  the benches that start from 0 V with a supply ramp (startup, and hd3 and absmax at x_fast_hot_lv) finished.
-  On the pending list.
-- **The vce bench gave no figure** at x_slow_cold_hv (its transient stopped at 52 us, timestep too small in a
-  follower collector diode, xbuf.xqcn_4) nor at x_fast_hot_lv (no operating point for its runs that start from
-  one): no largest VCE at either. On the pending list.
-- Start-up, HD3 in both ranges and the DAC's steps hold wherever a figure came out; HD3 in the high range is
-  -43.4 dBc at x_slow_cold_hv against the -40 dBc limit.
+- **The quad's VCE reaches 1.607 V at slow, cold and 3.6 V** (vce run absmax_hi, xcore.xq3 and xq4: 2 Vpp at the
+  inputs in the high range at maximum gain, the quad fully steered; 1.557 V in the low range). The diode
+  degeneration raised to 1.5 times the quad's (finding R13) puts 2 IX Rd = 0.33 V across the conducting diode when
+  the input pair is fully steered, 0.11 V more than before, and the quad's emitters follow it down. Not mended in
+  this step; on the pending list. A smaller ratio, or a clamp on the diodes' drop, are the levers.
+- **The output falls 5.51 mV at 2 Vpp in the high range at x_slow_cold_hv** (absmax, limit 5 mV; 2.16 mV at most
+  at the three corners): the same fully steered state. On the pending list.
+- **The input pair's VCE at 2 Vpp holds 0.3 V at every crossing that gave a figure** (0.324 V at x_slow_cold_hv,
+  finding R10 mended: 0.288 V before the cascodes were widened; row input_pair_vce_min_crossing keeps it in CI).
+- **No operating point with fast transistors at 3.0 V and 85 C, or at 27 C with slow passives**: every bench but
+  startup gave no figure at x_fast_hot_lv and x_rc_wcs_dev_ff (finding R11, on the pending list: design notes,
+  operating points). The start-up bench, which starts from 0 V with a supply ramp, finished at every crossing.
+- Start-up, HD3 in both ranges and the DAC's steps hold wherever a figure came out; the stretch row hd3_hi
+  (-50 dBc) is met at x_rc_bcs_dev_ss and missed at x_slow_cold_hv (-46.1 dBc).

@@ -562,7 +562,7 @@ follow VT (and wcs), so the same 0.5 V output needs more x where A is smaller: a
 At a fixed gain and output, HD3 falls as 1 / (RL IY)^3; every lever on RL IY costs headroom or another block.
 
 Attempts to reach the stretch -50 dBc at every corner:
-1. *Diode degeneration above the quad's (landed, commit e5810c9).* With r = (2 VT + 2 IX Rd) / (2 VT + 2 IY Rq)
+1. *Diode degeneration above the quad's (commit e5810c9, taken out again: see below).* With r = (2 VT + 2 IX Rd) / (2 VT + 2 IY Rq)
    above 1 the quad gives current gain r, so the pair runs at x / r; r is a ratio of PTAT drops, so the gain stays a
    ratio. Rd 331 ohm (r = 1.52), RE_hi 316 ohm and RE_lo 4.28 kohm hold both gains (20.30 / 0.22 dB at tt).
    hd3_hi -51.6 / -46.4 / -52.8 dBc at tt / slow_cold / fast_hot (was -48.2 / -43.1 / -49.1). The quad's own cubic,
@@ -578,6 +578,16 @@ Attempts to reach the stretch -50 dBc at every corner:
 3. *A linearised V-to-I converter (not made).* A multi-tanh or cross-quad input stage redraws the input array and
    its cascodes; not attempted in this step.
 The stretch row hd3_hi stays missed at slow_cold (best -46.4 dBc).
+
+**The larger diode degeneration put the quad over its VCE rating at 2 Vpp.** With Rd at 331 ohm the vce bench gave
+1.616 V at tt (run absmax_hi: 2 Vpp at the inputs in the high range at maximum gain, xcore.xq3; `signoff sim
+signoff/elmva.toml vce --corner tt`, after e5810c9; row vce_max_all_corners, at most 1.6 V) and 1.607 V at slow, cold
+and 3.6 V (crossings record). Cause: with the input pair fully steered one diode carries 2 IX, so its drop 2 IX Rd
+grows by 0.13 V with Rd, and the quad's emitters follow it down while the off collector stays at the rail; the
+runs of attempt 1 had read vce at fast_hot only (1.496 V). Fix: Rd, RE_hi and RE_lo back to 200 ohm, 174 ohm and
+2.77 kohm (the snapped resistor ends and labels stay); HD3 in the high range returns to the figures before attempt
+1 (closing CI run). A ratio r between 1 and 1.5 that keeps the quad under 1.6 V at 2 Vpp, or a clamp on the
+diodes' drop at full steer, is the next attempt; not made in this step.
 
 **Operating points with the dummies as drawn (R11), open.** Operating-point decks (the ac bench's deck with `op`
 alone, scratch) on the extraction of e5810c9: tt, slow_cold, fast_hot and fast_hot at 3.0 V converge (the ac bench itself at fast_hot and 3.0 V does not: singular
