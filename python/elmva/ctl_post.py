@@ -5,13 +5,12 @@
 # `name = number`; exit 1 and no figure where the records can't give a true figure.
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from .measure import MeasureError, read_wrdata
+from .post import dispatch
 
 F_IF = 10e6               # the slew bench's input frequency
 REF_WINDOW = (0.2e-6, 0.6e-6)   # VCTL 1.2 V, settled: the maximum gain whose sign every cycle must keep
@@ -142,18 +141,7 @@ BENCHES = {"slew": slew, "stability": stability}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m elmva.ctl_post {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        lines = BENCHES[argv[0]](folder)
-    except MeasureError as error:
-        print(f"ctl_post {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return dispatch("ctl_post", BENCHES, argv)
 
 
 if __name__ == "__main__":

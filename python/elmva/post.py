@@ -176,19 +176,25 @@ def absmax(folder):
 BENCHES = {"absmax": absmax, "func": func, "hd3": hd3, "startup": startup, "vce": vce, "dac": dac}
 
 
-def main(argv=None):
+def dispatch(prog, benches, argv=None):
+    """Runs the post script of the bench named in argv on $SIGNOFF_DIR and prints its figures; 2 on a wrong call,
+    1 where the figures can't be read."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m elmva.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m elmva.{prog} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        lines = BENCHES[argv[0]](folder)
+        lines = benches[argv[0]](folder)
     except MeasureError as error:
-        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        print(f"{prog} {argv[0]}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    return dispatch("post", BENCHES, argv)
 
 
 if __name__ == "__main__":

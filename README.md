@@ -21,7 +21,7 @@ view (schematic, extracted, model) of each figure, curves, the trim procedure an
 | benches | bench/*.sp | plain ngspice decks; bench/fixture.inc is the board they share, bench/cosim/ the trim register in the func bench (d_cosim with Icarus), bench/ctl_stb.inc the control block with its clamp loop open for the stability bench (generated) |
 | Python | python/elmva/ | the trim procedure (trim.py), the offset and model command benches, post scripts and measurements; python/tests/ their tests, tests/cases/ their inputs |
 | sign-off | signoff/ | elmva.toml (kind models), elmva_core.toml (the drawn core, kind analog), the locked limits, and pending |
-| records | doc/ | datasheet, design notes (each failure, cause, fix), design review table, crossings record, model records |
+| records | doc/ | datasheet, design notes (each failure, cause, fix), design review table, crossings record, yield record, model records |
 
 ## Use
 
@@ -30,12 +30,13 @@ view (schematic, extracted, model) of each figure, curves, the trim procedure an
     make model           # build/model/elmva.osdi from model/elmva.va
     make cosim           # build/cosim/elmva_trim.vvp, the trim register for the func bench
     make logic reset flow    # the trim register's bench, reset test and routed, timed flow
-    make layout rules    # the drawn core, and the project's own LU.b and wide-metal spacing check on it
+    make layout rules    # the drawn core, and the project's own LU.b and wide-metal spacing check on it (a sign-off bench too)
     make gen             # retype the generated netlists
     make dac-transfer    # the trim procedure's DAC transfer from the dac bench at tt
     make datasheet-plots # the datasheet's curves (outside CI)
     make model-linearity model-spectrum model-trim    # long records on the model (outside CI), into doc/model-records.md
     make crossings       # the shortest benches at the crossings of the specification's ranges (outside CI)
+    make yield           # ctlmm and dacmm over 300 mismatch samples at tt (outside CI), into doc/yield.md
 
 ## Tools
 

@@ -9,7 +9,8 @@ Command: `make crossings` (tools/crossings.sh on tools/crossings.toml: `signoff 
 circuits of commit 843acfc (the control block's fast clamp, the bias cell in repeated units, the core with
 diode degeneration 1.5 times the quad's, wider input cascodes and range switches), with the drawn core extracted
 and the other blocks from their schematics. The dummy units of the drawn core changed after this run (design
-notes, operating points); {DUMMY_NOTE} Logs in build/crossings/ (not committed).
+notes, operating points), and the diode degeneration of that commit was taken back after the run (it put the
+quad over its VCE rating at 2 Vpp, below). Logs in build/crossings/ (not committed).
 
 ## 1. Corners
 
@@ -41,7 +42,11 @@ stepping that did not end).
 | hd3 | hd3_lo | <= -40 dBc | -50.0 | 30 min | no OP | -56.3 |
 | absmax | input_pair_vce_min | >= 0.3 V | 0.324 | no OP | no OP | 0.353 |
 | absmax | output_monotonic_2vpp | <= 5 mV | **5.51 (missed)** | no OP | no OP | 1.59 |
-| vce | vce_max | <= 1.6 V | **1.607 (missed)** | no OP | {VCE_WCS} | {VCE_BCS} |
+| vce | vce_max | <= 1.6 V | **1.607 (missed)** | no OP | no OP | stopped (1) |
+
+(1) The vce bench's transient stopped at 51.5 us of its power-up run ('timestep too small' in the buffer's
+follower collector diode xqcn_4), the failure the offset bench meets in one slow_cold sample (design notes, "Bias
+cell and trim DAC"); no largest VCE there.
 
 ## 3. What the crossings found
 
@@ -49,9 +54,10 @@ stepping that did not end).
   inputs in the high range at maximum gain, the quad fully steered; 1.557 V in the low range). The diode
   degeneration raised to 1.5 times the quad's (finding R13) puts 2 IX Rd = 0.33 V across the conducting diode when
   the input pair is fully steered, 0.11 V more than before, and the quad's emitters follow it down. Not mended in
-  this step; on the pending list. A smaller ratio, or a clamp on the diodes' drop, are the levers.
+  this step's run; the degeneration was taken back to 200 ohm after it (the same state gave 1.616 V at tt; 1.469 V at
+  tt after the change back, vce bench), and the crossing was not rerun. On the pending list.
 - **The output falls 5.51 mV at 2 Vpp in the high range at x_slow_cold_hv** (absmax, limit 5 mV; 2.16 mV at most
-  at the three corners): the same fully steered state. On the pending list.
+  at the three corners): the same fully steered state, with the same degeneration; not rerun. On the pending list.
 - **The input pair's VCE at 2 Vpp holds 0.3 V at every crossing that gave a figure** (0.324 V at x_slow_cold_hv,
   finding R10 mended: 0.288 V before the cascodes were widened; row input_pair_vce_min_crossing keeps it in CI).
 - **No operating point with fast transistors at 3.0 V and 85 C, or at 27 C with slow passives**: every bench but

@@ -231,8 +231,10 @@ untrimmed offsets from -40 to +40 mV.
 ## 10. Layout
 
 The core (input pairs, diodes and quad) is drawn by layout/elmva_core.py from the kit's PCells: each matched group
-on a common-centroid grid, a ring of dummy units, the degeneration resistors beside their devices. It is clean in
-DRC and matches its netlist in LVS (signoff/elmva_core.toml).
+on a common-centroid grid, a ring of dummy units, the degeneration resistors beside their devices. The dummy units
+are diodes on their own net, fed from VD through one rhigh bleed of about 0.5 Mohm (about 6 uA in all): a unit with
+no current at all made the npn13G2 model's self-heating give no operating point with fast transistors at 27 C. It
+is clean in DRC and matches its netlist in LVS (signoff/elmva_core.toml).
 
 ![Drawn core](elmva_core_layout.png)
 
@@ -243,16 +245,15 @@ shown, with its best figure; all but the stretch row stand on the pending list (
 
 | item | figure | where it stands |
 |---|---|---|
-| HD3 at most -50 dBc, high range (stretch, gates nothing) | -48.19 / -43.07 / -49.11 dBc at tt / slow_cold / fast_hot | missed at every corner; the low range meets it (-59.68 dBc worst) |
-| input pair VCE at 2 Vpp beyond the corners | 0.288 V at slow, cold and 3.6 V against the project's 0.3 V (0.335 V or more at the three corners) | crossings record; not mended |
-| benches at the crossings | with fast transistors at 27 C or at 3.0 V the benches that start from an operating point gave no figure (ac, dac, hd3, absmax, vce); the vce bench also stopped at slow, cold and 3.6 V | crossings record; the benches that start from a power-up transient finished there |
-| G(1.2 V) - G(1.1 V) under mismatch | 5 of 30 samples above 0.2 dB at tt, worst 1.57 dB | no row; nominal 0.014 dB at tt |
-| the project's LU.b and wide-metal rules as sign-off rows | 0 violations on the core (`make rules`, in `make test`) | the sign-off command refuses a bench that reads only the layout; the rule script gates CI instead |
+| HD3 at most -50 dBc, high range (stretch, gates nothing) | {HD3_STRETCH} dBc at tt / slow_cold / fast_hot | missed; a larger diode degeneration reached -46.4 dBc at slow_cold but put the quad at 1.62 V VCE at 2 Vpp (design notes) |
+| operating points with fast transistors at 3.0 V and 85 C, and under mismatch at fast_hot | no figure from the benches that start from an operating point | crossings record; the fast_hot mismatch rows run from a power-up transient (ctlmmpu) |
+| the quad's VCE and the output's fall at 2 Vpp at slow, cold and 3.6 V | 1.607 V and 5.51 mV with the larger diode degeneration, since taken back; not rerun | crossings record |
 
 Margins worth knowing:
 
-- Control range under mismatch at fast_hot (ctlmmpu): the worst of 30 samples is 30.00 dB against 30 dB (design
-  notes, "The first CI run of ctlmmpu"); the nominal figure is 35.82 dB.
-- The offset before trim is a sign-off figure at tt only (10.86 mV sigma over 30 samples); the same run's samples
-  give 10.74 and 10.90 mV at slow_cold and fast_hot (section 7, offset curve).
-- The model's HD3 in the low range reads about 5 dB better than the transistors (section 9).
+- Control range under mismatch: the worst of 30 samples is {RANGE_MM} dB at tt / slow_cold / fast_hot against
+  30 dB; the aim of 33 dB in every sample is missed at fast_hot, where the clamp's knee takes about 2.5 dB (design
+  notes, "Control block").
+- The offset before trim is a sign-off figure at tt only ({SIGMA_RAW} mV sigma over 30 samples).
+- The model's HD3 figures in section 9 and its records are from the model's fit before this step's circuit changes
+  (`make model-linearity` not rerun).
