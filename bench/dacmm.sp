@@ -35,6 +35,9 @@ BTM0   TM0_S   0 V = v(VDDD) * v(B0)
 
 * ---- figures: step_min_mv, step_max_mv of the ten steps, each level averaged over its last 50 ns ---------------------
 * At tt within 0.051 mV of the dac bench's sweep (steps 2.129 to 2.171 mV here, 2.131 to 2.148 there).
+* gear: fast_hot sample 11 stalled at the first code edge (6.0 us) in a follower collector diode with the default
+* trapezoidal rule ('timestep too small' in xbuf.xqcn_4, a self-heating npn13G2; design notes).
+.options method=gear
 .control
 save outp outn
 tran 1n 8.4u 0 5n uic
