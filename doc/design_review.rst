@@ -141,8 +141,8 @@ project, not committed. Rows still open are on the pending list.
      - operating points lost in some mismatch samples, at fast transistors and 27 C or 3.0 V, and at fast_hot under
        mismatch
      - high
-     - {R11_FIX}
-     - {R11_FIG}
+     - the 120 dummy units of the drawn core as diodes on a bleed from VD (a unit with no current gives the npn13G2 model's self-heating NaN); the rest not mended (the bias cell's delta-VBE pair at 3.0 V and 85 C; MOS and HBT mismatch together at fast_hot)
+     - ac with fast transistors at 27 C: every figure (was none); tt, 60 samples: all found (843acfc); open: fast_hot mismatch and 3.0 V at 85 C, pending rows operating_points and crossings; the 300-sample record (make yield) not run in this step
    * - R12
      - the rule script's 'tool:' pending row was not true
      - low
@@ -152,8 +152,8 @@ project, not committed. Rows still open are on the pending list.
      - hd3_hi -43.1 dBc at slow_cold (3 dB to spare); the stretch row missed everywhere
      - medium
      - runs confirmed the input pair sets it (pair -42.8, output -43.1 dBc at slow_cold); diode degeneration 1.5
-       times the quad's, so the pair runs at x / 1.5
-     - hd3_hi: {R13_FIG}; the stretch row stays missed at slow_cold (three attempts in the design notes)
+       times the quad's gave -46.4 dBc there but put the quad at 1.616 V VCE at 2 Vpp (tt), so it was taken back
+     - hd3_hi: {R13_FIG}; not mended; the stretch row stays missed (attempts in the design notes)
    * - R14
      - CI 27 min 48 s and 187 CPU-minutes; the model bench ran six times
      - medium

@@ -2,8 +2,8 @@
 // elmva.va: ELMVA variable-gain IF amplifier, behavioural model
 // ===================================================================================================================
 // Continuous-time only (OpenVAF): logic pins are read as levels through a smooth threshold, no events.
-// The defaults are the model bench's fit at the typical corner (tt, 3.3 V, 27 C); the bench fits every parameter
-// from block simulations at its own corner and writes them to its fit file.
+// The defaults are the model bench's fit at the typical corner (tt, 3.3 V, 27 C) of the circuit before the margins
+// step; the bench fits every parameter from block simulations at its own corner and writes them to its fit file.
 
 `include "constants.vams"
 `include "disciplines.vams"

@@ -48,34 +48,23 @@ failure is on the pending list (signoff/pending), which CI prints.
 
 ## Status
 
-The closing CI run: `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, 28 minutes on 8 cores.
-Both configurations end in SIGNOFF PASS: signoff/elmva.toml (the whole amplifier, kind models: 44 of 44 items,
-3 of 3 planted faults caught) and signoff/elmva_core.toml (the drawn core, kind analog: DRC, LVS, extraction, 4
-rows, 1 planted layout fault caught). Each figure below is from that run, with the drawn core extracted and the
-other blocks from their schematics; rows over mismatch give the worst of 30 fixed-seed samples.
+The closing CI run: `.ci/run` in a fresh clone with an empty HOME on 2026-12-25 (commit {CI_COMMIT}), {CI_WALL} on 8
+cores, {CI_CPU} CPU-minutes. {CI_VERDICT} Each figure below is from that run, with the drawn core extracted
+and the other blocks from their schematics; rows over mismatch give the worst of 30 fixed-seed samples.
 
 | specification row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 1. control range, high / low range | >= 30 dB | 38.48 / 38.48 | 38.95 / 38.95 | 35.82 / 35.82 |
-| 2. maximum gain, high range | 19 to 21 dB | 20.18 | 20.13 | 20.21 |
-| 2. maximum gain, low range | -1 to 1 dB | 0.086 | 0.095 | 0.072 |
-| 3. bandwidth, high range | >= 100 MHz | 684 | 716 | 693 |
-| 4. HD3 at 1 Vpp, high / low range | <= -40 dBc | -48.2 / -73.0 | -43.1 / -70.5 | -49.1 / -59.7 |
-| 5. offset after trim (30 samples) | <= 8 mV | 2.68 | 2.27 | 2.43 |
-| 5. offset sigma before trim (30 samples) | reported | 10.86 mV | | |
-| 6. input noise at 10 MHz | <= 10 nV/rtHz | 2.99 | 2.52 | 3.29 |
-| 7. supply current | <= 12 mA at tt | 8.08 | | |
-| stretch: HD3, high range | <= -50 dBc | -48.2 | -43.1 | -49.1 |
-| stretch: gain drift at 0.7 V, -40 to 85 C | <= 0.3 dB | 0.052 | 0.062 | 0.094 |
-| model agreement (gain, span, both ranges) | <= 0.5 dB at tt | 0.045 | | |
+{CI_TABLE}
 
-The whole circuit works from power-up at each corner with the trim code written through the serial port into the
-trim register (gain error 0.155 / 0.120 / 0.164 dB); the register's bench and reset test show 0 failures and 0
-unknown outputs, and the stock OpenROAD flow routes it with 0 violations and 0.694 / 0.233 ns slack at the slow
-and fast corners with a 5 % derate at 25 MHz. The datasheet (doc/datasheet.md) has every row.
+This step (margins where the signed-off amplifier had none): the VCTL clamp answers a 1.2 V/us ramp and 100 ns
+steps with the gain's sign kept in every 10 MHz cycle (row vctl_slew_sign) and its loop has its stability bench
+(locked row stability); the control law's null spread is cut and 1.2 V is full control in every sample (rows
+gain_droop_1v1_mismatch); the bias cell's delta-VBE pair is 8 + 64 units and the DAC step a little smaller, so the
+largest step stays within 3 mV over mismatch (row dac_step_max_mismatch); the offset readings are shown settled
+(row offset_settled); the input pair keeps 0.3 V at 2 Vpp at slow, cold and 3.6 V (row
+input_pair_vce_min_crossing); the rule script's violations are rows; the drawn core's dummy units are diodes on a
+bleed. The datasheet (doc/datasheet.md) has every row.
 
-Open (signoff/pending): the crossings of the specification's ranges (the input pair's smallest VCE at 2 Vpp is
-0.288 V at slow, cold and 3.6 V; benches that start from an operating point gave no figure with fast transistors
-at 27 C or 3.0 V), G(1.2 V) - G(1.1 V) under mismatch (worst 1.57 dB at tt, no row), and the project's own LU.b
-and wide-metal rule check, which runs as `make rules` because the sign-off command refuses a bench that reads only
-the layout. The stretch HD3 row in the high range is missed at every corner.
+Open (signoff/pending): operating points at fast_hot under mismatch and with fast transistors at 3.0 V and 85 C;
+the crossings record's two high-range 2 Vpp findings, made with a diode degeneration since taken back; the CI time
+aim of 22 minutes; the 300-sample yield record. The stretch HD3 row in the high range is missed.

@@ -682,3 +682,20 @@ devices, or mismatch off one device kind, flips a case either way, and no bleed 
 the 100 kohm and 1 Mohm bleeds: fast_hot at 3.0 V and fast_hot sample 1 still fail). `noopiter` stays (without it the
 3.0 V deck fails the same way). Next: the bias cell's start-up (it acts only through G) for the 3.0 V case. The
 fast_hot mismatch rows stay where they are: no fast_hot mismatch sample has an ac operating point.
+
+## Closing runs of the margins step
+
+**dacmm stalled in one fast_hot sample in CI.** The first whole `.ci/run` of this step (fresh clone, 2026-12-25,
+commit abf1870) ended in SIGNOFF FAIL: dacmm at fast_hot sample 11 stopped at 6.0 us, the first code edge,
+'timestep too small' in the buffer's follower collector diode xbuf.xqcn_4 (a self-heating npn13G2), so the rows
+dac_monotonic_mismatch and dac_step_max_mismatch had 1 of 90 runs without a value. The same device stalled the
+offset bench's power-up in one slow_cold sample and the vce bench at ss transistors with bcs passives (crossings
+record). Fix in the bench: gear integration, as the vce and offset benches use; sample 11 then gives its steps
+(2.489 mV smallest, `signoff sim signoff/elmva.toml dacmm --corner fast_hot --samples 11`). The cause in the
+buffer (a collector diode that carries almost nothing while the rail settles) is not mended in this step.
+
+**CI took longer, not shorter.** That run took 37 min 47 s on 8 cores and 272 CPU-minutes (user time), against
+27 min 48 s and 187 CPU-minutes before this step, although the model bench now runs once and its null margin on a
+13 s bench. What grew: the DAC step and the settled-offset rows over 30 samples at every corner (dacmm and offset at
+three corners, 90 runs each), the slew and stability benches, and 72 more npn13G2 in the bias cell. The 22-minute
+aim of the issue is missed; on the pending list.
