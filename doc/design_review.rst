@@ -109,8 +109,8 @@ project, not committed. Rows still open are on the pending list.
      - clamp OTA at 2 IU into 0.3 pF with a 20 k zero; anti-windup device on a fixed diode, so the idle output
        stops 0.09 to 0.13 V below VCC (design notes, "Control block: clamp slew, stability, droop")
      - slew bench, row vctl_slew_sign (every 10 MHz cycle keeps its sign, both ramps at 1.2 V/us and both 100 ns
-       steps, every corner): {R6_SLEW}; the former clamp on the same bench gives sign_min = -1 (scratch copy);
-       locked row stability (Tian probe at the pull-up's gate, VCTL 0 to 0.3 V): {R6_PM}
+       steps, every corner): sign kept in every cycle at tt / slow_cold / fast_hot (signoff sim slew, ctl branch, commit 20d7d5a); the former clamp on the same bench gives sign_min = -1 (scratch copy);
+       locked row stability (Tian probe at the pull-up's gate, VCTL 0 to 0.3 V): 57.5 / 58.6 / 54.3 deg at 37.7 / 42.1 / 34.8 MHz (signoff sim stability, same commit)
    * - R7
      - control range under mismatch 30.00 dB at fast_hot; a null 28 mV below the clamp; G(1.2 V) - G(1.1 V) above
        0.2 dB in 5 of 30 samples at tt
@@ -118,25 +118,25 @@ project, not committed. Rows still open are on the pending list.
      - the null's shares found by block runs and cut (turnarounds 160u/4u, mirror units l = 4u, 3 uA dead band;
        the bias cell's Q1 in 8 units, R8); attenuation 0.6 so 1.1 V is already full control
      - rows control_range_*_mismatch(_powerup) and gain_droop_1v1_mismatch(_powerup) over 30 samples at every
-       corner: {R7_FIG}; the 33 dB aim is missed (design notes)
+       corner: control range at least 32.66 / 32.33 / 30.53 dB, droop at most 0.018 / 0.031 / 0.003 dB (signoff sim ctlmm at tt, slow_cold and ctlmmpu at fast_hot, 30 samples, ctl branch); the 33 dB aim is missed (design notes)
    * - R8
      - the DAC step above 3 mV in 8 of 30 samples at fast_hot (3.55 mV); the trim 2.68 mV off at the trim corner
      - high
      - Q1 and Q2 of the delta-VBE cell as 8 and 64 units (unit-current sigma 6.0 to 2.4 % at fast_hot); DAC unit
        2/17 of IU0 (step 2.15 mV at tt)
-     - row dac_step_max_mismatch (largest step over 30 samples, every corner, at most 3 mV): {R8_FIG}; trimmed
-       offset at the trim corner (tt, 3.3 V, 27 C) at most {R8_TRIM} over 30 samples
+     - row dac_step_max_mismatch (largest step over 30 samples, every corner, at most 3 mV): at most 2.362 / 1.806 / 2.845 mV (signoff sim dacmm, 30 samples, bias branch, commit a58d7ab); trimmed
+       offset at the trim corner (tt, 3.3 V, 27 C) at most 1.017 mV (signoff sim offset, tt, 30 samples, same branch) over 30 samples
    * - R9
      - offset read 9 to 10 us after power-up while still moving (1.35 us time constant at slow_cold)
      - medium
      - VICM's source resistance a quarter (the input couplings settle in 0.54 us); two readings 2.5 us apart
-     - row offset_settled (at most 0.2 mV over 30 samples, every corner): {R9_FIG}
+     - row offset_settled (at most 0.2 mV over 30 samples, every corner): at most 0.087 / 0.149 / 0.083 mV (signoff sim offset, 30 samples, bias branch)
    * - R10
      - range-block comment of the former VICM; input pair VCE 0.288 V at 2 Vpp at slow, cold and 3.6 V
      - medium
      - cascodes 480 um, range switches 40 um, comments re-derived for VICM = VCC - 1.40 V
-     - input_pair_vce_min at every corner: {R10_FIG}; row input_pair_vce_min_crossing at slow, cold and 3.6 V:
-       {R10_X}
+     - input_pair_vce_min at every corner: 0.378 V at least over tt / slow_cold / fast_hot (signoff sim absmax, commit abf1870); row input_pair_vce_min_crossing at slow, cold and 3.6 V:
+       0.328 V (same run)
    * - R11
      - operating points lost in some mismatch samples, at fast transistors and 27 C or 3.0 V, and at fast_hot under
        mismatch
@@ -147,19 +147,19 @@ project, not committed. Rows still open are on the pending list.
      - the rule script's 'tool:' pending row was not true
      - low
      - a command bench (rules, no corners) in signoff/elmva.toml; its figures are rows
-     - rows core_lu_b_violations and core_wide_space_violations: 0 and 0 ({CLOSING})
+     - rows core_lu_b_violations and core_wide_space_violations: 0 and 0 (signoff sim rules, commit b352f55)
    * - R13
      - hd3_hi -43.1 dBc at slow_cold (3 dB to spare); the stretch row missed everywhere
      - medium
      - runs confirmed the input pair sets it (pair -42.8, output -43.1 dBc at slow_cold); diode degeneration 1.5
        times the quad's gave -46.4 dBc there but put the quad at 1.616 V VCE at 2 Vpp (tt), so it was taken back
-     - hd3_hi: {R13_FIG}; not mended; the stretch row stays missed (attempts in the design notes)
+     - hd3_hi: -49.7 dBc at best, -42.6 dBc at slow_cold (signoff sim hd3, commit abf1870); not mended; the stretch row stays missed (attempts in the design notes)
    * - R14
      - CI 27 min 48 s and 187 CPU-minutes; the model bench ran six times
      - medium
      - the null margin on a short bench of its own (ctllaw, 13 s a corner) with the clamp-step fault aimed at it;
        the whole model bench once, at tt, where its row is; shorter offset and dacmm records
-     - {R14_FIG}
+     - not met: the first closing CI run took 37 min 47 s and 272 CPU-minutes (pending ci_time)
    * - P3
      - a repeated-unit Q1 mends only half of the step's spread
      - medium

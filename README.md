@@ -48,13 +48,11 @@ failure is on the pending list (signoff/pending), which CI prints.
 
 ## Status
 
-The closing CI run: `.ci/run` in a fresh clone with an empty HOME on 2026-12-25 (commit {CI_COMMIT}), {CI_WALL} on 8
-cores, {CI_CPU} CPU-minutes. {CI_VERDICT} Each figure below is from that run, with the drawn core extracted
-and the other blocks from their schematics; rows over mismatch give the worst of 30 fixed-seed samples.
-
-| specification row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-{CI_TABLE}
+The first closing CI run of this step (`.ci/run` in a fresh clone with an empty HOME, 2026-12-25, commit abf1870)
+ended in SIGNOFF FAIL on signoff/elmva.toml: one dacmm sample at fast_hot stalled at a code edge (design notes,
+"Closing runs of the margins step"); signoff/elmva_core.toml passed. The bench now integrates with gear; the run on
+that fix had not finished when this README was written. The figures of the electrical table in the datasheet are
+from the run before this step; this step's figures are in the design notes and the review table, each with its run.
 
 This step (margins where the signed-off amplifier had none): the VCTL clamp answers a 1.2 V/us ramp and 100 ns
 steps with the gain's sign kept in every 10 MHz cycle (row vctl_slew_sign) and its loop has its stability bench

@@ -183,8 +183,8 @@ The trim is made once, at test, at 3.3 V and 27 C, maximum gain (VCTL 1.2 V), hi
 The procedure takes the DAC's transfer as the dac bench measures it at tt (all 31 codes,
 python/elmva/data/dac_transfer_tt.txt, `make dac-transfer`), and picks the code whose move best cancels the
 reading. A reading beyond the trim range (about +-32 mV at tt) gives the end code and says so. At the trim corner
-itself (tt, 3.3 V, 27 C) the trimmed offset is within half a step plus the DAC's own error: {TRIM_TT} over the 30
-mismatch samples of the closing CI run's offset bench (half a step is 1.07 mV). On the model, every
+itself (tt, 3.3 V, 27 C) the trimmed offset is within half a step plus the DAC's own error: at most 1.017 mV over 30 mismatch samples
+(signoff sim offset at tt, bias branch, commit a58d7ab; half a step is 1.07 mV). On the model, every
 untrimmed offset from -35 to +35 mV is left within 1.2 mV by the procedure's code (model records, Calibration).
 
 ### 8.2 Serial frame
@@ -248,15 +248,15 @@ shown, with its best figure; all but the stretch row stand on the pending list (
 
 | item | figure | where it stands |
 |---|---|---|
-| HD3 at most -50 dBc, high range (stretch, gates nothing) | {HD3_STRETCH} dBc at tt / slow_cold / fast_hot | missed; a larger diode degeneration reached -46.4 dBc at slow_cold but put the quad at 1.62 V VCE at 2 Vpp (design notes) |
+| HD3 at most -50 dBc, high range (stretch, gates nothing) | -49.7 dBc at best, -42.6 dBc at slow_cold (signoff sim hd3, commit abf1870) | missed; a larger diode degeneration reached -46.4 dBc at slow_cold but put the quad at 1.62 V VCE at 2 Vpp (design notes) |
 | operating points with fast transistors at 3.0 V and 85 C, and under mismatch at fast_hot | no figure from the benches that start from an operating point | crossings record; the fast_hot mismatch rows run from a power-up transient (ctlmmpu) |
 | the quad's VCE and the output's fall at 2 Vpp at slow, cold and 3.6 V | 1.607 V and 5.51 mV with the larger diode degeneration, since taken back; not rerun | crossings record |
 
 Margins worth knowing:
 
-- Control range under mismatch: the worst of 30 samples is {RANGE_MM} dB at tt / slow_cold / fast_hot against
+- Control range under mismatch: the worst of 30 samples is 32.66 / 32.33 / 30.53 (ctl branch runs) dB at tt / slow_cold / fast_hot against
   30 dB; the aim of 33 dB in every sample is missed at fast_hot, where the clamp's knee takes about 2.5 dB (design
   notes, "Control block").
-- The offset before trim is a sign-off figure at tt only ({SIGMA_RAW} mV sigma over 30 samples).
+- The offset before trim is a sign-off figure at tt only (8.51 (signoff sim offset, bias branch) mV sigma over 30 samples).
 - The model's HD3 figures in section 9 and its records are from the model's fit before this step's circuit changes
   (`make model-linearity` not rerun).
