@@ -4,24 +4,25 @@
 .include spice/elmva.sp
 .include bench/fixture.inc
 
-* ---- sources: supplies ramp in 3 us from uic; then five states of 2 us each ------------------------------------------
+* ---- sources: supplies ramp in 3 us from uic; then five states ------------------------------------------------------
 * No operating point: at fast_hot none was found in any mismatch sample (the ctlmm bench's ac runs).
-*   3-6 us   high range, VCTL 1.2 V     input 20 mV differential
-*   6-8 us   high range, VCTL 1.1 V     input 20 mV (droop, findings F4, R7)
-*   8-10 us  high range, VCTL 0.2 V     input 20 mV
-*  10-12 us  low range,  VCTL 1.2 V     input 200 mV
-*  12-14 us  low range,  VCTL 0.2 V     input 200 mV
-* Each state is read over its last 1 us (ten periods of 10 MHz); the first 1 us lets it settle. Steps take 100 ns.
+*   3-5.5 us    high range, VCTL 1.2 V     input 20 mV differential
+*   5.5-6.5 us  high range, VCTL 1.1 V     input 20 mV (droop, findings F4, R7)
+*   6.5-7.5 us  high range, VCTL 0.2 V     input 20 mV
+*   7.5-8.5 us  low range,  VCTL 1.2 V     input 200 mV
+*   8.5-9.5 us  low range,  VCTL 0.2 V     input 200 mV
+* Each state is read over its last 0.5 us (five periods of 10 MHz). Steps take 100 ns.
 * Gear integration: with trapezoidal and 10 ns steps, fast_hot sample 11 stopped at the range switch (timestep too
-* small in a buffer npn13G2); either change alone cured it, with figures equal to 4 digits. 2 ns largest step: the
-* same figures as 1 ns in half the time.
+* small in a buffer npn13G2); either change alone cured it, with figures equal to 4 digits. 5 ns largest step and the
+* states above (2 us each, read over 1 us, with 2 ns steps before): samples 1 and 2 read the same high-range control
+* range within 0.015 dB, the low range 0.022 dB lower, the droop within 0.0001 dB, in a third of the time.
 .param ccpl=100p fin=10e6
 .options method=gear
 VCC    VCC     0 pwl(0 0 3u {vdd})
 VDDD   VDDD    0 pwl(0 0 3u {vddd})
-VCTLS  VCTL_S  0 pwl(0 0 3u 1.2  6u 1.2  6.1u 1.1  8u 1.1  8.1u 0.2  10u 0.2  10.1u 1.2  12u 1.2  12.1u 0.2)
-VRANGE RANGE_S 0 pwl(0 0 3u {vddd}  10u {vddd}  10.1u 0)
-VAMP   AMP     0 pwl(0 0.01  10u 0.01  10.1u 0.1)
+VCTLS  VCTL_S  0 pwl(0 0 3u 1.2  5.5u 1.2  5.6u 1.1  6.5u 1.1  6.6u 0.2  7.5u 0.2  7.6u 1.2  8.5u 1.2  8.6u 0.2)
+VRANGE RANGE_S 0 pwl(0 0 3u {vddd}  7.5u {vddd}  7.6u 0)
+VAMP   AMP     0 pwl(0 0.01  7.5u 0.01  7.6u 0.1)
 BSP    SP      0 V =  v(AMP) * sin(2 * pi * fin * time)
 BSN    SN      0 V = -v(AMP) * sin(2 * pi * fin * time)
 VTS    TS_S    0 0
@@ -37,7 +38,7 @@ VTM0   TM0_S   0 0
 * of the smallest output (about 2.5 mV at 0.2 V in either range).
 .control
 save inp inn outp outn
-tran 2n 14u 0 2n uic
+tran 5n 9.5u 0 5n uic
 let vi = v(inp) - v(inn)
 let vo = v(outp) - v(outn)
 let sw = sin(2 * pi * 10e6 * time)
@@ -46,26 +47,26 @@ let vis = vi * sw
 let vic = vi * cw
 let vos = vo * sw
 let voc = vo * cw
-meas tran is_h12 integ vis from=5u  to=6u
-meas tran ic_h12 integ vic from=5u  to=6u
-meas tran os_h12 integ vos from=5u  to=6u
-meas tran oc_h12 integ voc from=5u  to=6u
-meas tran is_h11 integ vis from=7u  to=8u
-meas tran ic_h11 integ vic from=7u  to=8u
-meas tran os_h11 integ vos from=7u  to=8u
-meas tran oc_h11 integ voc from=7u  to=8u
-meas tran is_h02 integ vis from=9u  to=10u
-meas tran ic_h02 integ vic from=9u  to=10u
-meas tran os_h02 integ vos from=9u  to=10u
-meas tran oc_h02 integ voc from=9u  to=10u
-meas tran is_l12 integ vis from=11u to=12u
-meas tran ic_l12 integ vic from=11u to=12u
-meas tran os_l12 integ vos from=11u to=12u
-meas tran oc_l12 integ voc from=11u to=12u
-meas tran is_l02 integ vis from=13u to=14u
-meas tran ic_l02 integ vic from=13u to=14u
-meas tran os_l02 integ vos from=13u to=14u
-meas tran oc_l02 integ voc from=13u to=14u
+meas tran is_h12 integ vis from=5u to=5.5u
+meas tran ic_h12 integ vic from=5u to=5.5u
+meas tran os_h12 integ vos from=5u to=5.5u
+meas tran oc_h12 integ voc from=5u to=5.5u
+meas tran is_h11 integ vis from=6u to=6.5u
+meas tran ic_h11 integ vic from=6u to=6.5u
+meas tran os_h11 integ vos from=6u to=6.5u
+meas tran oc_h11 integ voc from=6u to=6.5u
+meas tran is_h02 integ vis from=7u to=7.5u
+meas tran ic_h02 integ vic from=7u to=7.5u
+meas tran os_h02 integ vos from=7u to=7.5u
+meas tran oc_h02 integ voc from=7u to=7.5u
+meas tran is_l12 integ vis from=8u to=8.5u
+meas tran ic_l12 integ vic from=8u to=8.5u
+meas tran os_l12 integ vos from=8u to=8.5u
+meas tran oc_l12 integ voc from=8u to=8.5u
+meas tran is_l02 integ vis from=9u to=9.5u
+meas tran ic_l02 integ vic from=9u to=9.5u
+meas tran os_l02 integ vos from=9u to=9.5u
+meas tran oc_l02 integ voc from=9u to=9.5u
 * complex gain (os + j oc) / (is + j ic): real part and magnitude
 let re_h12 = (os_h12 * is_h12 + oc_h12 * ic_h12) / (is_h12^2 + ic_h12^2)
 let im_h12 = (oc_h12 * is_h12 - os_h12 * ic_h12) / (is_h12^2 + ic_h12^2)

@@ -7,8 +7,9 @@
 * ---- sources: high range, code 0; the corner's own temperature is left for -40, 27, 85 C -----------------------------
 * Each temperature is its own transient from a power-up start (supplies ramp in 3 us from uic), then VCTL holds
 * 0.45, 0.7 and 0.95 V for 2 us each, read over the last 1 us (ten periods of 10 MHz). An ac operating point was
-* not found at the fast_hot process at 27 C; the power-up start settles at every corner. Gear integration, 2 ns
-* largest step and 100 ns VCTL steps, as the ctlmmpu bench. Input 4 mV differential:
+* not found at the fast_hot process at 27 C; the power-up start settles at every corner. Gear integration, 5 ns
+* largest step (drift_mid_db 0.2826 dB at fast_hot as with 2 ns, in 40 % of the time; the states shortened to 1 us
+* read 0.2893 dB: the gain at 0.7 V still settles) and 100 ns VCTL steps. Input 4 mV differential:
 * with 20 mV the gain at 0.7 V read 0.18 dB above the ac bench's at tt (the quad's expansion at partial control).
 .param ccpl=100p fin=10e6
 .options method=gear
@@ -31,7 +32,7 @@ VTM0   TM0_S   0 0
 save inp inn outp outn
 * ---- -40 C -----------------------------------------------------------------------------------------------------------
 option temp=-40
-tran 2n 9u 0 2n uic
+tran 5n 9u 0 5n uic
 let vi  = v(inp) - v(inn)
 let vo  = v(outp) - v(outn)
 let vis = vi * sin(2 * pi * 10e6 * time)
@@ -58,7 +59,7 @@ let g = 10 * log10((os_0v95^2 + oc_0v95^2) / (is_0v95^2 + ic_0v95^2))
 set g_0v95_m40 = "$&g"
 * ---- 27 C ------------------------------------------------------------------------------------------------------------
 option temp=27
-tran 2n 9u 0 2n uic
+tran 5n 9u 0 5n uic
 let vi  = v(inp) - v(inn)
 let vo  = v(outp) - v(outn)
 let vis = vi * sin(2 * pi * 10e6 * time)
@@ -85,7 +86,7 @@ let g = 10 * log10((os_0v95^2 + oc_0v95^2) / (is_0v95^2 + ic_0v95^2))
 set g_0v95_27 = "$&g"
 * ---- 85 C ------------------------------------------------------------------------------------------------------------
 option temp=85
-tran 2n 9u 0 2n uic
+tran 5n 9u 0 5n uic
 let vi  = v(inp) - v(inn)
 let vo  = v(outp) - v(outn)
 let vis = vi * sin(2 * pi * 10e6 * time)

@@ -21,6 +21,8 @@ VTM0   TM0_S   0 0
 * ---- records: hd3_hi.txt, hd3_lo.txt ---------------------------------------------------------------------------------
 * The post script takes the Fourier transform of the last 8 whole periods, checks the fundamental within
 * 2 % of 1 Vpp and prints hd3_hi_dbc, hd3_lo_dbc, out_vpp_*: each range by itself (R5).
+* 0.5 ns largest step (67 points a period of the third harmonic): at tt -47.861 / -68.775 dBc against -47.857 /
+* -68.823 dBc with 0.25 ns, in two thirds of the time.
 .control
 save outp outn sp sn
 * ---- high range: amplitude from the 10 MHz gain, then 10 periods -----------------------------------------------------
@@ -33,7 +35,7 @@ set amp1 = "$&amp"
 alter @vsp[sin] = [ 0 $&amp 10e6 ]
 alter @vsn[sin] = [ 0 $&ampn 10e6 ]
 * a first short transient corrects the amplitude for the compression that the ac gain can't see
-tran 0.05n 0.5u 0 0.25n
+tran 0.1n 0.5u 0 0.5n
 let vout = v(outp) - v(outn)
 let vs = vout * sin(2 * pi * 10e6 * time)
 let vc = vout * cos(2 * pi * 10e6 * time)
@@ -45,7 +47,7 @@ let amp = $amp1 / vpp1
 let ampn = -amp
 alter @vsp[sin] = [ 0 $&amp 10e6 ]
 alter @vsn[sin] = [ 0 $&ampn 10e6 ]
-tran 0.05n 1u 0 0.25n
+tran 0.1n 1u 0 0.5n
 let vout = v(outp) - v(outn)
 wrdata hd3_hi.txt vout
 * ---- low range, the same ---------------------------------------------------------------------------------------------
@@ -60,7 +62,7 @@ set amp1 = "$&amp"
 alter @vsp[sin] = [ 0 $&amp 10e6 ]
 alter @vsn[sin] = [ 0 $&ampn 10e6 ]
 * a first short transient corrects the amplitude for the compression that the ac gain can't see
-tran 0.05n 0.5u 0 0.25n
+tran 0.1n 0.5u 0 0.5n
 let vout = v(outp) - v(outn)
 let vs = vout * sin(2 * pi * 10e6 * time)
 let vc = vout * cos(2 * pi * 10e6 * time)
@@ -72,7 +74,7 @@ let amp = $amp1 / vpp1
 let ampn = -amp
 alter @vsp[sin] = [ 0 $&amp 10e6 ]
 alter @vsn[sin] = [ 0 $&ampn 10e6 ]
-tran 0.05n 1u 0 0.25n
+tran 0.1n 1u 0 0.5n
 let vout = v(outp) - v(outn)
 wrdata hd3_lo.txt vout
 .endc

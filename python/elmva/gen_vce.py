@@ -18,9 +18,9 @@ TOP_NETS = {"VCC": "vcc", "VDDD": "vddd", "VEE": "0", "INP": "inp", "INN": "inn"
 # name, what it does, analysis lines (the stimulus is set by alterparam before each)
 RUNS = [
     ("up10n", "power-up, VCC ramp 10 ns, 100 nF coupling capacitors discharged, VCTL 1.2 V, high range",
-     {"ramp": "10n", "ccpl": "100n", "vctl": "1.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 20n 200u 0 20n uic"),
+     {"ramp": "10n", "ccpl": "100n", "vctl": "1.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 100n 200u 0 100n uic"),
     ("up100u", "power-up, VCC ramp 100 us, 100 nF coupling capacitors discharged, VCTL 0.2 V, high range",
-     {"ramp": "100u", "ccpl": "100n", "vctl": "0.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 20n 300u 0 20n uic"),
+     {"ramp": "100u", "ccpl": "100n", "vctl": "0.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 50n 300u 0 50n uic"),
     ("swing_hi", "high range, 1 Vpp differential output at maximum gain, VCTL stepped 0.2 to 1.2 V",
      {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
     ("absmax_lo", "low range, 2 Vpp differential at the input pins (absolute maximum), VCTL stepped 0.2 to 1.2 V",
@@ -42,7 +42,9 @@ HEAD = """\
 .include bench/fixture.inc
 
 * ---- options ---------------------------------------------------------------------------------------------------------
-* gear and a 20 ns step: longer steps stalled a self-heating npn13G2 near VCC = 1.4 V (design notes, Benches).
+* gear. Largest steps: 100 ns on the 10 ns ramp, 50 ns on the 100 us ramp, where 100 ns stalled a self-heating
+* npn13G2 near VCC = 1.4 V at tt and fast_hot (xbuf.xqcn_4; design notes, Benches). Against 20 ns steps: every
+* run's largest VCE the same to 0.1 mV at tt and fast_hot, up100u 0.5 mV higher at slow_cold; 60 % of the time.
 .options method=gear
 
 * ---- sources, set by alterparam before each run ----------------------------------------------------------------------

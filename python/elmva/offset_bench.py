@@ -45,15 +45,35 @@ START = (3e-6, 9e-6, 20e-9)          # supply ramp, record length, largest step
 SECOND_START = (6e-6, 12e-6, 5e-9)   # the one retry after a transient that stopped
 WINDOW, APART = 0.5e-6, 2.5e-6  # averaging window; from the early window's end to the late window's end
 
+# The DAC's steps at its carries (findings R8, P3), in the corner deck after the trimmed reading: from the record's
+# end the code walks -8 -7 -4 -3 -2 -1 0 1 2 3 4 7 8 (the sign change and the carries 1-2, 3-4 and 7-8 each side,
+# where a sign-magnitude DAC can lose monotonicity); the first code 400 ns (a jump of up to 23 codes), each other
+# 200 ns, 2 ns edges; each level is the mean over the 50 ns that end 2 ns before the next edge. At tt the steps
+# agree within 0.051 mV with the dac bench's sweep.
+WALK = (-8, -7, -4, -3, -2, -1, 0, 1, 2, 3, 4, 7, 8)
+WALK_FIRST, WALK_STEP, EDGE, LEVEL = 400e-9, 200e-9, 2e-9, 50e-9
 
-def deck(header, netlist, vcc, code, vddd, start=START):
-    """A power-up deck (uic) reading the offset twice (early and late windows) and the level shifters' outputs."""
+
+def pins(code):
+    """The code's bits on TS, TM3..TM0: c = (TS ? -1 : 1) x TM."""
+    magnitude = abs(code)
+    return [1 if code < 0 else 0] + [(magnitude >> k) & 1 for k in (3, 2, 1, 0)]
+
+
+def edges(stop, walk):
+    """Time of each code edge of the walk, from the record's end."""
+    return [stop + (WALK_FIRST + (k - 1) * WALK_STEP if k else 0.0) for k in range(len(walk))]
+
+
+def deck(header, netlist, vcc, code, vddd, start=START, walk=()):
+    """A power-up deck (uic) reading the offset twice (early and late windows) and the level shifters' outputs;
+    with a walk, the code then steps through it and each code's level is read (lvl_K, mV)."""
     # gear, a 20 ns step, the ramp and gmin 1e-10 S (0.3 nA at 3 V) carry the transient over the moment the bias
     # starts, where one slow_cold sample stalled with a 1 us ramp
-    sign = 1 if code < 0 else 0
-    magnitude = abs(code)
-    levels = [("VTS", "TS_S", sign)] + [(f"VTM{k}", f"TM{k}_S", (magnitude >> k) & 1) for k in (3, 2, 1, 0)]
+    names = [("VTS", "TS_S")] + [(f"VTM{k}", f"TM{k}_S") for k in (3, 2, 1, 0)]
     rise, stop = (f"{t * 1e6:g}u" for t in start[:2])
+    times = edges(start[1], walk)
+    end = times[-1] + WALK_STEP if walk else start[1]
     largest = f"{start[2] * 1e9:g}n"
     late = f"{(start[1] - WINDOW) * 1e6:g}u"
     early_to = f"{(start[1] - APART) * 1e6:g}u"
@@ -61,7 +81,17 @@ def deck(header, netlist, vcc, code, vddd, start=START):
     ramp = "pwl(0 0 " + rise + " {})"
     sources = [f"VCC VCC 0 {ramp.format(vcc)}", f"VDDD VDDD 0 pwl(0 0 {rise} {{vddd}})",
                f"VRANGE RANGE_S 0 pwl(0 0 {rise} {{vddd}})"]
-    sources += [f"{name} {node} 0 {ramp.format(bit * vddd)}" for name, node, bit in levels]
+    for pin, (name, node) in enumerate(names):
+        bits = [pins(code)[pin]] + [pins(c)[pin] for c in walk]
+        points = [f"0 0 {rise} {bits[0] * vddd}"]
+        for t, before, after in zip(times, bits, bits[1:]):
+            points.append(f"{t * 1e9:.0f}n {before * vddd} {(t + EDGE) * 1e9:.0f}n {after * vddd}")
+        sources.append(f"{name} {node} 0 pwl({' '.join(points)})")
+    levels = []
+    for k, t in enumerate(times[1:] + [end]):
+        levels += [f"meas tran lvl{k} avg vout from={(t - EDGE - LEVEL) * 1e9:.0f}n to={(t - EDGE) * 1e9:.0f}n",
+                   f"let lvl{k}_mv = lvl{k} * 1000", f'echo "lvl_{k} = $&lvl{k}_mv"'] if walk else []
+    stop = f"{end * 1e9:.0f}n" if walk else stop
     at = "[length(v(vcc)) - 1]"
     return "\n".join([
         "* ELMVA offset bench (written by python/elmva/offset_bench.py)",
@@ -79,12 +109,13 @@ def deck(header, netlist, vcc, code, vddd, start=START):
         "save vcc outp outn " + " ".join(f"xdut.{n}" for n in LEVEL_SHIFTED),
         f"tran 10n {stop} 0 {largest} uic",
         "let vout = v(outp) - v(outn)",
-        f"meas tran vos_avg avg vout from={late} to={stop}",
+        f"meas tran vos_avg avg vout from={late} to={(start[1]) * 1e6:g}u",
         f"meas tran vos_early avg vout from={early} to={early_to}",
         "let vos_mv = vos_avg * 1000",
         "let vos_early_mv = vos_early * 1000",
         'echo "vos_mv = $&vos_mv"',
         'echo "vos_early_mv = $&vos_early_mv"',
+        *levels,
         *[f"let ls_{n} = v(xdut.{n}){at}" for n in LEVEL_SHIFTED],
         *[f'echo "ls_{n} = $&ls_{n}"' for n in LEVEL_SHIFTED],
         f"let vcc_now = v(vcc){at}",
@@ -118,12 +149,15 @@ def run(folder, name, text):
     return done.stdout
 
 
-def settled(folder, name, header, netlist, vcc, code, vddd):
-    """(offset, settling, tries) after power-up; a transient that ngspice stopped is run once more, second start."""
+def settled(folder, name, header, netlist, vcc, code, vddd, walk=()):
+    """(log, tries) of a power-up deck whose reading is whole (a bad one raises, with no second start); a transient
+    that ngspice stopped is run once more, second start."""
     try:
-        return reading(run(folder, name, deck(header, netlist, vcc, code, vddd))), 1
+        log, tries = run(folder, name, deck(header, netlist, vcc, code, vddd, walk=walk)), 1
     except NgspiceFailed:
-        return reading(run(folder, f"{name}_2", deck(header, netlist, vcc, code, vddd, start=SECOND_START))), 2
+        log, tries = run(folder, f"{name}_2", deck(header, netlist, vcc, code, vddd, start=SECOND_START, walk=walk)), 2
+    reading(log)
+    return log, tries
 
 
 def value(log, name):
@@ -150,37 +184,48 @@ def reading(log):
     return late, late - value(log, "vos_early_mv")
 
 
+def walk_steps(log, walk=WALK):
+    """(smallest, largest) step of the walk between adjacent codes, level(c + 1) - level(c), mV: positive where
+    the DAC is monotonic."""
+    levels = [value(log, f"lvl_{k}") for k in range(len(walk))]
+    steps = [b - a for (c, a), (d, b) in zip(zip(walk, levels), zip(walk[1:], levels[1:])) if d == c + 1]
+    if not steps:
+        raise BenchError(f"the walk {walk} has no adjacent codes")
+    return min(steps), max(steps)
+
+
 # ---- bench -----------------------------------------------------------------------------------------------------------
-# Prints vos_raw_mv (signed), trim_code, vos_trim_mv (|residual|), vos_reread_uv and settle_mv (the largest change
-# between the early and late readings of the three decks); exit 1 where a simulation fails or a reading is missing.
-# Every deck checks that the level shifters sit at a rail (a latch between them is no code).
+# Prints vos_raw_mv (signed), trim_code, vos_trim_mv (|residual|), settle_mv (the larger change between the early and
+# late readings of the two decks), and step_min_mv / step_max_mv of the walk at the corner; exit 1 where a simulation
+# fails or a reading is missing. Every deck checks that the level shifters sit at a rail (a latch between them is no
+# code). Both decks take the sample's draw from the same header (one seed), the first with its temperature at 27 C.
 def main():
     try:
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         folder = Path(environment("SIGNOFF_DIR"))
         vdd, vddd = (float(environment(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_VDDD"))
         header_27 = at_27c(header, folder)
-        # read at the corner's process, 3.3 V and 27 C; trim; apply at the corner; read again: the same draw
-        (first, moved_read), tries_read = settled(folder, "read", header_27, netlist, READ_VOLTS, 0, vddd)
+        # read at the corner's process, 3.3 V and 27 C; trim; apply at the corner, then walk the DAC's codes
+        log_read, tries_read = settled(folder, "read", header_27, netlist, READ_VOLTS, 0, vddd)
+        first, moved_read = reading(log_read)
         result = trim_code(first)
-        (residual, moved_apply), tries_apply = settled(folder, "apply", header, netlist, vdd, result.code, vddd)
-        (again, moved_reread), tries_reread = settled(folder, "reread", header_27, netlist, READ_VOLTS, 0, vddd)
-        if abs(again - first) > 1e-3:
-            raise BenchError(f"the repeated reading is {again} mV where the first was {first} mV: not the same sample")
-        settle = worst_settling(moved_read, moved_apply, moved_reread)
+        log_apply, tries_apply = settled(folder, "apply", header, netlist, vdd, result.code, vddd, walk=WALK)
+        residual, moved_apply = reading(log_apply)
+        smallest, largest = walk_steps(log_apply)
+        settle = worst_settling(moved_read, moved_apply)
     except (BenchError, TrimError, ValueError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    print(f"* power-up attempts: read {tries_read}, apply {tries_apply}, reread {tries_reread}")
+    print(f"* power-up attempts: read {tries_read}, apply {tries_apply}")
     print(f"vos_raw_mv = {first:.6g}")
     print(f"trim_code = {result.code}")
     if result.beyond_range:
         print(f"* {result.note}")
     print(f"vos_trim_mv = {abs(residual):.6g}")
-    print(f"vos_reread_uv = {(again - first) * 1e3:.6g}")
-    print(f"* settling (late minus early reading, mV): read {moved_read:.4g}, apply {moved_apply:.4g}, "
-          f"reread {moved_reread:.4g}")
+    print(f"* settling (late minus early reading, mV): read {moved_read:.4g}, apply {moved_apply:.4g}")
     print(f"settle_mv = {settle:.6g}")
+    print(f"step_min_mv = {smallest:.6g}")
+    print(f"step_max_mv = {largest:.6g}")
     return 0
 
 

@@ -4,7 +4,7 @@
 import pytest
 
 from elmva import offset_bench
-from elmva.offset_bench import BenchError, at_27c, deck, reading, value, worst_settling
+from elmva.offset_bench import WALK, BenchError, at_27c, deck, reading, value, walk_steps, worst_settling
 
 LOG = """Doing analysis at TEMP = 85.000000
 vos_mv = -2.75
@@ -108,7 +108,44 @@ def test_a_bad_reading_gets_no_second_start(tmp_path, monkeypatch):
     assert runs == ["read"]
 
 
-def test_settled_returns_the_late_reading_and_its_change(tmp_path, monkeypatch):
+def test_settled_returns_the_log_and_its_tries(tmp_path, monkeypatch):
     monkeypatch.setattr(offset_bench, "run", lambda folder, name, text: LOG)
-    (late, moved), tries = offset_bench.settled(tmp_path, "read", "h.spice", "c.spice", 3.3, 0, 1.2)
-    assert (late, moved, tries) == (pytest.approx(-2.75), pytest.approx(-0.25), 1)
+    log, tries = offset_bench.settled(tmp_path, "read", "h.spice", "c.spice", 3.3, 0, 1.2)
+    assert reading(log) == (pytest.approx(-2.75), pytest.approx(-0.25)) and tries == 1
+
+
+# ---- the DAC walk after the trimmed reading ------------------------------------------------------------------------
+# Levels of -8 -7 -4 -3 -2 -1 0 1 2 3 4 7 8 at 2.0 mV a code, with the 3-4 step 2.9 mV and the 0-1 step 1.3 mV.
+LEVELS = {-8: -16.0, -7: -14.0, -4: -8.0, -3: -6.0, -2: -4.0, -1: -2.0, 0: 0.0, 1: 1.3, 2: 3.3, 3: 5.3, 4: 8.2,
+          7: 14.2, 8: 16.2}
+WALK_LOG = "".join(f"lvl_{k} = {LEVELS[c]}\n" for k, c in enumerate(WALK))
+
+
+def test_walk_steps_known_answer():
+    smallest, largest = walk_steps(WALK_LOG)
+    assert smallest == pytest.approx(1.3) and largest == pytest.approx(2.9)   # only adjacent codes: not 4-7
+
+
+def test_walk_steps_sign():
+    falling = "".join(f"lvl_{k} = {-LEVELS[c]}\n" for k, c in enumerate(WALK))
+    smallest, largest = walk_steps(falling)
+    assert smallest == pytest.approx(-2.9) and largest == pytest.approx(-1.3)  # a reversed DAC reads negative
+
+
+def test_walk_steps_missing_or_garbled_fail():
+    with pytest.raises(BenchError):
+        walk_steps(WALK_LOG.replace("lvl_12 = 16.2\n", ""))
+    with pytest.raises(BenchError):
+        walk_steps(WALK_LOG.replace("lvl_3 = -6.0", "lvl_3 = garbled"))
+
+
+def test_the_corner_deck_walks_every_code():
+    text = deck("h.spice", "c.spice", 3.6, 5, 1.32, walk=WALK)
+    assert "tran 10n 11800n 0 20n uic" in text
+    assert "vos_avg avg vout from=8.5u to=9u" in text          # the trimmed reading ends where the walk starts
+    # -8 from 9.0 us for 400 ns, then 200 ns a code: -7 from 9.4 us; +8 read over its last 50 ns before the end
+    assert "VTS TS_S 0 pwl(0 0 3u 0.0 9000n 0.0 9002n 1.32" in text
+    assert "meas tran lvl0 avg vout from=9348n to=9398n" in text
+    assert "meas tran lvl12 avg vout from=11748n to=11798n" in text
+    assert text.count("meas tran lvl") == len(WALK)
+    assert "lvl" not in deck("h.spice", "c.spice", 3.3, 0, 1.2)

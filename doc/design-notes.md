@@ -699,3 +699,43 @@ buffer (a collector diode that carries almost nothing while the rail settles) is
 13 s bench. What grew: the DAC step and the settled-offset rows over 30 samples at every corner (dacmm and offset at
 three corners, 90 runs each), the slew and stability benches, and 72 more npn13G2 in the bias cell. The 22-minute
 aim of the issue is missed; on the pending list.
+
+## Room in CI (finding R14, second look)
+
+Figures below are from `signoff sim signoff/elmva.toml BENCH --corner C` runs on the circuits of 9a5129e (schematic
+blocks, drawn core), one ngspice thread a run, wall times of single runs on a machine shared with other runs.
+
+**Where the time went.** The second closing CI run of the margins step took 2566 s. Single runs: dac at fast_hot 15
+min (a DC sweep of 31 codes whose points went the long way through the npn13G2 model's NaN, while one operating point
+at code -15 takes 2 s and at tt the whole sweep 90 s); the offset bench 42 s a sample (three 9 us power-ups: read,
+apply, and a reread that repeats the read deck and so proves only that a seed draws the same sample, finding R9);
+dacmm 66 s a sample (a 6 us power-up before 2.4 us of codes); ctlmmpu 110 s a sample (14 us at 2 ns steps); vce 455 s
+a corner (power-ups of 200 and 300 us at 20 ns steps: 25 000 points); drift 200 s and hd3 160 s a corner; startup
+100 s a corner, run again three times by the start-up fault.
+
+**Fixes, each against the figures before it:**
+- dac: a 12 us power-up transient, codes -15 to +15 from 6 us, 200 ns each, each level the mean of its last 50 ns.
+  68 s at fast_hot. Steps against the sweep: tt 2.099 to 2.152 mV (sweep 2.131 to 2.148), slow_cold 1.597 to 1.629
+  (1.616 to 1.627), fast_hot 2.548 to 2.616. The transient's levels ripple by up to 0.04 mV about the sweep's (the
+  first step after the power-up and the carries read low). The trim procedure's transfer is regenerated from it
+  (`make dac-transfer`).
+- offset and dacmm in one bench: the reread goes (the early and late readings of each deck now show settling, and
+  both decks take the same header and so its one seed: the same sample); the corner deck, after its trimmed
+  reading at 9 us, walks the dacmm codes (-8 for 400 ns, then 200 ns each). The dacmm bench and its own power-up go.
+  46 s a sample for both. fast_hot samples 1 and 2: smallest step 2.558 / 2.593 mV (dacmm 2.550 / 2.601), largest
+  2.658 / 2.662 (2.650 / 2.663). The walk costs 1600 of the corner deck's 2474 time points: edges of 20 ns in place
+  of 2 ns were slower (60 s a sample), and 40 ns largest steps left no time point in some 50 ns level windows
+  (`meas ... out of interval`, the bench failed: kept at 20 ns).
+- ctlmmpu: 5 ns largest step (figures within 0.001 dB of 2 ns) and states of 1 us read over their last 0.5 us in
+  place of 2 us read over 1 us. Samples 1 and 2 at fast_hot: control range high 32.036 / 34.014 dB (was 32.041 /
+  34.029), low 32.009 / 34.002 dB (32.031 / 34.031), droop 0.0038 dB both ways. 36 s a sample.
+- drift: 5 ns largest step, states kept: drift_mid_db 0.2826 dB at fast_hot as with 2 ns; states shortened to 1 us
+  read 0.2893 dB (the gain at 0.7 V still settles after 0.4 us), so the states stay 2 us. About 80 s a corner.
+- vce: largest step 100 ns on the 10 ns ramp, 50 ns on the 100 us ramp; 100 ns there stalled at tt and fast_hot
+  ('timestep too small' in xbuf.xqcn_4 at 56 and 38 us). Every run's largest VCE the same to 0.1 mV at tt and
+  fast_hot; up100u at slow_cold 1.2302 V against 1.2297 V; vce_max_v 1.46933 / 1.47567 / 1.50211 V unchanged.
+  270 s a corner.
+- startup: 50 ns largest step on the 100 us ramp. t_start_us 0.112 / 0.186 / 0.0996 us at tt / slow_cold /
+  fast_hot; with the start-up device removed (the planted fault) all three corners still read 40 us, missed.
+  About 60 s a run.
+- hd3: 0.5 ns largest step: -47.861 / -68.775 dBc at tt against -47.857 / -68.823 dBc with 0.25 ns. 105 s a corner.
