@@ -36,7 +36,7 @@ view (schematic, extracted, model) of each figure, curves, the trim procedure an
     make datasheet-plots # the datasheet's curves (outside CI)
     make model-linearity model-spectrum model-trim    # long records on the model (outside CI), into doc/model-records.md
     make crossings       # the shortest benches at the crossings of the specification's ranges (outside CI)
-    make yield           # ctlmm and dacmm over 300 mismatch samples at tt (outside CI), into doc/yield.md
+    make yield           # ctlmm and offset over 300 mismatch samples at tt (outside CI), into doc/yield.md
 
 ## Tools
 
