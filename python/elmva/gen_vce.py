@@ -22,11 +22,11 @@ RUNS = [
     ("up100u", "power-up, VCC ramp 100 us, 100 nF coupling capacitors discharged, VCTL 0.2 V, high range",
      {"ramp": "100u", "ccpl": "100n", "vctl": "0.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 50n 300u 0 50n uic"),
     ("swing_hi", "high range, 1 Vpp differential output at maximum gain, VCTL stepped 0.2 to 1.2 V",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505", "up": "0"}, "tran 0.2n 1.5u 0 1n"),
     ("absmax_lo", "low range, 2 Vpp differential at the input pins (absolute maximum), VCTL stepped 0.2 to 1.2 V",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "0", "amp": "1.02", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "0", "amp": "1.02", "up": "0"}, "tran 0.2n 1.5u 0 1n"),
     ("absmax_hi", "high range, 2 Vpp differential at the input pins (absolute maximum), VCTL 1.2 V: the quad fully steered",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "1.2", "st": "0", "rng": "1", "amp": "1.02", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "1.2", "st": "0", "rng": "1", "amp": "1.02", "up": "0"}, "tran 0.2n 1.5u 0 1n"),
     ("dc_hi", "no signal, high range, VCTL swept 0 to 1.2 V (DC)",
      {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "1", "amp": "0", "st": "0", "up": "0"}, "dc VCTLS 0 1.2 0.05"),
     ("dc_lo", "no signal, low range, VCTL swept 0 to 1.2 V (DC)",
@@ -45,6 +45,7 @@ HEAD = """\
 * gear. Largest steps: 100 ns on the 10 ns ramp, 50 ns on the 100 us ramp, where 100 ns stalled a self-heating
 * npn13G2 near VCC = 1.4 V at tt and fast_hot (xbuf.xqcn_4; design notes, Benches). Against 20 ns steps: every
 * run's largest VCE the same to 0.1 mV at tt and fast_hot, up100u 0.5 mV higher at slow_cold; 60 % of the time.
+* The swing runs: 1 ns (100 points a period of 10 MHz); against 0.5 ns their largest VCE within 0.2 mV at every corner.
 .options method=gear
 
 * ---- sources, set by alterparam before each run ----------------------------------------------------------------------

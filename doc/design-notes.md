@@ -733,8 +733,9 @@ a corner (power-ups of 200 and 300 us at 20 ns steps: 25 000 points); drift 200 
   read 0.2893 dB (the gain at 0.7 V still settles after 0.4 us), so the states stay 2 us. About 80 s a corner.
 - vce: largest step 100 ns on the 10 ns ramp, 50 ns on the 100 us ramp; 100 ns there stalled at tt and fast_hot
   ('timestep too small' in xbuf.xqcn_4 at 56 and 38 us). Every run's largest VCE the same to 0.1 mV at tt and
-  fast_hot; up100u at slow_cold 1.2302 V against 1.2297 V; vce_max_v 1.46933 / 1.47567 / 1.50211 V unchanged.
-  270 s a corner.
+  fast_hot; up100u at slow_cold 1.2302 V against 1.2297 V; vce_max_v 1.46933 / 1.47567 / 1.50211 V unchanged
+  (270 s a corner). The three swing runs then at 1 ns in place of 0.5 ns: their largest VCE within 0.16 mV at every
+  corner, vce_max_v 1.46923 / 1.47567 / 1.50211 V (220 s a corner on a shared machine).
 - startup: 50 ns largest step on the 100 us ramp. t_start_us 0.112 / 0.186 / 0.0996 us at tt / slow_cold /
   fast_hot; with the start-up device removed (the planted fault) all three corners still read 40 us, missed.
   About 60 s a run.
