@@ -40,8 +40,9 @@ def limit(spec):
 def values(path):
     """{(row, corner): (value, view)} from signoff's values.csv; mismatch samples as {(row, corner): [(value, view)]}.
 
-    signoff names a corner's run "CORNER", a mismatch sample "CORNER sample N" and a statistic over the samples
-    "CORNER, sigma of N samples"; any other name fails.
+    signoff names a corner's run "CORNER", a run with set conditions "CORNER NAME=VALUE" (a row's `at`; its about
+    names them), a mismatch sample "CORNER sample N" and a statistic over the samples "CORNER, sigma of N samples";
+    any other name fails.
     """
     found, samples = {}, {}
     with open(path, newline="") as f:
@@ -58,6 +59,8 @@ def values(path):
                 found[(line["row"], statistic.group(1))] = (value, line["netlist"])
             elif re.fullmatch(r"\w+", where):
                 found[(line["row"], where)] = (value, line["netlist"])
+            elif re.fullmatch(r"\w+ \w+=[^\s,]+(,\w+=[^\s,]+)*", where):
+                found[(line["row"], where.split()[0])] = (value, line["netlist"])
             else:
                 raise ValueError(f"{path}: run name {where!r} not understood")
     if not found and not samples:

@@ -18,6 +18,7 @@ def test_values_reads_corners_samples_and_a_statistic():
     assert found[("gain", "tt")] == (20.18, "schematic")
     assert [v for v, _ in found[("range_mm", "tt")]] == [31.5, 30.2, 33.0]
     assert found[("sigma_raw", "tt")][0] == pytest.approx(10.86)
+    assert found[("vce_pair", "slow_cold")] == (0.32785, "schematic")     # a run at set conditions (a row's at)
 
 
 def test_samples_print_as_their_span_in_any_order(tmp_path):
