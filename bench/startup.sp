@@ -6,8 +6,8 @@
 .param ccpl=100p ramp=10n
 
 * ---- options ---------------------------------------------------------------------------------------------------------
-* gear; 20 ns largest step on the 10 ns ramp, 50 ns on the 100 us ramp (as the vce bench: 100 ns stalled a
-* self-heating npn13G2 near VCC = 1.4 V, design notes, Benches); t_start_us the same as with 20 ns at every corner.
+* gear and a 20 ns step: longer steps stalled a self-heating npn13G2 near VCC = 1.4 V (design notes, Benches); with
+* 50 ns on the 100 us ramp the three corners passed but slow transistors at -40 C and 3.6 V stalled (crossings).
 * gmin 1e-10 S (0.3 nA at 3 V): without the start-up device the 100 us ramp stopped at slow_cold (design notes).
 .options method=gear gmin=1e-10
 
@@ -33,7 +33,7 @@ tran 1n 20u 0 20n uic
 wrdata startup_10n.txt v(vcc) v(xdut.xbias.e2)
 alterparam ramp=100u
 reset
-tran 10n 130u 0 50n uic
+tran 10n 130u 0 20n uic
 wrdata startup_100u.txt v(vcc) v(xdut.xbias.e2)
 .endc
 .end

@@ -736,7 +736,8 @@ a corner (power-ups of 200 and 300 us at 20 ns steps: 25 000 points); drift 200 
   fast_hot; up100u at slow_cold 1.2302 V against 1.2297 V; vce_max_v 1.46933 / 1.47567 / 1.50211 V unchanged
   (270 s a corner). The three swing runs then at 1 ns in place of 0.5 ns: their largest VCE within 0.16 mV at every
   corner, vce_max_v 1.46923 / 1.47567 / 1.50211 V (220 s a corner on a shared machine).
-- startup: 50 ns largest step on the 100 us ramp. t_start_us 0.112 / 0.186 / 0.0996 us at tt / slow_cold /
-  fast_hot; with the start-up device removed (the planted fault) all three corners still read 40 us, missed.
-  About 60 s a run.
+- startup: 50 ns largest step on the 100 us ramp gave t_start_us 0.112 / 0.186 / 0.0996 us at tt / slow_cold /
+  fast_hot as 20 ns did, and the planted fault (start-up device removed) still read 40 us, missed; but `make
+  crossings` then stopped at slow transistors, -40 C and 3.6 V ('timestep too small' at 52 us in xbuf.xqcn_4, where
+  20 ns had read 0.132 us). Taken back to 20 ns: the bench stays at about 100 s a corner.
 - hd3: 0.5 ns largest step: -47.861 / -68.775 dBc at tt against -47.857 / -68.823 dBc with 0.25 ns. 105 s a corner.
