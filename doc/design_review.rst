@@ -118,19 +118,23 @@ project, not committed. Rows still open are on the pending list.
      - the null's shares found by block runs and cut (turnarounds 160u/4u, mirror units l = 4u, 3 uA dead band;
        the bias cell's Q1 in 8 units, R8); attenuation 0.6 so 1.1 V is already full control
      - rows control_range_*_mismatch(_powerup) and gain_droop_1v1_mismatch(_powerup) over 30 samples at every
-       corner: control range at least 32.66 / 32.33 / 30.53 dB, droop at most 0.018 / 0.031 / 0.003 dB (signoff sim ctlmm at tt, slow_cold and ctlmmpu at fast_hot, 30 samples, ctl branch); the 33 dB aim is missed (design notes)
+       corner: control range at least 33.36 / 33.70 / 31.15 dB at tt / slow_cold / fast_hot, droop at most 0.0051
+       / 0.0054 / 0.0041 dB (.ci/run, commit 606538f); the 33 dB aim is missed at fast_hot (design notes)
    * - R8
      - the DAC step above 3 mV in 8 of 30 samples at fast_hot (3.55 mV); the trim 2.68 mV off at the trim corner
      - high
      - Q1 and Q2 of the delta-VBE cell as 8 and 64 units (unit-current sigma 6.0 to 2.4 % at fast_hot); DAC unit
        2/17 of IU0 (step 2.15 mV at tt)
-     - row dac_step_max_mismatch (largest step over 30 samples, every corner, at most 3 mV): at most 2.362 / 1.806 / 2.845 mV (signoff sim dacmm, 30 samples, bias branch, commit a58d7ab); trimmed
-       offset at the trim corner (tt, 3.3 V, 27 C) at most 1.017 mV (signoff sim offset, tt, 30 samples, same branch) over 30 samples
+     - row dac_step_max_mismatch (largest step over 30 samples, every corner, at most 3 mV): at most 2.318 / 1.766
+       / 2.802 mV at tt / slow_cold / fast_hot (the offset bench's walk, .ci/run, commit 606538f); trimmed
+       offset at the trim corner (tt, 3.3 V, 27 C) at most 1.218 mV over 30 samples (same run; half the nominal
+       step plus the sample's own scale error, the trim reading the nominal transfer)
    * - R9
      - offset read 9 to 10 us after power-up while still moving (1.35 us time constant at slow_cold)
      - medium
      - VICM's source resistance a quarter (the input couplings settle in 0.54 us); two readings 2.5 us apart
-     - row offset_settled (at most 0.2 mV over 30 samples, every corner): at most 0.087 / 0.149 / 0.083 mV (signoff sim offset, 30 samples, bias branch)
+     - row offset_settled (at most 0.2 mV over 30 samples, every corner): at most 0.087 / 0.150 / 0.083 mV (.ci/run,
+       commit 606538f)
    * - R10
      - range-block comment of the former VICM; input pair VCE 0.288 V at 2 Vpp at slow, cold and 3.6 V
      - medium
@@ -158,8 +162,11 @@ project, not committed. Rows still open are on the pending list.
      - CI 27 min 48 s and 187 CPU-minutes; the model bench ran six times
      - medium
      - the null margin on a short bench of its own (ctllaw, 13 s a corner) with the clamp-step fault aimed at it;
-       the whole model bench once, at tt, where its row is; shorter offset and dacmm records
-     - not met: the first closing CI run took 37 min 47 s and 272 CPU-minutes (pending ci_time)
+       the whole model bench once, at tt, where its row is; the dac bench a power-up transient (its DC sweep took
+       15 min at fast_hot); the DAC walk in the offset bench's corner deck (the dacmm bench and the reread go);
+       shorter ctlmmpu states; larger steps where the figures hold (ctlmmpu, drift, vce, hd3)
+     - .ci/run in a fresh clone: 21 min 9 s on 8 cores, 151 CPU-minutes, SIGNOFF PASS on both configurations
+       (commit 606538f; was 37 min 47 s and 272 CPU-minutes)
    * - P3
      - a repeated-unit Q1 mends only half of the step's spread
      - medium

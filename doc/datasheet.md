@@ -183,8 +183,9 @@ The trim is made once, at test, at 3.3 V and 27 C, maximum gain (VCTL 1.2 V), hi
 The procedure takes the DAC's transfer as the dac bench measures it at tt (all 31 codes,
 python/elmva/data/dac_transfer_tt.txt, `make dac-transfer`), and picks the code whose move best cancels the
 reading. A reading beyond the trim range (about +-32 mV at tt) gives the end code and says so. At the trim corner
-itself (tt, 3.3 V, 27 C) the trimmed offset is within half a step plus the DAC's own error: at most 1.017 mV over 30 mismatch samples
-(signoff sim offset at tt, bias branch, commit a58d7ab; half a step is 1.07 mV). On the model, every
+itself (tt, 3.3 V, 27 C) the trimmed offset is within half a step plus the sample's own DAC scale error (the procedure
+reads the nominal transfer): at most 1.218 mV over 30 mismatch samples (offset bench at tt in the closing CI run,
+commit 606538f; half a step is 1.07 mV). On the model, every
 untrimmed offset from -35 to +35 mV is left within 1.2 mV by the procedure's code (model records, Calibration).
 
 ### 8.2 Serial frame
