@@ -2,8 +2,8 @@
 // elmva.va: ELMVA variable-gain IF amplifier, behavioural model
 // ===================================================================================================================
 // Continuous-time only (OpenVAF): logic pins are read as levels through a smooth threshold, no events.
-// The defaults are the model bench's fit at the typical corner (tt, 3.3 V, 27 C) of the circuit before the margins
-// step; the bench fits every parameter from block simulations at its own corner and writes them to its fit file.
+// The defaults are the model bench's fit at the typical corner (tt, 3.3 V, 27 C) of the circuit after the margins
+// step (CI run on 606538f); the bench fits every parameter from block simulations at its own corner (its fit file).
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -15,35 +15,35 @@ module elmva_va(INP, INN, OUTP, OUTN, VCTL, RANGE, TS, TM3, TM2, TM1, TM0);
     electrical n_out;                                  // differential output before the buffer, V
 
     // ---- control law: VCTL -> quad tails --------------------------------------------------------------------
-    parameter real v0     = 0.1859    from (0:inf);    // V,  zero point of the control pair (VCREF)
-    parameter real vfs    = 0.8516    from (0:inf);    // V,  control full scale
-    parameter real kcurv  = -0.0795   from (-0.9:inf); // -,  bend of the pair's law (its VT ln term)
-    parameter real pend   = 7.58      from (1:inf);    // -,  sharpness of the pair's end at y = 1
-    parameter real vcl    = 0.2002    from (0:inf);    // V,  clamp level (VCLMP)
-    parameter real kcl    = 0.0041    from [0:1);      // -,  slope left below the clamp
-    parameter real wcl    = 0.00077   from (0:inf);    // V,  width of the clamp's sharp knee
-    parameter real kb     = 0.0238    from [0:1);      // -,  share of the clamp's broad knee
-    parameter real wb     = 0.0271    from (0:inf);    // V,  width of the clamp's broad knee
-    parameter real dbf    = 0.0814    from [0:1);      // -,  mirror dead band, share of half the pair's tail
-    parameter real wdb    = 0.0049    from (0:inf);    // -,  width of the dead band's knee
-    parameter real tg     = 1.067     from (0:inf);    // -,  tail scale: IY1 / IYn per unit of the mirror input
+    parameter real v0     = 0.1861    from (0:inf);    // V,  zero point of the control pair (VCREF)
+    parameter real vfs    = 0.7156    from (0:inf);    // V,  control full scale
+    parameter real kcurv  = -0.0859   from (-0.9:inf); // -,  bend of the pair's law (its VT ln term)
+    parameter real pend   = 7.631     from (1:inf);    // -,  sharpness of the pair's end at y = 1
+    parameter real vcl    = 0.2003    from (0:inf);    // V,  clamp level (VCLMP)
+    parameter real kcl    = 0.00459   from [0:1);      // -,  slope left below the clamp
+    parameter real wcl    = 0.0008396 from (0:inf);    // V,  width of the clamp's sharp knee
+    parameter real kb     = 0.02912   from [0:1);      // -,  share of the clamp's broad knee
+    parameter real wb     = 0.02615   from (0:inf);    // V,  width of the clamp's broad knee
+    parameter real dbf    = 0.1187    from [0:1);      // -,  mirror dead band, share of half the pair's tail
+    parameter real wdb    = 0.0007245 from (0:inf);    // -,  width of the dead band's knee
+    parameter real tg     = 1.079     from (0:inf);    // -,  tail scale: IY1 / IYn per unit of the mirror input
     // ---- gain cell and output ---------------------------------------------------------------------------------
-    parameter real iyfs   = 2.028e-3  from (0:inf);    // A,  quad tail at full control (2 IY)
-    parameter real vq     = 0.1004    from [0:inf);    // V,  IY Rq, the quad's degeneration at balance
-    parameter real a_hi   = 0.1449    from (0:inf);    // V,  A = IX RE + 2 VT, high range
-    parameter real a_lo   = 1.471     from (0:inf);    // V,  A, low range
-    parameter real a3_hi  = 0.2343    from (0:inf);    // V,  input compression: vin - vin^3 / (3 a3^2), high range
-    parameter real a3_lo  = 12.97     from (0:inf);    // V,  input compression, low range
+    parameter real iyfs   = 1.981e-3  from (0:inf);    // A,  quad tail at full control (2 IY)
+    parameter real vq     = 0.09808   from [0:inf);    // V,  IY Rq, the quad's degeneration at balance
+    parameter real a_hi   = 0.1421    from (0:inf);    // V,  A = IX RE + 2 VT, high range
+    parameter real a_lo   = 1.445     from (0:inf);    // V,  A, low range
+    parameter real a3_hi  = 0.2309    from (0:inf);    // V,  input compression: vin - vin^3 / (3 a3^2), high range
+    parameter real a3_lo  = 8.806     from (0:inf);    // V,  input compression, low range
     parameter real zt     = 740.7     from (0:inf);    // Ohm, RL times the open-circuit follower gain
-    parameter real fp     = 710e6     from (0:inf);    // Hz, the one pole
-    parameter real vocm   = 1.618     from (0:inf);    // V,  output common mode behind rout, right at 2 kohm a side
-    parameter real rout   = 29.4      from (0:inf);    // Ohm, each output
+    parameter real fp     = 656e6     from (0:inf);    // Hz, the one pole
+    parameter real vocm   = 1.637     from (0:inf);    // V,  output common mode behind rout, right at 2 kohm a side
+    parameter real rout   = 29.37     from (0:inf);    // Ohm, each output
     // ---- offset trim ------------------------------------------------------------------------------------------
-    parameter real step   = 2.304e-3  from [0:inf);    // V,  output offset per trim code, open circuit
+    parameter real step   = 2.181e-3  from [0:inf);    // V,  output offset per trim code, open circuit
     parameter real vos0   = 0.0;                       // V,  untrimmed output offset
     // ---- input and logic pins ---------------------------------------------------------------------------------
     parameter real rin    = 2.49e3    from (0:inf);    // Ohm, each input to VICM
-    parameter real vicm   = 1.869     from (0:inf);    // V,  input common mode
+    parameter real vicm   = 1.913     from (0:inf);    // V,  input common mode
     parameter real vth    = 0.6       from (0:inf);    // V,  logic threshold
     parameter real vsw    = 0.03      from (0:inf);    // V,  logic threshold width
 
