@@ -741,3 +741,12 @@ a corner (power-ups of 200 and 300 us at 20 ns steps: 25 000 points); drift 200 
   crossings` then stopped at slow transistors, -40 C and 3.6 V ('timestep too small' at 52 us in xbuf.xqcn_4, where
   20 ns had read 0.132 us). Taken back to 20 ns: the bench stays at about 100 s a corner.
 - hd3: 0.5 ns largest step: -47.861 / -68.775 dBc at tt against -47.857 / -68.823 dBc with 0.25 ns. 105 s a corner.
+
+**Probe (not a design change): the follower collector diodes' stall.** The stall in xbuf.xqcn_4 ('timestep too
+small', self-heating npn13G2) has now stopped, at some corner or sample, the vce, startup, offset, dacmm and dac
+benches, always while the supplies ramp or at the first edge after. A scratch copy of the dac bench's deck at slow
+transistors with fast passives, 27 C, 3.3 V (from `make crossings` on 27c3dee: the deck stops at 1.59 us with the
+circuit as it is) runs through to every code with a 200 kohm resistor from each follower collector node (CFP, CFN)
+to VEE added in the deck, so that the collector diodes never sit at zero current. A drawn bleed of that kind is the
+candidate fix for the next step; it was not made here, since the yield and crossings records of this step are taken
+on the circuits as they are.
