@@ -5,12 +5,11 @@ blocks each bench stands for: ac (core, cascodes, range switches, control), star
 shifters), hd3 (load rail and followers), absmax (input pair at the 2 Vpp absolute maximum), vce (every npn13G2).
 
 Command: `make crossings` (tools/crossings.sh on tools/crossings.toml: `signoff sim tools/crossings.toml BENCH
---corner CORNER --samples 0`, one bench a worker, its corners one after another), run on 2026-12-25 on the
-circuits of commit 843acfc (the control block's fast clamp, the bias cell in repeated units, the core with
-diode degeneration 1.5 times the quad's, wider input cascodes and range switches), with the drawn core extracted
-and the other blocks from their schematics. The dummy units of the drawn core changed after this run (design
-notes, operating points), and the diode degeneration of that commit was taken back after the run (it put the
-quad over its VCE rating at 2 Vpp, below). Logs in build/crossings/ (not committed).
+--corner CORNER --samples 0`, one bench a worker, its corners one after another), run on 2026-12-25 on commit
+27c3dee (the circuits of the margins step as signed off, the drawn core extracted, the other blocks from their
+schematics; the benches of that commit: dac a power-up transient, vce with 100 / 50 ns steps on its power-up
+ramps). The start-up bench at x_slow_cold_hv was run again on 75a4c91, whose 100 us ramp has 20 ns steps again
+(with 50 ns it stopped there, design notes). Logs in build/crossings/ (not committed).
 
 ## 1. Corners
 
@@ -29,39 +28,39 @@ stepping that did not end).
 
 | bench | row | limit | x_slow_cold_hv | x_fast_hot_lv | x_rc_wcs_dev_ff | x_rc_bcs_dev_ss |
 |---|---|---|---|---|---|---|
-| ac | control_range_hi / _lo | >= 30 dB | 36.85 | 30 min | no OP | 35.90 |
-| ac | gain_max_hi | 19 to 21 dB | 20.25 | 30 min | no OP | 20.10 |
-| ac | gain_max_lo | -1 to 1 dB | 0.105 | 30 min | no OP | 0.055 |
-| ac | bandwidth | >= 100 MHz | 602 | 30 min | no OP | 621 |
-| ac | gain sign at 0.2 V and 0 V, both ranges | +1 | +1 | 30 min | no OP | +1 |
-| ac | gain_droop_1v1 | <= 0.2 dB | 0.0048 | 30 min | no OP | 0.0035 |
+| ac | control_range_hi / _lo | >= 30 dB | 36.84 | 30 min | 35.97 | 35.89 |
+| ac | gain_max_hi | 19 to 21 dB | 20.13 | 30 min | 20.25 | 19.99 |
+| ac | gain_max_lo | -1 to 1 dB | -0.015 | 30 min | 0.119 | -0.072 |
+| ac | bandwidth | >= 100 MHz | 666 | 30 min | 584 | 686 |
+| ac | gain sign at 0.2 V and 0 V, both ranges | +1 | +1 | 30 min | +1 | +1 |
+| ac | gain_droop_1v1 | <= 0.2 dB | 0.0047 | 30 min | 0.0054 | 0.0036 |
 | startup | startup | <= 10 us | 0.132 | 0.123 | 0.124 | 0.129 |
-| dac | dac_step | <= 3 mV | 1.66 | 30 min | no OP | 2.13 |
-| dac | dac_monotonic | >= 1.15 mV | 1.65 | 30 min | no OP | 2.11 |
-| hd3 | hd3_hi | <= -40 dBc | -46.1 | 30 min | no OP | -51.0 |
-| hd3 | hd3_lo | <= -40 dBc | -50.0 | 30 min | no OP | -56.3 |
-| absmax | input_pair_vce_min | >= 0.3 V | 0.324 | no OP | no OP | 0.353 |
-| absmax | output_monotonic_2vpp | <= 5 mV | **5.51 (missed)** | no OP | no OP | 1.59 |
-| vce | vce_max | <= 1.6 V | **1.607 (missed)** | no OP | no OP | stopped (1) |
+| dac | dac_step | <= 3 mV | 1.67 | 2.57 | 2.18 | stopped (1) |
+| dac | dac_monotonic | >= 1.15 mV | 1.62 | 2.51 | 2.11 | stopped (1) |
+| hd3 | hd3_hi | <= -40 dBc | -42.9 | 30 min | -48.0 | -47.7 |
+| hd3 | hd3_lo | <= -40 dBc | -61.5 | 30 min | -68.1 | -70.0 |
+| absmax | input_pair_vce_min | >= 0.3 V | 0.328 | no OP | 0.404 | 0.359 |
+| absmax | input_pair_vce_min_crossing (at 3.6 V) | >= 0.3 V | 0.328 | 0.394 | 0.385 | 0.334 |
+| absmax | output_monotonic_2vpp | <= 5 mV | 0.186 | no OP | 0.747 | 0.024 |
+| vce | vce_max | <= 1.6 V | 1.545 | 30 min | 1.490 | 1.500 |
 
-(1) The vce bench's transient stopped at 51.5 us of its power-up run ('timestep too small' in the buffer's
-follower collector diode xqcn_4), the failure the offset bench meets in one slow_cold sample (design notes, "Bias
-cell and trim DAC"); no largest VCE there.
+(1) The dac bench's power-up transient stopped at 1.59 us, while the supplies ramp ('timestep too small' in the
+buffer's follower collector diode xqcn_4); the DC sweep it replaced gave 2.13 / 2.11 mV there. A scratch copy of the
+deck with a 200 kohm bleed from each follower collector node to VEE runs through (design notes, Room in CI).
 
 ## 3. What the crossings found
 
-- **The quad's VCE reaches 1.607 V at slow, cold and 3.6 V** (vce run absmax_hi, xcore.xq3 and xq4: 2 Vpp at the
-  inputs in the high range at maximum gain, the quad fully steered; 1.557 V in the low range). The diode
-  degeneration raised to 1.5 times the quad's (finding R13) puts 2 IX Rd = 0.33 V across the conducting diode when
-  the input pair is fully steered, 0.11 V more than before, and the quad's emitters follow it down. Not mended in
-  this step's run; the degeneration was taken back to 200 ohm after it (the same state gave 1.616 V at tt; 1.469 V at
-  tt after the change back, vce bench), and the crossing was not rerun. On the pending list.
-- **The output falls 5.51 mV at 2 Vpp in the high range at x_slow_cold_hv** (absmax, limit 5 mV; 2.16 mV at most
-  at the three corners): the same fully steered state, with the same degeneration; not rerun. On the pending list.
-- **The input pair's VCE at 2 Vpp holds 0.3 V at every crossing that gave a figure** (0.324 V at x_slow_cold_hv,
-  finding R10 mended: 0.288 V before the cascodes were widened; row input_pair_vce_min_crossing keeps it in CI).
-- **No operating point with fast transistors at 3.0 V and 85 C, or at 27 C with slow passives**: every bench but
-  startup gave no figure at x_fast_hot_lv and x_rc_wcs_dev_ff (finding R11, on the pending list: design notes,
-  operating points). The start-up bench, which starts from 0 V with a supply ramp, finished at every crossing.
+- **The quad's VCE at 2 Vpp in the high range holds at slow, cold and 3.6 V**: the largest VCE of the run there is
+  1.545 V (was 1.607 V with the diode degeneration 1.5 times the quad's, since taken back), and the output no longer
+  falls at 2 Vpp (0.19 mV against 5.51 mV). Both findings of the earlier record are gone with the degeneration.
+- **The input pair's VCE at 2 Vpp holds 0.3 V at every crossing that gave a figure** (0.328 V at x_slow_cold_hv,
+  finding R10; row input_pair_vce_min_crossing keeps it in CI).
+- **Fast transistors with slow passives at 27 C now give every figure** (x_rc_wcs_dev_ff: no operating point in the
+  earlier record): the drawn core's dummy units as diodes on a bleed (finding R11) mended it.
+- **No operating point with fast transistors at 3.0 V and 85 C** (x_fast_hot_lv): every bench that starts from an
+  operating point gave no figure (finding R11, the bias cell's delta-VBE pair: design notes, operating points; on the
+  pending list). The start-up and dac benches, which start from 0 V with a supply ramp, give their figures there.
+- **The follower collector diode's stall**: the dac bench stopped at x_rc_bcs_dev_ss, where the vce bench now runs
+  through (it had stopped there in the earlier record). On the pending list with the operating points.
 - Start-up, HD3 in both ranges and the DAC's steps hold wherever a figure came out; the stretch row hd3_hi
-  (-50 dBc) is met at x_rc_bcs_dev_ss and missed at x_slow_cold_hv (-46.1 dBc).
+  (-50 dBc) is missed at every crossing that gave a figure (-42.9 dBc at x_slow_cold_hv).
