@@ -86,7 +86,7 @@ YIELD_JOBS    ?= $(shell nproc)
 yield: check-gen layout
 	$(SIGNOFF) sim $(CONFIG) ctlmm offset --corner tt --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --out build/signoff/yield; \
 	status=$$?; $(PYTHON) tools/yield_record.py build/signoff/yield/spec/values.csv $(YIELD_SAMPLES) \
-	  "make yield ($(YIELD_SAMPLES) samples at tt, exit $$status)"
+	  "make yield ($(YIELD_SAMPLES) samples at tt, exit $$status)" build/signoff/yield/spec
 
 # The datasheet's curves (doc/plots/*.png): the curves bench at -40, 27 and 85 C (tools/datasheet.toml), the offset
 # bench over 30 mismatch samples at each corner, HD3 against output level on the model beside the hd3 bench at tt;

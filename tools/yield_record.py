@@ -1,10 +1,11 @@
 # =====================================================================================================================
 # yield_record.py: the long mismatch runs' record, from their values
 # =====================================================================================================================
-# python3 tools/yield_record.py VALUES_CSV SAMPLES "RUN": types the table between the yield record's markers in
-# doc/yield.md, from the values of `signoff sim ... --samples SAMPLES` (make yield): for every mismatch row of
-# signoff/elmva.toml found there, how many samples gave a value, the worst, which samples missed the limit and which
-# gave none.
+# python3 tools/yield_record.py VALUES_CSV SAMPLES "RUN" [RUN_FOLDER]: types the table between the yield record's
+# markers in doc/yield.md, from the values of `signoff sim ... --samples SAMPLES` (make yield): for every mismatch row
+# of signoff/elmva.toml found there, how many samples gave a value, the worst, which samples missed the limit and which
+# gave none. signoff leaves a row out of its values when any sample gave none; such a row is read from the samples'
+# own logs in RUN_FOLDER (BENCH/CORNER_sample_N/run.log or command.log, the bench's last "NAME = number" line).
 
 import csv
 import re
@@ -30,6 +31,29 @@ def samples(path):
                 found.setdefault((line["row"], hit.group(1)), {})[int(hit.group(2))] = float(line["value"])
     if not found:
         raise ValueError(f"{path}: no mismatch samples")
+    return found
+
+
+def logged(folder, specs, found):
+    """found, with every mismatch row that the values leave out read from the samples' logs under folder."""
+    found = dict(found)
+    for spec in specs:
+        if "samples" not in spec or any(row == spec["name"] for row, _ in found):
+            continue
+        bench, name = spec["figure"].split(".", 1)
+        for run in sorted(Path(folder, bench).glob("*_sample_*")):
+            hit = re.fullmatch(r"(\w+)_sample_(\d+)", run.name)
+            if not hit:
+                continue
+            runs = found.setdefault((spec["name"], hit.group(1)), {})
+            logs = [run / log for log in ("run.log", "command.log") if (run / log).is_file()]
+            lines = [m for log in logs for m in re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log.read_text())]
+            try:
+                value = float(lines[-1]) if lines else float("nan")
+            except ValueError:
+                value = float("nan")
+            if value == value and abs(value) != float("inf"):
+                runs[int(hit.group(2))] = value
     return found
 
 
@@ -65,11 +89,17 @@ def table(specs, found, count):
 
 
 def main(argv):
-    if len(argv) != 3 or not argv[1].isdigit():
-        print('usage: python3 tools/yield_record.py VALUES_CSV SAMPLES "RUN"', file=sys.stderr)
+    if len(argv) not in (3, 4) or not argv[1].isdigit():
+        print('usage: python3 tools/yield_record.py VALUES_CSV SAMPLES "RUN" [RUN_FOLDER]', file=sys.stderr)
         return 2
     try:
-        lines = table(rows_of(ROOT / "signoff" / "elmva.toml"), samples(Path(argv[0])), int(argv[1]))
+        specs = rows_of(ROOT / "signoff" / "elmva.toml")
+        found = samples(Path(argv[0]))
+        if len(argv) == 4:
+            if not Path(argv[3]).is_dir():
+                raise OSError(f"{argv[3]}: no run folder")
+            found = logged(argv[3], specs, found)
+        lines = table(specs, found, int(argv[1]))
         head, rest = RECORD.read_text().split(BEGIN, 1)
         _, tail = rest.split(END, 1)
     except (OSError, ValueError, KeyError) as error:
