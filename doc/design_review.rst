@@ -146,7 +146,10 @@ project, not committed. Rows still open are on the pending list.
        mismatch
      - high
      - the 120 dummy units of the drawn core as diodes on a bleed from VD (a unit with no current gives the npn13G2 model's self-heating NaN); the rest not mended (the bias cell's delta-VBE pair at 3.0 V and 85 C; MOS and HBT mismatch together at fast_hot)
-     - ac with fast transistors at 27 C: every figure (was none); tt, 60 samples: all found (843acfc); open: fast_hot mismatch and 3.0 V at 85 C, pending rows operating_points and crossings; the 300-sample record (make yield) not run in this step
+     - ac with fast transistors at 27 C: every figure (was none; crossings record: fast transistors with slow passives
+       give every figure); make yield on 606538f: 295 of 300 tt samples give every ctlmm figure, 5 lose the operating
+       point at the bias cell's delta-VBE unit (doc/yield.md); open: those, fast_hot mismatch and 3.0 V at 85 C,
+       pending rows operating_points and crossings
    * - R12
      - the rule script's 'tool:' pending row was not true
      - low
@@ -165,8 +168,8 @@ project, not committed. Rows still open are on the pending list.
        the whole model bench once, at tt, where its row is; the dac bench a power-up transient (its DC sweep took
        15 min at fast_hot); the DAC walk in the offset bench's corner deck (the dacmm bench and the reread go);
        shorter ctlmmpu states; larger steps where the figures hold (ctlmmpu, drift, vce, hd3)
-     - .ci/run in a fresh clone: 21 min 9 s on 8 cores, 151 CPU-minutes, SIGNOFF PASS on both configurations
-       (commit 606538f; was 37 min 47 s and 272 CPU-minutes)
+     - .ci/run in a fresh clone: 20 min 18 s on 8 cores, 134 CPU-minutes, SIGNOFF PASS on both configurations
+       (commit 3216e6b; 21 min 9 s on 606538f; was 37 min 47 s and 272 CPU-minutes)
    * - P3
      - a repeated-unit Q1 mends only half of the step's spread
      - medium

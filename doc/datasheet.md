@@ -94,30 +94,31 @@ blocks from their schematics with estimated wire loads), "schematic" where every
 where the Verilog-A model made it. Rows over mismatch give the least and greatest of their 30 fixed-seed samples.
 
 <!-- electrical table: typed by tools/datasheet_table.py -->
-Figures of the closing CI run (`.ci/run` in a fresh clone, 2026-12-24, 28 minutes on 8 cores; SIGNOFF PASS on both configurations); empty cells: the row is not held at that corner.
+Figures of the closing CI run (`.ci/run` in a fresh clone with an empty HOME, 2026-12-25, commit 3216e6b, 20 min 18 s on 8 cores, 134 CPU-minutes; SIGNOFF PASS on both configurations); empty cells: the row is not held at that corner.
 
 | row | about | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|---|
-| control_range_hi | Control range over the VCTL span, high range, at 10 MHz (core extracted once drawn) | >= 30 dB | 38.48 | 38.95 | 35.82 | core extracted |
-| control_range_lo | Control range over the VCTL span, low range, at 10 MHz (core extracted once drawn) | >= 30 dB | 38.48 | 38.95 | 35.82 | core extracted |
-| gain_max_hi | Maximum gain, high range, at 10 MHz | 19 to 21 dB | 20.18 | 20.13 | 20.21 | core extracted |
-| gain_max_lo | Maximum gain, low range, at 10 MHz | -1 to 1 dB | 0.08639 | 0.09543 | 0.07175 | core extracted |
-| bandwidth | -3 dB bandwidth at maximum gain, high range (core extracted once drawn) | >= 100 MHz | 684.11 | 716.33 | 692.66 | core extracted |
-| hd3_hi | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, high range | <= -40 dBc | -48.19 | -43.07 | -49.11 | core extracted |
-| hd3_lo | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, low range | <= -40 dBc | -72.98 | -70.49 | -59.68 | core extracted |
-| offset_trimmed | \|Output offset\| at maximum gain, high range, after the trim made at 3.3 V and 27 C, every mismatch sample | <= 8 mV | 0.03738 to 2.684 (30 samples) | 0.01086 to 2.27 (30 samples) | 0.00328 to 2.427 (30 samples) | core extracted |
-| offset_sigma_raw | Sigma of the output offset before trim, maximum gain, high range (reported) | reported | 10.86 |  |  | core extracted |
-| noise_in | Input-referred noise at 10 MHz, maximum gain, high range, source noise excluded (.noise) | <= 10 nV/rtHz | 2.99 | 2.521 | 3.287 | core extracted |
-| supply_current | Supply current, both supplies, loads included, idle at maximum gain | <= 12 mA | 8.08 |  |  | core extracted |
-| vce_max | Largest collector-emitter voltage of any npn13G2, power-up and full swing in both ranges | <= 1.6 V |  |  | 1.474 | core extracted |
-| dac_step | Largest output-offset step between adjacent trim codes, maximum gain, high range | <= 3 mV | 2.269 | 1.724 | 2.756 | core extracted |
-| hd3_hi_stretch | HD3, high range (stretch) | <= -50 dBc | -48.19 | -43.07 | -49.11 | core extracted |
-| hd3_lo_stretch | HD3, low range (stretch) | <= -50 dBc | -72.98 | -70.49 | -59.68 | core extracted |
-| gain_drift_mid | Gain drift at mid control, -40 to 85 C, transistors (stretch) | <= 0.3 dB | 0.0518 | 0.0622 | 0.0944 | core extracted |
-| function_tt | Whole circuit from power-up, trim code written, range switched: \|gain error\| at maximum gain in both ranges | <= 1 dB | 0.1553 |  |  | core extracted |
-| function | Whole circuit from power-up, trim code written, range switched: \|gain error\| at maximum gain in both ranges | <= 1 dB | 0.1553 | 0.1199 | 0.1635 | core extracted |
-| startup | Bias start-up: from VCC at 90% to bias current within 2% of final, fast and slow supply ramps | <= 10 us | 0.1125 | 0.1792 | 0.08102 | core extracted |
-| model_agreement | Verilog-A model against transistors: worst gain difference over the control span, both ranges | <= 0.5 dB | 0.04512 |  |  | model, core extracted |
+| control_range_hi | Control range over the VCTL span, high range, at 10 MHz (core extracted once drawn) | >= 30 dB | 36.36 | 36.69 | 33.92 | core extracted |
+| control_range_lo | Control range over the VCTL span, low range, at 10 MHz (core extracted once drawn) | >= 30 dB | 36.36 | 36.69 | 33.92 | core extracted |
+| gain_max_hi | Maximum gain, high range, at 10 MHz | 19 to 21 dB | 20.14 | 20.07 | 20.18 | core extracted |
+| gain_max_lo | Maximum gain, low range, at 10 MHz | -1 to 1 dB | 0.03818 | 0.04463 | 0.02526 | core extracted |
+| bandwidth | -3 dB bandwidth at maximum gain, high range (core extracted once drawn) | >= 100 MHz | 627.25 | 656.62 | 635.60 | core extracted |
+| hd3_hi | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, high range | <= -40 dBc | -47.86 | -42.63 | -49.72 | core extracted |
+| hd3_lo | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, low range | <= -40 dBc | -68.78 | -64.91 | -61.59 | core extracted |
+| offset_trimmed | \|Output offset\| at maximum gain, high range, after the trim made at 3.3 V and 27 C, every mismatch sample | <= 8 mV | 0.108 to 1.218 (30 samples) | 0.0337 to 1.435 (30 samples) | 0.01135 to 1.636 (30 samples) | core extracted |
+| offset_sigma_raw | Sigma of the output offset before trim, maximum gain, high range (reported) | reported | 7.505 |  |  | core extracted |
+| noise_in | Input-referred noise at 10 MHz, maximum gain, high range, source noise excluded (.noise) | <= 10 nV/rtHz | 2.991 | 2.523 | 3.288 | core extracted |
+| supply_current | Supply current, both supplies, loads included, idle at maximum gain | <= 12 mA | 8.417 |  |  | core extracted |
+| vce_max | Largest collector-emitter voltage of any npn13G2, power-up and full swing in both ranges | <= 1.6 V |  |  | 1.502 | core extracted |
+| dac_step | Largest output-offset step between adjacent trim codes, maximum gain, high range | <= 3 mV | 2.152 | 1.629 | 2.616 | core extracted |
+| hd3_hi_stretch | HD3, high range (stretch) | <= -50 dBc | -47.86 | -42.63 | -49.72 | core extracted |
+| hd3_lo_stretch | HD3, low range (stretch) | <= -50 dBc | -68.78 | -64.91 | -61.59 | core extracted |
+| gain_drift_mid | Gain drift at mid control, -40 to 85 C, transistors (stretch) | <= 0.3 dB | 0.0911 | 0.0484 | 0.2826 | core extracted |
+| function_tt | Whole circuit from power-up, trim code written, range switched: \|gain error\| at maximum gain in both ranges | <= 1 dB | 0.1187 |  |  | core extracted |
+| function | Whole circuit from power-up, trim code written, range switched: \|gain error\| at maximum gain in both ranges | <= 1 dB | 0.1187 | 0.07139 | 0.1335 | core extracted |
+| startup | Bias start-up: from VCC at 90% to bias current within 2% of final, fast and slow supply ramps | <= 10 us | 0.112 | 0.1864 | 0.09956 | core extracted |
+| stability | Phase margin of each feedback amplifier in the IP (the VCTL clamp loop), worst over its operating range, from its loop gain | >= 45 deg | 57.48 | 58.62 | 54.26 | core extracted |
+| model_agreement | Verilog-A model against transistors: worst gain difference over the control span, both ranges | <= 0.5 dB | 0.05026 |  |  | model, core extracted |
 | logic_bench | Self-checking bench of the trim register: failed checks | <= 0 | 0 |  |  | RTL |
 | logic_reset | Outputs unknown after reset, Icarus | <= 0 | 0 |  |  | RTL |
 | flow_violations | Routing DRC violations of the trim register in the kit's stock OpenROAD flow | <= 0 | 0 |  |  | routed |
@@ -125,30 +126,38 @@ Figures of the closing CI run (`.ci/run` in a fresh clone, 2026-12-24, 28 minute
 | flow_slack_fast | Worst setup or hold slack, fast corner, 5% derate | >= 0 ns | 0.2334 |  |  | routed |
 | flow_derate | Derate that the flow applied to cells and nets | >= 5 % | 5 |  |  | routed |
 | flow_period | SCLK period that the flow timed (the serial port runs at 25 MHz) | <= 40 ns | 40.00 |  |  | routed |
-| vce_max_all_corners | Largest npn13G2 collector-emitter voltage at every corner (findings F7, F10; the locked row holds fast_hot) | <= 1.6 V | 1.45 | 1.472 | 1.474 | core extracted |
+| vce_max_all_corners | Largest npn13G2 collector-emitter voltage at every corner (findings F7, F10; the locked row holds fast_hot) | <= 1.6 V | 1.469 | 1.476 | 1.502 | core extracted |
 | gain_sign_0v2_hi | Gain at VCTL 0.2 V has the sign of the maximum gain, high range (finding F5) | >= 1 | 1 | 1 | 1 | core extracted |
 | gain_sign_0v_hi | Gain at VCTL 0 V keeps the sign of the maximum gain, high range (finding F5) | >= 1 | 1 | 1 | 1 | core extracted |
 | gain_sign_0v2_lo | Gain at VCTL 0.2 V has the sign of the maximum gain, low range (finding F5) | >= 1 | 1 | 1 | 1 | core extracted |
 | gain_sign_0v_lo | Gain at VCTL 0 V keeps the sign of the maximum gain, low range (finding F5) | >= 1 | 1 | 1 | 1 | core extracted |
-| gain_droop_1v1 | G(1.2 V) - G(1.1 V), high range: 1.2 V is full control, y >= 0.98 (finding F4) | <= 0.2 dB | 0.0136 | 0.0169 | 0.0106 | core extracted |
-| dac_monotonic | Smallest step between adjacent trim codes: at least half the nominal 2.3 mV step (monotonic) | >= 1.15 mV | 2.251 | 1.711 | 2.73 | core extracted |
-| func_code_moves | Whole circuit: the offset moves by +1 and -8 trim steps for codes +1 and -8, written through the serial port into the trim register (rtl/elmva_trim.sv in Icarus) | <= 0.5 steps | 0.005003 | 0.0003017 | 0.009902 | core extracted |
+| gain_droop_1v1 | G(1.2 V) - G(1.1 V), high range: 1.2 V is full control, y >= 0.98 (finding F4) | <= 0.2 dB | 0.0044 | 0.0047 | 0.0041 | core extracted |
+| dac_monotonic | Smallest step between adjacent trim codes: at least half the nominal 2.3 mV step (monotonic) | >= 1.15 mV | 2.099 | 1.597 | 2.548 | core extracted |
+| func_code_moves | Whole circuit: the offset moves by +1 and -8 trim steps for codes +1 and -8, written through the serial port into the trim register (rtl/elmva_trim.sv in Icarus) | <= 0.5 steps | 0.01427 | 0.01106 | 0.01763 | core extracted |
 | gain_sign_0v2_hi_mismatch | Gain at VCTL 0.2 V keeps the sign of the maximum gain, high range, every mismatch sample (findings F5, R2) | >= 1 | 1 to 1 (30 samples) | 1 to 1 (30 samples) |  | core extracted |
 | gain_sign_0v2_lo_mismatch | Gain at VCTL 0.2 V keeps the sign of the maximum gain, low range, every mismatch sample (findings F5, R2) | >= 1 | 1 to 1 (30 samples) | 1 to 1 (30 samples) |  | core extracted |
-| control_range_hi_mismatch | Control range G(1.2 V) - G(0.2 V), high range, every mismatch sample (the null moves with the control pair, Re, mirrors and clamp) | >= 30 dB | 31.33 to 47.71 (30 samples) | 30.99 to 47.74 (30 samples) |  | core extracted |
-| control_range_lo_mismatch | Control range G(1.2 V) - G(0.2 V), low range, every mismatch sample | >= 30 dB | 31.33 to 47.70 (30 samples) | 30.99 to 47.74 (30 samples) |  | core extracted |
+| control_range_hi_mismatch | Control range G(1.2 V) - G(0.2 V), high range, every mismatch sample (the null moves with the control pair, Re, mirrors and clamp) | >= 30 dB | 33.36 to 42.33 (30 samples) | 33.70 to 41.86 (30 samples) |  | core extracted |
+| control_range_lo_mismatch | Control range G(1.2 V) - G(0.2 V), low range, every mismatch sample | >= 30 dB | 33.36 to 42.41 (30 samples) | 33.70 to 41.95 (30 samples) |  | core extracted |
 | gain_sign_0v2_hi_mismatch_powerup | As gain_sign_0v2_hi_mismatch, from a power-up start (the fast_hot corner, where no ac operating point is found) | >= 1 |  |  | 1 to 1 (30 samples) | core extracted |
 | gain_sign_0v2_lo_mismatch_powerup | As gain_sign_0v2_lo_mismatch, from a power-up start | >= 1 |  |  | 1 to 1 (30 samples) | core extracted |
-| control_range_hi_mismatch_powerup | As control_range_hi_mismatch, from a power-up start | >= 30 dB |  |  | 30.00 to 41.73 (30 samples) | core extracted |
-| control_range_lo_mismatch_powerup | As control_range_lo_mismatch, from a power-up start | >= 30 dB |  |  | 30.00 to 41.73 (30 samples) | core extracted |
-| dac_monotonic_mismatch | Smallest step between adjacent trim codes at the sign change and the carries, every mismatch sample: monotonic with at least half the nominal step | >= 1.15 mV | 2.014 to 2.926 (30 samples) | 1.53 to 2.239 (30 samples) | 2.444 to 3.399 (30 samples) | core extracted |
-| input_pair_vce_min | Smallest VCE of the selected input pair with 2 Vpp at the inputs, VCTL 1.2 V, either range (finding R4: no saturation) | >= 0.3 V | 0.3346 | 0.3385 | 0.3374 | core extracted |
-| output_monotonic_2vpp | Largest fall of the output while the input still rises, 2 Vpp triangle at 10 MHz, either range (finding R4) | <= 5 mV | 0.6623 | 0.04949 | 1.634 | core extracted |
+| control_range_hi_mismatch_powerup | As control_range_hi_mismatch, from a power-up start | >= 30 dB |  |  | 31.15 to 39.05 (30 samples) | core extracted |
+| control_range_lo_mismatch_powerup | As control_range_lo_mismatch, from a power-up start | >= 30 dB |  |  | 31.13 to 39.04 (30 samples) | core extracted |
+| dac_monotonic_mismatch | Smallest step between adjacent trim codes at the sign change and the carries (the offset bench's walk at the corner, after its trimmed reading), every mismatch sample: monotonic with at least half the nominal step | >= 1.15 mV | 1.977 to 2.252 (30 samples) | 1.482 to 1.718 (30 samples) | 2.426 to 2.712 (30 samples) | core extracted |
+| input_pair_vce_min | Smallest VCE of the selected input pair with 2 Vpp at the inputs, VCTL 1.2 V, either range (finding R4: no saturation) | >= 0.3 V | 0.3818 | 0.378 | 0.3945 | core extracted |
+| output_monotonic_2vpp | Largest fall of the output while the input still rises, 2 Vpp triangle at 10 MHz, either range (finding R4) | <= 5 mV | 0.1187 | 0.1759 | 1.747 | core extracted |
+| vctl_slew_sign | Every 10 MHz cycle keeps the sign of the maximum gain while VCTL slews 1.2 V/us and steps in 100 ns, both ways, high range (finding R6) | >= 1 | 1 | 1 | 1 | core extracted |
+| gain_droop_1v1_mismatch | G(1.2 V) - G(1.1 V), high range, every mismatch sample: 1.2 V is full control in each (findings F4, R7) | <= 0.2 dB | 0.0042 to 0.0051 (30 samples) | 0.0047 to 0.0054 (30 samples) |  | core extracted |
+| gain_droop_1v1_mismatch_powerup | As gain_droop_1v1_mismatch, from a power-up start (the fast_hot corner, where no ac operating point is found) | <= 0.2 dB |  |  | 0.003693 to 0.004082 (30 samples) | core extracted |
+| dac_step_max_mismatch | Largest step between adjacent trim codes at the sign change and the carries, every mismatch sample (findings R8, P3: the whole scale rides on the bias cell's IU0) | <= 3 mV | 2.135 to 2.318 (30 samples) | 1.607 to 1.766 (30 samples) | 2.607 to 2.802 (30 samples) | core extracted |
+| offset_settled | Largest change of the output offset between two readings 2.5 us apart in any of the offset bench's power-up transients, every mismatch sample (finding R9) | <= 0.2 mV | 0.0003 to 0.08659 (30 samples) | 0.000172 to 0.1495 (30 samples) | 0.0005 to 0.08252 (30 samples) | core extracted |
+| input_pair_vce_min_crossing | As input_pair_vce_min at slow, cold and 3.6 V (finding R10) | >= 0.3 V |  | 0.3278 |  | core extracted |
 | logic_reset_code | Known trim code other than 0 after reset, Icarus | <= 0 | 0 |  |  | RTL |
-| model_null_margin | Clamp level above the fitted null of the control law, vcl - v0: the design sets 15 mV; the null spreads 5 mV sigma at VCTL (finding R2), so VCTL below 0.2 V never reaches it (finding F5) | >= 10 mV | 14.30 | 14.23 | 14.15 | model, core extracted |
-| core_bandwidth | -3 dB bandwidth from INP/INN to IOP/ION, high range, VCTL 1.2 V, core extracted (specification row 3) | >= 100 MHz | 689.26 | 721.93 | 698.13 | core alone, extracted |
-| core_gain_max_hi | Gain from INP/INN to IOP/ION at 10 MHz, high range, VCTL 1.2 V, core extracted (specification row 2's limits) | 19 to 21 dB | 20.29 | 20.24 | 20.31 | core alone, extracted |
-| core_control_range_hi | G(1.2 V) - G(0.2 V) at IOP/ION, high range, core extracted (specification row 1) | >= 30 dB | 38.48 | 38.95 | 35.82 | core alone, extracted |
+| core_lu_b_violations | N+ areas of the drawn core with a part beyond 20 um of every substrate tie (kit rule LU.b) | <= 0 | 0 |  |  | configured |
+| core_wide_space_violations | Runs of the drawn core closer than the wide-metal space (M1.e/f, Mn.e/f, TM2.bR) beside a wide line | <= 0 | 0 |  |  | configured |
+| model_null_margin | Clamp level above the fitted null of the model's control law, vcl - v0: the design sets 15 mV; the null spreads 5 mV sigma at VCTL (finding R2), so VCTL below 0.2 V never reaches it (finding F5) | >= 10 mV | 14.23 | 14.13 | 14.11 | core extracted |
+| core_bandwidth | -3 dB bandwidth from INP/INN to IOP/ION, high range, VCTL 1.2 V, core extracted (specification row 3) | >= 100 MHz | 631.55 | 661.22 | 640.07 | core alone, extracted |
+| core_gain_max_hi | Gain from INP/INN to IOP/ION at 10 MHz, high range, VCTL 1.2 V, core extracted (specification row 2's limits) | 19 to 21 dB | 20.25 | 20.19 | 20.27 | core alone, extracted |
+| core_control_range_hi | G(1.2 V) - G(0.2 V) at IOP/ION, high range, core extracted (specification row 1) | >= 30 dB | 36.36 | 36.69 | 33.93 | core alone, extracted |
 <!-- end of electrical table -->
 
 ## 7. Typical curves

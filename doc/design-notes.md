@@ -750,3 +750,15 @@ circuit as it is) runs through to every code with a 200 kohm resistor from each 
 to VEE added in the deck, so that the collector diodes never sit at zero current. A drawn bleed of that kind is the
 candidate fix for the next step; it was not made here, since the yield and crossings records of this step are taken
 on the circuits as they are.
+
+**The closing runs of this second look.** `.ci/run` in a fresh clone with an empty HOME: on 606538f 21 min 9 s on 8
+cores, 151 CPU-minutes; on 3216e6b (vce swing runs at 1 ns, the start-up bench back at 20 ns) 20 min 18 s, 134
+CPU-minutes; SIGNOFF PASS on both configurations each time. CPU-minutes per bench in the run on 606538f (run
+folders' spans): offset 76 (90 runs), ctlmmpu 17, ctlmm 13, vce 12, hd3 7, drift 4, slew 3.4, dac 3.3, func 3.2,
+absmax 2.9, startup 2.4, model 2.2, the rest under 1.5 each. The offset bench (read, trim, apply and walk, 90
+samples) is half of it; its walk's 13 code edges cost more time points than a whole power-up.
+
+**The long records.** `make yield` on 606538f (300 samples at tt, ctlmm and offset): signoff printed "not measured"
+for every ctlmm row, since 5 samples gave no value, and left those rows out of its values; the record script now
+reads such rows from the samples' own logs (tools/yield_record.py, with tests), so doc/yield.md lists the 295 values
+and the five samples without one. `make crossings` on 27c3dee: doc/crossings.md rewritten.
