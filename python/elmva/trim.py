@@ -112,10 +112,27 @@ def trim_code(vos_mv, transfer=None):
 
 # ---- command line --------------------------------------------------------------------------------------------------
 
+USAGE = "usage: python3 -m elmva.trim VOS_MV [--transfer FILE]"
+HELP = f"""{USAGE}
+
+VOS_MV     the untrimmed output offset V(OUTP) - V(OUTN) in millivolts, read with code 0 at maximum gain in the high
+           range (VCTL 1.2 V, RANGE high) at 3.3 V and 27 C; a negative reading is given as it is (-7.25)
+--transfer FILE
+           the DAC's transfer, lines "code offset_mv" for the codes -15 to +15 (default: the dac bench's at tt,
+           python/elmva/data/dac_transfer_tt.txt)
+
+Prints the code to write through the serial port (code = N, -15 to +15, sign first in the frame), the offset it
+is expected to leave (residual_mv = X, mV), and a line starting with * where the reading lies beyond the trim range
+(the end code is then given). Exit 0; 1 for a reading or transfer that can't be used; 2 for a wrong command line."""
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv in (["-h"], ["--help"]):
+        print(HELP)
+        return 0
     if len(argv) not in (1, 3) or len(argv) == 3 and argv[1] != "--transfer":
-        print("usage: python3 -m elmva.trim VOS_MV [--transfer FILE]", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         result = trim_code(argv[0], load_transfer(argv[2]) if len(argv) == 3 else None)

@@ -105,3 +105,21 @@ def test_command_line(capsys):
     assert main(["nan"]) == 1
     assert main(["1.0", "--transfer", str(CASES / "dac_transfer_garbled.txt")]) == 1
     assert main([]) == 2
+
+
+# ---- the command line's help ----------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("flag", ["-h", "--help"])
+def test_help_prints_the_usage_and_the_readings_unit(flag, capsys):
+    assert main([flag]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("usage: python3 -m elmva.trim VOS_MV") and "millivolts" in out and "code = N" in out
+
+
+def test_a_negative_reading_is_still_a_reading(capsys):
+    assert main(["-7.25"]) == 0
+    assert "code = " in capsys.readouterr().out
+
+
+def test_help_with_more_arguments_is_a_wrong_command_line():
+    assert main(["--help", "3.0"]) == 2
