@@ -167,8 +167,9 @@ plot names its corner and view. The plots here: gain and frequency response from
 curves --corner tt_cold|tt|tt_hot` (2026-12-25); the offset samples and the transistors' HD3 points from the
 closing CI run's offset and hd3 runs; the HD3 curve from the model on its tt fit (`make model-fit`, 2026-12-24).
 They were drawn before this step's circuit changes (the control block's attenuation 0.6 and clamp, the bias cell
-in units, the DAC step of 2.15 mV) and have not been drawn again (`make datasheet-plots` not rerun); the table of
-section 6 is this step's.
+in units, the DAC step of 2.15 mV) and have not been drawn again: `make datasheet-plots` on 3216e6b drew the -40
+and 27 C curves, but at 85 C (typical process) the curves bench lost its ac operating point from VCTL 0.05 V on
+(finding R11) and was stopped after 25 minutes at 0.35 V. The table of section 6 is this step's.
 
 ![Gain at 10 MHz against VCTL, both ranges, -40, 27 and 85 C](plots/gain_vctl.png)
 
