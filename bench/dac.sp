@@ -6,7 +6,7 @@
 
 * ---- sources: supplies ramp in 3 us from uic; no signal, VCTL 1.2 V, high range -------------------------------------
 * A power-up transient, not a DC sweep: at fast_hot the sweep took 15 min (its operating point reached through the
-* npn13G2 model's NaN, design notes); this record takes about 40 s at every corner.
+* npn13G2 model's NaN, design notes); this record takes about 70 s at every corner.
 .param ccpl=100p
 VCC    VCC     0 pwl(0 0 3u {vdd})
 VDDD   VDDD    0 pwl(0 0 3u {vddd})
@@ -39,7 +39,9 @@ BTM0   TM0_S   0 V = v(VDDD) * v(B0)
 
 * ---- record: each code's level, averaged over its last 50 ns, written to dac.txt as (code, offset) ------------------
 * The post script prints step_max_mv, step_min_mv (positive: monotonic), vos_code0_mv, span_mv.
-* gear and a 20 ns largest step, as the dacmm bench (the same step sizes within 0.001 mV as 5 ns there).
+* gear and a 20 ns largest step (a 50 ns window then holds time points; the DAC steps of the former dacmm bench were
+* the same within 0.001 mV with 5 ns). A failed meas keeps its old value (kit notes): each level starts at 1 kV, which
+* the post script refuses as a level that was not measured.
 .options method=gear
 .control
 save outp outn
@@ -50,6 +52,7 @@ let k = 0
 while k < 31
   let t_to = 5998e-9 + 200e-9 * k
   let t_from = t_to - 50e-9
+  let level = 1000
   meas tran level avg vos_t from=$&t_from to=$&t_to
   let levels[k] = level
   let k = k + 1

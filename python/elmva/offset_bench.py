@@ -48,8 +48,8 @@ WINDOW, APART = 0.5e-6, 2.5e-6  # averaging window; from the early window's end 
 # The DAC's steps at its carries (findings R8, P3), in the corner deck after the trimmed reading: from the record's
 # end the code walks -8 -7 -4 -3 -2 -1 0 1 2 3 4 7 8 (the sign change and the carries 1-2, 3-4 and 7-8 each side,
 # where a sign-magnitude DAC can lose monotonicity); the first code 400 ns (a jump of up to 23 codes), each other
-# 200 ns, 2 ns edges; each level is the mean over the 50 ns that end 2 ns before the next edge. At tt the steps
-# agree within 0.051 mV with the dac bench's sweep.
+# 200 ns, 2 ns edges; each level is the mean over the 50 ns that end 2 ns before the next edge. At fast_hot, samples
+# 1 and 2, the steps agree within 0.01 mV with those of the dacmm bench that the walk replaced.
 WALK = (-8, -7, -4, -3, -2, -1, 0, 1, 2, 3, 4, 7, 8)
 WALK_FIRST, WALK_STEP, EDGE, LEVEL = 400e-9, 200e-9, 2e-9, 50e-9
 
@@ -71,9 +71,9 @@ def deck(header, netlist, vcc, code, vddd, start=START, walk=()):
     # gear, a 20 ns step, the ramp and gmin 1e-10 S (0.3 nA at 3 V) carry the transient over the moment the bias
     # starts, where one slow_cold sample stalled with a 1 us ramp
     names = [("VTS", "TS_S")] + [(f"VTM{k}", f"TM{k}_S") for k in (3, 2, 1, 0)]
-    rise, stop = (f"{t * 1e6:g}u" for t in start[:2])
+    rise, record = (f"{t * 1e6:g}u" for t in start[:2])
     times = edges(start[1], walk)
-    end = times[-1] + WALK_STEP if walk else start[1]
+    stop = f"{(times[-1] + WALK_STEP) * 1e9:.0f}n" if walk else record
     largest = f"{start[2] * 1e9:g}n"
     late = f"{(start[1] - WINDOW) * 1e6:g}u"
     early_to = f"{(start[1] - APART) * 1e6:g}u"
@@ -88,10 +88,9 @@ def deck(header, netlist, vcc, code, vddd, start=START, walk=()):
             points.append(f"{t * 1e9:.0f}n {before * vddd} {(t + EDGE) * 1e9:.0f}n {after * vddd}")
         sources.append(f"{name} {node} 0 pwl({' '.join(points)})")
     levels = []
-    for k, t in enumerate(times[1:] + [end]):
+    for k, t in enumerate(times[1:] + [times[-1] + WALK_STEP] if walk else []):
         levels += [f"meas tran lvl{k} avg vout from={(t - EDGE - LEVEL) * 1e9:.0f}n to={(t - EDGE) * 1e9:.0f}n",
-                   f"let lvl{k}_mv = lvl{k} * 1000", f'echo "lvl_{k} = $&lvl{k}_mv"'] if walk else []
-    stop = f"{end * 1e9:.0f}n" if walk else stop
+                   f"let lvl{k}_mv = lvl{k} * 1000", f'echo "lvl_{k} = $&lvl{k}_mv"']
     at = "[length(v(vcc)) - 1]"
     return "\n".join([
         "* ELMVA offset bench (written by python/elmva/offset_bench.py)",
@@ -109,7 +108,7 @@ def deck(header, netlist, vcc, code, vddd, start=START, walk=()):
         "save vcc outp outn " + " ".join(f"xdut.{n}" for n in LEVEL_SHIFTED),
         f"tran 10n {stop} 0 {largest} uic",
         "let vout = v(outp) - v(outn)",
-        f"meas tran vos_avg avg vout from={late} to={(start[1]) * 1e6:g}u",
+        f"meas tran vos_avg avg vout from={late} to={record}",
         f"meas tran vos_early avg vout from={early} to={early_to}",
         "let vos_mv = vos_avg * 1000",
         "let vos_early_mv = vos_early * 1000",

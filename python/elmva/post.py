@@ -89,6 +89,9 @@ def dac(folder):
     codes, vos = read_wrdata(folder / "dac.txt")
     if len(codes) != 31 or round(codes[0]) != -15 or round(codes[-1]) != 15:
         raise MeasureError(f"dac: expected the 31 codes -15..15, got {len(codes)} from {codes[0]} to {codes[-1]}")
+    if np.any(np.abs(vos) >= 1.0):
+        raise MeasureError(f"dac: a level of {vos[np.abs(vos) >= 1.0][0]:g} V at the output: a level the bench did not "
+                           "measure (its meas failed)")
     biggest, smallest = adjacent_steps(codes, vos * 1e3)
     return [f"step_max_mv = {biggest:.6g}", f"step_min_mv = {smallest:.6g}",
             f"vos_code0_mv = {vos[15] * 1e3:.6g}", f"span_mv = {(vos[-1] - vos[0]) * 1e3:.6g}"]

@@ -48,6 +48,10 @@ def test_dac_steps_from_a_sweep(tmp_path):
     write_pairs(tmp_path / "dac.txt", codes[:20], vos[:20])
     with pytest.raises(MeasureError):
         post.dac(tmp_path)
+    vos[7] = 1000.0              # the bench's start value of a level whose meas failed
+    write_pairs(tmp_path / "dac.txt", codes, vos)
+    with pytest.raises(MeasureError, match="did not measure"):
+        post.dac(tmp_path)
 
 
 def test_startup_takes_the_longer_ramp(tmp_path):

@@ -762,3 +762,13 @@ samples) is half of it; its walk's 13 code edges cost more time points than a wh
 for every ctlmm row, since 5 samples gave no value, and left those rows out of its values; the record script now
 reads such rows from the samples' own logs (tools/yield_record.py, with tests), so doc/yield.md lists the 295 values
 and the five samples without one. `make crossings` on 27c3dee: doc/crossings.md rewritten.
+
+**The dac bench's level could repeat a failed measure.** Review of the transient dac bench: its loop measured every
+code into one vector name, and a meas that finds no time point keeps the old value (kit notes), which would have read
+as a step of zero. Fix: each level starts at 1 kV and the post script refuses any level of 1 V or more as one the bench
+did not measure (test in python/tests/test_post.py); at tt the figures are unchanged (2.152 / 2.099 mV).
+
+**The datasheet curves at 85 C.** `make datasheet-plots` on 3216e6b: the curves bench at typical process and 85 C
+lost its ac operating point from VCTL 0.05 V on (singular matrix at the control block's ncz, then the NaN of finding
+R11) and had given 8 of 25 points after 25 minutes; it was stopped, and the curves of the datasheet stay those of the
+step before (pending: datasheet_curves).
