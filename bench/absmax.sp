@@ -9,6 +9,7 @@
 .param ccpl=100n rng=1 amp=1.03
 VCC    VCC     0 {vdd}
 VDDD   VDDD    0 {vddd}
+VEN    EN_S    0 {vddd}
 VSP    SP      0 pwl(0 0 250n {amp/2} 750n {-amp/2} 1u 0) r=0
 VSN    SN      0 pwl(0 0 250n {-amp/2} 750n {amp/2} 1u 0) r=0
 VCTLS  VCTL_S  0 1.2

@@ -20,6 +20,7 @@
 .options method=gear
 VCC    VCC     0 pwl(0 0 3u {vdd})
 VDDD   VDDD    0 pwl(0 0 3u {vddd})
+VEN    EN_S    0 pwl(0 0 3u {vddd})
 VCTLS  VCTL_S  0 pwl(0 0 3u 1.2  5.5u 1.2  5.6u 1.1  6.5u 1.1  6.6u 0.2  7.5u 0.2  7.6u 1.2  8.5u 1.2  8.6u 0.2)
 VRANGE RANGE_S 0 pwl(0 0 3u {vddd}  7.5u {vddd}  7.6u 0)
 VAMP   AMP     0 pwl(0 0.01  7.5u 0.01  7.6u 0.1)

@@ -10,6 +10,7 @@
 .param ccpl=100p
 VCC    VCC     0 pwl(0 0 3u {vdd})
 VDDD   VDDD    0 pwl(0 0 3u {vddd})
+VEN    EN_S    0 pwl(0 0 3u {vddd})
 VSP    SP      0 0
 VSN    SN      0 0
 VCTLS  VCTL_S  0 pwl(0 0 3u 1.2)

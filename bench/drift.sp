@@ -15,6 +15,7 @@
 .options method=gear
 VCC    VCC     0 pwl(0 0 3u {vdd})
 VDDD   VDDD    0 pwl(0 0 3u {vddd})
+VEN    EN_S    0 pwl(0 0 3u {vddd})
 VCTLS  VCTL_S  0 pwl(0 0 3u 0.45  5u 0.45  5.1u 0.7  7u 0.7  7.1u 0.95)
 VRANGE RANGE_S 0 pwl(0 0 3u {vddd})
 BSP    SP      0 V =  0.002 * sin(2 * pi * fin * time)

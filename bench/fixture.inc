@@ -3,8 +3,8 @@
 * ======================================================================================================================
 
 * ---- device under test -----------------------------------------------------------------------------------------------
-* The deck defines VCC, VDDD, the IF at SP/SN, VCTL_S, RANGE_S, TS_S, TM3_S..TM0_S and ccpl.
-XDUT   VCC VDDD 0 INP INN OUTP OUTN VCTL RANGE TS TM3 TM2 TM1 TM0 elmva
+* The deck defines VCC, VDDD, the IF at SP/SN, VCTL_S, RANGE_S, TS_S, TM3_S..TM0_S, EN_S and ccpl.
+XDUT   VCC VDDD 0 INP INN OUTP OUTN VCTL RANGE TS TM3 TM2 TM1 TM0 EN elmva
 
 * ---- IF source: 100 ohm differential, noiseless (the rows exclude source noise), AC-coupled --------------------------
 RSP    SP      AP    50 noisy=0
@@ -26,3 +26,4 @@ RTM3   TM3_S   TM3   50
 RTM2   TM2_S   TM2   50
 RTM1   TM1_S   TM1   50
 RTM0   TM0_S   TM0   50
+REN    EN_S    EN    50

@@ -11,6 +11,7 @@
 * ---- supplies and analog pins: every node from 0 V (uic), 1 us ramps, VCTL 1.2 V, RANGE low at 9.0 us ------------
 VCC     VCC      0  pwl(0 0 1u {vdd})
 VDDD    VDDD     0  pwl(0 0 1u {vddd})
+VEN     EN_S     0  pwl(0 0 1u {vddd})
 * 10 MHz bursts, whole periods: 20 mVpp at the pins 8.0-8.6 us (high range), 200 mVpp 10.0-10.6 us (low range)
 BSP SP 0 V = (time > 8.0u && time < 8.6u ? 0.0051 : (time > 10.0u && time < 10.6u ? 0.051 : 0)) * sin(2*pi*10e6*(time - 8.0u))
 BSN SN 0 V = -(time > 8.0u && time < 8.6u ? 0.0051 : (time > 10.0u && time < 10.6u ? 0.051 : 0)) * sin(2*pi*10e6*(time - 8.0u))

@@ -8,6 +8,7 @@
 .param ccpl=10n rng=1 vctl=1.2
 VCC    VCC     0 {vdd}
 VDDD   VDDD    0 {vddd}
+VEN    EN_S    0 {vddd}
 VSP    SP      0 dc 0 ac 0.5 sin(0 0.01 10e6)
 VSN    SN      0 dc 0 ac 0.5 180 sin(0 -0.01 10e6)
 VCTLS  VCTL_S  0 {vctl}

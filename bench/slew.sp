@@ -19,6 +19,7 @@
 .options method=gear
 VCC    VCC     0 {vdd}
 VDDD   VDDD    0 {vddd}
+VEN    EN_S    0 {vddd}
 VCTLS  VCTL_S  0 pwl(0 1.2  0.6u 1.2  1.6u 0  2.2u 0  3.2u 1.2  3.8u 1.2  3.9u 0  4.6u 0  4.7u 1.2)
 VRANGE RANGE_S 0 {vddd}
 BSP    SP      0 V =  0.01 * sin(2 * pi * fin * time)

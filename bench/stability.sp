@@ -24,12 +24,12 @@ VCODE   CODE_S  0     0
 RCODE   CODE_S  CODE  50
 
 * ---- the amplifier, wired as spice/elmva.sp, with the control block's clamp loop through the probe -------------------
-Xbias   VCC 0    INP   INN   VBN  VCREF VCLMP                                   elmva_bias
-Xctl    VCC VCTL VCREF VCLMP IY1  IY2   VBN   0     OO  PG                      elmva_ctl_stb
+Xbias   VCC VCC  0     INP   INN  VBN   VCREF VCLMP VCC 0                       elmva_bias
+Xctl    VCC VCTL VCREF VCLMP IY1  IY2   VBN   VCC 0 0 OO  PG                    elmva_ctl_stb
 Xcore   VCC INP  INN   CP    CN   KP    KN    T1H T2H T1L T2L IY1 IY2 IOP ION 0 elmva_core
-Xcas    VCC INP  INN   CP    CN   KP    KN    0                                 elmva_cas
+Xcas    VCC INP  INN   CP    CN   KP    KN    VCC 0                             elmva_cas
 Xrange  T1H T2H  T1L   T2L   RNG  RNGB  VBN   0                                 elmva_range
-Xbuf    VCC IOP  ION   OUTP  OUTN VBN   0                                       elmva_buf
+Xbuf    VCC VCC  IOP   ION   OUTP OUTN  VBN   VCC 0 0                           elmva_buf
 Xdac    VCC S    SB    M3    M3B  M2    M2B   M1  M1B M0  M0B IOP ION VBN 0     elmva_dac
 Xls_rng VCC VDDD 0     RANGE RNG  RNGB                                          elmva_ls
 Xls_s   VCC VDDD 0     CODE  S    SB                                            elmva_ls

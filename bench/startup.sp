@@ -14,6 +14,7 @@
 * ---- sources: VCC and VDDD ramp in 10 ns, then 100 us; loads on, no signal, maximum gain, high range -----------------
 VCC    VCC     0 pwl(0 0 {ramp} {vdd})
 VDDD   VDDD    0 pwl(0 0 {ramp} {vddd})
+VEN    EN_S    0 pwl(0 0 {ramp} {vddd})
 VSP    SP      0 0
 VSN    SN      0 0
 VCTLS  VCTL_S  0 1.2

@@ -1,7 +1,7 @@
 * ======================================================================================================================
 * elmva_bias.sp: delta-VBE bias cell, start-up, VICM and control references
 * ======================================================================================================================
-.subckt elmva_bias VCC VEE INP INN VBN VCREF VCLMP
+.subckt elmva_bias VCC VD VEE INP INN VBN VCREF VCLMP ENH ENL
 
 * ---- delta-VBE current cell ------------------------------------------------------------------------------------------
 * IU0 = VT ln 8 / R_W = 25.0 uA at 27 C (VT +0.33 %/K, rsil +0.31 %/K); 0.61 mA from VCC in all.
@@ -89,9 +89,15 @@ XRW     E2    VEE   VEE     rsil         w=1u l=319.7u                          
 
 * ---- start-up --------------------------------------------------------------------------------------------------------
 * While VBN is low MPU lifts S and MS kicks G; past VBN 0.6 V MSN overrides MPU and MS is cut off (VGS -2 V).
-XMPU    S     VEE   VCC VCC sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; weak pull-up, 0.9-1.4 uA over 3.0-3.6 V (the static cost)
+XMPU    S     ENL   VCC VCC sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; weak pull-up, 0.9-1.4 uA over 3.0-3.6 V (the static cost); gate ENL: off in power-down
 XMSN    S     VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; sense, a VBN unit: 20 x the pull-up, S at 8 mV running
 XMS     VCC   S     G   VEE sg13_hv_nmos w=0.5u l=2u  ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  ; injector, narrow: kick near IU0, no overshoot
+
+* ---- power-down: ENL high holds the cell at its zero-current point; at EN rising it starts again through MPU -----------
+XMOP    PG    ENH   VCC VCC sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PG at VCC: every pmos unit off (M1-M3, MA, MP1)
+XMOG    G     ENL   VEE VEE sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode gate at VEE: Q1/Q2 without current
+XMOS    S     ENL   VEE VEE sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up node at VEE: MS off, so the kick comes only from MPU after EN rises
+XMOV    VBN   ENL   VEE VEE sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; VBN at VEE: every sink off (range, buffer, control block, DAC, VICM)
 
 * ---- VBN reference ---------------------------------------------------------------------------------------------------
 XM3     VBN   PG    VCC VCC sg13_hv_pmos w=8u   l=2u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; IU0 into the reference diode
@@ -101,10 +107,10 @@ XMB     VBN   VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=
 * VICM = VCC - VBE(QV) - 16 IU0 R_P = VCC - 1.40 V, within 0.1 V over -40..85 C (finding R4). Its source resistance R_P
 * and the two 100 pF input couplings set the input common mode's settling after power-up: 0.54 us with 1.45 kohm
 * at 0.4 mA, against 1.4 us with 5.8 kohm at 0.1 mA, which left the offset moving 0.1-0.2 mV at 10 us (finding R9).
-XQV1    VCC   VCC   EV  VEE npn13G2      Nx=1                                                    ; QV unit 1 of 4: diode from VCC, 100 uA a unit, VBE 0.79 V
-XQV2    VCC   VCC   EV  VEE npn13G2      Nx=1                                                    ; QV unit 2 of 4
-XQV3    VCC   VCC   EV  VEE npn13G2      Nx=1                                                    ; QV unit 3 of 4
-XQV4    VCC   VCC   EV  VEE npn13G2      Nx=1                                                    ; QV unit 4 of 4
+XQV1    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 1 of 4: diode from VD (VCC through the header), 100 uA a unit, VBE 0.79 V
+XQV2    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 2 of 4
+XQV3    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 3 of 4
+XQV4    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 4 of 4
 XRP     EV    VICM  VEE     rsil         w=2u l=410.5u                                           ; R_P 1.45 kohm: 0.58 V PTAT against QV's falling VBE; w=2u for 0.4 mA
 XMV1    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 1 of 16: 0.4 mA, 200 x the 2 uA base load
 XMV2    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 2 of 16
@@ -124,6 +130,13 @@ XMV15   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=
 XMV16   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 16 of 16
 XRINP   VICM  INP   VEE     rppd         w=2u l=19u                                              ; 2.5 kohm rppd: 5.0 kohm differential (4.5 kohm at bcs)
 XRINN   VICM  INN   VEE     rppd         w=2u l=19u                                              ; matches XRINP, side by side; w=2u for 1.5 % sheet sigma
+
+* ---- VICM keeper in power-down: QV off, a divider of 1.65 Mohm holds VICM near 0.58 VCC (1.9 V at 3.3 V, 2 uA) ------
+* The 100 pF couplings then keep their charge: at EN rising VICM moves from 0.58 VCC to VCC - 1.40 V, 0.13 V at most.
+XMKP    KT    ENH   VCC VCC sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeper top switch, on in power-down
+XRKT    KT    VICM  VEE     rhigh        w=0.5u l=256u                                           ; 0.70 Mohm rhigh: 1.4 V at 2 uA
+XRKB    VICM  KB    VEE     rhigh        w=0.5u l=347u                                           ; 0.95 Mohm rhigh: 1.9 V at 2 uA
+XMKN    KB    ENL   VEE VEE sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeper bottom switch, on in power-down: no load on VICM while running
 
 * ---- VCREF and VCLMP -------------------------------------------------------------------------------------------------
 * VCLMP = R_B / (R_T + R_B) x (VBE(QA) + IU0 R_T): a bandgap sum scaled to 0.2 V; VCREF 15 mV lower.

@@ -1,19 +1,24 @@
 * ======================================================================================================================
 * elmva_buf.sp: load rail and emitter-follower outputs
 * ======================================================================================================================
-.subckt elmva_buf VCC IOP ION OUTP OUTN VBN VEE
+.subckt elmva_buf VCC VD IOP ION OUTP OUTN VBN ENH ENL VEE
 
 * ---- rail source -----------------------------------------------------------------------------------------------------
 * RT sits Vr below VCC so the quad's span W = RT - Equad stays near 1.45 V at every corner (finding F7).
 * Schematic, maximum gain, no signal, tt | slow_cold | fast_hot: Vr 0.12 | 0.27 | 0.09 V, W 1.49 | 1.47 | 1.41 V.
-XRREF    PG   VEE VEE      rppd         w=1u l=88u                                                  ; 23 kohm rppd (nearly flat): 100 | 76 | 131 uA, tracks the rail load 4.2 | 5.0 | 5.9 mA
+XRREF    PG   NR  VEE      rppd         w=1u l=88u                                                  ; 23 kohm rppd (nearly flat): 100 | 76 | 131 uA, tracks the rail load 4.2 | 5.0 | 5.9 mA
 XMPD     PG   PG  VCC  VCC sg13_hv_pmos w=150u  l=0.5u ng=3   as=36p   ad=36p   ps=201.4u pd=201.4u ; mirror diode, 3 fingers of 50 um like the source
 XMPS     RT   PG  VCC  VCC sg13_hv_pmos w=9000u l=0.5u ng=180 as=1725p ad=1710p ps=9169u  pd=9068u  ; source 60:1, 6 mA (5.8 | 5.0 | 6.3 mA); low overdrive: 0.09 V across it in triode, hot
-XRBL     VCC  RT  VEE      rsil         w=1u l=700u                                                 ; 4.9 kohm bleed, 20-55 uA: RT at VCC before the mirror conducts; without it no operating point at fast_hot
+XRBL     BL   RT  VEE      rsil         w=1u l=700u                                                 ; 4.9 kohm bleed, 20-55 uA: RT at VCC before the mirror conducts; without it no operating point at fast_hot
+
+* ---- power-down: the reference resistor and the bleed cut, PG at VCC ------------------------------------------------
+XMRS     NR   ENH VEE  VEE sg13_hv_nmos w=20u   l=0.45u ng=2   as=4.4p  ad=3.4p  ps=26.2u  pd=13.7u  ; RREF's foot switch, about 60 ohm on: 0.03 % of 23 kohm
+XMBS     BL   ENL VCC  VCC sg13_hv_pmos w=4u    l=0.45u ng=1   as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; bleed's head switch, about 0.4 kohm on against 4.9 kohm; cuts RT from VCC
+XMPO     PG   ENH VCC  VCC sg13_hv_pmos w=2u    l=0.45u ng=1   as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; PG at VCC in power-down: the 60:1 source off
 
 * ---- replica of the quad's emitter level, and the lift ---------------------------------------------------------------
 * GR = VCC - 2 VBE(replica) + IL RLIFT; W = VSG(shunt) + IL RLIFT + (2 VBE + IX Rd - 2 VBE(replica)).
-XQR1     VCC  VCC R1   VEE npn13G2      Nx=1                                                        ; replica diode 1 (D1/D2 side), 25 uA against 20 uA a diode unit
+XQR1     VD   VD  R1   VEE npn13G2      Nx=1                                                        ; replica diode 1 (D1/D2 side, on VD like them), 25 uA against 20 uA a diode unit
 XQR2     R1   R1  ER   VEE npn13G2      Nx=1                                                        ; replica diode 2 (quad side), 25 uA against 40 uA a quad unit
 XMLD     LD   LD  VCC  VCC sg13_hv_pmos w=50u   l=0.5u ng=5   as=11p   ad=11p   ps=62.2u  pd=62.2u  ; lift mirror diode, 100 uA
 XML1     LD   VBN VEE  VEE sg13_hv_nmos w=4u    l=2u   ng=1   as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VBN unit 1 of 4, 25 uA

@@ -1,7 +1,7 @@
 * ======================================================================================================================
 * elmva_cas.sp: input-pair cascodes, gate held near the bases at power-up
 * ======================================================================================================================
-.subckt elmva_cas VCC INP INN CP CN KP KN VEE
+.subckt elmva_cas VCC INP INN CP CN KP KN ENH VEE
 
 * ---- cascodes --------------------------------------------------------------------------------------------------------
 * G = VM + |VGS,p| up to VCC less XMPS's drop, VM the bases' mid-point: 3.12 V at tt; pair VCE at rest 0.91 V
@@ -16,7 +16,8 @@ XRMP   INP M   VEE     rhigh        w=0.5u l=36u                                
 XRMN   INN M   VEE     rhigh        w=0.5u l=36u                                               ; 100 kohm, matches XRMP
 XMPS   G   PD  VCC VCC sg13_hv_pmos w=2u   l=2u    ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; 10 uA into the follower; triode (G at VCC) while it is off
 XMPD   PD  PD  VCC VCC sg13_hv_pmos w=2u   l=2u    ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; diode: mirrors R1's current into XMPS
-XR1    PD  VEE VEE     rhigh        w=0.5u l=80u                                               ; 218 kohm: 10 uA from the first volts of the ramp, no bias block needed
+XR1    PD  NR1 VEE     rhigh        w=0.5u l=80u                                               ; 218 kohm: 10 uA from the first volts of the ramp, no bias block needed
+XMR1   NR1 ENH VEE VEE sg13_hv_nmos w=2u   l=0.45u ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; R1's foot switch, off in power-down (PD then at VCC, XMPS off); 1 kohm on against 218
 
 * ---- estimated wire loads --------------------------------------------------------------------------------------------
 XCW_G  G   VEE         cparasitic   c=20f                                                      ; gate line to both cascodes

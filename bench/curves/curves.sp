@@ -6,6 +6,7 @@
 .param ccpl=100p rng=1 vctl=1.2
 VCC   VCC      0  {vdd}
 VDDD  VDDD     0  {vddd}
+VEN   EN_S     0  {vddd}
 VSP   SP       0  dc 0 ac 0.5
 VSN   SN       0  dc 0 ac 0.5 180
 VCTLS VCTL_S   0  {vctl}

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = ["elmva", "elmva_core", "elmva_cas", "elmva_range", "elmva_buf", "elmva_bias", "elmva_ctl",
           "elmva_dac", "elmva_ls"]
 TOP_NETS = {"VCC": "vcc", "VDDD": "vddd", "VEE": "0", "INP": "inp", "INN": "inn", "OUTP": "outp", "OUTN": "outn",
-            "VCTL": "vctl", "RANGE": "range", "TS": "ts", "TM3": "tm3", "TM2": "tm2", "TM1": "tm1", "TM0": "tm0"}
+            "VCTL": "vctl", "RANGE": "range", "TS": "ts", "TM3": "tm3", "TM2": "tm2", "TM1": "tm1", "TM0": "tm0",
+            "EN": "en"}
 
 # name, what it does, analysis lines (the stimulus is set by alterparam before each)
 RUNS = [
@@ -55,6 +56,7 @@ HEAD = """\
 .param ccpl=10n rng=1 vctl=1.2 ramp=10n amp=0 st=0 up=0
 VCC    VCC     0 pwl(0 {{vdd*(1-up)}} {{ramp}} {{vdd}})
 VDDD   VDDD    0 pwl(0 {{vddd*(1-up)}} {{ramp}} {{vddd}})
+VEN    EN_S    0 pwl(0 {{vddd*(1-up)}} {{ramp}} {{vddd}})
 VSP    SP      0 dc 0 sin(0 {{amp/2}} 10e6)
 VSN    SN      0 dc 0 sin(0 {{-amp/2}} 10e6)
 VCTLS VCTL_S 0 dc {{vctl}} pwl(0 {{vctl}} 300n {{vctl}} 301n {{vctl+0.25*st}} 600n {{vctl+0.25*st}} 601n {{vctl+0.5*st}}

@@ -68,8 +68,8 @@ def head(title, header, netlist):
 def ctl_deck(header, netlist, vdd):
     return "\n".join(head("control block alone, tails held at the quad's level", header, netlist) + [
         "VCC VCC 0 {vdd}",
-        "Xbias VCC 0 INP INN VBN VCREF VCLMP elmva_bias",
-        "Xctl VCC VCTL VCREF VCLMP IY1 IY2 VBN 0 elmva_ctl",
+        "Xbias VCC VCC 0 INP INN VBN VCREF VCLMP VCC 0 elmva_bias",
+        "Xctl VCC VCTL VCREF VCLMP IY1 IY2 VBN VCC 0 0 elmva_ctl",
         f"VY1 IY1 0 {vdd - TAIL_DROP:.4f}",
         f"VY2 IY2 0 {vdd - TAIL_DROP:.4f}",
         "VCTL VCTL 0 0",
@@ -86,8 +86,8 @@ def ctl_deck(header, netlist, vdd):
 def buf_deck(header, netlist, iyn):
     return "\n".join(head("output buffer, quad collectors as current sinks", header, netlist) + [
         "VCC VCC 0 {vdd}",
-        "Xbias VCC 0 INP INN VBN VCREF VCLMP elmva_bias",
-        "Xbuf VCC IOP ION OUTP OUTN VBN 0 elmva_buf",
+        "Xbias VCC VCC 0 INP INN VBN VCREF VCLMP VCC 0 elmva_bias",
+        "Xbuf VCC VCC IOP ION OUTP OUTN VBN VCC 0 0 elmva_buf",
         f"IP IOP 0 {iyn:.6e}",
         f"IN ION 0 {iyn:.6e}",
         "ID IOP ION 0",
@@ -112,12 +112,12 @@ def core_deck(header, netlist, rng, vddd, viop):
     return "\n".join(head(f"gain cell with its control and range blocks, {rng} range", header, netlist) + [
         "VCC VCC 0 {vdd}",
         "VDDD VDDD 0 {vddd}",
-        "Xbias VCC 0 INP INN VBN VCREF VCLMP elmva_bias",
-        "Xctl VCC VCTL VCREF VCLMP Y1 Y2 VBN 0 elmva_ctl",
+        "Xbias VCC VCC 0 INP INN VBN VCREF VCLMP VCC 0 elmva_bias",
+        "Xctl VCC VCTL VCREF VCLMP Y1 Y2 VBN VCC 0 0 elmva_ctl",
         "VA1 Y1 IY1 0",
         "VA2 Y2 IY2 0",
         "Xcore VCC INP INN CP CN KP KN T1H T2H T1L T2L IY1 IY2 IOP ION 0 elmva_core",
-        "Xcas VCC INP INN CP CN KP KN 0 elmva_cas",
+        "Xcas VCC INP INN CP CN KP KN VCC 0 elmva_cas",
         "Xrange T1H T2H T1L T2L RNG RNGB VBN 0 elmva_range",
         "Xls VCC VDDD 0 RANGE RNG RNGB elmva_ls",
         f"VRANGE RANGE 0 {vddd * RANGES[rng]:.4f}",
@@ -154,7 +154,7 @@ def dac_deck(header, netlist, vddd, viop):
     lines = head("trim DAC with its level shifters, load nodes held", header, netlist) + [
         "VCC VCC 0 {vdd}",
         "VDDD VDDD 0 {vddd}",
-        "Xbias VCC 0 INP INN VBN VCREF VCLMP elmva_bias",
+        "Xbias VCC VCC 0 INP INN VBN VCREF VCLMP VCC 0 elmva_bias",
         "Xdac VCC S SB M3 M3B M2 M2B M1 M1B M0 M0B IOP ION VBN 0 elmva_dac",
         "Xls_s VCC VDDD 0 TS S SB elmva_ls",
         "Xls_m3 VCC VDDD 0 TM3 M3 M3B elmva_ls",
@@ -189,6 +189,7 @@ def sources(rng, vddd):
     return [".param ccpl=100p",
             "VCC VCC 0 {vdd}",
             "VDDD VDDD 0 {vddd}",
+            "VEN EN_S 0 {vddd}",
             "VSP SP 0 dc 0 ac 0.5",
             "VSN SN 0 dc 0 ac 0.5 180",
             "VCTLS VCTL_S 0 1.2",
@@ -219,7 +220,7 @@ def model_card(params, name="elmva_fit"):
 def model_wrapper(params):
     """The model in the pins of the transistor-level elmva, so the same fixture drives both."""
     return [model_card(params),
-            ".subckt elmva VCC VDDD VEE INP INN OUTP OUTN VCTL RANGE TS TM3 TM2 TM1 TM0",
+            ".subckt elmva VCC VDDD VEE INP INN OUTP OUTN VCTL RANGE TS TM3 TM2 TM1 TM0 EN",
             "NVA INP INN OUTP OUTN VCTL RANGE TS TM3 TM2 TM1 TM0 elmva_fit",
             ".ends elmva"]
 

@@ -79,7 +79,7 @@ def deck(header, netlist, vcc, code, vddd, start=START, walk=()):
     early_to = f"{(start[1] - APART) * 1e6:g}u"
     early = f"{(start[1] - APART - WINDOW) * 1e6:g}u"
     ramp = "pwl(0 0 " + rise + " {})"
-    sources = [f"VCC VCC 0 {ramp.format(vcc)}", f"VDDD VDDD 0 pwl(0 0 {rise} {{vddd}})",
+    sources = [f"VCC VCC 0 {ramp.format(vcc)}", f"VDDD VDDD 0 pwl(0 0 {rise} {{vddd}})", f"VEN EN_S 0 pwl(0 0 {rise} {{vddd}})",
                f"VRANGE RANGE_S 0 pwl(0 0 {rise} {{vddd}})"]
     for pin, (name, node) in enumerate(names):
         bits = [pins(code)[pin]] + [pins(c)[pin] for c in walk]
