@@ -204,3 +204,31 @@ def foldback(vin, vout, least_points=8):
     if worst is None:
         raise MeasureError(f"foldback: no rising stretch of {least_points} points in the input")
     return worst
+
+
+def sliding_tone(t, v, f0, start, end, step):
+    """(ends, mean, amplitude) of v over one period of f0 sliding in `step` from start + 1/f0 to end: each window's
+    mean and the peak amplitude of its f0 component (uniformly resampled, 64 points a period)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    period = 1.0 / f0
+    if not (t[0] <= start and start + period < end <= t[-1]):
+        raise MeasureError(f"tone: window {start}..{end} is not inside the record {t[0]}..{t[-1]}")
+    n = 64
+    ends = np.arange(start + period, end + 0.5 * step, step)
+    ends = ends[ends <= end]
+    means, amps = [], []
+    phase = np.exp(-2j * np.pi * np.arange(n) / n)
+    for e in ends:
+        grid = np.linspace(e - period, e, n, endpoint=False)
+        w = np.interp(grid, t, v)
+        means.append(np.mean(w))
+        amps.append(2.0 * abs(np.sum(w * phase)) / n)
+    return ends, np.array(means), np.array(amps)
+
+
+def last_outside(times, ok):
+    """The last time at which ok is False (None where ok holds throughout)."""
+    ok = np.asarray(ok, bool)
+    bad = np.nonzero(~ok)[0]
+    return None if len(bad) == 0 else float(np.asarray(times, float)[bad[-1]])

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, NotSettled, adjacent_steps, crossing, foldback, harmonics, hd3_dbc, largest,
-                      read_values, read_wrdata, settle_time, window_mean)
+                      last_outside, read_values, read_wrdata, settle_time, sliding_tone, window_mean)
 
 F_IF = 10e6          # the specification's test frequency
 PERIODS = 8          # settled periods taken into the Fourier transform (architecture, Rows: hd3)
@@ -173,7 +173,58 @@ def absmax(folder):
     return lines + [f"foldback_mv = {largest(falls)[-1]:.6g}"]
 
 
-BENCHES = {"absmax": absmax, "func": func, "hd3": hd3, "startup": startup, "vce": vce, "dac": dac}
+# ---- power-down mode (pden.sp): EN falls at 3 us, rises at 13 us; 20 MHz throughout -------------------------------
+PD_TONE = 20e6         # the deck's test tone
+ISTBY_LIMIT = 10e-6    # the standby limit: the disable time ends when the supply current stays below it
+GAIN_BAND_DB = 1.0     # enable: gain at maximum within 1 dB of final
+VOS_BAND = 2e-3        # enable: output offset within 2 mV of final
+FINAL_PERIODS = 5      # final values: the last five periods of the record
+STANDBY_WINDOW = 2e-6  # standby current: the mean over 2 us ...
+STANDBY_GUARD = 0.1e-6 # ... ending 0.1 us before EN rises (its edge is no part of the standby)
+
+
+def pden(folder):
+    """Disable time, standby current and enable time from pden.txt (vout, vin, supply current, EN at the pin)."""
+    t, (vout, vin, icc, en) = read_wrdata(folder / "pden.txt", vectors=4)
+    half = 0.5 * float(np.max(en))
+    if half <= 0.1:
+        raise MeasureError("pden: EN never rises")
+    t_fall = crossing(t, en, half, rising=False)
+    after = t > t_fall
+    t_rise = crossing(t[after], en[after], half, rising=True)
+    if not t_fall + STANDBY_WINDOW + STANDBY_GUARD < t_rise < t[-1] - (FINAL_PERIODS + 2) / PD_TONE:
+        raise MeasureError("pden: EN's edges leave no power-down or enabled stretch to measure")
+    lines = []
+    # disable: from EN falling to the supply current below the standby limit for good (before EN rises again)
+    down = (t >= t_fall) & (t < t_rise)
+    if icc[down][-1] > ISTBY_LIMIT:
+        lines.append("* t_dis_us: the supply current never fell below the standby limit: the whole power-down stretch")
+        t_dis = t_rise - t_fall
+    else:
+        last = last_outside(t[down], icc[down] <= ISTBY_LIMIT)
+        t_dis = 0.0 if last is None else last - t_fall
+    istby = window_mean(t, icc, t_rise - STANDBY_GUARD - STANDBY_WINDOW, t_rise - STANDBY_GUARD)
+    # enable: sliding one-period windows of the output (mean: offset; tone: gain against the input's tone)
+    step = 0.1 / PD_TONE
+    ends, vos, aout = sliding_tone(t, vout, PD_TONE, t_rise, t[-1], step)
+    _, _, ain = sliding_tone(t, vin, PD_TONE, t_rise, t[-1], step)
+    if np.any(ain <= 0):
+        raise MeasureError("pden: no input tone at the pins")
+    gain_db = 20 * np.log10(np.maximum(aout, 1e-12) / ain)
+    tail = ends >= t[-1] - FINAL_PERIODS / PD_TONE
+    gain_final, vos_final = float(np.mean(gain_db[tail])), float(np.mean(vos[tail]))
+    ok = (np.abs(gain_db - gain_final) <= GAIN_BAND_DB) & (np.abs(vos - vos_final) <= VOS_BAND)
+    if not np.all(ok[tail]):
+        lines.append("* t_en_us: gain or offset still outside its band at the end: the whole enabled stretch")
+        t_en = t[-1] - t_rise
+    else:
+        last = last_outside(ends, ok)
+        t_en = 0.0 if last is None else last + step - t_rise
+    return lines + [f"t_dis_us = {t_dis * 1e6:.6g}", f"istby_ua = {istby * 1e6:.6g}", f"t_en_us = {t_en * 1e6:.6g}",
+                    f"gain_en_db = {gain_final:.6g}", f"vos_en_mv = {vos_final * 1e3:.6g}"]
+
+
+BENCHES = {"pden": pden, "absmax": absmax, "func": func, "hd3": hd3, "startup": startup, "vce": vce, "dac": dac}
 
 
 def dispatch(prog, benches, argv=None):

@@ -253,3 +253,58 @@ def test_absmax_refuses_a_small_input_or_a_missing_range(tmp_path):
     (tmp_path / "absmax_lo.txt").unlink()
     with pytest.raises(MeasureError):
         post.absmax(tmp_path)
+
+
+# ---- power-down mode -------------------------------------------------------------------------------------------------
+
+PDEN_T = np.arange(0, 6e-6, 1e-9)
+
+
+def write_pden(folder, t_dis=0.25e-6, t_vos=0.4e-6, t_gain=0.2e-6, vddd=1.2):
+    """A pden record: EN falls at 1 us, rises at 4 us; the current falls to 1 uA t_dis after the fall, the offset
+    steps from 5 mV to 0 and the gain from 0 to 10 at t_vos and t_gain after the rise; 20 MHz at the pins."""
+    t = PDEN_T
+    en = vddd * ((t < 1e-6) | (t >= 4e-6))
+    icc = np.where((t >= 1e-6 + t_dis) & (t < 4e-6), 1e-6, 8e-3)
+    vin = 5e-3 * np.sin(2 * np.pi * 20e6 * t)
+    gain = np.where(t >= 4e-6 + t_gain, 10.0, 0.0)
+    vos = np.where(t >= 4e-6 + t_vos, 0.0, 5e-3)
+    write_pairs(folder / "pden.txt", t, vos + gain * vin, vin, icc, en)
+
+
+def pden_figures(folder):
+    return {k: float(v) for k, v in (line.split(" = ") for line in post.pden(folder) if not line.startswith("*"))}
+
+
+def test_pden_known_times(tmp_path):
+    # offset last: within 2 mV once 0.6 of the sliding 50 ns window is past its step
+    write_pden(tmp_path)
+    f = pden_figures(tmp_path)
+    assert f["t_dis_us"] == pytest.approx(0.25, abs=0.003)
+    assert f["istby_ua"] == pytest.approx(1.0, rel=0.01)
+    assert f["t_en_us"] == pytest.approx(0.4 + 0.03, abs=0.01)
+    assert f["gain_en_db"] == pytest.approx(20.0, abs=0.05) and f["vos_en_mv"] == pytest.approx(0.0, abs=0.01)
+    # the other order: the gain last (within 1 dB once 0.89 of the window has the full tone)
+    write_pden(tmp_path, t_vos=0.2e-6, t_gain=0.6e-6)
+    f = pden_figures(tmp_path)
+    assert f["t_en_us"] == pytest.approx(0.6 + 0.045, abs=0.01)
+
+
+def test_pden_unsettled_reads_the_whole_stretch(tmp_path):
+    write_pden(tmp_path, t_dis=5e-6, t_vos=1.9e-6)         # the offset steps within the last five periods
+    lines = post.pden(tmp_path)
+    f = pden_figures(tmp_path)
+    assert f["t_dis_us"] == pytest.approx(3.0, abs=0.003) and f["t_en_us"] == pytest.approx(2.0, abs=0.003)
+    assert sum(line.startswith("*") for line in lines) == 2
+
+
+def test_pden_garbled_or_missing_fails(tmp_path):
+    (tmp_path / "pden.txt").write_text((CASES / "pden_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        post.pden(tmp_path)
+    (tmp_path / "pden.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.pden(tmp_path)
+    write_pden(tmp_path, vddd=0.0)           # EN never rises
+    with pytest.raises(MeasureError):
+        post.pden(tmp_path)
