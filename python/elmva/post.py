@@ -195,8 +195,9 @@ def pden(folder):
     if not t_fall + STANDBY_WINDOW + STANDBY_GUARD < t_rise < t[-1] - (FINAL_PERIODS + 2) / PD_TONE:
         raise MeasureError("pden: EN's edges leave no power-down or enabled stretch to measure")
     lines = []
-    # disable: from EN falling to the supply current below the standby limit for good (before EN rises again)
-    down = (t >= t_fall) & (t < t_rise)
+    # disable: from EN falling to the supply current below the standby limit for good, up to the guard before EN
+    # rises again (the level shifter's input draws VDDD current while EN climbs to half its level)
+    down = (t >= t_fall) & (t < t_rise - STANDBY_GUARD)
     if icc[down][-1] > ISTBY_LIMIT:
         lines.append("* t_dis_us: the supply current never fell below the standby limit: the whole power-down stretch")
         t_dis = t_rise - t_fall

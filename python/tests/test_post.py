@@ -266,6 +266,7 @@ def write_pden(folder, t_dis=0.25e-6, t_vos=0.4e-6, t_gain=0.2e-6, vddd=1.2):
     t = PDEN_T
     en = vddd * ((t < 1e-6) | (t >= 4e-6))
     icc = np.where((t >= 1e-6 + t_dis) & (t < 4e-6), 1e-6, 8e-3)
+    icc[(t >= 3.99e-6) & (t < 4e-6)] = 50e-6              # EN's edge climbing through the level shifter's input
     vin = 5e-3 * np.sin(2 * np.pi * 20e6 * t)
     gain = np.where(t >= 4e-6 + t_gain, 10.0, 0.0)
     vos = np.where(t >= 4e-6 + t_vos, 0.0, 5e-3)
