@@ -19,19 +19,22 @@ TOP_NETS = {"VCC": "vcc", "VDDD": "vddd", "VEE": "0", "INP": "inp", "INN": "inn"
 # name, what it does, analysis lines (the stimulus is set by alterparam before each)
 RUNS = [
     ("up10n", "power-up, VCC ramp 10 ns, 100 nF coupling capacitors discharged, VCTL 1.2 V, high range",
-     {"ramp": "10n", "ccpl": "100n", "vctl": "1.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 100n 200u 0 100n uic"),
+     {"ramp": "10n", "ccpl": "100n", "vctl": "1.2", "rng": "1", "amp": "0", "st": "0", "up": "1", "tog": "0"}, "tran 100n 200u 0 100n uic"),
     ("up100u", "power-up, VCC ramp 100 us, 100 nF coupling capacitors discharged, VCTL 0.2 V, high range",
-     {"ramp": "100u", "ccpl": "100n", "vctl": "0.2", "rng": "1", "amp": "0", "st": "0", "up": "1"}, "tran 50n 300u 0 50n uic"),
+     {"ramp": "100u", "ccpl": "100n", "vctl": "0.2", "rng": "1", "amp": "0", "st": "0", "up": "1", "tog": "0"}, "tran 50n 300u 0 50n uic"),
     ("swing_hi", "high range, 1 Vpp differential output at maximum gain, VCTL stepped 0.2 to 1.2 V",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505", "up": "0", "tog": "0"}, "tran 0.1n 1.5u 0 0.5n"),
     ("absmax_lo", "low range, 2 Vpp differential at the input pins (absolute maximum), VCTL stepped 0.2 to 1.2 V",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "0", "amp": "1.02", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "0", "amp": "1.02", "up": "0", "tog": "0"}, "tran 0.1n 1.5u 0 0.5n"),
     ("absmax_hi", "high range, 2 Vpp differential at the input pins (absolute maximum), VCTL 1.2 V: the quad fully steered",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "1.2", "st": "0", "rng": "1", "amp": "1.02", "up": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "1.2", "st": "0", "rng": "1", "amp": "1.02", "up": "0", "tog": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+    ("en_toggle", "EN low from 1 to 3 us and from 5 to 7 us, 1 Vpp differential output at maximum gain, high range, 100 pF coupling",
+     {"ramp": "10n", "ccpl": "100p", "vctl": "1.2", "rng": "1", "amp": "0.0505", "st": "0", "up": "0", "tog": "1"},
+     "tran 0.5n 9u 0 2n"),
     ("dc_hi", "no signal, high range, VCTL swept 0 to 1.2 V (DC)",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "1", "amp": "0", "st": "0", "up": "0"}, "dc VCTLS 0 1.2 0.05"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "1", "amp": "0", "st": "0", "up": "0", "tog": "0"}, "dc VCTLS 0 1.2 0.05"),
     ("dc_lo", "no signal, low range, VCTL swept 0 to 1.2 V (DC)",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "0", "amp": "0", "st": "0", "up": "0"}, "dc VCTLS 0 1.2 0.05"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "0", "amp": "0", "st": "0", "up": "0", "tog": "0"}, "dc VCTLS 0 1.2 0.05"),
 ]
 
 HEAD = """\
@@ -50,13 +53,16 @@ HEAD = """\
 
 * ---- sources, set by alterparam before each run ----------------------------------------------------------------------
 * up=1 starts the supplies from 0 V (with uic: every node at 0 V); up=0 holds them at their value.
+* tog=1 takes EN low twice for 2 us, from 1 and 5 us after the ramp (1 ns edges), the circuit starting enabled.
 * st=1 adds the VCTL staircase 0.2, 0.45, 0.7, 0.95, 1.2 V, 300 ns a step, to vctl=0.2.
 * 100 nF is the largest coupling capacitor allowed; it starts discharged. The pair's VCE peaks with the bases near
 * 0.3 V: the power-up runs end with the bases past 0.5 V (1.1 V at 200 us, 0.9 V at 300 us; design notes, Gain cell).
-.param ccpl=10n rng=1 vctl=1.2 ramp=10n amp=0 st=0 up=0
+.param ccpl=10n rng=1 vctl=1.2 ramp=10n amp=0 st=0 up=0 tog=0
 VCC    VCC     0 pwl(0 {{vdd*(1-up)}} {{ramp}} {{vdd}})
 VDDD   VDDD    0 pwl(0 {{vddd*(1-up)}} {{ramp}} {{vddd}})
-VEN    EN_S    0 pwl(0 {{vddd*(1-up)}} {{ramp}} {{vddd}})
+VEN    EN_S    0 pwl(0 {{vddd*(1-up)}} {{ramp}} {{vddd}} {{ramp+1e-6}} {{vddd}} {{ramp+1.001e-6}} {{vddd*(1-tog)}}
++ {{ramp+3e-6}} {{vddd*(1-tog)}} {{ramp+3.001e-6}} {{vddd}} {{ramp+5e-6}} {{vddd}} {{ramp+5.001e-6}} {{vddd*(1-tog)}}
++ {{ramp+7e-6}} {{vddd*(1-tog)}} {{ramp+7.001e-6}} {{vddd}})
 VSP    SP      0 dc 0 sin(0 {{amp/2}} 10e6)
 VSN    SN      0 dc 0 sin(0 {{-amp/2}} 10e6)
 VCTLS VCTL_S 0 dc {{vctl}} pwl(0 {{vctl}} 300n {{vctl}} 301n {{vctl+0.25*st}} 600n {{vctl+0.25*st}} 601n {{vctl+0.5*st}}
