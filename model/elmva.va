@@ -8,10 +8,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module elmva_va(INP, INN, OUTP, OUTN, VCTL, RANGE, TS, TM3, TM2, TM1, TM0);
+module elmva_va(INP, INN, OUTP, OUTN, VCTL, RANGE, TS, TM3, TM2, TM1, TM0, EN);
     inout INP, INN, OUTP, OUTN;
-    input VCTL, RANGE, TS, TM3, TM2, TM1, TM0;
-    electrical INP, INN, OUTP, OUTN, VCTL, RANGE, TS, TM3, TM2, TM1, TM0;
+    input VCTL, RANGE, TS, TM3, TM2, TM1, TM0, EN;
+    electrical INP, INN, OUTP, OUTN, VCTL, RANGE, TS, TM3, TM2, TM1, TM0, EN;
     electrical n_out;                                  // differential output before the buffer, V
 
     // ---- control law: VCTL -> quad tails --------------------------------------------------------------------
@@ -46,9 +46,12 @@ module elmva_va(INP, INN, OUTP, OUTN, VCTL, RANGE, TS, TM3, TM2, TM1, TM0);
     parameter real vicm   = 1.869     from (0:inf);    // V,  input common mode
     parameter real vth    = 0.6       from (0:inf);    // V,  logic threshold
     parameter real vsw    = 0.03      from (0:inf);    // V,  logic threshold width
+    // ---- power-down (EN low), a level: no enable or disable time --------------------------------------------
+    parameter real roff   = 1e9       from (0:inf);    // Ohm, each output in power-down (followers off)
+    parameter real rkeep  = 0.8e6     from (0:inf);    // Ohm, each input to VICM in power-down (the keeper)
 
     real vc, dv, vce, u, yp, t1, t2, a2, fq, rsel, aa, a3, vin, xin, gain;
-    real s, m3, m2, m1, m0, code;
+    real s, m3, m2, m1, m0, code, en;
 
     analog function real softplus;                     // smooth max(x, 0) with knee width w
         input x, w;
@@ -98,14 +101,17 @@ module elmva_va(INP, INN, OUTP, OUTN, VCTL, RANGE, TS, TM3, TM2, TM1, TM0);
         m0   = level(V(TM0), vth, vsw);
         code = (1.0 - 2.0 * s) * (8.0 * m3 + 4.0 * m2 + 2.0 * m1 + m0);
 
+        // ---- power-down: EN low takes the output to zero and the pins to their power-down impedances
+        en   = level(V(EN), vth, vsw);
+
         // ---- one pole on the differential output: V(n_out) + tau dV(n_out)/dt = target
-        I(n_out) <+ V(n_out) - (gain * xin + step * code + vos0);
+        I(n_out) <+ V(n_out) - en * (gain * xin + step * code + vos0);
         I(n_out) <+ ddt(V(n_out) / (`M_TWO_PI * fp));
 
         // ---- pins
-        I(OUTP) <+ (V(OUTP) - vocm - 0.5 * V(n_out)) / rout;
-        I(OUTN) <+ (V(OUTN) - vocm + 0.5 * V(n_out)) / rout;
-        I(INP)  <+ (V(INP) - vicm) / rin;
-        I(INN)  <+ (V(INN) - vicm) / rin;
+        I(OUTP) <+ (V(OUTP) - en * (vocm + 0.5 * V(n_out))) * (en / rout + (1.0 - en) / roff);
+        I(OUTN) <+ (V(OUTN) - en * (vocm - 0.5 * V(n_out))) * (en / rout + (1.0 - en) / roff);
+        I(INP)  <+ (V(INP) - vicm) * (en / rin + (1.0 - en) / rkeep);
+        I(INN)  <+ (V(INN) - vicm) * (en / rin + (1.0 - en) / rkeep);
     end
 endmodule

@@ -221,7 +221,7 @@ def model_wrapper(params):
     """The model in the pins of the transistor-level elmva, so the same fixture drives both."""
     return [model_card(params),
             ".subckt elmva VCC VDDD VEE INP INN OUTP OUTN VCTL RANGE TS TM3 TM2 TM1 TM0 EN",
-            "NVA INP INN OUTP OUTN VCTL RANGE TS TM3 TM2 TM1 TM0 elmva_fit",
+            "NVA INP INN OUTP OUTN VCTL RANGE TS TM3 TM2 TM1 TM0 EN elmva_fit",
             ".ends elmva"]
 
 
