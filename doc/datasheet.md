@@ -55,12 +55,40 @@ The analog pins are referred to VEE; the logic pins to VEE with VDDD as their hi
 | OUTP, OUTN | analog | out | DC-coupled, 1.26 to 1.83 V over the corners; for 2 kohm and 0.5 pF each |
 | VCTL | analog | in | 0.2 V minimum gain to 1.2 V maximum gain; below 0.2 V the gain stays at its minimum with the same sign |
 | RANGE | 1.2 V CMOS | in | 1: high range (20 dB); 0: low range (0 dB) |
+| EN | 1.2 V CMOS | in | 1: on; 0: power-down (section 3.1) |
 | SCLK | 1.2 V CMOS | in | serial clock, up to 25 MHz; data taken on the rising edge |
 | SDI | 1.2 V CMOS | in | serial data, sign bit first |
 | SEN | 1.2 V CMOS | in | frame enable, high during a frame |
 | RST_N | 1.2 V CMOS | in | low: trim code 0 |
 | SDO | 1.2 V CMOS | out | last stage of the shift register |
 | TS, TM3..TM0 | 1.2 V CMOS | internal | trim code c = (TS ? -1 : 1) x TM, from elmva_trim to the level shifters |
+
+### 3.1 Power-down (EN)
+
+EN = 0 turns every bias current off (bias cell and its start-up, control block, load rail, followers, trim DAC,
+input cascodes) and cuts the paths from VCC that are junctions and resistors: a header on the diode rail (D1/D2,
+the VICM diode, the rail's replica, the dummies' bleed), which a small switch holds at VEE, and switches on the
+rail's bleed and reference resistor and on the cascodes' gate divider. The trim register is on VDDD and keeps its
+code; EN = 1 starts the bias from zero through its start-up.
+
+While powered down:
+- OUTP, OUTN: the followers are off; each output falls to 0 V through its 2 kohm load (high impedance otherwise).
+- INP, INN: a keeper of 1.65 Mohm from VCC to VEE (about 2 uA) holds VICM near 0.58 VCC (1.91 V at 3.3 V, against
+  VCC - 1.40 V running), so the coupling capacitors keep their charge to within 0.14 V.
+- VCTL, RANGE and the trim pins draw no current.
+
+Figures of `signoff sim signoff/elmva.toml pden` (schematic, EN falling at 3 us and rising at 13 us, 1 ns edges
+through 50 ohm, loads on, 100 pF coupling, 20 MHz at maximum gain, high range; circuits of commit 467ecec):
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| standby current, VCC and VDDD, EN = 0 (uA) | 10 | 1.82 | 1.19 | 3.57 |
+| disable time: EN falling to the current below 10 uA (us) | 1 | 0.41 | 0.34 | 0.54 |
+| enable time: EN rising to the gain within 1 dB and offset within 2 mV of final (us) | 1 | 0.39 | 0.47 | 0.34 |
+
+The enable time is given with the fixture's 100 pF couplings; it starts from 10 us of power-down reached from the
+running state (an operating point with every bias off has no solution at slow_cold), where the couplings' common
+mode is not yet at the keeper's level. The time against the coupling capacitance is not yet recorded.
 
 ## 4. Absolute maximum ratings
 
@@ -204,12 +232,13 @@ code c = (S ? -1 : 1) x M.
 ## 9. Verilog-A model
 
 model/elmva.va (compiled by OpenVAF, `make model`) is the amplifier for an AGC-loop simulation: differential in
-and out, VCTL, RANGE and the trim pins. It holds
+and out, VCTL, RANGE, the trim pins and EN. It holds
 
     G(VCTL, RANGE) = ZT IYFS fq(t1, t2) / A(RANGE)
     fq             = (t1 / (2 VT + t1 Vq) - t2 / (2 VT + t2 Vq)) (2 VT + 2 Vq) / 2
     t1, t2         = the quad's tails from the control pair's law: a clamp below VCLMP, an end at full control
     vout           = G a3 tanh(vin / a3) + step c + vos0,  one pole at fp,  29 ohm behind each output
+    EN = 0         vout = 0, each output 1 Gohm to VEE, each input 0.8 Mohm to VICM (a level: no enable time)
 
 The model bench (`signoff sim signoff/elmva.toml model`) fits every parameter from block simulations at its own
 corner (control block, core in each range, buffer, DAC, the whole circuit's pole) and then runs the model and the

@@ -739,3 +739,45 @@ a corner (power-ups of 200 and 300 us at 20 ns steps: 25 000 points); drift 200 
   fast_hot; with the start-up device removed (the planted fault) all three corners still read 40 us, missed.
   About 60 s a run.
 - hd3: 0.5 ns largest step: -47.861 / -68.775 dBc at tt against -47.857 / -68.823 dBc with 0.25 ns. 105 s a corner.
+
+## Power-down mode, first cut (pin EN)
+
+**What was added.** Pin EN through one more elmva_ls (ENH high when on, ENL high in power-down). In power-down:
+PG of the bias cell and of the rail's mirror held at VCC; G, S (start-up) and VBN held at VEE; the start-up's
+pull-up MPU gated by ENL, so that at EN rising the cell starts again from zero through MPU and MS; a pmos header
+(w=1000u) from VCC to the diode rail VD, which now feeds D1/D2, the VICM diode QV, the rail's replica diode QR1 and
+the dummies' bleed, with a small nmos holding VD at VEE; foot switches on the rail's reference resistor and on the
+cascodes' gate divider R1, a head switch on the rail's bleed; the control block's OTA output held at VCC and its
+mirror gates g1/g2 at VEE; a VICM keeper of 0.70 + 0.95 Mohm rhigh between two switches, on only in power-down.
+
+**Seen: 231 uA in power-down** (`signoff sim signoff/elmva.toml standby --corner tt`, an operating point with EN
+low, a bench since dropped). Cause: with the OTA's tail off, its output oo floated to 0.87 V; the pull-up PPU then
+drove A to 2.88 V into the VCTL follower PFA (VCTL 1.2 V), which conducted to VEE. Fix: oo held at VCC (XPOO); the
+mirror gates held low (XNG1/2) so that no path opens from the keeper through the input pairs' and the quad's
+base-collector junctions into IY1/IY2. Shows now: 1.77 uA at tt in the same bench.
+
+**Seen: no operating point with EN low at slow_cold** (the same bench: gmin and source stepping fail, also with
+gmin 1e-10). Every bias off leaves nodes held only by junction leakage at -40 C. Not mended; the pden bench reaches
+power-down from the running state instead (power-up with EN high, EN low from 3 to 13 us, high from 13 to 16 us).
+
+**Seen: disable time 10 us at fast_hot** from the first post script: the level shifter's input draws VDDD current
+while EN climbs to half its level, just before the measured edge, and the current there was taken as never settled.
+Fix: the standby window and the disable search end 0.1 us before EN rises; a pytest case holds the spike. Shows now:
+0.54 us (the same run's record, post rerun).
+
+**The running amplifier** (`signoff sim signoff/elmva.toml ac idd --corner tt,slow_cold,fast_hot`, before on
+3d1c61b, after on 467ecec): maximum gains within 0.002 dB (20.141 / 20.075 / 20.178 dB high range before, 20.140 /
+20.074 / 20.178 after), bandwidth within 0.04 % (656.62 to 656.41 MHz at slow_cold), icc within 0.25 % (8.417 /
+7.257 / 9.416 mA before, 8.436 / 7.239 / 9.435 after). The quad's VCE at rest at fast_hot (operating point of the
+idd deck with its supplies at value) 0.516 V before, 0.522 V after: the header drops about 8 mV at 1.45 mA, VICM
+and the quad's bases follow it, the rail RT only 1 mV.
+
+**Figures** (`signoff sim signoff/elmva.toml pden`, one corner a run, circuits of 467ecec): standby 1.82 / 1.19 /
+3.57 uA at tt / slow_cold / fast_hot; disable 0.41 / 0.34 / 0.54 us; enable 0.39 / 0.47 / 0.34 us; gain at the end
+20.12 / 20.07 / 20.14 dB. The disable tail (tens of uA for 0.3 to 0.5 us) is the rail's 9000 um source: its gate
+line PG pulled to VCC by a 2 um pmos. At fast_hot the standby current is 3.6 uA, above the 2 uA aim: the keeper
+takes 2.2 uA of it, junction leakage the rest.
+
+**Open in this cut:** EN toggles in the func bench (gain and trimmed offset after ten toggles) not written; the
+enable time against the coupling capacitance not recorded; the VD hold puts up to 1.2 V reverse on the emitter-base
+junctions of D1/D2 (DP at the keeper level less a VBE) while powered down, to be checked against the kit's rating.
