@@ -225,7 +225,31 @@ def pden(folder):
                     f"gain_en_db = {gain_final:.6g}", f"vos_en_mv = {vos_final * 1e3:.6g}"]
 
 
-BENCHES = {"pden": pden, "absmax": absmax, "func": func, "hd3": hd3, "startup": startup, "vce": vce, "dac": dac}
+# ---- ten EN toggles (entoggle.sp): code -8 written once at 2 us, toggles from 5 to 15 us ----------------------------
+TOGGLE_READS = (("before", 4.0e-6, 4.4e-6, 4.9e-6), ("after", 16.0e-6, 16.4e-6, 16.9e-6))  # offset from, burst from, end
+
+
+def entoggle(folder):
+    """Gain and offset before and after the toggles, their changes, and the code on the pins at each reading."""
+    t, (vout, vin, ts, tm3, tm2, tm1, tm0, vddd) = read_wrdata(folder / "entoggle.txt", vectors=8)
+    codes = pin_codes(ts, (tm3, tm2, tm1, tm0), vddd)
+    found = {}
+    for name, start, burst, end in TOGGLE_READS:
+        out = harmonics(t, vout, F_IF, 4, count=1, end=end)[0]
+        pins = harmonics(t, vin, F_IF, 4, count=1, end=end)[0]
+        if pins <= 0:
+            raise MeasureError(f"entoggle: no signal at the input pins in the {name} burst")
+        inside = (t >= start) & (t <= end)
+        if not inside.any():
+            raise MeasureError(f"entoggle: no samples in the window {start}..{end}")
+        found[name] = (20.0 * math.log10(out / pins), window_mean(t, vout, start, burst), int(codes[inside][-1]))
+    (g0, v0, c0), (g1, v1, c1) = found["before"], found["after"]
+    return [f"gain_before_db = {g0:.6g}", f"gain_after_db = {g1:.6g}", f"gain_change_db = {abs(g1 - g0):.6g}",
+            f"vos_before_mv = {v0 * 1e3:.6g}", f"vos_after_mv = {v1 * 1e3:.6g}",
+            f"vos_change_mv = {abs(v1 - v0) * 1e3:.6g}", f"pin_code_before = {c0}", f"pin_code_after = {c1}"]
+
+
+BENCHES = {"entoggle": entoggle, "pden": pden, "absmax": absmax, "func": func, "hd3": hd3, "startup": startup, "vce": vce, "dac": dac}
 
 
 def dispatch(prog, benches, argv=None):

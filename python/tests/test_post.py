@@ -309,3 +309,49 @@ def test_pden_garbled_or_missing_fails(tmp_path):
     write_pden(tmp_path, vddd=0.0)           # EN never rises
     with pytest.raises(MeasureError):
         post.pden(tmp_path)
+
+
+TOGGLE_T = np.arange(0, 17e-6, 1e-9)
+
+
+def write_entoggle(folder, gains=(10.0, 10.5), offsets=(-17.0e-3, -16.8e-3), codes=(-8, -8), vddd=1.2):
+    """An entoggle record: before 4.0-4.9 us and after 16.0-16.9 us, each with its gain, offset and pin code."""
+    t = TOGGLE_T
+    burst = ((t > 4.4e-6) & (t < 4.9e-6)) | ((t > 16.4e-6) & (t < 16.9e-6))
+    vin = 0.01 * burst * np.sin(2 * np.pi * 10e6 * (t - 4.4e-6))
+    late = t > 10e-6
+    vout = np.where(late, gains[1], gains[0]) * vin + np.where(late, offsets[1], offsets[0])
+    code = np.where(late, codes[1], codes[0])
+    magnitude = np.abs(code)
+    pins = [vddd * (code < 0)] + [vddd * ((magnitude >> bit) & 1) for bit in (3, 2, 1, 0)]
+    write_pairs(folder / "entoggle.txt", t, vout, vin, *[p.astype(float) for p in pins], np.full_like(t, vddd))
+
+
+def entoggle_figures(folder):
+    return {k: float(v) for k, v in (line.split(" = ") for line in post.entoggle(folder))}
+
+
+def test_entoggle_changes_in_both_orders(tmp_path):
+    write_entoggle(tmp_path)
+    f = entoggle_figures(tmp_path)
+    assert f["gain_before_db"] == pytest.approx(20.0, abs=0.01) and f["gain_after_db"] == pytest.approx(20.424, abs=0.01)
+    assert f["gain_change_db"] == pytest.approx(0.424, abs=0.01)
+    assert f["vos_change_mv"] == pytest.approx(0.2, abs=0.005) and f["vos_before_mv"] == pytest.approx(-17.0, abs=0.01)
+    assert f["pin_code_before"] == -8 and f["pin_code_after"] == -8
+    write_entoggle(tmp_path, gains=(10.5, 10.0), offsets=(-16.8e-3, -17.0e-3), codes=(-8, 0))
+    f = entoggle_figures(tmp_path)
+    assert f["gain_change_db"] == pytest.approx(0.424, abs=0.01) and f["vos_change_mv"] == pytest.approx(0.2, abs=0.005)
+    assert f["pin_code_after"] == 0                        # a code lost in power-down shows
+
+
+def test_entoggle_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):                      # no record
+        post.entoggle(tmp_path)
+    (tmp_path / "entoggle.txt").write_text((CASES / "entoggle_garbled.txt").read_text())
+    with pytest.raises(MeasureError):                      # a short row
+        post.entoggle(tmp_path)
+    write_entoggle(tmp_path)
+    rows = (tmp_path / "entoggle.txt").read_text().splitlines()
+    (tmp_path / "entoggle.txt").write_text("\n".join(rows[:12000]) + "\n")
+    with pytest.raises(MeasureError):                      # the record ends before the second reading
+        post.entoggle(tmp_path)
