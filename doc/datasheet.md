@@ -90,6 +90,11 @@ The enable time is given with the fixture's 100 pF couplings; it starts from 10 
 running state (an operating point with every bias off has no solution at slow_cold), where the couplings' common
 mode is not yet at the keeper's level. The time against the coupling capacitance is not yet recorded.
 
+Through EN toggles: no npn13G2 above 1.33 V VCE while EN goes low twice at 1 Vpp out (vce bench, run en_toggle,
+fast_hot, commit 6cdab79). The trim code written once stays on the pins through ten toggles; gain and trimmed
+offset after them are those before to 7e-5 dB and 0.1 uV at tt (`signoff sim signoff/elmva.toml entoggle`, commit
+5e07bfc).
+
 ## 4. Absolute maximum ratings
 
 These are the limits the design was simulated to; no run went beyond them.

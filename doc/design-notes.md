@@ -778,6 +778,14 @@ and the quad's bases follow it, the rail RT only 1 mV.
 line PG pulled to VCC by a 2 um pmos. At fast_hot the standby current is 3.6 uA, above the 2 uA aim: the keeper
 takes 2.2 uA of it, junction leakage the rest.
 
-**Open in this cut:** EN toggles in the func bench (gain and trimmed offset after ten toggles) not written; the
-enable time against the coupling capacitance not recorded; the VD hold puts up to 1.2 V reverse on the emitter-base
-junctions of D1/D2 (DP at the keeper level less a VBE) while powered down, to be checked against the kit's rating.
+**EN toggles.** The vce bench has a run en_toggle (EN low twice for 2 us at 1 Vpp out, maximum gain, high range,
+100 pF coupling): `signoff sim signoff/elmva.toml vce --corner fast_hot` on 6cdab79 gives 1.3226 V in that run
+(xcore.xq4), vce_max_v 1.50037 V over all runs (xcore.xq2h in up10n; 1.50211 V before). The entoggle bench writes
+code -8 once through the serial port, reads gain and offset, toggles EN ten times (0.3 us low each) and reads again:
+at tt gain 20.119 dB before and after (change 7e-5 dB), offset -17.143 mV before and after (change 0.1 uV), code -8
+on the pins after (`signoff sim signoff/elmva.toml entoggle --corner tt`). About 8 minutes a corner.
+
+**Open in this cut:** the func bench itself does not run the mode (entoggle, a bench of its own, does); the enable
+time against the coupling capacitance not recorded; the VD hold puts up to 1.2 V reverse on the emitter-base
+junctions of D1/D2 (DP at the keeper level less a VBE) while powered down, to be checked against the kit's rating;
+no datasheet plot of the enable transient.
