@@ -92,8 +92,8 @@ mode is not yet at the keeper's level. The time against the coupling capacitance
 
 Through EN toggles: no npn13G2 above 1.33 V VCE while EN goes low twice at 1 Vpp out (vce bench, run en_toggle,
 fast_hot, commit 6cdab79). The trim code written once stays on the pins through ten toggles; gain and trimmed
-offset after them are those before to 7e-5 dB and 0.1 uV at tt (`signoff sim signoff/elmva.toml entoggle`, commit
-5e07bfc).
+offset after them are those before to 2.4e-4 dB and 0.7 uV or better at tt, slow_cold and fast_hot (`signoff sim
+signoff/elmva.toml entoggle`, commits 5e07bfc at tt, a4e1496 at the other two).
 
 ## 4. Absolute maximum ratings
 

@@ -783,7 +783,9 @@ takes 2.2 uA of it, junction leakage the rest.
 (xcore.xq4), vce_max_v 1.50037 V over all runs (xcore.xq2h in up10n; 1.50211 V before). The entoggle bench writes
 code -8 once through the serial port, reads gain and offset, toggles EN ten times (0.3 us low each) and reads again:
 at tt gain 20.119 dB before and after (change 7e-5 dB), offset -17.143 mV before and after (change 0.1 uV), code -8
-on the pins after (`signoff sim signoff/elmva.toml entoggle --corner tt`). About 8 minutes a corner.
+on the pins after (`signoff sim signoff/elmva.toml entoggle --corner tt`). slow_cold: 20.071 dB, -12.988 / -12.987 mV
+(changes 6e-5 dB, 0.7 uV); fast_hot: 20.133 / 20.134 dB, -20.847 mV (changes 2.4e-4 dB, 0.3 uV); code -8 at both
+(`--corner slow_cold,fast_hot`, commit a4e1496). About 8 minutes a corner.
 
 **Open in this cut:** the func bench itself does not run the mode (entoggle, a bench of its own, does); the enable
 time against the coupling capacitance not recorded; the VD hold puts up to 1.2 V reverse on the emitter-base
