@@ -78,7 +78,8 @@ While powered down:
 - VCTL, RANGE and the trim pins draw no current.
 
 Figures of `signoff sim signoff/elmva.toml pden` (schematic, EN falling at 3 us and rising at 13 us, 1 ns edges
-through 50 ohm, loads on, 100 pF coupling, 20 MHz at maximum gain, high range; circuits of commit 467ecec):
+through 50 ohm, loads on, 100 pF coupling, 20 MHz at maximum gain, high range; circuits of commit 467ecec; tt
+rerun the same on the post script of commit 328508f, which also read fast_hot's disable time from its record):
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
