@@ -23,11 +23,11 @@ RUNS = [
     ("up100u", "power-up, VCC ramp 100 us, 100 nF coupling capacitors discharged, VCTL 0.2 V, high range",
      {"ramp": "100u", "ccpl": "100n", "vctl": "0.2", "rng": "1", "amp": "0", "st": "0", "up": "1", "tog": "0"}, "tran 50n 300u 0 50n uic"),
     ("swing_hi", "high range, 1 Vpp differential output at maximum gain, VCTL stepped 0.2 to 1.2 V",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505", "up": "0", "tog": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "1", "amp": "0.0505", "up": "0", "tog": "0"}, "tran 0.2n 1.5u 0 1n"),
     ("absmax_lo", "low range, 2 Vpp differential at the input pins (absolute maximum), VCTL stepped 0.2 to 1.2 V",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "0", "amp": "1.02", "up": "0", "tog": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "0.2", "st": "1", "rng": "0", "amp": "1.02", "up": "0", "tog": "0"}, "tran 0.2n 1.5u 0 1n"),
     ("absmax_hi", "high range, 2 Vpp differential at the input pins (absolute maximum), VCTL 1.2 V: the quad fully steered",
-     {"ramp": "10n", "ccpl": "10n", "vctl": "1.2", "st": "0", "rng": "1", "amp": "1.02", "up": "0", "tog": "0"}, "tran 0.1n 1.5u 0 0.5n"),
+     {"ramp": "10n", "ccpl": "10n", "vctl": "1.2", "st": "0", "rng": "1", "amp": "1.02", "up": "0", "tog": "0"}, "tran 0.2n 1.5u 0 1n"),
     ("en_toggle", "EN low from 1 to 3 us and from 5 to 7 us, 1 Vpp differential output at maximum gain, high range, 100 pF coupling",
      {"ramp": "10n", "ccpl": "100p", "vctl": "1.2", "rng": "1", "amp": "0.0505", "st": "0", "up": "0", "tog": "1"},
      "tran 0.5n 9u 0 2n"),
@@ -49,6 +49,7 @@ HEAD = """\
 * gear. Largest steps: 100 ns on the 10 ns ramp, 50 ns on the 100 us ramp, where 100 ns stalled a self-heating
 * npn13G2 near VCC = 1.4 V at tt and fast_hot (xbuf.xqcn_4; design notes, Benches). Against 20 ns steps: every
 * run's largest VCE the same to 0.1 mV at tt and fast_hot, up100u 0.5 mV higher at slow_cold; 60 % of the time.
+* The swing runs: 1 ns (100 points a period of 10 MHz); against 0.5 ns their largest VCE within 0.2 mV at every corner.
 .options method=gear
 
 * ---- sources, set by alterparam before each run ----------------------------------------------------------------------

@@ -733,12 +733,23 @@ a corner (power-ups of 200 and 300 us at 20 ns steps: 25 000 points); drift 200 
   read 0.2893 dB (the gain at 0.7 V still settles after 0.4 us), so the states stay 2 us. About 80 s a corner.
 - vce: largest step 100 ns on the 10 ns ramp, 50 ns on the 100 us ramp; 100 ns there stalled at tt and fast_hot
   ('timestep too small' in xbuf.xqcn_4 at 56 and 38 us). Every run's largest VCE the same to 0.1 mV at tt and
-  fast_hot; up100u at slow_cold 1.2302 V against 1.2297 V; vce_max_v 1.46933 / 1.47567 / 1.50211 V unchanged.
-  270 s a corner.
-- startup: 50 ns largest step on the 100 us ramp. t_start_us 0.112 / 0.186 / 0.0996 us at tt / slow_cold /
-  fast_hot; with the start-up device removed (the planted fault) all three corners still read 40 us, missed.
-  About 60 s a run.
+  fast_hot; up100u at slow_cold 1.2302 V against 1.2297 V; vce_max_v 1.46933 / 1.47567 / 1.50211 V unchanged
+  (270 s a corner). The three swing runs then at 1 ns in place of 0.5 ns: their largest VCE within 0.16 mV at every
+  corner, vce_max_v 1.46923 / 1.47567 / 1.50211 V (220 s a corner on a shared machine).
+- startup: 50 ns largest step on the 100 us ramp gave t_start_us 0.112 / 0.186 / 0.0996 us at tt / slow_cold /
+  fast_hot as 20 ns did, and the planted fault (start-up device removed) still read 40 us, missed; but `make
+  crossings` then stopped at slow transistors, -40 C and 3.6 V ('timestep too small' at 52 us in xbuf.xqcn_4, where
+  20 ns had read 0.132 us). Taken back to 20 ns: the bench stays at about 100 s a corner.
 - hd3: 0.5 ns largest step: -47.861 / -68.775 dBc at tt against -47.857 / -68.823 dBc with 0.25 ns. 105 s a corner.
+
+**Probe (not a design change): the follower collector diodes' stall.** The stall in xbuf.xqcn_4 ('timestep too
+small', self-heating npn13G2) has now stopped, at some corner or sample, the vce, startup, offset, dacmm and dac
+benches, always while the supplies ramp or at the first edge after. A scratch copy of the dac bench's deck at slow
+transistors with fast passives, 27 C, 3.3 V (from `make crossings` on 27c3dee: the deck stops at 1.59 us with the
+circuit as it is) runs through to every code with a 200 kohm resistor from each follower collector node (CFP, CFN)
+to VEE added in the deck, so that the collector diodes never sit at zero current. A drawn bleed of that kind is the
+candidate fix for the next step; it was not made here, since the yield and crossings records of this step are taken
+on the circuits as they are.
 
 ## Power-down mode, first cut (pin EN)
 
