@@ -802,3 +802,32 @@ on the pins after (`signoff sim signoff/elmva.toml entoggle --corner tt`). slow_
 time against the coupling capacitance not recorded; the VD hold puts up to 1.2 V reverse on the emitter-base
 junctions of D1/D2 (DP at the keeper level less a VBE) while powered down, to be checked against the kit's rating;
 no datasheet plot of the enable transient.
+
+## Power-down mode: the whole configuration after merging main
+
+`signoff run signoff/elmva.toml -j 3` on f4481a7 (main merged into the power-down branch): SIGNOFF FAIL, 53 of 59
+items, 4630 s on a machine shared with other runs. Every row met as on main except two benches that start from an
+operating point:
+
+**Seen: no operating point in the stability bench at fast_hot** ('temperature limiting function received NaN' in the
+first dynamic gmin step, then gmin, source stepping and the transient op all fail; the run stopped by hand after three
+of its eight ac points). tt and slow_cold: 57.45 / 58.60 deg (main 57.5 / 58.6). Scratch op-only copies of the run's
+deck at VCTL 0 (`op` in place of the control section): with every power-down device taken out it converges; without
+those of the bias cell or of the control block it still fails; without those of the buffer (XMRS, XMBS, XMPO) it
+converges; of those three, without XMPO alone it converges, without XMRS or XMBS alone it fails. Cause: XMPO, the
+buffer's 2 um pmos that holds PG at VCC in power-down (off while running), puts the solver's path into the npn13G2
+self-heating NaN of the bias cell's delta-VBE pair (design notes, 'Operating points: where the NaN starts'); nothing
+physical changes, the same NaN as before. Fix: XMPO w=8u (as and ps with it). Shows now: `signoff sim
+signoff/elmva.toml stability pden --corner fast_hot` on d4b9a08: phase margin 54.24 deg at 34.8 MHz (main 54.3 deg);
+standby 3.568 uA, enable 0.34 us, disable 0.537 us (before 3.565 / 0.34 / 0.536). Not rerun: stability at tt and
+slow_cold, and the other benches, with the wider XMPO (an off device while running).
+
+**Seen: ctlmm at tt, mismatch sample 18, no operating point** (the same steps all fail; stopped by hand after four of
+its five ac points; rows gain_sign_0v2_hi/lo_mismatch, control_range_hi/lo_mismatch, gain_droop_1v1_mismatch: 59 of
+60 values, every one of them met). On main the yield record lost samples 147, 169, 177, 201 and 264 of 300 at tt, not
+18: the power-down devices move which samples reach the same NaN. Not mended, not rerun with the wider XMPO; open in
+signoff/pending (operating_points).
+
+**Running time of the new benches** (run folders of the run above, wall time of each one-thread run on the shared
+machine): pden 109 / 91 / 117 s at tt / slow_cold / fast_hot (5.3 CPU-minutes); entoggle 427 / 354 / 309 s (18.2
+CPU-minutes) before the change below; the whole run 4630 s at -j 3 against CI's 21 minutes on 8 cores on main.
