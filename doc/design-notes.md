@@ -831,3 +831,17 @@ signoff/pending (operating_points).
 **Running time of the new benches** (run folders of the run above, wall time of each one-thread run on the shared
 machine): pden 109 / 91 / 117 s at tt / slow_cold / fast_hot (5.3 CPU-minutes); entoggle 427 / 354 / 309 s (18.2
 CPU-minutes) before the change below; the whole run 4630 s at -j 3 against CI's 21 minutes on 8 cores on main.
+
+**Tried, taken back: a shorter entoggle.** Ten toggles of 0.3 us low and 0.5 us high (5 to 12.5 us), the second
+reading 1.0 us after the last enable (13.5 to 14.4 us), 5 ns largest step: `signoff sim signoff/elmva.toml entoggle
+--corner slow_cold` 336 s against 354 s (16 210 time points against about 17 000): each toggle's two edges and the
+enable transient take some 700 time points whatever the holds and the largest step. The offset change grew from
+0.75 uV to 18.6 uV (the couplings' common mode still settles 1 us after the enable); gain change 3.8e-4 dB against
+6e-5 dB. The figure moved for 5 % of the time: the bench stays as it was.
+
+**Tried, taken back: the func bench through a power-down.** EN low from 6.1 to 6.4 us, after the -8 frame, so that
+the -8 offset (read 7.0 to 7.5 us) and both gains come after an enable: `signoff sim signoff/elmva.toml func --corner
+slow_cold,fast_hot` on d4b9a08: code_err_steps 0.297 / 0.109 against 0.011 / 0.018 without it (limit 0.5), gain errors
+unchanged (0.071 / 0.134 dB), code -8 on the pins. The offset read 0.6 us after the enable has not settled, so the row
+would measure the settling and not the code; holding it would take the -8 window later and the bench longer. The
+entoggle bench stands for the mode in the whole circuit (code written once, ten toggles, gain, offset and code after).
