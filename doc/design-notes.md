@@ -834,6 +834,12 @@ signoff/elmva.toml stability pden --corner fast_hot` on d4b9a08: phase margin 54
 standby 3.568 uA, enable 0.34 us, disable 0.537 us (before 3.565 / 0.34 / 0.536). Not rerun: stability at tt and
 slow_cold, and the other benches, with the wider XMPO (an off device while running).
 
+**Seen: the core bench at fast_hot, no operating point** (`signoff run signoff/elmva_core.toml -j 2`, circuits of
+8bbc099 with XMPO still 2 um in its copy of the blocks: 'trouble with xbias.xq1_1', the same NaN; stopped by hand
+after two transient op attempts): DRC, LVS, extraction and the fault pass, the core rows at tt and slow_cold met
+(20.246 / 20.189 dB, 631.5 / 661.1 MHz, control range 36.36 / 36.69 dB). With XMPO 8 um: `signoff sim
+signoff/elmva_core.toml core --corner fast_hot` on dcbbe89 gives 20.275 dB, 640.0 MHz, 33.93 dB, every row met.
+
 **Seen: ctlmm at tt, mismatch sample 18, no operating point** (the same steps all fail; stopped by hand after four of
 its five ac points; rows gain_sign_0v2_hi/lo_mismatch, control_range_hi/lo_mismatch, gain_droop_1v1_mismatch: 59 of
 60 values, every one of them met). On main the yield record lost samples 147, 169, 177, 201 and 264 of 300 at tt, not
