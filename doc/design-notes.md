@@ -843,8 +843,9 @@ signoff/elmva_core.toml core --corner fast_hot` on dcbbe89 gives 20.275 dB, 640.
 **Seen: ctlmm at tt, mismatch sample 18, no operating point** (the same steps all fail; stopped by hand after four of
 its five ac points; rows gain_sign_0v2_hi/lo_mismatch, control_range_hi/lo_mismatch, gain_droop_1v1_mismatch: 59 of
 60 values, every one of them met). On main the yield record lost samples 147, 169, 177, 201 and 264 of 300 at tt, not
-18: the power-down devices move which samples reach the same NaN. Not mended, not rerun with the wider XMPO; open in
-signoff/pending (operating_points).
+18: the power-down devices move which samples reach the same NaN. With XMPO 8 um: `signoff sim signoff/elmva.toml
+ctlmm --corner tt --samples 18 -j 3` on 7b9a15e finds all 18 (control range 33.04 to 39.78 dB high range, droop
+0.0043 to 0.0047 dB, every sign row 1). slow_cold's 30 samples and the rest of tt not rerun with it.
 
 **Running time of the new benches** (run folders of the run above, wall time of each one-thread run on the shared
 machine): pden 109 / 91 / 117 s at tt / slow_cold / fast_hot (5.3 CPU-minutes); entoggle 427 / 354 / 309 s (18.2
