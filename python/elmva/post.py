@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, NotSettled, adjacent_steps, crossing, foldback, harmonics, hd3_dbc, largest,
-                      read_values, read_wrdata, settle_time, window_mean)
+                      last_outside, read_values, read_wrdata, settle_time, sliding_tone, window_mean)
 
 F_IF = 10e6          # the specification's test frequency
 PERIODS = 8          # settled periods taken into the Fourier transform (architecture, Rows: hd3)
@@ -176,7 +176,83 @@ def absmax(folder):
     return lines + [f"foldback_mv = {largest(falls)[-1]:.6g}"]
 
 
-BENCHES = {"absmax": absmax, "func": func, "hd3": hd3, "startup": startup, "vce": vce, "dac": dac}
+# ---- power-down mode (pden.sp): EN falls at 3 us, rises at 13 us; 20 MHz throughout -------------------------------
+PD_TONE = 20e6         # the deck's test tone
+ISTBY_LIMIT = 10e-6    # the standby limit: the disable time ends when the supply current stays below it
+GAIN_BAND_DB = 1.0     # enable: gain at maximum within 1 dB of final
+VOS_BAND = 2e-3        # enable: output offset within 2 mV of final
+FINAL_PERIODS = 5      # final values: the last five periods of the record
+STANDBY_WINDOW = 2e-6  # standby current: the mean over 2 us ...
+STANDBY_GUARD = 0.1e-6 # ... ending 0.1 us before EN rises (its edge is no part of the standby)
+
+
+def pden(folder):
+    """Disable time, standby current and enable time from pden.txt (vout, vin, supply current, EN at the pin)."""
+    t, (vout, vin, icc, en) = read_wrdata(folder / "pden.txt", vectors=4)
+    half = 0.5 * float(np.max(en))
+    if half <= 0.1:
+        raise MeasureError("pden: EN never rises")
+    t_fall = crossing(t, en, half, rising=False)
+    after = t > t_fall
+    t_rise = crossing(t[after], en[after], half, rising=True)
+    if not t_fall + STANDBY_WINDOW + STANDBY_GUARD < t_rise < t[-1] - (FINAL_PERIODS + 2) / PD_TONE:
+        raise MeasureError("pden: EN's edges leave no power-down or enabled stretch to measure")
+    lines = []
+    # disable: from EN falling to the supply current below the standby limit for good, up to the guard before EN
+    # rises again (the level shifter's input draws VDDD current while EN climbs to half its level)
+    down = (t >= t_fall) & (t < t_rise - STANDBY_GUARD)
+    if icc[down][-1] > ISTBY_LIMIT:
+        lines.append("* t_dis_us: the supply current never fell below the standby limit: the whole power-down stretch")
+        t_dis = t_rise - t_fall
+    else:
+        last = last_outside(t[down], icc[down] <= ISTBY_LIMIT)
+        t_dis = 0.0 if last is None else last - t_fall
+    istby = window_mean(t, icc, t_rise - STANDBY_GUARD - STANDBY_WINDOW, t_rise - STANDBY_GUARD)
+    # enable: sliding one-period windows of the output (mean: offset; tone: gain against the input's tone)
+    step = 0.1 / PD_TONE
+    ends, vos, aout = sliding_tone(t, vout, PD_TONE, t_rise, t[-1], step)
+    _, _, ain = sliding_tone(t, vin, PD_TONE, t_rise, t[-1], step)
+    if np.any(ain <= 0):
+        raise MeasureError("pden: no input tone at the pins")
+    gain_db = 20 * np.log10(np.maximum(aout, 1e-12) / ain)
+    tail = ends >= t[-1] - FINAL_PERIODS / PD_TONE
+    gain_final, vos_final = float(np.mean(gain_db[tail])), float(np.mean(vos[tail]))
+    ok = (np.abs(gain_db - gain_final) <= GAIN_BAND_DB) & (np.abs(vos - vos_final) <= VOS_BAND)
+    if not np.all(ok[tail]):
+        lines.append("* t_en_us: gain or offset still outside its band at the end: the whole enabled stretch")
+        t_en = t[-1] - t_rise
+    else:
+        last = last_outside(ends, ok)
+        t_en = 0.0 if last is None else last + step - t_rise
+    return lines + [f"t_dis_us = {t_dis * 1e6:.6g}", f"istby_ua = {istby * 1e6:.6g}", f"t_en_us = {t_en * 1e6:.6g}",
+                    f"gain_en_db = {gain_final:.6g}", f"vos_en_mv = {vos_final * 1e3:.6g}"]
+
+
+# ---- ten EN toggles (entoggle.sp): code -8 written once at 2 us, toggles from 5 to 15 us ----------------------------
+TOGGLE_READS = (("before", 4.0e-6, 4.4e-6, 4.9e-6), ("after", 16.0e-6, 16.4e-6, 16.9e-6))  # offset from, burst from, end
+
+
+def entoggle(folder):
+    """Gain and offset before and after the toggles, their changes, and the code on the pins at each reading."""
+    t, (vout, vin, ts, tm3, tm2, tm1, tm0, vddd) = read_wrdata(folder / "entoggle.txt", vectors=8)
+    codes = pin_codes(ts, (tm3, tm2, tm1, tm0), vddd)
+    found = {}
+    for name, start, burst, end in TOGGLE_READS:
+        out = harmonics(t, vout, F_IF, 4, count=1, end=end)[0]
+        pins = harmonics(t, vin, F_IF, 4, count=1, end=end)[0]
+        if pins <= 0:
+            raise MeasureError(f"entoggle: no signal at the input pins in the {name} burst")
+        inside = (t >= start) & (t <= end)
+        if not inside.any():
+            raise MeasureError(f"entoggle: no samples in the window {start}..{end}")
+        found[name] = (20.0 * math.log10(out / pins), window_mean(t, vout, start, burst), int(codes[inside][-1]))
+    (g0, v0, c0), (g1, v1, c1) = found["before"], found["after"]
+    return [f"gain_before_db = {g0:.6g}", f"gain_after_db = {g1:.6g}", f"gain_change_db = {abs(g1 - g0):.6g}",
+            f"vos_before_mv = {v0 * 1e3:.6g}", f"vos_after_mv = {v1 * 1e3:.6g}",
+            f"vos_change_mv = {abs(v1 - v0) * 1e3:.6g}", f"pin_code_before = {c0}", f"pin_code_after = {c1}"]
+
+
+BENCHES = {"entoggle": entoggle, "pden": pden, "absmax": absmax, "func": func, "hd3": hd3, "startup": startup, "vce": vce, "dac": dac}
 
 
 def dispatch(prog, benches, argv=None):

@@ -257,3 +257,105 @@ def test_absmax_refuses_a_small_input_or_a_missing_range(tmp_path):
     (tmp_path / "absmax_lo.txt").unlink()
     with pytest.raises(MeasureError):
         post.absmax(tmp_path)
+
+
+# ---- power-down mode -------------------------------------------------------------------------------------------------
+
+PDEN_T = np.arange(0, 6e-6, 1e-9)
+
+
+def write_pden(folder, t_dis=0.25e-6, t_vos=0.4e-6, t_gain=0.2e-6, vddd=1.2):
+    """A pden record: EN falls at 1 us, rises at 4 us; the current falls to 1 uA t_dis after the fall, the offset
+    steps from 5 mV to 0 and the gain from 0 to 10 at t_vos and t_gain after the rise; 20 MHz at the pins."""
+    t = PDEN_T
+    en = vddd * ((t < 1e-6) | (t >= 4e-6))
+    icc = np.where((t >= 1e-6 + t_dis) & (t < 4e-6), 1e-6, 8e-3)
+    icc[(t >= 3.99e-6) & (t < 4e-6)] = 50e-6              # EN's edge climbing through the level shifter's input
+    vin = 5e-3 * np.sin(2 * np.pi * 20e6 * t)
+    gain = np.where(t >= 4e-6 + t_gain, 10.0, 0.0)
+    vos = np.where(t >= 4e-6 + t_vos, 0.0, 5e-3)
+    write_pairs(folder / "pden.txt", t, vos + gain * vin, vin, icc, en)
+
+
+def pden_figures(folder):
+    return {k: float(v) for k, v in (line.split(" = ") for line in post.pden(folder) if not line.startswith("*"))}
+
+
+def test_pden_known_times(tmp_path):
+    # offset last: within 2 mV once 0.6 of the sliding 50 ns window is past its step
+    write_pden(tmp_path)
+    f = pden_figures(tmp_path)
+    assert f["t_dis_us"] == pytest.approx(0.25, abs=0.003)
+    assert f["istby_ua"] == pytest.approx(1.0, rel=0.01)
+    assert f["t_en_us"] == pytest.approx(0.4 + 0.03, abs=0.01)
+    assert f["gain_en_db"] == pytest.approx(20.0, abs=0.05) and f["vos_en_mv"] == pytest.approx(0.0, abs=0.01)
+    # the other order: the gain last (within 1 dB once 0.89 of the window has the full tone)
+    write_pden(tmp_path, t_vos=0.2e-6, t_gain=0.6e-6)
+    f = pden_figures(tmp_path)
+    assert f["t_en_us"] == pytest.approx(0.6 + 0.045, abs=0.01)
+
+
+def test_pden_unsettled_reads_the_whole_stretch(tmp_path):
+    write_pden(tmp_path, t_dis=5e-6, t_vos=1.9e-6)         # the offset steps within the last five periods
+    lines = post.pden(tmp_path)
+    f = pden_figures(tmp_path)
+    assert f["t_dis_us"] == pytest.approx(3.0, abs=0.003) and f["t_en_us"] == pytest.approx(2.0, abs=0.003)
+    assert sum(line.startswith("*") for line in lines) == 2
+
+
+def test_pden_garbled_or_missing_fails(tmp_path):
+    (tmp_path / "pden.txt").write_text((CASES / "pden_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        post.pden(tmp_path)
+    (tmp_path / "pden.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.pden(tmp_path)
+    write_pden(tmp_path, vddd=0.0)           # EN never rises
+    with pytest.raises(MeasureError):
+        post.pden(tmp_path)
+
+
+TOGGLE_T = np.arange(0, 17e-6, 1e-9)
+
+
+def write_entoggle(folder, gains=(10.0, 10.5), offsets=(-17.0e-3, -16.8e-3), codes=(-8, -8), vddd=1.2):
+    """An entoggle record: before 4.0-4.9 us and after 16.0-16.9 us, each with its gain, offset and pin code."""
+    t = TOGGLE_T
+    burst = ((t > 4.4e-6) & (t < 4.9e-6)) | ((t > 16.4e-6) & (t < 16.9e-6))
+    vin = 0.01 * burst * np.sin(2 * np.pi * 10e6 * (t - 4.4e-6))
+    late = t > 10e-6
+    vout = np.where(late, gains[1], gains[0]) * vin + np.where(late, offsets[1], offsets[0])
+    code = np.where(late, codes[1], codes[0])
+    magnitude = np.abs(code)
+    pins = [vddd * (code < 0)] + [vddd * ((magnitude >> bit) & 1) for bit in (3, 2, 1, 0)]
+    write_pairs(folder / "entoggle.txt", t, vout, vin, *[p.astype(float) for p in pins], np.full_like(t, vddd))
+
+
+def entoggle_figures(folder):
+    return {k: float(v) for k, v in (line.split(" = ") for line in post.entoggle(folder))}
+
+
+def test_entoggle_changes_in_both_orders(tmp_path):
+    write_entoggle(tmp_path)
+    f = entoggle_figures(tmp_path)
+    assert f["gain_before_db"] == pytest.approx(20.0, abs=0.01) and f["gain_after_db"] == pytest.approx(20.424, abs=0.01)
+    assert f["gain_change_db"] == pytest.approx(0.424, abs=0.01)
+    assert f["vos_change_mv"] == pytest.approx(0.2, abs=0.005) and f["vos_before_mv"] == pytest.approx(-17.0, abs=0.01)
+    assert f["pin_code_before"] == -8 and f["pin_code_after"] == -8
+    write_entoggle(tmp_path, gains=(10.5, 10.0), offsets=(-16.8e-3, -17.0e-3), codes=(-8, 0))
+    f = entoggle_figures(tmp_path)
+    assert f["gain_change_db"] == pytest.approx(0.424, abs=0.01) and f["vos_change_mv"] == pytest.approx(0.2, abs=0.005)
+    assert f["pin_code_after"] == 0                        # a code lost in power-down shows
+
+
+def test_entoggle_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):                      # no record
+        post.entoggle(tmp_path)
+    (tmp_path / "entoggle.txt").write_text((CASES / "entoggle_garbled.txt").read_text())
+    with pytest.raises(MeasureError):                      # a short row
+        post.entoggle(tmp_path)
+    write_entoggle(tmp_path)
+    rows = (tmp_path / "entoggle.txt").read_text().splitlines()
+    (tmp_path / "entoggle.txt").write_text("\n".join(rows[:12000]) + "\n")
+    with pytest.raises(MeasureError):                      # the record ends before the second reading
+        post.entoggle(tmp_path)

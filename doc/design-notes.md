@@ -772,3 +772,105 @@ did not measure (test in python/tests/test_post.py); at tt the figures are uncha
 lost its ac operating point from VCTL 0.05 V on (singular matrix at the control block's ncz, then the NaN of finding
 R11) and had given 8 of 25 points after 25 minutes; it was stopped, and the curves of the datasheet stay those of the
 step before (pending: datasheet_curves).
+
+## Power-down mode, first cut (pin EN)
+
+**What was added.** Pin EN through one more elmva_ls (ENH high when on, ENL high in power-down). In power-down:
+PG of the bias cell and of the rail's mirror held at VCC; G, S (start-up) and VBN held at VEE; the start-up's
+pull-up MPU gated by ENL, so that at EN rising the cell starts again from zero through MPU and MS; a pmos header
+(w=1000u) from VCC to the diode rail VD, which now feeds D1/D2, the VICM diode QV, the rail's replica diode QR1 and
+the dummies' bleed, with a small nmos holding VD at VEE; foot switches on the rail's reference resistor and on the
+cascodes' gate divider R1, a head switch on the rail's bleed; the control block's OTA output held at VCC and its
+mirror gates g1/g2 at VEE; a VICM keeper of 0.70 + 0.95 Mohm rhigh between two switches, on only in power-down.
+
+**Seen: 231 uA in power-down** (`signoff sim signoff/elmva.toml standby --corner tt`, an operating point with EN
+low, a bench since dropped). Cause: with the OTA's tail off, its output oo floated to 0.87 V; the pull-up PPU then
+drove A to 2.88 V into the VCTL follower PFA (VCTL 1.2 V), which conducted to VEE. Fix: oo held at VCC (XPOO); the
+mirror gates held low (XNG1/2) so that no path opens from the keeper through the input pairs' and the quad's
+base-collector junctions into IY1/IY2. Shows now: 1.77 uA at tt in the same bench.
+
+**Seen: no operating point with EN low at slow_cold** (the same bench: gmin and source stepping fail, also with
+gmin 1e-10). Every bias off leaves nodes held only by junction leakage at -40 C. Not mended; the pden bench reaches
+power-down from the running state instead (power-up with EN high, EN low from 3 to 13 us, high from 13 to 16 us).
+
+**Seen: disable time 10 us at fast_hot** from the first post script: the level shifter's input draws VDDD current
+while EN climbs to half its level, just before the measured edge, and the current there was taken as never settled.
+Fix: the standby window and the disable search end 0.1 us before EN rises; a pytest case holds the spike. Shows now:
+0.54 us (the same run's record, post rerun).
+
+**The running amplifier** (`signoff sim signoff/elmva.toml ac idd --corner tt,slow_cold,fast_hot`, before on
+3d1c61b, after on 467ecec): maximum gains within 0.002 dB (20.141 / 20.075 / 20.178 dB high range before, 20.140 /
+20.074 / 20.178 after), bandwidth within 0.04 % (656.62 to 656.41 MHz at slow_cold), icc within 0.25 % (8.417 /
+7.257 / 9.416 mA before, 8.436 / 7.239 / 9.435 after). The quad's VCE at rest at fast_hot (operating point of the
+idd deck with its supplies at value) 0.516 V before, 0.522 V after: the header drops about 8 mV at 1.45 mA, VICM
+and the quad's bases follow it, the rail RT only 1 mV.
+
+**Figures** (`signoff sim signoff/elmva.toml pden`, one corner a run, circuits of 467ecec): standby 1.82 / 1.19 /
+3.57 uA at tt / slow_cold / fast_hot; disable 0.41 / 0.34 / 0.54 us; enable 0.39 / 0.47 / 0.34 us; gain at the end
+20.12 / 20.07 / 20.14 dB. The disable tail (tens of uA for 0.3 to 0.5 us) is the rail's 9000 um source: its gate
+line PG pulled to VCC by a 2 um pmos. At fast_hot the standby current is 3.6 uA, above the 2 uA aim: the keeper
+takes 2.2 uA of it, junction leakage the rest.
+
+**EN toggles.** The vce bench has a run en_toggle (EN low twice for 2 us at 1 Vpp out, maximum gain, high range,
+100 pF coupling): `signoff sim signoff/elmva.toml vce --corner fast_hot` on 6cdab79 gives 1.3226 V in that run
+(xcore.xq4), vce_max_v 1.50037 V over all runs (xcore.xq2h in up10n; 1.50211 V before). The entoggle bench writes
+code -8 once through the serial port, reads gain and offset, toggles EN ten times (0.3 us low each) and reads again:
+at tt gain 20.119 dB before and after (change 7e-5 dB), offset -17.143 mV before and after (change 0.1 uV), code -8
+on the pins after (`signoff sim signoff/elmva.toml entoggle --corner tt`). slow_cold: 20.071 dB, -12.988 / -12.987 mV
+(changes 6e-5 dB, 0.7 uV); fast_hot: 20.133 / 20.134 dB, -20.847 mV (changes 2.4e-4 dB, 0.3 uV); code -8 at both
+(`--corner slow_cold,fast_hot`, commit a4e1496). About 8 minutes a corner.
+
+**Open in this cut:** the func bench itself does not run the mode (entoggle, a bench of its own, does); the enable
+time against the coupling capacitance not recorded; the VD hold puts up to 1.2 V reverse on the emitter-base
+junctions of D1/D2 (DP at the keeper level less a VBE) while powered down, to be checked against the kit's rating;
+no datasheet plot of the enable transient.
+
+## Power-down mode: the whole configuration after merging main
+
+`signoff run signoff/elmva.toml -j 3` on f4481a7 (main merged into the power-down branch): SIGNOFF FAIL, 53 of 59
+items, 4630 s on a machine shared with other runs. Every row met as on main except two benches that start from an
+operating point:
+
+**Seen: no operating point in the stability bench at fast_hot** ('temperature limiting function received NaN' in the
+first dynamic gmin step, then gmin, source stepping and the transient op all fail; the run stopped by hand after three
+of its eight ac points). tt and slow_cold: 57.45 / 58.60 deg (main 57.5 / 58.6). Scratch op-only copies of the run's
+deck at VCTL 0 (`op` in place of the control section): with every power-down device taken out it converges; without
+those of the bias cell or of the control block it still fails; without those of the buffer (XMRS, XMBS, XMPO) it
+converges; of those three, without XMPO alone it converges, without XMRS or XMBS alone it fails. Cause: XMPO, the
+buffer's 2 um pmos that holds PG at VCC in power-down (off while running), puts the solver's path into the npn13G2
+self-heating NaN of the bias cell's delta-VBE pair (design notes, 'Operating points: where the NaN starts'); nothing
+physical changes, the same NaN as before. Fix: XMPO w=8u (as and ps with it). Shows now: `signoff sim
+signoff/elmva.toml stability pden --corner fast_hot` on d4b9a08: phase margin 54.24 deg at 34.8 MHz (main 54.3 deg);
+standby 3.568 uA, enable 0.34 us, disable 0.537 us (before 3.565 / 0.34 / 0.536). Not rerun: stability at tt and
+slow_cold, and the other benches, with the wider XMPO (an off device while running).
+
+**Seen: the core bench at fast_hot, no operating point** (`signoff run signoff/elmva_core.toml -j 2`, circuits of
+8bbc099 with XMPO still 2 um in its copy of the blocks: 'trouble with xbias.xq1_1', the same NaN; stopped by hand
+after two transient op attempts): DRC, LVS, extraction and the fault pass, the core rows at tt and slow_cold met
+(20.246 / 20.189 dB, 631.5 / 661.1 MHz, control range 36.36 / 36.69 dB). With XMPO 8 um: `signoff sim
+signoff/elmva_core.toml core --corner fast_hot` on dcbbe89 gives 20.275 dB, 640.0 MHz, 33.93 dB, every row met.
+
+**Seen: ctlmm at tt, mismatch sample 18, no operating point** (the same steps all fail; stopped by hand after four of
+its five ac points; rows gain_sign_0v2_hi/lo_mismatch, control_range_hi/lo_mismatch, gain_droop_1v1_mismatch: 59 of
+60 values, every one of them met). On main the yield record lost samples 147, 169, 177, 201 and 264 of 300 at tt, not
+18: the power-down devices move which samples reach the same NaN. With XMPO 8 um: `signoff sim signoff/elmva.toml
+ctlmm --corner tt --samples 18 -j 3` on 7b9a15e finds all 18 (control range 33.04 to 39.78 dB high range, droop
+0.0043 to 0.0047 dB, every sign row 1). slow_cold's 30 samples and the rest of tt not rerun with it.
+
+**Running time of the new benches** (run folders of the run above, wall time of each one-thread run on the shared
+machine): pden 109 / 91 / 117 s at tt / slow_cold / fast_hot (5.3 CPU-minutes); entoggle 427 / 354 / 309 s (18.2
+CPU-minutes) before the change below; the whole run 4630 s at -j 3 against CI's 21 minutes on 8 cores on main.
+
+**Tried, taken back: a shorter entoggle.** Ten toggles of 0.3 us low and 0.5 us high (5 to 12.5 us), the second
+reading 1.0 us after the last enable (13.5 to 14.4 us), 5 ns largest step: `signoff sim signoff/elmva.toml entoggle
+--corner slow_cold` 336 s against 354 s (16 210 time points against about 17 000): each toggle's two edges and the
+enable transient take some 700 time points whatever the holds and the largest step. The offset change grew from
+0.75 uV to 18.6 uV (the couplings' common mode still settles 1 us after the enable); gain change 3.8e-4 dB against
+6e-5 dB. The figure moved for 5 % of the time: the bench stays as it was.
+
+**Tried, taken back: the func bench through a power-down.** EN low from 6.1 to 6.4 us, after the -8 frame, so that
+the -8 offset (read 7.0 to 7.5 us) and both gains come after an enable: `signoff sim signoff/elmva.toml func --corner
+slow_cold,fast_hot` on d4b9a08: code_err_steps 0.297 / 0.109 against 0.011 / 0.018 without it (limit 0.5), gain errors
+unchanged (0.071 / 0.134 dB), code -8 on the pins. The offset read 0.6 us after the enable has not settled, so the row
+would measure the settling and not the code; holding it would take the -8 window later and the bench longer. The
+entoggle bench stands for the mode in the whole circuit (code written once, ten toggles, gain, offset and code after).
