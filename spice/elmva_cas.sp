@@ -19,8 +19,6 @@ XMPD   PD  PD  VCC VCC sg13_hv_pmos w=2u   l=2u    ng=1  as=0.68p ad=0.68p ps=4.
 XR1    PD  NR1 VEE     rhigh        w=0.5u l=80u                                               ; 218 kohm: 10 uA from the first volts of the ramp, no bias block needed
 XMR1   NR1 ENH VEE VEE sg13_hv_nmos w=2u   l=0.45u ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; R1's foot switch, off in power-down (PD then at VCC, XMPS off); 1 kohm on against 218
 
-* ---- estimated wire loads --------------------------------------------------------------------------------------------
-XCW_G  G   VEE         cparasitic   c=20f                                                      ; gate line to both cascodes
-XCW_PD PD  VEE         cparasitic   c=3f                                                       ; mirror gate
-XCW_M  M   VEE         cparasitic   c=3f                                                       ; mid-point to the follower
+* Wire loads: drawn (layout/elmva_cas.py); the extraction gives them, so the estimates (20, 3 and 3 fF on G, PD and M)
+* are gone: LVS takes no ideal element.
 .ends elmva_cas
