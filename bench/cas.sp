@@ -14,10 +14,11 @@
 .include bench/fixture.inc
 
 * ---- options ---------------------------------------------------------------------------------------------------------
-* KLU: with the extracted block the default sparse solver spent minutes factoring (fast_hot 8 min 17 s; in a 1 us
-* trial 514 time points, none rejected, 114 of 133 s in factoring); KLU gives the same figures in 34 s (design notes,
-* "Input cascodes drawn").
-.options klu
+* pivrel 1e-6: with the extracted block the sparse solver spent minutes factoring at fast_hot (8 min 17 s; in a 1 us
+* trial 514 time points, none rejected, 114 of 133 s in factoring), where the meanders' joints carry only a few fF.
+* A smaller pivot threshold keeps its ordering: the same figures in 57 s. (KLU was as fast, but its operating point
+* fails at slow_cold; design notes, "Input cascodes drawn".)
+.options pivrel=1e-6
 
 * ---- sources: 1 MHz triangle, 2 Vpp differential at the pins (as the absmax bench); VCTL 1.2 V, high range, enabled --
 * Only elmva_cas is judged here (extracted where signoff has its layout); the other blocks are their schematics.

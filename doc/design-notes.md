@@ -791,3 +791,50 @@ on the pins after (`signoff sim signoff/elmva.toml entoggle --corner tt`). slow_
 time against the coupling capacitance not recorded; the VD hold puts up to 1.2 V reverse on the emitter-base
 junctions of D1/D2 (DP at the keeper level less a VBE) while powered down, to be checked against the kit's rating;
 no datasheet plot of the enable transient.
+
+## Input cascodes drawn (elmva_cas)
+
+**How it is drawn** (layout/elmva_cas.py, `make layout`; configuration signoff/elmva_cas.toml, kind analog). XMCP
+and XMCN are one sg13_hv_nmos PCell each (w = 480 um in 48 fingers of 10 um, l = 0.45 um), side by side, XMCN the
+mirror image of XMCP about the 4 um gap between them. Of each device's 49 strips the 25 sources (CP, CN: the input
+pairs' collectors) are the outer and every other one, the 24 drains (KP, KN: the quad's emitters) between them.
+Each strip drops a Via1 onto two 0.8 um Metal2 tracks of its net (two carry the 1 mA of full steer); the source
+tracks end on a Metal2 bar outside (CP left, CN right), the drain tracks on a bar in the gap (KP, KN), and the four
+bars end in pins below the bottom tie: CP, KP, KN, CN from left to right, each the mirror place of its partner. One
+poly bar over each device's fingers, Metal1 across the gap: G. Substrate ties (p+, Metal1, VEE) below, above and at
+both ends of the pair. Above the top tie, beyond a channel of three Metal2 lines (G, M, PD) that Metal3 drops reach,
+one row: XRMP and XRMN as rhigh meanders (four 9 um segments each, 36 um), mirror images with M between their inner
+ends and INP / INN on the outer ends; the follower XMF in its own NWell on G (its n+ tie on G); XMPD and XMPS in one
+NWell on VCC, sources inner on the VCC tie, gates on one PD line under them; XR1 as an rhigh meander of eight 10 um
+segments (80 um), its PD end to the mirror's line, its NR1 end in Metal1 onto the foot switch XMR1, whose gate is
+the port ENH. Ports on metal in the top cell: VCC, INP, INN, CP, CN, KP, KN, ENH, VEE. Area 89.9 x 29.8 um
+(2679.3 um2, LVS figure). The rule script on its GDS: 3 N+ areas, one tie (all strips joined), lu_b_violations 0,
+wide_space_violations 0 (`signoff sim signoff/elmva.toml rules_cas --corner tt`, 0e65208).
+
+**Schematic: the estimated wire loads are gone** (XCW_G 20 fF, XCW_PD 3 fF, XCW_M 3 fF: kit cparasitic, which
+LVS takes for ideal elements, as the level shifter's and DAC's were). The extraction gives G 106.6 fF (the gate bar
+over 96 fingers and the drops), PD 3.6 fF, M 3.3 fF; CP / CN 47.94 / 47.92 fF and KP / KN 47.01 / 47.07 fF in all,
+33.4 fF of it from each cascode's source to its own drain (tracks over the other net's strips); 212.8 fF of wiring
+(`signoff run signoff/elmva_cas.toml`, pex). Until its layout key is in signoff/elmva.toml the whole amplifier
+simulates the schematic without the estimates.
+
+**Failures met while drawing.** DRC, first run: M1.b, 2 places (0.175 um notch between the PD line under the mirror
+and the Via1 pad of its drop 0.45 um below it; fix: the drop 0.6 um below). Second run: M2.b and M3.b, 2 each (the
+PD drop's two Via2 pads 0.15 um apart, the Metal3 between them narrower; fix: a drop shorter than 1 um is drawn at
+pad width on Metal2 and Metal3). LVS matched from the first run (9 devices, 9 ports; the meanders' segments merge
+in series into XRMP, XRMN 36 um and XR1 80 um).
+
+**The block bench ran minutes at fast_hot.** bench/cas.sp is the whole amplifier on the fixture (the other blocks
+their schematics), elmva_cas extracted: an operating point, then a 1 MHz triangle of 2 Vpp at the pins for 3 us,
+high range, VCTL 1.2 V, as the absmax bench. tt and slow_cold took about 30 s; fast_hot 8 min 17 s
+(`signoff sim signoff/elmva_cas.toml cas --corner fast_hot`, 0e65208), the schematic instead of the extraction 34 s.
+Cause, from scratch copies of that run's deck: the extracted caps on the meanders' segment joints (removing them
+alone brought it to 46 s; either meander's alone, or only their couplings, or only their caps to VEE, did not).
+Shortened to 1 us, the run took 3 min 51 s: 514 time points, none rejected, 114 of 133 s of the transient in the
+sparse solver's factoring (`rusage all`); with two segments a meander instead of four and eight it was still running
+after 6 min and was stopped. First fix, `.options klu`: fast_hot in 34 s with the same figures to the printed digits
+(0.398176 V, 0.159207 V), but in the closing run KLU's operating point failed at slow_cold (dynamic and true gmin
+and source stepping; NaN from the temperature limiting function), also with KLU switched on only
+for the transient after a sparse operating point. Fix: the sparse solver with a smaller pivot threshold,
+`.options pivrel=1e-6` (default 1e-3): fast_hot 57 s, tt and slow_cold 31 s, every figure as with the default to
+the printed digits.
