@@ -5,7 +5,7 @@
 
 * ---- cascodes --------------------------------------------------------------------------------------------------------
 * G = VM + |VGS,p| up to VCC less XMPS's drop, VM the bases' mid-point: 3.12 V at tt; pair VCE at rest 0.91 V
-* (0.91 / 0.93 / 0.86 V at slow_cold / fast_hot / ss, -40 C, 3.6 V), at 2 Vpp 0.38 / 0.38 / 0.38 / 0.33 V (R10).
+* (0.91 / 0.93 / 0.86 V at slow_cold / fast_hot / ss, -40 C, 3.6 V), at 2 Vpp 0.39 / 0.38 / 0.40 / 0.33 V (R10).
 * While the AC-coupled bases lag at power-up G follows them: pair VCE at most 1.50 V (vce bench, fast_hot).
 XMCP   KP  G   CP  VEE sg13_hv_nmos w=480u l=0.45u ng=48 as=93.6p ad=91.2p ps=519.4u pd=498.2u ; cascode +: wide for a low VGS at 1 mA (full steer) with the body at VEE: +44 mV of pair VCE at 2 Vpp against 240u
 XMCN   KN  G   CN  VEE sg13_hv_nmos w=480u l=0.45u ng=48 as=93.6p ad=91.2p ps=519.4u pd=498.2u ; cascode -, matches XMCP

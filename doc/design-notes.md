@@ -838,3 +838,31 @@ and source stepping; NaN from the temperature limiting function), also with KLU 
 for the transient after a sparse operating point. Fix: the sparse solver with a smaller pivot threshold,
 `.options pivrel=1e-6` (default 1e-3): fast_hot 57 s, tt and slow_cold 31 s, every figure as with the default to
 the printed digits.
+
+**Figures** (closing run, `signoff run signoff/elmva_cas.toml -j 2` on e98a31d, elmva_cas extracted, the other
+blocks their schematics, no mismatch):
+
+| figure (bench cas) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| G at rest (V) | 3.118 | 2.859 | 3.394 |
+| VCC - G at rest (V) | 0.182 | 0.141 | 0.206 |
+| pair VCE at rest, smaller of the two (V) | 0.915 | 0.909 | 0.931 |
+| cascode VDS at rest, smaller (V) | 0.361 | 0.319 | 0.384 |
+| input at the pins, peak to peak (V) | 2.018 | 2.022 | 2.014 |
+| cascode VDS at 2 Vpp, smallest (V) | 0.201 | 0.212 | 0.159 |
+| pair VCE at 2 Vpp, smallest: row cas_pair_headroom, at least 0.3 V (V) | 0.385 | 0.382 | 0.398 |
+
+The operating points in the schematic's comments hold on the extracted block: G 3.12 V at tt, the pair's VCE at rest
+0.91 V (0.91 / 0.93 V at slow_cold / fast_hot). Its 2 Vpp figures were stale at fast_hot: 0.38 V in the comment,
+0.399 V in the absmax bench on the schematic (high range; low range 0.450 V), tt 0.386 / 0.428 V, slow_cold 0.382 /
+0.417 V, slow_cold at 3.6 V 0.332 / 0.365 V (`signoff sim signoff/elmva.toml absmax --corner tt,slow_cold,fast_hot`,
+e98a31d); the comment now reads 0.39 / 0.38 / 0.40 / 0.33 V. Closing
+run: DRC zero errors, LVS 9 devices and 9 ports matched, pex 212.8 fF of wiring, the row met at the three corners
+(spec 111 s); SIGNOFF PASS. The rule rows rules_cas (LU.b, wide-metal space) are in signoff/elmva.toml, kind models,
+beside the core's: both 0 (`signoff sim signoff/elmva.toml rules_cas --corner tt`, 0e65208; the GDS is unchanged
+since).
+
+Not done here: the layout key of elmva_cas in signoff/elmva.toml (the whole amplifier still simulates the schematic);
+a mismatch row on the cascodes (a VGS mismatch of a few mV moves a pair's VCE by as much, against 82 mV of margin);
+dummy segments beside the meanders (XRMP and XRMN are mirror images, their outer segments both at an edge); the
+picture tool now also hides layer 52 (the rhigh PCell's HeatRes name texts), beside layers 63 and 51.
