@@ -839,7 +839,7 @@ for the transient after a sparse operating point. Fix: the sparse solver with a 
 `.options pivrel=1e-6` (default 1e-3): fast_hot 57 s, tt and slow_cold 31 s, every figure as with the default to
 the printed digits.
 
-**Figures** (closing run, `signoff run signoff/elmva_cas.toml -j 2` on e98a31d, elmva_cas extracted, the other
+**Figures** (closing run, `signoff run signoff/elmva_cas.toml -j 2` on caa142d, elmva_cas extracted, the other
 blocks their schematics, no mismatch):
 
 | figure (bench cas) | tt | slow_cold | fast_hot |
@@ -858,7 +858,7 @@ The operating points in the schematic's comments hold on the extracted block: G 
 0.417 V, slow_cold at 3.6 V 0.332 / 0.365 V (`signoff sim signoff/elmva.toml absmax --corner tt,slow_cold,fast_hot`,
 e98a31d); the comment now reads 0.39 / 0.38 / 0.40 / 0.33 V. Closing
 run: DRC zero errors, LVS 9 devices and 9 ports matched, pex 212.8 fF of wiring, the row met at the three corners
-(spec 111 s); SIGNOFF PASS. The rule rows rules_cas (LU.b, wide-metal space) are in signoff/elmva.toml, kind models,
+(spec 116 s); SIGNOFF PASS. The rule rows rules_cas (LU.b, wide-metal space) are in signoff/elmva.toml, kind models,
 beside the core's: both 0 (`signoff sim signoff/elmva.toml rules_cas --corner tt`, 0e65208; the GDS is unchanged
 since).
 
