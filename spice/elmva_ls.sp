@@ -19,8 +19,5 @@ XOYN Y  X1  VEE  VEE  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68
 XOBP YB X2  VCC  VCC  sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XOYP
 XOBN YB X2  VEE  VEE  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XOYN
 
-* ---- estimated wire loads --------------------------------------------------------------------------------------------
-XCw1 X1 VEE           cparasitic   c=2f                                                    ; latch node
-XCw2 X2 VEE           cparasitic   c=2f                                                    ; latch node
-XCw3 AB VEE           cparasitic   c=1f                                                    ; inverter to pull-down gate
+* Wire loads: drawn (layout/elmva_ls.py); the extraction gives them, so the estimates (2, 2 and 1 fF) are gone.
 .ends elmva_ls
