@@ -9,6 +9,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG      := signoff/elmva.toml
 CORE_CONFIG := signoff/elmva_core.toml
 CORE_GDS    := build/gds/elmva_core.gds
+BLOCK_GDS   := build/gds/elmva_ls.gds build/gds/elmva_range.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
@@ -31,18 +32,21 @@ check-gen:
 	$(PYTHON) spice/gen_ctl.py stb | cmp -s - bench/ctl_stb.inc || { echo "bench/ctl_stb.inc is stale: make gen"; exit 1; }
 	$(PYTHON) -m elmva.gen_vce | cmp -s - bench/vce.sp || { echo "bench/vce.sp is stale: make gen"; exit 1; }
 
-# The drawn core: the GDS is built from its script (never committed); both configurations read it.
+# The drawn blocks: each GDS is built from its script (never committed); the configurations read them.
 layout:
 	$(KLAYOUT_PY) layout/elmva_core.py $(CORE_GDS)
+	for g in $(BLOCK_GDS); do $(KLAYOUT_PY) layout/$$(basename $$g .gds).py $$g || exit 1; done
 
-# The layout's picture for the datasheet (doc/elmva_core_layout.png).
+# The layouts' pictures for the datasheet (doc/elmva_BLOCK_layout.png), in pixels about 5 a micrometre.
 layout-png: layout
 	$(KLAYOUT_PY) layout/draw_png.py $(CORE_GDS) doc/elmva_core_layout.png
+	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_ls.gds doc/elmva_ls_layout.png 440 380
+	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_range.gds doc/elmva_range_layout.png 640 220
 
-# The project's own measure of two kit rules on the drawn core (LU.b, wide-metal spacing): figures, non-zero exit
+# The project's own measure of two kit rules on each drawn block (LU.b, wide-metal spacing): figures, non-zero exit
 # on a violation or on a reading that can't run. The sign-off runs it as the rules bench, whose figures are rows.
 rules: layout
-	$(PYTHON) -m elmva.rules $(CORE_GDS)
+	for g in $(CORE_GDS) $(BLOCK_GDS); do echo "== $$g"; $(PYTHON) -m elmva.rules $$g || exit 1; done
 
 # ---- Tests and sign-off ---------------------------------------------------------------------------------------------
 pytest:

@@ -57,7 +57,8 @@ class Drawing:
 
     def pin(self, lay, name, x0, y0, x1, y1):
         self.box(lay + "pin", x0, y0, x1, y1)
-        self.top.shapes(self.li[lay + "pin"]).insert(pya.DText(name, pya.DTrans(pya.DVector((x0 + x1) / 2, (y0 + y1) / 2))))
+        at = pya.DTrans(pya.DVector((x0 + x1) / 2, (y0 + y1) / 2))
+        self.top.shapes(self.li[lay + "pin"]).insert(pya.DText(name, at))
 
     def via1(self, x, y):
         """Via1 with 0.21 x 0.29 um Metal1 and 0.29 x 0.29 um Metal2 around it."""
@@ -110,7 +111,7 @@ class Drawing:
 def build(path):
     d = Drawing("elmva_ls")
     dev = {}
-    # ---- latch and output inverters: left half, then its mirror image -----------------------------------------------
+    # ---- latch and output inverters: left half, then its mirror image ------------------------------------------------
     for name, pcell, w, l, x, row, dside in HALF:
         wd = d.ly.create_cell(pcell, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}).dbbox()
         y = -w if row == "n" else YP
@@ -123,14 +124,14 @@ def build(path):
             dv["row"] = row
             dev[nm] = dv
         del wd
-    # ---- 1.2 V inverter ---------------------------------------------------------------------------------------------
+    # ---- 1.2 V inverter ----------------------------------------------------------------------------------------------
     for name, pcell, w, l, row in INV:
         y = -w if row == "n" else YP
         dv = d.mos(pcell, w, l, INV_X, y, False)
         dv["d"], dv["s"], dv["row"] = dv["strips"][0], dv["strips"][-1], row
         dev[name] = dv
 
-    # ---- gates onto their lines and tracks ----------------------------------------------------------------------------
+    # ---- gates onto their lines and tracks ---------------------------------------------------------------------------
     g = {}
     for name, dv in dev.items():
         g[name] = d.gate_contact(dv, "top" if dv["row"] == "n" else "bottom")
@@ -147,7 +148,7 @@ def build(path):
         y = TRACK[net]
         d.vline(xg, min(yg, y), max(yg, y))
         d.via1(xg, y)
-    # ---- drains -------------------------------------------------------------------------------------------------------
+    # ---- drains ------------------------------------------------------------------------------------------------------
     for nn, pp, net in (("XN1", "XP1", "X1"), ("XN2", "XP2", "X2"), ("XOYN", "XOYP", "Y"), ("XOBN", "XOBP", "YB")):
         x = dev[nn]["d"]
         d.vline(x, dev[nn]["y0"] + 0.1, dev[pp]["y1"] - 0.1)
@@ -169,7 +170,7 @@ def build(path):
     d.via2(xd, TRACK["AB"])
     d.track("AB", xd, g["XN2"][0])
 
-    # ---- sources to the rails; substrate and NWell ties under them ----------------------------------------------------
+    # ---- sources to the rails; substrate and NWell ties under them ---------------------------------------------------
     xl, xr = INV_X - 0.8, -INV_X - 4.0
     d.box("M1", xl, VEE_Y[0], xr, VEE_Y[1])
     d.box("Activ", xl + 0.1, VEE_Y[0] + 0.1, xr - 0.1, VEE_Y[1] - 0.1)

@@ -16,7 +16,5 @@ XMH2   T2H RNG  S2  VEE sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.7u
 XML1   T1L RNGB S1  VEE sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.7u pd=43.0u    ; low range +
 XML2   T2L RNGB S2  VEE sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.7u pd=43.0u    ; low range -
 
-* ---- estimated wire loads --------------------------------------------------------------------------------------------
-XCW_S1 S1  VEE          cparasitic   c=4f                                                    ; sink to the two switches
-XCW_S2 S2  VEE          cparasitic   c=4f                                                    ; as S1
+* Wire loads: drawn (layout/elmva_range.py); the extraction gives them, so the estimates (4 fF on S1 and S2) are gone.
 .ends elmva_range
