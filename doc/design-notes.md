@@ -699,3 +699,64 @@ buffer (a collector diode that carries almost nothing while the rail settles) is
 13 s bench. What grew: the DAC step and the settled-offset rows over 30 samples at every corner (dacmm and offset at
 three corners, 90 runs each), the slew and stability benches, and 72 more npn13G2 in the bias cell. The 22-minute
 aim of the issue is missed; on the pending list.
+
+## Level shifter and range block drawn (elmva_ls, elmva_range)
+
+Both blocks are drawn from the kit's MOS PCells by their own KLayout scripts (layout/elmva_ls.py,
+layout/elmva_range.py; `make layout`), each with its configuration of kind analog (signoff/elmva_ls.toml,
+signoff/elmva_range.toml) and a bench of the block alone, extracted, between its neighbours (bench/ls.sp,
+bench/range.sp). Neither is wired into signoff/elmva.toml yet: the whole amplifier still simulates their schematics.
+
+| block | drawn | area | matching |
+|---|---|---|---|
+| elmva_ls | 20.6 x 17.6 um | 362.56 um2 | latch and output inverters: the right half the mirror image of the left about the cell's axis (XN2, XP2, XOBN, XOBP mirrored PCells, X1/X2 tracks crossing once each); the 1.2 V inverter apart in its own NWell on VDDD |
+| elmva_range | 79.5 x 25.6 um | 2035.7 um2 | XMS1 and XMS2 as 10 + 10 two-finger units (w = 8 um, l = 2 um) in two rows, ABBA along a row and its mirror in the other, one unit of each in every column: both centroids at the array's centre (the script prints 0.000 um for each); one dummy unit (every terminal on VEE, dropped by LVS) at each end of each row; the + and - switch of each range side by side under one gate bar |
+
+Figures (extracted, `signoff run signoff/elmva_ls.toml -j 2` and `signoff run signoff/elmva_range.toml -j 2` on the
+circuits and layouts of commit fb80455; each bench run at tt, slow_cold and fast_hot, no mismatch):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ls delay A to Y or YB, worst of the corner's supplies, 1.08 / 3.6 V and 1.32 / 3.0 V (ns) | 2.47 | 2.73 | 2.53 |
+| ls outputs from the rails 40 ns after an edge (mV) | 0 / <0.001 | 0 / <0.001 | 0 / <0.001 |
+| range IX high / low range (mA) | 0.5047 / 0.5043 | 0.4971 / 0.4966 | 0.5102 / 0.5099 |
+| range switch drop at IX, high / low range (mV) | 27.8 / 27.3 | 20.6 / 20.3 | 34.7 / 33.8 |
+| range sink drain, lowest (V) | 1.105 | 0.737 | 1.469 |
+
+The range bench's emitters sit at 1.163 / 1.132 V (high / low range) at tt, as the block's comment has them; at
+slow_cold 0.78 / 0.76 V against the comment's 0.87 / 0.84 V, since the bench holds VICM at VCC - 1.40 V where the
+bias cell's VICM moves up to 0.1 V over temperature. The switch drops are those of the comment (28 / 19 / 40 mV in
+the whole amplifier on the schematic; 28 / 21 / 35 mV here, the block extracted).
+
+Failures met while drawing:
+
+**LVS refused both schematics: "ideal elements, which can't be drawn: XCw1, XCw2, XCw3"** (signoff run --only
+drc,lvs on elmva_ls). Cause: the estimated wire loads (cparasitic) of a schematic have no device in a layout. Fix:
+the estimates are gone from spice/elmva_ls.sp (2, 2, 1 fF) and spice/elmva_range.sp (4, 4 fF); a comment says the
+extraction gives them. Until the layouts are wired into signoff/elmva.toml, the whole amplifier's benches see these
+two blocks without those few fF.
+
+**DRC NW.e1 on the level shifter: 3 places at the VCC NWell tie** (NWell enclosure of an N+ tie inside thick oxide,
+0.62 um). Cause: the NWell reached 0.4 um beyond the tie strip. Fix: 0.8 um all round.
+
+**DRC on the range block's substrate ties: Cnt.c 91, Cnt.b 18, CntB.a1 2.** Cause: the contact grid started 0.13 um
+inside a tie's Metal1, 0.03 um inside its active (Cnt.c asks 0.07 um), and where a side tie crossed a horizontal one
+both drew contacts on the same spot (overlaps read as short contact bars). Fix: contacts 0.07 um inside the active,
+and the side ties' contacts only between the horizontal ties.
+
+**The ls bench's rows were refused: "the deck of bench ls never uses {vdd}".** Cause: the first deck set its two
+supply settings itself. Fix: each run takes the corner's own supplies first, then the two settings the block's
+comment names (VDDD 1.08 V with VCC 3.6 V, where the latch's pull-down is weakest against the pmos, and 1.32 V with
+3.0 V), and prints the worst.
+
+**The rule script's rows give no value in kind analog** ("the command of bench rules never read $SIGNOFF_NETLIST,
+so its figures are not this circuit's"), also with `cell` given. The rule script reads the GDS alone, as it does for
+the core in signoff/elmva.toml (kind models), where signoff judges it. The four rows stay in both configurations
+and on the pending list with a 'tool:' reason; `make rules` (now over the core and both blocks) stands in: 0 LU.b
+and 0 wide-space violations on each. So both configurations end in SIGNOFF OPEN, with DRC, LVS, extraction and the
+bench rows passed.
+
+Not done here: a mismatch row on the two sinks (ngspice's mismatch draws no gradient, which is what the common
+centroid is for, and the bench reads the tails' sum exactly but their difference only through RE); the level
+shifter between its own neighbours in the amplifier (the bench loads each output with six range-switch gates,
+0.49 pF charged 0 to 3.3 V at tt in a scratch run, for the 0.5 pF of its comment).
