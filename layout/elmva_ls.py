@@ -113,7 +113,6 @@ def build(path):
     dev = {}
     # ---- latch and output inverters: left half, then its mirror image ------------------------------------------------
     for name, pcell, w, l, x, row, dside in HALF:
-        wd = d.ly.create_cell(pcell, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}).dbbox()
         y = -w if row == "n" else YP
         left = d.mos(pcell, w, l, x, y, False)
         aw = left["x1"] - left["x0"]
@@ -123,7 +122,6 @@ def build(path):
             dv["s"] = dv["strips"][0] if drain_side == "R" else dv["strips"][-1]
             dv["row"] = row
             dev[nm] = dv
-        del wd
     # ---- 1.2 V inverter ----------------------------------------------------------------------------------------------
     for name, pcell, w, l, row in INV:
         y = -w if row == "n" else YP

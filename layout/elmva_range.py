@@ -118,7 +118,6 @@ def build(path):
     ncol = len(ROWS[0])
     width = x_left + PITCH * ncol - 1.2 + 1.2 + TIE_X
     xc = width / 2
-    xs_lines = {}            # sink drain net -> Metal3 drop x positions, from the switches
     # ---- sink array --------------------------------------------------------------------------------------------------
     for i, row in enumerate(ROWS):
         span = {"S1": [], "S2": []}
@@ -177,7 +176,6 @@ def build(path):
         d.box("M3", xsrc - TW / 2, TRK[0][s] - 0.2, xsrc + TW / 2, ys + 0.2)
         for i in (0, 1):
             d.via2(xsrc, TRK[i][s])
-        xs_lines.setdefault(s, []).append(xsrc)
         xt = round((u["strips"][4] + u["strips"][5]) / 2, 3)
         d.via2(xt, yt)
         d.box("M3", xt - TW / 2, yt - 0.2, xt + TW / 2, PORT_TOP)
