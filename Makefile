@@ -9,6 +9,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG      := signoff/elmva.toml
 CORE_CONFIG := signoff/elmva_core.toml
 CORE_GDS    := build/gds/elmva_core.gds
+DAC_GDS     := build/gds/elmva_dac.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
@@ -31,13 +32,15 @@ check-gen:
 	$(PYTHON) spice/gen_ctl.py stb | cmp -s - bench/ctl_stb.inc || { echo "bench/ctl_stb.inc is stale: make gen"; exit 1; }
 	$(PYTHON) -m elmva.gen_vce | cmp -s - bench/vce.sp || { echo "bench/vce.sp is stale: make gen"; exit 1; }
 
-# The drawn core: the GDS is built from its script (never committed); both configurations read it.
+# The drawn blocks: each GDS is built from its script (never committed); the configurations read them.
 layout:
 	$(KLAYOUT_PY) layout/elmva_core.py $(CORE_GDS)
+	$(KLAYOUT_PY) layout/elmva_dac.py $(DAC_GDS)
 
-# The layout's picture for the datasheet (doc/elmva_core_layout.png).
+# The layouts' pictures for the datasheet (doc/elmva_core_layout.png, doc/elmva_dac_layout.png).
 layout-png: layout
 	$(KLAYOUT_PY) layout/draw_png.py $(CORE_GDS) doc/elmva_core_layout.png
+	$(KLAYOUT_PY) layout/draw_png.py $(DAC_GDS) doc/elmva_dac_layout.png 600 580
 
 # The project's own measure of two kit rules on the drawn core (LU.b, wide-metal spacing): figures, non-zero exit
 # on a violation or on a reading that can't run. The sign-off runs it as the rules bench, whose figures are rows.

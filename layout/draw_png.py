@@ -1,5 +1,5 @@
 # ======================================================================================================================
-# draw_png.py: picture of the drawn core, the kit's layer colours
+# draw_png.py: picture of a drawn block, the kit's layer colours
 # ======================================================================================================================
 import os
 import sys
@@ -7,9 +7,11 @@ import sys
 import klayout.lay as lay
 
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH, HEIGHT = 440, 1100    # pixels: the core is about 87 x 221 um
+WIDTH, HEIGHT = 440, 1100    # pixels: the core is about 87 x 221 um; another block gives its own size
 
 gds, png = sys.argv[1], sys.argv[2]
+if len(sys.argv) > 4:
+    WIDTH, HEIGHT = int(sys.argv[3]), int(sys.argv[4])
 view = lay.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(LYP)
