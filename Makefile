@@ -42,10 +42,12 @@ layout-png: layout
 	$(KLAYOUT_PY) layout/draw_png.py $(CORE_GDS) doc/elmva_core_layout.png
 	$(KLAYOUT_PY) layout/draw_png.py $(DAC_GDS) doc/elmva_dac_layout.png 600 580
 
-# The project's own measure of two kit rules on the drawn core (LU.b, wide-metal spacing): figures, non-zero exit
-# on a violation or on a reading that can't run. The sign-off runs it as the rules bench, whose figures are rows.
+# The project's own measure of two kit rules on the drawn blocks (LU.b, wide-metal spacing): figures, non-zero exit
+# on a violation or on a reading that can't run. The sign-off runs it on the core as the rules bench, whose figures
+# are rows; on the DAC its rows are open (signoff/pending).
 rules: layout
 	$(PYTHON) -m elmva.rules $(CORE_GDS)
+	$(PYTHON) -m elmva.rules $(DAC_GDS)
 
 # ---- Tests and sign-off ---------------------------------------------------------------------------------------------
 pytest:

@@ -67,11 +67,6 @@ XCAS NS   VCAS NM  VEE sg13_hv_nmos w=2u   l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.6
 XSN  ION  SB   NS  VEE sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; S = 0: sum to ION, up to 44 uA in triode; w=1u for a small drain on ION
 XSP  IOP  S    NS  VEE sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; S = 1: sum to IOP, mirror image of XSN
 
-* ---- estimated wire loads --------------------------------------------------------------------------------------------
-XCw1 IOP  VEE          cparasitic   c=3f                                                      ; sign switch to IOP
-XCw2 ION  VEE          cparasitic   c=3f                                                      ; sign switch to ION
-XCw3 NM   VEE          cparasitic   c=5f                                                      ; bus across the four cells
-XCw5 NS   VEE          cparasitic   c=2f                                                      ; cascode to the sign switches
-XCw4 ND   VEE          cparasitic   c=5f                                                      ; gate line across 16 unit gates
-XCw6 PD   VEE          cparasitic   c=8f                                                      ; gate line across 21 pmos unit gates
+* ---- wire loads: the block is drawn and its extraction gives them. The estimates (3 fF on each of IOP/ION, 20 fF on
+* the inner lines, kit cparasitic) are left out: LVS takes no ideal element.
 .ends elmva_dac
