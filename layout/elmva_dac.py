@@ -71,9 +71,10 @@ P_GRID = [".........",
           "........."]
 
 # ---- channels: net -> (side, trunk index); ports are labelled on their trunk ------------------------------------------
-CHAN = {"VEE": ("L", 0), "VCC": ("L", 1), "PD": ("L", 2), "ND": ("L", 3), "D0": ("L", 4), "D1": ("L", 5),
-        "D2": ("L", 6), "D3": ("L", 7), "NM": ("L", 8), "VCAS": ("L", 9), "PX": ("L", 10), "NC1": ("L", 11),
-        "VBN": ("L", 12), "IOP": ("L", 13), "S": ("L", 14), "M3": ("L", 15), "M2": ("L", 16), "M1": ("L", 17),
+# IOP and ION (and S, SB) take the same place on either side: their wires mirror each other.
+CHAN = {"IOP": ("L", 0), "S": ("L", 1), "VEE": ("L", 2), "VCC": ("L", 3), "PD": ("L", 4), "ND": ("L", 5),
+        "D0": ("L", 6), "D1": ("L", 7), "D2": ("L", 8), "D3": ("L", 9), "NM": ("L", 10), "VCAS": ("L", 11),
+        "PX": ("L", 12), "NC1": ("L", 13), "VBN": ("L", 14), "M3": ("L", 15), "M2": ("L", 16), "M1": ("L", 17),
         "M0": ("L", 18),
         "ION": ("R", 0), "SB": ("R", 1), "NS": ("R", 2), "M3B": ("R", 3), "M2B": ("R", 4), "M1B": ("R", 5),
         "M0B": ("R", 6)}
@@ -86,20 +87,9 @@ def snap(v):
 
 
 def expand(grid, letters, base):
-    """Grid rows (top row first as written) into unit lists, bottom row first, numbering repeated units as the
-    schematic does (XN2a..d, XD1..17); '.' stays a dummy."""
-    count, rows = {}, []
-    for line in reversed(grid):
-        row = []
-        for ch in line:
-            if ch == ".":
-                row.append(("dummy", base))
-                continue
-            stem = letters[ch]
-            count[stem] = count.get(stem, 0) + 1
-            row.append((stem, False))
-        rows.append(row)
-    return rows
+    """Grid rows (top row first as written) into rows of (instance stem, flip), bottom row first; a '.' is a dummy
+    of the array's unit kind base."""
+    return [[("dummy", base) if ch == "." else (letters[ch], False) for ch in line] for line in reversed(grid)]
 
 
 # ---- common-centroid report ------------------------------------------------------------------------------------------
@@ -232,7 +222,6 @@ def build(path):
         ("pmos", expand(P_GRID, P_LETTERS, "p8"), "p8",
          "VCC", ["PD", "ND", "VCAS"], ["PD"], False),
     ]
-    # repeated units get the schematic's names in order; the drawing needs only the stem
     y = 0.0
     rows_out = {}
     widths = []
