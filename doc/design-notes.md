@@ -699,3 +699,59 @@ buffer (a collector diode that carries almost nothing while the rail settles) is
 13 s bench. What grew: the DAC step and the settled-offset rows over 30 samples at every corner (dacmm and offset at
 three corners, 90 runs each), the slew and stability benches, and 72 more npn13G2 in the bias cell. The 22-minute
 aim of the issue is missed; on the pending list.
+
+## Trim DAC drawn (elmva_dac)
+
+**How it is drawn.** One KLayout script places the kit's sg13_hv_nmos and sg13_hv_pmos PCells a unit at a time in
+rows, each row on its own tie strip (p+ on VEE, n+ on VCC in one NWell over the pmos rows), so every N+ area lies
+within a few um of a tie. Each source/drain strip drops a Via1 onto its net's Metal2 track across the row; each gate
+rises through a poly neck to a contact and a Metal1 stub to its gate track; the tracks end on Metal3 trunks in the
+two side channels, where the ports are labelled. A terminal on the row's bulk net (the cells' sources, the pmos
+sources) runs down its strip to the tie. The sixteen nmos units of the unit diode and cells 1, 2, 4, 8 form one 4 x 4
+common-centroid block (cell 8 on the chequerboard, cells 4 and 2 in point-symmetric pairs: centroids on the centre;
+cell 1 and the diode in the two centre places left, half a pitch off) in a ring of 20 dummy units; the 21 pmos units
+(17 diode, two into ND, two into the cascode stack, both pairs about the centre unit) form a 3 x 7 block in a ring of
+24 dummies. A dummy has every terminal on its bulk net, which LVS drops. The sign switches XSP and XSN are mirror
+images about the bus cascode, their drains outward, and IOP/ION (and S/SB) take the same trunk place on either side.
+Area 111.8 x 107.8 um (12,054 um2, the run below).
+
+**DRC, first run: 52 violations in three rules** (`signoff run signoff/elmva_dac.toml --only drc` on the first
+draw). NW.e1 (11): the NWell 0.4 um round the n+ ties, against 0.62 um inside thick oxide; now 0.8 um. M3.d (15): a
+net on one track only got a trunk 0.4 um long (0.12 um2 against 0.144); Pin.f_M3 (26): a port's 1 um pin stood out of
+such a trunk. Each trunk now runs 0.6 um past its last via. Zero errors since.
+
+**LVS: the schematic held ideal elements.** The first whole run failed lvs on the six cparasitic wire estimates
+(XCw1-XCw6), which no layout can match. Fix: they are out of the schematic, since the block's extraction gives its
+wire loads. The whole amplifier, with the DAC still simulated from its schematic until its layout key is in: ac at
+tt without them, bandwidth 631.8 MHz against 627.3 MHz with them, the gains and control ranges within 0.0001 dB
+(`signoff sim signoff/elmva.toml ac --corner tt --samples 0`, on 66bbd2e and with the schematic of 9a5129e); the DC
+figures don't see them.
+
+**IOP and ION were loaded unequally.** In the first draw IOP's trunk was the fourteenth in the left channel and ION's
+the first in the right: 5.8 against 4.5 fF extracted on the two outputs. The two now take the first place on either
+side: 4.47 and 4.51 fF (`signoff extract signoff/elmva_dac.toml`, c69d408).
+
+**The rule script can't be a bench of this configuration.** In kind analog a command bench must read
+$SIGNOFF_NETLIST; the rule script reads the GDS alone, so its two rows (LU.b, wide-metal space) give no value there
+and stand open in the pending list with a 'tool:' reason. `make rules` runs it on the DAC's GDS meanwhile: 51 N+
+areas, 9 ties, lu_b_violations = 0, wide_space_violations = 0. Their place is beside the core's rows in the kind
+models configuration.
+
+**The block bench** (bench/dac_block.sp, extracted DAC): VBN from a diode-connected unit as the bias cell's reference
+diode, fed 55 mV PTAT over a copy of R_W (25.0 uA at 27 C, following the rsil corner); the switches from the five
+level shifters; IOP/ION into RL (743 ohm rsil) from a rail 0.12 V below VCC, with the quad's 1 mA standing current on
+each. Code -15 to +15 in DC; figures the 30 steps' largest and smallest, the 7-to-8 carry, the span and the current at
++15. Nominal (`signoff sim signoff/elmva_dac.toml dacb --corner C --samples 0`), tt / slow_cold / fast_hot: step
+2.171 to 2.188 / 1.666 to 1.678 / 2.610 to 2.633 mV, the smallest at the 7-to-8 carry at each; span 65.4 / 50.2 /
+78.7 mV; 44.1 / 37.4 / 52.1 uA at +15. The schematic gives the same at tt to the printed digits. The operating point
+in the block's comments holds on the extracted block at code 15, tt: PD 2.18, PX 1.07, ND 0.94, VCAS 2.14, NM 0.95 V;
+PX 0.742 V at slow_cold and 1.387 V at fast_hot (0.75-1.38 V in the series diode's comment, from the whole
+amplifier, whose VBN comes from the bias cell itself); 75 uA in all at every code.
+These figures leave out the bias cell's npn13G2 spread, which the amplifier's dacmm rows carry.
+
+Over 30 mismatch samples of the DAC, its bias unit and level shifters (rows dac_block_monotonic, at least 1.15 mV,
+and dac_block_step_max, at most 3 mV), tt / slow_cold / fast_hot: smallest step 2.059 / 1.567 / 2.493 mV, largest
+2.314 / 1.793 / 2.760 mV. Closing run: `signoff run signoff/elmva_dac.toml -j 2` on 78c88d3, 1 min 17 s: drc (zero
+errors), lvs (matched), pex, the four step rows' items and the fault pass (the planted slip, cell 1's drain on cell
+2's track, fails lvs: 19 nmos in the layout against 20); the two rule rows stand open (above), so the verdict is
+SIGNOFF OPEN, not PASS.
