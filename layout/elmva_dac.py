@@ -115,8 +115,7 @@ class Drawing:
         self.top = self.ly.create_cell("elmva_dac")
         self.li = {k: self.ly.layer(*v) for k, v in L.items()}
         self.cells = {}
-        self.taps = {}     # net -> list of (x, y): Metal1 points to take to the net's trunk
-        self.vias = {}     # net -> list of (x, y): Metal2 track points on trunks
+        self.taps = {}     # net -> list of (x, y): a tie's Metal1 end, to be taken to the net's trunk
 
     def box(self, lay, x0, y0, x1, y1):
         self.top.shapes(self.li[lay]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -133,8 +132,8 @@ class Drawing:
         return self.cells[kind]
 
     def row(self, y0, x0, units, bulk, sd_slots, g_slots, ptype):
-        """One row of units from x0 at base y0: units are (kind, d, g, s, flip) or (kind, None...) for a dummy.
-        Returns the row's top and the tracks drawn as {net: (y, [x of vias])}."""
+        """One row of units from x0 at base y0: units are (kind, d, g, s, flip), d None for a dummy.
+        Returns the row's top, its right end and its tracks as {net: [(y, first via x, last via x)]}."""
         ws = [KIND[u[0]][1] for u in units]
         dev_y = y0 + TIE_H + DEV_GAP
         strip_top = dev_y + max(max(ws), SLOT0 + SLOT * (len(sd_slots) - 1) + 0.2)
