@@ -751,7 +751,7 @@ These figures leave out the bias cell's npn13G2 spread, which the amplifier's da
 
 Over 30 mismatch samples of the DAC, its bias unit and level shifters (rows dac_block_monotonic, at least 1.15 mV,
 and dac_block_step_max, at most 3 mV), tt / slow_cold / fast_hot: smallest step 2.059 / 1.567 / 2.493 mV, largest
-2.314 / 1.793 / 2.760 mV. Closing run: `signoff run signoff/elmva_dac.toml -j 2` on 78c88d3, 1 min 17 s: drc (zero
+2.314 / 1.793 / 2.760 mV. Closing run: `signoff run signoff/elmva_dac.toml -j 2` on f91ecdb, about 2 minutes: drc (zero
 errors), lvs (52 devices and 15 ports match), pex, the two step rows (90 values each) and the fault pass (the planted slip, cell 1's drain on cell
 2's track, fails lvs: 19 nmos in the layout against 20); the two rule rows stand open (above), so the verdict is
 SIGNOFF OPEN, not PASS.
