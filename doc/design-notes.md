@@ -949,3 +949,120 @@ Not done here: the layout key of elmva_cas in signoff/elmva.toml (the whole ampl
 a mismatch row on the cascodes (a VGS mismatch of a few mV moves a pair's VCE by as much, against 82 mV of margin);
 dummy segments beside the meanders (XRMP and XRMN are mirror images, their outer segments both at an edge); the
 picture tool now also hides layer 52 (the rhigh PCell's HeatRes name texts), beside layers 63 and 51.
+
+## Level shifter and range block drawn (elmva_ls, elmva_range)
+
+Both blocks are drawn from the kit's MOS PCells by their own KLayout scripts (layout/elmva_ls.py,
+layout/elmva_range.py; `make layout`), each with its configuration of kind analog (signoff/elmva_ls.toml,
+signoff/elmva_range.toml) and a bench of the block alone, extracted, between its neighbours (bench/ls.sp,
+bench/range.sp). Neither is wired into signoff/elmva.toml yet: the whole amplifier still simulates their schematics.
+
+| block | drawn | area | matching |
+|---|---|---|---|
+| elmva_ls | 20.6 x 17.6 um | 362.56 um2 | latch and output inverters: the right half the mirror image of the left about the cell's axis (XN2, XP2, XOBN, XOBP mirrored PCells, X1/X2 tracks crossing once each); the 1.2 V inverter apart in its own NWell on VDDD |
+| elmva_range | 79.5 x 25.6 um | 2035.7 um2 | XMS1 and XMS2 as 10 + 10 two-finger units (w = 8 um, l = 2 um) in two rows, ABBA along a row and its mirror in the other, one unit of each in every column: both centroids at the array's centre (the script prints 0.000 um for each); one dummy unit (every terminal on VEE, dropped by LVS) at each end of each row; the + and - switch of each range side by side under one gate bar |
+
+Figures (extracted, `signoff run signoff/elmva_ls.toml -j 2` and `signoff run signoff/elmva_range.toml -j 2` on the
+circuits and layouts of commit fb80455; each bench run at tt, slow_cold and fast_hot, no mismatch):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ls delay A to Y or YB, worst of the corner's supplies, 1.08 / 3.6 V and 1.32 / 3.0 V (ns) | 2.47 | 2.73 | 2.53 |
+| ls outputs from the rails 40 ns after an edge (mV) | 0 / <0.001 | 0 / <0.001 | 0 / <0.001 |
+| range IX high / low range (mA) | 0.5047 / 0.5043 | 0.4971 / 0.4966 | 0.5102 / 0.5099 |
+| range switch drop at IX, high / low range (mV) | 27.8 / 27.3 | 20.6 / 20.3 | 34.7 / 33.8 |
+| range sink drain, lowest (V) | 1.105 | 0.737 | 1.469 |
+
+The range bench's emitters sit at 1.163 / 1.132 V (high / low range) at tt, as the block's comment has them; at
+slow_cold 0.78 / 0.76 V against the comment's 0.87 / 0.84 V, since the bench holds VICM at VCC - 1.40 V where the
+bias cell's VICM moves up to 0.1 V over temperature. The switch drops are those of the comment (28 / 19 / 40 mV in
+the whole amplifier on the schematic; 28 / 21 / 35 mV here, the block extracted).
+
+Failures met while drawing:
+
+**LVS refused both schematics: "ideal elements, which can't be drawn: XCw1, XCw2, XCw3"** (signoff run --only
+drc,lvs on elmva_ls). Cause: the estimated wire loads (cparasitic) of a schematic have no device in a layout. Fix:
+the estimates are gone from spice/elmva_ls.sp (2, 2, 1 fF) and spice/elmva_range.sp (4, 4 fF); a comment says the
+extraction gives them. Until the layouts are wired into signoff/elmva.toml, the whole amplifier's benches see these
+two blocks without those few fF.
+
+**DRC NW.e1 on the level shifter: 3 places at the VCC NWell tie** (NWell enclosure of an N+ tie inside thick oxide,
+0.62 um). Cause: the NWell reached 0.4 um beyond the tie strip. Fix: 0.8 um all round.
+
+**DRC on the range block's substrate ties: Cnt.c 91, Cnt.b 18, CntB.a1 2.** Cause: the contact grid started 0.13 um
+inside a tie's Metal1, 0.03 um inside its active (Cnt.c asks 0.07 um), and where a side tie crossed a horizontal one
+both drew contacts on the same spot (overlaps read as short contact bars). Fix: contacts 0.07 um inside the active,
+and the side ties' contacts only between the horizontal ties.
+
+**The ls bench's rows were refused: "the deck of bench ls never uses {vdd}".** Cause: the first deck set its two
+supply settings itself. Fix: each run takes the corner's own supplies first, then the two settings the block's
+comment names (VDDD 1.08 V with VCC 3.6 V, where the latch's pull-down is weakest against the pmos, and 1.32 V with
+3.0 V), and prints the worst.
+
+**The rule script's rows give no value in kind analog** ("the command of bench rules never read $SIGNOFF_NETLIST,
+so its figures are not this circuit's"), also with `cell` given. The rule script reads the GDS alone, as it does for
+the core in signoff/elmva.toml (kind models), where signoff judges it. The four rows stay in both configurations
+and on the pending list with a 'tool:' reason; `make rules` (now over the core and both blocks) stands in: 0 LU.b
+and 0 wide-space violations on each. So both configurations end in SIGNOFF OPEN, with DRC, LVS, extraction and the
+bench rows passed.
+
+Not done here: a mismatch row on the two sinks (ngspice's mismatch draws no gradient, which is what the common
+centroid is for, and the bench reads the tails' sum exactly but their difference only through RE); the level
+shifter between its own neighbours in the amplifier (the bench loads each output with six range-switch gates,
+0.49 pF charged 0 to 3.3 V at tt in a scratch run, for the 0.5 pF of its comment).
+
+## Trim DAC drawn (elmva_dac)
+
+**How it is drawn.** One KLayout script places the kit's sg13_hv_nmos and sg13_hv_pmos PCells a unit at a time in
+rows, each row on its own tie strip (p+ on VEE, n+ on VCC in one NWell over the pmos rows), so every N+ area lies
+within a few um of a tie. Each source/drain strip drops a Via1 onto its net's Metal2 track across the row; each gate
+rises through a poly neck to a contact and a Metal1 stub to its gate track; the tracks end on Metal3 trunks in the
+two side channels, where the ports are labelled. A terminal on the row's bulk net (the cells' sources, the pmos
+sources) runs down its strip to the tie. The sixteen nmos units of the unit diode and cells 1, 2, 4, 8 form one 4 x 4
+common-centroid block (cell 8 on the chequerboard, cells 4 and 2 in point-symmetric pairs: centroids on the centre;
+cell 1 and the diode in the two centre places left, half a pitch off) in a ring of 20 dummy units; the 21 pmos units
+(17 diode, two into ND, two into the cascode stack, both pairs about the centre unit) form a 3 x 7 block in a ring of
+24 dummies. A dummy has every terminal on its bulk net, which LVS drops. The sign switches XSP and XSN are mirror
+images about the bus cascode, their drains outward, and IOP/ION (and S/SB) take the same trunk place on either side.
+Area 111.8 x 107.8 um (12,054 um2, the run below).
+
+**DRC, first run: 52 violations in three rules** (`signoff run signoff/elmva_dac.toml --only drc` on the first
+draw). NW.e1 (11): the NWell 0.4 um round the n+ ties, against 0.62 um inside thick oxide; now 0.8 um. M3.d (15): a
+net on one track only got a trunk 0.4 um long (0.12 um2 against 0.144); Pin.f_M3 (26): a port's 1 um pin stood out of
+such a trunk. Each trunk now runs 0.6 um past its last via. Zero errors since.
+
+**LVS: the schematic held ideal elements.** The first whole run failed lvs on the six cparasitic wire estimates
+(XCw1-XCw6), which no layout can match. Fix: they are out of the schematic, since the block's extraction gives its
+wire loads. The whole amplifier, with the DAC still simulated from its schematic until its layout key is in: ac at
+tt without them, bandwidth 631.8 MHz against 627.3 MHz with them, the gains and control ranges within 0.0001 dB
+(`signoff sim signoff/elmva.toml ac --corner tt --samples 0`, on 66bbd2e and with the schematic of 9a5129e); the DC
+figures don't see them.
+
+**IOP and ION were loaded unequally.** In the first draw IOP's trunk was the fourteenth in the left channel and ION's
+the first in the right: 5.8 against 4.5 fF extracted on the two outputs. The two now take the first place on either
+side: 4.47 and 4.51 fF (`signoff extract signoff/elmva_dac.toml`, c69d408).
+
+**The rule script can't be a bench of this configuration.** In kind analog a command bench must read
+$SIGNOFF_NETLIST; the rule script reads the GDS alone, so its two rows (LU.b, wide-metal space) give no value there
+and stand open in the pending list with a 'tool:' reason. `make rules` runs it on the DAC's GDS meanwhile: 51 N+
+areas, 9 ties, lu_b_violations = 0, wide_space_violations = 0. Their place is beside the core's rows in the kind
+models configuration.
+
+**The block bench** (bench/dac_block.sp, extracted DAC): VBN from a diode-connected unit as the bias cell's reference
+diode, fed 55 mV PTAT over a copy of R_W (25.0 uA at 27 C, following the rsil corner); the switches from the five
+level shifters; IOP/ION into RL (743 ohm rsil) from a rail 0.12 V below VCC, with the quad's 1 mA standing current on
+each. Code -15 to +15 in DC; figures the 30 steps' largest and smallest, the 7-to-8 carry, the span and the current at
++15. Nominal (`signoff sim signoff/elmva_dac.toml dacb --corner C --samples 0`), tt / slow_cold / fast_hot: step
+2.171 to 2.188 / 1.666 to 1.678 / 2.610 to 2.633 mV, the smallest at the 7-to-8 carry at each; span 65.4 / 50.2 /
+78.7 mV; 44.1 / 37.4 / 52.1 uA at +15. The schematic gives the same at tt to the printed digits. The operating point
+in the block's comments holds on the extracted block at code 15, tt: PD 2.18, PX 1.07, ND 0.94, VCAS 2.14, NM 0.95 V;
+PX 0.742 V at slow_cold and 1.387 V at fast_hot (0.75-1.38 V in the series diode's comment, from the whole
+amplifier, whose VBN comes from the bias cell itself); 75 uA in all at every code.
+These figures leave out the bias cell's npn13G2 spread, which the amplifier's dacmm rows carry.
+
+Over 30 mismatch samples of the DAC, its bias unit and level shifters (rows dac_block_monotonic, at least 1.15 mV,
+and dac_block_step_max, at most 3 mV), tt / slow_cold / fast_hot: smallest step 2.059 / 1.567 / 2.493 mV, largest
+2.314 / 1.793 / 2.760 mV. Closing run: `signoff run signoff/elmva_dac.toml -j 2` on f91ecdb, about 2 minutes: drc (zero
+errors), lvs (52 devices and 15 ports match), pex, the two step rows (90 values each) and the fault pass (the planted slip, cell 1's drain on cell
+2's track, fails lvs: 19 nmos in the layout against 20); the two rule rows stand open (above), so the verdict is
+SIGNOFF OPEN, not PASS.
