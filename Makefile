@@ -8,6 +8,7 @@ SIGNOFF     ?= signoff
 KLAYOUT_PY  ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG      := signoff/elmva.toml
 CORE_CONFIG := signoff/elmva_core.toml
+BLOCK_CONFIGS := signoff/elmva_ls.toml signoff/elmva_range.toml signoff/elmva_dac.toml signoff/elmva_cas.toml
 CORE_GDS    := build/gds/elmva_core.gds
 BLOCK_GDS   := build/gds/elmva_ls.gds build/gds/elmva_range.gds build/gds/elmva_dac.gds build/gds/elmva_cas.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
@@ -60,14 +61,15 @@ sim: check-gen layout
 
 signoff: check-gen layout
 	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CORE_CONFIG)
+	for c in $(CORE_CONFIG) $(BLOCK_CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
 test: check-gen layout pytest
-	status=0; $(SIGNOFF) run $(CONFIG) || status=1; $(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
+	for c in $(CORE_CONFIG) $(BLOCK_CONFIGS); do $(SIGNOFF) run $$c || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # ---- Records outside CI ---------------------------------------------------------------------------------------------
