@@ -14,7 +14,7 @@ BLOCK_GDS   := build/gds/elmva_ls.gds build/gds/elmva_range.gds build/gds/elmva_
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 datasheet-plots crossings yield dac-transfer logic reset flow cosim clean
+.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 datasheet-plots offset-vctl crossings yield dac-transfer logic reset flow cosim clean
 
 all: check-gen
 
@@ -114,6 +114,14 @@ datasheet-plots: check-gen layout model-fit
 	$(SIGNOFF) sim $(CONFIG) hd3 --corner tt --samples 0
 	rm -rf build/datasheet/hd3_tt; cp -r build/signoff/elmva.sim.hd3/spec/hd3/tt build/datasheet/hd3_tt
 	$(PYTHON) tools/datasheet_plots.py
+
+# The trimmed output offset against VCTL in both ranges over 30 mismatch samples at tt (doc/plots/offset_vctl.png and
+# the datasheet's table of it); outside CI, about 40 CPU-minutes.
+OFFSET_VCTL_JOBS ?= 2
+offset-vctl: check-gen layout
+	$(SIGNOFF) sim tools/datasheet.toml offvctl --corner tt --samples 30 -j $(OFFSET_VCTL_JOBS); \
+	status=$$?; $(PYTHON) tools/offset_vctl_plot.py build/signoff/datasheet.sim.offvctl/spec/offvctl doc/plots/offset_vctl.png \
+	  "make offset-vctl (30 samples at tt, exit $$status)"
 
 # ---- Trim register --------------------------------------------------------------------------------------------------
 # The self-checking bench and the reset test in Icarus (build/logic), and the stock OpenROAD flow with OpenSTA at the

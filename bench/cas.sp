@@ -14,11 +14,10 @@
 .include bench/fixture.inc
 
 * ---- options ---------------------------------------------------------------------------------------------------------
-* pivrel 1e-6: with the extracted block the sparse solver spent minutes factoring at fast_hot (8 min 17 s; in a 1 us
-* trial 514 time points, none rejected, 114 of 133 s in factoring), where the meanders' joints carry only a few fF.
-* A smaller pivot threshold keeps its ordering: the same figures in 57 s. (KLU was as fast, but its operating point
-* fails at slow_cold; design notes, "Input cascodes drawn".)
-.options pivrel=1e-6
+* The configuration's KLU solver (signoff/elmva_cas.toml). With the sparse solver the extracted block's factoring
+* took minutes at fast_hot (8 min 17 s), and on the merged circuits its operating point was lost there; KLU with
+* pivrel 1e-6 then lost tt's. KLU alone: every corner, under a minute each (design notes, "Drawn blocks in the
+* amplifier").
 
 * ---- sources: 1 MHz triangle, 2 Vpp differential at the pins (as the absmax bench); VCTL 1.2 V, high range, enabled --
 * Only elmva_cas is judged here (extracted where signoff has its layout); the other blocks are their schematics.
