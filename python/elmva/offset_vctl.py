@@ -15,8 +15,9 @@ from .trim import TrimError, trim_code
 
 STEPS = (1.2, 1.0, 0.8, 0.6, 0.4, 0.3, 0.2)          # VCTL, V
 SEGMENTS = [(1, v) for v in STEPS] + [(0, v) for v in STEPS]   # (RANGE, VCTL) in order
-SEGMENT, EDGE = 600e-9, 20e-9     # each level's length; VCTL and RANGE edges
-LEVEL, EARLY = 100e-9, 300e-9     # reading: the mean over the last 100 ns; its check 300 ns before the end
+SEGMENT, EDGE = 1.2e-6, 20e-9     # each level's length (0.6 us left 0.39 mV still moving after 0.6 V and after the
+                                  # range switch, two samples at tt); VCTL and RANGE edges
+LEVEL, EARLY = 100e-9, 400e-9     # reading: the mean over the last 100 ns; its check 400 ns before the end
 
 
 def name(rng, vctl):

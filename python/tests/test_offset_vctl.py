@@ -31,13 +31,13 @@ def test_names_of_the_levels():
 
 def test_deck_steps_vctl_and_range_at_their_times():
     text = ov.deck("h.spice", "c.spice", 3.3, 3, 1.2)
-    # after the 9 us power-up record: 1.2 V to 1.0 V at 9.6 us, the low range from 9 + 7 x 0.6 = 13.2 us
-    assert "9600n 1.2 9620n 1 " in text
-    assert "VRANGE RANGE_S 0 pwl(0 0 3u {vddd} 13200n {vddd} 13220n 0)" in text
-    assert "13200n 0.2 13220n 1.2" in text
-    assert "tran 10n 17400n 0 20n uic" in text           # 14 levels of 0.6 us
-    assert "meas tran lv0 avg vout from=9500n to=9600n" in text
-    assert "meas tran ev13 avg vout from=17000n to=17100n" in text
+    # after the 9 us power-up record: 1.2 V to 1.0 V at 10.2 us, the low range from 9 + 7 x 1.2 = 17.4 us
+    assert "10200n 1.2 10220n 1 " in text
+    assert "VRANGE RANGE_S 0 pwl(0 0 3u {vddd} 17400n {vddd} 17420n 0)" in text
+    assert "17400n 0.2 17420n 1.2" in text
+    assert "tran 10n 25800n 0 20n uic" in text           # 14 levels of 1.2 us
+    assert "meas tran lv0 avg vout from=10100n to=10200n" in text
+    assert "meas tran ev13 avg vout from=25300n to=25400n" in text
     assert text.count("VCTLS ") == 1 and "VCTLS VCTL_S 0 1.2\n" not in text
 
 
