@@ -213,6 +213,20 @@ and 27 C curves, but at 85 C (typical process) the curves bench lost its ac oper
 
 ![Offset before and after trim over 30 mismatch samples](plots/offset_trim.png)
 
+### 7.1 Trimmed offset against VCTL
+
+The trim is made at maximum gain in the high range. The DAC's current flows in RL whatever the gain, while the
+offset it cancels comes through the gain cell, so below full control and in the low range part of the trim is left
+over. The record `make offset-vctl` (tools/datasheet.toml, bench offvctl) trims each of 30 mismatch samples as the
+offset bench does, then steps VCTL from 1.2 V to 0.2 V in the high range and again in the low range, 1.2 us a level,
+all blocks from their drawn layouts but the bias cell, the control block and the buffer (schematics).
+
+![Trimmed output offset against VCTL, both ranges, 30 mismatch samples at tt](plots/offset_vctl.png)
+
+<!-- offset-vctl table: typed by tools/offset_vctl_plot.py -->
+not yet recorded
+<!-- end of offset-vctl table -->
+
 ## 8. Offset trim
 
 ### 8.1 Procedure

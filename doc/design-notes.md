@@ -1066,3 +1066,41 @@ and dac_block_step_max, at most 3 mV), tt / slow_cold / fast_hot: smallest step 
 errors), lvs (52 devices and 15 ports match), pex, the two step rows (90 values each) and the fault pass (the planted slip, cell 1's drain on cell
 2's track, fails lvs: 19 nmos in the layout against 20); the two rule rows stand open (above), so the verdict is
 SIGNOFF OPEN, not PASS.
+
+## Drawn blocks in the amplifier
+
+The branches of the power-down mode, the input cascodes and the level shifter, range block and trim DAC were merged
+into one tree (ce995b9); signoff/elmva.toml then got the layout keys of elmva_cas, elmva_range, elmva_dac and
+elmva_ls beside the core's, and their configurations went into `make test`.
+
+**Seen: no operating point at fast_hot after the merge.** `signoff sim signoff/elmva.toml ac --corner fast_hot` on
+ce995b9, with the four blocks still from their schematics and options `reltol=1e-4 noopiter`: dynamic gmin, true
+gmin and source stepping and the transient op all failed ('temperature limiting function received NaN', the
+npn13G2 self-heating NaN of finding R11), in a run that would have taken tens of minutes. The same with the four
+layout keys, and with `pivrel=1e-6`. The merge changed no DC path: the drawn blocks' estimated wire loads (kit
+cparasitic, capacitors) left their schematics, which changes only the matrix's size and ordering, and so the Newton
+path. Scratch decks (the run folder's deck with its control section replaced by `op`, ngspice alone): `.nodeset` on
+the bias cell's B, C2, G, PG, E2 and on VBN, failed; `gminsteps=0` (source stepping at once), failed; no `noopiter`,
+failed; `optran 0 0 0 10n 20u 10u` and `optran 0 0 0 100n 100u 50u` (a transient operating point with the supplies
+ramped), failed with 'timestep too small'; the KLU solver (`.option klu`), found in 3.2 s: VBN 1.0988 V, the bias
+cell's B 0.6163 V, IY1 1.975 V, OUTP 1.840 V.
+
+**Fix: the KLU solver in the amplifier's configuration.** With the four drawn blocks extracted,
+`signoff sim signoff/elmva.toml ac --corner tt,slow_cold,fast_hot -j 3` with KLU gave every figure at the three
+corners in 43.6 s (tt: g_hi_1v2 20.141 dB, f3db 637.17 MHz, the same to the printed digits as the sparse solver's;
+fast_hot: 20.178 dB, 647.71 MHz, control range 33.92 dB). Earlier notes found KLU losing the cascode bench's
+operating point at slow_cold on the branch; on the merged tree its bench (below) finds every corner's.
+
+**The extractions' cost.** Magic lists every MOS finger as a device: the input cascodes 96 fingers for the
+schematic's two devices, the range block 80 devices for 6, the DAC 96 for 52. `ac --corner tt` with the sparse
+solver: 24 s from the schematics; with the four blocks extracted 59 s (37 s with pivrel 1e-6); one block extracted
+at a time: cas 33 s, range 26 s, dac 25 s, ls 24 s.
+
+**The cascode bench.** Its configuration's run on the merged tree (`signoff run signoff/elmva_cas.toml -j 2`) lost
+fast_hot's operating point with the sparse solver and the deck's `pivrel=1e-6` (the same NaN). With KLU and the
+deck's pivrel, tt lost its own; with KLU alone every corner runs: pair VCE at 2 Vpp 0.386 / 0.382 / 0.399 V at tt /
+slow_cold / fast_hot (`signoff sim signoff/elmva_cas.toml cas`, 43 s at tt).
+
+**A planted layout slip in a second block.** tests/faults/elmva_range_layout_slip.patch puts the low range's +
+switch's source on sink 2's drain tracks; `signoff run signoff/elmva_range.toml -j 2` passes its fault item (lvs
+fails on the copy) and ends in SIGNOFF PASS.
