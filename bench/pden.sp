@@ -27,9 +27,19 @@ VTM0   TM0_S   0 0
 
 * ---- record: the post (elmva.post pden) reads the supply current, and gain and offset a period at a time ----------
 .control
-save outp outn inp inn en i(vcc) i(vddd)
+save outp outn inp inn en i(vcc) i(vddd) xdut.vd xdut.xcore.dp xdut.xcore.dn
 tran 0.5n 16u 0 2n uic
 let icc = -i(vcc) - i(vddd)
 wrdata pden.txt v(outp)-v(outn) v(inp)-v(inn) icc v(en)
+* D1/D2's emitter-base reverse voltage: in power-down VD is held at VEE while DP/DN stay near the keeper's level
+let ebr_p = v(xdut.xcore.dp) - v(xdut.vd)
+let ebr_n = v(xdut.xcore.dn) - v(xdut.vd)
+meas tran ebr_p_max max ebr_p
+meas tran ebr_n_max max ebr_n
+let eb_reverse_max_v = ebr_p_max
+if ebr_n_max > ebr_p_max
+  let eb_reverse_max_v = ebr_n_max
+end
+echo "eb_reverse_max_v = $&eb_reverse_max_v"
 .endc
 .end

@@ -87,9 +87,20 @@ rerun the same on the post script of commit 328508f, which also read fast_hot's 
 | disable time: EN falling to the current below 10 uA (us) | 1 | 0.41 | 0.34 | 0.54 |
 | enable time: EN rising to the gain within 1 dB and offset within 2 mV of final (us) | 1 | 0.39 | 0.47 | 0.34 |
 
-The enable time is given with the fixture's 100 pF couplings; it starts from 10 us of power-down reached from the
-running state (an operating point with every bias off has no solution at slow_cold), where the couplings' common
-mode is not yet at the keeper's level. The time against the coupling capacitance is not yet recorded.
+The enable time starts from 10 us of power-down reached from the running state (an operating point with every bias
+off has no solution at slow_cold), where the couplings' common mode is not yet at the keeper's level. Against the
+input coupling capacitance (`signoff sim signoff/elmva.toml pden --corner tt --at ccpl=22p,47p,100p,220p`, commit
+6ec8b9b, the core, cascodes, range block, DAC and level shifters extracted):
+
+| coupling (each input) | 22 pF | 47 pF | 100 pF | 220 pF |
+|---|---|---|---|---|
+| enable time (us) | 0.385 | 0.385 | 0.385 | 0.385 |
+| disable time (us) | 0.423 | 0.420 | 0.418 | 0.430 |
+| standby current (uA) | 1.90 | 1.86 | 1.85 | 2.06 |
+
+The keeper holds the couplings' charge, so the enable time is the bias cell's start-up and the control block's
+settling, the same from 22 to 220 pF. In power-down D1/D2 see up to 1.36 V emitter-base reverse at tt (row
+power_down_eb_reverse; the kit's model card rates 1.6 V, vbe_max).
 
 Through EN toggles: no npn13G2 above 1.33 V VCE while EN goes low twice at 1 Vpp out (vce bench, run en_toggle,
 fast_hot, commit 6cdab79). The trim code written once stays on the pins through ten toggles; gain and trimmed
