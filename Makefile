@@ -14,7 +14,7 @@ BLOCK_GDS   := build/gds/elmva_ls.gds build/gds/elmva_range.gds build/gds/elmva_
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen layout layout-png rules pytest sim signoff pending test review-f2 datasheet-plots offset-vctl crossings yield dac-transfer logic reset flow cosim clean
+.PHONY: all gen check-gen layout layout-png rules pytest sim signoff blocks pending test review-f2 datasheet-plots offset-vctl crossings yield dac-transfer logic reset flow cosim clean
 
 all: check-gen
 
@@ -61,7 +61,7 @@ sim: check-gen layout
 
 signoff: check-gen layout
 	$(SIGNOFF) run $(CONFIG)
-	for c in $(CORE_CONFIG) $(BLOCK_CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
+	$(MAKE) --no-print-directory blocks
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
@@ -69,8 +69,15 @@ pending:
 
 test: check-gen layout pytest
 	status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
-	for c in $(CORE_CONFIG) $(BLOCK_CONFIGS); do $(SIGNOFF) run $$c || status=1; done; \
+	$(MAKE) --no-print-directory blocks || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# The drawn blocks' configurations, four at a time with two simulations each; each one's output kept together.
+BLOCK_RUNS := $(patsubst signoff/%.toml,run-%,$(CORE_CONFIG) $(BLOCK_CONFIGS))
+blocks:
+	$(MAKE) --no-print-directory -k -j 4 --output-sync=target $(BLOCK_RUNS)
+run-%:
+	$(SIGNOFF) run signoff/$*.toml -j 2
 
 # ---- Records outside CI ---------------------------------------------------------------------------------------------
 # Finding F2: the high-range gain with the range switches' width halved, beside the design (a recorded run).
