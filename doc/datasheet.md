@@ -27,6 +27,7 @@ blocks steer it.
              [elmva_range] <- RANGE      [elmva_bias]        [elmva_ctl] <- VCTL   [elmva_dac] <- 5 x [elmva_ls]
                                                                                            ^ TS, TM3..TM0
     SCLK, SDI, SEN, RST_N --[elmva_trim, 1.2 V logic]-- TS, TM3..TM0 ; SDO
+    EN --[elmva_ls]-- ENH/ENL to elmva_bias, elmva_ctl, elmva_cas, elmva_buf and the diode rail's header (VD)
 
     gain = RL 2 IY y / (IX RE + 2 VT)     y = (VCTL - V0) / Vfs, clamped below 0.2 V, 1 at full control
 
@@ -39,7 +40,7 @@ blocks steer it.
 | elmva_bias | spice/elmva_bias.sp | delta-VBE current cell with start-up, input bias, VCREF |
 | elmva_buf | spice/elmva_buf.sp | RL on a temperature-shifted rail, emitter followers |
 | elmva_dac | spice/elmva_dac.sp | signed 5-bit current DAC into IOP/ION |
-| elmva_ls | spice/elmva_ls.sp | 1.2 V to VCC level shifter, six in use |
+| elmva_ls | spice/elmva_ls.sp | 1.2 V to VCC level shifter, seven in use (RANGE, EN, the five trim bits) |
 | elmva_trim | rtl/elmva_trim.sv | serial trim register |
 
 ## 3. Pins
