@@ -130,6 +130,8 @@ RES_ROWS = [
              ("XREP1_2", "e1_6", "e1_5"), ("XREP1_3", "e1_6", "e1_7"), ("XREP2_3", "e2_6", "e2_7"),
              ("XREP2_4", "t", "e2_7"), ("XREP1_4", "t", "e1_7"), ("RD", "-", ("rppd", 4.0, 3.5, 1))]),
 ]
+ATT_GROUPS = ["XRDA", "XRDB", "XRRA", "XRRB"]
+RE_GROUPS = ["XREH1", "XREH2", "XREP1", "XREP2"]
 RKIND = {"reh": ("rhigh", 11.0, 4.0, 1), "rep": ("rppd", 4.0, 3.5, 1), "att": RUNIT}
 SEG_PITCH = 2.0              # a meander's segment pitch (the PCell's SegmentSpacing): 1 um between 1 um segments
 
@@ -572,6 +574,15 @@ def build(path):
         print(f"  control pair  Q{'12'[ch == 'B']}   centroid {dx:+.2f} {dy:+.2f} units from the array centre")
     for ch, (dx, dy) in centroids(MIR_GRID, "iojp").items():
         print(f"  mirrors       {MIR_LETTERS[ch]:4s} centroid {dx:+.2f} {dy:+.2f} units from the array centre")
+    for name, units in RES_ROWS:
+        groups = {}
+        for k, u in enumerate(units):
+            if u[1] != "-" and u[0][:-1].rstrip("_") in ATT_GROUPS + RE_GROUPS:
+                groups.setdefault(u[0][:-1].rstrip("_"), []).append(k)
+        for g, ks in groups.items():
+            real = [k for k, u in enumerate(units) if u[1] != "-" and u[0][:-1].rstrip("_") in ATT_GROUPS + RE_GROUPS]
+            mid = (min(real) + max(real)) / 2
+            print(f"  {name:13s} {g:6s} centroid {sum(ks) / len(ks) - mid:+.2f} places from the row's centre")
 
 
 if __name__ == "__main__":
