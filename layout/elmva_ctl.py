@@ -147,8 +147,15 @@ DM_X, DM_Y = -2.15, 2.20     # a dummy's Metal1 bar and its Via1 onto DM's Metal
 
 # ---- channels: net -> side; ports are labelled on their trunks --------------------------------------------------------
 PORTS = "VCC VCTL VCREF VCLMP IY1 IY2 VBN ENH ENL VEE".split()
-LEFT = ("VEE VCC VCTL VCREF VCLMP VBN ENH ENL A R B Nc Nr pb pk dl vcb vcas kd rk ot o1 pag DM t".split())
-RIGHT = ("ncz oo IY1 IY2 so1 so2 g1 g2 s1 s2 d1 d2 c1 c2 e1 e2 e1_4 e2_4".split())
+# The clamp's inputs A and B are kept apart (other trunks and tracks between them), as are VCTL and the tails.
+LEFT = ("VEE VCC VCTL VCREF VCLMP VBN ENH ENL A Nc pb pk R dl vcb Nr B vcas kd rk ot o1 pag DM t ncz".split())
+RIGHT = ("oo IY1 IY2 so1 so2 g1 g2 s1 s2 d1 d2 c1 c2 e1 e2 e1_4 e2_4".split())
+TRACK_ORDER = "A pb R vcas dl DM vcb pk pag ot kd rk VCTL VCREF VCLMP oo B ENH o1".split()
+
+
+def track_key(n):
+    """Tracks of a row: the order above, then the rest by name, wide ones last."""
+    return (n in WIDE, TRACK_ORDER.index(n) if n in TRACK_ORDER else len(TRACK_ORDER), n)
 
 
 def snap(v):
@@ -236,7 +243,8 @@ class Drawing:
                     sd.append(n)
             if g not in gates:
                 gates.append(g)
-        sd.sort(key=lambda n: (n in WIDE, n))
+        sd.sort(key=track_key)
+        gates.sort(key=track_key)
         ys = {}
         y = dev_y + SLOT0
         for n in sd:
@@ -535,8 +543,8 @@ def build(path):
         lo, hi = ext.get(net, (ya, ya))
         ext[net] = (min(lo, ya), max(hi, ya))
 
-    # ---- the clamp's compensation cap, beyond the right channel: bottom plate VCC, top plate ncz ----------------------
-    xr = max(xt.values()) + 3.0
+    # ---- the clamp's compensation cap, beyond the left channel: bottom plate VCC, top plate ncz -----------------------
+    xr = min(xt.values()) - 3.0 - 11.2
     cap = d.pcell("cmim", "cmim", {"w": "10u", "l": "20u"})
     yc = y_res
     d.top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(xr + 0.6, yc))))
@@ -544,7 +552,7 @@ def build(path):
     yv = yc + 2.0
     for dx in (-0.3, 0.3):
         d.via("V4", xt["VCC"] + dx, yv)
-    d.box("M5", xt["VCC"] - 0.6, yv - 0.6, xr + 1.0, yv + 0.6)
+    d.box("M5", xr + 10.0, yv - 0.6, xt["VCC"] + 0.6, yv + 0.6)
     ext["VCC"] = (min(ext["VCC"][0], yv), max(ext["VCC"][1], yv))
     # ncz: Via4 up from its trunk, TopVia1, a TopMetal1 strap into the top plate
     ynz = yc + 12.0
@@ -552,7 +560,7 @@ def build(path):
     d.via("V4", xn, ynz)
     d.box("M5", xn - 0.6, ynz - 0.6, xn + 0.6, ynz + 0.6)
     d.box("TV1", xn - 0.21, ynz - 0.21, xn + 0.21, ynz + 0.21)
-    d.box("TM1", xn - 0.82, ynz - 0.82, xr + 2.0, ynz + 0.82)
+    d.box("TM1", xr + 9.0, ynz - 0.82, xn + 0.82, ynz + 0.82)
     ext["ncz"] = (min(ext["ncz"][0], ynz), max(ext["ncz"][1], ynz))
 
     for net, (lo, hi) in ext.items():

@@ -121,7 +121,7 @@ o(mos("PSR", "R", "pb", "VCC", "VCC", "pmos", 80, 2, 2, "50 uA into the VCREF fo
 o(mos("PSB", "B", "pb", "VCC", "VCC", "pmos", 80, 2, 2, "50 uA into the VCLMP follower"))
 o(mos("PSV", "vcb", "pb", "VCC", "VCC", "pmos", 40, 2, 1, "25 uA into the output-cascode bias diode"))
 o(mos("PDL", "dl", "pb", "VCC", "VCC", "pmos", 4.8, 2, 1, "3 uA (4.8/40 of a unit): the dead band at the mirror inputs"))
-o(mos("PDM", "DM", "pb", "VCC", "VCC", "pmos", 1, 2, 1, "0.6 uA (1/40 of a unit) into the drawn dummy npn13G2 diodes, 22 nA each"))
+o(mos("PDM", "DM", "pb", "VCC", "VCC", "pmos", 1, 2, 1, "0.7 uA at tt (0.6 to 0.8 over the corners) into the drawn dummy npn13G2 diodes, 25 nA each"))
 o(mos("MB2", "pk", "VBN", "VEE", "VEE", "nmos", 4, 2, 1, "IU = 25 uA for the cascode-gate stack"))
 o(mos("PB2", "pk", "pk", "VCC", "VCC", "pmos", 200, 2, 1, "25 uA diode at Vov 0.1 V: vcas sits 0.28 V below VCC at 3.0 V, -40 C"))
 o(mos("PSK", "vcas", "pk", "VCC", "VCC", "pmos", 200, 2, 1, "25 uA into the cascode-gate stack, saturated down to VSD 0.15 V"))
