@@ -35,7 +35,7 @@ blocks steer it.
 | elmva_core | spice/elmva_core.sp (generated), layout/elmva_core.py | input pairs, predistortion diodes, quad; drawn in common centroid |
 | elmva_cas | spice/elmva_cas.sp | sg13_hv cascodes between the pairs and the diodes |
 | elmva_range | spice/elmva_range.sp | 0.5 mA tail sinks and sg13_hv range switches in series with them |
-| elmva_ctl | spice/elmva_ctl.sp (generated) | VCTL level shift and clamp, degenerated control pair, mirrors to IY1/IY2 |
+| elmva_ctl | spice/elmva_ctl.sp (generated), layout/elmva_ctl.py | VCTL level shift and clamp, degenerated control pair, mirrors to IY1/IY2; drawn |
 | elmva_bias | spice/elmva_bias.sp | delta-VBE current cell with start-up, input bias, VCREF |
 | elmva_buf | spice/elmva_buf.sp | RL on a temperature-shifted rail, emitter followers |
 | elmva_dac | spice/elmva_dac.sp | signed 5-bit current DAC into IOP/ION |
@@ -286,6 +286,14 @@ no current at all made the npn13G2 model's self-heating give no operating point 
 is clean in DRC and matches its netlist in LVS (signoff/elmva_core.toml).
 
 ![Drawn core](elmva_core_layout.png)
+
+The control block is drawn by layout/elmva_ctl.py: the control pair's 16 + 16 npn13G2 units in common centroid in a
+ring of diode-connected dummy units, its emitter resistors ABBA with dummies, the output mirrors' 2 + 41 units a side
+interdigitated, the attenuator's rppd meanders interdigitated, the OTA pair and the cascodes ABBA, the three matched
+followers side by side. 303 x 304 um. It is clean in DRC and matches its netlist in LVS; its own rows (the tails'
+ratio at VCTL 0, 0.2, 0.7 and 1.2 V, extracted) are in signoff/elmva_ctl.toml.
+
+![Drawn control block](elmva_ctl_layout.png)
 
 ## 11. Not met and limits of this datasheet
 

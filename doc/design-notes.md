@@ -1066,3 +1066,78 @@ and dac_block_step_max, at most 3 mV), tt / slow_cold / fast_hot: smallest step 
 errors), lvs (52 devices and 15 ports match), pex, the two step rows (90 values each) and the fault pass (the planted slip, cell 1's drain on cell
 2's track, fails lvs: 19 nmos in the layout against 20); the two rule rows stand open (above), so the verdict is
 SIGNOFF OPEN, not PASS.
+
+## Control block drawn (elmva_ctl)
+
+**How it is drawn** (layout/elmva_ctl.py, `make layout`; configuration signoff/elmva_ctl.toml, kind analog). One
+KLayout script places the kit's PCells a unit at a time in rows, bottom to top: the nmos bias and OTA rows, the
+collector and mirror-input cascodes, four rows of output-mirror units, the output cascodes, two rows of pmos
+turnarounds, the pmos bias rows, the followers, three resistor rows and the npn13G2 array. Each MOS row stands on its
+own tie (p+ on VEE; n+ on VCC in one NWell for a pmos row); each source/drain strip drops a Via1 onto its net's Metal2
+track across the row, each unit's fingers meet in a poly bar whose contact rises to its gate's track; a net met in
+more than one row, or a port, has a Metal4 trunk in a side channel (ports labelled there). The resistors drop their
+ends onto tracks under (and for one-segment units over) their row; the npn array is the core's unit and track scheme
+(Metal3 tracks a row). Matching, as the script reports it:
+
+| group | drawn as | centroid |
+|---|---|---|
+| control pair Q1 / Q2 | 16 + 16 npn13G2 units, ABBA along a row and its mirror in the next (4 x 8), in a ring of 28 dummy units (6 x 10 places) | both on the array's centre |
+| Re, rhigh and rppd | four 11u x 4u rhigh units a side, ABBA twice, a dummy at each end; the four 4u x 3.5u rppd units a side the same in the next row | both sides on the row's centre |
+| output mirrors | ND1, NO1, ND2, NO2 as 2 + 41 + 2 + 41 units of 20u/4u (two 10 um fingers), NO1 and NO2 alternating unit by unit in four rows of 22, ND1 and ND2 in point-symmetric pairs at the centre, 12 dummy units | ND1, ND2 on the centre; NO1, NO2 0.26 units right, 0.04 rows up / down |
+| attenuator and reference base | ten 115 um rppd units as meanders of four 28.75 um segments, in one row with a dummy at each end: DA at places 5, 7, DB at 3, 6, 9 of 1..10 | DA and DB both 0.5 places right of the row's centre (alpha's ratio); RA too; RB 1.17 left (both its ends are on R, so only its sum counts) |
+| OTA pair MO1 / MO2 | four 10u/4u units each, ABBAABBA, a dummy at each end | on the row's centre |
+| collector cascodes, mirror-input cascodes | two 40 um units a side each, ABBA, dummies at the ends | on the centre |
+| turnarounds PD1/PO1, PD2/PO2 | four 40u/4u units each in two rows, ABBA and swapped between the rows | |
+| followers PFA, PFR, PFB (and PFK, PAW) | side by side in one row, each in its own NWell on its source with its own n+ tie | |
+
+Area 303.1 x 303.7 um (92,051 um2, LVS figure); 5.66 pF of wiring (pex). The clamp's compensation cap (cmim) sits
+beyond the left channel beside VCC's trunk. The rule script on its GDS: 194 N+ areas, 13 ties, lu_b_violations 0,
+wide_space_violations 0 (`signoff sim signoff/elmva.toml rules_ctl --corner tt`).
+
+**Schematic changes for LVS.** The 29 estimated wire loads (cparasitic) are out of spice/elmva_ctl.sp (LVS refuses
+ideal elements; the extraction gives them). The pair's 28 dummy units are in it, as diodes on their own net DM fed by
+a small pmos from the PMOS bias line (XPDM, 1u/2u: 0.71 uA at tt, 0.62 / 0.82 uA at slow_cold / fast_hot, 25 nA a
+dummy, from a scratch copy of the bench with an ammeter in its feed): a dummy with every terminal on VEE is the
+model's singular point at fast, hot corners (design notes, "Dummy units and the operating point"), and in power-down
+pb rises to VCC and the feed stops. The MOS and resistor dummies have every terminal on VEE (LVS drops them).
+
+**Failures met while drawing.** LVS, first run: Nc and Nr merged into VEE. Cause: each npn row's ring went to VEE's
+trunk at the ring's bottom wall, whose via stack put a Metal3 pad at the height of the base tracks, which cross the
+VEE trunk on their way out. Fix: the ring's tap at 1.0 um above the unit's centre, between the emitter and collector
+tracks. DRC, first run: V2.c1 in 13 places: a wide (0.8 um) track's three-via stack at its trunk stood beyond the
+track's end. Fix: wide tracks run 0.8 um past their trunk. The rule script then found 4 N+ areas beyond 20 um of a
+tie (LU.b): the output cascodes' 20 um fingers, 21.4 um above their row's tie. Fix: a second tie over every row with
+fingers longer than 15 um. Zero DRC errors and an LVS match since.
+
+**Wire loads on the clamp loop.** In the first draw the clamp's inputs A and B shared 68 fF (their tracks and trunks
+side by side) and the OTA's mirror node o1 carried 207 fF. Tracks are now ordered to keep A and B apart (0.9 fF) and
+o1 beside static nets: A 179, B 145, o1 121, oo 70, ncz 45 fF (extraction of ea7ee4b). The stability bench's
+open-loop copy (bench/ctl_stb.inc), never drawn, now carries each net's extracted total to VEE in place of the 3 to
+10 fF estimates: phase margin 56.0 / 57.5 / 53.2 degrees at tt / slow_cold / fast_hot, unity gain at 28.6 / 30.6 /
+27.3 MHz, against 57.5 / 58.6 / 54.2 degrees and 37.7 / 41.9 / 34.8 MHz with the estimates (`signoff sim
+signoff/elmva.toml stability --corner tt,slow_cold,fast_hot`).
+
+**The block bench** (bench/ctl.sp). The extracted block between stand-ins of its neighbours: VBN from a diode unit on
+IU0 (55 mV PTAT across a copy of R_W, 25.0 uA at 27 C, as the DAC's block bench), VCREF and VCLMP at the bias cell's
+0.1856 / 0.2006 V behind 1.8 kohm, VCTL through 100 ohm, ENH/ENL from a level shifter; IY1 and IY2 through ammeters
+into the quad's emitter side as in the core (RQ3-RQ6 and 25 npn13G2 units a device, bases on D1/D2 of 25 units each
+through Rd, collectors through RL from the load rail). Operating points at VCTL 0, 0.2, 0.7 and 1.2 V; each level
+reports only if its own operating point was found (else -1, which fails its rows). Figures (`signoff run
+signoff/elmva_ctl.toml -j 2` on ea7ee4b, extracted; the schematic within 0.0001 in y and 0.02 dB):
+
+| figure (bench ctl) | tt | slow_cold | fast_hot | row |
+|---|---|---|---|---|
+| y at VCTL 0 V (clamped) | 0.0231 | 0.0216 | 0.0244 | ctl_y_clamped, at least 0.018 |
+| y at VCTL 0.2 V | 0.0263 | 0.0241 | 0.0337 | ctl_y_floor, at least 0.018 |
+| y at VCTL 0.7 V | 0.827 | 0.787 | 0.867 | |
+| y at VCTL 1.2 V | 1.000 | 1.000 | 1.000 | ctl_y_full, at least 0.98 |
+| IY1 + IY2 at 0.2 / 0.7 / 1.2 V (mA) | 1.862 / 1.890 / 1.976 | 1.589 / 1.613 / 1.686 | 2.197 / 2.232 / 2.332 | |
+| (IY1 - IY2) / IU0 at 1.2 V | 79.15 | 78.63 | 79.55 | ctl_tail_difference_full, 75.1 to 84.3 |
+| 20 log10 of (IY1 - IY2) at 1.2 V over 0.2 V (dB) | 32.11 | 32.87 | 29.97 | ctl_control_range, at least 27 |
+| A at 0.7 V (V); oo below VCC (V) | 1.825; 0.107 | 1.863; 0.088 | 1.795; 0.128 | |
+
+The control-range row's limit: the gain is RL (IY1 - IY2) / A, but the quad adds to the tails' ratio at small y: the
+whole amplifier's ac bench gives 36.36 dB at tt (`signoff sim signoff/elmva.toml ac --corner tt`, this branch) against
+32.11 dB here, and the datasheet's 33.92 dB at fast_hot against 29.97 dB here. So the block needs 26 dB for the
+amplifier's 30 dB; the row asks 27. With a fixed IU0 of 25 uA at every corner the fast_hot figure was 29.33 dB (It
+too small for 85 C, so a larger y(0.2 V)); the PTAT IU0 is the bias cell's.
