@@ -104,12 +104,13 @@ ROWS = [  # name, type, bulk, units (instance, or (D, kind)); bottom to top
     ("pfol", "pw", None, ["PFK", "PFA", "PFR", "PFB", "PAW"]),
 ]
 # ---- output mirror array: 'i' ND1, 'o' NO1, 'j' ND2, 'p' NO2, '.' a dummy; one string a row -------------------------
-# NO1 and NO2 alternate unit by unit (same centroid); ND1 and ND2 near the centre, in point-symmetric places.
+# NO1 and NO2 alternate unit by unit; ND1 and ND2 near the centre, in point-symmetric places. The two places left over
+# (82 + 4 units in 88) are side by side at one end, so NO1's and NO2's centroids move alike (0.024 units apart).
 MIR_LETTERS = {"i": "ND1", "o": "NO1", "j": "ND2", "p": "NO2"}
-MIR_GRID = ["..popopopopopopopopopop.",
+MIR_GRID = ["...opopopopopopopopopop.",
             ".popopopopoijpopopopopo.",
             ".opopopopopjiopopopopop.",
-            "..opopopopopopopopopopo."]
+            ".popopopopopopopopopopo."]
 
 # ---- resistors: (name, PCell, w, l a segment, segments, end a, end b); a dummy's ends are on VEE ------------------
 # Attenuator and reference base: ten 115 um rppd units as meanders of four 28.75 um segments, interdigitated with a
