@@ -1141,3 +1141,25 @@ whole amplifier's ac bench gives 36.36 dB at tt (`signoff sim signoff/elmva.toml
 32.11 dB here, and the datasheet's 33.92 dB at fast_hot against 29.97 dB here. So the block needs 26 dB for the
 amplifier's 30 dB; the row asks 27. With a fixed IU0 of 25 uA at every corner the fast_hot figure was 29.33 dB (It
 too small for 85 C, so a larger y(0.2 V)); the PTAT IU0 is the bias cell's.
+
+**The whole amplifier with the block drawn** (a scratch copy of signoff/elmva.toml under build/, not committed, with
+elmva_ctl's layout key beside the core's; the lead's configuration still simulates the schematic). At tt, -j 1, on the
+layout of fb4d5b0, against the same benches on the schematic (`signoff sim signoff/elmva.toml BENCH --corner tt`):
+
+| figure | schematic | drawn (extracted) |
+|---|---|---|
+| ac: gain_max_hi / gain_max_lo (dB) | 20.140 / 0.039 | 20.140 / 0.039 |
+| ac: ctrl_range_hi (dB); bw_hi (MHz) | 36.36; 631.7 | 36.36; 631.7 |
+| func: gain_hi_db / gain_err_db; code_err_steps | 20.119 / 0.119; 0.0144 | 20.118 / 0.118; 0.0144 |
+| pden: disable / enable time (us); standby current (uA) | 0.386 / 0.385; 1.839 | 0.400 / 0.390; 1.851 |
+| seconds: ac, func, pden | 32, 67, 107 | 60, 195, 237 |
+
+Every operating point was found at tt and no run stalled; the extraction's 28 dummy diodes, 5.7 pF of wiring and
+~830 devices cost about twice the time.
+
+**Seen while checking, not from this block: no operating point at fast_hot.** `signoff sim signoff/elmva.toml ac
+--corner fast_hot` and `... slew --corner fast_hot` find no operating point ('temperature limiting function received
+NaN', gmin and source stepping failed; ac's transient start was still running at 256 s, slew's stopped with 'timestep
+too small'). The same two runs with the control block's netlist of ce995b9 (main before this branch, in a scratch
+copy) fail the same way, so it is not the drawn block's dummies or their feed; with the layout key in, slew at
+fast_hot fails the same way too.
