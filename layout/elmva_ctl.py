@@ -87,11 +87,11 @@ DEV = {
 # PSA..PSV are 80u/2u: two units of p10l2x4 each, PSV 40u/2u one; PB2/PSK 200u/2u: two units of p10l2x10 each
 D = "-"          # a dummy unit of the row's kind: every terminal on the row's bulk net
 ROWS = [  # name, type, bulk, units (instance, or (D, kind)); bottom to top
-    ("nbias", "n", "VEE", ["MT", "MB1", "MOT", "MB2", "MAD", "MV", "NDL1", "NDL", "NDL2", "NG1", "NG2"]),
-    # the OTA pair: MO1 and MO2 in four units each, ABBA twice, a dummy at each end
-    ("ota", "n", "VEE", [(D, "mo"), "MO1", "MO2", "MO2", "MO1", "MO1", "MO2", "MO2", "MO1", (D, "mo"), "MK"]),
-    # collector cascodes and mirror input cascodes, each pair ABBA
-    ("casc", "n", "VEE", [(D, "mc"), "MC1", "MC2", "MC2", "MC1", (D, "mc"), (D, "nic"), "NIC1", "NIC2", "NIC2",
+    # bias sinks, the OTA pair (MO1 and MO2 in four units each, ABBA twice, a dummy at each end), the collector
+    # cascodes and the mirror input cascodes (each pair ABBA): one row
+    ("nlow", "n", "VEE", ["MT", "MB1", "MOT", "MB2", "MAD", "MV", "NDL1", "NDL", "NDL2", "NG1", "NG2",
+                          (D, "mo"), "MO1", "MO2", "MO2", "MO1", "MO1", "MO2", "MO2", "MO1", (D, "mo"), "MK",
+                          (D, "mc"), "MC1", "MC2", "MC2", "MC1", (D, "mc"), (D, "nic"), "NIC1", "NIC2", "NIC2",
                           "NIC1", (D, "nic")]),
     # output mirrors: 2 + 41 units a side in four rows, filled below
     ("mir0", "n", "VEE", []), ("mir1", "n", "VEE", []), ("mir2", "n", "VEE", []), ("mir3", "n", "VEE", []),
@@ -116,24 +116,25 @@ MIR_GRID = ["...opopopopopopopopopop.",
 # Attenuator and reference base: ten 115 um rppd units as meanders of four 28.75 um segments, interdigitated with a
 # dummy at each end (alpha's units DA/DB share a centroid).
 RUNIT = ("rppd", 1.0, 28.75, 4)
+RH, RP = ("rhigh", 11.0, 4.0, 1), ("rppd", 4.0, 3.5, 1)   # Re's units
 RES_ROWS = [
     ("att", [("RD", "-"), ("XRRB1", "Nr", "rrb1"), ("XRRB2", "rrb1", "rrb2"), ("XRDB1", "Nc", "rdb1"),
              ("XRRA1", "R", "rra1"), ("XRDA1", "A", "rda1"), ("XRDB2", "rdb1", "rdb2"), ("XRDA2", "rda1", "Nc"),
              ("XRRA2", "rra1", "Nr"), ("XRDB3", "rdb2", "R"), ("XRRB3", "rrb2", "R"), ("RD", "-"),
              ("XRZ", "oo", "ncz", ("rppd", 1.0, 19.25, 4)), ("XRK", "kd", "rk", ("rppd", 1.0, 23.0, 2))]),
-    # Re: four rhigh 11u x 4u a side, ABBA twice, a dummy each end; then four rppd 4u x 3.5u a side the same way
-    ("reh", [("RD", "-", ("rhigh", 11.0, 4.0, 1)),
-             ("XREH1_1", "e1", "e1_1"), ("XREH2_1", "e2", "e2_1"), ("XREH2_2", "e2_2", "e2_1"),
-             ("XREH1_2", "e1_2", "e1_1"), ("XREH1_3", "e1_2", "e1_3"), ("XREH2_3", "e2_2", "e2_3"),
-             ("XREH2_4", "e2_4", "e2_3"), ("XREH1_4", "e1_4", "e1_3"), ("RD", "-", ("rhigh", 11.0, 4.0, 1))]),
-    ("rep", [("RD", "-", ("rppd", 4.0, 3.5, 1)),
-             ("XREP1_1", "e1_4", "e1_5"), ("XREP2_1", "e2_4", "e2_5"), ("XREP2_2", "e2_6", "e2_5"),
-             ("XREP1_2", "e1_6", "e1_5"), ("XREP1_3", "e1_6", "e1_7"), ("XREP2_3", "e2_6", "e2_7"),
-             ("XREP2_4", "t", "e2_7"), ("XREP1_4", "t", "e1_7"), ("RD", "-", ("rppd", 4.0, 3.5, 1))]),
+    # Re: four rhigh 11u x 4u a side, ABBA twice, a dummy each end; beside them four rppd 4u x 3.5u a side the same way
+    ("re", [("RD", "-", RH),
+            ("XREH1_1", "e1", "e1_1", RH), ("XREH2_1", "e2", "e2_1", RH), ("XREH2_2", "e2_2", "e2_1", RH),
+            ("XREH1_2", "e1_2", "e1_1", RH), ("XREH1_3", "e1_2", "e1_3", RH), ("XREH2_3", "e2_2", "e2_3", RH),
+            ("XREH2_4", "e2_4", "e2_3", RH), ("XREH1_4", "e1_4", "e1_3", RH), ("RD", "-", RH),
+            ("RD", "-", RP),
+            ("XREP1_1", "e1_4", "e1_5", RP), ("XREP2_1", "e2_4", "e2_5", RP), ("XREP2_2", "e2_6", "e2_5", RP),
+            ("XREP1_2", "e1_6", "e1_5", RP), ("XREP1_3", "e1_6", "e1_7", RP), ("XREP2_3", "e2_6", "e2_7", RP),
+            ("XREP2_4", "t", "e2_7", RP), ("XREP1_4", "t", "e1_7", RP), ("RD", "-", RP)]),
 ]
 ATT_GROUPS = ["XRDA", "XRDB", "XRRA", "XRRB"]
 RE_GROUPS = ["XREH1", "XREH2", "XREP1", "XREP2"]
-RKIND = {"reh": ("rhigh", 11.0, 4.0, 1), "rep": ("rppd", 4.0, 3.5, 1), "att": RUNIT}
+RKIND = {"re": RH, "att": RUNIT}
 SEG_PITCH = 2.0              # a meander's segment pitch (the PCell's SegmentSpacing): 1 um between 1 um segments
 
 # ---- control pair: 'A' Q1 (base Nc), 'B' Q2 (base Nr), in a ring of diode-connected dummies on DM ------------------
@@ -588,10 +589,11 @@ def build(path):
         for k, u in enumerate(units):
             if u[1] != "-" and u[0][:-1].rstrip("_") in ATT_GROUPS + RE_GROUPS:
                 groups.setdefault(u[0][:-1].rstrip("_"), []).append(k)
+        fam = lambda g: "att" if g in ATT_GROUPS else g[:4]
         for g, ks in groups.items():
-            real = [k for k, u in enumerate(units) if u[1] != "-" and u[0][:-1].rstrip("_") in ATT_GROUPS + RE_GROUPS]
+            real = [k for h, kk in groups.items() if fam(h) == fam(g) for k in kk]
             mid = (min(real) + max(real)) / 2
-            print(f"  {name:13s} {g:6s} centroid {sum(ks) / len(ks) - mid:+.2f} places from the row's centre")
+            print(f"  {name:13s} {g:6s} centroid {sum(ks) / len(ks) - mid:+.2f} places from its group's centre")
 
 
 if __name__ == "__main__":
