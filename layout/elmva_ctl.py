@@ -118,10 +118,6 @@ MIR_GRID = ["...opopopopopopopopopop.",
 RUNIT = ("rppd", 1.0, 28.75, 4)
 RH, RP = ("rhigh", 11.0, 4.0, 1), ("rppd", 4.0, 3.5, 1)   # Re's units
 RES_ROWS = [
-    ("att", [("RD", "-"), ("XRRB1", "Nr", "rrb1"), ("XRRB2", "rrb1", "rrb2"), ("XRDB1", "Nc", "rdb1"),
-             ("XRRA1", "R", "rra1"), ("XRDA1", "A", "rda1"), ("XRDB2", "rdb1", "rdb2"), ("XRDA2", "rda1", "Nc"),
-             ("XRRA2", "rra1", "Nr"), ("XRDB3", "rdb2", "R"), ("XRRB3", "rrb2", "R"), ("RD", "-"),
-             ("XRZ", "oo", "ncz", ("rppd", 1.0, 19.25, 4)), ("XRK", "kd", "rk", ("rppd", 1.0, 23.0, 2))]),
     # Re: four rhigh 11u x 4u a side, ABBA twice, a dummy each end; beside them four rppd 4u x 3.5u a side the same way
     ("re", [("RD", "-", RH),
             ("XREH1_1", "e1", "e1_1", RH), ("XREH2_1", "e2", "e2_1", RH), ("XREH2_2", "e2_2", "e2_1", RH),
@@ -131,10 +127,15 @@ RES_ROWS = [
             ("XREP1_1", "e1_4", "e1_5", RP), ("XREP2_1", "e2_4", "e2_5", RP), ("XREP2_2", "e2_6", "e2_5", RP),
             ("XREP1_2", "e1_6", "e1_5", RP), ("XREP1_3", "e1_6", "e1_7", RP), ("XREP2_3", "e2_6", "e2_7", RP),
             ("XREP2_4", "t", "e2_7", RP), ("XREP1_4", "t", "e1_7", RP), ("RD", "-", RP)]),
+    ("att", [("RD", "-"), ("XRRB1", "Nr", "rrb1"), ("XRRB2", "rrb1", "rrb2"), ("XRDB1", "Nc", "rdb1"),
+             ("XRRA1", "R", "rra1"), ("XRDA1", "A", "rda1"), ("XRDB2", "rdb1", "rdb2"), ("XRDA2", "rda1", "Nc"),
+             ("XRRA2", "rra1", "Nr"), ("XRDB3", "rdb2", "R"), ("XRRB3", "rrb2", "R"), ("RD", "-"),
+             ("XRZ", "oo", "ncz", ("rppd", 1.0, 19.25, 4)), ("XRK", "kd", "rk", ("rppd", 1.0, 23.0, 2))]),
 ]
 ATT_GROUPS = ["XRDA", "XRDB", "XRRA", "XRRB"]
 RE_GROUPS = ["XREH1", "XREH2", "XREP1", "XREP2"]
 RKIND = {"re": RH, "att": RUNIT}
+BAND_GAP = 3.0               # the attenuator's row to the npn array beside it
 SEG_PITCH = 2.0              # a meander's segment pitch (the PCell's SegmentSpacing): 1 um between 1 um segments
 
 # ---- control pair: 'A' Q1 (base Nc), 'B' Q2 (base Nr), in a ring of diode-connected dummies on DM ------------------
@@ -150,9 +151,13 @@ DM_X, DM_Y = -2.15, 2.20     # a dummy's Metal1 bar and its Via1 onto DM's Metal
 # ---- channels: net -> side; ports are labelled on their trunks --------------------------------------------------------
 PORTS = "VCC VCTL VCREF VCLMP IY1 IY2 VBN ENH ENL VEE".split()
 # The clamp's inputs A and B are kept apart (other trunks and tracks between them), as are VCTL and the tails.
-LEFT = ("VEE VCC VCTL VCREF VCLMP VBN ENH ENL A Nc pb pk R dl vcb Nr B vcas kd rk ot o1 pag DM t ncz".split())
-RIGHT = ("oo IY1 IY2 so1 so2 g1 g2 s1 s2 d1 d2 c1 c2 e1 e2 e1_4 e2_4".split())
-TRACK_ORDER = "A pb R vcas dl DM vcb pk pag ot kd rk VCTL VCREF VCLMP oo B ENH o1".split()
+# The OTA's output oo and mirror node o1 run between the rails, with more room beside them and beside A and B.
+LEFT = ("VEE oo VCC o1 VCTL VCREF VCLMP VBN ENH ENL A Nc pb pk R dl vcb Nr B vcas kd rk ot pag DM t ncz".split())
+ROOMY = {"oo", "o1", "A", "B"}
+KSP_ROOMY = 1.6              # trunk edge to edge beside those
+RIGHT = ("IY1 IY2 so1 so2 g1 g2 s1 s2 d1 d2 c1 c2 e1 e2 e1_4 e2_4".split())
+# The OTA's output oo, its mirror node o1 and the clamp's node A each beside quiet (diode-held) nets in a row's tracks.
+TRACK_ORDER = "oo pk o1 vcas pag rk A pb R dl DM vcb ot kd VCTL VCREF VCLMP B ENH".split()
 
 
 def track_key(n):
@@ -306,13 +311,18 @@ class Drawing:
         return top, width
 
     # ---- a row of resistors ----------------------------------------------------------------------------------------
-    def res_row(self, y0, units, default):
+    @staticmethod
+    def res_row_width(units, default):
+        kinds = [u[3] if len(u) > 3 else (u[2] if u[1] == "-" and len(u) > 2 else default) for u in units]
+        return sum(k[1] * k[3] + (SEG_PITCH - k[1]) * (k[3] - 1) for k in kinds) + 1.2 * (len(units) - 1) + 1.0
+
+    def res_row(self, y0, units, default, xc=0.0):
         """units: (name, a, b[, kind]) with a == '-' for a dummy (ends on VEE); tracks under the row, and over it for
         one-segment resistors whose ends are at both ends. Returns the row's top and width."""
         kinds = [u[3] if len(u) > 3 else (u[2] if u[1] == "-" and len(u) > 2 else default) for u in units]
         wid = [k[1] * k[3] + (SEG_PITCH - k[1]) * (k[3] - 1) for k in kinds]
         width = sum(wid) + 1.2 * (len(units) - 1) + 1.0
-        x0 = -width / 2 + 0.5
+        x0 = xc - width / 2 + 0.5
         nets_lo, nets_hi = [], []
         for u, k in zip(units, kinds):
             if u[1] == "-":
@@ -363,7 +373,7 @@ class Drawing:
         for (net, yt), xs in spans.items():
             self.tracks.append((net, "M2", yt, min(xs) - 0.15, max(xs) + 0.15, TW))
         top = (max(yhi.values()) + 0.1 if yhi else body + hmax + 0.5) + ROW_GAP
-        return top, width
+        return top, width, body
 
     # ---- npn13G2 units (as the core's) -----------------------------------------------------------------------------
     def npn_unit(self, cell, x, y, dummy):
@@ -399,12 +409,12 @@ class Drawing:
         self.box("M2", x - 0.145, ystart, x + 0.145, yend)
         self.via("V2", x, y + slot)
 
-    def npn_array(self, y0):
-        """The control pair in its ring of dummies, centred on x = 0 from base y0. Returns top and width."""
+    def npn_array(self, y0, xc=0.0):
+        """The control pair in its ring of dummies, centred on x = xc from base y0. Returns top and width."""
         grid = ["." * (len(NPN_GRID[0]) + 2)] + ["." + r + "." for r in NPN_GRID] + ["." * (len(NPN_GRID[0]) + 2)]
         cols = len(grid[0])
         width = cols * PX
-        xl = -width / 2
+        xl = xc - width / 2
         cell = self.pcell("npn", "npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
         for i, row in enumerate(grid):
             yu = y0 - RING_Y0 + PY * i
@@ -443,7 +453,9 @@ class Drawing:
                 xb = xl + RING_X + DM_X
                 self.via("V2", xb, yu + DM_Y)
                 self.tracks.append(("DM", "M3", yu + DM_Y, xb - 0.2, xb + 0.2, NTW))
-            self.ties.append(("VEE", xl, yu + 1.0))   # clear of the row's Metal3 tracks at the VEE trunk
+            # the ring to VEE's trunk on Metal3 from its left wall, between the emitter and collector tracks
+            self.stack(xl + WALL / 2, yu + 1.0, "M1", "M3")
+            self.tracks.append(("VEE", "M3", yu + 1.0, xl + WALL / 2 - 0.2, xl + WALL / 2 + 0.2, NTW))
         # DM: Metal2 down the outer columns, over every row's dummies
         for xd in (xl + RING_X + DM_X, xl + RING_X + PX * (cols - 1) + DM_X):
             self.box("M2", xd - 0.15, y0 - RING_Y0 + DM_Y - 0.15, xd + 0.15, y0 - RING_Y0 + PY * (len(grid) - 1) + DM_Y + 0.15)
@@ -487,15 +499,19 @@ def build(path):
         y = top
         prev = typ
     y += WELL_GAP
-    y_res = y
-    for name, units in RES_ROWS:
-        top, w = d.res_row(y, units, RKIND[name])
-        widths.append(w)
-        y = top
-    y_npn = y + 0.5
-    top, w = d.npn_array(y_npn)
+    # Re's row, then the attenuator's row with the npn array beside it (the array's Metal3 tracks pass over the
+    # resistors, above the row's own Metal2 tracks)
+    top, w, _ = d.res_row(y, RES_ROWS[0][1], RKIND[RES_ROWS[0][0]])
     widths.append(w)
     y = top
+    y_res = y
+    w_att = d.res_row_width(RES_ROWS[1][1], RKIND[RES_ROWS[1][0]])
+    w_npn = PX * (len(NPN_GRID[0]) + 2)
+    total = w_att + BAND_GAP + w_npn
+    top_a, w, body = d.res_row(y, RES_ROWS[1][1], RKIND[RES_ROWS[1][0]], -total / 2 + w_att / 2)
+    top_n, _ = d.npn_array(body, total / 2 - w_npn / 2)
+    widths.append(total)
+    y = max(top_a, top_n)
     half = max(widths) / 2 + 0.6
     for y0, y1, w in nwells:   # one NWell over a pmos row and its n+ tie, thick oxide over it
         d.box("NWell", -w / 2 - 1.1, y0, w / 2 + 1.1, y1)
@@ -517,8 +533,9 @@ def build(path):
             if n not in trunk_nets:
                 continue
             kw = KW_WIDE if n in WIDE else KW
-            xt[n] = sgn * (pos + kw / 2)
-            pos += kw + KSP
+            room = KSP_ROOMY - KSP if n in ROOMY else 0.0
+            xt[n] = sgn * (pos + room + kw / 2)
+            pos += kw + KSP + 2 * room
     missing = [n for n in trunk_nets if n not in xt]
     if missing:
         raise SystemExit(f"elmva_ctl: no channel for {missing}")
