@@ -1070,9 +1070,10 @@ SIGNOFF OPEN, not PASS.
 ## Control block drawn (elmva_ctl)
 
 **How it is drawn** (layout/elmva_ctl.py, `make layout`; configuration signoff/elmva_ctl.toml, kind analog). One
-KLayout script places the kit's PCells a unit at a time in rows, bottom to top: the nmos bias and OTA rows, the
-collector and mirror-input cascodes, four rows of output-mirror units, the output cascodes, two rows of pmos
-turnarounds, the pmos bias rows, the followers, three resistor rows and the npn13G2 array. Each MOS row stands on its
+KLayout script places the kit's PCells a unit at a time in rows, bottom to top: one nmos row (bias sinks, OTA pair,
+collector and mirror-input cascodes), four rows of output-mirror units, the output cascodes, two rows of pmos
+turnarounds, two pmos bias rows, the followers, Re's row (rhigh and rppd units side by side), and the attenuator's row
+with the npn13G2 array beside it (the array's Metal3 tracks pass over the resistors). Each MOS row stands on its
 own tie (p+ on VEE; n+ on VCC in one NWell for a pmos row); each source/drain strip drops a Via1 onto its net's Metal2
 track across the row, each unit's fingers meet in a poly bar whose contact rises to its gate's track; a net met in
 more than one row, or a port, has a Metal4 trunk in a side channel (ports labelled there). The resistors drop their
@@ -1090,9 +1091,11 @@ ends onto tracks under (and for one-segment units over) their row; the npn array
 | turnarounds PD1/PO1, PD2/PO2 | four 40u/4u units each in two rows, ABBA and swapped between the rows | |
 | followers PFA, PFR, PFB (and PFK, PAW) | side by side in one row, each in its own NWell on its source with its own n+ tie | |
 
-Area 303.1 x 303.7 um (92,051 um2, LVS figure); 5.66 pF of wiring (pex). The clamp's compensation cap (cmim) sits
-beyond the left channel beside VCC's trunk. The rule script on its GDS: 194 N+ areas, 13 ties, lu_b_violations 0,
-wide_space_violations 0 (`signoff sim signoff/elmva.toml rules_ctl --corner tt`).
+Area 308.1 x 241.0 um (74,265 um2, LVS figure; the first draw, a row a group, was 303.1 x 303.7 um, 92,051 um2);
+5.53 pF of wiring (pex), most of it on the mirror gates g1/g2 (0.80 pF each), the cascode gate vcb (0.73 pF) and the
+turnaround drains (0.33 / 0.37 pF), all low-impedance nodes. The clamp's compensation cap (cmim) sits beyond the left
+channel beside VCC's trunk. The rule script on its GDS: lu_b_violations 0, wide_space_violations 0 (`signoff sim
+signoff/elmva.toml rules_ctl --corner tt`, and `python3 -m elmva.rules` on the GDS of 48aa1bb).
 
 **Schematic changes for LVS.** The 29 estimated wire loads (cparasitic) are out of spice/elmva_ctl.sp (LVS refuses
 ideal elements; the extraction gives them). The pair's 28 dummy units are in it, as diodes on their own net DM fed by
@@ -1110,12 +1113,14 @@ tie (LU.b): the output cascodes' 20 um fingers, 21.4 um above their row's tie. F
 fingers longer than 15 um. Zero DRC errors and an LVS match since.
 
 **Wire loads on the clamp loop.** In the first draw the clamp's inputs A and B shared 68 fF (their tracks and trunks
-side by side) and the OTA's mirror node o1 carried 207 fF. Tracks are now ordered to keep A and B apart (0.9 fF) and
-o1 beside static nets: A 179, B 145, o1 121, oo 70, ncz 45 fF (extraction of ea7ee4b). The stability bench's
-open-loop copy (bench/ctl_stb.inc), never drawn, now carries each net's extracted total to VEE in place of the 3 to
-10 fF estimates: phase margin 56.0 / 57.5 / 53.2 degrees at tt / slow_cold / fast_hot, unity gain at 28.6 / 30.6 /
-27.3 MHz, against 57.5 / 58.6 / 54.2 degrees and 37.7 / 41.9 / 34.8 MHz with the estimates (`signoff sim
-signoff/elmva.toml stability --corner tt,slow_cold,fast_hot`).
+side by side) and the OTA's mirror node o1 carried 207 fF; in the compacted draw the OTA's output oo shared 57 fF with
+pag and 47 fF with o1 (their tracks side by side in the pmos row of the mirror and pull-up). Tracks are now ordered so
+that A, oo and o1 each lie beside quiet, diode-held nets (pk, vcas, pag, rk), and the trunks of oo and o1 run between
+the rails with more room: A-B 0.5 fF, oo-o1 under 10 fF; totals A 215, B 166, oo 166, o1 177, ncz 55 fF (extraction of
+48aa1bb). The stability bench's open-loop copy (bench/ctl_stb.inc), never drawn, now carries each net's extracted
+total to VEE in place of the 3 to 10 fF estimates: phase margin 56.1 / 58.3 / 53.1 degrees at tt / slow_cold /
+fast_hot, unity gain at 23.0 / 23.8 / 22.6 MHz, against 57.5 / 58.6 / 54.2 degrees and 37.7 / 41.9 / 34.8 MHz with
+the estimates (`signoff sim signoff/elmva.toml stability --corner tt,slow_cold,fast_hot`).
 
 **The block bench** (bench/ctl.sp). The extracted block between stand-ins of its neighbours: VBN from a diode unit on
 IU0 (55 mV PTAT across a copy of R_W, 25.0 uA at 27 C, as the DAC's block bench), VCREF and VCLMP at the bias cell's
@@ -1123,7 +1128,8 @@ IU0 (55 mV PTAT across a copy of R_W, 25.0 uA at 27 C, as the DAC's block bench)
 into the quad's emitter side as in the core (RQ3-RQ6 and 25 npn13G2 units a device, bases on D1/D2 of 25 units each
 through Rd, collectors through RL from the load rail). Operating points at VCTL 0, 0.2, 0.7 and 1.2 V; each level
 reports only if its own operating point was found (else -1, which fails its rows). Figures (`signoff run
-signoff/elmva_ctl.toml -j 2` on ea7ee4b, extracted; the schematic within 0.0001 in y and 0.02 dB):
+signoff/elmva_ctl.toml -j 2` on ea7ee4b and again on 48aa1bb, the same to the printed digits, extracted; the
+schematic within 0.0001 in y and 0.02 dB):
 
 | figure (bench ctl) | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
