@@ -1083,10 +1083,10 @@ ends onto tracks under (and for one-segment units over) their row; the npn array
 | group | drawn as | centroid |
 |---|---|---|
 | control pair Q1 / Q2 | 16 + 16 npn13G2 units, ABBA along a row and its mirror in the next (4 x 8), in a ring of 28 dummy units (6 x 10 places) | both on the array's centre |
-| Re, rhigh and rppd | four 11u x 4u rhigh units a side, ABBA twice, a dummy at each end; the four 4u x 3.5u rppd units a side the same in the next row | both sides on the row's centre |
+| Re, rhigh and rppd | four 11u x 4u rhigh units a side, ABBA twice, a dummy at each end; beside them in the same row the four 4u x 3.5u rppd units a side the same way | both sides on the row's centre |
 | output mirrors | ND1, NO1, ND2, NO2 as 2 + 41 + 2 + 41 units of 20u/4u (two 10 um fingers), NO1 and NO2 alternating unit by unit in four rows of 22, ND1 and ND2 in point-symmetric pairs at the centre, the two places left over side by side at one end, 10 dummy units | ND1, ND2 on the centre; NO1, NO2 0.26 / 0.23 units right, 0.04 rows up (first draw: the left-over places at two rows' ends, 0.04 rows up / down) |
 | attenuator and reference base | ten 115 um rppd units as meanders of four 28.75 um segments, in one row with a dummy at each end: DA at places 5, 7, DB at 3, 6, 9 of 1..10 | DA and DB both 0.5 places right of the row's centre (alpha's ratio); RA too; RB 1.17 left (both its ends are on R, so only its sum counts) |
-| OTA pair MO1 / MO2 | four 10u/4u units each, ABBAABBA, a dummy at each end | on the row's centre |
+| OTA pair MO1 / MO2 | four 10u/4u units each, ABBAABBA, a dummy at each end | on the group's centre |
 | collector cascodes, mirror-input cascodes | two 40 um units a side each, ABBA, dummies at the ends | on the centre |
 | turnarounds PD1/PO1, PD2/PO2 | four 40u/4u units each in two rows, ABBA and swapped between the rows | |
 | followers PFA, PFR, PFB (and PFK, PAW) | side by side in one row, each in its own NWell on its source with its own n+ tie | |
