@@ -155,6 +155,17 @@ PORTS = "VCC VCTL VCREF VCLMP IY1 IY2 VBN ENH ENL VEE".split()
 LEFT = ("VEE oo VCC o1 VCTL VCREF VCLMP VBN ENH ENL A Nc pb pk R dl vcb Nr B vcas kd rk ot pag DM t ncz".split())
 ROOMY = {"oo", "o1", "A", "B"}
 KSP_ROOMY = 1.6              # trunk edge to edge beside those
+ROOM_TRK = 0.5               # more room each side of their tracks in a row (0.8 um to the next track, not 0.3)
+
+
+def track_ys(nets, y):
+    """Track heights from y on a 0.5 um pitch, with more room beside the nets in ROOMY."""
+    out = {}
+    for n in nets:
+        y += ROOM_TRK if n in ROOMY else 0.0
+        out[n] = y
+        y += 0.5 + (ROOM_TRK if n in ROOMY else 0.0)
+    return out
 RIGHT = ("IY1 IY2 so1 so2 g1 g2 s1 s2 d1 d2 c1 c2 e1 e2 e1_4 e2_4".split())
 # The OTA's output oo, its mirror node o1 and the clamp's node A each beside quiet (diode-held) nets in a row's tracks.
 TRACK_ORDER = "oo pk o1 vcas pag rk A pb R dl DM vcb ot kd VCTL VCREF VCLMP B ENH".split()
@@ -256,12 +267,13 @@ class Drawing:
         y = dev_y + SLOT0
         for n in sd:
             w = TW_WIDE if n in WIDE else TW
+            y += ROOM_TRK if n in ROOMY else 0.0
             ys[n] = y + w / 2 - TW / 2
-            y += w + 0.3
+            y += w + 0.3 + (ROOM_TRK if n in ROOMY else 0.0)
         wmax = max(KIND[u[0]][1] for u in units)
         strip_top = dev_y + max(wmax, y - 0.3 + 0.1 - dev_y)
         gy = strip_top + G_UP
-        gys = {n: gy + G_TRACK + 0.5 * k for k, n in enumerate(gates)}
+        gys = track_ys(gates, gy + G_TRACK)
         spans = {}
         x = x0
         for (kind, d, g, s), w_a in zip(units, la):
@@ -303,7 +315,7 @@ class Drawing:
         if not own_wells:
             self.tie(x0 - 0.3, x0 + width + 0.3, y0, ptype == "n")
             self.ties.append((bulk, x0 - 0.3, y0 + TIE_H / 2))
-        top = gy + G_TRACK + 0.5 * (len(gates) - 1) + 0.1 + ROW_GAP
+        top = max(gys.values(), default=gy + G_TRACK) + 0.1 + ROW_GAP
         if wmax > 15 and not own_wells:   # fingers over 15 um: a second tie over the gate tracks (LU.b, 20 um)
             self.tie(x0 - 0.3, x0 + width + 0.3, top - 0.3, ptype == "n")
             self.ties.append((bulk, x0 - 0.3, top - 0.3 + TIE_H / 2))
@@ -337,10 +349,10 @@ class Drawing:
                     nets_hi.append(ends[1])
         self.tie(x0 - 0.8, x0 + width - 0.2, y0, True)
         self.ties.append(("VEE", x0 - 0.8, y0 + TIE_H / 2))
-        ylo = {n: y0 + TIE_H + 0.6 + 0.5 * k for k, n in enumerate(nets_lo)}
-        body = y0 + TIE_H + 0.6 + 0.5 * len(nets_lo) + 0.6
+        ylo = track_ys(nets_lo, y0 + TIE_H + 0.6)
+        body = max(ylo.values(), default=y0 + TIE_H + 0.1) + 0.5 + 0.6
         hmax = max(k[2] for k in kinds)
-        yhi = {n: body + hmax + 0.9 + 0.5 * k for k, n in enumerate(nets_hi)}
+        yhi = track_ys(nets_hi, body + hmax + 0.9)
         spans = {}
         x = x0
         for u, k, w_u in zip(units, kinds, wid):
