@@ -231,15 +231,15 @@ for s in "12":
     o(mos(f"NOC{s}", f"IY{s}", "vcb", f"so{s}", "VEE", "nmos", 1640, 1, 41, f"output cascode, l=1u: IY{s} moves 0.3 % from 0.8 V to 2.0 V"))
 # The drawn block's extraction gives its wire loads (LVS refuses ideal elements). The stability bench's open-loop copy,
 # always simulated from this netlist, carries them instead: each net's extracted total (couplings included) to VEE,
-# from `signoff run signoff/elmva_ctl.toml` on the layout of commit 48aa1bb (5.53 pF of wiring in all).
+# from `signoff run signoff/elmva_ctl.toml` on the layout of commit 065e8f3 (5.30 pF of wiring in all).
 if STB:
     o("")
     o(title("wire loads of the drawn block (extracted totals to VEE), in this open-loop copy only"))
-    o("* The layout's mirror gates, cascode gates and turnaround drains carry most of it (0.33 to 0.80 pF each).")
-caps = [("VCTL", 47), ("A", 215), ("R", 141), ("B", 166), ("Nc", 104), ("Nr", 99), ("e1", 118), ("e2", 118), ("t", 45),
-        ("c1", 109), ("c2", 116), ("d1", 333), ("d2", 368), ("g1", 803), ("g2", 792), ("so1", 458), ("so2", 404),
-        ("IY1", 155), ("IY2", 171), ("oo", 166), ("o1", 177), ("ncz", 55), ("pag", 198), ("ot", 29), ("vcas", 175),
-        ("vcb", 729), ("pb", 219), ("pk", 265), ("dl", 155), ("DM", 140)]
+    o("* The layout's mirror gates, cascode gates and turnaround drains carry most of it (0.33 to 0.81 pF each).")
+caps = [("VCTL", 47), ("A", 137), ("R", 113), ("B", 107), ("Nc", 105), ("Nr", 99), ("e1", 118), ("e2", 119), ("t", 46),
+        ("c1", 111), ("c2", 118), ("d1", 334), ("d2", 370), ("g1", 805), ("g2", 793), ("so1", 458), ("so2", 404),
+        ("IY1", 155), ("IY2", 171), ("oo", 105), ("o1", 98), ("ncz", 42), ("pag", 163), ("ot", 31), ("vcas", 141),
+        ("vcb", 707), ("pb", 207), ("pk", 199), ("dl", 149), ("DM", 140)]
 for n, c in caps if STB else []:
     o(f"XCw_{n} {n} VEE cparasitic c={c}f")
 o(".ends elmva_ctl_stb" if STB else ".ends elmva_ctl")
