@@ -290,7 +290,7 @@ is clean in DRC and matches its netlist in LVS (signoff/elmva_core.toml).
 The control block is drawn by layout/elmva_ctl.py: the control pair's 16 + 16 npn13G2 units in common centroid in a
 ring of diode-connected dummy units, its emitter resistors ABBA with dummies, the output mirrors' 2 + 41 units a side
 interdigitated, the attenuator's rppd meanders interdigitated, the OTA pair and the cascodes ABBA, the three matched
-followers side by side. 308 x 241 um. It is clean in DRC and matches its netlist in LVS; its own rows (the tails'
+followers side by side. 308 x 249 um. It is clean in DRC and matches its netlist in LVS; its own rows (the tails'
 ratio at VCTL 0, 0.2, 0.7 and 1.2 V, extracted) are in signoff/elmva_ctl.toml.
 
 ![Drawn control block](elmva_ctl_layout.png)

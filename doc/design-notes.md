@@ -1091,11 +1091,11 @@ ends onto tracks under (and for one-segment units over) their row; the npn array
 | turnarounds PD1/PO1, PD2/PO2 | four 40u/4u units each in two rows, ABBA and swapped between the rows | |
 | followers PFA, PFR, PFB (and PFK, PAW) | side by side in one row, each in its own NWell on its source with its own n+ tie | |
 
-Area 308.1 x 241.0 um (74,265 um2, LVS figure; the first draw, a row a group, was 303.1 x 303.7 um, 92,051 um2);
-5.53 pF of wiring (pex), most of it on the mirror gates g1/g2 (0.80 pF each), the cascode gate vcb (0.73 pF) and the
-turnaround drains (0.33 / 0.37 pF), all low-impedance nodes. The clamp's compensation cap (cmim) sits beyond the left
+Area 308.1 x 248.6 um (76,607 um2, LVS figure; the first draw, a row a group, was 303.1 x 303.7 um, 92,051 um2);
+5.30 pF of wiring (pex), most of it on the mirror gates g1/g2 (0.81 / 0.79 pF), the cascode gate vcb (0.71 pF) and
+the turnaround drains (0.33 / 0.37 pF), all low-impedance nodes. The clamp's compensation cap (cmim) sits beyond the left
 channel beside VCC's trunk. The rule script on its GDS: lu_b_violations 0, wide_space_violations 0 (`signoff sim
-signoff/elmva.toml rules_ctl --corner tt`, and `python3 -m elmva.rules` on the GDS of 48aa1bb).
+signoff/elmva.toml rules_ctl --corner tt`, and `python3 -m elmva.rules` on the GDS of 065e8f3).
 
 **Schematic changes for LVS.** The 29 estimated wire loads (cparasitic) are out of spice/elmva_ctl.sp (LVS refuses
 ideal elements; the extraction gives them). The pair's 28 dummy units are in it, as diodes on their own net DM fed by
@@ -1115,12 +1115,14 @@ fingers longer than 15 um. Zero DRC errors and an LVS match since.
 **Wire loads on the clamp loop.** In the first draw the clamp's inputs A and B shared 68 fF (their tracks and trunks
 side by side) and the OTA's mirror node o1 carried 207 fF; in the compacted draw the OTA's output oo shared 57 fF with
 pag and 47 fF with o1 (their tracks side by side in the pmos row of the mirror and pull-up). Tracks are now ordered so
-that A, oo and o1 each lie beside quiet, diode-held nets (pk, vcas, pag, rk), and the trunks of oo and o1 run between
-the rails with more room: A-B 0.5 fF, oo-o1 under 10 fF; totals A 215, B 166, oo 166, o1 177, ncz 55 fF (extraction of
-48aa1bb). The stability bench's open-loop copy (bench/ctl_stb.inc), never drawn, now carries each net's extracted
-total to VEE in place of the 3 to 10 fF estimates: phase margin 56.1 / 58.3 / 53.1 degrees at tt / slow_cold /
-fast_hot, unity gain at 23.0 / 23.8 / 22.6 MHz, against 57.5 / 58.6 / 54.2 degrees and 37.7 / 41.9 / 34.8 MHz with
-the estimates (`signoff sim signoff/elmva.toml stability --corner tt,slow_cold,fast_hot`).
+that A, oo and o1 each lie beside quiet, diode-held nets (pk, vcas, pag, rk), the trunks of oo and o1 run between the
+rails with more room, and the tracks of A, B, oo and o1 have 0.8 um to their neighbours instead of 0.3 um. With the
+ordering alone (48aa1bb) A, B, oo, o1 carried 215, 166, 166, 177 fF, and the slew bench's dip of the gain during a
+falling VCTL ramp deepened (below); with the room too (065e8f3): A-B 0.6 fF, oo-o1 5.9 fF; totals A 137, B 107, oo 105,
+o1 98, ncz 42 fF. The stability bench's open-loop copy (bench/ctl_stb.inc), never drawn, now carries each net's
+extracted total to VEE in place of the 3 to 10 fF estimates: phase margin 56.4 / 58.2 / 53.5 degrees at tt /
+slow_cold / fast_hot, unity gain at 26.9 / 28.5 / 26.0 MHz, against 57.5 / 58.6 / 54.2 degrees and 37.7 / 41.9 /
+34.8 MHz with the estimates (`signoff sim signoff/elmva.toml stability --corner tt,slow_cold,fast_hot`).
 
 **The block bench** (bench/ctl.sp). The extracted block between stand-ins of its neighbours: VBN from a diode unit on
 IU0 (55 mV PTAT across a copy of R_W, 25.0 uA at 27 C, as the DAC's block bench), VCREF and VCLMP at the bias cell's
@@ -1150,18 +1152,25 @@ too small for 85 C, so a larger y(0.2 V)); the PTAT IU0 is the bias cell's.
 
 **The whole amplifier with the block drawn** (a scratch copy of signoff/elmva.toml under build/, not committed, with
 elmva_ctl's layout key beside the core's; the lead's configuration still simulates the schematic). At tt, -j 1, on the
-layout of fb4d5b0, against the same benches on the schematic (`signoff sim signoff/elmva.toml BENCH --corner tt`):
+layout of 065e8f3, against the same benches on the schematic (`signoff sim signoff/elmva.toml BENCH --corner tt`):
 
 | figure | schematic | drawn (extracted) |
 |---|---|---|
 | ac: gain_max_hi / gain_max_lo (dB) | 20.140 / 0.039 | 20.140 / 0.039 |
 | ac: ctrl_range_hi (dB); bw_hi (MHz) | 36.36; 631.7 | 36.36; 631.7 |
 | func: gain_hi_db / gain_err_db; code_err_steps | 20.119 / 0.119; 0.0144 | 20.118 / 0.118; 0.0144 |
-| pden: disable / enable time (us); standby current (uA) | 0.386 / 0.385; 1.839 | 0.400 / 0.390; 1.851 |
-| seconds: ac, func, pden | 32, 67, 107 | 60, 195, 237 |
+| pden: disable / enable time (us); standby current (uA) | 0.386 / 0.385; 1.839 | 0.396 / 0.390; 1.849 |
+| seconds: ac, func, pden | 32, 67, 107 | 52, 164, 228 |
 
-Every operating point was found at tt and no run stalled; the extraction's 28 dummy diodes, 5.7 pF of wiring and
-~830 devices cost about twice the time.
+Every operating point was found at tt and no run stalled; the extraction (28 dummy diodes, 5.3 pF of wiring, the
+mirrors' units apart) costs about twice the time.
+
+**The slew bench with the block drawn** (vctl_slew_sign; same scratch copy, `slew --corner tt,slow_cold`, 317 s): the
+sign holds in every cycle (sign_min 1). The gain's lowest point during the falling VCTL ramps, relative to its floor
+(gain_min_rel_floor), is where the wire loads show: schematic 0.705 / 0.399 at tt / slow_cold; first draw 0.690 /
+0.385; compacted with the tracks only reordered (48aa1bb) 0.499 / 0.145; with the room beside A, B, oo and o1
+(065e8f3) 0.649 / 0.332. The clamp's node A and the OTA's output oo are what the ramp slews: each femtofarad there
+delays the clamp's catch.
 
 **Seen while checking, not from this block: no operating point at fast_hot.** `signoff sim signoff/elmva.toml ac
 --corner fast_hot` and `... slew --corner fast_hot` find no operating point ('temperature limiting function received
