@@ -1130,7 +1130,7 @@ IU0 (55 mV PTAT across a copy of R_W, 25.0 uA at 27 C, as the DAC's block bench)
 into the quad's emitter side as in the core (RQ3-RQ6 and 25 npn13G2 units a device, bases on D1/D2 of 25 units each
 through Rd, collectors through RL from the load rail). Operating points at VCTL 0, 0.2, 0.7 and 1.2 V; each level
 reports only if its own operating point was found (else -1, which fails its rows). Figures (`signoff run
-signoff/elmva_ctl.toml -j 2` on ea7ee4b and again on 48aa1bb, the same to the printed digits, extracted; the
+signoff/elmva_ctl.toml -j 2` on ea7ee4b and again on 065e8f3, the same to the printed digits, extracted; the
 schematic within 0.0001 in y and 0.02 dB):
 
 | figure (bench ctl) | tt | slow_cold | fast_hot | row |
@@ -1178,3 +1178,9 @@ NaN', gmin and source stepping failed; ac's transient start was still running at
 too small'). The same two runs with the control block's netlist of ce995b9 (main before this branch, in a scratch
 copy) fail the same way, so it is not the drawn block's dummies or their feed; with the layout key in, slew at
 fast_hot fails the same way too.
+
+**Closing run.** `make layout`, then `signoff run signoff/elmva_ctl.toml -j 2` on bd786e2 (layout of 065e8f3), 25 s:
+drc zero errors, lvs matched, pex 5.30 pF, the five block rows met at tt, slow_cold and fast_hot: SIGNOFF PASS. The
+rule rows ctl_lu_b_violations and ctl_wide_space_violations are 0 (`signoff sim signoff/elmva.toml rules_ctl --corner
+tt`). Not done here: elmva_ctl's layout key in signoff/elmva.toml (the whole amplifier still simulates its schematic,
+now without wire loads); the mismatch rows (ctlmm, ctlmmpu) with the block drawn; a mismatch row of the block alone.
