@@ -45,7 +45,7 @@ layout-png: layout
 	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_range.gds doc/elmva_range_layout.png 640 220
 	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_dac.gds doc/elmva_dac_layout.png 600 580
 	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_cas.gds doc/elmva_cas_layout.png 600 220
-	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_ctl.gds doc/elmva_ctl_layout.png 640 640
+	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_ctl.gds doc/elmva_ctl_layout.png 640 520
 
 # The project's own measure of two kit rules on each drawn block (LU.b, wide-metal spacing): figures, non-zero exit
 # on a violation or on a reading that can't run. The sign-off runs it as the rules benches, whose figures are rows.
