@@ -153,9 +153,12 @@ PORTS = "VCC VCTL VCREF VCLMP IY1 IY2 VBN ENH ENL VEE".split()
 # The clamp's inputs A and B are kept apart (other trunks and tracks between them), as are VCTL and the tails.
 # The OTA's output oo and mirror node o1 run between the rails, with more room beside them and beside A and B.
 LEFT = ("VEE oo VCC o1 VCTL VCREF VCLMP VBN ENH ENL A Nc pb pk R dl vcb Nr B vcas kd rk ot pag DM t ncz".split())
+RIGHT = ("IY1 IY2 so1 so2 g1 g2 s1 s2 d1 d2 c1 c2 e1 e2".split())
 ROOMY = {"oo", "o1", "A", "B"}
 KSP_ROOMY = 1.6              # trunk edge to edge beside those
 ROOM_TRK = 0.5               # more room each side of their tracks in a row (0.8 um to the next track, not 0.3)
+# The OTA's output oo, its mirror node o1 and the clamp's node A each beside quiet (diode-held) nets in a row's tracks.
+TRACK_ORDER = "oo pk o1 vcas pag rk A pb R dl DM vcb ot kd VCTL VCREF VCLMP B ENH".split()
 
 
 def track_ys(nets, y):
@@ -166,9 +169,6 @@ def track_ys(nets, y):
         out[n] = y
         y += 0.5 + (ROOM_TRK if n in ROOMY else 0.0)
     return out
-RIGHT = ("IY1 IY2 so1 so2 g1 g2 s1 s2 d1 d2 c1 c2 e1 e2 e1_4 e2_4".split())
-# The OTA's output oo, its mirror node o1 and the clamp's node A each beside quiet (diode-held) nets in a row's tracks.
-TRACK_ORDER = "oo pk o1 vcas pag rk A pb R dl DM vcb ot kd VCTL VCREF VCLMP B ENH".split()
 
 
 def track_key(n):
