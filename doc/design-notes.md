@@ -1104,3 +1104,121 @@ slow_cold / fast_hot (`signoff sim signoff/elmva_cas.toml cas`, 43 s at tt).
 **A planted layout slip in a second block.** tests/faults/elmva_range_layout_slip.patch puts the low range's +
 switch's source on sink 2's drain tracks; `signoff run signoff/elmva_range.toml -j 2` passes its fault item (lvs
 fails on the copy) and ends in SIGNOFF PASS.
+
+## Control block drawn (elmva_ctl)
+
+**How it is drawn** (layout/elmva_ctl.py, `make layout`; configuration signoff/elmva_ctl.toml, kind analog). One
+KLayout script places the kit's PCells a unit at a time in rows, bottom to top: one nmos row (bias sinks, OTA pair,
+collector and mirror-input cascodes), four rows of output-mirror units, the output cascodes, two rows of pmos
+turnarounds, two pmos bias rows, the followers, Re's row (rhigh and rppd units side by side), and the attenuator's row
+with the npn13G2 array beside it (the array's Metal3 tracks pass over the resistors). Each MOS row stands on its
+own tie (p+ on VEE; n+ on VCC in one NWell for a pmos row); each source/drain strip drops a Via1 onto its net's Metal2
+track across the row, each unit's fingers meet in a poly bar whose contact rises to its gate's track; a net met in
+more than one row, or a port, has a Metal4 trunk in a side channel (ports labelled there). The resistors drop their
+ends onto tracks under (and for one-segment units over) their row; the npn array is the core's unit and track scheme
+(Metal3 tracks a row). Matching, as the script reports it:
+
+| group | drawn as | centroid |
+|---|---|---|
+| control pair Q1 / Q2 | 16 + 16 npn13G2 units, ABBA along a row and its mirror in the next (4 x 8), in a ring of 28 dummy units (6 x 10 places) | both on the array's centre |
+| Re, rhigh and rppd | four 11u x 4u rhigh units a side, ABBA twice, a dummy at each end; beside them in the same row the four 4u x 3.5u rppd units a side the same way | both sides on the row's centre |
+| output mirrors | ND1, NO1, ND2, NO2 as 2 + 41 + 2 + 41 units of 20u/4u (two 10 um fingers), NO1 and NO2 alternating unit by unit in four rows of 22, ND1 and ND2 in point-symmetric pairs at the centre, the two places left over side by side at one end, 10 dummy units | ND1, ND2 on the centre; NO1, NO2 0.26 / 0.23 units right, 0.04 rows up (first draw: the left-over places at two rows' ends, 0.04 rows up / down) |
+| attenuator and reference base | ten 115 um rppd units as meanders of four 28.75 um segments, in one row with a dummy at each end: DA at places 5, 7, DB at 3, 6, 9 of 1..10 | DA and DB both 0.5 places right of the row's centre (alpha's ratio); RA too; RB 1.17 left (both its ends are on R, so only its sum counts) |
+| OTA pair MO1 / MO2 | four 10u/4u units each, ABBAABBA, a dummy at each end | on the group's centre |
+| collector cascodes, mirror-input cascodes | two 40 um units a side each, ABBA, dummies at the ends | on the centre |
+| turnarounds PD1/PO1, PD2/PO2 | four 40u/4u units each in two rows, ABBA and swapped between the rows | |
+| followers PFA, PFR, PFB (and PFK, PAW) | side by side in one row, each in its own NWell on its source with its own n+ tie | |
+
+Area 308.1 x 248.6 um (76,607 um2, LVS figure; the first draw, a row a group, was 303.1 x 303.7 um, 92,051 um2);
+5.30 pF of wiring (pex), most of it on the mirror gates g1/g2 (0.81 / 0.79 pF), the cascode gate vcb (0.71 pF) and
+the turnaround drains (0.33 / 0.37 pF), all low-impedance nodes. The clamp's compensation cap (cmim) sits beyond the left
+channel beside VCC's trunk. The rule script on its GDS: lu_b_violations 0, wide_space_violations 0 (`signoff sim
+signoff/elmva.toml rules_ctl --corner tt`, and `python3 -m elmva.rules` on the GDS of 065e8f3).
+
+**Schematic changes for LVS.** The 29 estimated wire loads (cparasitic) are out of spice/elmva_ctl.sp (LVS refuses
+ideal elements; the extraction gives them). The pair's 28 dummy units are in it, as diodes on their own net DM fed by
+a small pmos from the PMOS bias line (XPDM, 1u/2u: 0.71 uA at tt, 0.62 / 0.82 uA at slow_cold / fast_hot, 25 nA a
+dummy, from a scratch copy of the bench with an ammeter in its feed): a dummy with every terminal on VEE is the
+model's singular point at fast, hot corners (design notes, "Dummy units and the operating point"), and in power-down
+pb rises to VCC and the feed stops. The MOS and resistor dummies have every terminal on VEE (LVS drops them).
+
+**Failures met while drawing.** LVS, first run: Nc and Nr merged into VEE. Cause: each npn row's ring went to VEE's
+trunk at the ring's bottom wall, whose via stack put a Metal3 pad at the height of the base tracks, which cross the
+VEE trunk on their way out. Fix: the ring's tap at 1.0 um above the unit's centre, between the emitter and collector
+tracks. DRC, first run: V2.c1 in 13 places: a wide (0.8 um) track's three-via stack at its trunk stood beyond the
+track's end. Fix: wide tracks run 0.8 um past their trunk. The rule script then found 4 N+ areas beyond 20 um of a
+tie (LU.b): the output cascodes' 20 um fingers, 21.4 um above their row's tie. Fix: a second tie over every row with
+fingers longer than 15 um. Zero DRC errors and an LVS match since.
+
+**Wire loads on the clamp loop.** In the first draw the clamp's inputs A and B shared 68 fF (their tracks and trunks
+side by side) and the OTA's mirror node o1 carried 207 fF; in the compacted draw the OTA's output oo shared 57 fF with
+pag and 47 fF with o1 (their tracks side by side in the pmos row of the mirror and pull-up). Tracks are now ordered so
+that A, oo and o1 each lie beside quiet, diode-held nets (pk, vcas, pag, rk), the trunks of oo and o1 run between the
+rails with more room, and the tracks of A, B, oo and o1 have 0.8 um to their neighbours instead of 0.3 um. With the
+ordering alone (48aa1bb) A, B, oo, o1 carried 215, 166, 166, 177 fF, and the slew bench's dip of the gain during a
+falling VCTL ramp deepened (below); with the room too (065e8f3): A-B 0.6 fF, oo-o1 5.9 fF; totals A 137, B 107, oo 105,
+o1 98, ncz 42 fF. The stability bench's open-loop copy (bench/ctl_stb.inc), never drawn, now carries each net's
+extracted total to VEE in place of the 3 to 10 fF estimates: phase margin 56.4 / 58.2 / 53.5 degrees at tt /
+slow_cold / fast_hot, unity gain at 26.9 / 28.5 / 26.0 MHz, against 57.5 / 58.6 / 54.2 degrees and 37.7 / 41.9 /
+34.8 MHz with the estimates (`signoff sim signoff/elmva.toml stability --corner tt,slow_cold,fast_hot`).
+
+**The block bench** (bench/ctl.sp). The extracted block between stand-ins of its neighbours: VBN from a diode unit on
+IU0 (55 mV PTAT across a copy of R_W, 25.0 uA at 27 C, as the DAC's block bench), VCREF and VCLMP at the bias cell's
+0.1856 / 0.2006 V behind 1.8 kohm, VCTL through 100 ohm, ENH/ENL from a level shifter; IY1 and IY2 through ammeters
+into the quad's emitter side as in the core (RQ3-RQ6 and 25 npn13G2 units a device, bases on D1/D2 of 25 units each
+through Rd, collectors through RL from the load rail). Operating points at VCTL 0, 0.2, 0.7 and 1.2 V; each level
+reports only if its own operating point was found (else -1, which fails its rows). Figures (`signoff run
+signoff/elmva_ctl.toml -j 2` on ea7ee4b and again on 065e8f3, the same to the printed digits, extracted; the
+schematic within 0.0001 in y and 0.02 dB):
+
+| figure (bench ctl) | tt | slow_cold | fast_hot | row |
+|---|---|---|---|---|
+| y at VCTL 0 V (clamped) | 0.0231 | 0.0216 | 0.0244 | ctl_y_clamped, at least 0.018 |
+| y at VCTL 0.2 V | 0.0263 | 0.0241 | 0.0337 | ctl_y_floor, at least 0.018 |
+| y at VCTL 0.7 V | 0.827 | 0.787 | 0.867 | |
+| y at VCTL 1.2 V | 1.000 | 1.000 | 1.000 | ctl_y_full, at least 0.98 |
+| IY1 + IY2 at 0.2 / 0.7 / 1.2 V (mA) | 1.862 / 1.890 / 1.976 | 1.589 / 1.613 / 1.686 | 2.197 / 2.232 / 2.332 | |
+| (IY1 - IY2) / IU0 at 1.2 V | 79.15 | 78.63 | 79.55 | ctl_tail_difference_full, 75.1 to 84.3 |
+| 20 log10 of (IY1 - IY2) at 1.2 V over 0.2 V (dB) | 32.11 | 32.87 | 29.97 | ctl_control_range, at least 27 |
+| A at 0.7 V (V); oo below VCC (V) | 1.825; 0.107 | 1.863; 0.088 | 1.795; 0.128 | |
+
+The control-range row's limit: the gain is RL (IY1 - IY2) / A, but the quad adds to the tails' ratio at small y: the
+whole amplifier's ac bench gives 36.36 dB at tt (`signoff sim signoff/elmva.toml ac --corner tt`, this branch) against
+32.11 dB here, and the datasheet's 33.92 dB at fast_hot against 29.97 dB here. So the block needs 26 dB for the
+amplifier's 30 dB; the row asks 27. With a fixed IU0 of 25 uA at every corner the fast_hot figure was 29.33 dB (It
+too small for 85 C, so a larger y(0.2 V)); the PTAT IU0 is the bias cell's.
+
+**The whole amplifier with the block drawn** (a scratch copy of signoff/elmva.toml under build/, not committed, with
+elmva_ctl's layout key beside the core's; the lead's configuration still simulates the schematic). At tt, -j 1, on the
+layout of 065e8f3, against the same benches on the schematic (`signoff sim signoff/elmva.toml BENCH --corner tt`):
+
+| figure | schematic | drawn (extracted) |
+|---|---|---|
+| ac: gain_max_hi / gain_max_lo (dB) | 20.140 / 0.039 | 20.140 / 0.039 |
+| ac: ctrl_range_hi (dB); bw_hi (MHz) | 36.36; 631.7 | 36.36; 631.7 |
+| func: gain_hi_db / gain_err_db; code_err_steps | 20.119 / 0.119; 0.0144 | 20.118 / 0.118; 0.0144 |
+| pden: disable / enable time (us); standby current (uA) | 0.386 / 0.385; 1.839 | 0.396 / 0.390; 1.849 |
+| seconds: ac, func, pden | 32, 67, 107 | 52, 164, 228 |
+
+Every operating point was found at tt and no run stalled; the extraction (28 dummy diodes, 5.3 pF of wiring, the
+mirrors' units apart) costs about twice the time.
+
+**The slew bench with the block drawn** (vctl_slew_sign; same scratch copy, `slew --corner tt,slow_cold`, 317 s): the
+sign holds in every cycle (sign_min 1). The gain's lowest point during the falling VCTL ramps, relative to its floor
+(gain_min_rel_floor), is where the wire loads show: schematic 0.705 / 0.399 at tt / slow_cold; first draw 0.690 /
+0.385; compacted with the tracks only reordered (48aa1bb) 0.499 / 0.145; with the room beside A, B, oo and o1
+(065e8f3) 0.649 / 0.332. The clamp's node A and the OTA's output oo are what the ramp slews: each femtofarad there
+delays the clamp's catch.
+
+**Seen while checking, not from this block: no operating point at fast_hot.** `signoff sim signoff/elmva.toml ac
+--corner fast_hot` and `... slew --corner fast_hot` find no operating point ('temperature limiting function received
+NaN', gmin and source stepping failed; ac's transient start was still running at 256 s, slew's stopped with 'timestep
+too small'). The same two runs with the control block's netlist of ce995b9 (main before this branch, in a scratch
+copy) fail the same way, so it is not the drawn block's dummies or their feed; with the layout key in, slew at
+fast_hot fails the same way too.
+
+**Closing run.** `make layout`, then `signoff run signoff/elmva_ctl.toml -j 2` on bd786e2 (layout of 065e8f3), 25 s:
+drc zero errors, lvs matched, pex 5.30 pF, the five block rows met at tt, slow_cold and fast_hot: SIGNOFF PASS. The
+rule rows ctl_lu_b_violations and ctl_wide_space_violations are 0 (`signoff sim signoff/elmva.toml rules_ctl --corner
+tt`). Not done here: elmva_ctl's layout key in signoff/elmva.toml (the whole amplifier still simulates its schematic,
+now without wire loads); the mismatch rows (ctlmm, ctlmmpu) with the block drawn; a mismatch row of the block alone.
