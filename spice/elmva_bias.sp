@@ -152,17 +152,50 @@ XRT     A     VCLMP VEE     rsil         w=1u l=1300u                           
 XRB2    VCLMP VCREF VEE     rsil         w=1u l=23.5u                                            ; 172 ohm of R_B: VCLMP - VCREF = 15 mV
 XRB1    VCREF VEE   VEE     rsil         w=1u l=306.2u                                           ; 2.13 kohm of R_B: VCREF 0.185 V; R_B 2.30 kohm, 87 uA
 
-* ---- estimated wire loads (cparasitic, follows the corner) -----------------------------------------------------------
-XCW_G   G     VEE           cparasitic   c=3f                                                    ; cascode gate
-XCW_PG  PG    VEE           cparasitic   c=15f                                                   ; pmos gate line, nine units
-XCW_B   B     VEE           cparasitic   c=20f                                                   ; Q1/Q2 bases across the 6 x 12 array
-XCW_C2  C2    VEE           cparasitic   c=12f                                                   ; Q2 collectors, 64 units
-XCW_E2  E2    VEE           cparasitic   c=12f                                                   ; Q2 emitters to R_W, 64 units
-XCW_S   S     VEE           cparasitic   c=2f                                                    ; start-up node
-XCW_VBN VBN   VEE           cparasitic   c=30f                                                   ; VBN to every sink of the amplifier
-XCW_EV  EV    VEE           cparasitic   c=4f                                                    ; QV's four units to R_P
-XCW_VI  VICM  VEE           cparasitic   c=10f                                                   ; VICM: 16 sinks and the input resistors
-XCW_A   A     VEE           cparasitic   c=3f                                                    ; QA, MA and R_T
-XCW_VL  VCLMP VEE           cparasitic   c=8f                                                    ; VCLMP to the control block
-XCW_VR  VCREF VEE           cparasitic   c=8f                                                    ; VCREF to the control block
+* ---- dummy ring of the delta-VBE array -------------------------------------------------------------------------------
+* 40 units round Q1/Q2's 6 x 12 array (layout), each a diode on DM as the core's: 0.13 uA a unit keeps it off the
+* model's zero-bias point (every terminal on VEE lost operating points in the core). The bleed is off in power-down.
+XRDM    VD    DM    VEE     rhigh        w=0.5u l=183u                                           ; bleed 0.5 Mohm rhigh: 5.1 uA at 3.3 V into 40 dummies
+XQD_1   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 1 of 40
+XQD_2   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 2 of 40
+XQD_3   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 3 of 40
+XQD_4   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 4 of 40
+XQD_5   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 5 of 40
+XQD_6   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 6 of 40
+XQD_7   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 7 of 40
+XQD_8   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 8 of 40
+XQD_9   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 9 of 40
+XQD_10  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 10 of 40
+XQD_11  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 11 of 40
+XQD_12  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 12 of 40
+XQD_13  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 13 of 40
+XQD_14  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 14 of 40
+XQD_15  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 15 of 40
+XQD_16  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 16 of 40
+XQD_17  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 17 of 40
+XQD_18  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 18 of 40
+XQD_19  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 19 of 40
+XQD_20  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 20 of 40
+XQD_21  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 21 of 40
+XQD_22  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 22 of 40
+XQD_23  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 23 of 40
+XQD_24  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 24 of 40
+XQD_25  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 25 of 40
+XQD_26  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 26 of 40
+XQD_27  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 27 of 40
+XQD_28  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 28 of 40
+XQD_29  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 29 of 40
+XQD_30  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 30 of 40
+XQD_31  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 31 of 40
+XQD_32  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 32 of 40
+XQD_33  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 33 of 40
+XQD_34  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 34 of 40
+XQD_35  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 35 of 40
+XQD_36  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 36 of 40
+XQD_37  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 37 of 40
+XQD_38  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 38 of 40
+XQD_39  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 39 of 40
+XQD_40  DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 40 of 40
+
+* ---- wire loads: the estimates (cparasitic) are gone, the extraction gives them (LVS takes them for ideal elements) --
 .ends elmva_bias
