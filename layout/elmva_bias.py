@@ -91,15 +91,17 @@ ROWS = [
 ]
 
 # ---- resistors: bands bottom to top; (name, PCell, w, l a segment, segments, first end, last end) ---------------------
-# An even count of serial segments puts both ends at the bottom, onto the straps. The rsil of the references in one
-# band of like strips (w = 1 um, segments 30.6 to 32.5 um): R_B and R_W under the array, R_T beneath them.
+# An even count of serial segments puts both ends at the bottom, onto the straps; each segment's length is the
+# schematic's strip (its contact heads included there). The rsil of the references in one band of like strips
+# (w = 1 um, segments 29.5 to 31.2 um): R_W centred under the array between R_B's two parts,
+# R_T beneath them.
 BANDS = [
-    [("XRP", "rsil", 2.0, 41.05, 10, "EV", "VICM"), ("XRINP", "rppd", 2.0, 9.5, 2, "VICM", "INP"),
-     ("XRINN", "rppd", 2.0, 9.5, 2, "VICM", "INN"), ("XRKT", "rhigh", 0.5, 32.0, 8, "KT", "VICM"),
-     ("XRKB", "rhigh", 0.5, 34.7, 10, "VICM", "KB")],
-    [("XRT", "rsil", 1.0, 32.5, 40, "A", "VCLMP"), ("XRDM", "rhigh", 0.5, 45.75, 4, "VD", "DM")],
-    [("XRB1", "rsil", 1.0, 30.62, 10, "VEE", "VCREF"), ("XRB2", "rsil", 1.0, 11.75, 2, "VCREF", "VCLMP"),
-     ("XRW", "rsil", 1.0, 31.97, 10, "E2", "VEE")],
+    [("XRP", "rsil", 2.0, 39.885, 10, "EV", "VICM"), ("XRINP", "rppd", 2.0, 9.365, 2, "VICM", "INP"),
+     ("XRINN", "rppd", 2.0, 9.365, 2, "VICM", "INN"), ("XRKT", "rhigh", 0.5, 31.905, 8, "KT", "VICM"),
+     ("XRKB", "rhigh", 0.5, 34.605, 10, "VICM", "KB")],
+    [("XRT", "rsil", 1.0, 31.235, 40, "A", "VCLMP"), ("XRDM", "rhigh", 0.5, 45.67, 4, "VD", "DM")],
+    [("XRB1", "rsil", 1.0, 29.45, 10, "VEE", "VCREF"), ("XRW", "rsil", 1.0, 30.8, 10, "E2", "VEE"),
+     ("XRB2", "rsil", 1.0, 11.1, 2, "VCREF", "VCLMP")],
 ]
 PITCH = {"rsil": 1.0, "rppd": 2.0, "rhigh": 1.5}   # gap between segments, added to w
 

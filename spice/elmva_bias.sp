@@ -85,7 +85,17 @@ XQ2_61  C2    B     E2  VEE npn13G2      Nx=1                                   
 XQ2_62  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 62 of 64
 XQ2_63  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 63 of 64
 XQ2_64  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 64 of 64
-XRW     E2    VEE   VEE     rsil         w=1u l=319.7u                                           ; R_W 2.23 kohm: 55 mV (VT ln 8 = 53.8 mV, the model's nf 1.018, base current) for 25.0 uA; rsil like every load
+* R_W as drawn: ten strips in series, each with its two contact heads (9 ohm): the resistance of one 319.7 um strip
+XRW_1   E2    RW1   VEE     rsil         w=1u l=30.8u                                            ; R_W 2.23 kohm: 55 mV (VT ln 8 = 53.8 mV, the model's nf 1.018, base current) for 25.0 uA; rsil like every load
+XRW_2   RW1   RW2   VEE     rsil         w=1u l=30.8u
+XRW_3   RW2   RW3   VEE     rsil         w=1u l=30.8u
+XRW_4   RW3   RW4   VEE     rsil         w=1u l=30.8u
+XRW_5   RW4   RW5   VEE     rsil         w=1u l=30.8u
+XRW_6   RW5   RW6   VEE     rsil         w=1u l=30.8u
+XRW_7   RW6   RW7   VEE     rsil         w=1u l=30.8u
+XRW_8   RW7   RW8   VEE     rsil         w=1u l=30.8u
+XRW_9   RW8   RW9   VEE     rsil         w=1u l=30.8u
+XRW_10  RW9   VEE   VEE     rsil         w=1u l=30.8u                                            ; strip 10 of 10
 
 * ---- start-up --------------------------------------------------------------------------------------------------------
 * While VBN is low MPU lifts S and MS kicks G; past VBN 0.6 V MSN overrides MPU and MS is cut off (VGS -2 V).
@@ -112,7 +122,17 @@ XQV1    VD    VD    EV  VEE npn13G2      Nx=1                                   
 XQV2    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 2 of 4
 XQV3    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 3 of 4
 XQV4    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 4 of 4
-XRP     EV    VICM  VEE     rsil         w=2u l=410.5u                                           ; R_P 1.45 kohm: 0.58 V PTAT against QV's falling VBE; w=2u for 0.4 mA
+* R_P as drawn: ten strips in series with their heads (4.5 ohm): the resistance of one 410.5 um strip
+XRP_1   EV    RP1   VEE     rsil         w=2u l=39.885u                                          ; R_P 1.45 kohm: 0.58 V PTAT against QV's falling VBE; w=2u for 0.4 mA
+XRP_2   RP1   RP2   VEE     rsil         w=2u l=39.885u
+XRP_3   RP2   RP3   VEE     rsil         w=2u l=39.885u
+XRP_4   RP3   RP4   VEE     rsil         w=2u l=39.885u
+XRP_5   RP4   RP5   VEE     rsil         w=2u l=39.885u
+XRP_6   RP5   RP6   VEE     rsil         w=2u l=39.885u
+XRP_7   RP6   RP7   VEE     rsil         w=2u l=39.885u
+XRP_8   RP7   RP8   VEE     rsil         w=2u l=39.885u
+XRP_9   RP8   RP9   VEE     rsil         w=2u l=39.885u
+XRP_10  RP9   VICM  VEE     rsil         w=2u l=39.885u                                          ; strip 10 of 10
 XMV1    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 1 of 16: 0.4 mA, 200 x the 2 uA base load
 XMV2    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 2 of 16
 XMV3    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 3 of 16
@@ -129,14 +149,34 @@ XMV13   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=
 XMV14   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 14 of 16
 XMV15   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 15 of 16
 XMV16   VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 16 of 16
-XRINP   VICM  INP   VEE     rppd         w=2u l=19u                                              ; 2.5 kohm rppd: 5.0 kohm differential (4.5 kohm at bcs)
-XRINN   VICM  INN   VEE     rppd         w=2u l=19u                                              ; matches XRINP, side by side; w=2u for 1.5 % sheet sigma
+* input resistors as drawn: two strips each with their heads: the resistance of one 19 um strip
+XRINP_1 VICM  RIP1  VEE     rppd         w=2u l=9.365u                                           ; 2.5 kohm rppd: 5.0 kohm differential (4.5 kohm at bcs)
+XRINP_2 RIP1  INP   VEE     rppd         w=2u l=9.365u                                           ; strip 2 of 2
+XRINN_1 VICM  RIN1  VEE     rppd         w=2u l=9.365u                                           ; matches XRINP, side by side; w=2u for 1.5 % sheet sigma
+XRINN_2 RIN1  INN   VEE     rppd         w=2u l=9.365u                                           ; strip 2 of 2
 
 * ---- VICM keeper in power-down: QV off, a divider of 1.65 Mohm holds VICM near 0.58 VCC (1.9 V at 3.3 V, 2 uA) ------
 * The 100 pF couplings then keep their charge: at EN rising VICM moves from 0.58 VCC to VCC - 1.40 V, 0.13 V at most.
 XMKP    KT    ENH   VCC VCC sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeper top switch, on in power-down
-XRKT    KT    VICM  VEE     rhigh        w=0.5u l=256u                                           ; 0.70 Mohm rhigh: 1.4 V at 2 uA
-XRKB    VICM  KB    VEE     rhigh        w=0.5u l=347u                                           ; 0.95 Mohm rhigh: 1.9 V at 2 uA
+* keeper divider as drawn: eight and ten strips with their heads: the resistance of strips of 256 and 347 um
+XRKT_1  KT    RKT1  VEE     rhigh        w=0.5u l=31.905u                                        ; 0.70 Mohm rhigh: 1.4 V at 2 uA
+XRKT_2  RKT1  RKT2  VEE     rhigh        w=0.5u l=31.905u
+XRKT_3  RKT2  RKT3  VEE     rhigh        w=0.5u l=31.905u
+XRKT_4  RKT3  RKT4  VEE     rhigh        w=0.5u l=31.905u
+XRKT_5  RKT4  RKT5  VEE     rhigh        w=0.5u l=31.905u
+XRKT_6  RKT5  RKT6  VEE     rhigh        w=0.5u l=31.905u
+XRKT_7  RKT6  RKT7  VEE     rhigh        w=0.5u l=31.905u
+XRKT_8  RKT7  VICM  VEE     rhigh        w=0.5u l=31.905u                                        ; strip 8 of 8
+XRKB_1  VICM  RKB1  VEE     rhigh        w=0.5u l=34.605u                                        ; 0.95 Mohm rhigh: 1.9 V at 2 uA
+XRKB_2  RKB1  RKB2  VEE     rhigh        w=0.5u l=34.605u
+XRKB_3  RKB2  RKB3  VEE     rhigh        w=0.5u l=34.605u
+XRKB_4  RKB3  RKB4  VEE     rhigh        w=0.5u l=34.605u
+XRKB_5  RKB4  RKB5  VEE     rhigh        w=0.5u l=34.605u
+XRKB_6  RKB5  RKB6  VEE     rhigh        w=0.5u l=34.605u
+XRKB_7  RKB6  RKB7  VEE     rhigh        w=0.5u l=34.605u
+XRKB_8  RKB7  RKB8  VEE     rhigh        w=0.5u l=34.605u
+XRKB_9  RKB8  RKB9  VEE     rhigh        w=0.5u l=34.605u
+XRKB_10 RKB9  KB    VEE     rhigh        w=0.5u l=34.605u                                        ; strip 10 of 10
 XMKN    KB    ENL   VEE VEE sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeper bottom switch, on in power-down: no load on VICM while running
 
 * ---- VCREF and VCLMP -------------------------------------------------------------------------------------------------
@@ -148,14 +188,69 @@ XMA3    A     PG    VCC VCC sg13_hv_pmos w=8u   l=2u  ng=1 as=2.72p ad=2.72p ps=
 XMA4    A     PG    VCC VCC sg13_hv_pmos w=8u   l=2u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; MA unit 4 of 4
 XQA     A     A     VEE VEE npn13G2      Nx=1                                                    ; VBE source, 15-55 uA over -40..85 C, VCE 0.76 V
 XMP1    VCLMP PG    VCC VCC sg13_hv_pmos w=8u   l=2u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; IU0 into the tap: PTAT term IU0 R_T 0.24 V
-XRT     A     VCLMP VEE     rsil         w=1u l=1300u                                            ; R_T 9.0 kohm (a meander): sets the PTAT share
-XRB2    VCLMP VCREF VEE     rsil         w=1u l=23.5u                                            ; 172 ohm of R_B: VCLMP - VCREF = 15 mV
-XRB1    VCREF VEE   VEE     rsil         w=1u l=306.2u                                           ; 2.13 kohm of R_B: VCREF 0.185 V; R_B 2.30 kohm, 87 uA
+* R_T as drawn: forty strips in series with their heads: the resistance of one 1300 um strip
+XRT_1   A     RT1   VEE     rsil         w=1u l=31.235u                                          ; R_T 9.0 kohm (a meander): sets the PTAT share
+XRT_2   RT1   RT2   VEE     rsil         w=1u l=31.235u
+XRT_3   RT2   RT3   VEE     rsil         w=1u l=31.235u
+XRT_4   RT3   RT4   VEE     rsil         w=1u l=31.235u
+XRT_5   RT4   RT5   VEE     rsil         w=1u l=31.235u
+XRT_6   RT5   RT6   VEE     rsil         w=1u l=31.235u
+XRT_7   RT6   RT7   VEE     rsil         w=1u l=31.235u
+XRT_8   RT7   RT8   VEE     rsil         w=1u l=31.235u
+XRT_9   RT8   RT9   VEE     rsil         w=1u l=31.235u
+XRT_10  RT9   RT10  VEE     rsil         w=1u l=31.235u
+XRT_11  RT10  RT11  VEE     rsil         w=1u l=31.235u
+XRT_12  RT11  RT12  VEE     rsil         w=1u l=31.235u
+XRT_13  RT12  RT13  VEE     rsil         w=1u l=31.235u
+XRT_14  RT13  RT14  VEE     rsil         w=1u l=31.235u
+XRT_15  RT14  RT15  VEE     rsil         w=1u l=31.235u
+XRT_16  RT15  RT16  VEE     rsil         w=1u l=31.235u
+XRT_17  RT16  RT17  VEE     rsil         w=1u l=31.235u
+XRT_18  RT17  RT18  VEE     rsil         w=1u l=31.235u
+XRT_19  RT18  RT19  VEE     rsil         w=1u l=31.235u
+XRT_20  RT19  RT20  VEE     rsil         w=1u l=31.235u
+XRT_21  RT20  RT21  VEE     rsil         w=1u l=31.235u
+XRT_22  RT21  RT22  VEE     rsil         w=1u l=31.235u
+XRT_23  RT22  RT23  VEE     rsil         w=1u l=31.235u
+XRT_24  RT23  RT24  VEE     rsil         w=1u l=31.235u
+XRT_25  RT24  RT25  VEE     rsil         w=1u l=31.235u
+XRT_26  RT25  RT26  VEE     rsil         w=1u l=31.235u
+XRT_27  RT26  RT27  VEE     rsil         w=1u l=31.235u
+XRT_28  RT27  RT28  VEE     rsil         w=1u l=31.235u
+XRT_29  RT28  RT29  VEE     rsil         w=1u l=31.235u
+XRT_30  RT29  RT30  VEE     rsil         w=1u l=31.235u
+XRT_31  RT30  RT31  VEE     rsil         w=1u l=31.235u
+XRT_32  RT31  RT32  VEE     rsil         w=1u l=31.235u
+XRT_33  RT32  RT33  VEE     rsil         w=1u l=31.235u
+XRT_34  RT33  RT34  VEE     rsil         w=1u l=31.235u
+XRT_35  RT34  RT35  VEE     rsil         w=1u l=31.235u
+XRT_36  RT35  RT36  VEE     rsil         w=1u l=31.235u
+XRT_37  RT36  RT37  VEE     rsil         w=1u l=31.235u
+XRT_38  RT37  RT38  VEE     rsil         w=1u l=31.235u
+XRT_39  RT38  RT39  VEE     rsil         w=1u l=31.235u
+XRT_40  RT39  VCLMP VEE     rsil         w=1u l=31.235u                                          ; strip 40 of 40
+* R_B as drawn: two and ten strips in series with their heads: the resistance of strips of 23.5 and 306.2 um
+XRB2_1  VCLMP RC1   VEE     rsil         w=1u l=11.1u                                            ; 172 ohm of R_B: VCLMP - VCREF = 15 mV
+XRB2_2  RC1   VCREF VEE     rsil         w=1u l=11.1u                                            ; strip 2 of 2
+XRB1_1  VCREF RB1   VEE     rsil         w=1u l=29.45u                                           ; 2.13 kohm of R_B: VCREF 0.185 V; R_B 2.30 kohm, 87 uA
+XRB1_2  RB1   RB2   VEE     rsil         w=1u l=29.45u
+XRB1_3  RB2   RB3   VEE     rsil         w=1u l=29.45u
+XRB1_4  RB3   RB4   VEE     rsil         w=1u l=29.45u
+XRB1_5  RB4   RB5   VEE     rsil         w=1u l=29.45u
+XRB1_6  RB5   RB6   VEE     rsil         w=1u l=29.45u
+XRB1_7  RB6   RB7   VEE     rsil         w=1u l=29.45u
+XRB1_8  RB7   RB8   VEE     rsil         w=1u l=29.45u
+XRB1_9  RB8   RB9   VEE     rsil         w=1u l=29.45u
+XRB1_10 RB9   VEE   VEE     rsil         w=1u l=29.45u                                           ; strip 10 of 10
 
 * ---- dummy ring of the delta-VBE array -------------------------------------------------------------------------------
 * 40 units round Q1/Q2's 6 x 12 array (layout), each a diode on DM as the core's: 0.13 uA a unit keeps it off the
 * model's zero-bias point (every terminal on VEE lost operating points in the core). The bleed is off in power-down.
-XRDM    VD    DM    VEE     rhigh        w=0.5u l=183u                                           ; bleed 0.5 Mohm rhigh: 5.1 uA at 3.3 V into 40 dummies
+* bleed as drawn: four strips with their heads: the resistance of one 183 um strip
+XRDM_1  VD    RDM1  VEE     rhigh        w=0.5u l=45.67u                                         ; bleed 0.5 Mohm rhigh: 5.1 uA at 3.3 V into 40 dummies
+XRDM_2  RDM1  RDM2  VEE     rhigh        w=0.5u l=45.67u
+XRDM_3  RDM2  RDM3  VEE     rhigh        w=0.5u l=45.67u
+XRDM_4  RDM3  DM    VEE     rhigh        w=0.5u l=45.67u                                         ; strip 4 of 4
 XQD_1   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 1 of 40
 XQD_2   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 2 of 40
 XQD_3   DM    DM    VEE VEE npn13G2      Nx=1                                                    ; dummy 3 of 40
