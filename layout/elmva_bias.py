@@ -44,7 +44,7 @@ RES_GAP = 3.0                # between two resistors of a band
 L = {  # (layer, datatype)
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "TGO": (44, 0),
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0),
-    "M1pin": (8, 2), "M4pin": (50, 2), "M4txt": (50, 25),
+    "M1pin": (8, 2), "M4pin": (50, 2), "M3txt": (30, 25), "M4txt": (50, 25),
 }
 METAL, VIAS = ["M1", "M2", "M3", "M4"], ["V1", "V2", "V3"]
 
@@ -105,9 +105,13 @@ BANDS = [
 ]
 PITCH = {"rsil": 1.0, "rppd": 2.0, "rhigh": 1.5}   # gap between segments, added to w
 
+# ---- S, the start-up node, on a short Metal3 line of its own beside its rows: the 1 uA pull-up charges it, and on a
+# trunk its wires held 37.5 fF (extracted), which made the start-up 0.1 us slower (design notes) ------------------------
+LOCAL = {"S"}
+
 # ---- channels: net -> (side, trunk index); ports are labelled on their trunk ------------------------------------------
 CHAN = {"VEE": ("L", 0), "B": ("L", 1), "C2": ("L", 2), "E2": ("L", 3), "DM": ("L", 4), "G": ("L", 5),
-        "PG": ("L", 6), "S": ("L", 7), "VCC": ("L", 8), "ENL": ("L", 9), "ENH": ("L", 10), "VCREF": ("L", 11),
+        "PG": ("L", 6), "VCC": ("L", 7), "ENL": ("L", 8), "ENH": ("L", 9), "VCREF": ("L", 10),
         "VD": ("R", 0), "EV": ("R", 1), "A": ("R", 2), "VICM": ("R", 3), "VBN": ("R", 4), "VCLMP": ("R", 5),
         "INP": ("R", 6), "INN": ("R", 7), "KT": ("R", 8), "KB": ("R", 9)}
 PORTS = "VCC VD VEE INP INN VBN VCREF VCLMP ENH ENL".split()
@@ -144,6 +148,7 @@ class Drawing:
         self.npn = self.ly.create_cell("npn13G2", "SG13_dev", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
         self.cells = {}
         self.reach = {}    # net -> list of (y, x, metal): a point on its trunk's side to join at height y
+        self.local = {}    # net -> (x, [y]): a net joined on one Metal3 line beside its rows, not on a trunk
         self.xmin = self.xmax = 0.0
 
     def box(self, lay, x0, y0, x1, y1):
@@ -244,12 +249,16 @@ class Drawing:
             self.cells[kind] = self.ly.create_cell(pc, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
         return self.cells[kind]
 
-    def row(self, y0, names, bulk, sd_slots, g_slots, ptype, dkind):
-        """One row of units centred on x = 0 at base y0; returns the row's top."""
+    def row(self, y0, names, bulk, sd_slots, g_slots, ptype, dkind, anchor=None):
+        """One row of units centred on x = 0 at base y0, or with the drain of unit anchor = (name, x) at x; returns
+        the row's top."""
         units = [(dkind, None, None, None) if n == "dummy" else DEV[n] for n in names]
         ws = [KIND[u[0]][1] for u in units]
         las = [KIND[u[0]][2] + 0.68 for u in units]
         x0 = -(sum(las) + UGAP * (len(units) - 1)) / 2
+        if anchor:
+            i = names.index(anchor[0])
+            x0 = snap(anchor[1] - (sum(las[:i]) + UGAP * i + las[i] - 0.15))
         dev_y = y0 + TIE_H + DEV_GAP
         strip_top = dev_y + max(max(ws), SLOT0 + SLOT * (len(sd_slots) - 1) + 0.2)
         gy = strip_top + G_UP
@@ -292,7 +301,14 @@ class Drawing:
         self.box("M1", x0 - 0.3, y0 + 0.16, x1 + 0.3, y0 + TIE_H - 0.16)
         self.join(bulk, y0 + TIE_H / 2, x0 - 0.3, x1 + 0.3, "M1")
         for net, (yt, xl_) in list(tracks.items()) + list(gtracks.items()):
-            if xl_:
+            if not xl_:
+                continue
+            if net in LOCAL:   # run to the net's Metal3 line, set 0.7 um right of its first row's last pin
+                xk, ys = self.local.setdefault(net, (snap(max(xl_) + 0.7), []))
+                self.box("M2", min(xl_ + [xk]) - 0.15, yt - TW2 / 2, max(xl_ + [xk]) + 0.15, yt + TW2 / 2)
+                self.via("V2", xk, yt)
+                ys.append(yt)
+            else:
                 self.join(net, yt, min(xl_) - 0.15, max(xl_) + 0.15, "M2")
         return gy + G_TRACK + SLOT * (len(g_slots) - 1) + 0.1 + ROW_GAP, x0, x1
 
@@ -371,11 +387,17 @@ def build(path):
         if not ptype and nwell is None:
             y += WELL_GAP
             nwell = y - 0.8
-        y, x0, x1 = d.row(y, names, bulk, sd, gs, ptype, "p8" if not ptype else "n4")
+        anchor = None
+        if "XMPU" in names:    # the pull-up's drain under S's line
+            anchor = ("XMPU", d.local["S"][0] + 1.0)
+        y, x0, x1 = d.row(y, names, bulk, sd, gs, ptype, "p8" if not ptype else "n4", anchor)
     half = max(-d.xmin, d.xmax)
     d.box("NWell", -half, nwell, half, y)
     d.box("TGO", -half, y_mos - 0.5, half, y)
     d.trunks()
+    for net, (xk, ys) in d.local.items():
+        d.box("M3", xk - TW3 / 2, min(ys) - 0.15, xk + TW3 / 2, max(ys) + 0.15)
+        d.top.shapes(d.li["M3txt"]).insert(pya.DText(net, pya.DTrans(pya.DVector(xk, snap((min(ys) + max(ys)) / 2)))))
 
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     d.ly.write(path)

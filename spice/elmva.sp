@@ -13,7 +13,7 @@ Xbuf    VCC VD   IOP   ION   OUTP OUTN  VBN   ENH ENL VEE                       
 Xdac    VCC S    SB    M3    M3B  M2    M2B   M1  M1B M0  M0B IOP ION VBN VEE     elmva_dac
 
 * ---- power-down: the diode rail's header and its hold at VEE ---------------------------------------------------------
-* VD carries D1/D2 (1 mA), QV (0.4 mA), the replica (25 uA) and the dummies' bleed (6 uA): about 1.45 mA.
+* VD carries D1/D2 (1 mA), QV (0.4 mA), the replica (25 uA) and the core's and the bias cell's dummy bleeds (6 and 5 uA): about 1.45 mA.
 XMHD    VD   ENL VCC VCC sg13_hv_pmos w=1000u l=0.45u ng=50 as=177p ad=170p ps=1058u pd=1017u ; header, VSG = VCC when on: VD 8 mV below VCC at 1.45 mA (fast_hot); the replica follows VD
 XMHL    VD   ENL VEE VEE sg13_hv_nmos w=1u    l=2u    ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u  ; VD held at VEE in power-down: the quad's and D1/D2's junctions see no forward bias
 XCW_VD  VD   VEE         cparasitic   c=30f                                                      ; the diode rail: D1/D2, QV, replica, dummies' bleed
