@@ -4,7 +4,7 @@
 .subckt elmva_bias VCC VD VEE INP INN VBN VCREF VCLMP ENH ENL
 
 * ---- delta-VBE current cell ------------------------------------------------------------------------------------------
-* IU0 = VT ln 8 / R_W = 25.0 uA at 27 C (VT +0.33 %/K, rsil +0.31 %/K); 0.61 mA from VCC in all.
+* IU0 = VT ln 8 / R_W: 24.7 uA in R_W at 27 C (VT +0.33 %/K, rsil +0.31 %/K); 0.61 mA from VCC in all.
 * MN1 and MN2 hold both collectors one VBE above VEE: every npn13G2 here at VCE 0.55-0.86 V whatever the supply.
 XM1     G     PG    VCC VCC sg13_hv_pmos w=8u   l=2u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror unit, 25 uA at VSG 1.32 V; l=2u for matching
 XM2     PG    PG    VCC VCC sg13_hv_pmos w=8u   l=2u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror diode, Q2 branch; PG feeds every pmos unit
@@ -86,7 +86,7 @@ XQ2_62  C2    B     E2  VEE npn13G2      Nx=1                                   
 XQ2_63  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 63 of 64
 XQ2_64  C2    B     E2  VEE npn13G2      Nx=1                                                    ; Q2 unit 64 of 64
 * R_W as drawn: ten strips in series, each with its two contact heads (9 ohm): the resistance of one 319.7 um strip
-XRW_1   E2    RW1   VEE     rsil         w=1u l=30.8u                                            ; R_W 2.23 kohm: 55 mV (VT ln 8 = 53.8 mV, the model's nf 1.018, base current) for 25.0 uA; rsil like every load
+XRW_1   E2    RW1   VEE     rsil         w=1u l=30.8u                                            ; R_W 2.22 kohm: 55 mV (VT ln 8 = 53.8 mV, the model's nf 1.018, base current) for 24.7 uA; rsil like every load
 XRW_2   RW1   RW2   VEE     rsil         w=1u l=30.8u
 XRW_3   RW2   RW3   VEE     rsil         w=1u l=30.8u
 XRW_4   RW3   RW4   VEE     rsil         w=1u l=30.8u
@@ -244,10 +244,10 @@ XRB1_9  RB8   RB9   VEE     rsil         w=1u l=29.45u
 XRB1_10 RB9   VEE   VEE     rsil         w=1u l=29.45u                                           ; strip 10 of 10
 
 * ---- dummy ring of the delta-VBE array -------------------------------------------------------------------------------
-* 40 units round Q1/Q2's 6 x 12 array (layout), each a diode on DM as the core's: 0.13 uA a unit keeps it off the
+* 40 units round Q1/Q2's 6 x 12 array (layout), each a diode on DM as the core's: 0.12 uA a unit keeps it off the
 * model's zero-bias point (every terminal on VEE lost operating points in the core). The bleed is off in power-down.
 * bleed as drawn: four strips with their heads: the resistance of one 183 um strip
-XRDM_1  VD    RDM1  VEE     rhigh        w=0.5u l=45.67u                                         ; bleed 0.5 Mohm rhigh: 5.1 uA at 3.3 V into 40 dummies
+XRDM_1  VD    RDM1  VEE     rhigh        w=0.5u l=45.67u                                         ; bleed 0.54 Mohm rhigh: 5.0 uA at 3.3 V into 40 dummies, DM 0.61 V
 XRDM_2  RDM1  RDM2  VEE     rhigh        w=0.5u l=45.67u
 XRDM_3  RDM2  RDM3  VEE     rhigh        w=0.5u l=45.67u
 XRDM_4  RDM3  DM    VEE     rhigh        w=0.5u l=45.67u                                         ; strip 4 of 4
