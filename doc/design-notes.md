@@ -1124,7 +1124,7 @@ own beside its rows, XMPU placed with its drain under it: 6.2 fF (`signoff extra
 Extracted wiring against the old estimates, per net (fF): B 112.7 (20), E2 107.9 (12), C2 81.7 (12), PG 58.1 (15),
 VBN 68.2 (30), G 34.9 (3), S 6.2 (2), VICM 57.1 (10), A 53.4 (3), VCLMP 23.1 (8), VCREF 14.9 (8); DM 132.7.
 
-**Figures** (`signoff run signoff/elmva_bias.toml -j 2`, the cell extracted, the other blocks their schematics, no
+**Figures** (`signoff run signoff/elmva_bias.toml -j 2` on 6ef7f34, the cell extracted, the other blocks their schematics, no
 mismatch; bench bias: the amplifier's blocks wired as in elmva on the fixture's source and loads, one more VBN
 sink unit as the meter of IU, power-up with EN high, EN low from 3 to 7 us, running figures 3 to 4 us after EN
 rising):
@@ -1141,12 +1141,13 @@ rising):
 The meter unit reads about 5 % above the current in R_W (24.7 uA at tt, E2 at 55.0 mV, the same scratch run): it
 works at VDS 3.2 V where the reference diode has 1.1 V. The cell's comments named 25.0 uA for R_W's current; they
 now give the run's 24.7 uA. Closing run: DRC zero errors, LVS 251 devices and 10 ports matched, pex
-1207 fF of wiring, the three rows met at the three corners (spec 154 s); SIGNOFF PASS. The rule rows rules_bias
+1207 fF of wiring, the three rows met at the three corners (spec 140 s); SIGNOFF PASS (on 6ef7f34, about 2.5 min). The rule rows rules_bias
 (LU.b, wide-metal space) are in signoff/elmva.toml, kind models, beside the other drawn blocks': both 0.
 
 **The whole amplifier with the cell drawn** (a scratch copy of signoff/elmva.toml under build/ with
 `[[cell]] name = "elmva_bias" layout = "build/gds/elmva_bias.gds"` beside the core's; not committed): `signoff sim
-CONFIG BENCH --corner tt -j 1`, against signoff/elmva.toml (the new schematic) on the same commit:
+CONFIG BENCH --corner tt -j 1`, against signoff/elmva.toml (the new schematic), both on the layout and circuits of
+f70e6b1:
 
 | bench, figure | schematic | drawn, extracted |
 |---|---|---|
@@ -1156,9 +1157,18 @@ CONFIG BENCH --corner tt -j 1`, against signoff/elmva.toml (the new schematic) o
 | func: gain_err (dB), code_err (steps) | 0.1176 / 0.0143 | 0.1176 / 0.0150 |
 | pden: standby current (uA) | 1.839 | 1.839 |
 | pden: enable / disable time (us) | 0.380 / 0.388 | 0.390 / 0.388 |
-| seconds: ac, func, pden | 36, 89, 123 | 43, 92, 121 |
+| startup: t_start (us), from uic at the 10 ns and 100 us ramps | 0.119 | 0.139 |
+| seconds: ac, func, pden, startup | 36, 89, 123, 95 | 43, 92, 121, 99 |
 
-No run lost its operating point or stalled. Not run with the cell drawn: the other benches and corners, mismatch.
+No run lost its operating point or stalled; the startup bench's probe xbias.e2 finds its net in the extraction. Not
+run with the cell drawn: the other benches and corners, mismatch.
+
+**What the drawn cell costs the whole amplifier's runs.** The schematic now holds what is drawn: 40 dummy units and
+98 resistor strips where main had 10 resistors. The func bench at tt took 59.3 s of CPU with main's cell and 72.7 s
+with this one (+23 %; `signoff sim ... func --corner tt -j 1`, main's cell through a scratch configuration naming its
+file, the machine shared, so a few seconds either way); the dummies alone 68.9 s, the strips alone 66.9 s. With the
+cell's layout key in, the extraction brings the same devices and its 1207 fF (func 90 s of CPU in the run above).
+Fewer, longer strips (R_T in 40) would cut part of the strips' share at the cost of a taller cell; not tried.
 
 Not done here: the layout key of elmva_bias in signoff/elmva.toml (the whole amplifier still simulates the
 schematic); a mismatch row on the cell (its IU spread over 30 samples is carried by the amplifier's dacmm and ctlmm
