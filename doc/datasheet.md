@@ -36,7 +36,7 @@ blocks steer it.
 | elmva_cas | spice/elmva_cas.sp | sg13_hv cascodes between the pairs and the diodes |
 | elmva_range | spice/elmva_range.sp | 0.5 mA tail sinks and sg13_hv range switches in series with them |
 | elmva_ctl | spice/elmva_ctl.sp (generated) | VCTL level shift and clamp, degenerated control pair, mirrors to IY1/IY2 |
-| elmva_bias | spice/elmva_bias.sp | delta-VBE current cell with start-up, input bias, VCREF |
+| elmva_bias | spice/elmva_bias.sp, layout/elmva_bias.py | delta-VBE current cell with start-up, input bias, VCREF; drawn, Q1/Q2 in common centroid |
 | elmva_buf | spice/elmva_buf.sp | RL on a temperature-shifted rail, emitter followers |
 | elmva_dac | spice/elmva_dac.sp | signed 5-bit current DAC into IOP/ION |
 | elmva_ls | spice/elmva_ls.sp | 1.2 V to VCC level shifter, six in use |
@@ -286,6 +286,16 @@ no current at all made the npn13G2 model's self-heating give no operating point 
 is clean in DRC and matches its netlist in LVS (signoff/elmva_core.toml).
 
 ![Drawn core](elmva_core_layout.png)
+
+The bias cell is drawn by layout/elmva_bias.py: the delta-VBE pair's 8 and 64 units on one 6 x 12 common-centroid
+grid in a ring of 40 dummy diodes, R_W, R_B and R_T as rsil meanders of like strips under it, the mirror units in
+one row with the loop's pair at its centre, the start-up and power-down switches beside the nodes they hold;
+110.8 x 236.1 um. It is clean in DRC and matches its netlist in LVS; extracted, between the amplifier's other
+blocks, IU is 22.2 to 31.0 uA over the corners and it starts 0.28 to 0.40 us after EN rises (signoff/elmva_bias.toml,
+`signoff run` on 6ef7f34). The amplifier's rows above still simulate its schematic, which holds the same strips and
+dummies.
+
+![Drawn bias cell](elmva_bias_layout.png)
 
 ## 11. Not met and limits of this datasheet
 
