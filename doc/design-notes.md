@@ -1144,6 +1144,11 @@ now give the run's 24.7 uA. Closing run: DRC zero errors, LVS 251 devices and 10
 1207 fF of wiring, the three rows met at the three corners (spec 140 s); SIGNOFF PASS (on 6ef7f34, about 2.5 min). The rule rows rules_bias
 (LU.b, wide-metal space) are in signoff/elmva.toml, kind models, beside the other drawn blocks': both 0.
 
+Over 10 mismatch samples at tt (`signoff sim signoff/elmva_bias.toml bias --corner tt --samples 10 -j 2`, on
+6ef7f34's cell, outside the configuration's rows): IU 25.21 to 26.92 uA, sigma 0.59 uA (2.3 %, the 2.4 % that
+finding R8's repeated units aimed at), VCC - VICM 1.355 to 1.405 V, VCLMP - VCREF 14.8 to 15.2 mV, start-up 0.307
+to 0.316 us; every sample gave every figure.
+
 **The whole amplifier with the cell drawn** (a scratch copy of signoff/elmva.toml under build/ with
 `[[cell]] name = "elmva_bias" layout = "build/gds/elmva_bias.gds"` beside the core's; not committed): `signoff sim
 CONFIG BENCH --corner tt -j 1`, against signoff/elmva.toml (the new schematic), both on the layout and circuits of
