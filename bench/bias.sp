@@ -11,8 +11,9 @@
 .include spice/elmva_dac.sp
 .include spice/elmva_ls.sp
 .param ccpl=100p
-* gear: self-heating npn13G2 stall less (kit notes); pivrel as the cas bench (an extracted block's factoring)
-.options method=gear pivrel=1e-6
+* gear: self-heating npn13G2 stall less (kit notes). The cas bench's pivrel 1e-6 is not needed here: without it the
+* extracted cell gives the same figures in the same time at the three corners.
+.options method=gear
 
 * ---- supplies and pins, as the fixture: 100 ohm differential IF at rest, AC-coupled; pins through their drivers -----
 * Power-up from every node at 0 V (uic) in 1 us with EN high; EN falls at 3 us (1 ns edge), rises at 7 us.
