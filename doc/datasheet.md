@@ -292,7 +292,7 @@ grid in a ring of 40 dummy diodes, R_W, R_B and R_T as rsil meanders of like str
 one row with the loop's pair at its centre, the start-up and power-down switches beside the nodes they hold;
 110.8 x 236.1 um. It is clean in DRC and matches its netlist in LVS; extracted, between the amplifier's other
 blocks, IU is 22.2 to 31.0 uA over the corners and it starts 0.28 to 0.40 us after EN rises (signoff/elmva_bias.toml,
-`signoff run` on 6ef7f34). The amplifier's rows above still simulate its schematic, which holds the same strips and
+`signoff run` on f9d28a4). The amplifier's rows above still simulate its schematic, which holds the same strips and
 dummies.
 
 ![Drawn bias cell](elmva_bias_layout.png)

@@ -1124,7 +1124,7 @@ own beside its rows, XMPU placed with its drain under it: 6.2 fF (`signoff extra
 Extracted wiring against the old estimates, per net (fF): B 112.7 (20), E2 107.9 (12), C2 81.7 (12), PG 58.1 (15),
 VBN 68.2 (30), G 34.9 (3), S 6.2 (2), VICM 57.1 (10), A 53.4 (3), VCLMP 23.1 (8), VCREF 14.9 (8); DM 132.7.
 
-**Figures** (`signoff run signoff/elmva_bias.toml -j 2` on 6ef7f34, the cell extracted, the other blocks their schematics, no
+**Figures** (`signoff run signoff/elmva_bias.toml -j 2` on f9d28a4, the cell extracted, the other blocks their schematics, no
 mismatch; bench bias: the amplifier's blocks wired as in elmva on the fixture's source and loads, one more VBN
 sink unit as the meter of IU, power-up with EN high, EN low from 3 to 7 us, running figures 3 to 4 us after EN
 rising):
@@ -1141,7 +1141,8 @@ rising):
 The meter unit reads about 5 % above the current in R_W (24.7 uA at tt, E2 at 55.0 mV, the same scratch run): it
 works at VDS 3.2 V where the reference diode has 1.1 V. The cell's comments named 25.0 uA for R_W's current; they
 now give the run's 24.7 uA. Closing run: DRC zero errors, LVS 251 devices and 10 ports matched, pex
-1207 fF of wiring, the three rows met at the three corners (spec 140 s); SIGNOFF PASS (on 6ef7f34, about 2.5 min). The rule rows rules_bias
+1207 fF of wiring, the three rows met at the three corners (spec 128 s); SIGNOFF PASS (on f9d28a4, about 2 min; on 6ef7f34, with the
+bench's since dropped pivrel option, the same figures). The rule rows rules_bias
 (LU.b, wide-metal space) are in signoff/elmva.toml, kind models, beside the other drawn blocks': both 0.
 
 Over 10 mismatch samples at tt (`signoff sim signoff/elmva_bias.toml bias --corner tt --samples 10 -j 2`, on
