@@ -147,7 +147,7 @@ class Drawing:
         self.li = {k: self.ly.layer(*v) for k, v in L.items()}
         self.npn = self.ly.create_cell("npn13G2", "SG13_dev", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
         self.cells = {}
-        self.reach = {}    # net -> list of (y, x, metal): a point on its trunk's side to join at height y
+        self.reach = {}    # net -> list of (y, x0, x1, metal): a line to run on to the net's trunk at height y
         self.local = {}    # net -> (x, [y]): a net joined on one Metal3 line beside its rows, not on a trunk
         self.xmin = self.xmax = 0.0
 
@@ -251,7 +251,7 @@ class Drawing:
 
     def row(self, y0, names, bulk, sd_slots, g_slots, ptype, dkind, anchor=None):
         """One row of units centred on x = 0 at base y0, or with the drain of unit anchor = (name, x) at x; returns
-        the row's top."""
+        the row's top and its two ends."""
         units = [(dkind, None, None, None) if n == "dummy" else DEV[n] for n in names]
         ws = [KIND[u[0]][1] for u in units]
         las = [KIND[u[0]][2] + 0.68 for u in units]
