@@ -1176,6 +1176,13 @@ file, the machine shared, so a few seconds either way); the dummies alone 68.9 s
 cell's layout key in, the extraction brings the same devices and its 1207 fF (func 90 s of CPU in the run above).
 Fewer, longer strips (R_T in 40) would cut part of the strips' share at the cost of a taller cell; not tried.
 
+**Mismatch rows of the whole amplifier with the new schematic** (the cell's 40 dummies and 98 strips add mismatch
+draws; not compared sample by sample with main's): `signoff sim signoff/elmva.toml ctlmm --corner tt --samples 30
+-j 1` (8 min): every sample gave its figures, control range 33.52 to 40.93 dB (high) and 33.52 to 40.97 dB (low),
+sign kept at 0.2 V, droop 0.0043 to 0.0048 dB; `... ctlmmpu --corner fast_hot --samples 30 -j 1` (17 min): control
+range 31.53 to 37.51 dB (high) and 31.52 to 37.52 dB (low), sign kept, droop 0.0037 to 0.0040 dB. Every row met.
+Not run: the offset bench's mismatch rows (DAC step, settling) and slow_cold.
+
 Not done here: the layout key of elmva_bias in signoff/elmva.toml (the whole amplifier still simulates the
 schematic); a mismatch row on the cell (its IU spread over 30 samples is carried by the amplifier's dacmm and ctlmm
 rows); R_T, R_B and R_W interleaved strip by strip (they stand side by side, like strips, one orientation); a row
