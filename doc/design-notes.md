@@ -1180,8 +1180,10 @@ Fewer, longer strips (R_T in 40) would cut part of the strips' share at the cost
 draws; not compared sample by sample with main's): `signoff sim signoff/elmva.toml ctlmm --corner tt --samples 30
 -j 1` (8 min): every sample gave its figures, control range 33.52 to 40.93 dB (high) and 33.52 to 40.97 dB (low),
 sign kept at 0.2 V, droop 0.0043 to 0.0048 dB; `... ctlmmpu --corner fast_hot --samples 30 -j 1` (17 min): control
-range 31.53 to 37.51 dB (high) and 31.52 to 37.52 dB (low), sign kept, droop 0.0037 to 0.0040 dB. Every row met.
-Not run: the offset bench's mismatch rows (DAC step, settling) and slow_cold.
+range 31.53 to 37.51 dB (high) and 31.52 to 37.52 dB (low), sign kept, droop 0.0037 to 0.0040 dB; `... offset
+--corner fast_hot --samples 30 -j 2` (11 min): largest DAC step 2.571 to 2.810 mV (at most 3), smallest 2.364 to
+2.660 mV, trimmed offset 0.057 to 2.084 mV, settling 0.086 mV at most, raw offset sigma 10.96 mV. Every row met.
+Not run: these rows at slow_cold, the offset bench at tt.
 
 Not done here: the layout key of elmva_bias in signoff/elmva.toml (the whole amplifier still simulates the
 schematic); a mismatch row on the cell (its IU spread over 30 samples is carried by the amplifier's dacmm and ctlmm
