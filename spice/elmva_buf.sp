@@ -39,8 +39,14 @@ XMSH     VEE  GR  RT   RT  sg13_hv_pmos w=320u  l=0.5u ng=32  as=63.8p ad=60.8p 
 
 * ---- load resistors --------------------------------------------------------------------------------------------------
 * Both share RT: the rail's noise is common mode. Quad VCE at rest 0.73 | 0.89 | 0.50 V.
-XRLP     RT   IOP VEE      rsil         w=2u l=213u                                                 ; RL+ 743 ohm: RL 2 IY = 1.5 V full scale (finding F6); rsil like RE, Rd, Rq and R_W
-XRLN     RT   ION VEE      rsil         w=2u l=213u                                                 ; RL-, matches RL+
+XRLP_1   RT   RP1  VEE      rsil         w=2u l=52.275u                                              ; RL+ 743 ohm in four segments as drawn: RL 2 IY = 1.5 V full scale (finding F6); rsil like RE, Rd, Rq and R_W
+XRLP_2   RP1  RP2  VEE      rsil         w=2u l=52.275u                                              ; RL+ segment 2 of 4; four ends' 4.5 ohm each: 209.1 um for the 213 um of one strip
+XRLP_3   RP2  RP3  VEE      rsil         w=2u l=52.275u                                              ; RL+ segment 3 of 4
+XRLP_4   RP3  IOP  VEE      rsil         w=2u l=52.275u                                              ; RL+ segment 4 of 4
+XRLN_1   RT   RN1  VEE      rsil         w=2u l=52.275u                                              ; RL-, matches RL+ (segments interleaved with RL+'s)
+XRLN_2   RN1  RN2  VEE      rsil         w=2u l=52.275u                                              ; RL- segment 2 of 4
+XRLN_3   RN2  RN3  VEE      rsil         w=2u l=52.275u                                              ; RL- segment 3 of 4
+XRLN_4   RN3  ION  VEE      rsil         w=2u l=52.275u                                              ; RL- segment 4 of 4
 
 * ---- clamps: IOP/ION no more than 2 VBE below RT ---------------------------------------------------------------------
 XQKP1    RT   RT  KP1  VEE npn13G2      Nx=1                                                        ; clamp + upper diode, 1 unit (small load on IOP): off at 1 Vpp
@@ -71,13 +77,5 @@ XRBN     CFN  VEE  VEE      rhigh        w=0.5u l=62u                           
 XMSP     OUTP VBN VEE  VEE sg13_hv_nmos w=112u  l=2u   ng=28  as=22.5p ad=21.3p ps=131u   pd=123u   ; follower sink +: 28 x 25 uA = 0.7 mA, sized with the load for slew and pole
 XMSN     OUTN VBN VEE  VEE sg13_hv_nmos w=112u  l=2u   ng=28  as=22.5p ad=21.3p ps=131u   pd=123u   ; follower sink -, matches XMSP
 
-* ---- estimated wire loads (cparasitic, follows the corner) -----------------------------------------------------------
-XCW_RT   RT   VEE          cparasitic   c=20f                                                       ; rail: source, shunt, both RL, collector diodes, clamps
-XCW_PG   PG   VEE          cparasitic   c=20f                                                       ; source gate line, 180 fingers
-XCW_GR   GR   VEE          cparasitic   c=5f                                                        ; shunt gate
-XCW_ER   ER   VEE          cparasitic   c=3f                                                        ; replica emitter, lift resistor, sinks
-XCW_CFP  CFP  VEE          cparasitic   c=3f                                                        ; follower collector to its diode
-XCW_CFN  CFN  VEE          cparasitic   c=3f                                                        ; as CFP
-XCW_OUTP OUTP VEE          cparasitic   c=15f                                                       ; output line to the pad
-XCW_OUTN OUTN VEE          cparasitic   c=15f                                                       ; as OUTP
+* The wire loads come from the drawn block's extraction (LVS takes the kit's cparasitic for an ideal element).
 .ends elmva_buf
