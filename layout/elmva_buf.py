@@ -13,9 +13,10 @@ TECH = pya.Technology.create_technology("sg13g2")
 TECH.load(os.path.join(K, "tech/sg13g2.lyt"))
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
-# ---- floor plan, bottom to top: sinks, VBN units, npn array, resistor band, shunt, lift mirror, 60:1 source ----------
+# ---- floor plan, bottom to top: sinks, VBN units, resistor band with the npn array beside it, shunt, lift, source ---
 # Every net leaves its section on a horizontal track (Metal2 over a MOS row, Metal3 over the npn array and under the
-# resistors) to its Metal4 trunk in a side channel; the + side's signal nets left, the - side's right, same places.
+# resistors) to its Metal4 trunk in a side channel; the + side's signal nets left, the - side's right, in the same
+# places; IOP/ION outermost, so that no other net's track crosses them.
 TIE_H = 0.6                  # tie Activ height
 DEV_GAP = 0.8                # tie Activ to device Activ (a pmos's pSD 0.4 below its Activ, 0.4 clear of the n+ tie)
 UGAP = 0.8                   # Activ to Activ between devices of a row
@@ -33,10 +34,10 @@ NW_M = 0.8                   # NWell beyond an n+ tie inside thick oxide (NW.e1 
 WELL_GAP = 3.0               # between the nwells of different nets, and nmos rows to a nwell
 
 # channels: net -> (side, index); the wide nets carry the rail's and the supplies' milliamperes
-CHAN = {"IOP": ("L", 0), "OUTP": ("L", 1), "CFP": ("L", 2), "KP1": ("L", 3), "VEE": ("L", 4), "VBN": ("L", 5),
-        "ENH": ("L", 6), "NR": ("L", 7), "ER": ("L", 8), "R1": ("L", 9), "VD": ("L", 10),
-        "ION": ("R", 0), "OUTN": ("R", 1), "CFN": ("R", 2), "KN1": ("R", 3), "VCC": ("R", 4), "RT": ("R", 5),
-        "LD": ("R", 6), "GR": ("R", 7), "PG": ("R", 8), "BL": ("R", 9), "ENL": ("R", 10)}
+CHAN = {"VEE": ("L", 0), "VBN": ("L", 1), "ENH": ("L", 2), "NR": ("L", 3), "ER": ("L", 4), "R1": ("L", 5),
+        "VD": ("L", 6), "KP1": ("L", 7), "CFP": ("L", 8), "OUTP": ("L", 9), "IOP": ("L", 10),
+        "VCC": ("R", 0), "RT": ("R", 1), "LD": ("R", 2), "GR": ("R", 3), "PG": ("R", 4), "BL": ("R", 5),
+        "ENL": ("R", 6), "KN1": ("R", 7), "CFN": ("R", 8), "OUTN": ("R", 9), "ION": ("R", 10)}
 WIDE = {"VEE", "VCC", "RT"}
 PORTS = "VCC VD IOP ION OUTP OUTN VBN ENH ENL VEE".split()
 
@@ -59,6 +60,8 @@ LIFT = [("pmosHV", 4.0, 0.45, 1, "BL", "ENL", "VCC"), ("pmosHV", 50.0, 0.5, 5, "
         ("pmosHV", 50.0, 0.5, 5, "GR", "LD", "VCC"), ("pmosHV", 8.0, 0.45, 1, "PG", "ENH", "VCC")]
 S = ("pmosHV", 1500.0, 0.5, 30, "RT", "PG", "VCC")                # a sixth of the 60:1 source
 SOURCE = [S, S, S, ("pmosHV", 150.0, 0.5, 3, "PG", "PG", "VCC"), S, S, S]   # the mirror diode at the centre
+SOURCE_HALF = 94.0           # about half the source row's width: a first place of the npn array, which then stands
+                             # halfway between the IOP and ION trunks
 
 # ---- npn array: one letter a unit, rows bottom to top; name, collector, base, emitter ----------------------------------
 NPN = {"p": ("QFP", "CFP", "IOP", "OUTP"), "n": ("QFN", "CFN", "ION", "OUTN"),
@@ -67,6 +70,9 @@ NPN = {"p": ("QFP", "CFP", "IOP", "OUTP"), "n": ("QFN", "CFN", "ION", "OUTN"),
        "c": ("QKP2", "KP1", "KP1", "IOP"), "d": ("QKN2", "KN1", "KN1", "ION"),
        "e": ("QR1", "VD", "VD", "R1"), "f": ("QR2", "R1", "R1", "ER")}
 GRID = ["pnnp", "nppn", "PNNP", "NPPN", " ab ", " cd ", " ef "]   # followers and collector diodes ABBA / BAAB
+# Tracks by name, reversed on every other row (so the follower rows balance each other); the clamps' lower row is
+# alone, so its order is given: IOP as near KP1's tracks as ION to KN1's.
+ORDER = {5: {"C": ("KP1", "KN1"), "B": ("KN1", "KP1"), "E": ("ION", "IOP")}}
 PX, PY = 6.30, 6.71          # unit pitch: the PCell's Activ rings abut
 RING_X, RING_Y0, RING_Y1 = 3.15, -3.13, 3.58
 WALL = 0.50
@@ -78,7 +84,7 @@ TW3 = 0.30                   # Metal3 track width over the array
 # at either end; each chain leaves at the foot (the schematic splits RL the same way).
 RL_W, RL_L, RL_PITCH = 2.0, 52.275, 4.0
 RL_ORDER = "PNNPPNNP"
-METERS = [  # name, PCell, w, l a segment, segments, first end, last end (the PCell's own meanders)
+METERS = [  # name, PCell, w, l a segment, segments, first end, last end (the PCell's own meanders); left group first
     ("XRBP", "rhigh", 0.5, 31.0, 2, "CFP", "VEE"),
     ("XRLIFT", "rsil", 1.0, 45.0, 16, "ER", "GR"),
     ("RL", None, 0, 0, 0, "", ""),
@@ -86,6 +92,8 @@ METERS = [  # name, PCell, w, l a segment, segments, first end, last end (the PC
     ("XRREF", "rppd", 1.0, 44.0, 2, "NR", "PG"),
     ("XRBN", "rhigh", 0.5, 31.0, 2, "VEE", "CFN"),
 ]
+N_LEFT = 3                   # resistors left of the npn array; the array stands at the block's centre, so that
+                             # IOP's tracks and ION's run equally far to their trunks
 R_GAP = 3.0                  # between resistors
 R_CH = 0.8                   # pitch of the Metal3 straps under the band
 
@@ -244,8 +252,11 @@ class Drawing:
                 for t, n in (("C", c), ("B", b), ("E", e)):
                     if n not in nets[t]:
                         nets[t].append(n)
-            slot = {}
+            slot = {(t, n): sl for t, order in ORDER.get(i, {}).items()
+                    for n, sl in zip(order, {"C": C_SLOTS, "B": B_SLOTS, "E": E_SLOTS}[t])}
             for t, slots in (("C", C_SLOTS), ("B", B_SLOTS), ("E", E_SLOTS)):
+                if t in ORDER.get(i, {}):
+                    continue
                 if len(nets[t]) > len(slots):
                     raise ValueError(f"row {row!r}: more {t} nets than tracks")
                 ns = sorted(nets[t])
@@ -268,7 +279,9 @@ class Drawing:
                 yt = yu + slot[(t, n)]
                 self.box("M3", lo - 0.2, yt - TW3 / 2, hi + 0.2, yt + TW3 / 2)
                 self.ends.append((n, lo if CHAN[n][0] == "L" else hi, yt, "M3"))
-        self.ends.append(("VEE", x0, y + WALL / 2, "M1"))
+        # VEE: the ring's lower left corner down 1 um, below every track of the array
+        self.box("M1", x0, y - 1.04, x0 + WALL, y + WALL)
+        self.ends.append(("VEE", x0 + WALL, y - 0.9, "M1"))
         return y + PY * len(GRID)
 
     # ---- the resistor band ---------------------------------------------------------------------------------------
@@ -315,11 +328,10 @@ class Drawing:
         m1(0, 1, yb)
         return [("RT", xs[0], yb), ("ION", xs[6], yb), ("IOP", xs[7], yb)], x + RL_PITCH * (len(RL_ORDER) + 1) + RL_W
 
-    def band(self, y):
-        """Resistors side by side on y from x = 0; returns their end pads as (net, x, y) and the band's width."""
+    def band(self, y, x, meters):
+        """Resistors side by side on y from x; returns their end pads as (net, x, y) and the right edge."""
         pads = []
-        x = 0.0
-        for name, pcell, w, l, nseg, na, nb in METERS:
+        for name, pcell, w, l, nseg, na, nb in meters:
             if pcell is None:
                 p, xr = self.rl_pair(x, y)
                 pads.extend(p)
@@ -331,19 +343,21 @@ class Drawing:
 
     def drop_ends(self, pads, ytop):
         """Each resistor end down on Metal2 to its own strap height below ytop; straps go out on Metal3."""
-        order = sorted(pads, key=lambda p: p[1])
+        # IOP and ION lowest, a free strap above them: no other strap runs beside theirs
+        order = sorted(pads, key=lambda p: (p[0] in ("IOP", "ION"), p[1]))
         for k, (net, x, y) in enumerate(order):
-            ys = ytop - R_CH * (k + 1)
+            ys = ytop - R_CH * (k + 1 + (net in ("IOP", "ION")))
             self.via("V1", x, y)
             self.box("M2", x - 0.15, ys - 0.15, x + 0.15, y + 0.15)
             self.via("V2", x, ys)
             self.box("M3", x - 0.2, ys - 0.2, x + 0.2, ys + 0.2)
             self.ends.append((net, x, ys, "M3"))
-        return ytop - R_CH * (len(order) + 1)
+        return ytop - R_CH * (len(order) + 2)
 
 
 # ---- the buffer ------------------------------------------------------------------------------------------------------
-def build(path):
+def build(path, x_mid=None):
+    """Draws the block and writes it to path (when given); returns the IOP and ION trunks' places."""
     d = Drawing()
     y = 0.0
     rows = {}
@@ -355,18 +369,16 @@ def build(path):
     y, x_u = d.mos_row(y, VBN_UNITS, "VEE", True, {"ER": [1], "LD": [3], "NR": [6]}, ["VBN", "ENH"])
     y_nmos1 = y
     widths = [x_s, x_u]
-    # npn array, centred on the sinks
-    xc = x_s / 2
-    y += 1.0
-    y_npn = y
-    y = d.npn_array(y, xc)
-    # resistor band: drawn with its left end at x = 0, standing above the straps
-    pads_probe = sum(1 for m in METERS if m[1]) * 2 + 3
-    y_band = y + R_CH * (pads_probe + 1) + 1.5
-    pads, bw = d.band(y_band)
-    d.drop_ends(pads, y_band - 1.0)
-    widths.append(bw)
-    y = y_band + max(RL_L, max(m[3] for m in METERS if m[1])) + 2.5
+    # resistor band standing above the straps, the npn array at the block's centre between its two groups
+    n_pads = sum(2 for m in METERS if m[1]) + 4
+    y_band = y + R_CH * (n_pads + 1) + 1.5
+    pads, x_left = d.band(y_band, 0.0, METERS[:N_LEFT])
+    x_mid = max(x_left + 4.0 + len(GRID[0]) * PX / 2, x_mid or SOURCE_HALF)
+    y_top = d.npn_array(y_band + 2.0, x_mid)
+    more, x_right = d.band(y_band, x_mid + len(GRID[0]) * PX / 2 + 4.0, METERS[N_LEFT:])
+    d.drop_ends(pads + more, y_band - 1.0)
+    widths.append(x_right)
+    y = max(y_band + max(RL_L, max(m[3] for m in METERS if m[1])) + 2.5, y_top + 1.0)
     # the shunt in its own nwell on RT, then the lift mirror and the source in one nwell on VCC
     y += WELL_GAP
     nw = []
@@ -438,16 +450,18 @@ def build(path):
     if missing:
         raise ValueError(f"ports with no wire: {missing}")
 
+    if path is None:
+        return trunk_x("IOP"), trunk_x("ION")
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     d.ly.write(path)
     bb = d.top.dbbox()
     print(f"elmva_buf: {bb.width():.1f} x {bb.height():.1f} um -> {path}")
-    for title, grid in (("npn", [r.replace(" ", ".") for r in GRID[:4]]), ("rl", [RL_ORDER]),
-                        ("sinks", ["PNNP"])):
-        letters = sorted({c for r in grid for c in r if c != "."})
+    groups = (("followers", GRID[0:2]), ("diodes", GRID[2:4]), ("RL", [RL_ORDER]), ("sinks", ["PNNP"]))
+    for title, grid in groups:
+        letters = sorted({c for r in grid for c in r})
         for ch, (dx, dy) in centroids(grid, letters).items():
-            print(f"  {title:5s} {ch} centroid {dx:+.2f} {dy:+.2f} units from the group's centre")
+            print(f"  {title:9s} {ch} centroid {dx:+.2f} {dy:+.2f} units from the group's centre")
 
 
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/elmva_buf.gds")
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/elmva_buf.gds", sum(build(None)) / 2)
