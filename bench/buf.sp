@@ -54,14 +54,15 @@ CLP    OUTP    0     0.5p
 CLN    OUTN    0     0.5p
 
 * ---- figures ---------------------------------------------------------------------------------------------------------
-* At rest (DI = 0 in the DC sweep): the outputs' levels against the pins' 0.9-2.0 V, their difference (the block's offset),
-* the rail's drop Vr below VCC, the rail over the replica's emitter, the followers' VCE. Over the quad's range (DC,
-* each side 0 to 2 IY): the followers' largest and smallest VCE, and the transresistance at rest, each half and the
-* difference of the halves. AC, differential: the -3 dB point against 1 MHz. A failed measure leaves its variable unset
-* and stops the run.
+* At rest (XY = 0, the sweep's first point): the outputs' levels against the pins' 0.9-2.0 V, their difference (the
+* block's offset), the rail's drop Vr below VCC, the rail over the replica's emitter, the followers' VCE. From rest to
+* full steering (XY 0 to 1: the + side at 2 IY, the - side at none, which by symmetry stands for the other way; a sweep
+* that starts fully steered found its operating point only by the transient fallback in some mismatch samples): the
+* followers' largest and smallest VCE, and the transresistance at rest, each half and the difference of the halves.
+* AC, differential: the -3 dB point against 1 MHz. A failed measure leaves its variable unset and stops the run.
 .control
 save outp outn vcc iop ion xy vaw#branch xdut.rt xdut.er xdut.cfp xdut.cfn
-dc VXY -1 1 0.05
+dc VXY 0 1 0.05
 * at rest (DI = 0)
 meas dc vop find v(outp) at=0
 meas dc von find v(outn) at=0
@@ -96,13 +97,11 @@ end
 if vecmin(fvn) < fv_min
   let fv_min = vecmin(fvn)
 end
-meas dc vp_lo find v(outp) at=-0.1
 meas dc vp_hi find v(outp) at=0.1
-meas dc vn_lo find v(outn) at=-0.1
 meas dc vn_hi find v(outn) at=0.1
 let iy = 40 * iu0
-let rp = (vp_lo - vp_hi) / (0.2 * iy)
-let rn = (vn_hi - vn_lo) / (0.2 * iy)
+let rp = (vop - vp_hi) / (0.1 * iy)
+let rn = (vn_hi - von) / (0.1 * iy)
 let rdiff = rp + rn
 let half_err_pct = 200 * (rp - rn) / (rp + rn)
 set out_min = "$&out_min"

@@ -53,6 +53,8 @@ XQKP1    RT   RT  KP1  VEE npn13G2      Nx=1                                    
 XQKP2    KP1  KP1 IOP  VEE npn13G2      Nx=1                                                        ; clamp + lower diode
 XQKN1    RT   RT  KN1  VEE npn13G2      Nx=1                                                        ; clamp - upper diode
 XQKN2    KN1  KN1 ION  VEE npn13G2      Nx=1                                                        ; clamp - lower diode
+XRKP     KP1  VEE  VEE      rhigh        w=0.5u l=93u                                                ; 300 kohm bleed, about 8 uA: the upper diode never sits at zero current (no operating point in the block bench's mismatch samples 7 and 30 at tt, in xqkp2)
+XRKN     KN1  VEE  VEE      rhigh        w=0.5u l=93u                                                ; as XRKP
 
 * ---- followers, collector diodes from RT (finding R3) ----------------------------------------------------------------
 * Follower VCE = RT - IOP = IY RL (1 + xy). OUTP/OUTN 1.59 | 1.26 | 1.83 V; 1.5 mA each, 0.7 mA of it in the sink.
