@@ -69,7 +69,7 @@ NPN = {"p": ("QFP", "CFP", "IOP", "OUTP"), "n": ("QFN", "CFN", "ION", "OUTN"),
        "a": ("QKP1", "RT", "RT", "KP1"), "b": ("QKN1", "RT", "RT", "KN1"),
        "c": ("QKP2", "KP1", "KP1", "IOP"), "d": ("QKN2", "KN1", "KN1", "ION"),
        "e": ("QR1", "VD", "VD", "R1"), "f": ("QR2", "R1", "R1", "ER")}
-GRID = ["pnnp", "nppn", "PNNP", "NPPN", " ab ", " cd ", " ef "]   # followers and collector diodes ABBA / BAAB
+GRID = ["pnnppnnp", "nppnnppn", "  PNNP  ", "  NPPN  ", "   ab   ", "   cd   ", "   ef   "]   # ABBA / BAAB
 # Tracks by name, reversed on every other row (so the follower rows balance each other); the clamps' lower row is
 # alone, so its order is given: IOP as near KP1's tracks as ION to KN1's.
 ORDER = {5: {"C": ("KP1", "KN1"), "B": ("KN1", "KP1"), "E": ("ION", "IOP")}}
@@ -458,7 +458,7 @@ def build(path, x_mid=None):
     d.ly.write(path)
     bb = d.top.dbbox()
     print(f"elmva_buf: {bb.width():.1f} x {bb.height():.1f} um -> {path}")
-    groups = (("followers", GRID[0:2]), ("diodes", GRID[2:4]), ("RL", [RL_ORDER]), ("sinks", ["PNNP"]))
+    groups = (("followers", GRID[0:2]), ("diodes", [r.strip() for r in GRID[2:4]]), ("RL", [RL_ORDER]), ("sinks", ["PNNP"]))
     for title, grid in groups:
         letters = sorted({c for r in grid for c in r})
         for ch, (dx, dy) in centroids(grid, letters).items():

@@ -58,14 +58,22 @@ XRKN     KN1  VEE  VEE      rhigh        w=0.5u l=93u                           
 
 * ---- followers, collector diodes from RT (finding R3) ----------------------------------------------------------------
 * Follower VCE = RT - IOP = IY RL (1 + xy). OUTP/OUTN 1.59 | 1.26 | 1.83 V; 1.5 mA each, 0.7 mA of it in the sink.
-XQFP_1   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 1 of 4: 0.37 mA a unit, well below ikf
-XQFP_2   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 2 of 4
-XQFP_3   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 3 of 4
-XQFP_4   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 4 of 4
-XQFN_1   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 1 of 4
-XQFN_2   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 2 of 4
-XQFN_3   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 3 of 4
-XQFN_4   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 4 of 4
+XQFP_1   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 1 of 8: 0.19 mA a unit; with 4 units the block's offset spread 3.1 mV sigma (design notes)
+XQFP_2   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 2 of 8
+XQFP_3   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 3 of 8
+XQFP_4   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 4 of 8
+XQFP_5   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 5 of 8
+XQFP_6   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 6 of 8
+XQFP_7   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 7 of 8
+XQFP_8   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 8 of 8
+XQFN_1   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 1 of 8
+XQFN_2   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 2 of 8
+XQFN_3   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 3 of 8
+XQFN_4   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 4 of 8
+XQFN_5   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 5 of 8
+XQFN_6   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 6 of 8
+XQFN_7   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 7 of 8
+XQFN_8   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 8 of 8
 XQCP_1   RT   RT  CFP  VEE npn13G2      Nx=1                                                        ; collector diode + unit 1 of 4
 XQCP_2   RT   RT  CFP  VEE npn13G2      Nx=1                                                        ; collector diode + unit 2 of 4
 XQCP_3   RT   RT  CFP  VEE npn13G2      Nx=1                                                        ; collector diode + unit 3 of 4
