@@ -86,12 +86,12 @@ RL_W, RL_L, RL_PITCH = 2.0, 52.275, 4.0
 RL_ORDER = "PNNPPNNP"
 METERS = [  # name, PCell, w, l a segment, segments, first end, last end (the PCell's own meanders); left group first
     ("XRKP", "rhigh", 0.5, 46.5, 2, "KP1", "VEE"),
-    ("XRBP", "rhigh", 0.5, 31.0, 2, "CFP", "VEE"),
+    ("XRBP", "rhigh", 0.5, 15.5, 2, "CFP", "VEE"),
     ("XRLIFT", "rsil", 1.0, 45.0, 16, "ER", "GR"),
     ("RL", None, 0, 0, 0, "", ""),
     ("XRBL", "rsil", 1.0, 50.0, 14, "RT", "BL"),
     ("XRREF", "rppd", 1.0, 44.0, 2, "NR", "PG"),
-    ("XRBN", "rhigh", 0.5, 31.0, 2, "VEE", "CFN"),
+    ("XRBN", "rhigh", 0.5, 15.5, 2, "VEE", "CFN"),
     ("XRKN", "rhigh", 0.5, 46.5, 2, "VEE", "KN1"),
 ]
 N_LEFT = 4                   # resistors left of the npn array; the array stands at the block's centre, so that

@@ -82,8 +82,8 @@ XQCN_1   RT   RT  CFN  VEE npn13G2      Nx=1                                    
 XQCN_2   RT   RT  CFN  VEE npn13G2      Nx=1                                                        ; collector diode - unit 2 of 4
 XQCN_3   RT   RT  CFN  VEE npn13G2      Nx=1                                                        ; collector diode - unit 3 of 4
 XQCN_4   RT   RT  CFN  VEE npn13G2      Nx=1                                                        ; collector diode - unit 4 of 4
-XRBP     CFP  VEE  VEE      rhigh        w=0.5u l=62u                                                ; 200 kohm bleed, about 11 uA: the collector diodes never sit at zero current while the rail settles
-XRBN     CFN  VEE  VEE      rhigh        w=0.5u l=62u                                                ; as XRBP
+XRBP     CFP  VEE  VEE      rhigh        w=0.5u l=31u                                                ; 100 kohm bleed, 24 uA at tt: the collector diodes never sit at zero current while the rail settles (200 kohm: the vce bench stalled in xqcn_4 with 8 follower units)
+XRBN     CFN  VEE  VEE      rhigh        w=0.5u l=31u                                                ; as XRBP
 XMSP     OUTP VBN VEE  VEE sg13_hv_nmos w=112u  l=2u   ng=28  as=22.5p ad=21.3p ps=131u   pd=123u   ; follower sink +: 28 x 25 uA = 0.7 mA, sized with the load for slew and pole
 XMSN     OUTN VBN VEE  VEE sg13_hv_nmos w=112u  l=2u   ng=28  as=22.5p ad=21.3p ps=131u   pd=123u   ; follower sink -, matches XMSP
 
