@@ -57,7 +57,8 @@ XRKP     KP1  VEE  VEE      rhigh        w=0.5u l=93u                           
 XRKN     KN1  VEE  VEE      rhigh        w=0.5u l=93u                                                ; as XRKP
 
 * ---- followers, collector diodes from RT (finding R3) ----------------------------------------------------------------
-* Follower VCE = RT - IOP = IY RL (1 + xy). OUTP/OUTN 1.59 | 1.26 | 1.83 V; 1.5 mA each, 0.7 mA of it in the sink.
+* Follower VCE = RT - IOP = IY RL (1 + xy). OUTP/OUTN 1.61 | 1.27 | 1.85 V (block bench, extracted); 1.5 mA each, 0.7 mA
+* of it in the sink.
 XQFP_1   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 1 of 8: 0.19 mA a unit; with 4 units the block's offset spread 3.1 mV sigma (design notes)
 XQFP_2   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 2 of 8
 XQFP_3   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 3 of 8
@@ -82,7 +83,7 @@ XQCN_1   RT   RT  CFN  VEE npn13G2      Nx=1                                    
 XQCN_2   RT   RT  CFN  VEE npn13G2      Nx=1                                                        ; collector diode - unit 2 of 4
 XQCN_3   RT   RT  CFN  VEE npn13G2      Nx=1                                                        ; collector diode - unit 3 of 4
 XQCN_4   RT   RT  CFN  VEE npn13G2      Nx=1                                                        ; collector diode - unit 4 of 4
-XRBP     CFP  VEE  VEE      rhigh        w=0.5u l=31u                                                ; 100 kohm bleed, 24 uA at tt: the collector diodes never sit at zero current while the rail settles (200 kohm: the vce bench stalled in xqcn_4 with 8 follower units)
+XRBP     CFP  VEE  VEE      rhigh        w=0.5u l=31u                                                ; 100 kohm bleed, about 23 uA at tt: the collector diodes never sit at zero current while the rail settles (200 kohm: the vce bench stalled in xqcn_4 with 8 follower units)
 XRBN     CFN  VEE  VEE      rhigh        w=0.5u l=31u                                                ; as XRBP
 XMSP     OUTP VBN VEE  VEE sg13_hv_nmos w=112u  l=2u   ng=28  as=22.5p ad=21.3p ps=131u   pd=123u   ; follower sink +: 28 x 25 uA = 0.7 mA, sized with the load for slew and pole
 XMSN     OUTN VBN VEE  VEE sg13_hv_nmos w=112u  l=2u   ng=28  as=22.5p ad=21.3p ps=131u   pd=123u   ; follower sink -, matches XMSP

@@ -1066,3 +1066,132 @@ and dac_block_step_max, at most 3 mV), tt / slow_cold / fast_hot: smallest step 
 errors), lvs (52 devices and 15 ports match), pex, the two step rows (90 values each) and the fault pass (the planted slip, cell 1's drain on cell
 2's track, fails lvs: 19 nmos in the layout against 20); the two rule rows stand open (above), so the verdict is
 SIGNOFF OPEN, not PASS.
+
+## Load rail and output followers drawn (elmva_buf)
+
+**How it is drawn** (layout/elmva_buf.py, `make layout`; configuration signoff/elmva_buf.toml, kind analog). Bottom to
+top: the follower sinks, the VBN units, the resistor band with the npn array standing at its centre, the shunt in
+its own NWell on RT, the lift mirror and the 60:1 source in one NWell on VCC. MOS rows as in the DAC: each device one
+PCell on a tie strip, source/drain strips onto Metal2 tracks across the row, gates on a poly bar with a Metal1 stub to
+a gate track. XMSP and XMSN are four 56 um PCells (14 fingers each) in ABBA. XMPS is six PCells of 1500 um (30
+fingers of 50 um) with the mirror diode XMPD (3 fingers of 50 um) at the centre, n+ ties standing between the seven
+devices. The npn units as in the core (the kit's npn13G2 PCell, its p+ ring under Metal1 on VEE, rings abutting):
+followers XQFP/XQFN in two rows of eight, ABBA and BAAB; collector diodes XQCP/XQCN in two rows of four, the same; the
+clamps and the replica diodes two a row above. RL+ and RL- are four rsil segments each, P N N P P N N P, with a bare
+poly strip of the same size at either end; the long resistors are the PCells' own meanders. Every net leaves its
+section on a horizontal track to a Metal4 trunk in a side channel, the + side's nets left and the - side's right in
+the same places, IOP and ION outermost so that no other track crosses them; ports labelled on their trunks. The script
+prints every matched group's centroid on its group's centre. Area 221.4 x 183.4 um, 40 607 um2 (LVS figure).
+
+**The schematic for LVS.** The estimated wire loads (eight cparasitic) are gone, since LVS takes them for ideal
+elements and the extraction gives them. RL+ and RL- are written as the four segments drawn: 4 x 52.275 um gives
+742.61 ohm at typical against 742.62 ohm for one 213 um strip (each segment end adds about 4.5 ohm; scratch ngspice
+op of the kit's rsil), so no gain moves.
+
+**Failures met while drawing.** DRC, first run (`signoff run signoff/elmva_buf.toml --only drc`): M2.c1 750 (the MOS
+rows' Via1 had no Metal2: each track was drawn only from its last via out to the trunk; fix: Metal2 across each
+track's vias); V1.c 6 and V1.c1 6 (a tie's Metal1 ended 0.005 um past the Via1 at its trunk; fix: 0.2 um past);
+LU.a 7 (the source's n+ tie only at the foot of its 50 um fingers, P+ diffusion in the NWell up to 50 um from it,
+the rule asks 20 um; fix: a vertical n+ tie between the seven devices and at both ends); pSD.b 6, EXTB.b 14, EXTB.c
+4, Sal.b 2 (the rhigh and rppd meanders drawn at a segment pitch of twice their width: the PCell's SegmentSpacing is
+the pitch, not the space; fix: 2 um as the other blocks). Zero errors since. LVS matched at its first run (39
+devices, 22 nets). After the npn array moved into the resistor band, LVS refused "the ports IOP and VEE are shorted":
+the array's VEE lead left its ring at the height of IOP's lowest base track, and its via stack at the VEE trunk met
+IOP's Metal3 track on its way out; fix: VEE leaves the ring's corner 1 um below the array.
+
+**IOP and ION were loaded unequally.** Extracted wiring (`signoff extract signoff/elmva_buf.toml`): with the npn array
+above the band and IOP/ION innermost in their channels IOP 30.6 fF, ION 50.0 fF (every track of the right channel's
+nets crossed ION's trunk); with the array right of the band 50.5 / 41.0 fF (IOP's tracks ran over the whole band);
+with the array at the centre, IOP/ION outermost, their straps below the band's others with a free strap between,
+and the clamps' row's tracks ordered so that IOP lies as near KP1 as ION to KN1: 41.2 / 45.0 fF. The 3.8 fF left is
+the right channel's extra width (two wide trunks against one).
+
+**The block bench found no operating point with ideal sinks.** bench/buf.sp, first version: IOP/ION fed by ideal 1 mA
+sinks; 'Transient op failed' at tt, on the schematic too (scratch copy of the run deck). Cause: the search pulled
+IOP/ION far below VEE and met the npn13G2 model's self-heating NaN. Fix in the bench: each sink fades out below 1 V
+(tanh), as the quad's collectors do with their VCE gone.
+
+**Operating points under mismatch: the clamps' middle node.** First closing run (`signoff run
+signoff/elmva_buf.toml -j 2`, on 2dc9449): 2 of 30 samples at tt without an operating point (7 and 30: 'trouble with
+xqkp2'), the sweep then starting fully steered. KP1 and KN1 had no DC path but the junctions of off diodes (R11 asks
+none). Fix in the circuit: XRKP, XRKN, 300 kohm rhigh from KP1/KN1 to VEE (about 8 uA; scratch copies of samples 7
+and 30 then ran through), and the bench's sweep starts at rest. The next run (4f40d65) still lost 6 of 30 (9, 14, 17,
+18, 23, 26: the transient fallback or nothing, in a collector diode or again at the clamp): the same NaN reached
+through mismatch. Fix: `rshunt=1e12` in the configuration's options (1 pA a volt to ground); scratch copies of
+samples 9 and 14 with it give 2.682 / 5.567 mV, with gmin=1e-10 instead 2.681 / 5.568 mV. Some samples still converge
+only by the transient fallback (signoff notes it; 8 of 30 in the closing run), none fails.
+
+**The block's offset: 4 follower units were too few.** Run d8ea705: row buf_offset_mismatch (at most 6 mV over 30
+samples at tt) missed, 9.005 mV at sample 20, sigma 3.07 mV over 31 values. A scratch copy of sample 20 with the
+followers' mismatch off (mm_ok=0 on the eight units) gives 0.09 mV: all of it is the followers' VBE (8.8 mV between
+the halves at 0.37 mA a unit). Fix: 8 units a side (0.19 mA a unit), ABBA in two rows of eight: sigma 1.46 mV, worst
+3.27 mV (sample 17; cee7971).
+
+**The vce bench stalled again with 8 units.** `signoff sim signoff/elmva.toml vce --corner tt` on cee7971: no figure,
+'timestep too small' at 56.7 us of the 100 us supply ramp in xbuf.xqcn_4, the stall the collector bleed was there
+for. Two scratch copies: bleeds of 100 kohm in place of 200 kohm, or 8 collector diode units a side: each runs through
+(vce_max_v 1.47364 V, xcore.xq3 in absmax_hi, as before). Fix: 100 kohm (about 24 uA a side at tt; 7b3f10f).
+
+**The collector bleeds in the running amplifier** (the candidate of 'Probe (not a design change)'). `signoff sim
+signoff/elmva.toml ac func vce pden --corner tt -j 2`, the buffer from its schematic, before on ce995b9 and after on
+d78afb8 (200 kohm, 4 follower units, wire estimates still in), then the buffer as it now stands on 7b3f10f (100 kohm
+bleeds, the clamps' 300 kohm bleeds, 8 follower units, no wire estimates, RL in segments; its vce run from a scratch
+copy of that circuit):
+
+| figure (tt) | ce995b9 | d78afb8 | 7b3f10f |
+|---|---|---|---|
+| ac gain_max_hi_db / gain_max_lo_db | 20.140 / 0.0392 | 20.140 / 0.0392 | 20.155 / 0.0536 |
+| ac bw_hi_mhz | 631.71 | 631.66 | 632.64 |
+| ac ctrl_range_hi_db | 36.362 | 36.362 | 36.363 |
+| func gain_err_db / code_err_steps | 0.1186 / 0.0144 | 0.1186 / 0.0144 | 0.1469 / 0.0144 |
+| vce vce_max_v (xcore.xq3, absmax_hi) | 1.47569 | 1.47405 | 1.47364 |
+| pden istby_ua | 1.8388 | 1.8401 | 1.8423 |
+| pden t_dis_us / t_en_us / gain_en_db | 0.3863 / 0.385 / 20.12 | 0.3864 / 0.385 / 20.12 | 0.3867 / 0.385 / 20.145 |
+
+The 200 kohm bleeds moved nothing beyond the fifth digit; standby rose 1.3 nA, the bleeds drawing nothing in power-down
+(RT falls to VEE with the source off). The 0.015 dB more gain and func's 0.147 dB are the followers at half the
+current density (closer to unity gain), still 0.85 dB inside the row. vce on 7b3f10f at slow_cold / fast_hot: 1.49486 V
+(xcore.xq4, en_toggle) / 1.50037 V (xcore.xq2h, up10n), no stall (`--corner slow_cold,fast_hot -j 1`). Not mended: the
+dac bench at slow transistors with fast passives, 27 C (`signoff sim tools/crossings.toml dac --corner
+x_rc_bcs_dev_ss`, 7b3f10f) still stalls in xbuf.xqcn_4, now at 9.2 us of the power-up against 1.59 us on 27c3dee.
+
+**Figures** (closing run `signoff run signoff/elmva_buf.toml -j 1` on 7b3f10f, 9 min 50 s on a shared machine; buffer
+extracted, nominal):
+
+| figure (bench buf) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| OUTP = OUTN at rest: rows buf_out_level_low / high, 0.9 to 2.0 V (V) | 1.607 | 1.267 | 1.848 |
+| rail's drop below VCC, Vr (V) | 0.122 | 0.271 | 0.092 |
+| rail over the replica's emitter (V) | 1.385 | 1.386 | 1.280 |
+| follower VCE at rest (V) | 0.737 | 0.570 | 0.880 |
+| follower VCE from rest to full steering, largest: row buf_follower_vce, at most 1.6 V (V) | 1.461 | 1.141 | 1.508 |
+| the same, smallest (V) | 0.045 | 0.039 | 0.049 |
+| IY (mA) / transresistance, both halves (ohm) | 0.999 / 1454.5 | 0.858 / 1313.4 | 1.173 / 1482.6 |
+| halves' difference (%) | -0.019 | -0.027 | -0.017 |
+| -3 dB point, 0.25 pF of quad on each of IOP/ION (MHz) | 655.9 | 672.7 | 699.9 |
+
+Row buf_offset_mismatch (30 samples at tt, at most 6 mV): worst 3.269 mV (sample 17), sigma 1.48 mV, mean -0.38 mV;
+4 samples through the transient fallback. DRC zero errors, LVS matched (41 devices and 22 nets after netgen merges the
+parallel units), pex, every row met: SIGNOFF PASS. The rule script (`signoff sim signoff/elmva.toml rules_buf --corner tt` on
+e500a57, and `python3 -m elmva.rules build/gds/elmva_buf.gds` on 7b3f10f): 44 N+ areas, 3 ties, lu_b_violations 0,
+wide_space_violations 0.
+
+**The whole amplifier with the buffer drawn** (a scratch copy of signoff/elmva.toml under build/ with the buffer's
+layout key beside the core's, not committed; 7b3f10f; one run a bench at -j 1, wall times on a machine shared with
+other runs), against the same benches with its schematic (the run above):
+
+| bench (tt) | buffer extracted | schematic |
+|---|---|---|
+| ac: gain_max_hi / gain_max_lo (dB) | 20.155 / 0.0534 | 20.155 / 0.0536 |
+| ac: bw_hi_mhz | 571.53 | 632.64 |
+| ac: ctrl_range_hi_db, every sign row | 36.363, 1 | 36.363, 1 |
+| func: gain_err_db / code_err_steps | 0.1468 / 0.0144 | 0.1469 / 0.0144 |
+| pden: istby_ua / t_dis_us / t_en_us / gain_en_db | 1.851 / 0.389 / 0.385 / 20.144 | 1.842 / 0.387 / 0.385 / 20.145 |
+| seconds ac / func / pden | 47 / 103 / 140 | 78 / 58 / 83 |
+
+No run lost its operating point or stalled. The bandwidth falls 61 MHz with the extracted wiring (IOP/ION 41 / 45 fF,
+OUTP/OUTN 78 / 79 fF, the estimates were 15 fF on each output and none on IOP/ION), 471 MHz above the row.
+
+Not done here: the buffer's layout key in signoff/elmva.toml; hd3, noise, idd and the mismatch benches of the
+whole amplifier with the 8-unit followers and the bleeds (not rerun); the stall at the crossing above; a dummy ring
+round the npn array (the core's dummies are diodes on a bleed; here none, the groups common-centroid by themselves).
