@@ -1155,7 +1155,8 @@ current density (closer to unity gain), still 0.85 dB inside the row. vce on 7b3
 dac bench at slow transistors with fast passives, 27 C (`signoff sim tools/crossings.toml dac --corner
 x_rc_bcs_dev_ss`, 7b3f10f) still stalls in xbuf.xqcn_4, now at 9.2 us of the power-up against 1.59 us on 27c3dee.
 
-**Figures** (closing run `signoff run signoff/elmva_buf.toml -j 1` on 7b3f10f, 9 min 50 s on a shared machine; buffer
+**Figures** (closing run `signoff run signoff/elmva_buf.toml -j 1` on 7b3f10f, 9 min 50 s on a shared machine, and again
+`-j 2` on d04e93e (comments only since), 5 min 13 s, SIGNOFF PASS; buffer
 extracted, nominal):
 
 | figure (bench buf) | tt | slow_cold | fast_hot |
