@@ -9,10 +9,10 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG      := signoff/elmva.toml
 CORE_CONFIG := signoff/elmva_core.toml
 BLOCK_CONFIGS := signoff/elmva_ls.toml signoff/elmva_range.toml signoff/elmva_dac.toml signoff/elmva_cas.toml \
-                 signoff/elmva_ctl.toml signoff/elmva_bias.toml
+                 signoff/elmva_ctl.toml signoff/elmva_bias.toml signoff/elmva_buf.toml
 CORE_GDS    := build/gds/elmva_core.gds
 BLOCK_GDS   := build/gds/elmva_ls.gds build/gds/elmva_range.gds build/gds/elmva_dac.gds build/gds/elmva_cas.gds \
-               build/gds/elmva_ctl.gds build/gds/elmva_bias.gds
+               build/gds/elmva_ctl.gds build/gds/elmva_bias.gds build/gds/elmva_buf.gds
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
@@ -49,6 +49,7 @@ layout-png: layout
 	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_cas.gds doc/elmva_cas_layout.png 600 220
 	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_ctl.gds doc/elmva_ctl_layout.png 640 520
 	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_bias.gds doc/elmva_bias_layout.png 480 1020
+	$(KLAYOUT_PY) layout/draw_png.py build/gds/elmva_buf.gds doc/elmva_buf_layout.png 800 660
 
 # The project's own measure of two kit rules on each drawn block (LU.b, wide-metal spacing): figures, non-zero exit
 # on a violation or on a reading that can't run. The sign-off runs it as the rules benches, whose figures are rows.

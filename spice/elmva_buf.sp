@@ -39,25 +39,42 @@ XMSH     VEE  GR  RT   RT  sg13_hv_pmos w=320u  l=0.5u ng=32  as=63.8p ad=60.8p 
 
 * ---- load resistors --------------------------------------------------------------------------------------------------
 * Both share RT: the rail's noise is common mode. Quad VCE at rest 0.73 | 0.89 | 0.50 V.
-XRLP     RT   IOP VEE      rsil         w=2u l=213u                                                 ; RL+ 743 ohm: RL 2 IY = 1.5 V full scale (finding F6); rsil like RE, Rd, Rq and R_W
-XRLN     RT   ION VEE      rsil         w=2u l=213u                                                 ; RL-, matches RL+
+XRLP_1   RT   RP1  VEE      rsil         w=2u l=52.275u                                              ; RL+ 743 ohm in four segments as drawn: RL 2 IY = 1.5 V full scale (finding F6); rsil like RE, Rd, Rq and R_W
+XRLP_2   RP1  RP2  VEE      rsil         w=2u l=52.275u                                              ; RL+ segment 2 of 4; four ends' 4.5 ohm each: 209.1 um for the 213 um of one strip
+XRLP_3   RP2  RP3  VEE      rsil         w=2u l=52.275u                                              ; RL+ segment 3 of 4
+XRLP_4   RP3  IOP  VEE      rsil         w=2u l=52.275u                                              ; RL+ segment 4 of 4
+XRLN_1   RT   RN1  VEE      rsil         w=2u l=52.275u                                              ; RL-, matches RL+ (segments interleaved with RL+'s)
+XRLN_2   RN1  RN2  VEE      rsil         w=2u l=52.275u                                              ; RL- segment 2 of 4
+XRLN_3   RN2  RN3  VEE      rsil         w=2u l=52.275u                                              ; RL- segment 3 of 4
+XRLN_4   RN3  ION  VEE      rsil         w=2u l=52.275u                                              ; RL- segment 4 of 4
 
 * ---- clamps: IOP/ION no more than 2 VBE below RT ---------------------------------------------------------------------
 XQKP1    RT   RT  KP1  VEE npn13G2      Nx=1                                                        ; clamp + upper diode, 1 unit (small load on IOP): off at 1 Vpp
 XQKP2    KP1  KP1 IOP  VEE npn13G2      Nx=1                                                        ; clamp + lower diode
 XQKN1    RT   RT  KN1  VEE npn13G2      Nx=1                                                        ; clamp - upper diode
 XQKN2    KN1  KN1 ION  VEE npn13G2      Nx=1                                                        ; clamp - lower diode
+XRKP     KP1  VEE  VEE      rhigh        w=0.5u l=93u                                                ; 300 kohm bleed, about 8 uA: the upper diode never sits at zero current (no operating point in the block bench's mismatch samples 7 and 30 at tt, in xqkp2)
+XRKN     KN1  VEE  VEE      rhigh        w=0.5u l=93u                                                ; as XRKP
 
 * ---- followers, collector diodes from RT (finding R3) ----------------------------------------------------------------
-* Follower VCE = RT - IOP = IY RL (1 + xy). OUTP/OUTN 1.59 | 1.26 | 1.83 V; 1.5 mA each, 0.7 mA of it in the sink.
-XQFP_1   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 1 of 4: 0.37 mA a unit, well below ikf
-XQFP_2   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 2 of 4
-XQFP_3   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 3 of 4
-XQFP_4   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 4 of 4
-XQFN_1   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 1 of 4
-XQFN_2   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 2 of 4
-XQFN_3   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 3 of 4
-XQFN_4   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 4 of 4
+* Follower VCE = RT - IOP = IY RL (1 + xy). OUTP/OUTN 1.61 | 1.27 | 1.85 V (block bench, extracted); 1.5 mA each, 0.7 mA
+* of it in the sink.
+XQFP_1   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 1 of 8: 0.19 mA a unit; with 4 units the block's offset spread 3.1 mV sigma (design notes)
+XQFP_2   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 2 of 8
+XQFP_3   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 3 of 8
+XQFP_4   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 4 of 8
+XQFP_5   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 5 of 8
+XQFP_6   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 6 of 8
+XQFP_7   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 7 of 8
+XQFP_8   CFP  IOP OUTP VEE npn13G2      Nx=1                                                        ; follower + unit 8 of 8
+XQFN_1   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 1 of 8
+XQFN_2   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 2 of 8
+XQFN_3   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 3 of 8
+XQFN_4   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 4 of 8
+XQFN_5   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 5 of 8
+XQFN_6   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 6 of 8
+XQFN_7   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 7 of 8
+XQFN_8   CFN  ION OUTN VEE npn13G2      Nx=1                                                        ; follower - unit 8 of 8
 XQCP_1   RT   RT  CFP  VEE npn13G2      Nx=1                                                        ; collector diode + unit 1 of 4
 XQCP_2   RT   RT  CFP  VEE npn13G2      Nx=1                                                        ; collector diode + unit 2 of 4
 XQCP_3   RT   RT  CFP  VEE npn13G2      Nx=1                                                        ; collector diode + unit 3 of 4
@@ -66,16 +83,10 @@ XQCN_1   RT   RT  CFN  VEE npn13G2      Nx=1                                    
 XQCN_2   RT   RT  CFN  VEE npn13G2      Nx=1                                                        ; collector diode - unit 2 of 4
 XQCN_3   RT   RT  CFN  VEE npn13G2      Nx=1                                                        ; collector diode - unit 3 of 4
 XQCN_4   RT   RT  CFN  VEE npn13G2      Nx=1                                                        ; collector diode - unit 4 of 4
+XRBP     CFP  VEE  VEE      rhigh        w=0.5u l=31u                                                ; 100 kohm bleed, about 23 uA at tt: the collector diodes never sit at zero current while the rail settles (200 kohm: the vce bench stalled in xqcn_4 with 8 follower units)
+XRBN     CFN  VEE  VEE      rhigh        w=0.5u l=31u                                                ; as XRBP
 XMSP     OUTP VBN VEE  VEE sg13_hv_nmos w=112u  l=2u   ng=28  as=22.5p ad=21.3p ps=131u   pd=123u   ; follower sink +: 28 x 25 uA = 0.7 mA, sized with the load for slew and pole
 XMSN     OUTN VBN VEE  VEE sg13_hv_nmos w=112u  l=2u   ng=28  as=22.5p ad=21.3p ps=131u   pd=123u   ; follower sink -, matches XMSP
 
-* ---- estimated wire loads (cparasitic, follows the corner) -----------------------------------------------------------
-XCW_RT   RT   VEE          cparasitic   c=20f                                                       ; rail: source, shunt, both RL, collector diodes, clamps
-XCW_PG   PG   VEE          cparasitic   c=20f                                                       ; source gate line, 180 fingers
-XCW_GR   GR   VEE          cparasitic   c=5f                                                        ; shunt gate
-XCW_ER   ER   VEE          cparasitic   c=3f                                                        ; replica emitter, lift resistor, sinks
-XCW_CFP  CFP  VEE          cparasitic   c=3f                                                        ; follower collector to its diode
-XCW_CFN  CFN  VEE          cparasitic   c=3f                                                        ; as CFP
-XCW_OUTP OUTP VEE          cparasitic   c=15f                                                       ; output line to the pad
-XCW_OUTN OUTN VEE          cparasitic   c=15f                                                       ; as OUTP
+* The wire loads come from the drawn block's extraction (LVS takes the kit's cparasitic for an ideal element).
 .ends elmva_buf
