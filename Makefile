@@ -98,13 +98,13 @@ dac-transfer: check-gen layout
 crossings: check-gen layout
 	bash tools/crossings.sh
 
-# The long mismatch record (finding R11): the ctlmm bench and the offset bench (whose corner deck walks the DAC's
+# The long mismatch record (finding R11): the ctlmmpu bench and the offset bench (whose corner deck walks the DAC's
 # codes) over 300 fixed-seed samples at tt, outside CI; how many samples gave figures, the worst of each row, the
 # misses and the samples with no value go into doc/yield.md.
 YIELD_SAMPLES ?= 300
 YIELD_JOBS    ?= $(shell nproc)
 yield: check-gen layout
-	$(SIGNOFF) sim $(CONFIG) ctlmm offset --corner tt --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --out build/signoff/yield; \
+	$(SIGNOFF) sim $(CONFIG) ctlmmpu offset --corner tt --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --out build/signoff/yield; \
 	status=$$?; $(PYTHON) tools/yield_record.py build/signoff/yield/spec/values.csv $(YIELD_SAMPLES) \
 	  "make yield ($(YIELD_SAMPLES) samples at tt, exit $$status)" build/signoff/yield/spec
 
