@@ -70,14 +70,23 @@ def values(path):
     return found
 
 
-def view(spec, raw):
-    """Where a figure comes from, in the datasheet's words (its section 6 explains them)."""
+def view(spec, raw, alone="core"):
+    """Where a figure comes from, in the datasheet's words (its section 6 explains them): 'extracted' where every
+    analog block is its drawn layout's extraction, 'ALONE alone, extracted' for a drawn block's own configuration."""
     bench = spec["figure"].split(".", 1)[0]
-    if bench == "model":
-        return "model, core extracted"
     if raw == "configured":
-        return {"logic": "RTL", "reset": "RTL", "flow": "routed"}.get(bench, raw)
-    return {"schematic": "core extracted", "layout": "core alone, extracted"}.get(raw, raw)
+        if bench in ("logic", "reset"):
+            return "RTL"
+        if bench == "flow":
+            return "routed"
+        if bench.startswith("rules"):
+            return "layout"
+        return "model, extracted" if bench == "model" else "extracted"
+    if raw == "layout":
+        return f"{alone} alone, extracted"
+    if raw == "schematic":
+        return "model, schematic blocks" if bench == "model" else "schematic blocks"
+    raise ValueError(f"{spec['name']}: netlist {raw!r} not understood")
 
 
 def number(value):
@@ -85,7 +94,7 @@ def number(value):
     return f"{value:.2f}" if abs(value) >= 10 else f"{value:.4g}"
 
 
-def table(specs, found):
+def table(specs, found, alone="core"):
     lines = ["| row | about | limit | tt | slow_cold | fast_hot | view |", "|---|---|---|---|---|---|---|"]
     for spec in specs:
         cells, views = [], set()
@@ -98,7 +107,7 @@ def table(specs, found):
             else:
                 cells.append(number(hit[0]) if hit else "")
             if hit:
-                views.add(view(spec, hit[1]))
+                views.add(view(spec, hit[1], alone))
         if not views:
             continue
         about = spec.get("about", "").replace("|", "\\|")
@@ -108,12 +117,18 @@ def table(specs, found):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print('usage: python3 tools/datasheet_table.py VALUES_CSV CORE_VALUES_CSV "RUN"', file=sys.stderr)
+    """VALUES_CSV CORE_VALUES_CSV "RUN" [BLOCK=VALUES_CSV ...]: the amplifier's rows, the core's, then each drawn
+    block's (signoff/elmva_BLOCK.toml) from its run's values."""
+    if len(argv) < 3 or any("=" not in a for a in argv[3:]):
+        print('usage: python3 tools/datasheet_table.py VALUES_CSV CORE_VALUES_CSV "RUN" [BLOCK=VALUES_CSV ...]',
+              file=sys.stderr)
         return 2
     try:
         lines = table(rows_of(ROOT / "signoff" / "elmva.toml"), values(Path(argv[0])))
         lines += table(rows_of(ROOT / "signoff" / "elmva_core.toml"), values(Path(argv[1])))[2:]
+        for pair in argv[3:]:
+            block, csv_path = pair.split("=", 1)
+            lines += table(rows_of(ROOT / "signoff" / f"elmva_{block}.toml"), values(Path(csv_path)), block)[2:]
         text = DATASHEET.read_text()
         head, rest = text.split(BEGIN, 1)
         _, tail = rest.split(END, 1)

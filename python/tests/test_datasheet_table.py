@@ -42,3 +42,19 @@ def test_values_refuses_a_missing_file():
 
 def test_number_keeps_two_decimals_from_ten():
     assert dt.number(30.0009) == "30.00" and dt.number(2.2684) == "2.268" and dt.number(-48.19) == "-48.19"
+
+
+def test_views_name_the_extraction_and_refuse_an_unknown_netlist():
+    ac = {"name": "gain", "figure": "ac.g"}
+    assert dt.view(ac, "configured") == "extracted"
+    assert dt.view({"name": "m", "figure": "model.e"}, "configured") == "model, extracted"
+    assert dt.view({"name": "r", "figure": "rules_ctl.x"}, "configured") == "layout"
+    assert dt.view({"name": "l", "figure": "logic.f"}, "configured") == "RTL"
+    assert dt.view({"name": "ls_delay", "figure": "ls.d"}, "layout", "ls") == "ls alone, extracted"
+    assert dt.view(ac, "schematic") == "schematic blocks"
+    with pytest.raises(ValueError, match="not understood"):
+        dt.view(ac, "netlist of elsewhere")
+
+
+def test_main_refuses_a_block_without_its_values_path(capsys):
+    assert dt.main(["a.csv", "b.csv", "run", "ls"]) == 2

@@ -1101,6 +1101,39 @@ fast_hot's operating point with the sparse solver and the deck's `pivrel=1e-6` (
 deck's pivrel, tt lost its own; with KLU alone every corner runs: pair VCE at 2 Vpp 0.386 / 0.382 / 0.399 V at tt /
 slow_cold / fast_hot (`signoff sim signoff/elmva_cas.toml cas`, 43 s at tt).
 
+**KLU over the whole configuration, then back.** `signoff run signoff/elmva.toml -j 3` with KLU and the four blocks
+extracted (on b4df564, 77 min on a machine shared with three drawing runs): 56 of 67 spec items passed. KLU can't run
+.noise ('Noise simulation is not (yet) supported with option KLU', every corner); the dac transient stopped at the
+first code edge at every corner ('timestep too small', node xdut.vbn, 6.001 us); stability lost tt's and one other
+operating point; the model and ctllaw benches' control-block fit failed (worst residual 0.786 dB against 0.1 dB, a
+singular matrix at the control block's s1 in their block deck); ctlmm lost 10 of 60 samples. The sparse solver went
+back into the configuration; the cascode configuration keeps KLU (its bench found every corner with it, above).
+
+**Every block drawn, sparse solver** (merge-all at 474eb03 with options `reltol=1e-4 noopiter`, `signoff sim
+signoff/elmva.toml ac noise stability idd ctllaw dac --corner tt,slow_cold,fast_hot -j 8`): ac, noise, idd and dac
+give every figure at the three corners, no "Schematic of" line (tt: gain 20.153 dB, bandwidth 575.6 MHz, the
+buffer's extracted wiring taking about 60 MHz; fast_hot: 20.193 dB, control range 33.86 dB; noise 2.97 / 2.50 /
+3.27 nV/rtHz; icc 8.45 / 7.24 / 9.48 mA; DAC steps 2.04-2.26 / 1.57-1.70 / 2.46-2.75 mV). Lost: stability at tt
+(dynamic and true gmin and source stepping fail at VCTL 0.1 V, 'temperature limiting function received NaN');
+ctllaw at slow_cold, whose whole-gain-cell DC sweep of VCTL had not finished after 30 minutes; ctlmm at tt in
+samples 1 to 3 (each over 13 minutes before it was stopped). The model bench at tt gives its figures (gain_err 0.062
+dB) but took about 20 minutes on the loaded machine (2.2 CPU-minutes before).
+
+**Stability at tt, tried** (each `signoff sim` of a scratch copy of the configuration, tt and fast_hot): KLU found tt
+(56.43 deg) and slow_cold (58.19 deg) but lost fast_hot; the sparse solver with rshunt 1e12, without noopiter, or
+with gmin 1e-13 found fast_hot's eight operating points and lost tt's after 2 to 4 of them; KLU with rshunt 1e12
+lost both; the VCTL points in the other order (0.3 V first) lost the first. Per ngspice's limiter, the first NaN of
+a process is set to zero and later ones are not, so each further operating point of a deck (this one solves eight
+after resets) is more exposed; no option tried finds all three corners.
+
+**The control-law rows over mismatch move to the power-up bench.** ctlmm (ac from an operating point) lost tt
+samples 1 to 3 with every block drawn; with the control block or the buffer from its schematic both samples ran,
+with the bias cell from its schematic, or all three, they did not (scratch copies, `--samples 2`): no block is the
+cause. The rows gain_sign_0v2_hi/lo_mismatch, control_range_hi/lo_mismatch and gain_droop_1v1_mismatch now read
+ctlmmpu (power-up transient, Fourier gains) at every corner, as fast_hot already did; the ctlmm bench is gone.
+`ctlmmpu --corner tt,slow_cold --samples 2`: tt both samples; slow_cold sample 2 stopped at 7.55 us, the range
+switch ('timestep too small' in the buffer's replica diode xqr1).
+
 **A planted layout slip in a second block.** tests/faults/elmva_range_layout_slip.patch puts the low range's +
 switch's source on sink 2's drain tracks; `signoff run signoff/elmva_range.toml -j 2` passes its fault item (lvs
 fails on the copy) and ends in SIGNOFF PASS.
