@@ -4,7 +4,7 @@ ELMVA design review table
 
 Each finding of the design review of the plan (F1 to F10), of the second review (cases 1 and 2), of the review
 of the first whole circuit (R1 to R5), of the review of the signed-off amplifier (R6 to R14) and of the review of
-the plan for margins (P3 to P5; P1 and P2 belong to the power-down mode, not built yet), with the failing case,
+the plan for margins, power-down and drawn blocks (P1 to P5), with the failing case,
 its severity, the fix and the test or run that covers it. Figures name their run; "scratch" runs are ngspice or ``signoff sim`` runs on copies of the
 project, not committed. Rows still open are on the pending list.
 
@@ -170,6 +170,26 @@ project, not committed. Rows still open are on the pending list.
        shorter ctlmmpu states; larger steps where the figures hold (ctlmmpu, drift, vce, hd3)
      - .ci/run in a fresh clone: 20 min 18 s on 8 cores, 134 CPU-minutes, SIGNOFF PASS on both configurations
        (commit 3216e6b; 21 min 9 s on 606538f; was 37 min 47 s and 272 CPU-minutes)
+   * - P1
+     - bias currents off leave junction and resistor paths from VCC on in power-down: the diode rail into D1/D2,
+       the quad and the followers (about 1.1 mA at tt, 1.7 mA at fast_hot), the rail's bleed (about 0.45 mA), the
+       cascodes' gate divider (20-38 uA)
+     - high
+     - a pmos header on the diode rail VD with a hold at VEE, switches on the rail's bleed and reference and on the
+       divider, the control block's OTA output and mirror gates held, a VICM keeper of about 2 uA; the header costs
+       the running amplifier 8 mV of VD at fast_hot
+     - row standby_current (pden bench, every corner): 1.85 uA at tt (``signoff sim signoff/elmva.toml pden --corner
+       tt``, commit 6ec8b9b, 22 to 220 pF coupling 1.85 to 2.06 uA); row power_down_eb_reverse: D1/D2 at most
+       1.36 V emitter-base reverse at tt against the model card's 1.6 V
+   * - P2
+     - with VICM collapsed, the AC-coupled inputs' 2 x 100 pF charge from VCC with a 1.5 us time constant and break
+       the disable and enable times
+     - high
+     - the keeper holds INP/INN near 0.58 VCC in power-down; the enable bench starts from a settled power-down state
+       with the fixture's couplings
+     - rows disable_time and enable_time (pden bench, every corner): 0.418 and 0.385 us at tt; the enable time is
+       0.385 us for 22, 47, 100 and 220 pF (``signoff sim signoff/elmva.toml pden --corner tt --at
+       ccpl=22p,47p,100p,220p``, commit 6ec8b9b)
    * - P3
      - a repeated-unit Q1 mends only half of the step's spread
      - medium
