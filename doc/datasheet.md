@@ -34,13 +34,13 @@ blocks steer it.
 | block | source | function |
 |---|---|---|
 | elmva_core | spice/elmva_core.sp (generated), layout/elmva_core.py | input pairs, predistortion diodes, quad; drawn in common centroid |
-| elmva_cas | spice/elmva_cas.sp | sg13_hv cascodes between the pairs and the diodes |
-| elmva_range | spice/elmva_range.sp | 0.5 mA tail sinks and sg13_hv range switches in series with them |
-| elmva_ctl | spice/elmva_ctl.sp (generated), layout/elmva_ctl.py | VCTL level shift and clamp, degenerated control pair, mirrors to IY1/IY2; drawn |
-| elmva_bias | spice/elmva_bias.sp, layout/elmva_bias.py | delta-VBE current cell with start-up, input bias, VCREF; drawn, Q1/Q2 in common centroid |
-| elmva_buf | spice/elmva_buf.sp | RL on a temperature-shifted rail, emitter followers |
-| elmva_dac | spice/elmva_dac.sp | signed 5-bit current DAC into IOP/ION |
-| elmva_ls | spice/elmva_ls.sp | 1.2 V to VCC level shifter, seven in use (RANGE, EN, the five trim bits) |
+| elmva_cas | spice/elmva_cas.sp, layout/elmva_cas.py | sg13_hv cascodes between the pairs and the diodes |
+| elmva_range | spice/elmva_range.sp, layout/elmva_range.py | 0.5 mA tail sinks and sg13_hv range switches in series with them |
+| elmva_ctl | spice/elmva_ctl.sp (generated), layout/elmva_ctl.py | VCTL level shift and clamp, degenerated control pair, mirrors to IY1/IY2 |
+| elmva_bias | spice/elmva_bias.sp, layout/elmva_bias.py | delta-VBE current cell with start-up, input bias, VCREF, power-down |
+| elmva_buf | spice/elmva_buf.sp, layout/elmva_buf.py | RL on a temperature-shifted rail, emitter followers |
+| elmva_dac | spice/elmva_dac.sp, layout/elmva_dac.py | signed 5-bit current DAC into IOP/ION |
+| elmva_ls | spice/elmva_ls.sp, layout/elmva_ls.py | 1.2 V to VCC level shifter, seven in use (RANGE, EN, the five trim bits) |
 | elmva_trim | rtl/elmva_trim.sv | serial trim register |
 
 ## 3. Pins
@@ -135,9 +135,10 @@ Every figure below is at these conditions unless a row says otherwise.
 ## 6. Electrical characteristics
 
 Each figure is from the sign-off run named above the table, at the corners named in its row. The view says
-where the figure comes from: "extracted" where the drawn core's extracted netlist is in the run (all other
-blocks from their schematics with estimated wire loads), "schematic" where every block is a schematic, "model"
-where the Verilog-A model made it. Rows over mismatch give the least and greatest of their 30 fixed-seed samples.
+where the figure comes from: "extracted" where every analog block is its drawn layout's extraction, "BLOCK alone,
+extracted" for a drawn block's own configuration (the block extracted, its neighbours from their schematics),
+"model" where the Verilog-A model made it, "layout" for the rule script on the drawn GDS. Rows over mismatch give the
+least and greatest of their 30 fixed-seed samples.
 
 <!-- electrical table: typed by tools/datasheet_table.py -->
 Figures of the closing CI run (`.ci/run` in a fresh clone with an empty HOME, 2026-12-25, commit 3216e6b, 20 min 18 s on 8 cores, 134 CPU-minutes; SIGNOFF PASS on both configurations); empty cells: the row is not held at that corner.
@@ -305,31 +306,46 @@ untrimmed offsets from -40 to +40 mV.
 
 ## 10. Layout
 
-The core (input pairs, diodes and quad) is drawn by layout/elmva_core.py from the kit's PCells: each matched group
-on a common-centroid grid, a ring of dummy units, the degeneration resistors beside their devices. The dummy units
-are diodes on their own net, fed from VD through one rhigh bleed of about 0.5 Mohm (about 6 uA in all): a unit with
-no current at all made the npn13G2 model's self-heating give no operating point with fast transistors at 27 C. It
-is clean in DRC and matches its netlist in LVS (signoff/elmva_core.toml).
+Every analog leaf block is drawn by its own KLayout script from the kit's PCells (layout/elmva_BLOCK.py, `make
+layout`; the GDS is built, never committed), clean in the kit's DRC and matched to its netlist in LVS, each with
+its own configuration (signoff/elmva_BLOCK.toml: DRC, LVS, extraction, and rows on the block alone between its real
+neighbours), the project's LU.b and wide-metal rule script (rows BLOCK_lu_b_violations and
+BLOCK_wide_space_violations in signoff/elmva.toml) and a planted layout slip in the DAC and in the range block that
+LVS catches. In the amplifier's benches every block is its extraction (signoff/elmva.toml, a layout key a block).
+Sizes from the built GDS (bounding boxes):
+
+| block | script | size (um) | area (um2) | matching |
+|---|---|---|---|---|
+| elmva_core | layout/elmva_core.py | 87.3 x 230.2 | 20095 | input pairs, diodes and quad in common centroid, a ring of 120 diode-connected dummies |
+| elmva_ctl | layout/elmva_ctl.py | 308.1 x 248.6 | 76607 | control pair 16 + 16 units in common centroid with 28 dummies, Re strips ABBA, mirrors 2 + 41 units interdigitated, attenuator meanders interdigitated |
+| elmva_bias | layout/elmva_bias.py | 110.8 x 236.1 | 26165 | Q1/Q2 (8 + 64 units) on one 6 x 12 common-centroid grid in 40 dummies, R_W, R_B, R_T of like strips |
+| elmva_buf | layout/elmva_buf.py | 221.4 x 183.4 | 40607 | RL+ and RL- four interleaved segments each with end dummies, followers and collector diodes ABBA, sinks ABBA, the 60:1 source around its diode |
+| elmva_dac | layout/elmva_dac.py | 111.8 x 107.8 | 12054 | unit sources in common-centroid arrays with dummy rings |
+| elmva_cas | layout/elmva_cas.py | 89.9 x 29.8 | 2679 | the two cascodes side by side and mirrored, divider meanders mirrored |
+| elmva_range | layout/elmva_range.py | 79.5 x 25.6 | 2036 | tail sinks ABBA in two rows with end dummies, each range's switches side by side |
+| elmva_ls | layout/elmva_ls.py | 20.6 x 17.6 | 363 (x 7) | latch halves mirror images |
+| all drawn blocks | | | 182784 | the seven level shifters counted; the assembly and the trim register are not drawn here |
 
 ![Drawn core](elmva_core_layout.png)
 
-The control block is drawn by layout/elmva_ctl.py: the control pair's 16 + 16 npn13G2 units in common centroid in a
-ring of diode-connected dummy units, its emitter resistors ABBA with dummies, the output mirrors' 2 + 41 units a side
-interdigitated, the attenuator's rppd meanders interdigitated, the OTA pair and the cascodes ABBA, the three matched
-followers side by side. 308 x 249 um. It is clean in DRC and matches its netlist in LVS; its own rows (the tails'
-ratio at VCTL 0, 0.2, 0.7 and 1.2 V, extracted) are in signoff/elmva_ctl.toml.
-
 ![Drawn control block](elmva_ctl_layout.png)
 
-The bias cell is drawn by layout/elmva_bias.py: the delta-VBE pair's 8 and 64 units on one 6 x 12 common-centroid
-grid in a ring of 40 dummy diodes, R_W, R_B and R_T as rsil meanders of like strips under it, the mirror units in
-one row with the loop's pair at its centre, the start-up and power-down switches beside the nodes they hold;
-110.8 x 236.1 um. It is clean in DRC and matches its netlist in LVS; extracted, between the amplifier's other
-blocks, IU is 22.2 to 31.0 uA over the corners and it starts 0.28 to 0.40 us after EN rises (signoff/elmva_bias.toml,
-`signoff run` on f9d28a4). The amplifier's rows above still simulate its schematic, which holds the same strips and
-dummies.
-
 ![Drawn bias cell](elmva_bias_layout.png)
+
+![Drawn buffer](elmva_buf_layout.png)
+
+![Drawn trim DAC](elmva_dac_layout.png)
+
+![Drawn input cascodes](elmva_cas_layout.png)
+
+![Drawn range block](elmva_range_layout.png)
+
+![Drawn level shifter](elmva_ls_layout.png)
+
+The core's dummy units, and those of the control block and the bias cell, are diodes on their own net fed from a
+bleed: a unit with no current at all made the npn13G2 model's self-heating give no operating point at fast and hot
+corners. The buffer's follower collector nodes and clamp mid-points have 100 and 300 kohm bleeds to VEE for the
+same reason (design notes).
 
 ## 11. Not met and limits of this datasheet
 
