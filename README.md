@@ -15,25 +15,27 @@ view (schematic, extracted, model) of each figure, curves, the trim procedure an
 | part | where | what it is |
 |---|---|---|
 | blocks | spice/elmva_*.sp | one block a file, transistor level; the core and the control block typed out by spice/gen_core.py and spice/gen_ctl.py (committed beside their outputs) |
-| layout | layout/elmva_core.py | the core drawn from the kit's PCells in common centroid (`make layout`; the GDS is never committed) |
+| layout | layout/elmva_*.py | one KLayout script a block, every analog leaf block drawn from the kit's PCells with its matching (`make layout`; the GDS is never committed; pictures doc/elmva_*_layout.png by `make layout-png`) |
 | trim register | rtl/elmva_trim.sv | 5-bit serial register, 1.2 V logic; tb/ holds its self-checking bench and reset test, flow/ the stock OpenROAD flow script |
 | model | model/elmva.va | Verilog-A model (gain law, pole, offset against code, cubic term), compiled with OpenVAF (`make model`) |
 | benches | bench/*.sp | plain ngspice decks; bench/fixture.inc is the board they share, bench/cosim/ the trim register in the func bench (d_cosim with Icarus), bench/ctl_stb.inc the control block with its clamp loop open for the stability bench (generated) |
 | Python | python/elmva/ | the trim procedure (trim.py), the offset and model command benches, post scripts and measurements; python/tests/ their tests, tests/cases/ their inputs |
-| sign-off | signoff/ | elmva.toml (kind models), elmva_core.toml (the drawn core, kind analog), the locked limits, and pending |
+| sign-off | signoff/ | elmva.toml (kind models: the amplifier, every analog block extracted), elmva_BLOCK.toml (each drawn block, kind analog: DRC, LVS, extraction, its own rows), the locked limits, and pending |
 | records | doc/ | datasheet, design notes (each failure, cause, fix), design review table, crossings record, yield record, model records |
 
 ## Use
 
-    make test            # the project's test command: builds, pytest, both signoff runs, the pending list
+    make test            # the project's test command: builds, pytest, the amplifier's signoff run, the drawn blocks' runs, the pending list
+    make blocks          # the drawn blocks' configurations only (four at a time)
     make sim             # every bench once at the tt corner, figures printed
     make model           # build/model/elmva.osdi from model/elmva.va
     make cosim           # build/cosim/elmva_trim.vvp, the trim register for the func bench
     make logic reset flow    # the trim register's bench, reset test and routed, timed flow
-    make layout rules    # the drawn core, and the project's own LU.b and wide-metal spacing check on it (a sign-off bench too)
+    make layout rules    # every drawn block's GDS, and the project's own LU.b and wide-metal spacing check on each (sign-off benches too)
     make gen             # retype the generated netlists
     make dac-transfer    # the trim procedure's DAC transfer from the dac bench at tt
     make datasheet-plots # the datasheet's curves (outside CI)
+    make offset-vctl     # the trimmed offset against VCTL in both ranges over 30 mismatch samples (outside CI)
     make model-linearity model-spectrum model-trim    # long records on the model (outside CI), into doc/model-records.md
     make crossings       # the shortest benches at the crossings of the specification's ranges (outside CI)
     make yield           # ctlmm and offset over 300 mismatch samples at tt (outside CI), into doc/yield.md
