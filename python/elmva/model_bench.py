@@ -106,6 +106,15 @@ def buf_deck(header, netlist, iyn):
         ".endc", ".end", ""])
 
 
+def on_span(data):
+    """A VCTL sweep's rows in SPAN's order: the gain cell's sweeps run down from full control, 1.2 V, where the
+    operating point is found (up from 0 V the DC sweep's first point lost it at slow_cold with every block drawn)."""
+    data = data[np.argsort(data[:, 0])]
+    if data.shape[0] != len(SPAN) or not np.allclose(data[:, 0], SPAN, rtol=0, atol=1e-6):
+        raise FitError(f"VCTL sweep points {data[:, 0]} are not the span {SPAN}")
+    return data
+
+
 def core_deck(header, netlist, rng, vddd, viop):
     span, step, delta = CORE_SPAN[rng], CORE_STEP[rng], CORE_DELTA[rng]
     sweep = ["let dout = i(vop) - i(von)", "let iy1 = -i(va1)", "let iy2 = -i(va2)"]
@@ -131,11 +140,11 @@ def core_deck(header, netlist, rng, vddd, viop):
         *sweep,
         f"wrdata core_{rng}_vd.dat dout iy1 iy2",
         f"alter vd dc = {delta:g}",
-        "dc vctl 0 1.2 0.05",
+        "dc vctl 1.2 0 -0.05",
         *sweep,
         f"wrdata core_{rng}_p.dat dout iy1 iy2",
         f"alter vd dc = {-delta:g}",
-        "dc vctl 0 1.2 0.05",
+        "dc vctl 1.2 0 -0.05",
         *sweep,
         f"wrdata core_{rng}_n.dat dout iy1 iy2",
         ".endc", ".end", ""])
@@ -293,8 +302,8 @@ def control_law(folder, header, netlist, vdd, vddd, temp):
         vd = table(folder / f"core_{rng}_vd.dat", 4)
         c1, a3, rel = fit_cubic(vd[:, 0], vd[:, 1], 0.7 * CORE_SPAN[rng])
         cubic[rng] = (c1, a3, rel)
-        plus = table(folder / f"core_{rng}_p.dat", 4, rows=len(SPAN))
-        minus = table(folder / f"core_{rng}_n.dat", 4, rows=len(SPAN))
+        plus = on_span(table(folder / f"core_{rng}_p.dat", 4, rows=len(SPAN)))
+        minus = on_span(table(folder / f"core_{rng}_n.dat", 4, rows=len(SPAN)))
         gm = (plus[:, 1] - minus[:, 1]) / (2 * CORE_DELTA[rng])
         iy1, iy2 = 0.5 * (plus[:, 2] + minus[:, 2]), 0.5 * (plus[:, 3] + minus[:, 3])
         iyn = 0.5 * (iy1[-1] + iy2[-1])

@@ -108,3 +108,16 @@ def test_every_fitted_parameter_is_a_parameter_of_the_verilog_a_model():
     declared = set(re.findall(r"parameter real (\w+)", text))
     assert set(MODEL_KEYS) <= declared
     assert "cross(" not in text and "timer(" not in text and "transition(" not in text and "absdelay(" not in text
+
+
+def test_vctl_sweep_rows_come_in_span_order_either_way():
+    from elmva.model_bench import SPAN, on_span
+    from elmva.model_fit import FitError
+    down = np.column_stack([SPAN[::-1], SPAN[::-1] * 2.0, np.ones(len(SPAN)), np.zeros(len(SPAN))])
+    up = on_span(down)
+    assert np.allclose(up[:, 0], SPAN) and np.allclose(up[:, 1], 2.0 * SPAN)
+    assert np.allclose(on_span(up), up)
+    with pytest.raises(FitError):
+        on_span(down[:-1])
+    with pytest.raises(FitError):
+        on_span(down + np.array([0.01, 0, 0, 0]))
