@@ -16,7 +16,7 @@ BLOCK_GDS   := build/gds/elmva_ls.gds build/gds/elmva_range.gds build/gds/elmva_
 SIM_BENCHES := ac hd3 noise idd dac startup func drift offset vce
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all gen check-gen layout layout-png rules pytest sim signoff blocks pending test review-f2 datasheet-plots offset-vctl crossings yield dac-transfer logic reset flow cosim clean
+.PHONY: all gen check-gen layout extract layout-png rules pytest sim signoff blocks pending test review-f2 datasheet-plots offset-vctl crossings yield dac-transfer logic reset flow cosim clean
 
 all: check-gen
 
@@ -40,6 +40,15 @@ layout:
 	$(KLAYOUT_PY) layout/elmva_core.py $(CORE_GDS)
 	for g in $(BLOCK_GDS); do $(KLAYOUT_PY) layout/$$(basename $$g .gds).py $$g || exit 1; done
 
+# The drawn blocks' extractions for the amplifier's benches: Magic's netlist (signoff extract), then each MOS device's
+# fingers merged into one device (python/elmva/merge_fingers.py): the same circuit in about half the devices.
+MERGED_BLOCKS := cas range dac ls ctl bias buf
+extract: layout
+	for b in $(MERGED_BLOCKS); do \
+	  $(SIGNOFF) extract signoff/elmva_$$b.toml elmva_$$b || exit 1; \
+	  $(PYTHON) -m elmva.merge_fingers build/extracted/elmva_$$b.spice build/extracted/elmva_$$b.merged.spice || exit 1; \
+	done
+
 # The layouts' pictures for the datasheet (doc/elmva_BLOCK_layout.png), in pixels about 5 a micrometre.
 layout-png: layout
 	$(KLAYOUT_PY) layout/draw_png.py $(CORE_GDS) doc/elmva_core_layout.png
@@ -61,10 +70,10 @@ pytest:
 	$(PYTHON) -m pytest -q python/tests
 
 # The whole amplifier at typical: every bench once at the tt corner, figures printed.
-sim: check-gen layout
+sim: check-gen extract
 	@for b in $(SIM_BENCHES); do echo "== $$b (tt)"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
 
-signoff: check-gen layout
+signoff: check-gen extract
 	$(SIGNOFF) run $(CONFIG)
 	$(MAKE) --no-print-directory blocks
 
@@ -72,7 +81,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: check-gen layout pytest
+test: check-gen extract pytest
 	status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory blocks || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
@@ -90,12 +99,12 @@ review-f2: check-gen
 	bash tools/review_f2.sh
 
 # The trim procedure's DAC transfer: the dac bench's code sweep at tt, written to python/elmva/data (committed).
-dac-transfer: check-gen layout
+dac-transfer: check-gen extract
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt --samples 0
 	$(PYTHON) tools/dac_transfer.py
 
 # Crossings of the specification's ranges, outside CI; the figures go into the project's crossings record.
-crossings: check-gen layout
+crossings: check-gen extract
 	bash tools/crossings.sh
 
 # The long mismatch record (finding R11): the ctlmmpu bench and the offset bench (whose corner deck walks the DAC's
@@ -103,7 +112,7 @@ crossings: check-gen layout
 # misses and the samples with no value go into doc/yield.md.
 YIELD_SAMPLES ?= 300
 YIELD_JOBS    ?= $(shell nproc)
-yield: check-gen layout
+yield: check-gen extract
 	$(SIGNOFF) sim $(CONFIG) ctlmmpu offset --corner tt --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --out build/signoff/yield; \
 	status=$$?; $(PYTHON) tools/yield_record.py build/signoff/yield/spec/values.csv $(YIELD_SAMPLES) \
 	  "make yield ($(YIELD_SAMPLES) samples at tt, exit $$status)" build/signoff/yield/spec
@@ -112,7 +121,7 @@ yield: check-gen layout
 # bench over 30 mismatch samples at each corner, HD3 against output level on the model beside the hd3 bench at tt;
 # outside CI.
 DATASHEET_CORNERS := tt_cold tt tt_hot
-datasheet-plots: check-gen layout model-fit
+datasheet-plots: check-gen extract model-fit
 	mkdir -p build/datasheet
 	for c in $(DATASHEET_CORNERS); do \
 	  $(SIGNOFF) sim tools/datasheet.toml curves --corner $$c --samples 0 || exit 1; \
@@ -130,7 +139,7 @@ datasheet-plots: check-gen layout model-fit
 # The trimmed output offset against VCTL in both ranges over 30 mismatch samples at tt (doc/plots/offset_vctl.png and
 # the datasheet's table of it); outside CI, about 40 CPU-minutes.
 OFFSET_VCTL_JOBS ?= 2
-offset-vctl: check-gen layout
+offset-vctl: check-gen extract
 	$(SIGNOFF) sim tools/datasheet.toml offvctl --corner tt --samples 30 -j $(OFFSET_VCTL_JOBS); \
 	status=$$?; $(PYTHON) tools/offset_vctl_plot.py build/signoff/datasheet.sim.offvctl/spec/offvctl doc/plots/offset_vctl.png \
 	  "make offset-vctl (30 samples at tt, exit $$status)"
@@ -171,7 +180,7 @@ model:
 	openvaf model/elmva.va -o $(MODEL_DIR)/elmva.osdi
 	sha256sum model/elmva.va | cut -d' ' -f1 > $(MODEL_DIR)/elmva.va.sha256
 
-model-fit: model check-gen layout
+model-fit: model check-gen extract
 	rm -f $(MODEL_FIT)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
 	cp $(MODEL_RUN)/fit.json $(MODEL_FIT)
