@@ -1134,6 +1134,29 @@ ctlmmpu (power-up transient, Fourier gains) at every corner, as fast_hot already
 `ctlmmpu --corner tt,slow_cold --samples 2`: tt both samples; slow_cold sample 2 stopped at 7.55 us, the range
 switch ('timestep too small' in the buffer's replica diode xqr1).
 
+**Stability as a command bench.** python/elmva/stb_bench.py runs bench/stability.sp with KLU and, if KLU stops,
+once more with the configuration's sparse solver, then the same post. `signoff sim signoff/elmva.toml stability`
+(every block drawn, 0575561's parent): tt 56.425 deg (KLU), slow_cold 58.189 deg (KLU; the sparse solver gave the
+same 58.189), fast_hot 53.468 deg (sparse, on the second start after KLU stopped in 77 s).
+
+**The model bench's VCTL sweeps run down.** ctllaw at slow_cold had not finished its gain-cell sweep after 30
+minutes: the sweep began at VCTL 0 V, whose first point is a fresh operating point with the gain at its floor.
+The sweeps now start at 1.2 V, the point the input sweep before them has just solved, and walk down; the rows are
+put back in VCTL order and checked against the span (python/elmva/model_bench.py, with a test).
+
+**The extractions' fingers.** With every block drawn the amplifier held 2033 devices and 3538 wiring capacitances
+against 977 devices before: Magic lists each MOS finger as a device (the buffer's 60:1 source as 180, the control
+block's 620 MOS fingers for 52 schematic devices). An offset-bench sample took about 200 s against 50 s (CI run on
+4b8a406, stopped), which would have put CI near an hour and 400 CPU-minutes; KLU on the same apply deck gave the
+same levels to the printed digit in 133 s, so the solver was not the cost. `make extract` now writes each drawn
+block's Magic netlist (`signoff extract`) and merges the fingers that share gate, bulk, model, length and finger
+width and join the same two nets into one device, widths, finger counts, areas and perimeters summed side by side
+(python/elmva/merge_fingers.py, with tests); the wiring capacitances are kept as they are. The amplifier's
+configuration simulates these netlists (`extracted` beside each `layout` key), which signoff matches against the
+schematics: 1238 MOS fingers become 131 devices. `signoff sim signoff/elmva.toml ac --corner tt`: gain 20.153 dB
+and control range 36.35 dB as before, bandwidth 573.65 MHz against 575.57 MHz with the fingers apart. The blocks'
+own configurations keep Magic's netlist as it is.
+
 **A planted layout slip in a second block.** tests/faults/elmva_range_layout_slip.patch puts the low range's +
 switch's source on sink 2's drain tracks; `signoff run signoff/elmva_range.toml -j 2` passes its fault item (lvs
 fails on the copy) and ends in SIGNOFF PASS.
