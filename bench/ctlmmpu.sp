@@ -11,7 +11,9 @@
 *   6.5-7.5 us  high range, VCTL 0.2 V     input 20 mV
 *   7.5-8.5 us  low range,  VCTL 1.2 V     input 200 mV
 *   8.5-9.5 us  low range,  VCTL 0.2 V     input 200 mV
-* Each state is read over its last 0.5 us (five periods of 10 MHz). Steps take 100 ns.
+* Each state is read over its last 0.5 us (five periods of 10 MHz). Steps take 100 ns, RANGE 300 ns: with every block
+* drawn a 100 ns range edge stopped 10 of 30 slow_cold samples at 7.55 us ('timestep too small' in the buffer's replica
+* diode xqr1, CI on 0575561); with 300 ns sample 1 runs through, its high-range figures the same to 0.0001 dB.
 * Gear integration: with trapezoidal and 10 ns steps, fast_hot sample 11 stopped at the range switch (timestep too
 * small in a buffer npn13G2); either change alone cured it, with figures equal to 4 digits. 5 ns largest step and the
 * states above (2 us each, read over 1 us, with 2 ns steps before): samples 1 and 2 read the same high-range control
@@ -22,7 +24,7 @@ VCC    VCC     0 pwl(0 0 3u {vdd})
 VDDD   VDDD    0 pwl(0 0 3u {vddd})
 VEN    EN_S    0 pwl(0 0 3u {vddd})
 VCTLS  VCTL_S  0 pwl(0 0 3u 1.2  5.5u 1.2  5.6u 1.1  6.5u 1.1  6.6u 0.2  7.5u 0.2  7.6u 1.2  8.5u 1.2  8.6u 0.2)
-VRANGE RANGE_S 0 pwl(0 0 3u {vddd}  7.5u {vddd}  7.6u 0)
+VRANGE RANGE_S 0 pwl(0 0 3u {vddd}  7.5u {vddd}  7.8u 0)
 VAMP   AMP     0 pwl(0 0.01  7.5u 0.01  7.6u 0.1)
 BSP    SP      0 V =  v(AMP) * sin(2 * pi * fin * time)
 BSN    SN      0 V = -v(AMP) * sin(2 * pi * fin * time)
