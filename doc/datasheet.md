@@ -140,6 +140,11 @@ extracted" for a drawn block's own configuration (the block extracted, its neigh
 "model" where the Verilog-A model made it, "layout" for the rule script on the drawn GDS. Rows over mismatch give the
 least and greatest of their 30 fixed-seed samples.
 
+The table below is from the closing CI run of the margins step, before the power-down mode and the drawn blocks were
+merged: its "core extracted" figures are those of that circuit. No CI run with every block drawn has completed yet
+(design notes, "Closing runs of the drawn blocks"); the figures of the drawn amplifier named in sections 3.1, 7.1 and
+10 come from the single runs named there.
+
 <!-- electrical table: typed by tools/datasheet_table.py -->
 Figures of the closing CI run (`.ci/run` in a fresh clone with an empty HOME, 2026-12-25, commit 3216e6b, 20 min 18 s on 8 cores, 134 CPU-minutes; SIGNOFF PASS on both configurations); empty cells: the row is not held at that corner.
 

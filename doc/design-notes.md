@@ -1531,3 +1531,24 @@ OUTP/OUTN 78 / 79 fF, the estimates were 15 fF on each output and none on IOP/IO
 Not done here: the buffer's layout key in signoff/elmva.toml; hd3, noise, idd and the mismatch benches of the
 whole amplifier with the 8-unit followers and the bleeds (not rerun); the stall at the crossing above; a dummy ring
 round the npn array (the core's dummies are diodes on a bleed; here none, the groups common-centroid by themselves).
+
+## Closing runs of the drawn blocks (not green)
+
+**CI on 0575561** (fresh clone, empty HOME; every block drawn, fingers merged, stability as a command bench, the
+model bench's sweeps down). It was stopped after the amplifier's benches had run, once a second run had started
+beside it, so its times are those of a loaded machine. What it showed:
+- The amplifier's benches ac, hd3, noise, idd, dac, drift, func, startup, absmax, slew, stability, pden, model and
+  the rule benches gave every figure at every corner they run; the offset bench gave all 90 samples (about 65 s a
+  sample).
+- ctlmmpu stopped in 10 of 90 runs at 7.55 us, the range switch ('timestep too small' in the buffer's replica diode
+  xqr1), at tt and slow_cold. The range edge is now 300 ns (bench/ctlmmpu.sp); slow_cold samples 1, 10 and 15 run
+  through with it (scratch copies of their decks).
+- The vce bench at fast_hot had not finished after signoff's 30 minutes (at 17 minutes it was in its swing runs).
+- Faults: model_clamp_step's patch no longer applies (the bias cell's R_B is now its drawn strips); startup_removed
+  changes only the bias cell's schematic, which signoff now refuses against the drawn cell's extraction. Both must
+  be planted in the layout scripts as well. They are on the pending list.
+- The blocks' configurations, run by `make blocks` in the same clone: elmva_range, elmva_ls, elmva_ctl, elmva_dac,
+  elmva_cas and elmva_bias SIGNOFF PASS.
+
+**CI on 35fb279** (the 300 ns range edge) was started at 20:48 beside the first one's block runs; its result is in
+the closing note of this step, not here.
