@@ -50,21 +50,11 @@ failure is on the pending list (signoff/pending), which CI prints.
 
 ## Status
 
-The closing CI run of this step (`.ci/run` in a fresh clone with an empty HOME, 2026-12-25, commit 3216e6b) ended in
-SIGNOFF PASS on both configurations in 20 min 18 s on 8 cores (134 CPU-minutes); the datasheet's electrical table is
-typed from it. The figures in the review table and design notes name their own runs.
-
-This step (margins where the signed-off amplifier had none): the VCTL clamp answers a 1.2 V/us ramp and 100 ns
-steps with the gain's sign kept in every 10 MHz cycle (row vctl_slew_sign) and its loop has its stability bench
-(locked row stability); the control law's null spread is cut and 1.2 V is full control in every sample (rows
-gain_droop_1v1_mismatch); the bias cell's delta-VBE pair is 8 + 64 units and the DAC step a little smaller, so the
-largest step stays within 3 mV over mismatch (row dac_step_max_mismatch); the offset readings are shown settled
-(row offset_settled); the input pair keeps 0.3 V at 2 Vpp at slow, cold and 3.6 V (row
-input_pair_vce_min_crossing); the rule script's violations are rows; the drawn core's dummy units are diodes on a
-bleed; CI takes 20 minutes (the dac bench a power-up transient, the DAC walk in the offset bench, shorter
-transients where the figures hold). The records: doc/yield.md (300 samples at tt), doc/crossings.md. The datasheet
-(doc/datasheet.md) has every row.
-
-Open (signoff/pending): operating points at fast_hot under mismatch, in 5 of 300 samples at tt and with fast
-transistors at 3.0 V and 85 C; the follower collector diode's stall at one crossing. The 33 dB control-range aim is
-missed at fast_hot (31.15 dB over 30 samples) and the stretch HD3 row in the high range is missed.
+In progress (issue: power-down mode and every analog block drawn). Every analog leaf block is drawn
+(layout/elmva_*.py) and each block's own configuration ends in SIGNOFF PASS; the power-down mode (pin EN) is in the
+schematics, the Verilog-A model and the datasheet; the amplifier's configuration simulates every block from its
+extraction (fingers merged by `make extract`). No CI run of this state has completed green yet: the planted faults
+in the bias cell must be planted in its layout too, and CI's time is far over its aim with every block drawn
+(signoff/pending; design notes, "Closing runs of the drawn blocks"). The last green CI run is that of the margins
+step (commit 3216e6b, 20 min 18 s on 8 cores, 134 CPU-minutes, SIGNOFF PASS on both configurations of then); the
+datasheet's electrical table is typed from it.
