@@ -1157,6 +1157,12 @@ schematics: 1238 MOS fingers become 131 devices. `signoff sim signoff/elmva.toml
 and control range 36.35 dB as before, bandwidth 573.65 MHz against 575.57 MHz with the fingers apart. The blocks'
 own configurations keep Magic's netlist as it is.
 
+**The trimmed offset against VCTL (record, outside CI).** `signoff sim tools/datasheet.toml offvctl --corner tt
+--samples 2 -j 2` on 40b867d (four blocks drawn), about 90 s a sample: sample 1 -0.80 mV at 1.2 V high range, -0.59 mV
+at 0.2 V, 1.03 mV at 1.2 V low range; sample 2 from -0.007 mV to 1.95 mV (high range) and 3.85 mV (low range). Levels
+0.6 us long still moved by up to 0.39 mV after the 0.6 V step and the range switch, so the levels are now 1.2 us long.
+The 30-sample record has not been run on the drawn circuit (pending).
+
 **A planted layout slip in a second block.** tests/faults/elmva_range_layout_slip.patch puts the low range's +
 switch's source on sink 2's drain tracks; `signoff run signoff/elmva_range.toml -j 2` passes its fault item (lvs
 fails on the copy) and ends in SIGNOFF PASS.
