@@ -1558,3 +1558,11 @@ beside it, so its times are those of a loaded machine. What it showed:
 
 **CI on 35fb279** (the 300 ns range edge) was started at 20:48 beside the first one's block runs; its result is in
 the closing note of this step, not here.
+
+**The core's own configuration at fast_hot.** Its bench (bench/core.sp: the drawn core extracted, its neighbours
+from their schematics, which now carry the control block's and the bias cell's dummy units and strips) lost the
+fast_hot operating point in CI on 0575561 (dynamic and true gmin, source stepping and the transient op failed;
+stopped after 7 minutes). Tried with scratch copies of signoff/elmva_core.toml, `signoff sim ... core`: KLU gives tt
+and slow_cold (core gain 20.245 / 20.183 dB, bandwidth 635.3 / 665.3 MHz, control range 36.36 / 36.75 dB) and loses
+fast_hot in seconds; KLU with gmin 1e-10 loses it; the sparse solver with gmin 1e-10 had no result after 10 minutes
+and was stopped. The three core rows at fast_hot are on the pending list with these attempts.
