@@ -1566,3 +1566,9 @@ stopped after 7 minutes). Tried with scratch copies of signoff/elmva_core.toml, 
 and slow_cold (core gain 20.245 / 20.183 dB, bandwidth 635.3 / 665.3 MHz, control range 36.36 / 36.75 dB) and loses
 fast_hot in seconds; KLU with gmin 1e-10 loses it; the sparse solver with gmin 1e-10 had no result after 10 minutes
 and was stopped. The three core rows at fast_hot are on the pending list with these attempts.
+
+**The start-up fault planted in the drawn bias cell.** tests/faults/startup_removed.patch now leaves the injector
+XMS out of layout/elmva_bias.py's device row as well as out of the schematic, and the fault rebuilds with `make
+extract`. On a copy of the tree with the patch: the bias cell's extraction matches the patched schematic (`signoff
+extract signoff/elmva_bias.toml elmva_bias`), and `signoff sim signoff/elmva.toml startup --corner tt` gives
+t_start_us = 40 (the bench's end: no start) against the row's 10 us. The whole fault phase has not run on it yet.
