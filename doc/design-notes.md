@@ -1572,3 +1572,8 @@ XMS out of layout/elmva_bias.py's device row as well as out of the schematic, an
 extract`. On a copy of the tree with the patch: the bias cell's extraction matches the patched schematic (`signoff
 extract signoff/elmva_bias.toml elmva_bias`), and `signoff sim signoff/elmva.toml startup --corner tt` gives
 t_start_us = 40 (the bench's end: no start) against the row's 10 us. The whole fault phase has not run on it yet.
+
+**The clamp-step fault planted in the drawn bias cell.** tests/faults/model_clamp_step.patch now types both strips
+of R_B2 at 1.11 um for 11.1 um in the schematic and in layout/elmva_bias.py, rebuilt with `make extract`. On a copy
+of the tree with the patch: the extraction matches, and `signoff sim signoff/elmva.toml ctllaw --corner tt` gives
+null_margin_mv = 1.995 against the row's 10 mV (14.24 mV without the fault). The whole fault phase has not run on it.
