@@ -1577,3 +1577,8 @@ t_start_us = 40 (the bench's end: no start) against the row's 10 us. The whole f
 of R_B2 at 1.11 um for 11.1 um in the schematic and in layout/elmva_bias.py, rebuilt with `make extract`. On a copy
 of the tree with the patch: the extraction matches, and `signoff sim signoff/elmva.toml ctllaw --corner tt` gives
 null_margin_mv = 1.995 against the row's 10 mV (14.24 mV without the fault). The whole fault phase has not run on it.
+
+**CI on 35fb279** (300 ns range edge; run beside the first run's block phase for its first minutes): ctlmmpu stopped
+in 2 of 90 runs, slow_cold samples 8 and 30, at 7.66 us, again in the buffer's replica diode xqr1 during the range
+edge (10 of 90 with the 100 ns edge). The five control-law rows over mismatch are on the pending list with these
+attempts. The vce bench had written 146 of its records at every corner after 15 to 20 minutes.
