@@ -6,29 +6,16 @@
 # self-heating NaN (design notes, "Drawn blocks in the amplifier"); where both find them they give the same margin
 # (slow_cold 58.189 deg). So the deck runs with KLU, and once more with the configuration's own solver if KLU stops.
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from .ctl_post import stability
 from .measure import MeasureError
+from .offset_bench import BenchError, NgspiceFailed, environment, run as run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "bench" / "stability.sp"
 SOLVERS = ("klu", "sparse")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set (this command runs under signoff)")
-    return value
 
 
 def deck(header, netlist, solver, text=None):
@@ -45,20 +32,15 @@ def deck(header, netlist, solver, text=None):
                       f'.include "{header}"', f'.include "{netlist}"', option, body])
 
 
-def failed(returncode, log):
-    """An ngspice run that stopped or reported an error."""
-    return returncode != 0 or bool(re.search(r"(?m)^Error|simulation\(s\) aborted|[Tt]imestep too small", log))
-
-
 def run(folder, solver, header, netlist):
+    """True where the deck ran through with this solver (the offset bench's run judges ngspice's log)."""
     for old in folder.glob("stb_*.txt"):
         old.unlink()
-    path = folder / f"stability_{solver}.sp"
-    path.write_text(deck(header, netlist, solver))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"stability_{solver}.log").write_text(log)
-    return not failed(done.returncode, log)
+    try:
+        run_deck(folder, f"stability_{solver}", deck(header, netlist, solver))
+    except NgspiceFailed:
+        return False
+    return True
 
 
 # ---- bench -----------------------------------------------------------------------------------------------------------

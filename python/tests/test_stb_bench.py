@@ -4,7 +4,7 @@
 import pytest
 
 from elmva import stb_bench
-from elmva.stb_bench import BenchError, deck, failed
+from elmva.stb_bench import BenchError, deck
 
 TEXT = "* stability\n.include bench/ctl_stb.inc\n.param vctl=0\n.control\nop\n.endc\n.end\n"
 
@@ -24,13 +24,6 @@ def test_deck_refuses_an_unknown_solver_or_a_deck_without_its_include():
         deck("/h", "/c", "gauss", TEXT)
     with pytest.raises(BenchError):
         deck("/h", "/c", "klu", TEXT.replace(".include bench/ctl_stb.inc\n", ""))
-
-
-def test_failed_runs_are_seen():
-    assert not failed(0, "Doing analysis at TEMP = 27\nNo. of Data Rows : 201\n")
-    assert failed(0, "Warning: source stepping failed\nError: The operating point could not be simulated\n")
-    assert failed(0, "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
-    assert failed(1, "")
 
 
 def test_main_without_signoff_fails(monkeypatch):
