@@ -18,6 +18,8 @@
 * small in a buffer npn13G2); either change alone cured it, with figures equal to 4 digits. 5 ns largest step and the
 * states above (2 us each, read over 1 us, with 2 ns steps before): samples 1 and 2 read the same high-range control
 * range within 0.015 dB, the low range 0.022 dB lower, the droop within 0.0001 dB, in a third of the time.
+* The command bench python/elmva/ctlmm_bench.py adds the header and the netlist, and runs the deck once more with 2 ns
+* steps where ngspice stops.
 .param ccpl=100p fin=10e6
 .options method=gear
 VCC    VCC     0 pwl(0 0 3u {vdd})

@@ -41,8 +41,10 @@ def environment(name):
 # with a 0.54 us time constant after the ramp (the bias cell's VICM source and the 100 pF couplings).
 # slow_cold sample 17 stalled at VCC 1.96 V on both ramps ('timestep too small' in the buffer's collector diode
 # xqcn_4 with 20 ns steps); the retry with 5 ns steps, or trapezoidal integration, ran through to the same reading.
-START = (3e-6, 9e-6, 20e-9)          # supply ramp, record length, largest step
-SECOND_START = (6e-6, 12e-6, 5e-9)   # the one retry after a transient that stopped
+# reltol 1e-3 on the first start: at tt samples 1 and 2 every figure within 4 uV of reltol 1e-4's, in 58 % of the
+# time; the second start keeps the configuration's 1e-4 (design notes, "CI time with every block drawn").
+START = (3e-6, 9e-6, 20e-9, 1e-3)          # supply ramp, record length, largest step, reltol
+SECOND_START = (6e-6, 12e-6, 5e-9, 1e-4)   # the one retry after a transient that stopped
 WINDOW, APART = 0.5e-6, 2.5e-6  # averaging window; from the early window's end to the late window's end
 
 # The DAC's steps at its carries (findings R8, P3), in the corner deck after the trimmed reading: from the record's
@@ -103,7 +105,7 @@ def deck(header, netlist, vcc, code, vddd, start=START, walk=()):
         "VSP SP 0 0",
         "VSN SN 0 0",
         "VCTLS VCTL_S 0 1.2",
-        ".options method=gear gmin=1e-10",
+        f".options method=gear gmin=1e-10 reltol={start[3]:g}",
         ".control",
         "save vcc outp outn " + " ".join(f"xdut.{n}" for n in LEVEL_SHIFTED),
         f"tran 10n {stop} 0 {largest} uic",

@@ -87,6 +87,8 @@ def test_second_start_ramps_slower_and_records_longer():
     assert "vos_avg avg vout from=8.5u to=9u" in first and "vos_early avg vout from=6u to=6.5u" in first
     assert "VCC VCC 0 pwl(0 0 6u 3.0)" in second and "tran 10n 12u 0 5n uic" in second
     assert "vos_avg avg vout from=11.5u to=12u" in second and "vos_early avg vout from=9u to=9.5u" in second
+    assert ".options method=gear gmin=1e-10 reltol=0.001" in first
+    assert ".options method=gear gmin=1e-10 reltol=0.0001" in second
 
 
 def test_a_transient_that_stops_twice_fails(tmp_path, monkeypatch):

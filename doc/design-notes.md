@@ -1582,3 +1582,47 @@ null_margin_mv = 1.995 against the row's 10 mV (14.24 mV without the fault). The
 in 2 of 90 runs, slow_cold samples 8 and 30, at 7.66 us, again in the buffer's replica diode xqr1 during the range
 edge (10 of 90 with the 100 ns edge). The five control-law rows over mismatch are on the pending list with these
 attempts. The vce bench had written 146 of its records at every corner after 15 to 20 minutes.
+
+## CI time with every block drawn
+
+**Seen.** CI on b417e88 failed after 5201 s (87 min) on 8 cores; the aim is 30 min and about 180 CPU-minutes. Each
+bench at tt on a quiet machine (`signoff sim signoff/elmva.toml BENCH --corner tt`, 23:00 to 23:30 on b417e88):
+vce 1360 s, hd3 552 s, an offset sample 62 s, a ctlmmpu sample 48 s (CPU). The mismatch benches alone (90 samples
+each) came to 165 CPU-minutes, vce and hd3 at three corners to about 100.
+
+**Cause 1: the sparse solver's ordering after an operating point.** ngspice's `rusage all` on scratch copies of the
+run decks (tt): the offset bench's power-up (uic) has 8066 equations, 9 111 fill-ins and 4.5 ms an iteration; a
+transient after an operating point (hd3's first 0.1 us) has the same 8066 equations but 81 911 fill-ins, and 21 ms
+an iteration, 14 s of its 21 s in factoring. The sparse solver keeps the ordering it chose at the operating point
+(capacitors open, weak diagonals). pivrel 1e-6 leaves it (81 916), noopiter off too (85 097). KLU: 15 712 fill-ins,
+3.7 s against 21 s. Without the wiring capacitances the power-up deck takes 12.6 s against 15.7 s, so the drawn
+wiring is not the cost; the 543 npn13G2 (188 of them dummies) are.
+**Fix:** python/elmva/klu_bench.py runs a deck with KLU first and, where ngspice stops or reports an error, once more
+with the configuration's sparse solver (as the stability bench does). hd3 at tt: 98 s, every figure the same
+(-47.9006 / -68.6351 dBc); vce at tt: 4.5 min against 22.7, vce_max_v 1.47413 V the same. At fast_hot KLU loses the
+operating point (hd3 and vce), and the sparse solver's second start gives the figures there. A scratch fast_hot hd3
+deck with 1953 nodesets from the sparse solver's operating point found it with KLU only by source stepping (85 s);
+not taken.
+
+**Cause 2: reltol 1e-4 on the power-up benches.** The offset bench's read deck at tt sample 1 with reltol 1e-3: 8.0 s
+against 14.8 s, the reading -8.41822 mV the same to the digit. **Fix:** the offset bench's first start runs with
+reltol 1e-3, its second start (after a stop) with 1e-4. tt samples 1 and 2: every figure within 4 uV; slow_cold
+samples 1 to 8 against CI on 35fb279: trimmed offsets within 0.01 uV, DAC steps within 1.2 uV, the settling figure
+within 0.5 uV except sample 6 (0.0785 against 0.0553 mV: CI's reading came from a second start, which reads later on
+a slower ramp); 44 CPU-s a sample at slow_cold with four runs at once. hd3 with reltol 1e-3: 519 s against 552 s
+(its steps are set by the 0.5 ns largest step), so it keeps 1e-4.
+**Tried, not taken:** ctlmmpu with reltol 1e-3 stopped at the range switch (buffer's replica diode xqr1) in tt
+sample 2 and in all of slow_cold samples 1 to 8; its second start at 1e-4 with 2 ns steps ran through in seven of
+those eight. ctlmmpu keeps reltol 1e-4.
+
+**ctlmmpu's stops at the range switch.** A scratch run of slow_cold sample 1 with 2 ns steps that ran through: the
+replica diode carries 19.5 uA through the switch (18.9 to 20.1 uA), 0.195 K above ambient; the level shifter's edge
+(at 7.66 us) throws CP by 0.16 V for about a nanosecond. So the stop is the solver's, not a transistor leaving its
+bias. **Fix:** ctlmmpu is a command bench (python/elmva/ctlmm_bench.py) with a second start at 2 ns steps where
+the first stops. tt sample 2 (stopped at 1e-3): 42.4438 dB from the second start against 42.444 dB in one start at
+1e-4.
+
+**The core's configuration on KLU.** elmva_core.toml's options now name KLU: `signoff sim signoff/elmva_core.toml
+core --corner tt,slow_cold,fast_hot -j 2` took 16 s: tt and slow_cold the figures of the sparse solver (20.245 /
+20.183 dB, 635.29 / 665.28 MHz, 36.359 / 36.748 dB), fast_hot no operating point (its three rows pending), where the
+sparse solver had run into signoff's 30 minutes.
