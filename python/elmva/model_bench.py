@@ -58,6 +58,18 @@ def run(folder, name, text):
     return log
 
 
+def run_klu_first(folder, name, text):
+    """A deck that starts from operating points, with KLU first: after an operating point the sparse solver keeps an
+    ordering of about nine times the fill-ins (the gain cell's sweeps at tt 7 s against 49 s, every current the same
+    to 1e-12 A); where KLU stops, the deck once more with the configuration's sparse solver (design notes, "CI time
+    with every block drawn"). The control block's deck stays on the sparse solver (KLU: a singular matrix)."""
+    lines = text.split("\n")
+    try:
+        return run(folder, f"{name}_klu", "\n".join(lines[:3] + [".options klu"] + lines[3:]))
+    except BenchError:
+        return run(folder, name, text)
+
+
 def head(title, header, netlist):
     return [f"* ELMVA model bench: {title} (written by python/elmva/model_bench.py)",
             f'.include "{header}"', f'.include "{netlist}"']
@@ -298,7 +310,7 @@ def control_law(folder, header, netlist, vdd, vddd, temp):
     # gain cell with its control and range blocks: gm against VCTL, dc transfer at full control
     sweeps, cubic, iyfs_core = {}, {}, {}
     for rng in RANGES:
-        run(folder, f"core_{rng}", core_deck(header, netlist, rng, vddd, viop))
+        run_klu_first(folder, f"core_{rng}", core_deck(header, netlist, rng, vddd, viop))
         vd = table(folder / f"core_{rng}_vd.dat", 4)
         c1, a3, rel = fit_cubic(vd[:, 0], vd[:, 1], 0.7 * CORE_SPAN[rng])
         cubic[rng] = (c1, a3, rel)
@@ -354,7 +366,7 @@ def compare(folder, header, netlist, vddd, p):
     """The whole circuit and the model over the span in both ranges; the pole from the whole circuit's wide ac."""
     tr = {}
     for rng in RANGES:
-        run(folder, f"whole_{rng}", whole_deck(header, netlist, rng, vddd))
+        run_klu_first(folder, f"whole_{rng}", whole_deck(header, netlist, rng, vddd))
         tr[rng] = gains(folder / f"whole_{rng}.dat")
     wide = table(folder / "whole_hi_wide.dat", 3)
     fp, pole_err = fit_pole(wide[:, 0], np.hypot(wide[:, 1], wide[:, 2]))

@@ -1613,14 +1613,25 @@ a slower ramp); 44 CPU-s a sample at slow_cold with four runs at once. hd3 with 
 (its steps are set by the 0.5 ns largest step), so it keeps 1e-4.
 **Tried, not taken:** ctlmmpu with reltol 1e-3 stopped at the range switch (buffer's replica diode xqr1) in tt
 sample 2 and in all of slow_cold samples 1 to 8; its second start at 1e-4 with 2 ns steps ran through in seven of
-those eight. ctlmmpu keeps reltol 1e-4.
+those eight. With the states in the other order (low range from the power-up, the switch to the high range at
+6.5 us) and reltol 1e-3: slow_cold samples 1 to 4 stopped at 6.74 to 6.75 us, again at the level shifter's edge in
+xqr1 (sample 1 on its second start too). ctlmmpu keeps reltol 1e-4 and its order.
 
 **ctlmmpu's stops at the range switch.** A scratch run of slow_cold sample 1 with 2 ns steps that ran through: the
 replica diode carries 19.5 uA through the switch (18.9 to 20.1 uA), 0.195 K above ambient; the level shifter's edge
 (at 7.66 us) throws CP by 0.16 V for about a nanosecond. So the stop is the solver's, not a transistor leaving its
 bias. **Fix:** ctlmmpu is a command bench (python/elmva/ctlmm_bench.py) with a second start at 2 ns steps where
 the first stops. tt sample 2 (stopped at 1e-3): 42.4438 dB from the second start against 42.444 dB in one start at
-1e-4.
+1e-4. `signoff sim signoff/elmva.toml ctlmmpu --corner slow_cold --samples 30 -j 6` (c6ec6ec): every sample gives its
+figures, samples 8 and 30 (the two that stopped in CI on 35fb279) on the second start; control range 33.131 dB at
+the least (hi and lo), droop 0.0052 dB at the most, every sign +1; 56 CPU-s a sample.
+
+**The model bench's gain-cell and whole-circuit decks on KLU first.** python/elmva/model_bench.py runs the gain
+cell's DC sweeps and the whole circuit's ac span with KLU, and once more with the sparse solver where KLU stops (the
+control block's deck stays on the sparse solver: with KLU its matrix is singular). The gain cell's sweep deck at tt
+(scratch copy of CI's): 7 s against 49 s, every current the same within 1e-12 A. `signoff sim signoff/elmva.toml
+ctllaw --corner tt,slow_cold,fast_hot -j 3`: 199 s for the three, null margin 14.236 / 14.110 / 14.139 mV (tt 14.24
+mV before).
 
 **The core's configuration on KLU.** elmva_core.toml's options now name KLU: `signoff sim signoff/elmva_core.toml
 core --corner tt,slow_cold,fast_hot -j 2` took 16 s: tt and slow_cold the figures of the sparse solver (20.245 /
