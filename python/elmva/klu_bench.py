@@ -1,13 +1,13 @@
 # ======================================================================================================================
-# klu_bench.py: command bench for decks that start from an operating point: KLU first, the sparse solver on a second
-# start
+# klu_bench.py: command bench for decks that start from an operating point: KLU first, then KLU pivoting more, then
+# the sparse solver
 # ======================================================================================================================
 # With the sparse solver, a transient or DC sweep that follows an operating point keeps the ordering chosen at that
 # point (capacitors open): on the whole amplifier 82 000 fill-ins against 9 000 after a power-up from uic, and 25 ms an
 # iteration against 4.5 ms. KLU orders it with 16 000 fill-ins, and the hd3 bench at tt takes 60 s in place of 550 s
-# with every figure the same. KLU loses the operating point at fast_hot (the npn13G2 self-heating NaN, finding R11),
-# so there the deck runs once more with the configuration's sparse solver (design notes, "CI time with every block
-# drawn").
+# with every figure the same. KLU loses the operating point at fast_hot (the npn13G2 self-heating NaN, finding R11);
+# there the deck runs once more with KLU's pivot threshold at 0.1, and then with the configuration's sparse solver
+# (design notes, "CI time with every block drawn").
 # python3 -m elmva.klu_bench BENCH runs bench/BENCH.sp in $SIGNOFF_DIR, then the bench's post script, and prints the
 # deck's figures, the post's and the solver that gave them.
 
@@ -22,7 +22,10 @@ from .offset_bench import BenchError, NgspiceFailed, environment, run as run_dec
 ROOT = Path(__file__).resolve().parents[2]
 POSTS = {"hd3": post.BENCHES["hd3"], "vce": post.BENCHES["vce"], "absmax": post.BENCHES["absmax"],
          "slew": ctl_post.BENCHES["slew"]}
-SOLVERS = ("klu", "sparse")
+# Each start's solver and its option line: KLU; KLU with a relative pivot threshold of 0.1 (at fast_hot KLU's default
+# 1e-3 loses the operating point and 0.1 finds the sparse solver's, VD 3.59204 V, in 3 s); the sparse solver.
+SOLVERS = {"klu": ".options klu", "klu_pivrel": ".options klu pivrel=0.1",
+           "sparse": "* the configuration's own (sparse) solver"}
 INCLUDE = re.compile(r"(?m)^\.include ([^\s\"/][^\s\"]*)\s*$")
 ERROR = re.compile(r"(?mi)^error|simulation\(s\) aborted|timestep too small")   # in stdout or stderr
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
@@ -32,15 +35,14 @@ def deck(bench, header, netlist, solver, text=None):
     """The bench's deck with the run's header and netlist first, its project includes made absolute, and the
     solver named."""
     if solver not in SOLVERS:
-        raise BenchError(f"solver {solver!r} is not one of {SOLVERS}")
+        raise BenchError(f"solver {solver!r} is not one of {list(SOLVERS)}")
     body = (ROOT / "bench" / f"{bench}.sp").read_text() if text is None else text
     for name in INCLUDE.findall(body):
         if not (ROOT / name).is_file():
             raise BenchError(f"{bench}: .include {name} is not a file of the project")
     body = INCLUDE.sub(lambda m: f'.include "{ROOT / m.group(1)}"', body)
-    option = ".options klu" if solver == "klu" else "* the configuration's own (sparse) solver"
     return "\n".join([f"* ELMVA {bench} bench, {solver} (written by python/elmva/klu_bench.py)",
-                      f'.include "{header}"', f'.include "{netlist}"', option, body])
+                      f'.include "{header}"', f'.include "{netlist}"', SOLVERS[solver], body])
 
 
 def figures(log):
@@ -77,12 +79,13 @@ def main(argv=None):
             if log is not None:
                 break
         else:
-            raise BenchError(f"ngspice stopped with {' and with '.join(SOLVERS)} (see {bench}_*.log)")
+            raise BenchError(f"ngspice stopped with {', '.join(SOLVERS)} (see {bench}_*.log)")
         lines = figures(log) + POSTS[bench](folder)
     except (BenchError, MeasureError, ValueError, OSError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
-    print(f"* solver: {solver}" + ("" if solver == SOLVERS[0] else f" (second start; {SOLVERS[0]} stopped)"))
+    tried = list(SOLVERS)[:list(SOLVERS).index(solver)]
+    print(f"* solver: {solver}" + (f" (after {', '.join(tried)} stopped)" if tried else ""))
     print("\n".join(lines))
     return 0
 

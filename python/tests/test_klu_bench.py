@@ -57,7 +57,7 @@ def _signoff(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("klu_log,raises", [("", True), ("Error: The operating point could not be simulated\n", False)])
-def test_klu_that_stops_or_reports_an_error_gets_the_sparse_solver(monkeypatch, tmp_path, capsys, klu_log, raises):
+def test_klu_that_stops_or_reports_an_error_gets_the_next_start(monkeypatch, tmp_path, capsys, klu_log, raises):
     _signoff(monkeypatch, tmp_path)
     decks = []
 
@@ -71,9 +71,22 @@ def test_klu_that_stops_or_reports_an_error_gets_the_sparse_solver(monkeypatch, 
     monkeypatch.setattr(klu_bench, "run_deck", fake)
     assert klu_bench.main(["hd3"]) == 0
     out = capsys.readouterr().out
-    assert "* solver: sparse (second start; klu stopped)" in out
+    assert "* solver: sparse (after klu, klu_pivrel stopped)" in out
     assert "gsrc_hi = 9.968984e+00" in out and "hd3_hi_dbc = -47.901" in out
-    assert ".options klu" in decks[0] and ".options klu" not in decks[1]
+    assert ".options klu\n" in decks[0] and ".options klu pivrel=0.1\n" in decks[1] and ".options klu" not in decks[2]
+
+
+def test_the_pivoting_start_is_kept_where_it_runs(monkeypatch, tmp_path, capsys):
+    _signoff(monkeypatch, tmp_path)
+
+    def fake(folder, name, text):
+        if name.endswith("_klu"):
+            raise NgspiceFailed("no operating point")
+        (folder / f"{name}.log").write_text(LOG)
+        return LOG
+    monkeypatch.setattr(klu_bench, "run_deck", fake)
+    assert klu_bench.main(["hd3"]) == 0
+    assert "* solver: klu_pivrel (after klu stopped)" in capsys.readouterr().out
 
 
 def test_both_solvers_stopping_fails(monkeypatch, tmp_path):

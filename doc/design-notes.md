@@ -1602,7 +1602,15 @@ with the configuration's sparse solver (as the stability bench does). hd3 at tt:
 (-47.9006 / -68.6351 dBc); vce at tt: 4.5 min against 22.7, vce_max_v 1.47413 V the same. At fast_hot KLU loses the
 operating point (hd3 and vce), and the sparse solver's second start gives the figures there. A scratch fast_hot hd3
 deck with 1953 nodesets from the sparse solver's operating point found it with KLU only by source stepping (85 s);
-not taken.
+not taken. With the sparse solver as the only second start, vce at fast_hot did not finish in signoff's 30 minutes
+(KLU 2.5 min, then the sparse solver, on a machine running eight simulations). The sparse solver with pivrel 0.9 on
+hd3's transient: 30 642 fill-ins and 5.0 s against 17.5 s, but at fast_hot its operating point is lost (dynamic and
+true gmin stepping fail). KLU with its pivot threshold at 0.1 or at 1e-6 (the default is 1e-3) finds fast_hot's
+operating point in 3 s, the sparse solver's own (VD 3.59204 V, outputs 1.86743 V), and the whole fast_hot decks of
+hd3, absmax and slew run through in 1.7, 0.9 and 1.1 min with every figure the sparse solver gave (-50.7083 /
+-65.7251 dBc; 0.3978 V, 2.05833 mV; gain floor 0.145771, sign 1). **Fix:** three starts, KLU, KLU with pivrel 0.1,
+the sparse solver. The core's configuration at fast_hot (its neighbours from schematics) loses the operating point
+with KLU and pivrel 0.1 or 1e-6 too.
 
 **Cause 2: reltol 1e-4 on the power-up benches.** The offset bench's read deck at tt sample 1 with reltol 1e-3: 8.0 s
 against 14.8 s, the reading -8.41822 mV the same to the digit. **Fix:** the offset bench's first start runs with
