@@ -18,6 +18,9 @@ SEGMENTS = [(1, v) for v in STEPS] + [(0, v) for v in STEPS]   # (RANGE, VCTL) i
 SEGMENT, EDGE = 1.2e-6, 20e-9     # each level's length (0.6 us left 0.39 mV still moving after 0.6 V and after the
                                   # range switch, two samples at tt); VCTL and RANGE edges
 LEVEL, EARLY = 100e-9, 400e-9     # reading: the mean over the last 100 ns; its check 400 ns before the end
+# The sweep deck keeps reltol 1e-4: it switches the range, where the ctlmmpu deck stopped with 1e-3 (design notes, "CI
+# time with every block drawn"); the offset bench's first start runs with 1e-3.
+SWEEP_START = ob.START[:3] + (1e-4,)
 
 
 def name(rng, vctl):
@@ -47,7 +50,7 @@ def replace_once(text, old, new):
 
 def deck(header, netlist, vcc, code, vddd):
     """The offset bench's power-up deck with the code applied, then the VCTL steps in both ranges."""
-    base = ob.deck(header, netlist, vcc, code, vddd)
+    base = ob.deck(header, netlist, vcc, code, vddd, start=SWEEP_START)
     starts = timeline(ob.START[1])
     stop = starts[-1] + SEGMENT
     rise = f"{ob.START[0] * 1e6:g}u"

@@ -39,6 +39,7 @@ def test_deck_steps_vctl_and_range_at_their_times():
     assert "meas tran lv0 avg vout from=10100n to=10200n" in text
     assert "meas tran ev13 avg vout from=25300n to=25400n" in text
     assert text.count("VCTLS ") == 1 and "VCTLS VCTL_S 0 1.2\n" not in text
+    assert "reltol=0.0001" in text and "reltol=0.001\n" not in text   # the range switch keeps reltol 1e-4
 
 
 def test_levels_known_answer_and_settling():
