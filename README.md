@@ -51,11 +51,10 @@ failure is on the pending list (signoff/pending), which CI prints.
 ## Status
 
 In progress (issue: power-down mode and every analog block drawn). Every analog leaf block is drawn
-(layout/elmva_*.py) and each block's own configuration ends in SIGNOFF PASS; the power-down mode (pin EN) is in the
-schematics, the Verilog-A model and the datasheet; the amplifier's configuration simulates every block from its
-extraction (fingers merged by `make extract`). No CI run of this state has completed green yet: the core's own
-configuration loses its fast_hot operating point, and CI's time is far over its aim with every block drawn; the two
-circuit faults in the bias cell are now planted in its layout too, checked on a copy but not yet in a whole fault
-phase (signoff/pending; design notes, "Closing runs of the drawn blocks"). The last green CI run is that of the margins
-step (commit 3216e6b, 20 min 18 s on 8 cores, 134 CPU-minutes, SIGNOFF PASS on both configurations of then); the
-datasheet's electrical table is typed from it.
+(layout/elmva_*.py); the amplifier's configuration simulates every block from its extraction (fingers merged by
+`make extract`) and ends in SIGNOFF PASS, as does each block's own configuration but the core's, which is OPEN: its
+bench (the core extracted, its neighbours from their schematics) finds no operating point at fast_hot, and its three
+rows there are pending. The power-down mode (pin EN) is in the schematics, the Verilog-A model and the datasheet.
+The last CI run (commit 92a1c6f, fresh clone, empty HOME) passed in 41 min 45 s on 8 cores and 256 CPU-minutes, over
+the aim of 30 minutes and about 180 CPU-minutes (signoff/pending, ci_time; design notes, "CI time with every block
+drawn"); the datasheet's electrical table is typed from it.

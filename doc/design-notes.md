@@ -1645,3 +1645,21 @@ mV before).
 core --corner tt,slow_cold,fast_hot -j 2` took 16 s: tt and slow_cold the figures of the sparse solver (20.245 /
 20.183 dB, 635.29 / 665.28 MHz, 36.359 / 36.748 dB), fast_hot no operating point (its three rows pending), where the
 sparse solver had run into signoff's 30 minutes.
+
+**The ac bench over mismatch with KLU first, tried.** With the control-law mismatch rows on the ac bench (figures
+ac.sign_0v2_hi ... ac.droop_1v1_hi_db) run through the KLU-first bench, `signoff sim signoff/elmva.toml ac --corner
+tt,slow_cold,fast_hot --samples 30 -j 8` (a scratch branch of c236ced): tt 29 of 30 samples on KLU (sample 24 on KLU
+with pivrel 0.1), slow_cold 30 of 30 on KLU, about 15 s a sample, control range 33.16 to 42.77 dB at tt; but of the
+first fast_hot samples two ran on KLU, one on KLU with pivrel 0.1, and the others fell to the sparse solver, minutes
+each. Stopped; the rows stay on ctlmmpu.
+
+**CI on 92a1c6f** (fresh clone, empty HOME; the KLU-first benches, ctlmmpu's second start, the offset bench at reltol
+1e-3 first, the core's configuration on KLU): rc 0 in 41 min 45 s, 256 CPU-minutes (user time). The amplifier's
+configuration SIGNOFF PASS: spec 69 of 69 in 1905 s, faults 3 of 3 (startup_removed and model_clamp_step, planted
+in the bias cell's layout, caught by startup and model_null_margin). elmva_range, elmva_ls, elmva_ctl, elmva_cas,
+elmva_dac, elmva_bias and elmva_buf SIGNOFF PASS; elmva_core OPEN (its three fast_hot rows, pending). ctlmmpu gave
+all 90 runs. CPU by bench (run folders' first and last file): ctlmmpu 4509 s over 90 runs, offset 3819 s over 90,
+entoggle 1168 s over 3, vce 1017 s over 3, the buffer's mismatch bench 556 s, pden 387 s, startup 382 s, hd3 329 s;
+the spec phase ended with entoggle, which signoff started after the 90 ctlmmpu runs (it starts runs in the order of
+the rows): the power-down rows now stand before the mismatch rows.
+
