@@ -273,12 +273,25 @@ The trim is made at maximum gain in the high range. The DAC's current flows in R
 offset it cancels comes through the gain cell, so below full control and in the low range part of the trim is left
 over. The record `make offset-vctl` (tools/datasheet.toml, bench offvctl) trims each of 30 mismatch samples as the
 offset bench does, then steps VCTL from 1.2 V to 0.2 V in the high range and again in the low range, 1.2 us a level,
-all blocks from their drawn layouts but the bias cell, the control block and the buffer (schematics).
+every analog block extracted (`make offset-vctl` on commit 8977bec, 2026-12-26). In the high range the trimmed offset
+stays within 1.4 mV at VCTL 1.0 V and above and 1.9 mV at 0.8 V; below, the gain cell's share of the offset falls
+with the gain while the DAC's correction does not, and the residual grows to 17.8 mV at 0.2 V. In the low range the
+trim made in the high range leaves up to 18.3 mV at every VCTL.
 
 ![Trimmed output offset against VCTL, both ranges, 30 mismatch samples at tt](plots/offset_vctl.png)
 
 <!-- offset-vctl table: typed by tools/offset_vctl_plot.py -->
-not yet recorded
+Figures of make offset-vctl (30 samples at tt, exit 0): 30 samples with every level.
+
+| VCTL (V) | high range: worst \|offset\| (mV), sample | spread (mV) | low range: worst \|offset\| (mV), sample | spread (mV) |
+|---|---|---|---|---|
+| 1.2 | 1.369 (s27) | -1.042 to 1.369 | 18.067 (s1) | -15.642 to 18.067 |
+| 1.0 | 1.318 (s27) | -1.021 to 1.318 | 18.055 (s1) | -15.664 to 18.055 |
+| 0.8 | 1.842 (s24) | -1.495 to 1.842 | 17.939 (s1) | -15.889 to 17.939 |
+| 0.6 | 9.382 (s1) | -9.132 to 9.382 | 18.282 (s1) | -15.958 to 18.282 |
+| 0.4 | 14.231 (s1) | -13.990 to 14.231 | 18.312 (s1) | -16.690 to 18.312 |
+| 0.3 | 16.106 (s1) | -15.755 to 16.106 | 18.253 (s1) | -17.193 to 18.253 |
+| 0.2 | 17.789 (s1) | -17.430 to 17.789 | 18.140 (s1) | -17.766 to 18.140 |
 <!-- end of offset-vctl table -->
 
 ## 8. Offset trim
