@@ -148,8 +148,10 @@ project, not committed. Rows still open are on the pending list.
      - the 120 dummy units of the drawn core as diodes on a bleed from VD (a unit with no current gives the npn13G2 model's self-heating NaN); the rest not mended (the bias cell's delta-VBE pair at 3.0 V and 85 C; MOS and HBT mismatch together at fast_hot)
      - ac with fast transistors at 27 C: every figure (was none; crossings record: fast transistors with slow passives
        give every figure); make yield on 606538f: 295 of 300 tt samples give every ctlmm figure, 5 lose the operating
-       point at the bias cell's delta-VBE unit (doc/yield.md); open: those, fast_hot mismatch and 3.0 V at 85 C,
-       pending rows operating_points and crossings
+       point at the bias cell's delta-VBE unit (doc/yield.md); KLU with its pivot threshold at 0.1 finds in seconds
+       the nominal fast_hot operating point that KLU's default loses and the sparse solver finds in minutes (hd3, vce,
+       absmax and slew at fast_hot, commit 92a1c6f); open: those, fast_hot mismatch and 3.0 V at 85 C, pending rows operating_points
+       and crossings
    * - R12
      - the rule script's 'tool:' pending row was not true
      - low
@@ -169,7 +171,10 @@ project, not committed. Rows still open are on the pending list.
        15 min at fast_hot); the DAC walk in the offset bench's corner deck (the dacmm bench and the reread go);
        shorter ctlmmpu states; larger steps where the figures hold (ctlmmpu, drift, vce, hd3)
      - .ci/run in a fresh clone: 20 min 18 s on 8 cores, 134 CPU-minutes, SIGNOFF PASS on both configurations
-       (commit 3216e6b; 21 min 9 s on 606538f; was 37 min 47 s and 272 CPU-minutes)
+       (commit 3216e6b; 21 min 9 s on 606538f; was 37 min 47 s and 272 CPU-minutes); with every block drawn and
+       extracted 87 min on b417e88 (failed), then 41 min 45 s and 256 CPU-minutes on 92a1c6f with the KLU-first
+       benches (hd3, vce, absmax, slew, the model bench's sweeps) and the offset bench's first start at reltol 1e-3;
+       over the aim, pending row ci_time
    * - P1
      - bias currents off leave junction and resistor paths from VCC on in power-down: the diode rail into D1/D2,
        the quad and the followers (about 1.1 mA at tt, 1.7 mA at fast_hot), the rail's bleed (about 0.45 mA), the
