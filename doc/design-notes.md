@@ -1658,7 +1658,8 @@ each. Stopped; the rows stay on ctlmmpu.
 configuration SIGNOFF PASS: spec 69 of 69 in 1905 s, faults 3 of 3 (startup_removed and model_clamp_step, planted
 in the bias cell's layout, caught by startup and model_null_margin). elmva_range, elmva_ls, elmva_ctl, elmva_cas,
 elmva_dac, elmva_bias and elmva_buf SIGNOFF PASS; elmva_core OPEN (its three fast_hot rows, pending). ctlmmpu gave
-all 90 runs. CPU by bench (run folders' first and last file): ctlmmpu 4509 s over 90 runs, offset 3819 s over 90,
+all 90 runs, two on the second start; the offset bench took a second start in 7 of 90 (slow_cold samples 8, 11, 14,
+15, 19, 22, 28); hd3, vce, absmax and slew ran on KLU at tt and slow_cold and on KLU with pivrel 0.1 at fast_hot. CPU by bench (run folders' first and last file): ctlmmpu 4509 s over 90 runs, offset 3819 s over 90,
 entoggle 1168 s over 3, vce 1017 s over 3, the buffer's mismatch bench 556 s, pden 387 s, startup 382 s, hd3 329 s;
 the spec phase ended with entoggle, which signoff started after the 90 ctlmmpu runs (it starts runs in the order of
 the rows): the power-down rows now stand before the mismatch rows.
