@@ -4,7 +4,7 @@
 # ======================================================================================================================
 # With the sparse solver, a transient or DC sweep that follows an operating point keeps the ordering chosen at that
 # point (capacitors open): on the whole amplifier 82 000 fill-ins against 9 000 after a power-up from uic, and 25 ms an
-# iteration against 4.5 ms. KLU orders it with 16 000 fill-ins, and the hd3 bench at tt takes 60 s in place of 550 s
+# iteration against 4.5 ms. KLU orders it with 16 000 fill-ins, and the hd3 bench at tt takes 98 s in place of 552 s
 # with every figure the same. KLU loses the operating point at fast_hot (the npn13G2 self-heating NaN, finding R11);
 # there the deck runs once more with KLU's pivot threshold at 0.1, and then with the configuration's sparse solver
 # (design notes, "CI time with every block drawn").
