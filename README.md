@@ -55,6 +55,7 @@ In progress (issue: power-down mode and every analog block drawn). Every analog 
 `make extract`) and ends in SIGNOFF PASS, as does each block's own configuration but the core's, which is OPEN: its
 bench (the core extracted, its neighbours from their schematics) finds no operating point at fast_hot, and its three
 rows there are pending. The power-down mode (pin EN) is in the schematics, the Verilog-A model and the datasheet.
-The last CI run (commit 92a1c6f, fresh clone, empty HOME) passed in 41 min 45 s on 8 cores and 256 CPU-minutes, over
+The last CI run (commit c5b4860, fresh clone, empty HOME) passed in 40 min 14 s on 8 cores and 248 CPU-minutes, over
 the aim of 30 minutes and about 180 CPU-minutes (signoff/pending, ci_time; design notes, "CI time with every block
-drawn"); the datasheet's electrical table is typed from it.
+drawn"); the datasheet's electrical table is typed from the run before it (commit 92a1c6f, the same circuits and
+benches).

@@ -412,7 +412,7 @@ row stand on the pending list (signoff/pending), which CI prints:
 | HD3 at most -50 dBc, high range (stretch, gates nothing) | -49.7 dBc at best, -42.6 dBc at slow_cold (signoff sim hd3, commit abf1870) | missed; a larger diode degeneration reached -46.4 dBc at slow_cold but put the quad at 1.62 V VCE at 2 Vpp (design notes) |
 | operating points with fast transistors at 3.0 V and 85 C, and under mismatch at fast_hot | no figure from the benches that start from an operating point | crossings record; the fast_hot mismatch rows run from a power-up transient (ctlmmpu) |
 | the drawn core's bench (core extracted, neighbours from schematics) at fast_hot: bandwidth, maximum gain, control range | no operating point (sparse solver, KLU, KLU with pivot thresholds 0.1 and 1e-6, gmin 1e-10); tt and slow_cold 635.29 / 665.28 MHz, 20.25 / 20.18 dB, 36.36 / 36.75 dB | pending; the whole amplifier with every block extracted gives its figures at fast_hot (section 6) |
-| CI time: 30 minutes on 8 cores, about 180 CPU-minutes | 41 min 45 s, 256 CPU-minutes (CI on 92a1c6f); the two mismatch benches take 139 of them | pending (design notes, "CI time with every block drawn") |
+| CI time: 30 minutes on 8 cores, about 180 CPU-minutes | 40 min 14 s, 248 CPU-minutes (CI on c5b4860); the two mismatch benches take about 139 of them (CI on 92a1c6f) | pending (design notes, "CI time with every block drawn") |
 | the quad's VCE and the output's fall at 2 Vpp at slow, cold and 3.6 V | 1.607 V and 5.51 mV with the larger diode degeneration, since taken back; not rerun | crossings record |
 
 Margins worth knowing:

@@ -1664,3 +1664,8 @@ entoggle 1168 s over 3, vce 1017 s over 3, the buffer's mismatch bench 556 s, pd
 the spec phase ended with entoggle, which signoff started after the 90 ctlmmpu runs (it starts runs in the order of
 the rows): the power-down rows now stand before the mismatch rows.
 
+**CI on c5b4860** (the power-down rows before the mismatch rows; the offset-against-VCTL record and the documents):
+rc 0 in 40 min 14 s, 248 CPU-minutes; spec 69 of 69 in 1798 s (entoggle now starts before the 90 ctlmmpu runs),
+faults 3 of 3; every block's configuration SIGNOFF PASS but elmva_core, OPEN with its three fast_hot rows. On a
+machine with two cores this is about 125 minutes, over CI's 120-minute limit: CI time stays on the pending list.
+
