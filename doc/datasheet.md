@@ -78,15 +78,14 @@ While powered down:
   VCC - 1.40 V running), so the coupling capacitors keep their charge to within 0.14 V.
 - VCTL, RANGE and the trim pins draw no current.
 
-Figures of `signoff sim signoff/elmva.toml pden` (schematic, EN falling at 3 us and rising at 13 us, 1 ns edges
-through 50 ohm, loads on, 100 pF coupling, 20 MHz at maximum gain, high range; circuits of commit 467ecec; tt
-rerun the same on the post script of commit 328508f, which also read fast_hot's disable time from its record):
+Figures of the CI run on commit c5b4860, every analog block extracted (pden bench: EN falling at 3 us and rising at
+13 us, 1 ns edges through 50 ohm, loads on, 100 pF coupling, 20 MHz at maximum gain, high range):
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| standby current, VCC and VDDD, EN = 0 (uA) | 10 | 1.82 | 1.19 | 3.57 |
-| disable time: EN falling to the current below 10 uA (us) | 1 | 0.41 | 0.34 | 0.54 |
-| enable time: EN rising to the gain within 1 dB and offset within 2 mV of final (us) | 1 | 0.39 | 0.47 | 0.34 |
+| standby current, VCC and VDDD, EN = 0 (uA) | 10 | 1.87 | 1.20 | 3.58 |
+| disable time: EN falling to the current below 10 uA (us) | 1 | 0.43 | 0.36 | 0.58 |
+| enable time: EN rising to the gain within 1 dB and offset within 2 mV of final (us) | 1 | 0.42 | 0.52 | 0.38 |
 
 The enable time starts from 10 us of power-down reached from the running state (an operating point with every bias
 off has no solution at slow_cold), where the couplings' common mode is not yet at the keeper's level. Against the
@@ -105,8 +104,8 @@ power_down_eb_reverse; the kit's model card rates 1.6 V, vbe_max).
 
 Through EN toggles: no npn13G2 above 1.33 V VCE while EN goes low twice at 1 Vpp out (vce bench, run en_toggle,
 fast_hot, commit 6cdab79). The trim code written once stays on the pins through ten toggles; gain and trimmed
-offset after them are those before to 2.4e-4 dB and 0.7 uV or better at tt, slow_cold and fast_hot (`signoff sim
-signoff/elmva.toml entoggle`, commits 5e07bfc at tt, a4e1496 at the other two).
+offset after them are those before to 3.1e-4 dB and 2.9 uV or better at tt, slow_cold and fast_hot (entoggle bench,
+CI on c5b4860, every block extracted).
 
 ## 4. Absolute maximum ratings
 
