@@ -99,12 +99,12 @@ input coupling capacitance (`signoff sim signoff/elmva.toml pden --corner tt --a
 | standby current (uA) | 1.90 | 1.86 | 1.85 | 2.06 |
 
 The keeper holds the couplings' charge, so the enable time is the bias cell's start-up and the control block's
-settling, the same from 22 to 220 pF. In power-down D1/D2 see up to 1.36 V emitter-base reverse at tt (row
-power_down_eb_reverse; the kit's model card rates 1.6 V, vbe_max).
+settling, the same from 22 to 220 pF. In power-down D1/D2 see up to 1.33 / 1.09 / 1.34 V emitter-base reverse at tt /
+slow_cold / fast_hot (row power_down_eb_reverse, CI on c5b4860; the kit's model card rates 1.6 V, vbe_max).
 
 Through EN toggles: no npn13G2 above 1.33 V VCE while EN goes low twice at 1 Vpp out (vce bench, run en_toggle,
 fast_hot, commit 6cdab79). The trim code written once stays on the pins through ten toggles; gain and trimmed
-offset after them are those before to 3.1e-4 dB and 2.9 uV or better at tt, slow_cold and fast_hot (entoggle bench,
+offset after them are those before to 3.0e-4 dB and 2.9 uV or better at tt, slow_cold and fast_hot (entoggle bench,
 CI on c5b4860, every block extracted).
 
 ## 4. Absolute maximum ratings
