@@ -9,11 +9,9 @@
 import sys
 from pathlib import Path
 
+from . import klu_bench
 from .offset_bench import BenchError, NgspiceFailed, environment, run as run_deck, value
 
-ROOT = Path(__file__).resolve().parents[2]
-DECK = ROOT / "bench" / "ctlmmpu.sp"
-INCLUDES = ("spice/elmva.sp", "bench/fixture.inc")
 TRAN = "tran 5n 9.5u 0 5n uic"
 STARTS = (TRAN, "tran 2n 9.5u 0 2n uic")
 FIGURES = ("gain_1v2_hi_db", "gain_1v1_hi_db", "gain_0v2_hi_db", "gain_1v2_lo_db", "gain_0v2_lo_db",
@@ -21,19 +19,12 @@ FIGURES = ("gain_1v2_hi_db", "gain_1v1_hi_db", "gain_0v2_hi_db", "gain_1v2_lo_db
 
 
 def deck(header, netlist, start, text=None):
-    """The ctlmmpu deck with the run's header and netlist, its includes made absolute, the start's transient."""
-    body = DECK.read_text() if text is None else text
-    tran = STARTS[start]
-    for name in INCLUDES:
-        line = f".include {name}"
-        if body.count(line) != 1:
-            raise BenchError(f"{DECK}: expected one line {line!r}")
-        body = body.replace(line, f'.include "{ROOT / name}"')
+    """The ctlmmpu deck as the KLU-first bench writes it for the configuration's own solver (header and netlist
+    first, project includes absolute), with the start's transient."""
+    body = klu_bench.deck("ctlmmpu", header, netlist, "sparse", text)
     if body.count(TRAN) != 1:
-        raise BenchError(f"{DECK}: expected one line {TRAN!r}")
-    body = body.replace(TRAN, tran)
-    return "\n".join([f"* ELMVA ctlmmpu bench, start {start + 1} (written by python/elmva/ctlmm_bench.py)",
-                      f'.include "{header}"', f'.include "{netlist}"', body])
+        raise BenchError(f"bench/ctlmmpu.sp: expected one line {TRAN!r}")
+    return body.replace(TRAN, STARTS[start])
 
 
 def figures(log):

@@ -21,7 +21,7 @@ from .offset_bench import BenchError, NgspiceFailed, environment, run as run_dec
 
 ROOT = Path(__file__).resolve().parents[2]
 POSTS = {"hd3": post.BENCHES["hd3"], "vce": post.BENCHES["vce"], "absmax": post.BENCHES["absmax"],
-         "slew": ctl_post.BENCHES["slew"]}
+         "slew": ctl_post.BENCHES["slew"], "stability": ctl_post.BENCHES["stability"]}
 # Each start's solver and its option line: KLU; KLU with a relative pivot threshold of 0.1 (at fast_hot KLU's default
 # 1e-3 loses the operating point and 0.1 finds the sparse solver's, VD 3.59204 V, in 3 s); the sparse solver.
 SOLVERS = {"klu": ".options klu", "klu_pivrel": ".options klu pivrel=0.1",

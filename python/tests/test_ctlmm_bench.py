@@ -3,7 +3,7 @@
 # =====================================================================================================================
 import pytest
 
-from elmva import ctlmm_bench
+from elmva import ctlmm_bench, klu_bench
 from elmva.ctlmm_bench import FIGURES, BenchError, deck, figures
 from elmva.offset_bench import NgspiceFailed
 
@@ -18,16 +18,16 @@ LOG = "is_h12 = 4.87e-09 from= 5.0e-06 to= 5.5e-06\n" + "".join(f"{k} = {v}\n" f
 def test_deck_takes_header_netlist_and_the_start_s_steps():
     first = deck("/h.spice", "/c.spice", 0, TEXT)
     assert first.index('.include "/h.spice"') < first.index('.include "/c.spice"') < first.index(".options")
-    assert f'.include "{ctlmm_bench.ROOT}/spice/elmva.sp"' in first and ".include spice/elmva.sp" not in first
-    assert f'.include "{ctlmm_bench.ROOT}/bench/fixture.inc"' in first
+    assert f'.include "{klu_bench.ROOT}/spice/elmva.sp"' in first and ".include spice/elmva.sp" not in first
+    assert f'.include "{klu_bench.ROOT}/bench/fixture.inc"' in first and ".options klu" not in first
     assert "tran 5n 9.5u 0 5n uic" in first
     second = deck("/h.spice", "/c.spice", 1, TEXT)
     assert "tran 2n 9.5u 0 2n uic" in second and "tran 5n" not in second
 
 
-def test_deck_refuses_a_deck_without_its_include_or_transient():
+def test_deck_refuses_a_missing_include_or_transient():
     with pytest.raises(BenchError):
-        deck("/h", "/c", 0, TEXT.replace(".include bench/fixture.inc\n", ""))
+        deck("/h", "/c", 0, TEXT.replace("bench/fixture.inc", "bench/nofile.inc"))
     with pytest.raises(BenchError):
         deck("/h", "/c", 0, TEXT.replace("tran 5n 9.5u 0 5n uic", "tran 5n 9u 0 5n uic"))
 

@@ -1669,3 +1669,10 @@ rc 0 in 40 min 14 s, 248 CPU-minutes; spec 69 of 69 in 1798 s (entoggle now star
 faults 3 of 3; every block's configuration SIGNOFF PASS but elmva_core, OPEN with its three fast_hot rows. On a
 machine with two cores this is about 125 minutes, over CI's 120-minute limit: CI time stays on the pending list.
 
+**Review of the step: one KLU-first bench.** The stability bench had its own KLU-then-sparse command
+(python/elmva/stb_bench.py) beside the new python/elmva/klu_bench.py, and ctlmm_bench.py wrote the deck's includes
+again. The stability bench now runs through klu_bench (its post is ctl_post's stability) and ctlmm_bench takes its
+deck from klu_bench with the configuration's solver. `signoff sim signoff/elmva.toml stability --corner
+tt,slow_cold,fast_hot -j 3`: 56.425 / 58.189 / 53.468 deg (KLU, KLU, the sparse solver after both KLU starts
+stopped), the same as before; `ctlmmpu --corner tt --samples 2`: 33.9944 / 42.444 dB, as in CI on 92a1c6f.
+
