@@ -36,9 +36,14 @@ check-gen:
 	$(PYTHON) -m elmva.gen_vce | cmp -s - bench/vce.sp || { echo "bench/vce.sp is stale: make gen"; exit 1; }
 
 # The drawn blocks: each GDS is built from its script (never committed); the configurations read them.
+# The kit's PCell library writes and deletes a preprocessed module under the temporary folder by a fixed name: two
+# builds at once (the sign-off's two bias-cell faults) deleted each other's file (CI on 148083e), so each tree's
+# builds take a temporary folder of their own.
+LAYOUT_TMP := $(CURDIR)/build/tmp
 layout:
-	$(KLAYOUT_PY) layout/elmva_core.py $(CORE_GDS)
-	for g in $(BLOCK_GDS); do $(KLAYOUT_PY) layout/$$(basename $$g .gds).py $$g || exit 1; done
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT_PY) layout/elmva_core.py $(CORE_GDS)
+	for g in $(BLOCK_GDS); do TMPDIR=$(LAYOUT_TMP) $(KLAYOUT_PY) layout/$$(basename $$g .gds).py $$g || exit 1; done
 
 # The drawn blocks' extractions for the amplifier's benches: Magic's netlist (signoff extract), then each MOS device's
 # fingers merged into one device (python/elmva/merge_fingers.py): the same circuit in about half the devices.
