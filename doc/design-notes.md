@@ -1676,3 +1676,11 @@ deck from klu_bench with the configuration's solver. `signoff sim signoff/elmva.
 tt,slow_cold,fast_hot -j 3`: 56.425 / 58.189 / 53.468 deg (KLU, KLU, the sparse solver after both KLU starts
 stopped), the same as before; `ctlmmpu --corner tt --samples 2`: 33.9944 / 42.444 dB, as in CI on 92a1c6f.
 
+**CI on 148083e failed: two layout builds at once.** Spec 69 of 69 and every block's configuration as before, but the
+fault model_clamp_step errored: its `make extract` stopped in layout/elmva_core.py, where the kit's PCell library
+removes its preprocessed module /tmp/via_stack_code_pre.py and found it gone (FileNotFoundError). Cause: the library
+writes that file under the temporary folder by a fixed name, and the sign-off builds its two bias-cell faults in two
+copies of the tree at the same time (CI on 92a1c6f and c5b4860 passed on the same faults by the luck of timing). Fix:
+the Makefile's layout target gives each tree's builds a temporary folder of their own (TMPDIR=build/tmp); the
+library takes its folder from Python's tempfile, which reads TMPDIR.
+
