@@ -1682,5 +1682,7 @@ removes its preprocessed module /tmp/via_stack_code_pre.py and found it gone (Fi
 writes that file under the temporary folder by a fixed name, and the sign-off builds its two bias-cell faults in two
 copies of the tree at the same time (CI on 92a1c6f and c5b4860 passed on the same faults by the luck of timing). Fix:
 the Makefile's layout target gives each tree's builds a temporary folder of their own (TMPDIR=build/tmp); the
-library takes its folder from Python's tempfile, which reads TMPDIR.
+library takes its folder from Python's tempfile, which reads TMPDIR. Shown in two fresh clones building at once, three times (`make layout` in each): with the
+Makefile before the fix one of the six builds stopped with the same FileNotFoundError; with it, six of six built.
+The whole CI has not been rerun on this commit.
 
