@@ -4,7 +4,7 @@ ELMVA design review table
 
 Each finding of the design review of the plan (F1 to F10), of the second review (cases 1 and 2), of the review
 of the first whole circuit (R1 to R5), of the review of the signed-off amplifier (R6 to R14) and of the review of
-the plan for margins, power-down and drawn blocks (P1 to P5), with the failing case,
+the plan for margins, power-down and drawn blocks (P1 to P5) and of the datasheet (D1), with the failing case,
 its severity, the fix and the test or run that covers it. Figures name their run; "scratch" runs are ngspice or ``signoff sim`` runs on copies of the
 project, not committed. Rows still open are on the pending list.
 
@@ -211,3 +211,9 @@ project, not committed. Rows still open are on the pending list.
      - low
      - the clamp keeps its loop, made fast (R6); a floor without a loop rounds the law by about 24 mV at the knee
      - locked row stability, as R6
+   * - D1
+     - datasheet claims wider than their runs: bandwidth, HD3 and the enable time
+     - low
+     - conditions stated: bandwidth under 550 MHz at 85 C with typical or slow transistors; HD3 below -40 dBc
+       (-42.8 at slow_cold); enable time at trim code 0
+     - datasheet sections 1, 3.1 and 6 against hd3_hi and enable_time (CI on c5b4860)

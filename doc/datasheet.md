@@ -10,8 +10,9 @@ process, supply and temperature.
 
 - Two gain ranges, pin-selected: 20 dB and 0 dB maximum gain.
 - Control range above 30 dB in each range, set by VCTL from 0.2 V to 1.2 V.
-- Bandwidth above 550 MHz at maximum gain in the high range.
-- HD3 below -46 dBc at 1 Vpp differential output, 10 MHz, in both ranges.
+- Bandwidth above 550 MHz at maximum gain in the high range at tt, slow_cold and fast_hot, and below 550 MHz at
+  85 C with typical or slow transistors.
+- HD3 below -40 dBc at 1 Vpp differential output, 10 MHz, in both ranges (high range: -42.8 dBc at slow_cold).
 - Input noise about 4 nV/rtHz at 10 MHz.
 - VCTL may slew at 1.2 V/us or step in 100 ns: the gain keeps its sign through every cycle.
 - Signed 5-bit output-offset trim DAC, steps of about 2.15 mV, loaded through a 5-bit serial register.
@@ -79,7 +80,7 @@ While powered down:
 - VCTL, RANGE and the trim pins draw no current.
 
 Figures of the CI run on commit c5b4860, every analog block extracted (pden bench: EN falling at 3 us and rising at
-13 us, 1 ns edges through 50 ohm, loads on, 100 pF coupling, 20 MHz at maximum gain, high range):
+13 us, 1 ns edges through 50 ohm, loads on, 100 pF coupling, 20 MHz at maximum gain, high range, trim code 0):
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -92,14 +93,15 @@ off has no solution at slow_cold), where the couplings' common mode is not yet a
 input coupling capacitance (`signoff sim signoff/elmva.toml pden --corner tt --at ccpl=22p,47p,100p,220p`, commit
 6ec8b9b, the core, cascodes, range block, DAC and level shifters extracted):
 
-| coupling (each input) | 22 pF | 47 pF | 100 pF | 220 pF |
+| coupling (each input), trim code 0 | 22 pF | 47 pF | 100 pF | 220 pF |
 |---|---|---|---|---|
 | enable time (us) | 0.385 | 0.385 | 0.385 | 0.385 |
 | disable time (us) | 0.423 | 0.420 | 0.418 | 0.430 |
 | standby current (uA) | 1.90 | 1.86 | 1.85 | 2.06 |
 
 The keeper holds the couplings' charge, so the enable time is the bias cell's start-up and the control block's
-settling, the same from 22 to 220 pF. In power-down D1/D2 see up to 1.33 / 1.09 / 1.34 V emitter-base reverse at tt /
+settling, the same from 22 to 220 pF. With a non-zero trim code the output offset settles later than these
+figures. In power-down D1/D2 see up to 1.33 / 1.09 / 1.34 V emitter-base reverse at tt /
 slow_cold / fast_hot (row power_down_eb_reverse, CI on c5b4860; the kit's model card rates 1.6 V, vbe_max).
 
 Through EN toggles: no npn13G2 above 1.33 V VCE while EN goes low twice at 1 Vpp out (vce bench, run en_toggle,
@@ -185,7 +187,7 @@ Figures of the CI run on commit 92a1c6f (`.ci/run` in a fresh clone with an empt
 | dac_monotonic | Smallest step between adjacent trim codes: at least half the nominal 2.3 mV step (monotonic) | >= 1.15 mV | 2.041 | 1.566 | 2.452 | extracted |
 | func_code_moves | Whole circuit: the offset moves by +1 and -8 trim steps for codes +1 and -8, written through the serial port into the trim register (rtl/elmva_trim.sv in Icarus) | <= 0.5 steps | 0.0151 | 0.01116 | 0.01801 | extracted |
 | standby_current | Supply current in power-down, VCC and VDDD together, loads connected, EN = 0, mean of the last 2 us of 10 us (aim: 2 uA) | <= 10 uA | 1.874 | 1.196 | 3.584 | extracted |
-| enable_time | From EN rising (1 ns edge, 50 ohm) in the settled power-down state to the maximum gain within 1 dB and the output offset within 2 mV of their final values, 100 pF coupling | <= 1 us | 0.415 | 0.515 | 0.38 | extracted |
+| enable_time | From EN rising (1 ns edge, 50 ohm) in the settled power-down state to the maximum gain within 1 dB and the output offset within 2 mV of their final values, 100 pF coupling, trim code 0 | <= 1 us | 0.415 | 0.515 | 0.38 | extracted |
 | disable_time | From EN falling to the supply current (VCC and VDDD) below the standby limit, 10 uA, for good | <= 1 us | 0.4292 | 0.3591 | 0.5846 | extracted |
 | power_down_eb_reverse | Largest emitter-base reverse voltage of D1/D2 through power-down and enable (VD held at VEE, DP/DN near the keeper's level less a VBE): within the kit model card's vbe_max | <= 1.6 V | 1.333 | 1.087 | 1.339 | extracted |
 | toggle_gain_kept | Maximum gain, high range: change after ten EN toggles | <= 0.05 dB | 2.086e-05 | 2.614e-05 | 0.0003018 | extracted |
@@ -240,7 +242,7 @@ Figures of the CI run on commit 92a1c6f (`.ci/run` in a fresh clone with an empt
 | ctl_tail_difference_full | (IY1 - IY2) / IU0 at VCTL 1.2 V: 79.5 by design (20.5 x (4 - 0.12) IU, less the dead band); the maximum gain is this ratio against IX = 20 IU0, so within +-0.5 dB, half of the specification's 1 dB window | 75.1 to 84.3 | 79.15 | 78.63 | 79.55 | ctl alone, extracted |
 | bias_unit_current | IU, the current of one VBN sink unit (w 4 um, l 2 um) loaded by every sink of the amplifier, 3 to 4 us after EN rising. Gains, control law and DAC step are ratios of IU-made currents and rsil, so only absolutes move with it: at least 20 uA because the input stage's linear range A = IX RE + 2 VT falls with IX = 20 IU and HD3 has its least margin at slow_cold (IU 22.2 uA there); at most 33 uA, +30 %, where the idle supply current (8.4 mA at 25 uA) would near its 12 mA limit | 20 to 33 uA | 26.10 | 22.17 | 30.96 | bias alone, extracted |
 | bias_vicm_headroom | VCC - VICM, running, the input resistors loaded by the input pair's bases and the 100 pF couplings. VICM sets the input pair's VCE under the cascodes one for one (0.38 V at 2 Vpp at slow_cold with 1.31 V here, against the 0.3 V of finding R4): at least 1.25 V; and the range sinks' drains below the pair (0.74 V lowest at slow_cold against the 0.3 V they need): at most 1.55 V | 1.25 to 1.55 V | 1.381 | 1.311 | 1.442 | bias alone, extracted |
-| bias_start_time | From EN rising (1 ns edge, 50 ohm, after 4 us of power-down) to IU within 5 % of its final value for good. EN must bring the amplifier back within 1 us (pin table); the gain and offset follow IU within about 0.1 us (pden's enable time 0.39 us at tt against this bench's 0.31 us, the cell extracted in both), so the cell has 0.8 us at most | <= 0.8 us | 0.3122 | 0.3999 | 0.2776 | bias alone, extracted |
+| bias_start_time | From EN rising (1 ns edge, 50 ohm, after 4 us of power-down) to IU within 5 % of its final value for good. EN must bring the amplifier back within 1 us (pin table); the gain and offset follow IU within about 0.1 us (pden's enable time 0.39 us at tt, trim code 0, against this bench's 0.31 us, the cell extracted in both), so the cell has 0.8 us at most | <= 0.8 us | 0.3122 | 0.3999 | 0.2776 | bias alone, extracted |
 | buf_out_level_low | Lower of OUTP and OUTN at rest (IY a side), buffer extracted, into 2 kohm and 0.5 pF: the pins' level is 0.9 to 2.0 V over the corners (architecture, pins) | >= 0.9 V | 1.607 | 1.267 | 1.848 | buf alone, extracted |
 | buf_out_level_high | Higher of OUTP and OUTN at rest, as buf_out_level_low: at most 2.0 V (architecture, pins) | <= 2 V | 1.607 | 1.267 | 1.848 | buf alone, extracted |
 | buf_follower_vce | Largest follower VCE over the quad's whole range (0 to 2 IY a side, the fully steered state of finding R3): no npn13G2 above the kit model's 1.6 V (specification) | <= 1.6 V | 1.461 | 1.141 | 1.508 | buf alone, extracted |
