@@ -37,6 +37,10 @@ RUNS = [
      {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "0", "amp": "0", "st": "0", "up": "0", "tog": "0"}, "dc VCTLS 0 1.2 0.05"),
 ]
 
+# Runs whose probes also keep the reverse voltage, V(E) - V(C), into vce_reverse.txt: in power-down a diode-connected
+# npn13G2 can have its emitter held above its collector (the kit's model card rates |VCE| at 1.6 V either way).
+BOTH_WAYS = ("en_toggle",)
+
 HEAD = """\
 * ======================================================================================================================
 * vce.sp: largest VCE of any npn13G2, power-up and full swing
@@ -77,10 +81,12 @@ VTM0   TM0_S   0 0
 
 * ---- runs ------------------------------------------------------------------------------------------------------------
 * Each probe's maximum goes to vce.txt as 'run device volts'; the post script prints vce_max_v, the largest of all,
-* each run's largest, and a comment line naming the worst device.
+* each run's largest, and a comment line naming the worst device. In en_toggle each probe's largest V(E) - V(C) also
+* goes to vce_reverse.txt; the post prints that run's largest either way, vce_both_en_toggle_v.
 .control
 save {saves}
 echo "* run device vce_max_volts" > vce.txt
+echo "* run device vec_max_volts" > vce_reverse.txt
 """
 
 
@@ -105,6 +111,10 @@ def deck():
             out.append(f"let vce{k} = {vc} - {ve}")
             out.append(f"meas {kind} m{index}_{k} max vce{k}")
             out.append(f'echo "{name} {device_group(path)} $&m{index}_{k}" >> vce.txt')
+            if name in BOTH_WAYS:
+                out.append(f"let vec{k} = {ve} - {vc}")
+                out.append(f"meas {kind} r{index}_{k} max vec{k}")
+                out.append(f'echo "{name} {device_group(path)} $&r{index}_{k}" >> vce_reverse.txt')
     out.append(".endc\n.end\n")
     return "\n".join(out)
 

@@ -73,15 +73,30 @@ def startup(folder):
     return lines + [f"t_start_us = {largest(times)[-1]:.6g}"] + notes
 
 
+BOTH_WAYS_RUN = "en_toggle"   # the run whose probes also keep V(E) - V(C): power-down and enable
+
+
 def vce(folder):
-    """The largest collector-emitter voltage over every run and device, and where it is."""
+    """The largest collector-emitter voltage over every run and device, and where it is; in the power-down run the
+    largest either way (forward from vce.txt, reverse from vce_reverse.txt), and where it is."""
     records = read_values(folder / "vce.txt", 3)
     run, device, volts = largest(records)
     by_run = {}
     for r, _d, v in records:
         by_run[r] = max(by_run.get(r, v), v)
     lines = [f"vce_{r}_v = {v:.6g}" for r, v in by_run.items()]
-    return lines + [f"vce_max_v = {volts:.6g}", f"* worst: {device} in run {run}"]
+    lines += [f"vce_max_v = {volts:.6g}", f"* worst: {device} in run {run}"]
+    reverse = read_values(folder / "vce_reverse.txt", 3)
+    if any(r != BOTH_WAYS_RUN for r, _d, _v in reverse):
+        raise MeasureError(f"vce_reverse.txt: a run other than {BOTH_WAYS_RUN}")
+    forward = [(d, v) for r, d, v in records if r == BOTH_WAYS_RUN]
+    if not forward:
+        raise MeasureError(f"vce.txt: no record of the run {BOTH_WAYS_RUN}")
+    _r, rdevice, rvolts = largest(reverse)
+    fdevice, fvolts = largest(forward)
+    worst = max((fvolts, fdevice, "collector above emitter"), (rvolts, rdevice, "emitter above collector"))
+    return lines + [f"vce_reverse_{BOTH_WAYS_RUN}_v = {rvolts:.6g}", f"vce_both_{BOTH_WAYS_RUN}_v = {worst[0]:.6g}",
+                    f"* worst either way in {BOTH_WAYS_RUN}: {worst[1]}, {worst[2]}"]
 
 
 def dac(folder):

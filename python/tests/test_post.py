@@ -13,22 +13,56 @@ from elmva.measure import MeasureError
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
 
+def reversed_records(name):
+    records = (CASES / name).read_text().splitlines()
+    return "\n".join([records[0]] + records[:0:-1]) + "\n"
+
+
 def test_vce_picks_the_largest_of_all_runs(tmp_path):
     (tmp_path / "vce.txt").write_text((CASES / "vce_runs.txt").read_text())
+    (tmp_path / "vce_reverse.txt").write_text((CASES / "vce_reverse.txt").read_text())
     lines = post.vce(tmp_path)
     assert "vce_max_v = 1.43" in lines
     assert "vce_up10n_v = 1.21" in lines and "vce_swing_hi_v = 1.43" in lines
     # the same records in the other order
-    records = (CASES / "vce_runs.txt").read_text().splitlines()
-    (tmp_path / "vce.txt").write_text("\n".join([records[0]] + records[:0:-1]) + "\n")
+    (tmp_path / "vce.txt").write_text(reversed_records("vce_runs.txt"))
     assert "vce_max_v = 1.43" in post.vce(tmp_path)
+
+
+def test_vce_both_ways_in_power_down(tmp_path):
+    # reverse above forward: the emitter-held diode's 2.08 V, not the forward 1.30 V nor its sign-kept -2.08
+    (tmp_path / "vce.txt").write_text((CASES / "vce_runs.txt").read_text())
+    (tmp_path / "vce_reverse.txt").write_text((CASES / "vce_reverse.txt").read_text())
+    lines = post.vce(tmp_path)
+    assert "vce_reverse_en_toggle_v = 2.08" in lines and "vce_both_en_toggle_v = 2.08" in lines
+    assert "* worst either way in en_toggle: xbias.xqv1, emitter above collector" in lines
+    (tmp_path / "vce_reverse.txt").write_text(reversed_records("vce_reverse.txt"))
+    assert "vce_both_en_toggle_v = 2.08" in post.vce(tmp_path)
+    # forward above reverse: the run's forward 1.30 V, whichever order
+    (tmp_path / "vce_reverse.txt").write_text("en_toggle xcore.xq3 0.40\nen_toggle xcore.xd1 0.9\n")
+    lines = post.vce(tmp_path)
+    assert "vce_both_en_toggle_v = 1.3" in lines and "vce_max_v = 1.43" in lines
+    (tmp_path / "vce.txt").write_text(reversed_records("vce_runs.txt"))
+    assert "vce_both_en_toggle_v = 1.3" in post.vce(tmp_path)
 
 
 def test_vce_garbled_or_missing_fails(tmp_path):
     (tmp_path / "vce.txt").write_text((CASES / "vce_garbled.txt").read_text())
+    (tmp_path / "vce_reverse.txt").write_text((CASES / "vce_reverse.txt").read_text())
     with pytest.raises(MeasureError):
         post.vce(tmp_path)
     (tmp_path / "vce.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.vce(tmp_path)
+    # the reverse file missing, garbled, or of another run
+    (tmp_path / "vce.txt").write_text((CASES / "vce_runs.txt").read_text())
+    (tmp_path / "vce_reverse.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.vce(tmp_path)
+    (tmp_path / "vce_reverse.txt").write_text("en_toggle xbias.xqv1\n")
+    with pytest.raises(MeasureError):
+        post.vce(tmp_path)
+    (tmp_path / "vce_reverse.txt").write_text("swing_hi xbias.xqv1 0.5\n")
     with pytest.raises(MeasureError):
         post.vce(tmp_path)
 
