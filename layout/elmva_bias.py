@@ -49,7 +49,7 @@ L = {  # (layer, datatype)
 METAL, VIAS = ["M1", "M2", "M3", "M4"], ["V1", "V2", "V3"]
 
 # ---- npn13G2 units: letter -> (name, collector, base, emitter); a diode unit has collector = base ----------------------
-UNITS = {"1": ("XQ1", "B", "B", "VEE"), "2": ("XQ2", "C2", "B", "E2"), "v": ("XQV", "VD", "VD", "EV"),
+UNITS = {"1": ("XQ1", "B", "B", "VEE"), "2": ("XQ2", "C2", "B", "E2"), "v": ("XQV", "VQ", "VQ", "EV"),
          "a": ("XQA", "A", "A", "VEE"), ".": ("XQD", "DM", "DM", "VEE")}
 # Q1's 8 units the centre 2 x 4 block of a 6 x 12 array, Q2's 64 around them: both centroids on the array's centre.
 # A ring of dummies (diodes on the bleed DM) round it; QV's four units and QA in a short row above. Bottom row first.
@@ -66,28 +66,32 @@ ARRAY = ["..............",
 # ---- MOS units: kind -> (PCell, w, l); instance -> (kind, drain, gate, source) ----------------------------------------
 KIND = {"p8": ("pmosHV", 8.0, 2.0), "pu": ("pmosHV", 0.5, 40.0), "ps": ("pmosHV", 2.0, 0.45),
         "pk": ("pmosHV", 1.0, 0.45), "n4": ("nmosHV", 4.0, 2.0), "nm": ("nmosHV", 0.5, 2.0),
-        "ns": ("nmosHV", 2.0, 0.45), "nk": ("nmosHV", 1.0, 0.45)}
+        "ns": ("nmosHV", 2.0, 0.45), "nk": ("nmosHV", 1.0, 0.45), "pq": ("pmosHV", 10.0, 0.45)}
 DEV = {"XM1": ("p8", "G", "PG", "VCC"), "XM2": ("p8", "PG", "PG", "VCC"), "XM3": ("p8", "VBN", "PG", "VCC"),
        "XMP1": ("p8", "VCLMP", "PG", "VCC"), "XMPU": ("pu", "S", "ENL", "VCC"), "XMOP": ("ps", "PG", "ENH", "VCC"),
        "XMKP": ("pk", "KT", "ENH", "VCC"),
        "XMN1": ("n4", "G", "G", "B"), "XMN2": ("n4", "PG", "G", "C2"), "XMSN": ("n4", "S", "VBN", "VEE"),
        "XMS": ("nm", "VCC", "S", "G"), "XMOG": ("ns", "G", "ENL", "VEE"), "XMOS": ("ns", "S", "ENL", "VEE"),
-       "XMOV": ("ns", "VBN", "ENL", "VEE"), "XMKN": ("nk", "KB", "ENL", "VEE"), "XMB": ("n4", "VBN", "VBN", "VEE")}
+       "XMOV": ("ns", "VBN", "ENL", "VEE"), "XMKN": ("nk", "KB", "ENL", "VEE"), "XMB": ("n4", "VBN", "VBN", "VEE"),
+       "XMQG": ("nk", "VQ", "ENL", "EV")}
 for _k in range(1, 5):
     DEV[f"XMA{_k}"] = ("p8", "A", "PG", "VCC")
 for _k in range(1, 17):
     DEV[f"XMV{_k}"] = ("n4", "VICM", "VBN", "VEE")
+for _k in range(1, 11):
+    DEV[f"XMQS{_k}"] = ("pq", "VQ", "ENL", "VD")
 # rows bottom to top: (units, bulk, source/drain tracks, gate tracks, p-type tie); 'dummy' a unit with every terminal
 # on the bulk net. The mirror units in one row: M1 and M2 (the delta-VBE loop's pair) side by side at the centre,
 # MA's four units about it, M3 and MP1 beside the pair, a dummy at each end.
 ROWS = [
-    ([f"XMV{k}" for k in range(1, 9)] + ["XMB"] + [f"XMV{k}" for k in range(9, 17)],
-     "VEE", ["VICM", "VBN"], ["VBN"], True),
+    ([f"XMV{k}" for k in range(1, 9)] + ["XMB"] + [f"XMV{k}" for k in range(9, 17)] + ["XMQG"],
+     "VEE", ["VICM", "VBN", "VQ", "EV"], ["VBN", "ENL"], True),
     (["XMOV", "XMSN", "XMOS", "XMS", "XMN1", "XMN2", "XMOG", "XMKN"],
      "VEE", ["S", "VBN", "G", "B", "PG", "C2", "KB", "VCC"], ["ENL", "VBN", "S", "G"], True),
     (["dummy", "XMA1", "XMA2", "XM3", "XM1", "XM2", "XMP1", "XMA3", "XMA4", "dummy"],
      "VCC", ["A", "VBN", "G", "PG", "VCLMP"], ["PG"], False),
-    (["XMPU", "XMOP", "XMKP"], "VCC", ["S", "PG", "KT"], ["ENL", "ENH"], False),
+    (["XMPU", "XMOP", "XMKP"] + [f"XMQS{k}" for k in range(1, 11)], "VCC", ["S", "PG", "KT", "VQ", "VD"],
+     ["ENL", "ENH"], False),
 ]
 
 # ---- resistors: bands bottom to top; (name, PCell, w, l a segment, segments, first end, last end) ---------------------
@@ -96,7 +100,7 @@ ROWS = [
 # (w = 1 um, segments 29.5 to 31.2 um): R_W centred under the array between R_B's two parts,
 # R_T beneath them.
 BANDS = [
-    [("XRP", "rsil", 2.0, 39.885, 10, "EV", "VICM"), ("XRINP", "rppd", 2.0, 9.365, 2, "VICM", "INP"),
+    [("XRP", "rsil", 2.0, 38.41, 10, "EV", "VICM"), ("XRINP", "rppd", 2.0, 9.365, 2, "VICM", "INP"),
      ("XRINN", "rppd", 2.0, 9.365, 2, "VICM", "INN"), ("XRKT", "rhigh", 0.5, 31.905, 8, "KT", "VICM"),
      ("XRKB", "rhigh", 0.5, 34.605, 10, "VICM", "KB")],
     [("XRT", "rsil", 1.0, 31.235, 40, "A", "VCLMP"), ("XRDM", "rhigh", 0.5, 45.67, 4, "VD", "DM")],
@@ -113,7 +117,7 @@ LOCAL = {"S"}
 CHAN = {"VEE": ("L", 0), "B": ("L", 1), "C2": ("L", 2), "E2": ("L", 3), "DM": ("L", 4), "G": ("L", 5),
         "PG": ("L", 6), "VCC": ("L", 7), "ENL": ("L", 8), "ENH": ("L", 9), "VCREF": ("L", 10),
         "VD": ("R", 0), "EV": ("R", 1), "A": ("R", 2), "VICM": ("R", 3), "VBN": ("R", 4), "VCLMP": ("R", 5),
-        "INP": ("R", 6), "INN": ("R", 7), "KT": ("R", 8), "KB": ("R", 9)}
+        "INP": ("R", 6), "INN": ("R", 7), "KT": ("R", 8), "KB": ("R", 9), "VQ": ("R", 10)}
 PORTS = "VCC VD VEE INP INN VBN VCREF VCLMP ENH ENL".split()
 
 

@@ -54,7 +54,8 @@ SINKS = [N + ("OUTP", "VBN", "VEE"), N + ("OUTN", "VBN", "VEE"),  # ABBA: both c
 U = ("nmosHV", 4.0, 2.0, 1)
 VBN_UNITS = [U + ("ER", "VBN", "VEE"), U + ("LD", "VBN", "VEE"), U + ("ER", "VBN", "VEE"), U + ("LD", "VBN", "VEE"),
              U + ("ER", "VBN", "VEE"), U + ("LD", "VBN", "VEE"), U + ("ER", "VBN", "VEE"), U + ("LD", "VBN", "VEE"),
-             U + ("ER", "VBN", "VEE"), ("nmosHV", 20.0, 0.45, 2, "NR", "ENH", "VEE")]   # XMK1-5 and XML1-4 alternate
+             U + ("ER", "VBN", "VEE"), ("nmosHV", 20.0, 0.45, 2, "NR", "ENH", "VEE"),
+             ("nmosHV", 4.0, 0.45, 1, "ER", "ENL", "VEE")]   # XMK1-5 and XML1-4 alternate; XMRS; XMRE
 SHUNT = [("pmosHV", 320.0, 0.5, 32, "VEE", "GR", "RT")]
 LIFT = [("pmosHV", 4.0, 0.45, 1, "BL", "ENL", "VCC"), ("pmosHV", 50.0, 0.5, 5, "LD", "LD", "VCC"),
         ("pmosHV", 50.0, 0.5, 5, "GR", "LD", "VCC"), ("pmosHV", 8.0, 0.45, 1, "PG", "ENH", "VCC")]
@@ -368,7 +369,7 @@ def build(path, x_mid=None):
     y, x_s = d.mos_row(y, SINKS, "VEE", True, {"OUTP": [1, 3], "OUTN": [2, 4]}, ["VBN"])
     y_nmos0 = -0.5
     rows["units"] = (y, None)
-    y, x_u = d.mos_row(y, VBN_UNITS, "VEE", True, {"ER": [1], "LD": [3], "NR": [6]}, ["VBN", "ENH"])
+    y, x_u = d.mos_row(y, VBN_UNITS, "VEE", True, {"ER": [1], "LD": [3], "NR": [6]}, ["VBN", "ENH", "ENL"])
     y_nmos1 = y
     widths = [x_s, x_u]
     # resistor band standing above the straps, the npn array at the block's centre between its two groups

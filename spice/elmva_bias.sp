@@ -114,25 +114,39 @@ XM3     VBN   PG    VCC VCC sg13_hv_pmos w=8u   l=2u  ng=1 as=2.72p ad=2.72p ps=
 XMB     VBN   VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; the VBN reference diode, VGS 1.106 V
 
 * ---- VICM and input bias ---------------------------------------------------------------------------------------------
-* VICM = VD - VBE(QV) - 16 IU0 R_P = VCC - 1.40 V, within 0.1 V over -40..85 C (finding R4); VD: VCC through the
-* header. Its source resistance R_P and the two 100 pF input couplings set the input common mode's settling after
+* VICM = VD - VBE(QV) - 16 IU0 (R_MQS + R_P) = VCC - 1.40 V, within 0.1 V over -40..85 C (finding R4); VD: VCC through
+* the header. Its source resistance R_P and the two 100 pF input couplings set the input common mode's settling after
 * power-up: 0.54 us with 1.45 kohm at 0.4 mA, against 1.4 us with 5.8 kohm at 0.1 mA, which left the offset moving
 * 0.1-0.2 mV at 10 us (finding R9).
-XQV1    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 1 of 4: diode from VD (VCC through the header), 100 uA a unit, VBE 0.79 V
-XQV2    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 2 of 4
-XQV3    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 3 of 4
-XQV4    VD    VD    EV  VEE npn13G2      Nx=1                                                    ; QV unit 4 of 4
-* R_P as drawn: ten strips in series with their heads (4.5 ohm): the resistance of one 410.5 um strip
-XRP_1   EV    RP1   VEE     rsil         w=2u l=39.885u                                          ; R_P 1.45 kohm: 0.58 V PTAT against QV's falling VBE; w=2u for 0.4 mA
-XRP_2   RP1   RP2   VEE     rsil         w=2u l=39.885u
-XRP_3   RP2   RP3   VEE     rsil         w=2u l=39.885u
-XRP_4   RP3   RP4   VEE     rsil         w=2u l=39.885u
-XRP_5   RP4   RP5   VEE     rsil         w=2u l=39.885u
-XRP_6   RP5   RP6   VEE     rsil         w=2u l=39.885u
-XRP_7   RP6   RP7   VEE     rsil         w=2u l=39.885u
-XRP_8   RP7   RP8   VEE     rsil         w=2u l=39.885u
-XRP_9   RP8   RP9   VEE     rsil         w=2u l=39.885u
-XRP_10  RP9   VICM  VEE     rsil         w=2u l=39.885u                                          ; strip 10 of 10
+* In power-down VD is at VEE and the keeper holds VICM near 0.58 VCC: MQS opens QV from VD and MQG ties its base to
+* its emitter, so QV sits at the keeper's level without a reverse junction (with VQ on VD its emitter was 2.08 V above
+* its collector and base at fast_hot, past the kit's 1.6 V).
+XMQS1   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u ; QV switch unit 1 of 10: 52 ohm in all at VSG 3.3 V, 22 mV at 0.42 mA (R_P 52 ohm shorter)
+XMQS2   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u ; w=100u in all: 21.6-22.2 mV over the three corners (bias bench)
+XMQS3   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMQS4   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMQS5   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMQS6   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMQS7   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMQS8   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMQS9   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMQS10  VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMQG    VQ    ENL   EV  VEE sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; QV base to emitter in power-down: carries junction leakage only
+XQV1    VQ    VQ    EV  VEE npn13G2      Nx=1                                                    ; QV unit 1 of 4: diode from VQ (VD through MQS), 100 uA a unit, VBE 0.79 V
+XQV2    VQ    VQ    EV  VEE npn13G2      Nx=1                                                    ; QV unit 2 of 4
+XQV3    VQ    VQ    EV  VEE npn13G2      Nx=1                                                    ; QV unit 3 of 4
+XQV4    VQ    VQ    EV  VEE npn13G2      Nx=1                                                    ; QV unit 4 of 4
+* R_P as drawn: ten strips in series with their heads (4.5 ohm): the resistance of one 395.8 um strip
+XRP_1   EV    RP1   VEE     rsil         w=2u l=38.41u                                           ; R_P 1.40 kohm, with MQS 1.45: 0.58 V PTAT against QV's falling VBE; w=2u for 0.4 mA
+XRP_2   RP1   RP2   VEE     rsil         w=2u l=38.41u
+XRP_3   RP2   RP3   VEE     rsil         w=2u l=38.41u
+XRP_4   RP3   RP4   VEE     rsil         w=2u l=38.41u
+XRP_5   RP4   RP5   VEE     rsil         w=2u l=38.41u
+XRP_6   RP5   RP6   VEE     rsil         w=2u l=38.41u
+XRP_7   RP6   RP7   VEE     rsil         w=2u l=38.41u
+XRP_8   RP7   RP8   VEE     rsil         w=2u l=38.41u
+XRP_9   RP8   RP9   VEE     rsil         w=2u l=38.41u
+XRP_10  RP9   VICM  VEE     rsil         w=2u l=38.41u                                           ; strip 10 of 10
 XMV1    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 1 of 16: 0.4 mA, 200 x the 2 uA base load
 XMV2    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 2 of 16
 XMV3    VICM  VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; VICM sink unit 3 of 16

@@ -373,8 +373,8 @@ Sizes from the built GDS (bounding boxes):
 |---|---|---|---|---|
 | elmva_core | layout/elmva_core.py | 87.3 x 230.2 | 20095 | input pairs, diodes and quad in common centroid, a ring of 120 diode-connected dummies |
 | elmva_ctl | layout/elmva_ctl.py | 308.1 x 248.6 | 76607 | control pair 16 + 16 units in common centroid with 28 dummies, Re strips ABBA, mirrors 2 + 41 units interdigitated, attenuator meanders interdigitated |
-| elmva_bias | layout/elmva_bias.py | 110.8 x 236.1 | 26165 | Q1/Q2 (8 + 64 units) on one 6 x 12 common-centroid grid in 40 dummies, R_W, R_B, R_T of like strips |
-| elmva_buf | layout/elmva_buf.py | 221.4 x 183.4 | 40607 | RL+ and RL- four interleaved segments each with end dummies, followers and collector diodes ABBA, sinks ABBA, the 60:1 source around its diode |
+| elmva_bias | layout/elmva_bias.py | 111.8 x 243.2 | 27186 | Q1/Q2 (8 + 64 units) on one 6 x 12 common-centroid grid in 40 dummies, R_W, R_B, R_T of like strips |
+| elmva_buf | layout/elmva_buf.py | 221.4 x 184.1 | 40762 | RL+ and RL- four interleaved segments each with end dummies, followers and collector diodes ABBA, sinks ABBA, the 60:1 source around its diode |
 | elmva_dac | layout/elmva_dac.py | 111.8 x 107.8 | 12054 | unit sources in common-centroid arrays with dummy rings |
 | elmva_cas | layout/elmva_cas.py | 89.9 x 29.8 | 2679 | the two cascodes side by side and mirrored, divider meanders mirrored |
 | elmva_range | layout/elmva_range.py | 79.5 x 25.6 | 2036 | tail sinks ABBA in two rows with end dummies, each range's switches side by side |
