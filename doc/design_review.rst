@@ -3,7 +3,7 @@ ELMVA design review table
 =============================================================================================
 
 Each finding of the design review of the plan (F1 to F10), of the second review (cases 1 and 2), of the review
-of the first whole circuit (R1 to R5), of the review of the signed-off amplifier (R6 to R14) and of the review of
+of the first whole circuit (R1 to R5), of the review of the signed-off amplifier (R6 to R15) and of the review of
 the plan for margins, power-down and drawn blocks (P1 to P5) and of the datasheet (D1), with the failing case,
 its severity, the fix and the test or run that covers it. Figures name their run; "scratch" runs are ngspice or ``signoff sim`` runs on copies of the
 project, not committed. Rows still open are on the pending list.
@@ -175,6 +175,11 @@ project, not committed. Rows still open are on the pending list.
        extracted 87 min on b417e88 (failed), then 41 min 45 s and 256 CPU-minutes on 92a1c6f with the KLU-first
        benches (hd3, vce, absmax, slew, the model bench's sweeps) and the offset bench's first start at reltol 1e-3;
        over the aim, pending row ci_time
+   * - R15
+     - QV 2.09 V reverse VCE in power-down, fast_hot; the vce bench kept forward VCE only
+     - high
+     - QV switched off VD, base tied to emitter; the replica's foot held at VEE
+     - row vce_both_ways_power_down: 1.377 V, fast_hot (vce, d18e1d1)
    * - P1
      - bias currents off leave junction and resistor paths from VCC on in power-down: the diode rail into D1/D2,
        the quad and the followers (about 1.1 mA at tt, 1.7 mA at fast_hot), the rail's bleed (about 0.45 mA), the

@@ -50,11 +50,12 @@ failure is on the pending list (signoff/pending), which CI prints.
 
 ## Status
 
-In progress (issue: power-down mode and every analog block drawn). Every analog leaf block is drawn
+In progress (issue: the VICM diode's reverse voltage in power-down). Every analog leaf block is drawn
 (layout/elmva_*.py); the amplifier's configuration simulates every block from its extraction (fingers merged by
 `make extract`) and ends in SIGNOFF PASS, as does each block's own configuration but the core's, which is OPEN: its
 bench (the core extracted, its neighbours from their schematics) finds no operating point at fast_hot, and its three
-rows there are pending. The power-down mode (pin EN) is in the schematics, the Verilog-A model and the datasheet.
+rows there are pending. The power-down mode (pin EN) is in the schematics, the Verilog-A model and the datasheet; no npn13G2 is
+reverse-biased past the kit's 1.6 V in it (row vce_both_ways_power_down).
 The last CI run (commit c5b4860, fresh clone, empty HOME) passed in 40 min 14 s on 8 cores and 248 CPU-minutes, over
 the aim of 30 minutes and about 180 CPU-minutes (signoff/pending, ci_time; design notes, "CI time with every block
 drawn"); the datasheet's electrical table is typed from the run before it (commit 92a1c6f, the same circuits and

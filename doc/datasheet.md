@@ -70,8 +70,10 @@ The analog pins are referred to VEE; the logic pins to VEE with VDDD as their hi
 EN = 0 turns every bias current off (bias cell and its start-up, control block, load rail, followers, trim DAC,
 input cascodes) and cuts the paths from VCC that are junctions and resistors: a header on the diode rail (D1/D2,
 the VICM diode, the rail's replica, the dummies' bleed), which a small switch holds at VEE, and switches on the
-rail's bleed and reference resistor and on the cascodes' gate divider. The trim register is on VDDD and keeps its
-code; EN = 1 starts the bias from zero through its start-up.
+rail's bleed and reference resistor and on the cascodes' gate divider. The VICM diode has a switch of its own from
+the rail and its base is tied to its emitter, and the replica's foot is held at VEE, so neither is reverse-biased by
+the keeper's level. The trim register is on VDDD and keeps its code; EN = 1 starts the bias from zero through its
+start-up.
 
 While powered down:
 - OUTP, OUTN: the followers are off; each output falls to 0 V through its 2 kohm load (high impedance otherwise).
@@ -79,14 +81,15 @@ While powered down:
   VCC - 1.40 V running), so the coupling capacitors keep their charge to within 0.14 V.
 - VCTL, RANGE and the trim pins draw no current.
 
-Figures of the CI run on commit c5b4860, every analog block extracted (pden bench: EN falling at 3 us and rising at
-13 us, 1 ns edges through 50 ohm, loads on, 100 pF coupling, 20 MHz at maximum gain, high range, trim code 0):
+Figures of `signoff sim signoff/elmva.toml pden --corner CORNER` on commit d18e1d1, one corner a run, every analog
+block extracted (pden bench: EN falling at 3 us and rising at 13 us, 1 ns edges through 50 ohm, loads on, 100 pF
+coupling, 20 MHz at maximum gain, high range, trim code 0):
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| standby current, VCC and VDDD, EN = 0 (uA) | 10 | 1.87 | 1.20 | 3.58 |
-| disable time: EN falling to the current below 10 uA (us) | 1 | 0.43 | 0.36 | 0.58 |
-| enable time: EN rising to the gain within 1 dB and offset within 2 mV of final (us) | 1 | 0.42 | 0.52 | 0.38 |
+| standby current, VCC and VDDD, EN = 0 (uA) | 10 | 1.92 | 1.20 | 3.92 |
+| disable time: EN falling to the current below 10 uA (us) | 1 | 0.44 | 0.36 | 0.60 |
+| enable time: EN rising to the gain within 1 dB and offset within 2 mV of final (us) | 1 | 0.43 | 0.53 | 0.39 |
 
 The enable time starts from 10 us of power-down reached from the running state (an operating point with every bias
 off has no solution at slow_cold), where the couplings' common mode is not yet at the keeper's level. Against the
@@ -101,11 +104,14 @@ input coupling capacitance (`signoff sim signoff/elmva.toml pden --corner tt --a
 
 The keeper holds the couplings' charge, so the enable time is the bias cell's start-up and the control block's
 settling, the same from 22 to 220 pF. With a non-zero trim code the output offset settles later than these
-figures. In power-down D1/D2 see up to 1.33 / 1.09 / 1.34 V emitter-base reverse at tt /
-slow_cold / fast_hot (row power_down_eb_reverse, CI on c5b4860; the kit's model card rates 1.6 V, vbe_max).
+figures. In power-down D1/D2 see up to 1.25 / 1.08 / 1.28 V emitter-base reverse at tt / slow_cold / fast_hot
+(row power_down_eb_reverse, the pden runs on commit d18e1d1; the kit's model card rates 1.6 V, vbe_max).
 
-Through EN toggles: no npn13G2 above 1.33 V VCE while EN goes low twice at 1 Vpp out (vce bench, run en_toggle,
-fast_hot, commit 6cdab79). The trim code written once stays on the pins through ten toggles; gain and trimmed
+Through EN toggles no npn13G2 sees more than 1.44 / 1.50 / 1.38 V collector-emitter either way at tt / slow_cold /
+fast_hot while EN goes low twice at 1 Vpp out (row vce_both_ways_power_down; vce bench, run en_toggle, `signoff sim
+signoff/elmva.toml vce --corner CORNER` on commit d18e1d1, every block extracted): the largest is forward, in the
+quad (xq3) or the control pair; the largest reverse is D1/D2's, 1.30 / 1.06 / 1.30 V, and the VICM diode and the
+replica stay within 0.08 and 0.39 V. The trim code written once stays on the pins through ten toggles; gain and trimmed
 offset after them are those before to 3.0e-4 dB and 2.9 uV or better at tt, slow_cold and fast_hot (entoggle bench,
 CI on c5b4860, every block extracted).
 
@@ -115,7 +121,8 @@ These are the limits the design was simulated to; no run went beyond them.
 
 | quantity | limit | basis |
 |---|---|---|
-| VCC | 3.6 V | highest simulated supply; every npn13G2 below 1.6 V VCE there (vce bench, every corner) |
+| VCC | 3.6 V | highest simulated supply; every npn13G2 below 1.6 V VCE there (vce bench, every corner), either way through power-down and enable (row vce_both_ways_power_down) |
+| npn13G2 emitter-base reverse | 1.6 V (model card, vbe_max) | in power-down D1/D2 at most 1.28 V (row power_down_eb_reverse, fast_hot); a diode-connected unit's reverse VCE is its emitter-base reverse: 1.30 V at most, D1/D2 (vce bench, run en_toggle) |
 | VDDD | 1.32 V | highest simulated logic supply |
 | IF input | 2 Vpp differential | absmax bench: input pair VCE at least 0.3 V, output monotonic |
 | VCTL | 0 V to 1.2 V | ac bench reads the gain sign at 0 V |

@@ -1686,3 +1686,44 @@ library takes its folder from Python's tempfile, which reads TMPDIR. Shown in tw
 Makefile before the fix one of the six builds stopped with the same FileNotFoundError; with it, six of six built.
 The whole CI has not been rerun on this commit.
 
+
+## Power-down: npn13G2 reversed by the keeper's level (bias cell, buffer)
+
+**Seen: the VICM diode QV 2.094 V emitter above collector in power-down at fast_hot.** The vce bench kept the
+largest V(C) - V(E) with its sign, so a reverse voltage never showed; the pden bench's emitter-base row looks at
+D1/D2 alone. Its en_toggle run now also keeps each probe's largest V(E) - V(C) (row vce_both_ways_power_down, the
+larger either way, every corner). On the circuit before the mend: 2.094 V at fast_hot in xbias.xqv1, then the
+buffer's replica diode xbuf.xqr1 1.511 V and D1/D2 1.363 V (`signoff sim signoff/elmva.toml vce --corner fast_hot`,
+commit 8f3b960, every block extracted). Cause: the header's hold pulls VD to VEE and the keeper holds VICM near 0.58
+VCC; R_P then carries no current, so EV sits at VICM and QV, collector and base on VD, takes the whole keeper level.
+
+**Fix: QV switched off the rail.** QV's collector and base reach VD through a pmos switch MQS (ten units of
+10/0.45 um, gate ENL, 52 ohm on: 22 mV at 0.42 mA, 21.6 to 22.2 mV over the three corners), and MQG (1/0.45 um
+nmos, gate ENL) ties QV's base to its emitter in power-down: QV then sits at the keeper's level with no junction
+reversed, and the keeper's load is unchanged. R_P is 52 ohm shorter (strips of 38.41 um) so that VICM stays where
+it was: VCC - VICM 1.3821 / 1.3171 / 1.4389 V at tt / slow_cold / fast_hot against 1.3811 / 1.3108 / 1.4417 V
+(`signoff sim signoff/elmva_bias.toml bias --corner tt,slow_cold,fast_hot --schematic`; with the switch and the old
+R_P 1.4027 / 1.333 / 1.4637 V). A series switch between EV and R_P was the other place for it; its source would sit
+a VBE lower, with less than half the overdrive at slow_cold for the same width (estimated from the node levels, not
+run).
+
+**Seen: NW.e1 and TGO.a in the first layout.** MQG in the start-up row made that row longer, moved the start-up
+node's line to the left, and with it the pull-up XMPU (anchored under that line), whose tie then reached the NWell's
+edge. Fix: MQG at the end of the VICM sinks' row, where it joins the nets of its section. DRC, LVS and the block's
+rows pass (`signoff run signoff/elmva_bias.toml`, commit d18e1d1: bias start 0.406 us at worst against 0.400 us
+before, the ten switch gates on ENL).
+
+**Seen next: the replica diode QR1 at 1.539 V.** With QV mended, the same run read QR1 (collector and base on VD,
+emitter R1) 1.539 V emitter above collector just after EN falls and 1.45 V held. A transient record of en_toggle
+(scratch copy of the run deck, fast_hot): ER and GR at 1.69 V, R1 at 1.45 V, LD at 3.47 V through the power-down.
+Cause: with VBN at VEE the replica sinks are off and nothing holds ER; the lift mirror XMPL, 0.13 V VSG, leaks into
+GR and through RLIFT into ER until the replica's reversed junctions carry it. Fix: XMRE (4/0.45 um nmos, gate ENL)
+holds ER at VEE in power-down, in the VBN units' row of the buffer; DRC, LVS and its rows pass (`signoff run
+signoff/elmva_buf.toml`).
+
+**Shows now** (`signoff sim signoff/elmva.toml vce --corner fast_hot`, commit d18e1d1, every block extracted):
+row vce_both_ways_power_down 1.377 V, forward, in the control block's xq2; the largest reverse 1.304 V (D1/D2), QV
+0.030 V, QR1 0.299 V; vce_max 1.493 V as before. The pden bench (`--corner` tt, slow_cold, fast_hot, one a run):
+standby 1.92 / 1.20 / 3.92 uA (1.87 / 1.20 / 3.58 in CI on c5b4860), disable 0.439 / 0.359 / 0.604 us, enable 0.43
+/ 0.53 / 0.385 us, D1/D2 emitter-base reverse 1.251 / 1.079 / 1.285 V (1.33 / 1.09 / 1.34). The 0.34 uA more
+standby current at fast_hot was not traced further.
