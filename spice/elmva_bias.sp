@@ -119,8 +119,7 @@ XMB     VBN   VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=
 * power-up: 0.54 us with 1.45 kohm at 0.4 mA, against 1.4 us with 5.8 kohm at 0.1 mA, which left the offset moving
 * 0.1-0.2 mV at 10 us (finding R9).
 * In power-down VD is at VEE and the keeper holds VICM near 0.58 VCC: MQS opens QV from VD and MQG ties its base to
-* its emitter, so QV sits at the keeper's level without a reverse junction (with VQ on VD its emitter was 2.08 V above
-* its collector and base at fast_hot, past the kit's 1.6 V).
+* its emitter, so QV sits at the keeper's level with no junction reversed (npn13G2: 1.6 V either way).
 XMQS1   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u ; QV switch unit 1 of 10: 52 ohm in all at VSG 3.3 V, 22 mV at 0.42 mA (R_P 52 ohm shorter)
 XMQS2   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u ; w=100u in all: 21.6-22.2 mV over the three corners (bias bench)
 XMQS3   VQ    ENL   VD  VCC sg13_hv_pmos w=10u  l=0.45u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u

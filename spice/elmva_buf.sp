@@ -15,7 +15,7 @@ XRBL     BL   RT  VEE      rsil         w=1u l=700u                             
 XMRS     NR   ENH VEE  VEE sg13_hv_nmos w=20u   l=0.45u ng=2   as=4.4p  ad=3.4p  ps=26.2u  pd=13.7u  ; RREF's foot switch, about 60 ohm on: 0.03 % of 23 kohm
 XMBS     BL   ENL VCC  VCC sg13_hv_pmos w=4u    l=0.45u ng=1   as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; bleed's head switch, about 0.4 kohm on against 4.9 kohm; cuts RT from VCC
 XMPO     PG   ENH VCC  VCC sg13_hv_pmos w=8u    l=0.45u ng=1   as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PG at VCC in power-down: the 60:1 source off; w=8u: with 2u the stability bench found no operating point at fast_hot
-XMRE     ER   ENL VEE  VEE sg13_hv_nmos w=4u    l=0.45u ng=1   as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; replica's foot at VEE in power-down: with VD at VEE, QR1/QR2 see no reverse junction (the lift's leakage held ER at 1.69 V, QR1 at 1.45 V, fast_hot)
+XMRE     ER   ENL VEE  VEE sg13_hv_nmos w=4u    l=0.45u ng=1   as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; replica's foot at VEE in power-down: with its sinks off only the lift's leakage would set ER, against QR1/QR2 reversed to VD
 
 * ---- replica of the quad's emitter level, and the lift ---------------------------------------------------------------
 * GR = VCC - 2 VBE(replica) + IL RLIFT; W = VSG(shunt) + IL RLIFT + (2 VBE + IX Rd - 2 VBE(replica)).
