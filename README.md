@@ -56,7 +56,6 @@ In progress (issue: the VICM diode's reverse voltage in power-down). Every analo
 bench (the core extracted, its neighbours from their schematics) finds no operating point at fast_hot, and its three
 rows there are pending. The power-down mode (pin EN) is in the schematics, the Verilog-A model and the datasheet; no npn13G2 is
 reverse-biased past the kit's 1.6 V in it (row vce_both_ways_power_down).
-The last CI run (commit c5b4860, fresh clone, empty HOME) passed in 40 min 14 s on 8 cores and 248 CPU-minutes, over
+The last CI run (commit 013cb9b, fresh clone, empty HOME) passed in 60 min 23 s on 8 cores and 380 CPU-minutes, over
 the aim of 30 minutes and about 180 CPU-minutes (signoff/pending, ci_time; design notes, "CI time with every block
-drawn"); the datasheet's electrical table is typed from the run before it (commit 92a1c6f, the same circuits and
-benches).
+drawn" and "Power-down: npn13G2 reversed by the keeper's level"); the datasheet's electrical table is typed from it.

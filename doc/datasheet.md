@@ -112,8 +112,8 @@ fast_hot while EN goes low twice at 1 Vpp out (row vce_both_ways_power_down; vce
 signoff/elmva.toml vce --corner CORNER` on commit d18e1d1, every block extracted): the largest is forward, in the
 quad (xq3) or the control pair; the largest reverse is D1/D2's, 1.30 / 1.06 / 1.30 V, and the VICM diode and the
 replica stay within 0.08 and 0.39 V. The trim code written once stays on the pins through ten toggles; gain and trimmed
-offset after them are those before to 3.0e-4 dB and 2.9 uV or better at tt, slow_cold and fast_hot (entoggle bench,
-CI on c5b4860, every block extracted).
+offset after them are those before to 3.2e-4 dB and 3.2 uV or better at tt, slow_cold and fast_hot (entoggle bench,
+CI on 013cb9b, every block extracted).
 
 ## 4. Absolute maximum ratings
 
@@ -153,31 +153,31 @@ with every block drawn"). The drawn core's own rows at fast_hot have no figure: 
 its neighbours from their schematics, finds no operating point there (section 11).
 
 <!-- electrical table: typed by tools/datasheet_table.py -->
-Figures of the CI run on commit 92a1c6f (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26, 41 min 45 s on 8 cores, 256 CPU-minutes; SIGNOFF PASS on the amplifier's configuration and on every block's but the core's, which is OPEN: its three rows have no operating point at fast_hot and are pending), every analog block extracted; the core's rows at tt and slow_cold from `signoff sim signoff/elmva_core.toml core --corner tt,slow_cold` on the same commit; empty cells: the row is not held at that corner.
+Figures of the CI run on commit 013cb9b (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26, 60 min 23 s on 8 cores, 380 CPU-minutes; SIGNOFF PASS on the amplifier's configuration and on every block's but the core's, which is OPEN: its three rows have no operating point at fast_hot and are pending), every analog block extracted; the core's rows at tt and slow_cold from `signoff sim signoff/elmva_core.toml core --corner tt,slow_cold` on commit ac1644b; empty cells: the row is not held at that corner.
 
 | row | about | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|---|
 | control_range_hi | Control range over the VCTL span, high range, at 10 MHz (core extracted once drawn) | >= 30 dB | 36.35 | 36.74 | 33.86 | extracted |
 | control_range_lo | Control range over the VCTL span, low range, at 10 MHz (core extracted once drawn) | >= 30 dB | 36.35 | 36.74 | 33.86 | extracted |
 | gain_max_hi | Maximum gain, high range, at 10 MHz | 19 to 21 dB | 20.15 | 20.09 | 20.19 | extracted |
-| gain_max_lo | Maximum gain, low range, at 10 MHz | -1 to 1 dB | 0.05298 | 0.04914 | 0.05897 | extracted |
-| bandwidth | -3 dB bandwidth at maximum gain, high range (core extracted once drawn) | >= 100 MHz | 573.65 | 604.07 | 580.74 | extracted |
+| gain_max_lo | Maximum gain, low range, at 10 MHz | -1 to 1 dB | 0.05313 | 0.05077 | 0.05867 | extracted |
+| bandwidth | -3 dB bandwidth at maximum gain, high range (core extracted once drawn) | >= 100 MHz | 573.55 | 604.03 | 580.60 | extracted |
 | hd3_hi | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, high range | <= -40 dBc | -47.90 | -42.76 | -50.71 | extracted |
-| hd3_lo | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, low range | <= -40 dBc | -68.64 | -65.19 | -65.73 | extracted |
-| offset_trimmed | \|Output offset\| at maximum gain, high range, after the trim made at 3.3 V and 27 C, every mismatch sample | <= 8 mV | 0.008651 to 1.369 (30 samples) | 0.02805 to 1.106 (30 samples) | 0.03481 to 1.81 (30 samples) | extracted |
-| offset_sigma_raw | Sigma of the output offset before trim, maximum gain, high range (reported) | reported | 10.67 |  |  | extracted |
+| hd3_lo | HD3 at 10 MHz, 1 Vpp differential output, maximum gain, low range | <= -40 dBc | -68.64 | -65.36 | -65.72 | extracted |
+| offset_trimmed | \|Output offset\| at maximum gain, high range, after the trim made at 3.3 V and 27 C, every mismatch sample | <= 8 mV | 0.1213 to 1.397 (30 samples) | 0.08146 to 1.351 (30 samples) | 0.02449 to 1.871 (30 samples) | extracted |
+| offset_sigma_raw | Sigma of the output offset before trim, maximum gain, high range (reported) | reported | 13.02 |  |  | extracted |
 | noise_in | Input-referred noise at 10 MHz, maximum gain, high range, source noise excluded (.noise) | <= 10 nV/rtHz | 2.99 | 2.52 | 3.289 | extracted |
 | supply_current | Supply current, both supplies, loads included, idle at maximum gain | <= 12 mA | 8.446 |  |  | extracted |
 | vce_max | Largest collector-emitter voltage of any npn13G2, power-up and full swing in both ranges | <= 1.6 V |  |  | 1.493 | extracted |
 | dac_step | Largest output-offset step between adjacent trim codes, maximum gain, high range | <= 3 mV | 2.257 | 1.699 | 2.752 | extracted |
 | hd3_hi_stretch | HD3, high range (stretch) | <= -50 dBc | -47.90 | -42.76 | -50.71 | extracted |
-| hd3_lo_stretch | HD3, low range (stretch) | <= -50 dBc | -68.64 | -65.19 | -65.73 | extracted |
-| gain_drift_mid | Gain drift at mid control, -40 to 85 C, transistors (stretch) | <= 0.3 dB | 0.0899 | 0.0442 | 0.2926 | extracted |
+| hd3_lo_stretch | HD3, low range (stretch) | <= -50 dBc | -68.64 | -65.36 | -65.72 | extracted |
+| gain_drift_mid | Gain drift at mid control, -40 to 85 C, transistors (stretch) | <= 0.3 dB | 0.0898 | 0.0441 | 0.2926 | extracted |
 | function_tt | Whole circuit from power-up, trim code written, range switched: \|gain error\| at maximum gain in both ranges | <= 1 dB | 0.1453 |  |  | extracted |
-| function | Whole circuit from power-up, trim code written, range switched: \|gain error\| at maximum gain in both ranges | <= 1 dB | 0.1453 | 0.09657 | 0.1665 | extracted |
-| startup | Bias start-up: from VCC at 90% to bias current within 2% of final, fast and slow supply ramps | <= 10 us | 0.1381 | 0.2279 | 0.1337 | extracted |
+| function | Whole circuit from power-up, trim code written, range switched: \|gain error\| at maximum gain in both ranges | <= 1 dB | 0.1453 | 0.09635 | 0.1665 | extracted |
+| startup | Bias start-up: from VCC at 90% to bias current within 2% of final, fast and slow supply ramps | <= 10 us | 0.1417 | 0.232 | 0.1369 | extracted |
 | stability | Phase margin of each feedback amplifier in the IP (the VCTL clamp loop), worst over its operating range, from its loop gain | >= 45 deg | 56.42 | 58.19 | 53.47 | extracted |
-| model_agreement | Verilog-A model against transistors: worst gain difference over the control span, both ranges | <= 0.5 dB | 0.06222 |  |  | model, extracted |
+| model_agreement | Verilog-A model against transistors: worst gain difference over the control span, both ranges | <= 0.5 dB | 0.06225 |  |  | model, extracted |
 | logic_bench | Self-checking bench of the trim register: failed checks | <= 0 | 0 |  |  | RTL |
 | logic_reset | Outputs unknown after reset, Icarus | <= 0 | 0 |  |  | RTL |
 | flow_violations | Routing DRC violations of the trim register in the kit's stock OpenROAD flow | <= 0 | 0 |  |  | routed |
@@ -186,32 +186,33 @@ Figures of the CI run on commit 92a1c6f (`.ci/run` in a fresh clone with an empt
 | flow_derate | Derate that the flow applied to cells and nets | >= 5 % | 5 |  |  | routed |
 | flow_period | SCLK period that the flow timed (the serial port runs at 25 MHz) | <= 40 ns | 40.00 |  |  | routed |
 | vce_max_all_corners | Largest npn13G2 collector-emitter voltage at every corner (findings F7, F10; the locked row holds fast_hot) | <= 1.6 V | 1.474 | 1.503 | 1.493 | extracted |
+| vce_both_ways_power_down | Largest npn13G2 collector-emitter voltage either way, V(C) - V(E) or V(E) - V(C), through power-down and enable (vce bench, run en_toggle: EN low twice for 2 us at 1 Vpp out), every corner; the kit's model card rates 1.6 V, vce_max | <= 1.6 V | 1.435 | 1.503 | 1.377 | extracted |
 | gain_sign_0v2_hi | Gain at VCTL 0.2 V has the sign of the maximum gain, high range (finding F5) | >= 1 | 1 | 1 | 1 | extracted |
 | gain_sign_0v_hi | Gain at VCTL 0 V keeps the sign of the maximum gain, high range (finding F5) | >= 1 | 1 | 1 | 1 | extracted |
 | gain_sign_0v2_lo | Gain at VCTL 0.2 V has the sign of the maximum gain, low range (finding F5) | >= 1 | 1 | 1 | 1 | extracted |
 | gain_sign_0v_lo | Gain at VCTL 0 V keeps the sign of the maximum gain, low range (finding F5) | >= 1 | 1 | 1 | 1 | extracted |
 | gain_droop_1v1 | G(1.2 V) - G(1.1 V), high range: 1.2 V is full control, y >= 0.98 (finding F4) | <= 0.2 dB | 0.0044 | 0.0047 | 0.0041 | extracted |
 | dac_monotonic | Smallest step between adjacent trim codes: at least half the nominal 2.3 mV step (monotonic) | >= 1.15 mV | 2.041 | 1.566 | 2.452 | extracted |
-| func_code_moves | Whole circuit: the offset moves by +1 and -8 trim steps for codes +1 and -8, written through the serial port into the trim register (rtl/elmva_trim.sv in Icarus) | <= 0.5 steps | 0.0151 | 0.01116 | 0.01801 | extracted |
-| standby_current | Supply current in power-down, VCC and VDDD together, loads connected, EN = 0, mean of the last 2 us of 10 us (aim: 2 uA) | <= 10 uA | 1.874 | 1.196 | 3.584 | extracted |
-| enable_time | From EN rising (1 ns edge, 50 ohm) in the settled power-down state to the maximum gain within 1 dB and the output offset within 2 mV of their final values, 100 pF coupling, trim code 0 | <= 1 us | 0.415 | 0.515 | 0.38 | extracted |
-| disable_time | From EN falling to the supply current (VCC and VDDD) below the standby limit, 10 uA, for good | <= 1 us | 0.4292 | 0.3591 | 0.5846 | extracted |
-| power_down_eb_reverse | Largest emitter-base reverse voltage of D1/D2 through power-down and enable (VD held at VEE, DP/DN near the keeper's level less a VBE): within the kit model card's vbe_max | <= 1.6 V | 1.333 | 1.087 | 1.339 | extracted |
-| toggle_gain_kept | Maximum gain, high range: change after ten EN toggles | <= 0.05 dB | 2.086e-05 | 2.614e-05 | 0.0003018 | extracted |
-| toggle_offset_kept | Trimmed output offset (code -8): change after ten EN toggles, a tenth of a trim step | <= 0.2 mV | 0.001477 | 0.002916 | 0.0004062 | extracted |
+| func_code_moves | Whole circuit: the offset moves by +1 and -8 trim steps for codes +1 and -8, written through the serial port into the trim register (rtl/elmva_trim.sv in Icarus) | <= 0.5 steps | 0.01514 | 0.01117 | 0.01802 | extracted |
+| standby_current | Supply current in power-down, VCC and VDDD together, loads connected, EN = 0, mean of the last 2 us of 10 us (aim: 2 uA) | <= 10 uA | 1.925 | 1.202 | 3.921 | extracted |
+| enable_time | From EN rising (1 ns edge, 50 ohm) in the settled power-down state to the maximum gain within 1 dB and the output offset within 2 mV of their final values, 100 pF coupling, trim code 0 | <= 1 us | 0.43 | 0.53 | 0.385 | extracted |
+| disable_time | From EN falling to the supply current (VCC and VDDD) below the standby limit, 10 uA, for good | <= 1 us | 0.4389 | 0.3595 | 0.6045 | extracted |
+| power_down_eb_reverse | Largest emitter-base reverse voltage of D1/D2 through power-down and enable (VD held at VEE, DP/DN near the keeper's level less a VBE): within the kit model card's vbe_max | <= 1.6 V | 1.251 | 1.079 | 1.285 | extracted |
+| toggle_gain_kept | Maximum gain, high range: change after ten EN toggles | <= 0.05 dB | 1.656e-05 | 3.543e-05 | 0.0003151 | extracted |
+| toggle_offset_kept | Trimmed output offset (code -8): change after ten EN toggles, a tenth of a trim step | <= 0.2 mV | 0.00156 | 0.003129 | 0.0002312 | extracted |
 | toggle_code_kept | The trim code on the TS/TM pins after ten EN toggles: -8 as written once before them | -8 to -8 | -8 | -8 | -8 | extracted |
 | gain_sign_0v2_hi_mismatch | Gain at VCTL 0.2 V keeps the sign of the maximum gain, high range, every mismatch sample (findings F5, R2) | >= 1 | 1 to 1 (30 samples) | 1 to 1 (30 samples) | 1 to 1 (30 samples) | extracted |
 | gain_sign_0v2_lo_mismatch | Gain at VCTL 0.2 V keeps the sign of the maximum gain, low range, every mismatch sample (findings F5, R2) | >= 1 | 1 to 1 (30 samples) | 1 to 1 (30 samples) | 1 to 1 (30 samples) | extracted |
-| control_range_hi_mismatch | Control range G(1.2 V) - G(0.2 V), high range, every mismatch sample (the null moves with the control pair, Re, mirrors and clamp) | >= 30 dB | 32.92 to 42.44 (30 samples) | 33.13 to 43.58 (30 samples) | 31.32 to 37.97 (30 samples) | extracted |
-| control_range_lo_mismatch | Control range G(1.2 V) - G(0.2 V), low range, every mismatch sample | >= 30 dB | 32.90 to 42.45 (30 samples) | 33.14 to 43.64 (30 samples) | 31.28 to 37.93 (30 samples) | extracted |
-| dac_monotonic_mismatch | Smallest step between adjacent trim codes at the sign change and the carries (the offset bench's walk at the corner, after its trimmed reading), every mismatch sample: monotonic with at least half the nominal step | >= 1.15 mV | 1.898 to 2.206 (30 samples) | 1.433 to 1.701 (30 samples) | 2.319 to 2.647 (30 samples) | extracted |
-| input_pair_vce_min | Smallest VCE of the selected input pair with 2 Vpp at the inputs, VCTL 1.2 V, either range (finding R4: no saturation) | >= 0.3 V | 0.3855 | 0.382 | 0.3978 | extracted |
-| output_monotonic_2vpp | Largest fall of the output while the input still rises, 2 Vpp triangle at 10 MHz, either range (finding R4) | <= 5 mV | 0.1637 | 0.02261 | 2.058 | extracted |
+| control_range_hi_mismatch | Control range G(1.2 V) - G(0.2 V), high range, every mismatch sample (the null moves with the control pair, Re, mirrors and clamp) | >= 30 dB | 33.35 to 41.55 (30 samples) | 33.28 to 42.33 (30 samples) | 31.43 to 38.33 (30 samples) | extracted |
+| control_range_lo_mismatch | Control range G(1.2 V) - G(0.2 V), low range, every mismatch sample | >= 30 dB | 33.34 to 41.70 (30 samples) | 33.30 to 42.37 (30 samples) | 31.39 to 38.41 (30 samples) | extracted |
+| dac_monotonic_mismatch | Smallest step between adjacent trim codes at the sign change and the carries (the offset bench's walk at the corner, after its trimmed reading), every mismatch sample: monotonic with at least half the nominal step | >= 1.15 mV | 1.973 to 2.229 (30 samples) | 1.51 to 1.701 (30 samples) | 2.383 to 2.695 (30 samples) | extracted |
+| input_pair_vce_min | Smallest VCE of the selected input pair with 2 Vpp at the inputs, VCTL 1.2 V, either range (finding R4: no saturation) | >= 0.3 V | 0.3861 | 0.3857 | 0.396 | extracted |
+| output_monotonic_2vpp | Largest fall of the output while the input still rises, 2 Vpp triangle at 10 MHz, either range (finding R4) | <= 5 mV | 0.1619 | 0.02369 | 2.053 | extracted |
 | vctl_slew_sign | Every 10 MHz cycle keeps the sign of the maximum gain while VCTL slews 1.2 V/us and steps in 100 ns, both ways, high range (finding R6) | >= 1 | 1 | 1 | 1 | extracted |
-| gain_droop_1v1_mismatch | G(1.2 V) - G(1.1 V), high range, every mismatch sample: 1.2 V is full control in each (findings F4, R7) | <= 0.2 dB | 0.003371 to 0.004757 (30 samples) | 0.004127 to 0.005212 (30 samples) | 0.003163 to 0.004905 (30 samples) | extracted |
-| dac_step_max_mismatch | Largest step between adjacent trim codes at the sign change and the carries, every mismatch sample (findings R8, P3: the whole scale rides on the bias cell's IU0) | <= 3 mV | 2.126 to 2.346 (30 samples) | 1.603 to 1.782 (30 samples) | 2.59 to 2.839 (30 samples) | extracted |
-| offset_settled | Largest change of the output offset between two readings 2.5 us apart in any of the offset bench's power-up transients, every mismatch sample (finding R9) | <= 0.2 mV | 0.003242 to 0.07024 (30 samples) | 0.005201 to 0.1183 (30 samples) | 0.00337 to 0.06987 (30 samples) | extracted |
-| input_pair_vce_min_crossing | As input_pair_vce_min at slow, cold and 3.6 V (finding R10) | >= 0.3 V |  | 0.3321 |  | extracted |
+| gain_droop_1v1_mismatch | G(1.2 V) - G(1.1 V), high range, every mismatch sample: 1.2 V is full control in each (findings F4, R7) | <= 0.2 dB | 0.003632 to 0.004612 (30 samples) | 0.003935 to 0.005253 (30 samples) | 0.003146 to 0.004299 (30 samples) | extracted |
+| dac_step_max_mismatch | Largest step between adjacent trim codes at the sign change and the carries, every mismatch sample (findings R8, P3: the whole scale rides on the bias cell's IU0) | <= 3 mV | 2.09 to 2.36 (30 samples) | 1.578 to 1.795 (30 samples) | 2.553 to 2.849 (30 samples) | extracted |
+| offset_settled | Largest change of the output offset between two readings 2.5 us apart in any of the offset bench's power-up transients, every mismatch sample (finding R9) | <= 0.2 mV | 0.00132 to 0.0763 (30 samples) | 0.00182 to 0.1294 (30 samples) | 0.00098 to 0.07549 (30 samples) | extracted |
+| input_pair_vce_min_crossing | As input_pair_vce_min at slow, cold and 3.6 V (finding R10) | >= 0.3 V |  | 0.3353 |  | extracted |
 | logic_reset_code | Known trim code other than 0 after reset, Icarus | <= 0 | 0 |  |  | RTL |
 | core_lu_b_violations | N+ areas of the drawn core with a part beyond 20 um of every substrate tie (kit rule LU.b) | <= 0 | 0 |  |  | layout |
 | core_wide_space_violations | Runs of the drawn core closer than the wide-metal space (M1.e/f, Mn.e/f, TM2.bR) beside a wide line | <= 0 | 0 |  |  | layout |
@@ -230,7 +231,7 @@ Figures of the CI run on commit 92a1c6f (`.ci/run` in a fresh clone with an empt
 | buf_lu_b_violations | N+ areas of the drawn load rail and output followers with a part beyond 20 um of every substrate tie (kit rule LU.b) | <= 0 | 0 |  |  | layout |
 | buf_wide_space_violations | Runs of the drawn load rail and output followers closer than the wide-metal space (M1.e/f, Mn.e/f, TM2.bR) beside a wide line | <= 0 | 0 |  |  | layout |
 | model_null_margin | Clamp level above the fitted null of the model's control law, vcl - v0: the design sets 15 mV; the null spreads 5 mV sigma at VCTL (finding R2), so VCTL below 0.2 V never reaches it (finding F5) | >= 10 mV | 14.24 | 14.11 | 14.14 | extracted |
-| core_bandwidth | -3 dB bandwidth from INP/INN to IOP/ION, high range, VCTL 1.2 V, core extracted (specification row 3) | >= 100 MHz | 635.29 | 665.28 |  | core alone, extracted |
+| core_bandwidth | -3 dB bandwidth from INP/INN to IOP/ION, high range, VCTL 1.2 V, core extracted (specification row 3) | >= 100 MHz | 635.30 | 665.35 |  | core alone, extracted |
 | core_gain_max_hi | Gain from INP/INN to IOP/ION at 10 MHz, high range, VCTL 1.2 V, core extracted (specification row 2's limits) | 19 to 21 dB | 20.25 | 20.18 |  | core alone, extracted |
 | core_control_range_hi | G(1.2 V) - G(0.2 V) at IOP/ION, high range, core extracted (specification row 1) | >= 30 dB | 36.36 | 36.75 |  | core alone, extracted |
 | ls_delay | Worst delay, A (1 ns edge, 50 ohm, kit inverter) to Y or YB (0.5 pF each), at three VDDD/VCC settings | <= 5 ns | 2.466 | 2.731 | 2.533 | ls alone, extracted |
@@ -241,19 +242,19 @@ Figures of the CI run on commit 92a1c6f (`.ci/run` in a fresh clone with an empt
 | range_switch_drop | Drain drop V(T) - V(S) across a conducting range switch at the 0.5 mA tail, worst switch of both ranges | <= 50 mV | 27.84 | 20.62 | 34.71 | range alone, extracted |
 | dac_block_monotonic | Smallest of the 30 steps between adjacent codes (carries and sign change among them), DAC extracted, every mismatch sample of the DAC, its bias unit and level shifters: monotonic with at least half the nominal step | >= 1.15 mV | 2.059 to 2.21 (30 samples) | 1.567 to 1.7 (30 samples) | 2.493 to 2.651 (30 samples) | dac alone, extracted |
 | dac_block_step_max | Largest of the 30 steps between adjacent codes, DAC extracted, every mismatch sample as above (the amplifier's dac_step limit; the bias cell's spread is in its dacmm rows) | <= 3 mV | 2.137 to 2.314 (30 samples) | 1.631 to 1.793 (30 samples) | 2.581 to 2.76 (30 samples) | dac alone, extracted |
-| cas_pair_headroom | Smallest VCE of the high-range input pair under the drawn cascodes' sources, 2 Vpp at the pins, VCTL 1.2 V (finding R4: no saturation) | >= 0.3 V | 0.3854 | 0.382 | 0.3977 | cas alone, extracted |
+| cas_pair_headroom | Smallest VCE of the high-range input pair under the drawn cascodes' sources, 2 Vpp at the pins, VCTL 1.2 V (finding R4: no saturation) | >= 0.3 V | 0.3859 | 0.3857 | 0.3959 | cas alone, extracted |
 | ctl_control_range | 20 log10 of (IY1 - IY2) at VCTL 1.2 V over (IY1 - IY2) at 0.2 V: the specification's 30 dB control range less 3 dB that the quad adds at small y (whole amplifier 36.36 dB against 32.11 dB here, tt) | >= 27 dB | 32.11 | 32.87 | 29.97 | ctl alone, extracted |
 | ctl_y_floor | y = (IY1 - IY2) / (IY1 + IY2) at VCTL 0.2 V: positive with 3 sigma of the pair's mismatch spread (sigma 0.006 over 30 seeds), so the gain keeps its sign at minimum control | >= 0.018 | 0.02632 | 0.02412 | 0.03367 | ctl alone, extracted |
 | ctl_y_clamped | y at VCTL 0 V, below the clamp: the gain holds its minimum with the same sign (control pin's range, architecture) | >= 0.018 | 0.02306 | 0.02157 | 0.0244 | ctl alone, extracted |
 | ctl_y_full | y at VCTL 1.2 V: full steer, so the maximum gain is the tails' ratio to IX (architecture: y >= 0.98 at 1.2 V) | >= 0.98 | 1 | 1 | 1 | ctl alone, extracted |
 | ctl_tail_difference_full | (IY1 - IY2) / IU0 at VCTL 1.2 V: 79.5 by design (20.5 x (4 - 0.12) IU, less the dead band); the maximum gain is this ratio against IX = 20 IU0, so within +-0.5 dB, half of the specification's 1 dB window | 75.1 to 84.3 | 79.15 | 78.63 | 79.55 | ctl alone, extracted |
 | bias_unit_current | IU, the current of one VBN sink unit (w 4 um, l 2 um) loaded by every sink of the amplifier, 3 to 4 us after EN rising. Gains, control law and DAC step are ratios of IU-made currents and rsil, so only absolutes move with it: at least 20 uA because the input stage's linear range A = IX RE + 2 VT falls with IX = 20 IU and HD3 has its least margin at slow_cold (IU 22.2 uA there); at most 33 uA, +30 %, where the idle supply current (8.4 mA at 25 uA) would near its 12 mA limit | 20 to 33 uA | 26.10 | 22.17 | 30.96 | bias alone, extracted |
-| bias_vicm_headroom | VCC - VICM, running, the input resistors loaded by the input pair's bases and the 100 pF couplings. VICM sets the input pair's VCE under the cascodes one for one (0.38 V at 2 Vpp at slow_cold with 1.31 V here, against the 0.3 V of finding R4): at least 1.25 V; and the range sinks' drains below the pair (0.74 V lowest at slow_cold against the 0.3 V they need): at most 1.55 V | 1.25 to 1.55 V | 1.381 | 1.311 | 1.442 | bias alone, extracted |
-| bias_start_time | From EN rising (1 ns edge, 50 ohm, after 4 us of power-down) to IU within 5 % of its final value for good. EN must bring the amplifier back within 1 us (pin table); the gain and offset follow IU within about 0.1 us (pden's enable time 0.39 us at tt, trim code 0, against this bench's 0.31 us, the cell extracted in both), so the cell has 0.8 us at most | <= 0.8 us | 0.3122 | 0.3999 | 0.2776 | bias alone, extracted |
+| bias_vicm_headroom | VCC - VICM, running, the input resistors loaded by the input pair's bases and the 100 pF couplings. VICM sets the input pair's VCE under the cascodes one for one (0.38 V at 2 Vpp at slow_cold with 1.31 V here, against the 0.3 V of finding R4): at least 1.25 V; and the range sinks' drains below the pair (0.74 V lowest at slow_cold against the 0.3 V they need): at most 1.55 V | 1.25 to 1.55 V | 1.382 | 1.317 | 1.439 | bias alone, extracted |
+| bias_start_time | From EN rising (1 ns edge, 50 ohm, after 4 us of power-down) to IU within 5 % of its final value for good. EN must bring the amplifier back within 1 us (pin table); the gain and offset follow IU within about 0.1 us (pden's enable time 0.39 us at tt, trim code 0, against this bench's 0.31 us, the cell extracted in both), so the cell has 0.8 us at most | <= 0.8 us | 0.3171 | 0.4055 | 0.2814 | bias alone, extracted |
 | buf_out_level_low | Lower of OUTP and OUTN at rest (IY a side), buffer extracted, into 2 kohm and 0.5 pF: the pins' level is 0.9 to 2.0 V over the corners (architecture, pins) | >= 0.9 V | 1.607 | 1.267 | 1.848 | buf alone, extracted |
 | buf_out_level_high | Higher of OUTP and OUTN at rest, as buf_out_level_low: at most 2.0 V (architecture, pins) | <= 2 V | 1.607 | 1.267 | 1.848 | buf alone, extracted |
 | buf_follower_vce | Largest follower VCE over the quad's whole range (0 to 2 IY a side, the fully steered state of finding R3): no npn13G2 above the kit model's 1.6 V (specification) | <= 1.6 V | 1.461 | 1.141 | 1.508 | buf alone, extracted |
-| buf_offset_mismatch | \|V(OUTP) - V(OUTN)\| at rest over 30 mismatch samples, buffer extracted: the block's share of the untrimmed offset; a worst of 6 mV keeps its sigma near 2 mV, which adds 2 % to the 10 mV sigma budget in quadrature (architecture, budgets) and leaves the trim range its 3.4 sigma | <= 6 mV | 0.013 to 3.269 (30 samples) |  |  | buf alone, extracted |
+| buf_offset_mismatch | \|V(OUTP) - V(OUTN)\| at rest over 30 mismatch samples, buffer extracted: the block's share of the untrimmed offset; a worst of 6 mV keeps its sigma near 2 mV, which adds 2 % to the 10 mV sigma budget in quadrature (architecture, budgets) and leaves the trim range its 3.4 sigma | <= 6 mV | 0.04 to 3.069 (30 samples) |  |  | buf alone, extracted |
 <!-- end of electrical table -->
 
 ## 7. Typical curves
@@ -420,14 +421,16 @@ row stand on the pending list (signoff/pending), which CI prints:
 | HD3 at most -50 dBc, high range (stretch, gates nothing) | -49.7 dBc at best, -42.6 dBc at slow_cold (signoff sim hd3, commit abf1870) | missed; a larger diode degeneration reached -46.4 dBc at slow_cold but put the quad at 1.62 V VCE at 2 Vpp (design notes) |
 | operating points with fast transistors at 3.0 V and 85 C, and under mismatch at fast_hot | no figure from the benches that start from an operating point | crossings record; the fast_hot mismatch rows run from a power-up transient (ctlmmpu) |
 | the drawn core's bench (core extracted, neighbours from schematics) at fast_hot: bandwidth, maximum gain, control range | no operating point (sparse solver, KLU, KLU with pivot thresholds 0.1 and 1e-6, gmin 1e-10); tt and slow_cold 635.29 / 665.28 MHz, 20.25 / 20.18 dB, 36.36 / 36.75 dB | pending; the whole amplifier with every block extracted gives its figures at fast_hot (section 6) |
-| CI time: 30 minutes on 8 cores, about 180 CPU-minutes | 40 min 14 s, 248 CPU-minutes (CI on c5b4860); the two mismatch benches take about 139 of them (CI on 92a1c6f) | pending (design notes, "CI time with every block drawn") |
+| CI time: 30 minutes on 8 cores, about 180 CPU-minutes | 60 min 23 s, 380 CPU-minutes (CI on 013cb9b; 248 on c5b4860 on an earlier day: run beside it today, the earlier circuit's mismatch benches are no faster, design notes); the two mismatch benches take about 214 of them | pending (design notes, "CI time with every block drawn") |
 | the quad's VCE and the output's fall at 2 Vpp at slow, cold and 3.6 V | 1.607 V and 5.51 mV with the larger diode degeneration, since taken back; not rerun | crossings record |
 
 Margins worth knowing:
 
-- Control range under mismatch: the worst of 30 samples is 32.90 / 33.13 / 31.28 dB at tt / slow_cold / fast_hot
-  (either range; CI on 92a1c6f) against 30 dB; the aim of 33 dB in every sample is missed at tt and fast_hot, where
-  the clamp's knee takes about 2.5 dB (design notes, "Control block").
-- The offset before trim is a sign-off figure at tt only (10.67 mV sigma over 30 samples, CI on 92a1c6f).
+- Control range under mismatch: the worst of 30 samples is 33.34 / 33.28 / 31.39 dB at tt / slow_cold / fast_hot
+  (either range; CI on 013cb9b) against 30 dB; the aim of 33 dB in every sample is missed at fast_hot, where the
+  clamp's knee takes about 2.5 dB (design notes, "Control block"). Devices added to a block draw every sample anew:
+  on 92a1c6f the worst were 32.90 / 33.13 / 31.28 dB.
+- The offset before trim is a sign-off figure at tt only (13.02 mV sigma over 30 samples, CI on 013cb9b; 10.67 mV
+  on 92a1c6f, with the samples drawn before the power-down switches of the bias cell and buffer were added).
 - The model's HD3 figures in section 9 and its records are from the model's fit before this step's circuit changes
   (`make model-linearity` not rerun).

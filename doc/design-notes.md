@@ -1727,3 +1727,14 @@ row vce_both_ways_power_down 1.377 V, forward, in the control block's xq2; the l
 standby 1.92 / 1.20 / 3.92 uA (1.87 / 1.20 / 3.58 in CI on c5b4860), disable 0.439 / 0.359 / 0.604 us, enable 0.43
 / 0.53 / 0.385 us, D1/D2 emitter-base reverse 1.251 / 1.079 / 1.285 V (1.33 / 1.09 / 1.34). The 0.34 uA more
 standby current at fast_hot was not traced further.
+
+**CI on 013cb9b** (fresh clone, empty HOME): rc 0 in 60 min 23 s, 380 CPU-minutes; spec 70 of 70 in 2662 s,
+faults 3 of 3, every block's configuration SIGNOFF PASS but elmva_core's (OPEN, its three fast_hot rows). Row
+vce_both_ways_power_down 1.435 / 1.503 / 1.377 V at tt / slow_cold / fast_hot. The CPU time rose from 248 minutes (CI
+on c5b4860, an earlier day) mostly in the two mismatch benches: ctlmmpu 7223 s over 90 runs against 4509 s, offset
+5621 s against 3819 s (run folders' first and last file). The commit before this change, 27461e7, run beside it on
+this machine: `signoff sim signoff/elmva.toml ctlmmpu --corner tt --samples 8 -j 8` 695 s user against 607 s, `offset
+--corner tt --samples 2` 143 s against 136 s, so the rise is not the circuit's; `entoggle --corner tt` 467 s against
+536 s, the one bench the power-down switches make slower. The mismatch rows' figures moved because every sample is
+drawn anew when devices are added (ctlmmpu at tt, samples 1 and 2: 34.04 / 42.45 dB low range before, 33.34 / 37.97
+dB after); the worst of 30 stays above 30 dB (section 6 of the datasheet).
