@@ -1736,5 +1736,5 @@ on c5b4860, an earlier day) mostly in the two mismatch benches: ctlmmpu 7223 s o
 this machine: `signoff sim signoff/elmva.toml ctlmmpu --corner tt --samples 8 -j 8` 695 s user against 607 s, `offset
 --corner tt --samples 2` 143 s against 136 s, so the rise is not the circuit's; `entoggle --corner tt` 467 s against
 536 s, the one bench the power-down switches make slower. The mismatch rows' figures moved because every sample is
-drawn anew when devices are added (ctlmmpu at tt, samples 1 and 2: 34.04 / 42.45 dB low range before, 33.34 / 37.97
+drawn anew when devices are added (ctlmmpu at tt, samples 1 and 2: 34.04 / 42.45 dB low range before, 37.97 / 33.34
 dB after); the worst of 30 stays above 30 dB (section 6 of the datasheet).
