@@ -217,8 +217,7 @@ project, not committed. Rows still open are on the pending list.
      - the clamp keeps its loop, made fast (R6); a floor without a loop rounds the law by about 24 mV at the knee
      - locked row stability, as R6
    * - D1
-     - datasheet claims wider than their runs: bandwidth, HD3 and the enable time
+     - datasheet claims wider than their runs
      - low
-     - conditions stated: bandwidth under 550 MHz at 85 C with typical or slow transistors; HD3 below -40 dBc
-       (-42.8 at slow_cold); enable time at trim code 0
-     - datasheet sections 1, 3.1 and 6 against hd3_hi and enable_time (CI on c5b4860)
+     - the bandwidth, HD3 and enable-time sentences name their conditions
+     - datasheet sections 1, 3.1, 6; rows hd3_hi, enable_time
