@@ -115,8 +115,8 @@ XMB     VBN   VBN   VEE VEE sg13_hv_nmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=
 
 * ---- VICM and input bias ---------------------------------------------------------------------------------------------
 * VICM = VD - VBE(QV) - 16 IU0 (R_MQS + R_P) = VCC - 1.40 V, within 0.1 V over -40..85 C (finding R4); VD: VCC through
-* the header. Its source resistance R_P and the two 100 pF input couplings set the input common mode's settling after
-* power-up: 0.54 us with 1.45 kohm at 0.4 mA, against 1.4 us with 5.8 kohm at 0.1 mA, which left the offset moving
+* the header. Its source resistance R_MQS + R_P and the two 100 pF input couplings set the input common mode's settling
+* after power-up: 0.54 us with 1.45 kohm at 0.4 mA, against 1.4 us with 5.8 kohm at 0.1 mA, which left the offset moving
 * 0.1-0.2 mV at 10 us (finding R9).
 * In power-down VD is at VEE and the keeper holds VICM near 0.58 VCC: MQS opens QV from VD and MQG ties its base to
 * its emitter, so QV sits at the keeper's level with no junction reversed (npn13G2: 1.6 V either way).

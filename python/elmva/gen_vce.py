@@ -37,9 +37,10 @@ RUNS = [
      {"ramp": "10n", "ccpl": "10n", "vctl": "0", "rng": "0", "amp": "0", "st": "0", "up": "0", "tog": "0"}, "dc VCTLS 0 1.2 0.05"),
 ]
 
-# Runs whose probes also keep the reverse voltage, V(E) - V(C), into vce_reverse.txt: in power-down a diode-connected
-# npn13G2 can have its emitter held above its collector (the kit's model card rates |VCE| at 1.6 V either way).
-BOTH_WAYS = ("en_toggle",)
+# The run whose probes also keep the reverse voltage, V(E) - V(C), into vce_reverse.txt: in power-down a
+# diode-connected npn13G2 can have its emitter held above its collector (the kit's model card rates |VCE| at 1.6 V
+# either way). The post script reads the same name.
+BOTH_WAYS_RUN = "en_toggle"
 
 HEAD = """\
 * ======================================================================================================================
@@ -111,7 +112,7 @@ def deck():
             out.append(f"let vce{k} = {vc} - {ve}")
             out.append(f"meas {kind} m{index}_{k} max vce{k}")
             out.append(f'echo "{name} {device_group(path)} $&m{index}_{k}" >> vce.txt')
-            if name in BOTH_WAYS:
+            if name == BOTH_WAYS_RUN:
                 out.append(f"let vec{k} = {ve} - {vc}")
                 out.append(f"meas {kind} r{index}_{k} max vec{k}")
                 out.append(f'echo "{name} {device_group(path)} $&r{index}_{k}" >> vce_reverse.txt')

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .gen_vce import BOTH_WAYS_RUN   # the run whose probes also keep V(E) - V(C): power-down and enable
 from .measure import (MeasureError, NotSettled, adjacent_steps, crossing, foldback, harmonics, hd3_dbc, largest,
                       last_outside, read_values, read_wrdata, settle_time, sliding_tone, window_mean)
 
@@ -71,9 +72,6 @@ def startup(folder):
         if note:
             notes.append(f"* t_start_{ramp}_us: {note}")
     return lines + [f"t_start_us = {largest(times)[-1]:.6g}"] + notes
-
-
-BOTH_WAYS_RUN = "en_toggle"   # the run whose probes also keep V(E) - V(C): power-down and enable
 
 
 def vce(folder):
