@@ -4,7 +4,7 @@ ELMVA design review table
 
 Each finding of the design review of the plan (F1 to F10), of the second review (cases 1 and 2), of the review
 of the first whole circuit (R1 to R5), of the review of the signed-off amplifier (R6 to R15) and of the review of
-the plan for margins, power-down and drawn blocks (P1 to P5) and of the datasheet (D1), with the failing case,
+the plan for margins, power-down and drawn blocks (P1 to P5) and of the datasheet (D1, D2), with the failing case,
 its severity, the fix and the test or run that covers it. Figures name their run; "scratch" runs are ngspice or ``signoff sim`` runs on copies of the
 project, not committed. Rows still open are on the pending list.
 
@@ -221,3 +221,8 @@ project, not committed. Rows still open are on the pending list.
      - low
      - the bandwidth, HD3 and enable-time sentences name their conditions
      - datasheet sections 1, 3.1, 6; rows hd3_hi, enable_time
+   * - D2
+     - IF-input and VCC ratings held only at en_toggle's level: 2 Vpp, low range, put the input pair at 1.675 V VCE as EN rose (fast_hot)
+     - low
+     - both name the level while EN switches
+     - datasheet section 4; scratch run, 02fb7f3
