@@ -124,7 +124,7 @@ These are the limits the design was simulated to; no run went beyond them.
 | VCC | 3.6 V | highest simulated supply; every npn13G2 below 1.6 V VCE there (vce bench, every corner), either way through power-down and enable at the en_toggle run's input level (row vce_both_ways_power_down) |
 | npn13G2 emitter-base reverse | 1.6 V (model card, vbe_max) | in power-down D1/D2 at most 1.28 V (row power_down_eb_reverse, fast_hot); a diode-connected unit's reverse VCE is its emitter-base reverse: 1.30 V at most, D1/D2 (vce bench, run en_toggle) |
 | VDDD | 1.32 V | highest simulated logic supply |
-| IF input | 2 Vpp differential with EN steady; while EN switches, the en_toggle run's level (1 Vpp out, high range) | absmax bench: input pair VCE at least 0.3 V, output monotonic, EN high. With 2 Vpp at the input in the low range, the input pair exceeds 1.6 V VCE at fast_hot as EN rises |
+| IF input | 2 Vpp differential with EN steady; while EN switches, the en_toggle run's level (0.1 Vpp differential at the source, 1 Vpp out, high range) | absmax bench: input pair VCE at least 0.3 V, output monotonic, EN high. With 2 Vpp at the input in the low range, the input pair exceeds 1.6 V VCE at fast_hot as EN rises |
 | VCTL | 0 V to 1.2 V | ac bench reads the gain sign at 0 V |
 | logic inputs | 0 V to VDDD | |
 
